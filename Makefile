@@ -1,0 +1,52 @@
+# ----------------------------------------------------------------------------
+# Makefile    swathclock runs, tests and sign-off
+# ----------------------------------------------------------------------------
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIG  := signoff/swathclock.toml
+JOBS    ?= 8
+
+.PHONY: all loop vco drv unit signoff test swaps plots clean
+
+# ----------------------------------------------------------------------------
+# Design runs, one bench at the typical corner
+# ----------------------------------------------------------------------------
+
+all: loop
+
+loop:
+	$(SIGNOFF) sim $(CONFIG) loop --corner tt
+
+vco:
+	$(SIGNOFF) sim $(CONFIG) vco --corner tt
+
+drv:
+	$(SIGNOFF) sim $(CONFIG) drv --corner tt
+
+# ----------------------------------------------------------------------------
+# What CI runs
+# ----------------------------------------------------------------------------
+
+test: unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+	@echo "---- signoff/pending ----"
+	@cat signoff/pending
+
+# ----------------------------------------------------------------------------
+# Longer runs, recorded in doc/
+# ----------------------------------------------------------------------------
+
+swaps:
+	$(PYTHON) benches/swaps.py
+
+plots:
+	$(PYTHON) doc/plots.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,78 @@
+# ----------------------------------------------------------------------------
+# spice.py    ngspice batch runs and their figures
+# ----------------------------------------------------------------------------
+
+import math
+import os
+import re
+import subprocess
+
+import numpy as np
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+FATAL = re.compile(r"(^|\s)(error|fatal|aborted|timestep too small|singular matrix)",
+                   re.IGNORECASE)
+
+
+class SimulationFailed(Exception):
+    """ngspice stopped, complained or left a figure out."""
+
+
+def run(deck, folder, name, expect=()):
+    """Write `deck` to folder/name.sp, run ngspice in batch and return its figures.
+
+    Every name in `expect` must be printed once as `name = number` and be finite.
+    """
+    os.makedirs(folder, exist_ok=True)
+    deck_path = os.path.join(folder, name + ".sp")
+    log_path = os.path.join(folder, name + ".log")
+    with open(deck_path, "w") as handle:
+        handle.write(deck)
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck_path], cwd=folder,
+                                stdout=log, stderr=subprocess.STDOUT)
+    with open(log_path) as handle:
+        text = handle.read()
+    if result.returncode != 0:
+        raise SimulationFailed(f"{deck_path}: ngspice exit {result.returncode}, see {log_path}")
+    bad = [line for line in text.splitlines() if FATAL.search(line) and "warning" not in line.lower()]
+    if bad:
+        raise SimulationFailed(f"{deck_path}: {bad[0].strip()} (see {log_path})")
+    figures = parse_figures(text)
+    for key in expect:
+        if key not in figures:
+            raise SimulationFailed(f"{deck_path}: no figure {key} (see {log_path})")
+    return figures
+
+
+def parse_figures(text):
+    """Figures printed as `name = number`; a repeated or non-finite one is an error."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        key, value = match.group(1).lower(), float(match.group(2))
+        if not math.isfinite(value):
+            raise SimulationFailed(f"figure {key} is {value}")
+        if key in figures:
+            raise SimulationFailed(f"figure {key} printed twice")
+        figures[key] = value
+    return figures
+
+
+def read_wrdata(path, columns):
+    """Read an ngspice `wrdata` file of `columns` vectors into (time, [values...])."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise SimulationFailed(f"{path}: unreadable wrdata ({error})") from error
+    if data.shape[1] != 2 * columns or data.shape[0] < 2:
+        raise SimulationFailed(f"{path}: expected {2 * columns} columns, got {data.shape}")
+    if not np.all(np.isfinite(data)):
+        raise SimulationFailed(f"{path}: non-finite samples")
+    time = data[:, 0]
+    for index in range(1, columns):
+        if not np.array_equal(data[:, 2 * index], time):
+            raise SimulationFailed(f"{path}: column {index} on another time base")
+    return time, [data[:, 2 * index + 1] for index in range(columns)]

@@ -1,0 +1,63 @@
+# ----------------------------------------------------------------------------
+# test_loop_bench.py    presets of the loop bench
+# ----------------------------------------------------------------------------
+
+import math
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(__file__)), "benches"))
+
+import loop  # noqa: E402
+
+
+# tank whose varactor lowers C as vctrl rises
+def tank(code, vctrl, c0=1.25e-12, cu=0.05e-12, dcdv=0.04e-12, inductance=1e-9):
+    capacitance = c0 + code * cu - dcdv * (vctrl - loop.CENTRE)
+    return 1 / (2 * math.pi * math.sqrt(inductance * capacitance))
+
+
+def points(**kwargs):
+    return {(code, v): tank(code, v, **kwargs) for code in (0, 16) for v in (loop.CENTRE, loop.UPPER)}
+
+
+def test_target_on_a_code_centre():
+    target = tank(8, loop.CENTRE)
+    preset = loop.presets(points(), target)
+    assert preset["code"] == 8
+    assert preset["f_code"] == pytest.approx(target, rel=1e-9)
+    assert preset["vctrl"] == pytest.approx(loop.CENTRE, abs=1e-6)
+
+
+def test_vctrl_moves_with_the_sign_of_the_offset():
+    centre = tank(8, loop.CENTRE)
+    gain = (tank(8, loop.UPPER) - centre) / (loop.UPPER - loop.CENTRE)
+    above = loop.presets(points(), centre + 10e6)
+    below = loop.presets(points(), centre - 10e6)
+    assert above["code"] == below["code"] == 8
+    assert above["vctrl"] == pytest.approx(loop.CENTRE + 10e6 / gain, abs=0.01)
+    assert below["vctrl"] == pytest.approx(loop.CENTRE - 10e6 / gain, abs=0.01)
+
+
+def test_pump_code_follows_the_cube_law():
+    low = loop.presets(points(), tank(14, loop.CENTRE))
+    high = loop.presets(points(), tank(2, loop.CENTRE))
+    # a lower band has less gain and takes more pump current
+    assert low["pump"] > high["pump"]
+    expected = (loop.I_NOMINAL * (loop.F_NOMINAL / low["f_code"]) ** 3 - loop.I_BASE) / loop.I_UNIT
+    assert low["pump"] == min(max(round(expected), 0), 15)
+
+
+def test_refuses_a_dead_varactor():
+    flat = points(dcdv=0.0)
+    with pytest.raises(ValueError):
+        loop.presets(flat, tank(8, loop.CENTRE, dcdv=0.0))
+
+
+def test_refuses_missing_point():
+    partial = points()
+    del partial[16, loop.UPPER]
+    with pytest.raises(KeyError):
+        loop.presets(partial, tank(8, loop.CENTRE))
