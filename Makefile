@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/swathclock.toml
 JOBS    ?= 8
 
-.PHONY: all loop vco drv unit signoff test swaps plots clean
+.PHONY: all loop vco drv unit signoff test plots clean
 
 # ----------------------------------------------------------------------------
 # Design runs, one bench at the typical corner
@@ -42,11 +42,10 @@ signoff:
 # Longer runs, recorded in doc/
 # ----------------------------------------------------------------------------
 
-swaps:
-	$(PYTHON) benches/swaps.py
+RUNS ?= build/signoff/swathclock/spec
 
 plots:
-	$(PYTHON) doc/plots.py
+	$(PYTHON) doc/plots.py $(RUNS)/vco/tt/vco_table.csv $(RUNS)/loop/tt/lock_trajectory.csv
 
 clean:
 	rm -rf build

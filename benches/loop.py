@@ -6,8 +6,10 @@
 
 The oscillator is measured at bank codes 0 and 16 at two vctrl points, with
 the same loads as in the IP.  The exact bank law fitted to the two centre
-points predicts the bank code of the target, and the same four points give
-the vctrl preset and the pump code.  The whole IP then runs from those
+points predicts the bank code of the target, and the pump code follows from
+the law's frequency of that code.  The chosen code is then measured across
+its band, as the logic's final counts measure it, and vctrl is preset where
+that tuning curve meets the target.  The whole IP then runs from those
 presets with its feedback chain released on a reference edge and a 100 ps
 reference step.
 """
@@ -71,6 +73,31 @@ def presets(points, f_target):
             "vctrl": vctrl, "pump": pump, "cu_ratio": law.ratio}
 
 
+def tuning_point(curve, f_target):
+    """vctrl where a measured tuning curve {vctrl: f} reaches f_target.
+
+    A parabola through the points, solved inside their span; a target
+    outside the span takes the nearer end.
+    """
+    vctrl = np.array(sorted(curve))
+    freq = np.array([curve[v] for v in vctrl])
+    if vctrl.size < 2 or not np.all(np.isfinite(freq)):
+        raise ValueError(f"tuning_point: bad curve {curve}")
+    if not np.all(np.diff(freq) > 0):
+        raise ValueError(f"tuning_point: frequency does not rise with vctrl {curve}")
+    if f_target <= freq[0]:
+        return float(vctrl[0])
+    if f_target >= freq[-1]:
+        return float(vctrl[-1])
+    degree = min(2, vctrl.size - 1)
+    coefficients = np.polyfit(vctrl, freq - f_target, degree)
+    roots = [r.real for r in np.roots(coefficients)
+             if abs(r.imag) < 1e-12 and vctrl[0] <= r.real <= vctrl[-1]]
+    if len(roots) != 1:
+        return float(np.interp(f_target, freq, vctrl))
+    return float(roots[0])
+
+
 def measure_oscillator(header, netlist, folder):
     points = {}
     for vctrl in (CENTRE, UPPER):
@@ -113,6 +140,14 @@ def main():
     points = measure_oscillator(header, netlist, folder)
     preset = presets(points, f_target)
 
+    # the chosen code across its band
+    curve = {}
+    for vctrl in vco.VCTRL:
+        _, _, freqs = vco.simulate(header, netlist, folder, vctrl, (preset["code"],))
+        curve[vctrl] = freqs[0] * 1e9
+    preset["vctrl_law"] = preset["vctrl"]
+    preset["vctrl"] = tuning_point(curve, f_target)
+
     # feedback chain alignment
     probe_dir = os.path.join(folder, "probe")
     os.makedirs(probe_dir, exist_ok=True)
@@ -137,6 +172,8 @@ def main():
     figures.update({
         "preset_code": preset["code"],
         "preset_vctrl_v": preset["vctrl"],
+        "law_vctrl_v": preset["vctrl_law"],
+        "f_code_centre_ghz": curve[vco.CENTRE] / 1e9,
         "preset_pump_code": preset["pump"],
         "predicted_f_code_ghz": preset["f_code"] / 1e9,
         "kvco_mhz_per_v": preset["kvco"] / 1e6,

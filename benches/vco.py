@@ -8,7 +8,7 @@ Every bank code 0 to 16 is simulated at vctrl 0.4, 0.85 and 1.3 V, with the
 tank loaded by the CML divider and the output driver.  Each deck holds the
 oscillators of half the codes at one vctrl point, and two decks run at a
 time.  The band search of the logic is then replayed on counts of the
-measured table.
+measured table, over count phases and synchroniser read slips.
 """
 
 import concurrent.futures
@@ -34,7 +34,6 @@ SETTLE = 7e-9               # start-up, excluded from the frequency
 MIN_SWING = 0.1             # differential peak below this is a dead oscillator
 REFERENCES = np.arange(244.0, 256.0 + 1e-9, 0.25) * 1e-3   # GHz
 PHASES = (0.0, 0.25, 0.5, 0.75)
-NO_SLIP = ((0,),)
 SLIPS = ((0,), (1,), (-1,), (1, -1), (-1, 1))
 CODE_SOURCE = 500           # ohm, output resistance of a code line buffer
 WORKERS = 2
@@ -124,7 +123,7 @@ def band_margin(target, low, high):
     return 100.0 * min(target - low, high - target) / (high - low)
 
 
-def law_margin(table, references=REFERENCES, phases=PHASES, slips=NO_SLIP):
+def law_margin(table, references=REFERENCES, phases=PHASES, slips=SLIPS):
     """Worst band margin of the code that the logic's search picks.
 
     Counts come from the centre curve (vctrl 0.85 V), the chosen code is
@@ -193,14 +192,12 @@ def main():
 
     edges = bands(table)
     margin, margin_ref = law_margin(table)
-    slip_margin, _ = law_margin(table, slips=SLIPS)
     figures = {
         "cover_low_ghz": float(np.min(edges[:, 0])),
         "cover_high_ghz": float(np.max(edges[:, 1])),
         "overlap_min_pct": measure.band_overlap(edges),
         "law_margin_pct": margin,
         "law_margin_ref_mhz": margin_ref * 1e3,
-        "law_margin_slip_pct": slip_margin,
     }
     for code in (0, 8, 16):
         low, high = edges[code]

@@ -250,22 +250,28 @@ xmd3n3 d3x2    presel0 vss    vss  sky130_fd_pr__nfet_01v8     w=3     l=0.15  n
 xmd3ip sel3    selb3   vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=0.15  nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58
 xmd3in sel3    selb3   vss    vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58
 
+* The level switches' n-well follows the top tap while precharging. With the
+* well on vdd, body effect left the switches nearly off at 0.9 to 1.1 V in
+* the slow corner at -20 C.
+xmwu   nwl     preen   vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58
+xmwt   nwl     preenb  t4     nwl  sky130_fd_pr__pfet_01v8     w=2     l=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58
+
 * level switches, wide on vz for C1 and narrow on vctrl
-xmz0n  t1      sel0    vz     vss  sky130_fd_pr__nfet_01v8     w=40    l=0.15  nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58
-xmz0p  t1      selb0   vz     vdd  sky130_fd_pr__pfet_01v8     w=80    l=0.15  nf=1 ad=23.2   as=23.2   pd=160.58 ps=160.58
-xmc0n  t1      sel0    vctrl  vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58
-xmc0p  t1      selb0   vctrl  vdd  sky130_fd_pr__pfet_01v8     w=4     l=0.15  nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58
-xmz1n  t2      sel1    vz     vss  sky130_fd_pr__nfet_01v8     w=40    l=0.15  nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58
-xmz1p  t2      selb1   vz     vdd  sky130_fd_pr__pfet_01v8     w=80    l=0.15  nf=1 ad=23.2   as=23.2   pd=160.58 ps=160.58
-xmc1n  t2      sel1    vctrl  vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58
-xmc1p  t2      selb1   vctrl  vdd  sky130_fd_pr__pfet_01v8     w=4     l=0.15  nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58
-xmz2n  t3      sel2    vz     vss  sky130_fd_pr__nfet_01v8     w=40    l=0.15  nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58
-xmz2p  t3      selb2   vz     vdd  sky130_fd_pr__pfet_01v8     w=80    l=0.15  nf=1 ad=23.2   as=23.2   pd=160.58 ps=160.58
-xmc2n  t3      sel2    vctrl  vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58
-xmc2p  t3      selb2   vctrl  vdd  sky130_fd_pr__pfet_01v8     w=4     l=0.15  nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58
-xmz3n  t4      sel3    vz     vss  sky130_fd_pr__nfet_01v8     w=40    l=0.15  nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58
-xmz3p  t4      selb3   vz     vdd  sky130_fd_pr__pfet_01v8     w=80    l=0.15  nf=1 ad=23.2   as=23.2   pd=160.58 ps=160.58
-xmc3n  t4      sel3    vctrl  vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58
-xmc3p  t4      selb3   vctrl  vdd  sky130_fd_pr__pfet_01v8     w=4     l=0.15  nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58
+xmz0n  t1      sel0    vz     vss  sky130_fd_pr__nfet_01v8_lvt w=40    l=0.15  nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58
+xmz0p  t1      selb0   vz     nwl  sky130_fd_pr__pfet_01v8     w=80    l=0.15  nf=1 ad=23.2   as=23.2   pd=160.58 ps=160.58
+xmc0n  t1      sel0    vctrl  vss  sky130_fd_pr__nfet_01v8_lvt w=2     l=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58
+xmc0p  t1      selb0   vctrl  nwl  sky130_fd_pr__pfet_01v8     w=4     l=0.15  nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58
+xmz1n  t2      sel1    vz     vss  sky130_fd_pr__nfet_01v8_lvt w=40    l=0.15  nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58
+xmz1p  t2      selb1   vz     nwl  sky130_fd_pr__pfet_01v8     w=80    l=0.15  nf=1 ad=23.2   as=23.2   pd=160.58 ps=160.58
+xmc1n  t2      sel1    vctrl  vss  sky130_fd_pr__nfet_01v8_lvt w=2     l=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58
+xmc1p  t2      selb1   vctrl  nwl  sky130_fd_pr__pfet_01v8     w=4     l=0.15  nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58
+xmz2n  t3      sel2    vz     vss  sky130_fd_pr__nfet_01v8_lvt w=40    l=0.15  nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58
+xmz2p  t3      selb2   vz     nwl  sky130_fd_pr__pfet_01v8     w=80    l=0.15  nf=1 ad=23.2   as=23.2   pd=160.58 ps=160.58
+xmc2n  t3      sel2    vctrl  vss  sky130_fd_pr__nfet_01v8_lvt w=2     l=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58
+xmc2p  t3      selb2   vctrl  nwl  sky130_fd_pr__pfet_01v8     w=4     l=0.15  nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58
+xmz3n  t4      sel3    vz     vss  sky130_fd_pr__nfet_01v8_lvt w=40    l=0.15  nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58
+xmz3p  t4      selb3   vz     nwl  sky130_fd_pr__pfet_01v8     w=80    l=0.15  nf=1 ad=23.2   as=23.2   pd=160.58 ps=160.58
+xmc3n  t4      sel3    vctrl  vss  sky130_fd_pr__nfet_01v8_lvt w=2     l=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58
+xmc3p  t4      selb3   vctrl  nwl  sky130_fd_pr__pfet_01v8     w=4     l=0.15  nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58
 
 .ends cp

@@ -43,8 +43,8 @@ xm12  state holdb vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218
 * ----------------------------------------------------------------------------
 * output buffers
 * ----------------------------------------------------------------------------
-xm13  out   state vdd   vdd sky130_fd_pr__pfet_01v8 w=1.20 l=0.15 nf=1 ad=0.3480 as=0.3480 pd=2.98 ps=2.98
-xm14  out   state vss   vss sky130_fd_pr__nfet_01v8 w=0.60 l=0.15 nf=1 ad=0.1740 as=0.1740 pd=1.78 ps=1.78
+xm13  out   state vdd   vdd sky130_fd_pr__pfet_01v8 w=2.40 l=0.15 nf=1 ad=0.6960 as=0.6960 pd=5.38 ps=5.38   $ fb edge into the pfd
+xm14  out   state vss   vss sky130_fd_pr__nfet_01v8 w=1.20 l=0.15 nf=1 ad=0.3480 as=0.3480 pd=2.98 ps=2.98
 xm15  outb  out   vdd   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm16  outb  out   vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

@@ -41,9 +41,10 @@ PUMP_LINES = [f"icp{index}" for index in range(4)]
 POWER_DOWNS = ["pd_bias", "pd_vco", "pd_div", "pd_cp", "pd_pfd", "pd_drv"]
 CODE_LINES = BANK_LINES + PUMP_LINES + ["pre", "presel0", "presel1", "hold", "ldclr"] + POWER_DOWNS
 WRDATA_VECTORS = ["v(xip.ref)", "v(xip.fb)", "i(vdd)", "v(xip.vctrl)"]
-PROBE_VECTORS = ["v(hold)", "v(xip.div2)", "v(xip.fb)"]
+PROBE_VECTORS = ["v(hold)", "v(xip.div2)", "v(xip.fb)", "v(xip.ref)"]
 PROBE_RELEASE = 1e-9        # after the earliest reference edge
-PROBE_TAIL = 1.5e-9
+PROBE_EDGE = 1.5e-9         # single reference edge, after the release
+PROBE_TAIL = 2e-9
 REF_EDGE = 100e-12
 HOLD_EDGE = 50e-12
 CHAIN_DELAY = 200e-12
@@ -149,13 +150,15 @@ def reference_source(edges, stop):
 
 def loop_deck(header, netlists, code, icp_code, vctrl0, f_ref=250e6, step_ps=100.0,
               stop_ns=500.0, tstep_ps=5.0, wrdata="loop.data", ref_start_ns=4.0,
-              step_ns=20.0, release_ns=None, kick=0.05, kit=None):
+              step_ns=20.0, release_ns=None, kick=0.05, kit=None, presets=None):
     """Text of the closed-loop deck.
 
     header: corner model header to include; netlists: every block file plus
     circuits/swathclock.sp; code: bank code (b0 .. b[code-1] high);
     icp_code: pump DAC code 0..15; vctrl0: preset of vctrl and vz in volts;
-    kick: the .ic imbalance on tp and tn in volts that starts the oscillator.
+    kick: the .ic imbalance on tp and tn in volts that starts the oscillator;
+    presets: further {node: volts} initial conditions, node names as the
+    simulator flattens them (xip.xosc.xcore.vb2).
     """
     if f_ref <= 0 or stop_ns <= 0 or tstep_ps <= 0:
         raise ValueError("f_ref, stop_ns and tstep_ps must be positive")
@@ -173,22 +176,24 @@ def loop_deck(header, netlists, code, icp_code, vctrl0, f_ref=250e6, step_ps=100
     title = (f"swathclock closed loop, bank code {code}, pump code {icp_code}, "
              f"{step_ps:g} ps reference step")
     return _deck(title, header, netlists, code, icp_code, vctrl0, edges, release, stop,
-                 tstep_ps, wrdata, WRDATA_VECTORS, kick, kit)
+                 tstep_ps, wrdata, WRDATA_VECTORS, kick, kit, presets)
 
 
 def probe_deck(header, netlists, code, icp_code, vctrl0, earliest_ns=4.0, tstep_ps=5.0,
-               wrdata="probe.data", kick=0.05, kit=None):
-    """Short deck for align(): reference held low, hold released PROBE_RELEASE
-    after earliest_ns, and the run stopped PROBE_TAIL after the release."""
+               wrdata="probe.data", kick=0.05, kit=None, presets=None):
+    """Short deck for align(): hold released PROBE_RELEASE after earliest_ns,
+    one reference rising edge PROBE_EDGE after the release, and the run
+    stopped PROBE_TAIL after the release."""
     release = earliest_ns * 1e-9 + PROBE_RELEASE
     stop = release + PROBE_TAIL
     title = f"swathclock divider probe, bank code {code}"
-    return _deck(title, header, netlists, code, icp_code, vctrl0, [], release, stop,
-                 tstep_ps, wrdata, PROBE_VECTORS, kick, kit)
+    edges = [(release + PROBE_EDGE, True)]
+    return _deck(title, header, netlists, code, icp_code, vctrl0, edges, release, stop,
+                 tstep_ps, wrdata, PROBE_VECTORS, kick, kit, presets)
 
 
 def _deck(title, header, netlists, code, icp_code, vctrl0, edges, release, stop, tstep_ps,
-          wrdata, vectors, kick, kit):
+          wrdata, vectors, kick, kit, presets):
     if not 0 <= code <= 16 or int(code) != code:
         raise ValueError(f"bank code {code} outside 0..16")
     if not 0 <= icp_code <= 15 or int(icp_code) != icp_code:
@@ -245,6 +250,10 @@ def _deck(title, header, netlists, code, icp_code, vctrl0, edges, release, stop,
     lines += ["", "* presets"]
     lines.append(f".ic v(xip.vctrl)={vctrl0:.6f} v(xip.vz)={vctrl0:.6f}")
     lines.append(f".ic v(xip.tp)={0.9 + kick:.4f} v(xip.tn)={0.9 - kick:.4f}")
+    for node, volts in sorted((presets or {}).items()):
+        if not re.fullmatch(r"[A-Za-z0-9_.]+", node) or not 0.0 <= volts <= 2.0:
+            raise ValueError(f"bad preset {node} = {volts}")
+        lines.append(f".ic v({node})={volts:.6f}")
 
     lines += ["", ".control", "set num_threads=1", "option method=trap"]
     lines.append(f"tran {tstep_ps:g}p {stop * 1e9:.6g}n 0 {tstep_ps:g}p")
@@ -274,10 +283,11 @@ def measure_loop(wrdata_path, vdd, stop):
 def align(wrdata_path, vdd, earliest_ns=4.0):
     """(ref_start_ns, release_ns) for loop_deck from a probe_deck run.
 
-    The first reference edge is the first one at or after earliest_ns that
-    lies exactly one chain delay after a free-running div2 rising edge.
+    The first reference edge reaches the PFD (ref) at or after earliest_ns,
+    exactly one chain delay after a free-running div2 rising edge.  The
+    source edge leads it by the delay of the reference buffer.
     """
-    time, (hold, div2, fb) = spice.read_wrdata(wrdata_path, len(PROBE_VECTORS))
+    time, (hold, div2, fb, ref) = spice.read_wrdata(wrdata_path, len(PROBE_VECTORS))
     level = 0.5 * vdd
     earliest = earliest_ns * 1e-9
     probe_release = earliest + PROBE_RELEASE
@@ -294,11 +304,15 @@ def align(wrdata_path, vdd, earliest_ns=4.0):
         raise ValueError(f"probe: {triggers.size} div2 edges between release and fb, expected 1")
     chain = fb_edges[0] - triggers[0]
     buffer = released[0] - probe_release
+    ref_edges = measure.crossings(time, ref, level, "rise")
+    if ref_edges.size != 1:
+        raise ValueError(f"probe: ref rises {ref_edges.size} times, expected once")
+    ref_delay = ref_edges[0] - (probe_release + PROBE_EDGE)
 
     free = div_edges[div_edges < released[0]]
     for index in range(1, free.size):
         if free[index] + chain >= earliest:
-            ref_start = free[index] + chain
+            ref_start = free[index] + chain - ref_delay
             release = 0.5 * (free[index - 1] + free[index]) - buffer
             return ref_start * 1e9, release * 1e9
     raise ValueError("probe: no free-running div2 edge late enough")

@@ -61,3 +61,23 @@ def test_refuses_missing_point():
     del partial[16, loop.UPPER]
     with pytest.raises(KeyError):
         loop.presets(partial, tank(8, loop.CENTRE))
+
+
+# tuning point
+def test_tuning_point_on_a_known_parabola():
+    curve = {v: 3.9e9 + 100e6 * v + 20e6 * v * v for v in (0.4, 0.85, 1.3)}
+    target = 3.9e9 + 100e6 * 0.7 + 20e6 * 0.49
+    assert loop.tuning_point(curve, target) == pytest.approx(0.7, abs=1e-6)
+
+
+def test_tuning_point_clamps_outside_the_band():
+    curve = {0.4: 3.95e9, 0.85: 4.0e9, 1.3: 4.05e9}
+    assert loop.tuning_point(curve, 3.9e9) == 0.4
+    assert loop.tuning_point(curve, 4.1e9) == 1.3
+
+
+def test_tuning_point_refuses_a_falling_or_garbled_curve():
+    with pytest.raises(ValueError):
+        loop.tuning_point({0.4: 4.05e9, 0.85: 4.0e9, 1.3: 3.95e9}, 4.0e9)
+    with pytest.raises(ValueError):
+        loop.tuning_point({0.4: 3.95e9, 0.85: float("nan"), 1.3: 4.05e9}, 4.0e9)

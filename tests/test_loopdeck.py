@@ -159,6 +159,15 @@ def test_loads_and_presets(files):
     assert tp > tn
 
 
+def test_further_presets(files):
+    deck = deck_of(files, presets={"xip.xosc.xcore.vb2": 1.4534, "xip.xosc.xcore.vb3": 1.1})
+    assert ".ic v(xip.xosc.xcore.vb2)=1.453400" in deck
+    assert ".ic v(xip.xosc.xcore.vb3)=1.100000" in deck
+    for bad in ({"xip.vb2 x": 1.0}, {"xip.vb2": 3.0}, {"xip.vb2": float("nan")}):
+        with pytest.raises(ValueError):
+            deck_of(files, presets=bad)
+
+
 def test_control_block(files):
     deck = deck_of(files, tstep_ps=4, stop_ns=300, wrdata="/tmp/x.data")
     control = deck[deck.index(".control"):deck.index(".endc")]
@@ -236,17 +245,19 @@ def test_missing_buffer_or_top_is_refused(files, tmp_path):
 def test_probe_deck_holds_the_reference_low(files):
     header, kit, netlists = files
     deck = loopdeck.probe_deck(header, netlists, 7, 6, 0.85, earliest_ns=4.0, kit=kit)
-    times, levels = pwl_points(element(deck, "vref"))
-    assert set(levels) == {"0"}
+    rises = edge_midpoints(element(deck, "vref"), rising=True)
+    assert rises == pytest.approx([6.5e-9], abs=1e-15)
+    assert edge_midpoints(element(deck, "vref"), rising=False).size == 0
     release = edge_midpoints(element(deck, "vhold"), rising=False)
     assert release[0] == pytest.approx(5e-9, abs=1e-15)
-    assert "tran 5p 6.5n 0 5p" in deck
-    assert "wrdata probe.data v(hold) v(xip.div2) v(xip.fb)" in deck
+    assert "tran 5p 7n 0 5p" in deck
+    assert "wrdata probe.data v(hold) v(xip.div2) v(xip.fb) v(xip.ref)" in deck
     assert element(deck, "xbuf_hold")[-1] == "sky130_fd_sc_hd__buf_2"
 
 
-def write_probe(path, div2_phase, buffer=80e-12, chain=60e-12, stop=6.5e-9):
-    """div2 at 2 GHz with a rising edge at div2_phase, hold released at 5 ns + buffer."""
+def write_probe(path, div2_phase, buffer=80e-12, chain=60e-12, ref_delay=70e-12, stop=7e-9):
+    """div2 at 2 GHz with a rising edge at div2_phase, hold released at 5 ns + buffer,
+    and ref rising ref_delay after the source edge at 6.5 ns."""
     time = np.arange(0.0, stop, 1e-12)
     period = 0.5e-9
     rises = div2_phase + period * np.arange(-1, int(stop / period) + 1)
@@ -255,19 +266,21 @@ def write_probe(path, div2_phase, buffer=80e-12, chain=60e-12, stop=6.5e-9):
     hold = np.interp(time, [0, released - 10e-12, released + 10e-12, stop], [1.8, 1.8, 0.0, 0.0])
     trigger = rises[rises > released][0]
     fb = square(time, [trigger + chain], width=2e-9, ramp=10e-12)
-    columns = [time, hold, time, div2, time, fb]
+    ref = square(time, [6.5e-9 + ref_delay], width=2e-9, ramp=30e-12)
+    columns = [time, hold, time, div2, time, fb, time, ref]
     np.savetxt(path, np.column_stack(columns))
     return rises
 
 
-@pytest.mark.parametrize("phase", [0.013e-9, 0.26e-9, 0.49e-9])
-def test_align_known_answer(tmp_path, phase):
+@pytest.mark.parametrize("phase, ref_delay", [(0.013e-9, 70e-12), (0.26e-9, 15e-12),
+                                              (0.49e-9, 130e-12)])
+def test_align_known_answer(tmp_path, phase, ref_delay):
     path = tmp_path / "probe.data"
-    rises = write_probe(path, phase, buffer=80e-12, chain=60e-12)
+    rises = write_probe(path, phase, buffer=80e-12, chain=60e-12, ref_delay=ref_delay)
     ref_start, release = loopdeck.align(str(path), 1.8, earliest_ns=4.0)
     expected = rises[rises + 60e-12 >= 4e-9][0]
-    assert ref_start * 1e-9 == pytest.approx(expected + 60e-12, abs=0.1e-12)
-    assert ref_start * 1e-9 - 4e-9 < 0.5e-9
+    assert ref_start * 1e-9 == pytest.approx(expected + 60e-12 - ref_delay, abs=0.1e-12)
+    assert ref_start * 1e-9 + ref_delay - 4e-9 < 0.5e-9
     # released midway between the two div2 edges before the trigger, less the buffer delay
     assert release * 1e-9 == pytest.approx(expected - 0.25e-9 - 80e-12, abs=0.1e-12)
 
@@ -275,15 +288,17 @@ def test_align_known_answer(tmp_path, phase):
 def test_align_refuses_bad_probes(tmp_path):
     path = tmp_path / "probe.data"
     write_probe(path, 0.1e-9)
-    time, hold, _, div2, _, fb = np.loadtxt(path, unpack=True)
-    flat = tmp_path / "flat.data"
-    np.savetxt(flat, np.column_stack([time, hold, time, div2, time, np.zeros_like(fb)]))
-    with pytest.raises(ValueError):
-        loopdeck.align(str(flat), 1.8)
-    never = tmp_path / "never.data"
-    np.savetxt(never, np.column_stack([time, np.full_like(hold, 1.8), time, div2, time, fb]))
-    with pytest.raises(ValueError):
-        loopdeck.align(str(never), 1.8)
+    time, hold, _, div2, _, fb, _, ref = np.loadtxt(path, unpack=True)
+    cases = {
+        "flat_fb": [hold, div2, np.zeros_like(fb), ref],
+        "never_released": [np.full_like(hold, 1.8), div2, fb, ref],
+        "no_ref": [hold, div2, fb, np.zeros_like(ref)],
+    }
+    for name, columns in cases.items():
+        broken = tmp_path / f"{name}.data"
+        np.savetxt(broken, np.column_stack([c for column in columns for c in (time, column)]))
+        with pytest.raises(ValueError):
+            loopdeck.align(str(broken), 1.8)
     with pytest.raises(spice.SimulationFailed):
         loopdeck.align(str(tmp_path / "missing.data"), 1.8)
 

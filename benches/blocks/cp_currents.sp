@@ -43,7 +43,6 @@ wrdata cp_currents.dat iu0 id0 iu6 id6 iu15 id15
 let mm0 = (iu0-id0)/(0.5*(iu0+id0))
 let mm6 = (iu6-id6)/(0.5*(iu6+id6))
 let mm15 = (iu15-id15)/(0.5*(iu15+id15))
-let vc = v(vsw)
 foreach c 0 6 15
   meas dc iu_$c find iu$c at=0.85
   meas dc id_$c find id$c at=0.85
@@ -54,6 +53,5 @@ foreach c 0 6 15
   meas dc idmin_$c min id$c from=0.395 to=1.305
   meas dc idmax_$c max id$c from=0.395 to=1.305
 end
-print iu0[0] iu0[20] iu0[120] iu0[140]
 .endc
 .end

@@ -55,7 +55,10 @@ def view_params(cell):
 def behavioural_presets(f_target):
     """Nearest bank code and the vctrl that puts it on target, by the view's own law."""
     p = view_params("osc")
-    law = lambda k: p["osc_f0"] / math.sqrt(1 + p["osc_cunit"] * k)  # noqa: E731
+
+    def law(code):
+        return p["osc_f0"] / math.sqrt(1 + p["osc_cunit"] * code)
+
     code = min(range(17), key=lambda k: abs(law(k) - f_target))
     kvco = p["osc_kvco"] * (law(code) / p["osc_fkvco"]) ** 3
     return code, p["osc_vc0"] + (f_target - law(code)) / kvco
@@ -64,7 +67,8 @@ def behavioural_presets(f_target):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("folder")
-    parser.add_argument("--header", default=os.environ.get("LOOP_HEADER", "/work/hdr/tt.spice"))
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"),
+                        required="SIGNOFF_HEADER" not in os.environ)
     parser.add_argument("--transistor", nargs="*", default=[])
     parser.add_argument("--code", type=int)
     parser.add_argument("--vctrl", type=float)
@@ -72,6 +76,8 @@ def main():
     parser.add_argument("--stop", type=float, default=500.0, help="ns")
     parser.add_argument("--step", type=float, default=100.0, help="ps")
     parser.add_argument("--name", default="loop")
+    parser.add_argument("--preset", nargs="*", default=[], metavar="NODE=VOLTS",
+                        help="further initial conditions, such as xip.xosc.xcore.vb2=1.45")
     args = parser.parse_args()
 
     unknown = set(args.transistor) - set(CELLS)
@@ -82,6 +88,11 @@ def main():
     if args.code is None:
         args.code, args.vctrl = behavioural_presets(loopdeck.N_DIVIDE * F_REF)
 
+    presets = {}
+    for item in args.preset:
+        node, _, volts = item.partition("=")
+        presets[node] = float(volts)
+
     folder = os.path.abspath(args.folder)
     files = netlists(args.transistor)
     vdd = loopdeck.header_vdd(args.header)
@@ -89,13 +100,13 @@ def main():
     # probe the free-running divider, then place the first reference edge
     probe = os.path.join(folder, args.name + "_probe.data")
     spice.run(loopdeck.probe_deck(args.header, files, args.code, args.icp, args.vctrl,
-                                  wrdata=probe), folder, args.name + "_probe")
+                                  wrdata=probe, presets=presets), folder, args.name + "_probe")
     ref_start, release = loopdeck.align(probe, vdd)
 
     data = os.path.join(folder, args.name + ".data")
     deck = loopdeck.loop_deck(args.header, files, args.code, args.icp, args.vctrl, f_ref=F_REF,
                               step_ps=args.step, stop_ns=args.stop, wrdata=data,
-                              ref_start_ns=ref_start, release_ns=release)
+                              ref_start_ns=ref_start, release_ns=release, presets=presets)
     started = time.time()
     spice.run(deck, folder, args.name)
     wall = time.time() - started

@@ -57,21 +57,25 @@ foreach ph 0 50 -50 200 -200
   end
 end
 
-* one dirty window: pd is released only for the reference edges of 55 to 67 ns
+* one dirty window: pd is released only for the reference edges of 55 to 67 ns,
+* which latch B records and presents from 67.5 ns
 alterparam pdtest=1
 alterparam phase=200
 reset
-tran 2p 100n
+tran 2p 116n
 let before = -99
 let during = -99
 let after = -99
+let afterb = -99
 meas tran before max v(ld) from=52n to=67n
 meas tran during min v(ld) from=68.5n to=83n
 meas tran after max v(ld) from=84.5n to=99n
-if before > -90 & during > -90 & after > -90
+meas tran afterb max v(ld) from=100.5n to=115n
+if before > -90 & during > -90 & after > -90 & afterb > -90
   echo "ld_window_before = $&before"
   echo "ld_window_read = $&during"
-  echo "ld_window_cleared = $&after"
+  echo "ld_window_cleared_a = $&after"
+  echo "ld_window_cleared_b = $&afterb"
 else
   echo "measure_failed = clear"
 end

@@ -81,6 +81,24 @@ echo "skew_updn_ps = $&skew_updn_ps"
 echo "delay_ref_up_ps = $&delay_ref_up_ps"
 echo "supply_ua = $&supply_ua"
 
+* lagging pulse at a 1 ns error on either side
+foreach ph 1000 -1000
+  alterparam phase=$ph
+  reset
+  tran 2p 15n
+  let vmid = 0.5*v(vdd)[0]
+  let upw = -1
+  let dnw = -1
+  meas tran upw trig v(up) val=$&vmid rise=2 targ v(up) val=$&vmid fall=2
+  meas tran dnw trig v(dn) val=$&vmid rise=2 targ v(dn) val=$&vmid fall=2
+  if upw > 0 & dnw > 0
+    let lag_ps = 1e12*min(upw, dnw)
+    echo "lagging_pulse_ps($ph) = $&lag_ps"
+  else
+    echo "measure_failed = $ph"
+  end
+end
+
 * average up minus down width per cycle against phase
 foreach ph -2000 -1500 -1000 -500 -200 -100 -50 -20 -10 0 10 20 50 100 200 500 1000 1500 2000
   alterparam phase=$ph

@@ -13,8 +13,9 @@
 
 .func lin(a)  {0.5*(1 + tanh((a - 0.5*v(vdd,vss))/tspc_width))}
 .func lst(a)  {0.5*(1 + tanh((a - 0.5)/0.05))}
-.param cs = 10f
-.param gs = {cs/tspc_tstate}
+.param cs     = 10f
+.param gs     = {cs/tspc_tstate}
+.param cedge  = {tspc_tedge/1k}
 
 * ----------------------------------------------------------------------------
 * Inputs and supply
@@ -24,18 +25,27 @@ cclk   clk   vss  {tspc_cin}
 chold  hold  vss  {tspc_cin}
 bidd   vdd   vss  i = {tspc_idd}
 
+* logic levels, 0 to 1
+blclk  lclk  vss  v = lin(v(clk,vss))
+blhold lhold vss  v = lin(v(hold,vss))
+bqm    qm    vss  v = lst(v(m,vss))
+bqs    qs    vss  v = lst(v(s,vss))
+
+* Both halves are also cleared while time is below 1 ps. Otherwise the
+* operating point settles the inverting loop at mid-level and the divider
+* never starts.
+bclear clear vss  v = v(lhold,vss) + 1 - min(time/1p, 1)
+
 * ----------------------------------------------------------------------------
 * Toggle flip-flop
 * ----------------------------------------------------------------------------
 
-* Both halves are also cleared at time 0. Otherwise the operating point
-* settles the inverting loop at mid-level and the divider never starts.
 * Hold clears master and slave, so the first rising clk edge after release
 * drives out high.
-bm     vss  m    i = {gs}*((1 - lin(v(clk,vss)))*(1 - lin(v(hold,vss)))*(1 - lst(v(s,vss)) - v(m,vss))
-+                    - (lin(v(hold,vss)) + (1 - min(time/1p, 1)))*v(m,vss))
-bs     vss  s    i = {gs}*(lin(v(clk,vss))*(1 - lin(v(hold,vss)))*(lst(v(m,vss)) - v(s,vss))
-+                    - (lin(v(hold,vss)) + (1 - min(time/1p, 1)))*v(s,vss))
+bm     vss  m    i = {gs}*((1 - v(lclk,vss))*(1 - v(lhold,vss))*(1 - v(qs,vss) - v(m,vss))
++                    - v(clear,vss)*v(m,vss))
+bs     vss  s    i = {gs}*(v(lclk,vss)*(1 - v(lhold,vss))*(v(qm,vss) - v(s,vss))
++                    - v(clear,vss)*v(s,vss))
 cmt    m    vss  {cs}
 cst    s    vss  {cs}
 rm     m    vss  1g
@@ -45,12 +55,12 @@ rs     s    vss  1g
 * Outputs
 * ----------------------------------------------------------------------------
 
-boi    oi   vss  v = v(vdd,vss)*lst(v(s,vss))
-bbi    bi   vss  v = v(vdd,vss)*(1 - lst(v(s,vss)))
+boi    oi   vss  v = v(vdd,vss)*v(qs,vss)
+bbi    bi   vss  v = v(vdd,vss)*(1 - v(qs,vss))
 roi    oi   of   1k
 rbi    bi   bf   1k
-cof    of   vss  {tspc_tedge/1k}
-cbf    bf   vss  {tspc_tedge/1k}
+cof    of   vss  {cedge}
+cbf    bf   vss  {cedge}
 eout   oo   vss  of   vss  1
 eoutb  bo   vss  bf   vss  1
 rout   oo   out  {tspc_rout}

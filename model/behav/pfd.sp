@@ -15,10 +15,11 @@
 
 .func lin(a)  {0.5*(1 + tanh((a - 0.5*v(vdd,vss))/pfd_width))}
 .func lst(a)  {0.5*(1 + tanh((a - 0.5)/0.05))}
-.param cs = 10f
-.param gs = {cs/pfd_tstate}
-.param ireset  = {cs*0.5/(pfd_treset - 6*pfd_tstate)}
+.param cs      = 10f
+.param gs      = {cs/pfd_tstate}
+.param ireset  = {cs*0.5/(pfd_treset - 0.6*pfd_tstate)}
 .param iwindow = {cs*0.5/pfd_twindow}
+.param cedge   = {pfd_tedge/1k}
 
 * ----------------------------------------------------------------------------
 * Inputs and supply
@@ -28,7 +29,24 @@ cref   ref    vss  {pfd_cin}
 cfb    fb     vss  {pfd_cin}
 cclr   ldclr  vss  {pfd_cin}
 cpd    pd     vss  {pfd_cin}
-bidd   vdd    vss  i = {pfd_idd}*(1 - lin(v(pd,vss)))
+bidd   vdd    vss  i = {pfd_idd}*(1 - v(lpd,vss))
+
+* logic levels, 0 to 1
+blref  lref   vss  v = lin(v(ref,vss))
+blfb   lfb    vss  v = lin(v(fb,vss))
+blpd   lpd    vss  v = lin(v(pd,vss))
+blclr  lclr   vss  v = lin(v(ldclr,vss))
+bqu    qu     vss  v = lst(v(su,vss))
+bqd    qd     vss  v = lst(v(sd,vss))
+bqr    qr     vss  v = lst(v(rd,vss))
+bqw    qw     vss  v = lst(v(xw,vss))
+bql    ql     vss  v = lst(v(lq,vss))
+bboth  both   vss  v = v(qu,vss)*v(qd,vss)
+bdiff  diff   vss  v = v(qu,vss) + v(qd,vss) - 2*v(both,vss)
+
+* Every state is cleared while time is below 1 ps, so the operating point
+* starts from a defined state.
+bstart start  vss  v = 1 - min(time/1p, 1)
 
 * ----------------------------------------------------------------------------
 * Up and down flip-flops
@@ -36,10 +54,14 @@ bidd   vdd    vss  i = {pfd_idd}*(1 - lin(v(pd,vss)))
 
 * Each is a master-slave pair with D tied high. Reset clears both halves,
 * so an edge that arrives during reset is lost as in the real cell.
-bmu    vss  mu   i = {gs}*((1 - lin(v(ref,vss)))*(1 - lst(v(rd,vss)))*(1 - v(mu,vss)) - lst(v(rd,vss))*v(mu,vss))
-bsu    vss  su   i = {gs}*(lin(v(ref,vss))*(1 - lst(v(rd,vss)))*(lst(v(mu,vss)) - v(su,vss)) - (lst(v(rd,vss)) + 1 - min(time/1p, 1))*v(su,vss))
-bmd    vss  md   i = {gs}*((1 - lin(v(fb,vss)))*(1 - lst(v(rd,vss)))*(1 - v(md,vss)) - lst(v(rd,vss))*v(md,vss))
-bsd    vss  sd   i = {gs}*(lin(v(fb,vss))*(1 - lst(v(rd,vss)))*(lst(v(md,vss)) - v(sd,vss)) - (lst(v(rd,vss)) + 1 - min(time/1p, 1))*v(sd,vss))
+bmu    vss  mu   i = {gs}*((1 - v(lref,vss))*(1 - v(qr,vss))*(1 - v(mu,vss)) - v(qr,vss)*v(mu,vss))
+bsu    vss  su   i = {gs}*(v(lref,vss)*(1 - v(qr,vss))*(v(qu_m,vss) - v(su,vss))
++                    - (v(qr,vss) + v(start,vss))*v(su,vss))
+bmd    vss  md   i = {gs}*((1 - v(lfb,vss))*(1 - v(qr,vss))*(1 - v(md,vss)) - v(qr,vss)*v(md,vss))
+bsd    vss  sd   i = {gs}*(v(lfb,vss)*(1 - v(qr,vss))*(v(qd_m,vss) - v(sd,vss))
++                    - (v(qr,vss) + v(start,vss))*v(sd,vss))
+bqum   qu_m vss  v = lst(v(mu,vss))
+bqdm   qd_m vss  v = lst(v(md,vss))
 cmu    mu   vss  {cs}
 csu    su   vss  {cs}
 cmd    md   vss  {cs}
@@ -53,9 +75,14 @@ rsd    sd   vss  1g
 * Reset delay
 * ----------------------------------------------------------------------------
 
-* A ramp rather than an RC, so reset releases within a few ps of clearing.
-brd    vss  rd   i = lst(v(su,vss))*lst(v(sd,vss))*{ireset}*(1.2 - v(rd,vss))/1.2
-+                    - (1 - lst(v(su,vss))*lst(v(sd,vss)))*{gs}*v(rd,vss) + {gs}*lin(v(pd,vss))*(1 - v(rd,vss))
+* The delay is a ramp. Once past mid-level the reset latches and holds
+* until every flip-flop state is below 0.05, so it never releases a master
+* half-cleared.
+bdone  done vss  v = (1 - lst(10*v(mu,vss)))*(1 - lst(10*v(su,vss)))*(1 - lst(10*v(md,vss)))
++                    *(1 - lst(10*v(sd,vss)))
+brd    vss  rd   i = v(both,vss)*{ireset}*(1.2 - v(rd,vss))/1.2
++                    + {gs}*v(qr,vss)*(1 - v(done,vss))*(1 - v(rd,vss))
++                    - (1 - v(both,vss))*v(done,vss)*{gs}*v(rd,vss) + {gs}*v(lpd,vss)*(1 - v(rd,vss))
 crd    rd   vss  {cs}
 rrd    rd   vss  1g
 
@@ -63,18 +90,16 @@ rrd    rd   vss  1g
 * Lock window
 * ----------------------------------------------------------------------------
 
-bxw    vss  xw   i = (lst(v(su,vss)) + lst(v(sd,vss)) - 2*lst(v(su,vss))*lst(v(sd,vss)))*{iwindow}*(1.2 - v(xw,vss))/1.2
-+                    - (1 - lst(v(su,vss)) - lst(v(sd,vss)) + 2*lst(v(su,vss))*lst(v(sd,vss)))*{gs}*v(xw,vss)
+bxw    vss  xw   i = v(diff,vss)*{iwindow}*(1.2 - v(xw,vss))/1.2 - (1 - v(diff,vss))*{gs}*v(xw,vss)
 cxw    xw   vss  {cs}
 rxw    xw   vss  1g
 
-* clear pulse on either ldclr edge
-blc    lci  vss  v = lin(v(ldclr,vss))
-rlc    lci  lcd  3k
+* clear pulse on either ldclr edge, set wins
+rlc    lclr lcd  3k
 clc    lcd  vss  10f
-bld    vss  lq   i = {gs}*(lst(v(xw,vss))*(1 - v(lq,vss))
-+                    - (1 - lst(v(xw,vss)))*0.5*(1 + tanh((abs(v(lci,vss) - v(lcd,vss)) - 0.25)/0.05))*v(lq,vss)
-+                    - lin(v(pd,vss))*v(lq,vss))
+bedge  edge vss  v = 0.5*(1 + tanh((abs(v(lclr,vss) - v(lcd,vss)) - 0.25)/0.05))
+bld    vss  lq   i = {gs}*(v(qw,vss)*(1 - v(lq,vss))
++                    - ((1 - v(qw,vss))*v(edge,vss) + v(lpd,vss))*v(lq,vss))
 clq    lq   vss  {cs}
 rlq    lq   vss  1g
 
@@ -82,21 +107,21 @@ rlq    lq   vss  1g
 * Outputs
 * ----------------------------------------------------------------------------
 
-bupi   upi  vss  v = v(vdd,vss)*lst(v(su,vss))
-bubi   ubi  vss  v = v(vdd,vss)*(1 - lst(v(su,vss)))
-bdni   dni  vss  v = v(vdd,vss)*lst(v(sd,vss))
-bdbi   dbi  vss  v = v(vdd,vss)*(1 - lst(v(sd,vss)))
-bldi   ldi  vss  v = v(vdd,vss)*lst(v(lq,vss))
+bupi   upi  vss  v = v(vdd,vss)*v(qu,vss)
+bubi   ubi  vss  v = v(vdd,vss)*(1 - v(qu,vss))
+bdni   dni  vss  v = v(vdd,vss)*v(qd,vss)
+bdbi   dbi  vss  v = v(vdd,vss)*(1 - v(qd,vss))
+bldi   ldi  vss  v = v(vdd,vss)*v(ql,vss)
 rupi   upi  upf  1k
 rubi   ubi  ubf  1k
 rdni   dni  dnf  1k
 rdbi   dbi  dbf  1k
 rldi   ldi  ldf  1k
-cupf   upf  vss  {pfd_tedge/1k}
-cubf   ubf  vss  {pfd_tedge/1k}
-cdnf   dnf  vss  {pfd_tedge/1k}
-cdbf   dbf  vss  {pfd_tedge/1k}
-cldf   ldf  vss  {pfd_tedge/1k}
+cupf   upf  vss  {cedge}
+cubf   ubf  vss  {cedge}
+cdnf   dnf  vss  {cedge}
+cdbf   dbf  vss  {cedge}
+cldf   ldf  vss  {cedge}
 eup    upo  vss  upf  vss  1
 eub    ubo  vss  ubf  vss  1
 edn    dno  vss  dnf  vss  1

@@ -1,0 +1,131 @@
+Oscillator
+==========
+
+1 Design
+--------
+
+The oscillator (osc) is a complementary cross-coupled LC oscillator made of
+three leaf cells: the core (vco), the 16-unit capacitor bank (bank) and the
+coil model (coil). An NMOS tail mirrored 26:1 from the 100 uA bias sets about
+3 mA. The tank is 1 nH with Q = 10 at 4 GHz, tuned by a fixed MIM capacitor,
+the bank and a four-segment MOS varactor on vctrl. Raising vctrl raises the
+frequency, and switching a bank unit in lowers it.
+
+The coil's centre tap is left open in osc. The complementary pair sets the
+tank common mode, so no current flows through the tap.
+
+The ports of the cells are listed in the following table.
+
+=========  ==========================================================  ================================
+cell       ports                                                       notes
+=========  ==========================================================  ================================
+coil       tp tn ct                                                    substrate returned to ground
+vco        tp tn vctrl ibias pd vdd vss                                pd high turns the tail off
+bank       tp tn b0 ... b15 vdd vss                                    b_i high puts a unit in
+osc        tp tn vctrl b0 ... b15 ibias pd vdd vss                     vco, bank and coil
+=========  ==========================================================  ================================
+
+2 Sizes
+-------
+
+The key devices are listed in the following table.
+
+=====================  =======================================  ==============================================
+element                size                                     reason
+=====================  =======================================  ==============================================
+NMOS pair              nfet_01v8_lvt 60/0.15 um, 30 fingers     LVT leaves the tail 0.24 V at ss (code 16)
+PMOS pair              pfet_01v8 160/0.15 um, 80 fingers        common mode near mid-supply at 3 mA
+tail, diode            nfet_01v8 104/0.25 and 4/0.25 um         26:1 mirror, short L for headroom
+fixed capacitor        MIM 20.5 x 20.5 um, tp to tn             brings the centre of the bank to 3.93 GHz
+varactor segments      nfet_01v8 40, 18, 18, 40 um, L 0.5 um    gates biased at 1.8, 1.45, 1.1 and 0.75 V
+coupling capacitors    MIM 14 x 14 um, one per gate             gate bias restored through about 10 kOhm
+bank unit              2 x MIM 6.85 x 6.85 um, LVT 22/0.15 um   step 0.51 of a band at tt
+bank bias resistors    res_high_po 0.35 x 40 um                 off switch reverse biased by the supply
+=====================  =======================================  ==============================================
+
+The varactor is split in four segments, each AC coupled to the tank and
+biased 0.35 V apart from a res_high_po ladder, with the sources and drains
+on vctrl. A single bias point gives a C-V step a few hundred millivolts wide,
+so the sum of four staggered steps is needed to tune near linearly over
+vctrl 0.4 to 1.3 V. The outer segments are wider than the inner ones to
+hold the gain up at both ends of the range.
+
+The cell contains 66 transistors: 18 in the core and 48 in the bank.
+
+3 Measured figures
+------------------
+
+Every figure below is from a schematic simulation. The sign-off bench is
+benches/vco.py, which loads the tank with div2_cml and drv (100 Ohm and
+300 fF per side). The block benches in benches/blocks/ load each side with
+20 fF as an estimate of the same cells.
+
+The tuning table at tt from benches/vco.py follows.
+
+======  ==============  ===============  ==============
+code    vctrl 0.4 V     vctrl 0.85 V     vctrl 1.3 V
+======  ==============  ===============  ==============
+0       4.3289 GHz      4.3948 GHz       4.4593 GHz
+8       3.8772 GHz      3.9258 GHz       3.9756 GHz
+16      3.5303 GHz      3.5672 GHz       3.6060 GHz
+======  ==============  ===============  ==============
+
+The bench figures per corner follow.
+
+==============================  ========  ========  ========
+figure (benches/vco.py)         tt        ss        ff
+==============================  ========  ========  ========
+cover_low_ghz                   3.5303    3.3375    3.7312
+cover_high_ghz                  4.4593    4.2509    4.6699
+overlap_min_pct                 48.61     40.06     55.25
+law_margin_pct                  22.06     17.52     22.38
+band / 0.9 V at code 0, MHz/V   144.8     126.8     162.4
+band / 0.9 V at code 8, MHz/V   109.3     94.7      124.3
+band / 0.9 V at code 16, MHz/V  84.1      71.6      97.8
+run time (two ngspice)          4.0 min   4.5 min   4.5 min
+==============================  ========  ========  ========
+
+The gain at band centre and its spread over +-0.4 band, from
+benches/blocks/osc_kvco.sp at tt (eleven vctrl points, 0.09 V apart), are
+given in the following table.
+
+======  ===================  ======================
+code    gain at centre       spread over +-0.4 band
+======  ===================  ======================
+0       155.4 MHz/V          -13.2 % to +1.5 %
+8       113.0 MHz/V          -6.6 % to +8.0 %
+16      85.1 MHz/V           -7.8 % to +12.2 %
+======  ===================  ======================
+
+The gain is within +-8 % at code 8 only. At code 0 the large tank swing
+spreads every segment's step and the gain falls at the upper end, and at
+code 16 the small swing leaves a ripple between segments.
+
+The supply current from benches/blocks/osc_tune.sp is 3.09 mA at tt
+(code 8, vctrl 0.85 V), 3.30 mA at ss and 2.97 mA at ff. The tank swing at
+code 16 falls to 0.57 V peak differential at ss, against 0.73 V at tt.
+
+Start-up was checked by benches/blocks/osc_startup.sp at ss (105 C, 1.71 V)
+at code 16, the lowest tank resistance, with a 20 mV kick. The tank holds
+0.30 V peak differential at 60 uA bias (2.0 mA supply) and decays at 30 uA.
+At 40 uA it still swings 0.12 V after 20 ns but is slowly falling, so
+the start-up margin in tail current is about 1.7 to 2.5.
+
+The capacitance seen on vctrl, from benches/blocks/osc_vctrl_cap.sp at tt
+(code 8), is 1.02, 0.70 and 0.35 pF at vctrl 0.4, 0.85 and 1.3 V at the
+idle operating point (small signal at 1 MHz), and 0.50 pF while oscillating
+(charge drawn by a 100 mV ramp from 0.8 V, less that of a run without the
+ramp). It belongs in the filter's C2.
+
+4 Open points
+-------------
+
+The gain spread exceeds +-8 % at codes 0 and 16. The capacitance on vctrl
+depends on vctrl and on whether the tank oscillates (0.35 to 1.02 pF idle,
+0.50 pF oscillating at 0.85 V), so the filter's C2 should be checked against
+both.
+
+The band search once found no bracket in three steps when read slips of
+alternating sign met a code centre within a count of the target (246 MHz at
+tt). The search now takes a count within one LSB of the window as a bracket,
+and law_margin_pct covers count phases and read slips together.
