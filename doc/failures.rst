@@ -349,7 +349,6 @@ Nearest-edge search with one feedback edge
 7 Behavioural views and loop deck
 =================================
 
-
 1. Dividers stuck at mid-level
 ------------------------------
 
@@ -382,8 +381,11 @@ tail of the loop's zero left 16 ps at the end of 0.5 us. The deck builder
 now runs a short probe with the reference held low and a late release,
 reads the div2 edges, the hold buffer delay and the chain delay, and places
 the first reference edge one chain delay after a div2 rising edge, with the
-release midway between that edge and the one before it. The first error is
-now 12 to 14 ps and the behavioural loop ends at 10.7 ps.
+release midway between that edge and the one before it. The first error
+fell to 12 to 14 ps, and the behavioural loop ended at 10.7 ps. The probe
+also measures the delay of refclk, because the transistor refclk is 70 ps
+slower than the view and put the first error back at 83 ps. With it the
+first error is 1 to 4 ps in every run.
 
 4. Transistor PFD: static offset of 30 ps
 -----------------------------------------
@@ -419,9 +421,14 @@ dn overlap at 147 ps (block deck, tt, model view).
 After the div2_tspc output stage was doubled, the pfd swap (run 8 of
 behav_swaps.rst, tt) still missed, with fb now 27 to 29 ps late. A block
 deck of the transistor pfd into the transistor cp with aligned inputs
-gives a net down charge of 15.6 to 20.7 fC a reference cycle, and dn
-8 ps wider than up. The offset lies in the pfd and cp cells, and the pfd
-stays out of the cumulative set.
+gives a net down charge of 10.5 to 21 fC a reference cycle over vctrl 0.4
+to 1.3 V, and dn 8 to 13 ps wider than up. The pfd stayed out of the
+cumulative set until the oscillator swap. A later revision of the pfd
+widens up against dn, and with it and every block a transistor cell
+(run 11b, vctrl 0.57 V) the loop held below 1 ps. With that revision and
+the model oscillator at vctrl 0.845 V (run 8b) fb settles 7.5 to 9 ps
+late, and phase_error_ps is 9.1 ps. The pump charge on the block deck
+still moves by 10 fC over vctrl 0.4 to 1.3 V.
 
 7. Oscillator preset off by 5 MHz
 ---------------------------------
@@ -433,6 +440,26 @@ vctrl preset it gave (0.6689 V) ran at 4.0051 GHz, because the varactor's
 gain falls to 107 MHz/V below 0.85 V. benches/blocks/loop_osc.py now makes
 that check run and corrects the preset by the secant through the nearer
 point, giving 0.6217 V.
+
+8. Transistor oscillator drifts for 200 ns after the start
+----------------------------------------------------------
+
+The oscillator swap (run 10 of behav_swaps.rst, tt) ended at 40.8 ps with
+the preset from a 12 ns oscillator deck, and at 24.9 ps with the preset
+corrected by a check run. In both the error was still shrinking at 0.5 us
+and vctrl settled 30 to 60 mV below the preset. A 200 ns oscillator deck
+(code 6, vctrl fed through the loop filter, tt, transistor view) shows
+why: the varactor bias ladder of the vco (vb2 to vb4 and the gate nodes
+g2 to g4) settles with a time constant of about 60 ns, and the swing on
+the varactors pulls vb2 from 1.52 V to 1.45 V, so the frequency rises by
+7 MHz over the first 200 ns. The loop tracks that ramp with a lagging
+phase, and vz, which must end about 40 mV below the preset, moves only
+about 34 mV/us at 20 ps of error. The same drift will follow every wake
+from standby. The oscillator deck now feeds vctrl through the loop filter
+(the swing on vctrl moved the frequency by 2.5 MHz), the loop deck takes
+further ``.ic`` presets, and the swap run presets the ladder nodes to
+their settled values from a 240 ns oscillator deck at vctrl 0.5575 V
+(3.9999 GHz over 210 to 240 ns).
 
 8 Whole transistor loop
 =======================

@@ -69,14 +69,18 @@ first fb edge falls depends on the oscillator's phase. The probe reads the
 free-running div2 edges, the hold buffer delay, the delay from div2 to fb
 and the refclk delay, and align() places the first reference edge so that
 it reaches the PFD one chain delay after a div2 rising edge. The step then
-comes at 20 ns. benches/blocks/loop_run.py runs the probe and the loop for
-any set of transistor cells, and benches/blocks/loop_osc.py derives the
-bank code and vctrl preset from the oscillator's own frequency.
+comes at 20 ns. Further ``.ic`` presets can be given for slow internal
+nodes. benches/blocks/loop_run.py runs the probe and the loop for any set
+of transistor cells, and benches/blocks/loop_osc.py derives the bank code
+and vctrl preset from the oscillator's own frequency, with the loop's
+loads and the filter on vctrl. Its ``--settle`` run gives the settled
+frequency and the levels of named nodes after 240 ns, because the vco's
+varactor bias ladder takes about 200 ns to settle.
 
 3. Results
 ----------
 
-All runs below are the loop deck at tt (/work/hdr/tt.spice), 250 MHz
+All runs below are the loop deck at tt (the tt model header that signoff writes for its tt corner), 250 MHz
 reference, 100 ps step, 0.5 us, 5 ps maximum step, with the listed cells
 as transistors and the rest as model views.
 
@@ -98,4 +102,8 @@ The linear third-order model (model/loopdyn.py, same R, C1, C2 + varactor,
 275 uA, 110 MHz/V) leaves +5.2 to +6 ps at 300 to 400 ns after a 100 ps
 step, on the side of the overshoot.
 
-The swaps are recorded in behav_swaps.rst.
+With every block a transistor cell (bank code 6, vctrl 0.5575 V and the
+ladder presets from a 240 ns oscillator deck, pump code 6), the loop
+reaches +38 ps 85 ns after the step, settles within 2.4 ps from 184 ns,
+and ends with phase_error_ps of 0.85 ps and power_mw of 24.1 mW, in
+1365 s of CPU. The swaps that led there are recorded in behav_swaps.rst.

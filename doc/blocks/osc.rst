@@ -60,30 +60,35 @@ benches/vco.py, which loads the tank with div2_cml and drv (100 Ohm and
 300 fF per side). The block benches in benches/blocks/ load each side with
 20 fF as an estimate of the same cells.
 
-The tuning table at tt from benches/vco.py follows.
+The tuning table at tt from benches/vco.py in the CI sign-off run follows.
 
 ======  ==============  ===============  ==============
 code    vctrl 0.4 V     vctrl 0.85 V     vctrl 1.3 V
 ======  ==============  ===============  ==============
-0       4.3289 GHz      4.3948 GHz       4.4593 GHz
-8       3.8772 GHz      3.9258 GHz       3.9756 GHz
-16      3.5303 GHz      3.5672 GHz       3.6060 GHz
+0       4.3438 GHz      4.4097 GHz       4.4766 GHz
+8       3.8778 GHz      3.9256 GHz       3.9761 GHz
+16      3.5244 GHz      3.5598 GHz       3.5981 GHz
 ======  ==============  ===============  ==============
 
-The bench figures per corner follow.
+The bench figures per corner follow, from the vco bench of the CI sign-off
+run (signoff run, schematic).
 
 ==============================  ========  ========  ========
 figure (benches/vco.py)         tt        ss        ff
 ==============================  ========  ========  ========
-cover_low_ghz                   3.5303    3.3375    3.7312
-cover_high_ghz                  4.4593    4.2509    4.6699
-overlap_min_pct                 48.61     40.06     55.25
-law_margin_pct                  22.06     17.52     22.38
-band / 0.9 V at code 0, MHz/V   144.8     126.8     162.4
-band / 0.9 V at code 8, MHz/V   109.3     94.7      124.3
-band / 0.9 V at code 16, MHz/V  84.1      71.6      97.8
-run time (two ngspice)          4.0 min   4.5 min   4.5 min
+cover_low_ghz                   3.5243    3.3311    3.7294
+cover_high_ghz                  4.4766    4.2698    4.6871
+overlap_min_pct                 46.91     38.91     54.37
+law_margin_pct                  16.57     15.18     16.17
+band / 0.9 V at code 0, MHz/V   147.5     130.9     163.9
+band / 0.9 V at code 8, MHz/V   109.2     94.9      124.1
+band / 0.9 V at code 16, MHz/V  82.0      69.9      96.3
 ==============================  ========  ========  ========
+
+law_margin_pct covers every reference from 244 to 256 MHz in 0.25 MHz
+steps, four count phases and five patterns of synchroniser read slips.
+The bench took 4.0 to 4.5 minutes a corner with two ngspice runs at once
+in the oscillator's own design runs.
 
 The gain at band centre and its spread over +-0.4 band, from
 benches/blocks/osc_kvco.sp at tt (eleven vctrl points, 0.09 V apart), are

@@ -97,28 +97,31 @@ The PFD has 108 transistors and the reference buffer 4.
 ---------
 
 The figures below come from schematic runs of the benches in benches/blocks
-at the tt, ss and ff headers. Each output of the PFD carries 10 fF of pump
+at the tt, ss and ff headers. The pfd_transfer and pfd_lock rows were rerun
+after the dn and dnb drivers were made 1.75 times wider (7/3.5 um), and the
+other rows come from the cell before that change. Each output of the PFD carries 10 fF of pump
 gate and a 10 fF wire estimate, ld carries 5 fF, and ref and fb come from
 sources with 50 ohm and 40 ps edges at 250 MHz.
 
 ================================================  =============  =========  =========  =========
 Figure                                            Bench          tt         ss         ff
 ================================================  =============  =========  =========  =========
-overlap pulse at zero phase, up (ps)              pfd_transfer   142.9      192.9      108.4
-lagging pulse, dn lagging by 1 ns (ps)            pfd_transfer   118.0      158.6      86.0
-lagging pulse, up lagging by 1 ns (ps)            pfd_transfer   140.6      187.6      105.1
-width difference at 10 ps error (ps)              pfd_transfer   13.6       12.8       14.4
-width difference at 50 ps error (ps)              pfd_transfer   67.2       67.0       67.8
-width difference at 200 ps error (ps)             pfd_transfer   233.0      238.5      230.4
-width difference at 2 ns error (ps)               pfd_transfer   2034       2045       2029
-up to upb crossing skew, rising up (ps)           pfd_transfer   14.0       20.7       8.0
-ref to up delay (ps)                              pfd_transfer   220        287        176
-supply current at 250 MHz, zero phase (uA)        pfd_transfer   100.4      98.4       103.1
+overlap pulse at zero phase, up (ps)              pfd_transfer   143.1      193.1      108.5
+overlap pulse at zero phase, dn (ps)              pfd_transfer   121.5      161.8      86.7
+lagging pulse, dn lagging by 1 ns (ps)            pfd_transfer   73.9       105.3      no value
+lagging pulse, up lagging by 1 ns (ps)            pfd_transfer   140.6      187.5      105.1
+width difference at 0 ps error (ps)               pfd_transfer   20.1       29.8       20.7
+width difference at 50 ps error (ps)              pfd_transfer   96.5       104.8      114.5
+width difference at -50 ps error (ps)             pfd_transfer   -56.1      -49.7      -56.4
+width difference at 2 ns error (ps)               pfd_transfer   2083       2104       2087
+up and dn rising skew (ps)                        pfd_transfer   22.3       27.5       20.4
+ref to up delay (ps)                              pfd_transfer   220        287        175
+supply current at 250 MHz, zero phase (uA)        pfd_transfer   103.1      101.4      106.4
 up duty, fb at 240 MHz (%)                        pfd_freq       42.0       42.2       44.8
 dn duty, fb at 240 MHz (%)                        pfd_freq       3.3        4.5        2.2
 dn duty, fb at 260 MHz (%)                        pfd_freq       42.9       40.8       45.5
 ld peak at 0 and 50 ps, either sign (V)           pfd_lock       0.002      0.095      0.002
-ld minimum at 200 ps, either sign (V)             pfd_lock       1.58       1.54       1.50
+ld minimum at 200 ps, either sign (V)             pfd_lock       1.57       1.54       1.50
 ld in the window read after one dirty window (V)  pfd_lock       1.80       1.71       1.89
 ld after latch A, then B, were cleared (V)        pfd_lock       0.000      0.000      0.000
 up and dn peak with pd high (uV)                  pfd_pd         6.4        9.7        5.0
@@ -130,27 +133,33 @@ refclk supply current, 244 to 256 MHz (uA)        refclk_buffer  22.6-23.7  22.0
 ================================================  =============  =========  =========  =========
 
 The transfer characteristic is monotonic from -2 ns to +2 ns with no dead
-zone at any corner. Its slope is 1.3 to 1.45 within ±50 ps and falls to 1.0
-beyond about 200 ps, where the width difference exceeds the phase error by
-a constant 19 to 45 ps. The dirty threshold lies between 90 and 125 ps at
-tt, 125 and 175 ps at ss, and 75 and 90 ps at ff (probe runs in the run
-folder, positive and negative errors, same circuit).
+zone at any corner. Its slope is about 1.5 within 50 ps of zero and 1.0
+beyond about 200 ps. The dirty threshold lay between 90 and 125 ps at tt,
+125 and 175 ps at ss, and 75 and 90 ps at ff in probe runs made before the
+driver change, which were not repeated.
 
 5 Known issues
 --------------
 
-The gain near zero phase is about a third above the ideal at every corner,
-because the NOR resets sooner when one input has long been low than when
-both fall together. The loop model should take the slope at zero from
-pfd_transfer rather than assume unity. The lagging pulse is shorter when dn
-lags than when up lags, because yd drives the PMOS next to the NOR output,
-and at ff it falls to 86 ps. The overlap pulse at zero phase, which is
-the one that matters in lock, stays inside 100 to 200 ps, with about 4 %
-margin at ss.
+The dn and dnb drivers are 1.75 times wider than up and upb, so that the
+pump's net charge is zero within 7 ps of zero phase error with the real pump
+loads (benches/blocks/pump_offset.sp at tt, ss and ff). With the equal 20 fF
+loads of pfd_transfer this shows as a 20 to 30 ps wider up pulse at zero
+phase, and the lagging dn pulse falls to 74 ps at tt. At ff the measure of
+the lagging dn pulse found no pulse above mid-supply, so it gave no value.
+The lagging pulse is shorter when dn lags than when up lags, because yd
+drives the PMOS next to the NOR output. The dead-zone target of 100 ps for a
+lagging pulse is therefore missed on the dn side, and the transfer is still
+monotonic through zero at every corner.
+
+The gain near zero phase is above the ideal at every corner, because the
+NOR resets sooner when one input has long been low than when both fall
+together. The loop model should take the slope at zero from pfd_transfer
+rather than assume unity.
 
 When both latches are dirty, ld dips to about 1.5 V at each ldclr edge
-while the select changes. ld is sampled a
-full logic cycle later, so the dip is harmless.
+while the select changes. ld is sampled a full logic cycle later, so the
+dip is harmless.
 
 The benches drive ldclr 0.5 ns after a reference edge. No mismatch run and no
 run at the crossed corners (slow and cold, fast and hot at low supply) has

@@ -30,22 +30,22 @@
 * ----------------------------------------------------------------------------
 
 cvar   vctrl  vss  {osc_cvar}
-cb0     b0     vss  {osc_cbit}
-cb1     b1     vss  {osc_cbit}
-cb2     b2     vss  {osc_cbit}
-cb3     b3     vss  {osc_cbit}
-cb4     b4     vss  {osc_cbit}
-cb5     b5     vss  {osc_cbit}
-cb6     b6     vss  {osc_cbit}
-cb7     b7     vss  {osc_cbit}
-cb8     b8     vss  {osc_cbit}
-cb9     b9     vss  {osc_cbit}
-cb10    b10    vss  {osc_cbit}
-cb11    b11    vss  {osc_cbit}
-cb12    b12    vss  {osc_cbit}
-cb13    b13    vss  {osc_cbit}
-cb14    b14    vss  {osc_cbit}
-cb15    b15    vss  {osc_cbit}
+cb0    b0     vss  {osc_cbit}
+cb1    b1     vss  {osc_cbit}
+cb2    b2     vss  {osc_cbit}
+cb3    b3     vss  {osc_cbit}
+cb4    b4     vss  {osc_cbit}
+cb5    b5     vss  {osc_cbit}
+cb6    b6     vss  {osc_cbit}
+cb7    b7     vss  {osc_cbit}
+cb8    b8     vss  {osc_cbit}
+cb9    b9     vss  {osc_cbit}
+cb10   b10    vss  {osc_cbit}
+cb11   b11    vss  {osc_cbit}
+cb12   b12    vss  {osc_cbit}
+cb13   b13    vss  {osc_cbit}
+cb14   b14    vss  {osc_cbit}
+cb15   b15    vss  {osc_cbit}
 cpd    pd     vss  2f
 rbias  ibias  vss  {osc_rbias}
 bidd   vdd    vss  i = {osc_idd}*(1 - lin(v(pd,vss)))

@@ -37,7 +37,45 @@ The blocks and their files are listed in the following table.
 
 ## 2 Results
 
-RESULTS_TABLE
+All figures below come from the CI run of this revision (`make test`, which runs `signoff run signoff/swathclock.toml -j 8`), on the schematic view with junction areas and estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout. The verdict of that run was `SIGNOFF OPEN`: 8 of the 20 binding items were met and every other one is listed in `signoff/pending`.
+
+The rows of the specification that are measured so far are given in the following table.
+
+| row | figure (bench) | limit | tt | ss | ff | status |
+|---|---|---|---|---|---|---|
+| range_low | vco.cover_low_ghz | at most 3.904 GHz | 3.524 | 3.331 | 3.729 | met |
+| range_high | vco.cover_high_ghz | at least 4.096 GHz | 4.477 | 4.270 | 4.687 | met |
+| band_overlap | vco.overlap_min_pct | at least 30 % | 46.9 | 38.9 | 54.4 | met |
+| law_prediction | vco.law_margin_pct | at least 10 % | 16.6 | 15.2 | 16.2 | met |
+| duty_cycle | drv.duty_pct, 30 mismatch samples | 47 to 53 % | 49.44 to 50.42 | | | met |
+| power | loop.power_mw | at most 50 mW at tt | 22.85 | 20.89 | 27.11 | met |
+| lock_typical | loop.phase_error_ps | at most 20 ps at tt | 6.44 | | | met |
+| lock | loop.phase_error_ps | at most 20 ps | 6.44 | 9.74 | 10.20 | met |
+| model_agreement | loop.model_error_pct | at most 20 % | | | | pending |
+
+The jitter, reference spur, bandwidth, peaking, relock and cold-start rows need the model bench, and the logic and flow rows need the logic. None of them is built yet, and each stands in `signoff/pending`.
+
+The loop bench measures the oscillator at codes 0 and 16, lets the exact bank law pick the bank code, measures that code across its band to preset vctrl, and runs the whole transistor IP for 0.5 µs from a 100 ps reference step. Its run in CI is summarised in the following table.
+
+| loop bench | tt | ss | ff |
+|---|---|---|---|
+| bank code predicted by the law | 6 | 3 | 11 |
+| law's frequency of that code at vctrl 0.85 V (GHz) | 4.0247 | 4.0051 | 3.9810 |
+| measured frequency of that code at vctrl 0.85 V (GHz) | 4.0342 | 4.0140 | 3.9866 |
+| vctrl preset (V) | 0.555 | 0.731 | 0.967 |
+| pump code | 6 | 6 | 6 |
+| worst phase error, last 32 cycles (ps) | 6.44 | 9.74 | 10.20 |
+| CPU time of the 0.5 µs transistor run (s) | 1403 | 1392 | 1524 |
+
+Before this run, the loop was closed on the behavioural views of `model/behav/` and each block was then swapped for its transistors one at a time, at tt. That record, with the runs that missed and why, is in `doc/swaps.rst`. It was made with `benches/blocks/loop_run.py` outside CI.
+
+The transistor run is one ngspice thread per corner with a 5 ps maximum step. Its CPU time was measured while the three corners and the other benches shared the 8 cores, and stays under the 30 minutes a corner beyond which the specification allows the two-run substitute. The bench's own limit is 45 minutes for the whole script.
+
+The lock transient at tt and the oscillator's tuning curves at tt, both from the same CI run, are shown below. They are made by `doc/plots.py` from the benches' tables (`make plots`).
+
+![lock transient](doc/lock_tt.png)
+
+![tuning curves](doc/tuning_tt.png)
 
 ## 3 Commands
 
@@ -54,4 +92,6 @@ The project needs `signoff`, the project's sign-off tool, installed on the machi
 | model/ | the bank law, the loop equations, the measurements, the loop deck and the behavioural views (behav/) |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | unit tests of the model and the measurements |
-| doc/ | block notes, design review, design failures and plots |
+| doc/ | block notes (blocks/), the design review (design_review.rst), design failures (failures.rst), the record of block swaps in the loop (swaps.rst) and plots |
+
+The block benches in `benches/blocks/` are plain ngspice decks that include `hdr.spice`, a corner model header, from the folder they run in. `signoff sim` writes such a header for each corner into its run folder (`header.spice`), and a copy of it serves as `hdr.spice`.
