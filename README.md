@@ -37,7 +37,7 @@ The blocks and their files are listed in the following table.
 
 ## 2 Results
 
-All figures below come from the CI run of this revision (`make test`, which runs `signoff run signoff/swathclock.toml -j 8`), on the schematic view with junction areas and estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout. The verdict of that run was `SIGNOFF OPEN`: 8 of the 20 binding items were met and every other one is listed in `signoff/pending`.
+All figures below come from the CI run of commit 23413d0 (`make test`, which runs `signoff run signoff/swathclock.toml -j 8`), whose circuits, benches and configuration are unchanged in this revision, on the schematic view with junction areas and estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout. The verdict of that run was `SIGNOFF OPEN`: 8 of the 20 binding items were met and every other one is listed in `signoff/pending`.
 
 The rows of the specification that are measured so far are given in the following table.
 
