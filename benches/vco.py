@@ -22,87 +22,23 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from model import banklaw, measure, spice  # noqa: E402
+from model import banklaw  # noqa: E402
+from model.constants import REFERENCE_RANGE, REFERENCE_STEP  # noqa: E402
+from sim import measure, oscdeck, spice  # noqa: E402
 
 CODES = tuple(range(17))
 VCTRL = (0.4, 0.85, 1.3)
 CENTRE = 0.85
 GROUPS = (CODES[:9], CODES[9:])
-STOP = 13e-9
-STEP = 4e-12                # at least 50 points a cycle up to 5 GHz
-SETTLE = 7e-9               # start-up, excluded from the frequency
-MIN_SWING = 0.1             # differential peak below this is a dead oscillator
-REFERENCES = np.arange(244.0, 256.0 + 1e-9, 0.25) * 1e-3   # GHz
+REFERENCES = np.arange(REFERENCE_RANGE[0], REFERENCE_RANGE[1] + 1.0, REFERENCE_STEP) / 1e9   # GHz
 PHASES = (0.0, 0.25, 0.5, 0.75)
 SLIPS = ((0,), (1,), (-1,), (1, -1), (-1, 1))
-CODE_SOURCE = 500           # ohm, output resistance of a code line buffer
 WORKERS = 2
-
-
-# ----------------------------------------------------------------------------
-# Decks
-# ----------------------------------------------------------------------------
-
-def deck(header, netlist, vctrl, codes):
-    """One deck with an oscillator, its loads and its code lines per code."""
-    lines = [f"oscillator at codes {codes[0]} to {codes[-1]}, vctrl {vctrl} V",
-             f".include {header}",
-             f".include {netlist}",
-             f".include {os.path.join(ROOT, 'circuits', 'osc.sp')}",
-             "",
-             "vsup   vdd    0   {vdd}",
-             f"vctl   vctrl  0   {vctrl}",
-             "vpd    pd     0   0",
-             ""]
-    for code in codes:
-        tp, tn = f"tp{code}", f"tn{code}"
-        bits = " ".join(f"b{code}_{unit}" for unit in range(16))
-        lines += [f"* code {code}",
-                  f"xosc{code} {tp} {tn} vctrl {bits} ibv{code} pd vdd 0 osc",
-                  f"iosc{code} vdd ibv{code} 100u",
-                  f"xdiv{code} {tp} {tn} div{code} ibd{code} pd vdd 0 div2_cml",
-                  f"idiv{code} vdd ibd{code} 100u",
-                  f"cdiv{code} div{code} 0 5f",
-                  f"xdrv{code} {tp} {tn} op{code} on{code} ibo{code} pd vdd 0 drv",
-                  f"idrv{code} vdd ibo{code} 100u",
-                  f"rterm{code} op{code} on{code} 100",
-                  f"cop{code} op{code} 0 300f",
-                  f"con{code} on{code} 0 300f"]
-        for unit in range(16):
-            level = "vdd" if unit < code else "0"
-            lines.append(f"rb{code}_{unit} b{code}_{unit} {level} {CODE_SOURCE}")
-        lines += [f".ic v({tp})=0.95 v({tn})=0.85", ""]
-    vectors = " ".join(f"v(tp{code})-v(tn{code})" for code in codes)
-    lines += [".option method=trap",
-              ".control",
-              "set num_threads=1",
-              f"tran {STEP:g} {STOP:g} 0 {STEP:g}",
-              f"wrdata tank.txt {vectors}",
-              "echo \"tank_written = 1\"",
-              ".endc",
-              ".end",
-              ""]
-    return "\n".join(lines)
 
 
 # ----------------------------------------------------------------------------
 # Measurements
 # ----------------------------------------------------------------------------
-
-def tank_frequency(time, diff, settle=SETTLE, min_swing=MIN_SWING):
-    """Frequency of a differential tank voltage from its zero crossings after settle."""
-    time = np.asarray(time, dtype=float)
-    diff = np.asarray(diff, dtype=float)
-    if time.shape != diff.shape or time.ndim != 1:
-        raise ValueError("tank_frequency: time and voltage must be equal 1-D arrays")
-    late = time >= settle
-    if np.count_nonzero(late) < 2:
-        raise ValueError(f"tank_frequency: no samples after {settle:g} s")
-    swing = 0.5 * (np.max(diff[late]) - np.min(diff[late]))
-    if not swing >= min_swing:
-        raise ValueError(f"tank_frequency: swing {swing:.3g} V, oscillator did not start")
-    return measure.frequency(time[late], diff[late], 0.0, "rise")
-
 
 def bands(table):
     """(low, high) of every code from a table {vctrl: [f per code]}."""
@@ -154,14 +90,6 @@ def law_margin(table, references=REFERENCES, phases=PHASES, slips=SLIPS):
 # Run
 # ----------------------------------------------------------------------------
 
-def simulate(header, netlist, folder, vctrl, codes):
-    name = f"vco_{int(round(vctrl * 100)):03d}_{codes[0]:02d}"
-    work = os.path.join(folder, name)
-    spice.run(deck(header, netlist, vctrl, codes), work, name, expect=("tank_written",))
-    time, diffs = spice.read_wrdata(os.path.join(work, "tank.txt"), len(codes))
-    return vctrl, codes, [tank_frequency(time, diff) / 1e9 for diff in diffs]
-
-
 def write_table(path, table):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
@@ -182,7 +110,7 @@ def main():
 
     table = {v: [math.nan] * len(CODES) for v in VCTRL}
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        jobs = [pool.submit(simulate, header, netlist, folder, v, codes)
+        jobs = [pool.submit(oscdeck.simulate, header, netlist, folder, v, codes)
                 for v in VCTRL for codes in GROUPS]
         for job in jobs:
             vctrl, codes, freqs = job.result()

@@ -4,7 +4,7 @@
 
 .subckt swathclock refin outp outn
 + b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 b15
-+ icp0 icp1 icp2 icp3 pre presel0 presel1 hold ldclr ld clk_logic tap
++ icp0 icp1 icp2 icp3 pre presel0 presel1 hold ldclr ld clk_logic fb tap
 + pd_bias pd_vco pd_div pd_cp pd_pfd pd_drv vdd vss
 
 * ----------------------------------------------------------------------------

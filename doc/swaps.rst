@@ -4,7 +4,7 @@ Loop swaps, model views to transistors
 1. Method
 ---------
 
-Each run is the loop deck of model/loopdeck.py at tt (the tt model header that signoff writes for its tt corner),
+Each run is the loop deck of sim/loopdeck.py at tt (the tt model header that signoff writes for its tt corner),
 250 MHz reference, 100 ps reference step at 20 ns, 0.5 us, 5 ps maximum
 step, run by benches/blocks/loop_run.py. The listed cells are transistor
 files from circuits/ and every other block is its model view. A run locks

@@ -16,7 +16,8 @@ can land one LSB (a quarter count) either side of the edge it was meant for.
 import itertools
 import math
 
-N_DIVIDE = 16
+from model.constants import N_DIVIDE
+
 TAP_DIVIDE = 64
 LOGIC_DIVIDE = 4
 COUNT_FRACTION = 4          # two extension bits: quarter counts

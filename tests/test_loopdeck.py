@@ -8,7 +8,7 @@ import re
 import numpy as np
 import pytest
 
-from model import loopdeck, spice
+from sim import loopdeck, spice
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 TOP = os.path.join(ROOT, "circuits", "swathclock.sp")
@@ -38,7 +38,7 @@ def files(tmp_path):
 
 def deck_of(files, **options):
     header, kit, netlists = files
-    settings = dict(code=7, icp_code=6, vctrl0=0.85, kit=kit)
+    settings = dict(code=7, icp_code=6, vctrl0=0.85, f_ref=F_REF, kit=kit)
     settings.update(options)
     return loopdeck.loop_deck(header, netlists, **settings)
 
@@ -97,7 +97,7 @@ def test_buffer_ports_follow_the_kit_file(files, tmp_path):
     header, _, netlists = files
     kit = tmp_path / "reordered.spice"
     kit.write_text(".subckt sky130_fd_sc_hd__buf_2 X VPWR VPB\n+ VNB VGND A\n.ends\n")
-    deck = loopdeck.loop_deck(header, netlists, 7, 6, 0.85, kit=str(kit))
+    deck = loopdeck.loop_deck(header, netlists, 7, 6, 0.85, F_REF, kit=str(kit))
     assert element(deck, "xbuf_pre")[1:7] == ["pre", "vbench", "vbench", "0", "0", "pre_in"]
 
 
@@ -140,10 +140,10 @@ def test_kit_path_comes_from_pdk_root(files, monkeypatch):
     header, _, netlists = files
     monkeypatch.setenv("PDK_ROOT", "/nowhere")
     with pytest.raises(OSError):
-        loopdeck.loop_deck(header, netlists, 7, 6, 0.85)
+        loopdeck.loop_deck(header, netlists, 7, 6, 0.85, F_REF)
     monkeypatch.delenv("PDK_ROOT")
     with pytest.raises(RuntimeError):
-        loopdeck.loop_deck(header, netlists, 7, 6, 0.85)
+        loopdeck.loop_deck(header, netlists, 7, 6, 0.85, F_REF)
 
 
 def test_loads_and_presets(files):
@@ -233,9 +233,9 @@ def test_missing_buffer_or_top_is_refused(files, tmp_path):
     empty = tmp_path / "empty.spice"
     empty.write_text("* nothing\n")
     with pytest.raises(ValueError):
-        loopdeck.loop_deck(header, netlists, 7, 6, 0.85, kit=str(empty))
+        loopdeck.loop_deck(header, netlists, 7, 6, 0.85, F_REF, kit=str(empty))
     with pytest.raises(ValueError):
-        loopdeck.loop_deck(header, [str(empty)], 7, 6, 0.85, kit=kit)
+        loopdeck.loop_deck(header, [str(empty)], 7, 6, 0.85, F_REF, kit=kit)
 
 
 # ----------------------------------------------------------------------------

@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from model import measure
+from sim import measure
 
 HIGH = 1.8
 MID = 0.9

@@ -9,7 +9,7 @@ import os
 import numpy as np
 import pytest
 
-from model import measure
+from sim import measure, oscdeck
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SPEC = importlib.util.spec_from_file_location("vco_bench", os.path.join(ROOT, "benches", "vco.py"))
@@ -41,22 +41,22 @@ def test_frequency_of_growing_sine():
     time = uneven_time(13e-9, 4e-12)
     envelope = 1 - np.exp(-time / 1e-9)
     diff = envelope * np.sin(2 * np.pi * f * time + 0.3)
-    assert vco.tank_frequency(time, diff) == pytest.approx(f, rel=1e-4)
+    assert oscdeck.tank_frequency(time, diff) == pytest.approx(f, rel=1e-4)
 
 
 def test_frequency_ignores_start_up():
     # a different tone before settle must not move the answer
     time = uneven_time(13e-9, 4e-12)
-    diff = np.where(time < vco.SETTLE, np.sin(2 * np.pi * 2e9 * time),
+    diff = np.where(time < oscdeck.SETTLE, np.sin(2 * np.pi * 2e9 * time),
                     np.sin(2 * np.pi * 4.4e9 * time))
-    assert vco.tank_frequency(time, diff) == pytest.approx(4.4e9, rel=1e-3)
+    assert oscdeck.tank_frequency(time, diff) == pytest.approx(4.4e9, rel=1e-3)
 
 
 def test_dead_oscillator_raises():
     time = uneven_time(13e-9, 4e-12)
     diff = 0.01 * np.sin(2 * np.pi * 4e9 * time)
     with pytest.raises(ValueError, match="did not start"):
-        vco.tank_frequency(time, diff)
+        oscdeck.tank_frequency(time, diff)
 
 
 @pytest.mark.parametrize("time, diff", [
@@ -66,7 +66,7 @@ def test_dead_oscillator_raises():
 ])
 def test_garbled_waveform_raises(time, diff):
     with pytest.raises(ValueError):
-        vco.tank_frequency(time, diff)
+        oscdeck.tank_frequency(time, diff)
 
 
 # ----------------------------------------------------------------------------
@@ -140,9 +140,12 @@ def test_law_margin_outside_the_bank():
 # ----------------------------------------------------------------------------
 
 def test_deck_includes_and_loads():
-    text = vco.deck("/h/tt.spice", "/n/cells.sp", 0.85, (0, 1, 2))
+    text = oscdeck.deck("/h/tt.spice", "/n/cells.sp", 0.85, (0, 1, 2))
     assert ".include /h/tt.spice" in text and ".include /n/cells.sp" in text
     assert text.count(" osc\n") == 3 and text.count(" div2_cml\n") == 3
     assert text.count(" drv\n") == 3 and "{vdd}" in text
+    # bias from the bias cell, never an ideal current source
+    assert text.count(" bias\n") == 3
+    assert not any(line.lower().startswith("i") for line in text.splitlines())
     # code 2 has units 0 and 1 in
     assert "rb2_1 b2_1 vdd" in text and "rb2_2 b2_2 0" in text

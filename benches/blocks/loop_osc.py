@@ -23,14 +23,16 @@ import argparse
 import os
 import sys
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
+sys.path.insert(0, ROOT)
 
 import numpy as np  # noqa: E402
 
-from loop_run import netlists  # noqa: E402
-from model import banklaw, measure, spice  # noqa: E402
+from model import banklaw  # noqa: E402
+from model.constants import N_DIVIDE, lock_reference  # noqa: E402
+from sim import loopdeck, measure, spice  # noqa: E402
 
-F_TARGET = 16 * 250e6
+F_TARGET = N_DIVIDE * lock_reference("tt")
 VCTRL_MID = 0.85
 VCTRL_SECOND = 0.95
 FIT_CODES = (4, 10)
@@ -108,7 +110,7 @@ def main():
     parser.add_argument("--nodes", nargs="*", default=[])
     args = parser.parse_args()
     folder = os.path.abspath(args.folder)
-    files = netlists(args.transistor)
+    files = loopdeck.mixed_netlists(args.transistor)
 
     low, high = (frequency(args.header, files, folder, code, VCTRL_MID) for code in FIT_CODES)
     law = banklaw.fit(FIT_CODES[0], low, FIT_CODES[1], high)

@@ -21,22 +21,10 @@ sys.path.insert(0, ROOT)
 
 import numpy as np  # noqa: E402
 
-from model import loopdeck, measure, spice  # noqa: E402
+from model.constants import N_DIVIDE, lock_reference  # noqa: E402
+from sim import loopdeck, measure, spice  # noqa: E402
 
-CELLS = ["refclk", "pfd", "cp", "lpf", "osc", "div2_cml", "div2_tspc", "bias", "drv"]
-TRANSISTOR_FILES = {"osc": ["osc.sp", "vco.sp", "bank.sp", "coil.sp"]}
-F_REF = 250e6
-
-
-def netlists(transistor):
-    files = []
-    for cell in CELLS:
-        if cell in transistor:
-            files += [os.path.join(ROOT, "circuits", name)
-                      for name in TRANSISTOR_FILES.get(cell, [cell + ".sp"])]
-        else:
-            files.append(os.path.join(ROOT, "model", "behav", cell + ".sp"))
-    return files + [os.path.join(ROOT, "circuits", "swathclock.sp")]
+F_REF = lock_reference("tt")
 
 
 def view_params(cell):
@@ -86,7 +74,7 @@ def main():
     if (args.code is None) != (args.vctrl is None):
         parser.error("give --code and --vctrl together")
     if args.code is None:
-        args.code, args.vctrl = behavioural_presets(loopdeck.N_DIVIDE * F_REF)
+        args.code, args.vctrl = behavioural_presets(N_DIVIDE * F_REF)
 
     presets = {}
     for item in args.preset:
@@ -94,7 +82,7 @@ def main():
         presets[node] = float(volts)
 
     folder = os.path.abspath(args.folder)
-    files = netlists(args.transistor)
+    files = loopdeck.mixed_netlists(args.transistor)
     vdd = loopdeck.header_vdd(args.header)
 
     # probe the free-running divider, then place the first reference edge

@@ -40,7 +40,7 @@ drv        8 mA tail steered by tanh((tp - tn)/0.1 V) into 50 ohm loads
 2. Loop deck
 ------------
 
-model/loopdeck.py writes the closed-loop deck. The IP instance xip runs on
+sim/loopdeck.py writes the closed-loop deck. The IP instance xip runs on
 its own supply vdd, and every code line is driven by a kit
 sky130_fd_sc_hd__buf_2 on the separate bench supply vbench. The port
 orders of the buffer and of swathclock are read from the kit file and

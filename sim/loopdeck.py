@@ -31,9 +31,9 @@ delay.
 import os
 import re
 
-from model import measure, spice
+from model.constants import N_DIVIDE
+from sim import measure, spice
 
-N_DIVIDE = 16
 BUFFER = "sky130_fd_sc_hd__buf_2"
 KIT_PATH = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 BANK_LINES = [f"b{index}" for index in range(16)]
@@ -56,8 +56,31 @@ LOADS = [
     ("ctermn", "outn", "0", "300f"),
     ("cld", "ld", "0", "5f"),
     ("clogic", "clk_logic", "0", "5f"),
+    ("cfbl", "fb", "0", "5f"),
     ("ctap", "tap", "0", "5f"),
 ]
+
+
+
+# ----------------------------------------------------------------------------
+# Block files, behavioural or transistor
+# ----------------------------------------------------------------------------
+
+_ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CELLS = ["refclk", "pfd", "cp", "lpf", "osc", "div2_cml", "div2_tspc", "bias", "drv"]
+TRANSISTOR_FILES = {"osc": ["osc.sp", "vco.sp", "bank.sp", "coil.sp"]}
+
+
+def mixed_netlists(transistor):
+    """Block files with the named cells as transistors and the rest behavioural."""
+    files = []
+    for cell in CELLS:
+        if cell in transistor:
+            files += [os.path.join(_ROOT, "circuits", name)
+                      for name in TRANSISTOR_FILES.get(cell, [cell + ".sp"])]
+        else:
+            files.append(os.path.join(_ROOT, "model", "behav", cell + ".sp"))
+    return files + [os.path.join(_ROOT, "circuits", "swathclock.sp")]
 
 
 # ----------------------------------------------------------------------------
@@ -148,7 +171,7 @@ def reference_source(edges, stop):
 # Deck
 # ----------------------------------------------------------------------------
 
-def loop_deck(header, netlists, code, icp_code, vctrl0, f_ref=250e6, step_ps=100.0,
+def loop_deck(header, netlists, code, icp_code, vctrl0, f_ref, step_ps=100.0,
               stop_ns=500.0, tstep_ps=5.0, wrdata="loop.data", ref_start_ns=4.0,
               step_ns=20.0, release_ns=None, kick=0.05, kit=None, presets=None):
     """Text of the closed-loop deck.

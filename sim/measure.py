@@ -196,3 +196,32 @@ def band_overlap(bands):
     width = high - low
     shared = np.minimum(high[:-1], high[1:]) - np.maximum(low[:-1], low[1:])
     return float(np.min(100.0 * shared / np.minimum(width[:-1], width[1:])))
+
+
+# ----------------------------------------------------------------------------
+# Tuning curves
+# ----------------------------------------------------------------------------
+
+def tuning_point(curve, f_target):
+    """vctrl where a measured tuning curve {vctrl: f} reaches f_target.
+
+    A parabola through the points, solved inside their span; a target
+    outside the span takes the nearer end.
+    """
+    vctrl = np.array(sorted(curve))
+    freq = np.array([curve[v] for v in vctrl])
+    if vctrl.size < 2 or not np.all(np.isfinite(freq)):
+        raise ValueError(f"tuning_point: bad curve {curve}")
+    if not np.all(np.diff(freq) > 0):
+        raise ValueError(f"tuning_point: frequency does not rise with vctrl {curve}")
+    if f_target <= freq[0]:
+        return float(vctrl[0])
+    if f_target >= freq[-1]:
+        return float(vctrl[-1])
+    degree = min(2, vctrl.size - 1)
+    coefficients = np.polyfit(vctrl, freq - f_target, degree)
+    roots = [r.real for r in np.roots(coefficients)
+             if abs(r.imag) < 1e-12 and vctrl[0] <= r.real <= vctrl[-1]]
+    if len(roots) != 1:
+        return float(np.interp(f_target, freq, vctrl))
+    return float(roots[0])

@@ -1,0 +1,38 @@
+# ----------------------------------------------------------------------------
+# constants.py    loop constants shared by the model and benches
+# ----------------------------------------------------------------------------
+
+# ----------------------------------------------------------------------------
+# Frequency plan
+# ----------------------------------------------------------------------------
+
+N_DIVIDE = 16
+REFERENCE_RANGE = (244e6, 256e6)
+REFERENCE_STEP = 0.25e6
+
+# Lock rows run at the hardest end of the range for each corner.
+LOCK_REFERENCE = {
+    "tt": 250e6,
+    "ss": 256e6,
+    "ff": 244e6,
+}
+
+# ----------------------------------------------------------------------------
+# Pump DAC, I = I0 + code*Iu
+# ----------------------------------------------------------------------------
+
+PUMP_BASE = 165e-6
+PUMP_UNIT = 18.3e-6
+PUMP_CODES = 16
+
+# Trim from frequency alone, as the first transistor loop used it
+PUMP_NOMINAL = 275e-6
+PUMP_NOMINAL_FREQUENCY = 4.0e9
+
+
+def lock_reference(corner):
+    """Reference of the lock rows at a corner; an unknown corner is an error."""
+    try:
+        return LOCK_REFERENCE[corner]
+    except KeyError:
+        raise ValueError(f"no lock reference for corner {corner!r}") from None
