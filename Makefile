@@ -5,6 +5,7 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/swathclock.toml
+CONFIGS := signoff/swathclock.toml signoff/bank.toml
 JOBS    ?= 8
 
 .PHONY: all loop vco drv unit signoff test plots clean
@@ -34,7 +35,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
-	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+	for config in $(CONFIGS); do $(SIGNOFF) run $$config -j $(JOBS) || exit 1; done
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 

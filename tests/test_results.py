@@ -1,0 +1,90 @@
+# ----------------------------------------------------------------------------
+# test_results.py    README tables from a sign-off run
+# ----------------------------------------------------------------------------
+
+import importlib.util
+import json
+import os
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SPEC = importlib.util.spec_from_file_location("results", os.path.join(ROOT, "doc", "results.py"))
+results = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(results)
+
+LOG = ("SIGNOFF OPEN swathclock (not signed off): 9 passed\n"
+       "ci commit: 0123456789abcdef\nci wall time: 1834 s\n")
+
+
+@pytest.fixture
+def run(tmp_path):
+    spec = tmp_path / "run" / "spec"
+    (spec / "loop" / "ss").mkdir(parents=True)
+    (spec / "values.csv").write_text(
+        "row,where,value,unit,netlist\n"
+        "power,tt,22.5,mW,schematic\n"
+        "lock,tt,6.4,ps,schematic\nlock,ss,9.7,ps,schematic\nlock,ff,10.2,ps,schematic\n"
+        "duty_cycle,tt sample 1,49.4,%,schematic\nduty_cycle,tt sample 2,50.4,%,schematic\n")
+    (spec / "loop" / "ss" / "run.log").write_text("preset_code = 3\nphase_error_ps = 9.7\n")
+    report = {"checks": {"spec": {"items": [
+        {"name": "power", "status": "pass"},
+        {"name": "lock", "status": "pass"},
+        {"name": "duty_cycle", "status": "pass"},
+        {"name": "relock", "status": "fail", "pending": "not built"}]}}}
+    (tmp_path / "run" / "report.json").write_text(json.dumps(report))
+    config = tmp_path / "config.toml"
+    config.write_text(
+        '[[spec]]\nname = "power"\nfigure = "loop.power_mw"\nmax = 50\nunit = "mW"\n'
+        '[[spec]]\nname = "lock"\nfigure = "loop.phase_error_ps"\nmax = 20\nunit = "ps"\n'
+        '[[spec]]\nname = "duty_cycle"\nfigure = "drv.duty_pct"\nmin = 47\nmax = 53\n'
+        '[[spec]]\nname = "relock"\nfigure = "model.relock_us"\nmax = 1.0\nunit = "us"\n')
+    log = tmp_path / "ci.log"
+    log.write_text(LOG)
+    return str(tmp_path / "run"), str(log), str(config)
+
+
+def test_rows_and_corners(run):
+    text = results.section(*run)
+    assert "commit 0123456" in text and "1834 s" in text
+    assert "SIGNOFF OPEN swathclock (not signed off): 9 passed" in text
+    assert "| lock | loop.phase_error_ps | at most 20 ps | 6.4 | 9.7 | 10.2 | schematic | met |" in text
+    assert "| duty_cycle | drv.duty_pct | 47 to 53 | 49.4 to 50.4 |  |  | schematic | met |" in text
+    assert "| relock | model.relock_us | at most 1.0 us |  |  |  |  | pending |" in text
+    assert "| bank code predicted by the law |  | 3 |  |" in text
+
+
+def test_corners_are_not_swapped(run):
+    text = results.section(*run)
+    row = next(line for line in text.splitlines() if line.startswith("| lock |"))
+    cells = [part.strip() for part in row.split("|")]
+    assert cells[4:7] == ["6.4", "9.7", "10.2"]
+
+
+def test_log_without_verdict_fails(run, tmp_path):
+    folder, _, config = run
+    bad = tmp_path / "bad.log"
+    bad.write_text("ci commit: 0123456\n")
+    with pytest.raises(ValueError):
+        results.section(folder, str(bad), config)
+
+
+def test_missing_values_fail(run):
+    folder, log, config = run
+    os.remove(os.path.join(folder, "spec", "values.csv"))
+    with pytest.raises(OSError):
+        results.section(folder, log, config)
+
+
+def test_readme_without_markers_fails(tmp_path):
+    readme = tmp_path / "README.md"
+    readme.write_text("no markers\n")
+    with pytest.raises(ValueError):
+        results.replace(str(readme), "text")
+
+
+def test_replace_keeps_the_rest(tmp_path):
+    readme = tmp_path / "README.md"
+    readme.write_text(f"head\n{results.BEGIN}\nold\n{results.END}\ntail\n")
+    body = results.replace(str(readme), f"{results.BEGIN}\nnew\n{results.END}")
+    assert body == f"head\n{results.BEGIN}\nnew\n{results.END}\ntail\n"
