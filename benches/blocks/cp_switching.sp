@@ -50,7 +50,7 @@ cvar   vctrl  vss    0.6p
 .option method=trap
 .control
 set num_threads=1
-tran 1p 400n 0 2p
+tran 10p 400n
 let icp = i(vmeas)
 let t1 = 320n
 let t2 = 400n

@@ -44,7 +44,7 @@ foreach ph 0 50 -50 200 -200
   alterparam pdtest=0
   alterparam phase=$ph
   reset
-  tran 2p 100n
+  tran 10p 100n
   let ldmax = -99
   let ldmin = -99
   meas tran ldmax max v(ld) from=36n to=99n
@@ -62,7 +62,7 @@ end
 alterparam pdtest=1
 alterparam phase=200
 reset
-tran 2p 116n
+tran 10p 116n
 let before = -99
 let during = -99
 let after = -99
