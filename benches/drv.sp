@@ -9,9 +9,15 @@ drv duty cycle, swing and current into the link termination
 * ----------------------------------------------------------------------------
 * supplies and bias
 * ----------------------------------------------------------------------------
-vdd  vdd 0  {vdd}
-vpd  pd  0  0
-iib  vdd ib 100u
+vdd   vdd  0  {vdd}
+vddd  vddd 0  {vdd}
+vpd   pd   0  0
+xbias ibv ibc ibd ib pd vdd 0 bias
+
+* the other bias outputs end in diodes like their blocks' inputs
+xdv   ibv ibv 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=5
+xdc   ibc ibc 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=5
+xdd   ibd ibd 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=5
 
 * ----------------------------------------------------------------------------
 * tank-like source
@@ -24,7 +30,7 @@ rsn  sn  tn {rsrc}
 * ----------------------------------------------------------------------------
 * driver and termination
 * ----------------------------------------------------------------------------
-xdrv tp tn outp outn ib pd vdd 0 drv
+xdrv tp tn outp outn ib pd vddd 0 drv
 
 rterm outp outn 100
 cldp  outp 0    300f
@@ -75,13 +81,14 @@ let tend = lastrise
 let duty_pct = 100 * hightime / (tend - trise)
 let freq_ghz = ncycles / (tend - trise) / 1e9
 
-* swing and supply current over the same cycles
+* swing is the peak-to-peak differential voltage of outp - outn, and the
+* current is the driver's own supply without the bias cell
 let vmax = -10
 let vmin = 10
 let iavg = 1
 meas tran vmax max vd from=$&trise to=$&tend
 meas tran vmin min vd from=$&trise to=$&tend
-meas tran iavg avg i(vdd) from=$&trise to=$&tend
+meas tran iavg avg i(vddd) from=$&trise to=$&tend
 if vmax < -5
   echo "drv bench: swing measure failed"
   quit 1

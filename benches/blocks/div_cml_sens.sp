@@ -1,6 +1,7 @@
 div2_cml input sensitivity at 4 GHz
 
 .include hdr.spice
+.include ../../circuits/bias.sp
 .include ../../circuits/div2_cml.sp
 .include ../../circuits/div2_tspc.sp
 
@@ -12,16 +13,21 @@ div2_cml input sensitivity at 4 GHz
 * ----------------------------------------------------------------------------
 vdd   vdd    0  {vdd}
 vload vload  0  {vdd}
-vbias vbias  0  {vdd}
-ib    vbias  ibias  100u
+vbsup vbsup  0  {vdd}
+vbpd  bpd    0  0
+xbias ibv ibc ibdiv ibo bpd vbsup 0 bias
+vmib  ibdiv  ibias  0
+xdv   ibv ibv 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=5
+xdc   ibc ibc 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=5
+xdo   ibo ibo 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=5
 
 * ----------------------------------------------------------------------------
-* tank-like source, 50 ohm per side
+* tank-like source, the tank's resistance at resonance per side
 * ----------------------------------------------------------------------------
 vsp   sp     0  sin({vcm} {amp}  {fin})
 vsn   sn     0  sin({vcm} {-amp} {fin})
-rsp   sp     inp  50
-rsn   sn     inn  50
+rsp   sp     inp  250
+rsn   sn     inn  250
 
 * ----------------------------------------------------------------------------
 * divider and its load

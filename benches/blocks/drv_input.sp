@@ -5,6 +5,7 @@ drv input loading of the tank
 * ----------------------------------------------------------------------------
 
 .include hdr.spice
+.include ../../circuits/bias.sp
 .include ../../circuits/drv.sp
 
 .param fin=4g vcm=0.9 vamp=0.6
@@ -14,7 +15,11 @@ drv input loading of the tank
 * ----------------------------------------------------------------------------
 vdd  vdd 0  {vdd}
 vpd  pd  0  0
-iib  vdd ib 100u
+xbias ibv ibc ibd ib bpd vdd 0 bias
+vbpd  bpd   0  0
+xdv   ibv ibv 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=5
+xdc   ibc ibc 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=5
+xdd   ibd ibd 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=5
 
 * ----------------------------------------------------------------------------
 * tank nodes driven directly
