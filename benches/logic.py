@@ -1,0 +1,223 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# logic.py    logic bench around the plant, and reset test
+# ----------------------------------------------------------------------------
+
+import argparse
+import itertools
+import os
+import resource
+import sys
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from sim import hdl  # noqa: E402
+
+CORNERS = ("tt", "ss", "ff")
+CASES = ("sweep", "trim", "phases", "drift", "refchange", "chain", "timeout", "clock",
+         "stuck", "outside", "dead")
+SEED = 1
+JOBS = 3
+RUN_TIMEOUT = 900
+
+# The logic keeps clk_logic from refclk in every state, so the refclk cell of
+# the transistor netlist must have no power-down pin.
+REFCLK_PORTS = ("refin", "ref", "vdd", "vss")
+
+
+# ----------------------------------------------------------------------------
+# Netlist
+# ----------------------------------------------------------------------------
+
+def subckt_ports(netlist, name):
+    """Ports of subcircuit `name` in a SPICE netlist, continuation lines joined."""
+    with open(netlist) as handle:
+        lines = handle.read().splitlines()
+    joined = []
+    for line in lines:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    for line in joined:
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name:
+            return [word.lower() for word in words[2:] if "=" not in word]
+    raise ValueError(f"{netlist}: no subcircuit {name}")
+
+
+def refclk_failures(netlist):
+    """1 if refclk has other ports than its own (a power-down), else 0."""
+    ports = subckt_ports(netlist, "refclk")
+    if tuple(ports) != REFCLK_PORTS:
+        print(f"FAIL case=netlist check=refclk_ports ports={','.join(ports)}")
+        return 1
+    return 0
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+class Slots:
+    """At most JOBS simulator processes, granted in the order asked; a
+    Verilator build takes two."""
+
+    def __init__(self, count):
+        self.free = count
+        self.lock = threading.Condition()
+        self.tickets = itertools.count()
+        self.serving = 0
+
+    # Without the queue, waiters race at every release, and a long run
+    # submitted early could start last and set the bench's wall time.
+    def take(self, count):
+        with self.lock:
+            ticket = next(self.tickets)
+            self.lock.wait_for(lambda: self.serving == ticket and self.free >= count)
+            self.free -= count
+            self.serving += 1
+            self.lock.notify_all()
+
+    def give(self, count):
+        with self.lock:
+            self.free += count
+            self.lock.notify_all()
+
+
+def case_run(program, params, case, slots):
+    """Failed checks of one case; a run that cannot finish counts as one."""
+    slots.take(1)
+    try:
+        result = hdl.run(program, [f"params={params}", f"case={case}", f"seed={SEED}"],
+                         cases=[case], timeout=RUN_TIMEOUT)
+        summary = result.cases[case]
+        for failure in result.failures:
+            print("FAIL " + " ".join(f"{key}={value}" for key, value in failure.items())
+                  + f" simulator={program.simulator} params={os.path.basename(params)}")
+        return summary["failures"], summary
+    except hdl.HdlError as error:
+        first = str(error).splitlines()[0] if str(error) else "no output"
+        print(f"FAIL case={case} check=run simulator={program.simulator} "
+              f"params={os.path.basename(params)} reason={first!r}")
+        return 1, {}
+    finally:
+        slots.give(1)
+
+
+def build_logic(simulator, folder, slots):
+    weight = hdl.VERILATOR_JOBS if simulator == "verilator" else 1
+    slots.take(weight)
+    try:
+        sources = (hdl.plant_sources() + hdl.rtl_sources()
+                   + hdl.bench_sources("refsource.sv", "tb_logic.sv"))
+        return hdl.build(simulator, sources, "tb_logic", os.path.join(folder, simulator))
+    finally:
+        slots.give(weight)
+
+
+def reset_test(folder):
+    sources = hdl.rtl_sources() + hdl.bench_sources("tb_reset.sv")
+    program = hdl.build("icarus", sources, "tb_reset", os.path.join(folder, "reset"))
+    result = hdl.run(program, figures=["unknown_outputs"], timeout=RUN_TIMEOUT)
+    return int(result.figures["unknown_outputs"])
+
+
+def main():
+    parser = argparse.ArgumentParser(description="logic bench")
+    parser.add_argument("--params", default=os.path.join(ROOT, "model", "params"),
+                        help="folder of the parameter sets tt.txt, ss.txt and ff.txt")
+    parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR",
+                                                        os.path.join(ROOT, "build", "logic")))
+    parser.add_argument("--cases", default=",".join(CASES))
+    parser.add_argument("--simulators", default=",".join(hdl.SIMULATORS))
+    parser.add_argument("--jobs", type=int, default=JOBS, help="simulator processes at once")
+    args = parser.parse_args()
+
+    wall_start = time.time()
+    os.makedirs(args.out, exist_ok=True)
+    cases = [case for case in args.cases.split(",") if case]
+    simulators = [name for name in args.simulators.split(",") if name]
+    for name in cases:
+        if name not in CASES:
+            sys.exit(f"logic: unknown case {name}")
+    failures = 0
+
+    # refclk of the transistor netlist
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not netlist or not os.path.isfile(netlist):
+        sys.exit("logic: SIGNOFF_NETLIST does not name a netlist")
+    try:
+        failures += refclk_failures(netlist)
+    except (OSError, ValueError) as error:
+        sys.exit(f"logic: {error}")
+
+    # parameter sets
+    params = {}
+    for corner in CORNERS:
+        path = os.path.abspath(os.path.join(args.params, corner + ".txt"))
+        if os.path.isfile(path):
+            params[corner] = path
+        else:
+            print(f"FAIL case=all check=params corner={corner} missing={path}")
+            failures += len(cases) * len(simulators)
+
+    # builds, then every case at every corner on each simulator
+    if args.jobs < hdl.VERILATOR_JOBS:
+        sys.exit(f"logic: --jobs must be at least {hdl.VERILATOR_JOBS}")
+    slots = Slots(args.jobs)
+    outcomes = []
+    with ThreadPoolExecutor(max_workers=args.jobs + 1) as pool:
+        builds = {name: pool.submit(build_logic, name, args.out, slots) for name in simulators}
+        reset = pool.submit(reset_test, args.out)
+        pending = []
+        for simulator in simulators:
+            try:
+                program = builds[simulator].result()
+            except hdl.HdlError as error:
+                print(f"FAIL case=all check=build simulator={simulator} "
+                      f"reason={str(error).splitlines()[0]!r}")
+                failures += len(cases) * len(params)
+                continue
+            for case in cases:
+                for corner, path in params.items():
+                    pending.append((simulator, corner, case,
+                                    pool.submit(case_run, program, path, case, slots)))
+        for simulator, corner, case, future in pending:
+            count, summary = future.result()
+            failures += count
+            outcomes.append((simulator, corner, case, summary))
+
+        try:
+            unknown = reset.result()
+        except hdl.HdlError as error:
+            print(f"logic: the reset test did not run: {str(error).splitlines()[0]}")
+            unknown = None
+
+    # table of cases
+    for simulator, corner, case, summary in outcomes:
+        figures = " ".join(f"{key}={value:g}" for key, value in summary.items())
+        print(f"{simulator:9s} {corner:3s} {case:10s} {figures if summary else 'did not finish'}")
+
+    relock = [s["relock_us"] for _, _, _, s in outcomes if "relock_us" in s]
+    coldstart = [s["coldstart_us"] for _, _, _, s in outcomes if "coldstart_us" in s]
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"failures = {failures}")
+    if unknown is not None:
+        print(f"unknown_outputs = {unknown}")
+    if relock:
+        print(f"relock_worst_us = {max(relock):.4f}")
+    if coldstart:
+        print(f"coldstart_worst_us = {max(coldstart):.4f}")
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"wall_s = {time.time() - wall_start:.1f}")
+    if unknown is None:
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

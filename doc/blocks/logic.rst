@@ -1,0 +1,372 @@
+.. ----------------------------------------------------------------------------
+.. logic.rst    sequencer, band search, trim and registers
+.. ----------------------------------------------------------------------------
+
+Logic
+=====
+
+1 Design
+--------
+
+The logic (rtl/) is synthesisable SystemVerilog on clk_logic, the reference
+divided by four (about 62.5 MHz). It holds the sequencer, the frequency
+counter, the band search, the law predictor, the pump trim, lock and
+loss-of-lock detection, standby control and the register block. Every output
+to the analog blocks comes straight from a flop. The top module is
+swathclock_logic, and it contains three submodules.
+
+========================  ====================================================
+Module                    Contents
+========================  ====================================================
+swathclock_logic          reset and pin synchronisers, sequencer, lock
+                          detection, registers, output flops
+swathclock_counter        Gray counter clocked by fb, two-flop read, window
+swathclock_calc           fit, anchor, prediction and trim programs
+swathclock_alu            sequential multiplier (two bits a cycle) and
+                          divider (one quotient bit a cycle)
+swathclock_pkg            every tunable constant, the state and cause codes
+                          and the register addresses
+========================  ====================================================
+
+rst_n asserts asynchronously and is released through two flops. enable and
+standby pass two-flop synchronisers. The counter's fb domain leaves reset on
+two fb edges of its own. Generic synthesis in Yosys
+(``read_slang rtl/*.sv; synth -top swathclock_logic``) gives 7894 internal
+cells, of which 1223 are flops.
+
+2 Ports
+-------
+
+The ports of swathclock_logic are listed below.
+
+==============  =========  ===================================================
+Port            Direction  Description
+==============  =========  ===================================================
+clk_logic       input      reference divided by 4
+rst_n           input      reset, low active
+enable          input      pin, low holds the sequencer in RESET
+standby         input      pin, high enters STANDBY
+fb              input      divide-by-16 output, clocks the Gray counter
+ld              input      lock-window latch selected by ldclr, high = dirty
+reg_write       input      register write strobe
+reg_addr[3:0]   input      register address
+reg_wdata[15:0] input      write data
+reg_rdata[15:0] output     read data, one cycle after reg_addr
+bank[15:0]      output     thermometer code, bank[k-1:0] high for code k
+icp[3:0]        output     pump DAC code
+pre             output     precharge vctrl and vz, pump off
+presel[1:0]     output     precharge level 0 to 3
+hold            output     holds the three feedback TSPC stages
+ldclr           output     toggles every cycle in CLOSE and LOCKED
+pd_bias         output     power-down of the bias
+pd_vco          output     power-down of the oscillator
+pd_div          output     power-down of the dividers
+pd_cp           output     power-down of the pump
+pd_pfd          output     power-down of the detector
+pd_drv          output     power-down of the output driver
+lock            output     lock status
+==============  =========  ===================================================
+
+3 Sequencer
+-----------
+
+The sequencer states, their outputs and their exits are given below. A low
+enable returns every state to RESET, and a recalibration command sends every
+state but RESET to POWER.
+
+==========  ===============================================  ============================================
+State       Action                                           Exit
+==========  ===============================================  ============================================
+RESET       every block powered down, safe codes             enable set, standby low
+POWER       blocks on, precharge to level 2, code 0          16 cycles, to SEARCH
+SEARCH      loop open, counts, fits, gain, anchor (4)        codes applied, 10 cycles, to CLOSE;
+                                                             FAIL on a failed check
+CLOSE       hold and pre released, trimmed pump, ldclr       8 clean reads to LOCKED; 128 cycles to
+            toggling                                         SEARCH after a wake, to FAIL after a search
+LOCKED      lock asserted, ld read every cycle               two dirty reads: loss of lock, SEARCH if
+                                                             auto-recalibration is set; request to
+                                                             REFCHANGE; standby pin to STANDBY
+REFCHANGE   lock low, loop open, precharge to level 2,       stable write to WAKE
+            hold, prediction for the new reference
+STANDBY     renewal count at level 2, then every block       standby pin released, to WAKE (or POWER if
+            powered down, renewal arithmetic                 there is no anchor)
+WAKE        blocks on, predicted codes and level, hold       10 cycles after the codes are applied,
+                                                             to CLOSE
+FAIL        every block powered down, safe codes             reset or recalibration
+==========  ===============================================  ============================================
+
+The safe codes are bank code 8, pump code 6 and level 2. A standby pin
+raised in POWER, SEARCH, CLOSE, REFCHANGE or WAKE powers down at once with no
+renewal. Only LOCKED enters STANDBY through the renewal count, because only
+there is the reference known to be steady. A reference-change request is
+taken from CLOSE or LOCKED. In any other state the write only records the new
+frequency.
+
+hold falls and pre falls on the same clk_logic edge, which is a rising
+reference edge. Because the outputs are registered, the first ld read that
+covers a closed loop comes three cycles after CLOSE is entered, so the first
+two reads in CLOSE are ignored.
+
+4 Counter and band search
+-------------------------
+
+The counter is a 14-bit Gray counter clocked by fb. A window of W logic
+cycles takes the difference of two reads, each through two flops, so a count
+is c = W·f/(4·f_ref) LSB and a code on target counts t = 4W. A read may land
+one LSB either side of the edge it was meant for. The windows are W = 64 at
+codes 0 and 16, W = 256 for the search and the renewal, and W = 1024 for the
+gain. Every count waits 16 cycles after a change of code or level.
+
+The checks of the two coarse counts come first, in the order below, and each
+ends the search in FAIL with its cause in the status register.
+
+=====  ================  =====================================================
+Cause  Name              Condition
+=====  ================  =====================================================
+1      zero count        c0 or c16 is zero
+2      not ordered       c0 ≤ c16 + 8
+3      above the bank    c0 < t, the target is above code 0
+4      below the bank    c16 > t, the target is below code 16
+5      Cu/C0             ((c0/c16)² − 1)/16 outside 0.0168 to 0.0675
+6      no step           a counted pair steps by less than 4 LSB
+7      no bracket        no bracket in three pairs, or the pair leaves the bank
+8      refit             C0/Cu of the refit or of a renewal outside 14 to 60
+9      gain              dc ≤ 0, dc > 255, or dc·ref_cal outside GAIN_MIN to
+                         GAIN_MAX (section 9)
+10     time-out          CLOSE after a search saw no lock in 128 cycles
+=====  ================  =====================================================
+
+The first pair is k = ⌊((c0/t)² − 1)/r⌋ and k + 1, with r the coarse Cu/C0.
+A pair brackets the target when c_k ≥ t − 1 and c_(k+1) ≤ t + 1. Otherwise
+the pair moves by one code towards the target, and the count shared with the
+old pair is kept, so each move costs one window. A stuck bank line makes two
+adjacent codes equal, and the step check catches it whenever the search
+counts that pair.
+
+The refit and the anchor use the bracketing pair:
+
+- u = c_(k+1)²/(c_k² − c_(k+1)²), the tank at code k in units of Cu,
+- u0 = u − k,
+- A2 = (c_k/t)²·u, so that the law at the counted level is
+  f(k')/f_t = √(A2/(u0 + k')),
+- kt = A2 − u0, the fractional code of the target.
+
+The chosen code is then counted at levels 0 and 3 with W = 1024, and dc is
+the count at level 3 less the count at level 0. u0, A2 and kt are Q16 (16
+fractional bits) and every quotient keeps at least 16 fractional bits, so the
+codes and the level are rounded once, where they are made.
+
+5 Prediction and pump trim
+--------------------------
+
+The anchor (ref_cal, u0, A2 and dc) gives every code. For a reference ref in
+register units, the code position at the counted level is
+
+    k = A2·(ref_cal/ref)² − u0.
+
+The counted level (2, 0.508·vdd) lies above the band centre (0.85 V, 1.533
+levels above level 0 at 1.8 V), so the code is chosen from the target's place
+relative to the centre:
+
+    code = round(k − δ),   δ = (2 − 1.533)·(u0 + round(k))·dc/6144,
+
+clamped to 0 to 16. The pump code is
+
+    icp = round(TRIM_P·ref_cal²/(dc·ref³) − 9),
+
+clamped to 0 to 15, and is exact, because the quotient 2·TRIM_P·ref_cal²
+over dc·ref³ is an integer division. The precharge level is the one nearest
+the lock point, p = 2 − (k − code)·6144/((u0 + round(k))·dc), in levels.
+
+A prediction runs after the calibration, after a renewal and after every
+write of the reference, and takes about 140 cycles (2.3 µs in the clock case
+on a development parameter set). A wake or a stable write waits for it if it
+has not finished.
+
+6 Lock detection
+----------------
+
+ldclr toggles on every cycle of CLOSE and LOCKED, and ld is read on every
+cycle. Each read reports the latch that recorded during the previous cycle.
+Eight clean reads in a row in CLOSE assert lock. In LOCKED two dirty reads in
+a row set the loss-of-lock flag and drop lock, which is asserted again after
+eight clean reads. With auto-recalibration set, the loss starts a new SEARCH.
+
+7 Standby, wake and reference change
+------------------------------------
+
+On entry to STANDBY from LOCKED, lock falls, the loop is opened and
+precharged to level 2, and the present code is counted with W = 256. The
+count is folded into the anchor as
+
+    s = (c_s/t)·(ref/ref_cal),   u0 := A2/s² − k_s,
+
+and a prediction for the present reference is made with the new u0. Both are
+stored together only when both are done, so a standby release at any point
+of the renewal keeps the old anchor and its prediction. ref_cal, A2 and dc
+are never renewed. After the count every power-down is asserted. refclk has
+no power-down, so clk_logic keeps running.
+
+A reference change takes two writes. The write of the new frequency to
+REFERENCE, from CLOSE or LOCKED, opens the loop, deasserts lock and
+precharges (REFCHANGE), and starts a prediction for the new reference. The
+stable write (COMMAND bit 1) then proceeds as a wake without power-up. A
+CLOSE entered from WAKE or REFCHANGE that times out starts one SEARCH.
+
+8 Registers
+-----------
+
+The registers are listed below. Writes take effect on the clk_logic edge
+that samples reg_write, and reads return the value one cycle after reg_addr.
+
+=======  =========  ======  ======================================================
+Address  Name       Access  Fields
+=======  =========  ======  ======================================================
+0x0      CONTROL    R/W     [0] auto-recalibration
+0x1      COMMAND    W       [0] recalibrate, [1] reference stable (one-cycle
+                            strobes, read as 0)
+0x2      REFERENCE  R/W     [10:0] reference in 0.25 MHz steps (1000 after
+                            reset), a write is the reference-change request,
+                            a write of 0 is ignored
+0x3      STATUS     R/W1C   [0] lock, [1] calibration done, [2] calibration
+                            failed, [3] loss of lock (write 1 clears),
+                            [7:4] state, [11:8] failure cause
+0x4      REF_CAL    R       [10:0] reference at calibration
+0x5      U0_LOW     R       u0[15:0], Q16
+0x6      U0_HIGH    R       [7:0] u0[23:16]
+0x7      A2_LOW     R       A2[15:0], Q16
+0x8      A2_HIGH    R       [7:0] A2[23:16]
+0x9      KT_LOW     R       kt[15:0], Q16 signed
+0xA      KT_HIGH    R       kt[24:16], sign extended
+0xB      GAIN       R       [7:0] dc
+0xC      CODES      R       [4:0] bank code, [11:8] icp, [13:12] presel
+0xD      COUNT      R       [13:0] last count
+=======  =========  ======  ======================================================
+
+The state codes are RESET 0, POWER 1, SEARCH 2, CLOSE 3, LOCKED 4,
+REFCHANGE 5, STANDBY 6, WAKE 7 and FAIL 8.
+
+9 Constants
+-----------
+
+Every tunable constant is in rtl/swathclock_pkg.sv, which is generated by
+``make rtl-constants`` (``model/svpackage.py``) and never edited by hand. The
+windows, the count fraction, the search steps and the end codes come from
+``model/banklaw.py``, and the gain window and levels, TRIM_P, TRIM_BASE, the
+pump codes and the reference range come from ``model/constants.py``, so the
+model and the logic share one definition. ``tests/test_svpackage.py`` fails
+when the committed package differs from a fresh generation. The constants
+that verification needs are listed below.
+
+====================  ========  ==============================================
+Constant              Value     Meaning
+====================  ========  ==============================================
+COARSE_WINDOW         64        cycles at codes 0 and 16
+FINE_WINDOW           256       cycles of a search or renewal count
+GAIN_WINDOW           1024      cycles of a gain count
+COUNT_FRACTION        4         LSB of a count per tap period
+SETTLE_CYCLES         16        code or level change to window start
+POWER_CYCLES          16        POWER to SEARCH
+WAKE_CYCLES           10        codes applied to CLOSE
+LOCK_CYCLES           8         clean reads for lock
+CLOSE_TIMEOUT         128       cycles of CLOSE without lock
+PRESEL_MID            2         level of every search and renewal count
+PRESEL_CENTRE_Q8      393       band centre in levels, times 256
+TRIM_P                891000    pump trim constant
+TRIM_BASE             9         I0/Iu
+GAIN_MIN              29646     least dc·ref_cal
+GAIN_MAX              118584    greatest dc·ref_cal
+====================  ========  ==============================================
+
+TRIM_P is derived in the notes on the model fit (Model fit and loop figures,
+section 4). GAIN_MIN and GAIN_MAX are half and twice the dc·ref_cal for
+which the trim gives the nominal 275 µA, TRIM_P·Iu/275 µA. The Cu/C0 limits
+of cause 5 are half and twice the designed 0.0337, and the C0/Cu limits of
+cause 8 are their reciprocals. These belong to the logic alone and are kept
+in the generator.
+
+PRESEL_CENTRE_Q8 places 0.85 V at 1.533 levels, which holds for the ladder's
+drawn fractions (0.354 to 0.585 of vdd) at 1.8 V. The fitted sets put it at
+1.31 levels at ff, 1.50 at tt and 1.72 at ss, because their levels span 0.31
+to 0.64 of vdd and the centre is a fixed voltage while the levels follow vdd.
+
+10 Verification
+---------------
+
+The logic bench (benches/logic.py, bench logic) builds the testbench
+benches/logic/tb_logic.sv around the real-number plant (model/sv/) under
+Icarus and Verilator, and runs every case below on each of the committed
+parameter sets of tt, ss and ff. A case that prints no summary, crashes or
+times out counts as one failure. The testbench stops itself with ``$fatal``
+when a case is still running at 20 ms of simulated time. The bench reads the
+transistor netlist only to check that refclk has no port besides refin, ref,
+vdd and vss. Simulator runs are granted their process slots in the order they
+were submitted, longest cases first.
+
+==========  ==================================================================
+Case        What it checks
+==========  ==================================================================
+sweep       cold start at every reference from 244 to 256 MHz in 0.25 MHz
+            steps, at a random count phase and divider state: lock, target
+            within ±0.35 band of the code's centre, codes equal to the
+            anchor's, coldstart_us
+chain       changes across standby and while locked, chained from one
+            calibration, each wake from a worst filter voltage (0 or vdd on
+            vctrl and vz), and a release during the renewal count that must
+            keep the anchor, relock_us
+refchange   request then move (both directions), move then request without
+            and with auto-recalibration
+drift       60 °C while locked, then standby, then 20 °C steps in standby,
+            relock_us
+phases      wake at each of the 64 start states of the divider chain
+trim        calibration at every code 0 to 16, pump code within half a code
+            plus the count's error of the ideal trim from the plant's secant
+            gain
+dead        oscillator that never starts, FAIL with cause 1
+stuck       bank line stuck low with the target on the flat pair, FAIL with
+            cause 6
+outside     target above and below the bank, FAIL with causes 3 and 4
+timeout     pump stuck off, CLOSE time-out to FAIL after a search and to
+            SEARCH after a wake
+clock       clk_logic running in reset, in RESET and in STANDBY, and the
+            refclk model never powered down
+==========  ==================================================================
+
+The cases sweep, chain, refchange, drift and phases are the corner group
+(+case=corner), which the model bench reruns on its own fit at each corner,
+so its relock figure covers every divider start phase.
+The reset test (benches/logic/tb_reset.sv) holds enable low and counts the
+output bits of swathclock_logic that are x or z during reset, after its
+release and through a read of every register.
+
+The whole bench ran as run logic2 outside signoff, on the committed sets of
+tt, ss and ff and with TRIM_P at 891000, with three simulator processes at
+once. Icarus 13 and Verilator 5.046 printed the same figures for every case,
+and the reset test found no unknown output. The failed checks of each case
+are listed below, with the same count under both simulators.
+
+==========  ======  ======  ======  ==========================================
+Case        tt      ss      ff      Figure (tt, ss, ff)
+==========  ======  ======  ======  ==========================================
+sweep       0       1       0       coldstart_us 52.10, 52.02, 55.48
+trim        0       0       0       coldstart_us 56.81, 64.16, 53.63
+phases      0       0       0       relock_us 1.016, 1.016, 1.096
+drift       0       0       0       relock_us 0.728, 0.424, 0.824
+refchange   0       0       0       relock_us 0.752, 0.816, 0.736
+chain       0       0       0       relock_us 0.776, 0.585, 0.906
+timeout     0       7       0
+clock       0       0       0
+stuck       0       0       0
+outside     0       0       0
+dead        0       0       0
+==========  ======  ======  ======  ==========================================
+
+The two cases that fail at ss are listed misses, described in the design
+failures (Logic, notes 4 and 5). In the sweep at 248 MHz the chosen code
+leaves the target 0.351 band from its centre, against 0.35, and in the
+timeout case a loop whose pump is stuck off slips through the lock window
+slowly enough to qualify lock. The phases case relocks in up to 1.096 µs on
+the ff set, above the 1 µs of the specification's relock row. The bench took
+1877 s of CPU and 708 s of wall time on a machine loaded by other jobs (load
+average 13 on 8 cores), nearly all of it in Icarus, whose sweep case alone
+takes 220 to 450 s at each corner.

@@ -1,0 +1,122 @@
+# ----------------------------------------------------------------------------
+# test_logic_bench.py    netlist check and case accounting of the logic bench
+# ----------------------------------------------------------------------------
+
+import importlib.util
+import os
+import stat
+import threading
+import time
+
+import pytest
+
+from sim import hdl
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SPEC = importlib.util.spec_from_file_location("logic_bench", os.path.join(ROOT, "benches", "logic.py"))
+logic_bench = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(logic_bench)
+
+
+def write(tmp_path, name, text):
+    path = tmp_path / name
+    path.write_text(text)
+    return str(path)
+
+
+# ----------------------------------------------------------------------------
+# refclk ports
+# ----------------------------------------------------------------------------
+
+def test_ports_with_continuation_and_parameters(tmp_path):
+    netlist = write(tmp_path, "n.sp", "* title\n.SUBCKT refclk refin ref\n+ vdd vss w=2\nm1 a b c d n\n.ends\n")
+    assert logic_bench.subckt_ports(netlist, "refclk") == ["refin", "ref", "vdd", "vss"]
+    assert logic_bench.refclk_failures(netlist) == 0
+
+
+def test_power_down_pin_fails(tmp_path):
+    netlist = write(tmp_path, "n.sp", ".subckt refclk refin ref pd vdd vss\n.ends\n")
+    assert logic_bench.refclk_failures(netlist) == 1
+
+
+def test_swapped_ports_fail(tmp_path):
+    netlist = write(tmp_path, "n.sp", ".subckt refclk ref refin vdd vss\n.ends\n")
+    assert logic_bench.refclk_failures(netlist) == 1
+
+
+def test_missing_subcircuit_raises(tmp_path):
+    netlist = write(tmp_path, "n.sp", ".subckt refclk_x refin ref vdd vss\n.ends\n")
+    with pytest.raises(ValueError):
+        logic_bench.subckt_ports(netlist, "refclk")
+
+
+def test_missing_netlist_raises(tmp_path):
+    with pytest.raises(OSError):
+        logic_bench.subckt_ports(str(tmp_path / "none.sp"), "refclk")
+
+
+# ----------------------------------------------------------------------------
+# Case accounting, with a script standing in for a simulator
+# ----------------------------------------------------------------------------
+
+def fake_program(tmp_path, output, status=0):
+    script = tmp_path / "sim.sh"
+    script.write_text("#!/bin/sh\ncat <<'END'\n" + output + "END\nexit %d\n" % status)
+    script.chmod(script.stat().st_mode | stat.S_IEXEC)
+    return hdl.Build("icarus", "tb_logic", [str(script)], str(tmp_path))
+
+
+def test_counted_failures(tmp_path):
+    program = fake_program(tmp_path, "FAIL case=dead check=a\nFAIL case=dead check=b\n"
+                                     "CASE name=dead failures=2\n")
+    count, summary = logic_bench.case_run(program, "p.txt", "dead", logic_bench.Slots(1))
+    assert count == 2
+    assert summary["failures"] == 2
+
+
+def test_clean_case_with_figures(tmp_path):
+    program = fake_program(tmp_path, "CASE name=chain failures=0 relock_us=0.7500 coldstart_us=51.2\n")
+    count, summary = logic_bench.case_run(program, "p.txt", "chain", logic_bench.Slots(1))
+    assert count == 0
+    assert summary["relock_us"] == pytest.approx(0.75)
+    assert summary["coldstart_us"] == pytest.approx(51.2)
+
+
+@pytest.mark.parametrize("output, status", [
+    ("", 0),                                        # no summary
+    ("CASE name=stuck failures=0\n", 0),            # another case's summary
+    ("CASE name=dead failures=0\n", 1),             # crash after a summary
+    ("CASE name=dead failures=x\n", 0),             # garbled count
+    ("FAIL case=dead check=a\nCASE name=dead failures=0\n", 0),   # count disagrees
+])
+def test_run_that_cannot_finish_counts_one(tmp_path, output, status):
+    program = fake_program(tmp_path, output, status)
+    count, summary = logic_bench.case_run(program, "p.txt", "dead", logic_bench.Slots(1))
+    assert count == 1
+    assert summary == {}
+
+
+# ----------------------------------------------------------------------------
+# Slots
+# ----------------------------------------------------------------------------
+
+def test_slots_are_granted_in_order():
+    slots = logic_bench.Slots(2)
+    slots.take(2)
+    order = []
+
+    def job(name, count):
+        slots.take(count)
+        order.append(name)
+        slots.give(count)
+
+    threads = []
+    for name, count in (("long", 1), ("build", 2), ("short", 1)):
+        thread = threading.Thread(target=job, args=(name, count))
+        thread.start()
+        threads.append(thread)
+        time.sleep(0.05)
+    slots.give(2)
+    for thread in threads:
+        thread.join(5)
+    assert order == ["long", "build", "short"]
