@@ -4,16 +4,23 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import json
 import math
 import os
 import sys
 
+import numpy as np
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from model import banklaw  # noqa: E402
+from model import banklaw, fit, params  # noqa: E402
 from model.constants import lock_reference  # noqa: E402
-from sim import looprun, spice  # noqa: E402
+from sim import blocks, hdl, loopdeck, looprun, spice  # noqa: E402
+
+GENERATOR = "benches/model.py (bench model)"
+LOGIC_CASES = ("sweep", "chain", "refchange", "drift", "phases")
+LOGIC_SEED = 1
 
 
 def environment():
@@ -22,10 +29,11 @@ def environment():
         netlist = os.path.abspath(os.environ["SIGNOFF_NETLIST"])
         folder = os.path.abspath(os.environ["SIGNOFF_DIR"])
         corner = os.environ["SIGNOFF_CORNER"]
+        temp = float(os.environ["SIGNOFF_TEMP"])
     except KeyError as missing:
         raise ValueError(f"environment variable {missing} is not set") from None
     os.makedirs(folder, exist_ok=True)
-    return header, netlist, folder, corner
+    return header, netlist, folder, corner, temp
 
 
 def report(figures):
@@ -36,16 +44,103 @@ def report(figures):
         print(f"{key} = {value:.4f}")
 
 
+# ----------------------------------------------------------------------------
+# Model bench
+# ----------------------------------------------------------------------------
+
+def model_figures(header, netlist, folder, corner, temp):
+    """Measure every block, fit, write params.txt and judge the loop after trim."""
+    vdd = loopdeck.header_vdd(header)
+    data = blocks.measure_all(header, netlist, folder, temp, vdd)
+    values = fit.parameters(data, vdd, temp, lock_reference(corner), blocks.PUMP_POINTS,
+                            blocks.PUMP_CODE, blocks.VARACTOR_POINTS)
+    params.write(os.path.join(folder, "params.txt"), values, f"{GENERATOR} at corner {corner}")
+    save(os.path.join(folder, "measurements.json"), data, values)
+
+    pump = data["pump"]
+    factor = fit.vctrl_factor(blocks.PUMP_POINTS, pump["up_vctrl"], pump["dn_vctrl"])
+    curve = fit.MeasuredCurve(data["tuning"], values)
+    records = fit.loop_points(values, fit.pump_means(pump), factor, curve=curve)
+    low, high, peak = fit.worst(records)
+
+    # the parameter file's curves against the measured ones
+    errors = [abs(fit.frequency(values, code, vctrl) - freq)
+              for (code, vctrl), freq in data["tuning"].items()]
+    law_gain = fit.gain(values, 16, blocks.VMID) / curve.gain(16, blocks.VMID) - 1
+
+    figures = {
+        "bw_min_mhz": low["bandwidth"] / 1e6,
+        "bw_max_mhz": high["bandwidth"] / 1e6,
+        "peaking_db": peak["peaking"],
+        "bw_min_code": low["code"],
+        "bw_min_band": low["offset"],
+        "bw_min_pump_code": low["pump"],
+        "bw_max_code": high["code"],
+        "bw_max_band": high["offset"],
+        "bw_max_pump_code": high["pump"],
+        "peaking_code": peak["code"],
+        "peaking_band": peak["offset"],
+        "tuning_fit_error_mhz": max(errors) / 1e6,
+        "kvco_law_error_code16_pct": 100 * law_gain,
+        "kvco_centre_code0_mhz_per_v": values["osc_k1_hz_per_v"] / 1e6,
+        "pfd_gain": values["pfd_gain"],
+        "pfd_offset_ps": values["pfd_offset_s"] * 1e12,
+        "var_c_mid_pf": values["var_c_mid_f"] * 1e12,
+        "osc_tc_ppm_per_c": values["osc_tc_ppm_per_c"],
+        "osc_start_mhz": values["osc_start_hz"] / 1e6,
+        "osc_start_tau_ns": values["osc_start_tau_s"] * 1e9,
+    }
+    return figures
+
+
+def logic_figures(folder, params_path):
+    """Corner-dependent cases of the logic bench on this run's own fit."""
+    sources = (hdl.plant_sources() + hdl.rtl_sources()
+               + hdl.bench_sources("refsource.sv", "tb_logic.sv"))
+    program = hdl.build("icarus", sources, "tb_logic", os.path.join(folder, "logic"))
+    result = hdl.run(program, [f"params={params_path}", "case=corner", f"seed={LOGIC_SEED}"],
+                     cases=LOGIC_CASES)
+    for failure in result.failures:
+        print("logic: " + " ".join(f"{key}={value}" for key, value in failure.items()))
+    figures = {"logic_failures": sum(case["failures"] for case in result.cases.values())}
+
+    # A case that never locked prints no time, so its row has no value and fails.
+    for name in ("relock_us", "coldstart_us"):
+        times = [case[name] for case in result.cases.values() if name in case]
+        if times:
+            figures[name] = max(times)
+    return figures
+
+
+def save(path, data, values):
+    """Measurements and parameters of this run, for the record."""
+    def plain(item):
+        if isinstance(item, dict):
+            return {str(key): plain(value) for key, value in item.items()}
+        if isinstance(item, (list, tuple, np.ndarray)):
+            return [plain(value) for value in item]
+        if isinstance(item, (np.floating, np.integer)):
+            return item.item()
+        return item
+    with open(path, "w") as handle:
+        json.dump({"measurements": plain(data), "params": values}, handle, indent=1)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--loop", action="store_true",
                         help="go on to the whole transistor loop and the model on the same step")
     args = parser.parse_args()
-    header, netlist, folder, corner = environment()
+    header, netlist, folder, corner, temp = environment()
 
     figures = {}
     if args.loop:
-        figures.update(looprun.run(header, netlist, folder, lock_reference(corner)))
+        model_figures(header, netlist, folder, corner, temp)
+        figures.update(looprun.run(header, netlist, folder, lock_reference(corner),
+                                   os.path.join(folder, "params.txt")))
+    else:
+        figures.update(model_figures(header, netlist, folder, corner, temp))
+        figures.update(logic_figures(folder, os.path.join(folder, "params.txt")))
     report(figures)
     return 0
 
@@ -53,6 +148,7 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.SimulationFailed, banklaw.CalibrationFailed, ValueError) as error:
+    except (spice.SimulationFailed, banklaw.CalibrationFailed, blocks.MeasurementFailed,
+            params.ParamsError, hdl.HdlError, ValueError) as error:
         print(f"model.py: {error}", file=sys.stderr)
         sys.exit(1)

@@ -36,3 +36,17 @@ def lock_reference(corner):
         return LOCK_REFERENCE[corner]
     except KeyError:
         raise ValueError(f"no lock reference for corner {corner!r}") from None
+
+
+# ----------------------------------------------------------------------------
+# Pump trim from the gain counts
+# ----------------------------------------------------------------------------
+
+GAIN_WINDOW = 1024          # logic cycles of each gain count
+GAIN_LEVELS = (0, 3)        # precharge levels counted for the gain
+TRIM_BASE = 9               # I0/Iu
+
+# TRIM_P sets Icp*Kvco.  On the measured figures it puts code 8 at its centre
+# at tt near 4.9 MHz, the centre of the bandwidth rows, and tests/test_trim.py
+# derives it again from the typical corner's measurements.
+TRIM_P = 891000

@@ -7,10 +7,13 @@ Kvco in Hz/V, frequencies in Hz.  The pump is taken as continuous-time,
 delivering Icp*phi/(2*pi) for a phase error phi in reference radians.
 
     Z(s) = (1 + s*R*C1) / (s*(C1 + C2)*(1 + s*R*C1*C2/(C1 + C2)))
-    G(s) = Icp/(2*pi) * Z(s) * 2*pi*Kvco/s / N
+    G(s) = Kpd * Icp/(2*pi) * Z(s) * 2*pi*Kvco/s / N * exp(-s*delay)
     H(s)/N = G/(1 + G)
 
-Bandwidth always means the -3 dB frequency of |H/N|.
+Kpd is the detector-and-pump gain relative to its linear slope.  The pump's
+sampling delay is half a reference period (delay = T/2); both default to the
+continuous-time loop (Kpd = 1, no delay).  Bandwidth always means the -3 dB
+frequency of |H/N|.
 """
 
 import math
@@ -27,16 +30,25 @@ CODE_MAX = 15
 # Parameters and sweep range
 # ----------------------------------------------------------------------------
 
-def _check(icp, r, c1, c2, kvco, n):
-    values = (icp, r, c1, c2, kvco, n)
+def _check(icp, r, c1, c2, kvco, n, kpd=1.0, delay=0.0):
+    values = (icp, r, c1, c2, kvco, n, kpd, delay)
     if not all(math.isfinite(v) for v in values):
         raise ValueError(f"loop parameters must be finite: {values}")
-    if icp <= 0 or r <= 0 or c1 <= 0 or c2 < 0 or kvco <= 0 or n <= 0:
+    if (icp <= 0 or r <= 0 or c1 <= 0 or c2 < 0 or kvco <= 0 or n <= 0 or kpd <= 0
+            or delay < 0):
         raise ValueError(f"loop parameters out of range: {values}")
 
 
-def _sweep(icp, r, c1, c2, kvco, n):
+def sampling_delay(f_ref):
+    """Delay of the pump's sampling, half a reference period."""
+    if not f_ref > 0:
+        raise ValueError(f"sampling_delay: reference {f_ref} must be positive")
+    return 0.5 / f_ref
+
+
+def _sweep(icp, r, c1, c2, kvco, n, kpd=1.0):
     """Log grid spanning the natural frequency, the zero and the R-limited gain."""
+    icp = icp * kpd
     natural = math.sqrt(icp * kvco / (n * (c1 + c2))) / (2 * math.pi)
     zero = 1.0 / (2 * math.pi * r * c1)
     proportional = icp * r * kvco / (2 * math.pi * n)
@@ -66,16 +78,17 @@ def filter_impedance(f, r, c1, c2):
     return (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * c1 * c2 / (c1 + c2)))
 
 
-def open_loop(f, icp, r, c1, c2, kvco, n):
+def open_loop(f, icp, r, c1, c2, kvco, n, kpd=1.0, delay=0.0):
     """Complex open-loop gain G at frequencies f."""
-    _check(icp, r, c1, c2, kvco, n)
+    _check(icp, r, c1, c2, kvco, n, kpd, delay)
     s = 2j * np.pi * np.asarray(f, dtype=float)
-    return icp / (2 * np.pi) * filter_impedance(f, r, c1, c2) * 2 * np.pi * kvco / s / n
+    gain = kpd * icp / (2 * np.pi) * filter_impedance(f, r, c1, c2) * 2 * np.pi * kvco / s / n
+    return gain * np.exp(-s * delay)
 
 
-def closed_loop(f, icp, r, c1, c2, kvco, n):
+def closed_loop(f, icp, r, c1, c2, kvco, n, kpd=1.0, delay=0.0):
     """Complex H/N, output over reference phase scaled to unity at DC."""
-    gain = open_loop(f, icp, r, c1, c2, kvco, n)
+    gain = open_loop(f, icp, r, c1, c2, kvco, n, kpd, delay)
     return gain / (1 + gain)
 
 
@@ -83,16 +96,17 @@ def closed_loop(f, icp, r, c1, c2, kvco, n):
 # Figures
 # ----------------------------------------------------------------------------
 
-def bandwidth(icp, r, c1, c2, kvco, n):
+def bandwidth(icp, r, c1, c2, kvco, n, kpd=1.0, delay=0.0):
     """Highest frequency at which |H/N| falls through 1/sqrt(2)."""
-    _check(icp, r, c1, c2, kvco, n)
+    _check(icp, r, c1, c2, kvco, n, kpd, delay)
     level = 1 / math.sqrt(2)
+    loop = (icp, r, c1, c2, kvco, n, kpd, delay)
 
     def excess(f):
-        return abs(complex(closed_loop(f, icp, r, c1, c2, kvco, n))) - level
+        return abs(complex(closed_loop(f, *loop))) - level
 
-    f = _sweep(icp, r, c1, c2, kvco, n)
-    above = np.abs(closed_loop(f, icp, r, c1, c2, kvco, n)) >= level
+    f = _sweep(icp, r, c1, c2, kvco, n, kpd)
+    above = np.abs(closed_loop(f, *loop)) >= level
     falls = np.nonzero(above[:-1] & ~above[1:])[0]
     if falls.size == 0 or above[-1]:
         raise ValueError("bandwidth: |H/N| does not fall through -3 dB in the sweep")
@@ -100,15 +114,16 @@ def bandwidth(icp, r, c1, c2, kvco, n):
     return _bisect(excess, f[k], f[k + 1])
 
 
-def peaking_db(icp, r, c1, c2, kvco, n):
+def peaking_db(icp, r, c1, c2, kvco, n, kpd=1.0, delay=0.0):
     """Largest 20*log10|H/N|, never below 0 dB (the DC value)."""
-    _check(icp, r, c1, c2, kvco, n)
+    _check(icp, r, c1, c2, kvco, n, kpd, delay)
+    loop = (icp, r, c1, c2, kvco, n, kpd, delay)
 
     def magnitude(f):
-        return abs(complex(closed_loop(f, icp, r, c1, c2, kvco, n)))
+        return abs(complex(closed_loop(f, *loop)))
 
-    f = _sweep(icp, r, c1, c2, kvco, n)
-    k = int(np.argmax(np.abs(closed_loop(f, icp, r, c1, c2, kvco, n))))
+    f = _sweep(icp, r, c1, c2, kvco, n, kpd)
+    k = int(np.argmax(np.abs(closed_loop(f, *loop))))
     if k == 0:
         return 0.0
 
@@ -126,15 +141,16 @@ def peaking_db(icp, r, c1, c2, kvco, n):
     return max(0.0, 20 * math.log10(peak))
 
 
-def crossover(icp, r, c1, c2, kvco, n):
+def crossover(icp, r, c1, c2, kvco, n, kpd=1.0, delay=0.0):
     """Frequency at which |G| = 1 (|G| falls monotonically for this loop)."""
-    _check(icp, r, c1, c2, kvco, n)
+    _check(icp, r, c1, c2, kvco, n, kpd, delay)
+    loop = (icp, r, c1, c2, kvco, n, kpd, delay)
 
     def excess(f):
-        return abs(complex(open_loop(f, icp, r, c1, c2, kvco, n))) - 1
+        return abs(complex(open_loop(f, *loop))) - 1
 
-    f = _sweep(icp, r, c1, c2, kvco, n)
-    above = np.abs(open_loop(f, icp, r, c1, c2, kvco, n)) >= 1
+    f = _sweep(icp, r, c1, c2, kvco, n, kpd)
+    above = np.abs(open_loop(f, *loop)) >= 1
     falls = np.nonzero(above[:-1] & ~above[1:])[0]
     if falls.size != 1:
         raise ValueError("crossover: |G| does not cross unity exactly once in the sweep")
@@ -142,10 +158,11 @@ def crossover(icp, r, c1, c2, kvco, n):
     return _bisect(excess, f[k], f[k + 1])
 
 
-def phase_margin(icp, r, c1, c2, kvco, n):
+def phase_margin(icp, r, c1, c2, kvco, n, kpd=1.0, delay=0.0):
     """180 degrees plus the phase of G at crossover."""
-    f = crossover(icp, r, c1, c2, kvco, n)
-    return 180.0 + math.degrees(np.angle(complex(open_loop(f, icp, r, c1, c2, kvco, n))))
+    f = crossover(icp, r, c1, c2, kvco, n, kpd, delay)
+    phase = np.angle(complex(open_loop(f, icp, r, c1, c2, kvco, n, kpd, delay)))
+    return 180.0 + math.degrees(phase)
 
 
 # ----------------------------------------------------------------------------

@@ -275,3 +275,58 @@ def test_pump_code_rejects_bad_input():
         loopdyn.pump_code(4e9, 4e9, 275e-6, 165e-6, 0.0)
     with pytest.raises(ValueError):
         loopdyn.pump_code_out(math.nan, 4e9, 275e-6, 165e-6, 18e-6)
+
+
+# ----------------------------------------------------------------------------
+# Sampling delay and detector gain
+# ----------------------------------------------------------------------------
+
+T_REF = 1 / 250e6
+
+
+def test_plan_case_without_delay_is_unchanged():
+    assert loopdyn.bandwidth(*PLAN, delay=0.0) == pytest.approx(5.108e6, rel=2e-4)
+    assert loopdyn.peaking_db(*PLAN, delay=0.0) == pytest.approx(0.805, abs=1e-3)
+
+
+def test_sampling_delay_raises_bandwidth_about_four_percent():
+    delay = loopdyn.sampling_delay(250e6)
+    assert delay == pytest.approx(2e-9)
+    ratio = loopdyn.bandwidth(*PLAN, delay=delay) / loopdyn.bandwidth(*PLAN)
+    assert 1.03 < ratio < 1.05
+    assert loopdyn.peaking_db(*PLAN, delay=delay) > loopdyn.peaking_db(*PLAN) + 0.03
+
+
+def test_delay_against_hand_arithmetic():
+    delay = T_REF / 2
+    for f in (1e5, 3e6, 2e7):
+        hand = hand_open_loop(f, *PLAN) * cmath.exp(-2j * math.pi * f * delay)
+        assert complex(loopdyn.open_loop(f, *PLAN, delay=delay)) == pytest.approx(hand, rel=1e-9)
+
+
+def test_delay_costs_phase_margin():
+    delay = T_REF / 2
+    crossing = loopdyn.crossover(*PLAN, delay=delay)
+    lost = loopdyn.phase_margin(*PLAN) - loopdyn.phase_margin(*PLAN, delay=delay)
+    lag = 360.0 * crossing * delay
+    assert 0.5 * lag < lost < 1.5 * lag
+
+
+def test_detector_gain_is_pump_current_scale():
+    for kpd in (0.7, 1.5):
+        scaled = (ICP * kpd, R, C1, C2, KVCO, N)
+        assert loopdyn.bandwidth(*PLAN, kpd=kpd) == pytest.approx(loopdyn.bandwidth(*scaled),
+                                                                  rel=1e-9)
+    assert loopdyn.bandwidth(*PLAN, kpd=1.5) > 1.3 * loopdyn.bandwidth(*PLAN)
+
+
+@pytest.mark.parametrize("extra", [{"kpd": 0.0}, {"kpd": -1.0}, {"delay": -1e-9},
+                                   {"delay": math.nan}])
+def test_bad_delay_or_gain_raise(extra):
+    with pytest.raises(ValueError):
+        loopdyn.bandwidth(*PLAN, **extra)
+
+
+def test_sampling_delay_rejects_bad_reference():
+    with pytest.raises(ValueError):
+        loopdyn.sampling_delay(0.0)

@@ -9,13 +9,18 @@ oscillator tuning curve at several bank codes
 .include circuits/vco.sp
 .include circuits/bank.sp
 .include circuits/osc.sp
+.include circuits/bias.sp
 
 .param code=8 vc=0.85
 
-* supplies and bias
+* supplies
 vsup   vdd    0      {vdd}
 vctl   vctrl  0      {vc}
-ibias  vdd    ibias  100u
+* bias cell, its other outputs into diodes like their blocks' inputs
+xbias  ibias  ibc    ibd    ibo    pd     vdd    0      bias
+xdc    ibc    ibc    0      0      sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=5
+xdd    ibd    ibd    0      0      sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdo    ibo    ibo    0      0      sky130_fd_pr__nfet_01v8 w=10 l=0.3 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 vpd    pd     0      0
 
 * oscillator with estimated divider and driver loads

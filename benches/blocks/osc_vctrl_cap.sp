@@ -9,6 +9,7 @@ varactor capacitance seen on vctrl
 .include circuits/vco.sp
 .include circuits/bank.sp
 .include circuits/osc.sp
+.include circuits/bias.sp
 
 .param vc=0.85 dv=0
 
@@ -16,7 +17,11 @@ varactor capacitance seen on vctrl
 * supplies, bias and code 8
 * ----------------------------------------------------------------------------
 vsup   vdd    0      {vdd}
-ibias  vdd    ibias  100u
+* bias cell, its other outputs into diodes like their blocks' inputs
+xbias  ibias  ibc    ibd    ibo    pd     vdd    0      bias
+xdc    ibc    ibc    0      0      sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=5
+xdd    ibd    ibd    0      0      sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdo    ibo    ibo    0      0      sky130_fd_pr__nfet_01v8 w=10 l=0.3 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 vpd    pd     0      0
 vhi    hi     0      {vdd}
 vctl   vctrl  0      dc {vc} ac 1 pwl(0 {vc} 14n {vc} 19n {vc+dv} 24n {vc+dv})

@@ -1,0 +1,279 @@
+Model fit and loop figures
+==========================
+
+1 Design
+--------
+
+The model bench (``benches/model.py`` with no option) measures every block of
+the IP at its corner, fits the parameter set of the real-number models to the
+measurements and judges the loop's bandwidth and peaking after the pump trim.
+Nothing is cached. Each run measures, fits and writes its own
+``params.txt`` into its run folder, with ``measurements.json`` beside it as
+the record of what was measured. The corner-dependent cases of the logic
+bench then run around the model on that same file.
+
+Every deck is written by ``sim/blocks.py``, includes the corner's header and
+the cells' netlist that the sign-off tool supplies, and runs in its own
+folder, at most three at a time. Every biased block is fed by its own bias
+cell. Clocks come from the IP's own cells (refclk, div2_tspc) or through
+50 Ω with 100 ps edges, and code lines through 500 Ω like a buffer's output.
+Each oscillator carries the CML divider, its TSPC stage and the output
+driver into 100 Ω and 300 fF per side, as in the IP. Waveforms are written
+with ``wrdata`` and measured in Python, and a missing file, a dead
+oscillator, a measure with no crossing or a figure left out stops the bench
+with an error rather than a value.
+
+2 Measurements
+--------------
+
+The decks of one corner are listed in the following table.
+
+==================  ======================================================  =================================
+deck                circuit and stimulus                                     result
+==================  ======================================================  =================================
+tune_*              codes 0, 8 and 16 at vctrl 0.4, 0.625, 0.85, 1.075 and   frequency from 7 to 12 ns
+                    1.3 V, started from a kick on the tank
+tune_0850           as above, code 8 with the whole feedback chain           CML and TSPC delays to fb
+varactor_*          two code-8 oscillators, one held at vctrl, one ramped     charge of the ramp over 50 mV,
+                    50 mV across it from 10 to 12 ns                          averaged over 2 ns at each end
+drift_*             code 8 at 0.85 V alone, at the corner's temperature      frequency shift over 20 °C
+                    and 20 °C towards the middle of the range
+startup             code 8 at 0.85 V with its bias cell, both released       swing delay, frequency offset
+                    from power-down at 2 ns, run to 250 ns                    and its decay
+pump                two pumps (up held on, dn held on) from bias cells       current of every DAC code, and
+                                                                             code 8 over vctrl 0.4 to 1.3 V
+kpd_*               refclk and a held div2_tspc drive pfd, pump at code 8    charge per reference cycle
+                    into vctrl 0.85 V, fb late by a set phase                 against the measured phase
+ld_*                refclk and div2_tspc drive pfd with ldclr toggling       ld after a logic cycle with a
+                                                                             constant phase error
+precharge           four pumps and filters from 0 V, one per level           levels over vdd, settling
+lpf                 filter driven at vctrl, ac at 10 kHz, 3 MHz, 300 MHz     R, C1 and C2
+bias                bias cell released from power-down into its loads        time to 90 % of its current
+==================  ======================================================  =================================
+
+The detector's gain is taken where the loop locks, at the phase of zero
+charge. The first five runs lie 30 ps either side of zero phase. If their
+charge does not change sign, three more runs are placed about the
+extrapolated zero, up to three times, and the gain is the slope of the runs
+within 25 ps of it over the mean pump current at code 8. A pump whose up and
+down currents differ locks away from zero phase, and there only the pulse of
+the weaker side grows, so its gain is that side's current. The drift deck
+checks through a ``temper`` probe that the moved temperature took. The
+varactor's capacitance is the charge of the ramped oscillator less that of
+the held one, so the slow settling currents of both cancel.
+
+3 Fit
+-----
+
+``model/fit.py`` turns the measurements into every name of the parameter
+file. The rules that are not a plain copy are given in the following table.
+
+=====================  =========================================================
+parameter              rule
+=====================  =========================================================
+osc_f0_hz, k1, k2      least-squares parabola of code 0 over its five points
+osc_ratio              ((fc(0)/fc(16))^2 - 1)/16 from the two parabolas' centres
+osc_tc_ppm_per_c       shift of code 8 over the temperature step, signed
+osc_start_*            exponential fitted to the frequency in 5 ns windows from
+                       its largest offset on, and the delay from power-down to it
+cp_i0_a, cp_iu_a       straight line through the mean of up and dn at all codes
+cp_mismatch            (up - dn)/mean at code 8 and 0.85 V, slope over vctrl
+pfd_gain               charge slope near zero charge over the code-8 current
+pfd_offset_s           phase of zero charge (fb late is positive)
+ld_window_s            midpoint between the largest clean and least dirty phase
+pre_tau_s              the slowest level's time to 63 % of its final value
+=====================  =========================================================
+
+The parameter file's tuning curve is code 0's parabola scaled to other codes
+by the cube of the law's frequency. The loop figures use a closer curve,
+built from the parabolas of all three measured codes, whose centre offset
+from the law, gain and curvature over the cube-law scale are interpolated
+across code. The difference between the two is printed as
+``tuning_fit_error_mhz`` and ``kvco_law_error_code16_pct``.
+
+4 Pump trim
+-----------
+
+``model/trim.py`` computes the pump code as the logic does. The chosen code
+is counted at precharge levels 0 and 3 over 1024 logic cycles, and with dc
+the difference of the two counts and the reference in 0.25 MHz units,
+
+   code = TRIM_P · ref_cal² / (dc · ref_new³) − TRIM_BASE,
+
+rounded half up and clamped to 0 to 15 only at the output. Each count is
+floor(W·f/(4·f_ref) + phase) plus a slip of −1, 0 or +1 LSB, so it can take
+four values, and the bench evaluates every driven code that the sixteen
+combinations give. TRIM_BASE is 9, the measured I0/Iu (9.02 at tt).
+
+TRIM_P fixes Icp·Kvco. With Iu/vdd the unit current over the supply and
+Δ the difference of the two levels as a fraction of vdd,
+
+   TRIM_P = (Icp·Kvco) · W · Δ / (4 · 0.25 MHz · Iu/vdd),
+
+where Kvco is the secant gain that the two counts see. On the tt run of
+section 5, code 8 at its centre (Kvco 109.5 MHz/V, C2 2.01 pF, Kpd 1.06)
+reaches 4.9 MHz with 240.2 µA, which gives 883200. TRIM_P is set to 891000,
+0.9 % higher, which balances the slow corner's least bandwidth against the
+fast corner's greatest (section 6). ``tests/test_trim.py`` derives the constant again from
+the same figures.
+
+5 Loop figures
+--------------
+
+Each bank code is evaluated at its centre (0.85 V) and 0.4 band either side
+of it, the band being the code's span over vctrl 0.4 to 1.3 V. At each point
+the bench takes Kvco from the curve of section 3, C2 as the filter's C2 plus
+the varactor's capacitance at that vctrl (a parabola through the three
+measured points), Icp as the measured current of each driven DAC code times
+the pump's measured change with vctrl, Kpd, and the pump's sampling delay
+exp(−sT/2) at the reference of that point. ``model/loopdyn.py`` gives the
+closed-loop −3 dB bandwidth and the peaking of the third-order loop.
+
+The fitted parameters of each corner are given in the following table. Each
+column comes from the run of ``make params`` behind ``model/params/*.txt``
+(model bench, schematic view).
+
+=====================  ========  =========  =========  =========
+parameter              unit      tt         ss         ff
+=====================  ========  =========  =========  =========
+osc_f0_hz              GHz       4.4077     4.2121     4.5972
+osc_ratio                        0.03335    0.03555    0.03049
+osc_k1_hz_per_v        MHz/V     148.4      132.5      160.2
+osc_k2_hz_per_v2       MHz/V²    −1.3       −15.3      13.2
+osc_tc_ppm_per_c       ppm/°C    −66.5      −33.6      −129.8
+osc_start_hz           MHz       −15.0      3.3        −62.5
+osc_start_tau_s        ns        12.5       67.2       19.2
+osc_start_delay_s      ns        46.9       73.7       28.5
+var_c_lo_f             pF        1.031      1.052      1.024
+var_c_mid_f            pF        0.696      0.695      0.711
+var_c_hi_f             pF        0.389      0.397      0.401
+lpf_r_ohm              kΩ        11.98      14.11      10.11
+lpf_c1_f               pF        40.01      44.89      35.39
+lpf_c2_f               pF        1.313      1.474      1.161
+cp_i0_a                µA        165.5      133.9      205.6
+cp_iu_a                µA        18.34      14.84      22.77
+cp_mismatch            %         −0.25      −0.09      −0.59
+cp_mismatch_per_v      %/V       −1.20      −1.37      −1.70
+pre_frac0                        0.3056     0.3087     0.3017
+pre_frac1                        0.4169     0.4186     0.4144
+pre_frac2                        0.5282     0.5284     0.5271
+pre_frac3                        0.6395     0.6383     0.6398
+pre_tau_s              ns        14.5       19.6       11.0
+pfd_gain                         1.063      1.026      1.099
+pfd_offset_s           ps        9.5        22.3       10.5
+pfd_reset_s            ps        193        282        145
+ld_window_s            ps        81         174        72
+div_delay_s            ps        455        598        342
+ref_delay_s            ps        85         107        70
+bias_start_s           ns        26.3       35.9       19.2
+=====================  ========  =========  =========  =========
+
+The oscillator's start-up after power-down is not the 7 MHz and 60 ns seen
+from a kicked tank with its bias already on. Released from power-down with
+its bias cell, the frequency first dips while the swing grows and then
+settles with 12 to 75 ns, from −62 MHz at ff and −15 MHz at tt. The cube law
+scaled from code 0 puts the gain of code 16 4.6 % (ss) to 6.5 % (ff)
+under its measured value, and the parameter file's curve misses measured
+points by up to 11 MHz, mostly through the law's error at code 8.
+
+The loop figures with TRIM_P = 891000 are given in the following table. Each
+column is computed by ``model/fit.py``, as the bench computes it, from the
+``measurements.json`` of the run named above. The ``make params`` runs wrote
+their parameter files and did not print figures themselves. At tt the bench
+reached its time limit, then 40 minutes, in the logic cases while the
+machine was heavily shared (the limit is now 75 minutes). At ss and ff the
+logic run was stopped by hand once the parameter file was written, so that
+the set of three was finished in time. The last two rows show the trim from
+frequency alone that the first transistor loop used (275 µA at 4.0 GHz,
+scaled by the cube of frequency) on the same measurements.
+
+===========================================  ===============  ===============  ===============
+figure                                       tt               ss               ff
+===========================================  ===============  ===============  ===============
+least bandwidth (MHz), code and point        4.409, 10, −0.4  4.138, 16, +0.4  4.223, 13, −0.4
+greatest bandwidth (MHz), code and point     5.561, 16, +0.4  5.165, 13, −0.4  5.930, 13, +0.4
+greatest peaking (dB), code and point        1.069, 9, −0.4   1.476, 13, −0.4  1.230, 13, −0.4
+trim from frequency alone, bandwidth (MHz)   5.423 to 6.298   4.843 to 5.553   5.356 to 6.999
+trim from frequency alone, peaking (dB)      1.227            1.725            1.102
+===========================================  ===============  ===============  ===============
+
+With the gain-count trim every code and point stays inside 4 to 6 MHz and
+under 1.5 dB at all three corners, with 3 % to spare at the low end at ss,
+1 % at the high end at ff and 0.02 dB on the peaking at ss. The trim from
+frequency alone leaves 13 points at tt, 17 at ss and 31 at ff outside the
+rows.
+
+After the fit the bench runs the corner-dependent cases of the logic bench
+(``+case=corner``: the reference sweep, chained changes, a reference change,
+the drift case and every divider start phase) in Icarus around the model on its own ``params.txt``, and
+prints ``relock_us`` and ``coldstart_us`` (worst over the cases that measured
+them) and ``logic_failures``. A case that never locks prints no time, so the
+relock row then has no value and fails. On the logic of this revision no
+case locked: one run of the four cases on the parameter set of an earlier
+ss run took 640 s and reported 69 failed checks (49 in the sweep), with no
+relock or cold-start time.
+
+6 Trim budget
+-------------
+
+The margin left by the trim is small, and the terms that use it up are
+listed below with their size on these runs.
+
+============================  ===========================================================
+term                          size on the measured figures
+============================  ===========================================================
+gain count                    the two levels are 0.33 of vdd apart (0.60 V at tt), so dc
+                              is only 49 to 92 LSB at W = 1024. Each count takes four
+                              values (window phase and slip), so dc moves by ±3 LSB,
+                              ±3 % to ±6 %, and each point sees two or three DAC codes.
+rounding                      ±2 % (code 15) to ±5.5 % (code 0) of the DAC step
+Kvco over ±0.4 band           at code 16, −0.4 and +0.4 band against the centre: −3 %
+                              and +3 % at tt, +7 % and −7 % at ss, −10 % and +9 % at ff,
+                              because the C-V curve bends opposite ways at ss and ff
+Kpd                           1.03 to 1.10 across the corners
+clamp at DAC code 0           at ff bank codes 0 to 1 ask for codes below 0
+                              (down to −0.55), so they run hot
+C2                            the varactor adds 1.05 pF at vctrl 0.5 V at ss (C2 2.5 pF,
+                              6 % of C1), which sets the 1.48 dB peak of code 13 at −0.4
+============================  ===========================================================
+
+The rows leave almost no room for TRIM_P. Below 891000 the least bandwidth
+at ss drops to 4.0005 MHz, on the row's edge (code 1 at +0.4 band gets DAC
+code 2), from 892000 the greatest at ff reaches 6.004 MHz (code 15 at
++0.4 band gets DAC code 6), and ss peaking reaches 1.5 dB near 900000. A
+shift of the loop gain of 1 % to 3 % in either direction, from the next
+revision of any block, will break a row. The largest term that a circuit
+change can remove is the gain count, by levels further apart (the
+precharge ladder in cp could span about 0.2 to 0.75 of vdd) or by counting
+over W = 2048, either of which halves its share. The ss peaking at low vctrl
+needs a smaller varactor capacitance on vctrl or a larger C1. The clamp at
+ff needs a smaller base current (I0 of about 7·Iu).
+
+7 Tests
+-------
+
+``tests/test_blocks.py`` checks every waveform measurement on signals with a
+known answer (a sine of known frequency, edges of known delay and sign,
+a ramp of known charge with a ripple on it, an exponential of each sign, a
+filter of known R, C1 and C2 and the same with C1 and C2 swapped) and checks
+that a dead oscillator, a short record and a garbled sweep raise.
+``tests/test_fit.py`` fits a synthetic law and tuning curve back to its
+parameters and runs the loop figures on it. ``tests/test_loopdyn.py`` adds
+the sampling delay to the plan's case (5.108 MHz and 0.805 dB without it, and
+about 4 % more bandwidth with it) and checks the delay against a hand
+evaluation. ``tests/test_trim.py`` checks the logic's arithmetic (counts,
+phase, slips, rounding, clamping, the cube of the reference), runs the trim
+through the loop equations on the measured figures of each corner, shows
+that the trim from frequency alone leaves points outside the window, and
+derives TRIM_P again.
+
+The planted fault ``tests/faults/cp_base_width.patch`` draws the pump's base
+source branch 6 µm wide instead of 16 µm. It was checked by hand at tt on the
+schematic by running the pump and detector decks of the model bench on the
+patched cells and taking every other measurement from the unpatched tt run
+of section 5. Only the pump is patched, so the other measurements do not
+change. The up current at code 8 fell from 312 to 215 µA, the loop then
+locks with fb 155 ps late where the detector's gain is 0.75, and with
+TRIM_P = 891000 the least bandwidth fell from 4.409 to 2.175 MHz (greatest
+3.305 MHz), outside the bandwidth_low row. The whole model bench was not run
+on the patched copy.

@@ -1,0 +1,308 @@
+# ----------------------------------------------------------------------------
+# fit.py    model parameters and loop figures from block measurements
+# ----------------------------------------------------------------------------
+"""The oscillator follows the exact bank law at its centre vctrl, and its
+tuning curve is the quadratic of code 0 scaled to each code by the cube of
+frequency:
+
+    f(k, v) = fc(k) + (k1*x + k2*x^2) * (fc(k)/f0)^3,   x = v - vmid
+    fc(k)   = f0 / sqrt(1 + k*ratio)
+
+The loop figures are taken at every bank code at band centre and 0.4 band
+either side, with the pump code that the trim gives from the two gain counts
+under every window phase and slip.
+"""
+
+import math
+
+import numpy as np
+
+from model import loopdyn, trim
+from model.constants import N_DIVIDE, TRIM_P
+
+VMID = 0.85
+VCTRL_RANGE = (0.4, 1.3)
+BANK_CODES = range(17)
+BAND_OFFSETS = (-0.4, 0.0, 0.4)
+
+
+class FitFailed(ValueError):
+    """The measurements cannot give a parameter."""
+
+
+# ----------------------------------------------------------------------------
+# Oscillator
+# ----------------------------------------------------------------------------
+
+def quadratic(points):
+    """(value at VMID, slope, curvature) of a least-squares parabola in v - VMID."""
+    volts = np.array(sorted(points), dtype=float)
+    values = np.array([points[v] for v in sorted(points)], dtype=float)
+    if volts.size < 3 or not np.all(np.isfinite(values)):
+        raise FitFailed(f"quadratic: need three finite points, got {points}")
+    curvature, slope, value = np.polyfit(volts - VMID, values, 2)
+    return float(value), float(slope), float(curvature)
+
+
+def oscillator(tuning):
+    """osc_* parameters from {(code, vctrl): Hz} at codes 0 and 16."""
+    curves = {}
+    for (code, vctrl), freq in tuning.items():
+        curves.setdefault(code, {})[vctrl] = freq
+    if 0 not in curves or 16 not in curves:
+        raise FitFailed("oscillator: codes 0 and 16 are both needed")
+    f0, k1, k2 = quadratic(curves[0])
+    f16 = quadratic(curves[16])[0]
+    ratio = ((f0 / f16) ** 2 - 1.0) / 16
+    if not ratio > 0 or not k1 > 0:
+        raise FitFailed(f"oscillator: ratio {ratio:.4g} and gain {k1:.4g} must be positive")
+    return {"osc_f0_hz": f0, "osc_ratio": ratio, "osc_vmid_v": VMID,
+            "osc_k1_hz_per_v": k1, "osc_k2_hz_per_v2": k2}
+
+
+def centre(params, code):
+    return params["osc_f0_hz"] / math.sqrt(1.0 + code * params["osc_ratio"])
+
+
+def frequency(params, code, vctrl):
+    fc = centre(params, code)
+    x = vctrl - params["osc_vmid_v"]
+    scale = (fc / params["osc_f0_hz"]) ** 3
+    return fc + (params["osc_k1_hz_per_v"] * x + params["osc_k2_hz_per_v2"] * x * x) * scale
+
+
+def gain(params, code, vctrl):
+    fc = centre(params, code)
+    x = vctrl - params["osc_vmid_v"]
+    scale = (fc / params["osc_f0_hz"]) ** 3
+    return (params["osc_k1_hz_per_v"] + 2 * params["osc_k2_hz_per_v2"] * x) * scale
+
+
+def lock_point(params, code, offset, curve=None):
+    """vctrl at which code sits `offset` bands from its centre (band = span over 0.4 to 1.3 V)."""
+    curve = curve or LawCurve(params)
+    low, high = VCTRL_RANGE
+    band = curve.frequency(code, high) - curve.frequency(code, low)
+    target = curve.centre(code) + offset * band
+    a, b = low, high
+    if not curve.frequency(code, a) <= target <= curve.frequency(code, b):
+        raise FitFailed(f"lock_point: code {code} does not reach {offset} band")
+    for _ in range(60):
+        middle = 0.5 * (a + b)
+        if curve.frequency(code, middle) < target:
+            a = middle
+        else:
+            b = middle
+    return 0.5 * (a + b), target
+
+
+class LawCurve:
+    """Tuning curves of the parameter file: code 0's quadratic scaled by the cube law."""
+
+    def __init__(self, params):
+        self.params = params
+
+    def frequency(self, code, vctrl):
+        return frequency(self.params, code, vctrl)
+
+    def gain(self, code, vctrl):
+        return gain(self.params, code, vctrl)
+
+    def centre(self, code):
+        return self.frequency(code, VMID)
+
+
+class MeasuredCurve:
+    """Quadratic tuning curve of each measured code, carried to other codes by the law.
+
+    The centre's departure from the law and the gain and curvature over the
+    cube-law scale are each interpolated across code through the measured
+    codes, so the curve is exact at every measured point's parabola.
+    """
+
+    def __init__(self, tuning, params):
+        self.params = params
+        curves = {}
+        for (code, vctrl), freq in tuning.items():
+            curves.setdefault(code, {})[vctrl] = freq
+        codes = sorted(curves)
+        if len(codes) < 2:
+            raise FitFailed("MeasuredCurve: need at least two codes")
+        rows = []
+        for code in codes:
+            value, slope, curvature = quadratic(curves[code])
+            law = centre(params, code)
+            scale = (law / params["osc_f0_hz"]) ** 3
+            rows.append((value / law, slope / scale, curvature / scale))
+        rows = np.array(rows)
+        degree = len(codes) - 1
+        self.terms = [np.polyfit(codes, rows[:, column], degree) for column in range(3)]
+
+    def _parts(self, code):
+        law = centre(self.params, code)
+        scale = (law / self.params["osc_f0_hz"]) ** 3
+        ratio, slope, curvature = (float(np.polyval(term, code)) for term in self.terms)
+        return law * ratio, slope * scale, curvature * scale
+
+    def frequency(self, code, vctrl):
+        middle, slope, curvature = self._parts(code)
+        x = vctrl - VMID
+        return middle + slope * x + curvature * x * x
+
+    def gain(self, code, vctrl):
+        _, slope, curvature = self._parts(code)
+        return slope + 2 * curvature * (vctrl - VMID)
+
+    def centre(self, code):
+        return self.frequency(code, VMID)
+
+
+def varactor(params, vctrl):
+    """Varactor capacitance on vctrl, parabola through the three measured points."""
+    volts = [VCTRL_RANGE[0], VMID, VCTRL_RANGE[1]]
+    caps = [params["var_c_lo_f"], params["var_c_mid_f"], params["var_c_hi_f"]]
+    return float(np.polyval(np.polyfit(volts, caps, 2), vctrl))
+
+
+# ----------------------------------------------------------------------------
+# Whole parameter set
+# ----------------------------------------------------------------------------
+
+def pump_means(pump):
+    """Mean of up and down current at every code, at the centre vctrl."""
+    return 0.5 * (np.asarray(pump["up"]) + np.asarray(pump["dn"]))
+
+
+def parameters(data, vdd, temp, f_ref, pump_points, pump_code, vctrl_points):
+    """Every name of the parameter file from one corner's measurements."""
+    params = {"vdd_v": vdd, "temp_c": temp, "f_ref_hz": f_ref}
+    params.update(oscillator(data["tuning"]))
+
+    (t_base, t_moved), (f_base, f_moved) = data["drift"]["temps"], data["drift"]["freqs"]
+    params["osc_tc_ppm_per_c"] = (f_moved - f_base) / f_base / (t_moved - t_base) * 1e6
+
+    start = data["startup"]
+    params.update({"osc_start_hz": start["start_hz"], "osc_start_tau_s": start["start_tau"],
+                   "osc_start_delay_s": start["start_delay"]})
+
+    caps = data["varactor"]
+    params.update({"var_c_lo_f": caps[vctrl_points[0]], "var_c_mid_f": caps[vctrl_points[1]],
+                   "var_c_hi_f": caps[vctrl_points[2]]})
+    if min(caps.values()) <= 0:
+        raise FitFailed(f"varactor capacitance not positive: {caps}")
+
+    r, c1, c2 = data["lpf"]
+    params.update({"lpf_r_ohm": r, "lpf_c1_f": c1, "lpf_c2_f": c2})
+
+    pump = data["pump"]
+    means = pump_means(pump)
+    iu, i0 = np.polyfit(np.arange(means.size), means, 1)
+    up, dn = np.asarray(pump["up_vctrl"]), np.asarray(pump["dn_vctrl"])
+    mismatch = (up - dn) / (0.5 * (up + dn))
+    slope = np.polyfit(np.asarray(pump_points), mismatch, 1)[0]
+    params.update({"cp_i0_a": float(i0), "cp_iu_a": float(iu),
+                   "cp_mismatch": float((pump["up"][pump_code] - pump["dn"][pump_code])
+                                        / means[pump_code]),
+                   "cp_mismatch_per_v": float(slope)})
+
+    fractions = data["precharge"]["fractions"]
+    params.update({f"pre_frac{level}": fractions[level] for level in range(4)})
+    params["pre_tau_s"] = data["precharge"]["tau"]
+
+    runs = data["kpd"]
+    phases = np.array([run["phase"] for run in runs])
+    charges = np.array([run["charge"] for run in runs])
+    slope, intercept = np.polyfit(phases, charges, 1)
+    if not slope > 0:
+        raise FitFailed(f"detector charge falls with phase (slope {slope:.3g} C/s)")
+    params["pfd_gain"] = float(slope / means[pump_code])
+    params["pfd_offset_s"] = float(-intercept / slope)
+    params["pfd_reset_s"] = float(np.mean([run["reset"] for run in runs]))
+    params["ref_delay_s"] = float(np.mean([run["ref_delay"] for run in runs]))
+
+    windows = data["ld"]
+    params["ld_window_s"] = ld_window([run["phase"] for run in windows],
+                                      [run["dirty"] for run in windows])
+    params["div_delay_s"] = data["div_delay"]
+    params["bias_start_s"] = data["bias_start"]
+    return params
+
+
+def ld_window(phases, dirty):
+    """Midpoint between the largest clean phase and the smallest dirty one."""
+    pairs = sorted(zip(phases, dirty))
+    clean = [phase for phase, flag in pairs if not flag]
+    marked = [phase for phase, flag in pairs if flag]
+    if not clean or not marked:
+        raise FitFailed("ld_window: every phase gave the same ld")
+    if max(clean) > min(marked):
+        raise FitFailed("ld_window: ld is not monotonic in phase")
+    return 0.5 * (max(clean) + min(marked))
+
+
+# ----------------------------------------------------------------------------
+# Loop after trim
+# ----------------------------------------------------------------------------
+
+def pump_current(means, factor, code):
+    """Measured current of a DAC code at the centre vctrl, times the vctrl factor."""
+    return float(means[code]) * factor
+
+
+def loop_points(params, means, vctrl_factor, trim_p=TRIM_P, delay=True, curve=None,
+                pump_codes=None):
+    """Bandwidth and peaking at every code and band point, over every trim outcome.
+
+    means: measured mean pump current of each DAC code at the centre vctrl;
+    vctrl_factor(v): the pump current at v relative to the centre; curve:
+    the oscillator's tuning curves (the parameter file's by default);
+    pump_codes(code, f_low, f_high, f_ref): the driven DAC codes, by default
+    every outcome of the gain-count trim.
+    """
+    curve = curve or LawCurve(params)
+    if pump_codes is None:
+        def pump_codes(code, f_low, f_high, f_ref):
+            return trim.code_spread(f_low, f_high, f_ref, trim_p)
+    vdd = params["vdd_v"]
+    levels = (params["pre_frac0"] * vdd, params["pre_frac3"] * vdd)
+    records = []
+    for code in BANK_CODES:
+        f_low = curve.frequency(code, levels[0])
+        f_high = curve.frequency(code, levels[1])
+        for offset in BAND_OFFSETS:
+            vctrl, f_lock = lock_point(params, code, offset, curve)
+            f_ref = f_lock / N_DIVIDE
+            kvco = curve.gain(code, vctrl)
+            c2 = params["lpf_c2_f"] + varactor(params, vctrl)
+            for pump in pump_codes(code, f_low, f_high, f_ref):
+                icp = pump_current(means, vctrl_factor(vctrl), pump)
+                loop = (icp, params["lpf_r_ohm"], params["lpf_c1_f"], c2, kvco, N_DIVIDE)
+                extra = {"kpd": params["pfd_gain"],
+                         "delay": loopdyn.sampling_delay(f_ref) if delay else 0.0}
+                records.append({
+                    "code": code, "offset": offset, "vctrl": vctrl, "pump": pump,
+                    "kvco": kvco, "c2": c2, "icp": icp,
+                    "bandwidth": loopdyn.bandwidth(*loop, **extra),
+                    "peaking": loopdyn.peaking_db(*loop, **extra),
+                })
+    return records
+
+
+def worst(records):
+    """Least and greatest bandwidth and greatest peaking, each with its record."""
+    if not records:
+        raise FitFailed("worst: no loop points")
+    low = min(records, key=lambda record: record["bandwidth"])
+    high = max(records, key=lambda record: record["bandwidth"])
+    peak = max(records, key=lambda record: record["peaking"])
+    return low, high, peak
+
+
+def vctrl_factor(points, up, dn):
+    """Callable giving the mean pump current at v relative to the centre vctrl."""
+    means = 0.5 * (np.asarray(up, dtype=float) + np.asarray(dn, dtype=float))
+    points = np.asarray(points, dtype=float)
+    if points.size != means.size or points.size < 2 or np.any(means <= 0):
+        raise FitFailed("vctrl_factor: garbled pump sweep")
+    centre_value = np.interp(VMID, points, means)
+    return lambda vctrl: float(np.interp(vctrl, points, means) / centre_value)

@@ -1,0 +1,194 @@
+# ----------------------------------------------------------------------------
+# test_fit.py    parameters from block measurements
+# ----------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+
+from model import fit, params
+
+F0 = 4.4e9
+RATIO = 0.0325
+K1 = 120e6
+K2 = -15e6
+POINTS = (0.4, 0.625, 0.85, 1.075, 1.3)
+
+
+def law_curve(code, vctrl):
+    centre = F0 / math.sqrt(1 + code * RATIO)
+    x = vctrl - 0.85
+    return centre + (K1 * x + K2 * x * x) * (centre / F0) ** 3
+
+
+def tuning():
+    return {(code, v): law_curve(code, v) for code in (0, 8, 16) for v in POINTS}
+
+
+def measurements():
+    means = 165e-6 + 18.3e-6 * np.arange(16)
+    return {
+        "tuning": tuning(),
+        "drift": {"temps": (27.0, 47.0), "freqs": (3.924e9, 3.924e9 * (1 - 20 * 40e-6))},
+        "startup": {"start_hz": -20e6, "start_tau": 30e-9, "start_delay": 45e-9},
+        "varactor": {0.4: 0.5e-12, 0.85: 0.75e-12, 1.3: 0.6e-12},
+        "lpf": (12e3, 40e-12, 1.3e-12),
+        "pump": {"up": means * 1.01, "dn": means * 0.99,
+                 "up_vctrl": 311e-6 * np.array([1.01, 1.005, 1.0, 0.995, 0.99]),
+                 "dn_vctrl": 311e-6 * np.array([0.99, 0.995, 1.0, 1.005, 1.01])},
+        "precharge": {"fractions": [0.3, 0.41, 0.52, 0.64], "tau": 15e-9},
+        "kpd": [{"phase": p, "charge": 1.2 * means[8] * (p - 4e-12), "reset": 150e-12,
+                 "ref_delay": 85e-12} for p in (-20e-12, -10e-12, 0.0, 10e-12, 20e-12)],
+        "ld": [{"phase": p, "dirty": p > 110e-12} for p in (60e-12, 100e-12, 140e-12)],
+        "div_delay": 470e-12,
+        "bias_start": 26e-9,
+    }
+
+
+def fitted():
+    return fit.parameters(measurements(), 1.8, 27.0, 250e6, POINTS, 8, (0.4, 0.85, 1.3))
+
+
+# ----------------------------------------------------------------------------
+# Oscillator
+# ----------------------------------------------------------------------------
+
+def test_oscillator_fit_recovers_the_law():
+    values = fit.oscillator(tuning())
+    assert values["osc_f0_hz"] == pytest.approx(F0, rel=1e-9)
+    assert values["osc_ratio"] == pytest.approx(RATIO, rel=1e-6)
+    assert values["osc_k1_hz_per_v"] == pytest.approx(K1, rel=1e-6)
+    assert values["osc_k2_hz_per_v2"] == pytest.approx(K2, rel=1e-6)
+
+
+def test_model_curve_and_gain_at_other_codes():
+    values = fit.oscillator(tuning())
+    for code in (3, 8, 13):
+        for v in (0.5, 1.2):
+            assert fit.frequency(values, code, v) == pytest.approx(law_curve(code, v), rel=1e-9)
+        step = 1e-4
+        slope = (law_curve(code, 1.0 + step) - law_curve(code, 1.0 - step)) / (2 * step)
+        assert fit.gain(values, code, 1.0) == pytest.approx(slope, rel=1e-6)
+
+
+def test_gain_follows_the_cube_of_frequency():
+    values = fit.oscillator(tuning())
+    ratio = fit.gain(values, 16, 0.85) / fit.gain(values, 0, 0.85)
+    assert ratio == pytest.approx((1 + 16 * RATIO) ** -1.5, rel=1e-9)
+
+
+def test_lock_point_offsets():
+    values = fit.oscillator(tuning())
+    vctrl, target = fit.lock_point(values, 8, 0.0)
+    assert vctrl == pytest.approx(0.85, abs=1e-9)
+    band = law_curve(8, 1.3) - law_curve(8, 0.4)
+    high, target_high = fit.lock_point(values, 8, 0.4)
+    low, target_low = fit.lock_point(values, 8, -0.4)
+    assert target_high - target == pytest.approx(0.4 * band, rel=1e-9)
+    assert fit.frequency(values, 8, high) == pytest.approx(target_high, rel=1e-12)
+    assert low < 0.85 < high
+    with pytest.raises(fit.FitFailed):
+        fit.lock_point(values, 8, 0.6)
+
+
+def test_oscillator_fit_needs_both_ends():
+    points = {key: value for key, value in tuning().items() if key[0] != 16}
+    with pytest.raises(fit.FitFailed):
+        fit.oscillator(points)
+    swapped = {(16 - code, v): f for (code, v), f in tuning().items()}
+    with pytest.raises(fit.FitFailed):
+        fit.oscillator(swapped)
+
+
+# ----------------------------------------------------------------------------
+# Whole set
+# ----------------------------------------------------------------------------
+
+def test_parameters_cover_every_name_and_write():
+    values = fitted()
+    assert set(values) == set(params.NAMES)
+    text = params.format_text(values, "tests")
+    assert params.parse(text) == pytest.approx(values)
+
+
+def test_parameters_known_answers():
+    values = fitted()
+    assert values["osc_tc_ppm_per_c"] == pytest.approx(-40.0, rel=1e-6)
+    assert values["cp_i0_a"] == pytest.approx(165e-6, rel=1e-6)
+    assert values["cp_iu_a"] == pytest.approx(18.3e-6, rel=1e-6)
+    assert values["cp_mismatch"] == pytest.approx(0.02, rel=1e-6)
+    assert values["cp_mismatch_per_v"] == pytest.approx(-0.04 / 0.9, rel=0.02)
+    assert values["pfd_gain"] == pytest.approx(1.2, rel=1e-6)
+    assert values["pfd_offset_s"] == pytest.approx(4e-12, rel=1e-6)
+    assert values["ld_window_s"] == pytest.approx(120e-12)
+    assert values["var_c_lo_f"] < values["var_c_mid_f"]
+    assert values["var_c_hi_f"] == pytest.approx(0.6e-12)
+
+
+def test_falling_detector_charge_fails():
+    data = measurements()
+    for run in data["kpd"]:
+        run["charge"] = -run["charge"]
+    with pytest.raises(fit.FitFailed):
+        fit.parameters(data, 1.8, 27.0, 250e6, POINTS, 8, (0.4, 0.85, 1.3))
+
+
+def test_missing_measurement_fails():
+    data = measurements()
+    del data["lpf"]
+    with pytest.raises(KeyError):
+        fit.parameters(data, 1.8, 27.0, 250e6, POINTS, 8, (0.4, 0.85, 1.3))
+
+
+def test_varactor_parabola_through_points():
+    values = fitted()
+    assert fit.varactor(values, 0.4) == pytest.approx(0.5e-12)
+    assert fit.varactor(values, 0.85) == pytest.approx(0.75e-12)
+    assert 0.5e-12 < fit.varactor(values, 0.6) < 0.8e-12
+
+
+def test_vctrl_factor():
+    factor = fit.vctrl_factor(POINTS, [1.0, 1.0, 2.0, 3.0, 3.0], [1.0, 1.0, 2.0, 3.0, 3.0])
+    assert factor(0.85) == pytest.approx(1.0)
+    assert factor(1.3) == pytest.approx(1.5)
+    with pytest.raises(fit.FitFailed):
+        fit.vctrl_factor(POINTS, [1.0, 2.0], [1.0, 2.0])
+
+
+# ----------------------------------------------------------------------------
+# Loop after trim
+# ----------------------------------------------------------------------------
+
+def test_loop_points_cover_every_code_and_point():
+    values = fitted()
+    means = 0.5 * (np.asarray(measurements()["pump"]["up"]) + np.asarray(measurements()["pump"]["dn"]))
+    records = fit.loop_points(values, means, lambda v: 1.0)
+    assert {(r["code"], r["offset"]) for r in records} == {
+        (code, offset) for code in range(17) for offset in (-0.4, 0.0, 0.4)}
+    low, high, peak = fit.worst(records)
+    assert low["bandwidth"] <= high["bandwidth"]
+    assert all(0 <= r["pump"] <= 15 for r in records)
+
+
+def test_delay_raises_the_worst_bandwidth():
+    values = fitted()
+    means = 165e-6 + 18.3e-6 * np.arange(16)
+    with_delay = fit.worst(fit.loop_points(values, means, lambda v: 1.0))[1]["bandwidth"]
+    without = fit.worst(fit.loop_points(values, means, lambda v: 1.0, delay=False))[1]["bandwidth"]
+    assert 1.02 < with_delay / without < 1.06
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(fit.FitFailed):
+        fit.worst([])
+
+
+def test_ld_window_in_either_order():
+    phases = [60e-12, 180e-12, 100e-12, 140e-12]
+    assert fit.ld_window(phases, [False, True, False, True]) == pytest.approx(120e-12)
+    assert fit.ld_window(phases[::-1], [True, False, True, False]) == pytest.approx(120e-12)
+    with pytest.raises(fit.FitFailed):
+        fit.ld_window(phases, [True, False, False, True])
+    with pytest.raises(fit.FitFailed):
+        fit.ld_window(phases, [False] * 4)
