@@ -136,6 +136,8 @@ def main():
     parser.add_argument("--cases", default=",".join(CASES))
     parser.add_argument("--simulators", default=",".join(hdl.SIMULATORS))
     parser.add_argument("--jobs", type=int, default=JOBS, help="simulator processes at once")
+    parser.add_argument("--strict", action="store_true",
+                        help="exit with an error when any check failed")
     args = parser.parse_args()
 
     wall_start = time.time()
@@ -215,7 +217,7 @@ def main():
         print(f"coldstart_worst_us = {max(coldstart):.4f}")
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     print(f"wall_s = {time.time() - wall_start:.1f}")
-    if unknown is None:
+    if unknown is None or (args.strict and failures):
         sys.exit(1)
 
 

@@ -172,37 +172,10 @@ xmdc3x ndn     gn3     ds3    vss  sky130_fd_pr__nfet_01v8     w=6     l=0.25  n
 * Steering switches
 * ----------------------------------------------------------------------------
 
-* Each switch gate has a two-stage driver. The small first stages are
-* ratioed so that a switch pair makes before it breaks (the vctrl switch
-* turns on before its dump switch turns off, and off after it turns on).
-* The second stages were sized by trial. Twice their strength raised the
-* gain near zero phase by 40 % at tt.
-xmgu1p su1x    upb     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58
-xmgu1n su1x    upb     vss    vss  sky130_fd_pr__nfet_01v8     w=0.5   l=0.15  nf=1 ad=0.145  as=0.145  pd=1.58   ps=1.58
-xmgu2p su2x    up      vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58
-xmgu2n su2x    up      vss    vss  sky130_fd_pr__nfet_01v8     w=0.5   l=0.15  nf=1 ad=0.145  as=0.145  pd=1.58   ps=1.58
-xmgd1p sd1x    dn      vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.8   l=0.15  nf=1 ad=0.232  as=0.232  pd=2.18   ps=2.18
-xmgd1n sd1x    dn      vss    vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58
-xmgd2p sd2x    dnb     vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.8   l=0.15  nf=1 ad=0.232  as=0.232  pd=2.18   ps=2.18
-xmgd2n sd2x    dnb     vss    vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58
-xmhu1p su1     su1x    vdd    vdd  sky130_fd_pr__pfet_01v8     w=6     l=0.15  nf=1 ad=1.74   as=1.74   pd=12.58  ps=12.58
-xmhu1n su1     su1x    vss    vss  sky130_fd_pr__nfet_01v8     w=3     l=0.15  nf=1 ad=0.87   as=0.87   pd=6.58   ps=6.58
-xmhu2p su2     su2x    vdd    vdd  sky130_fd_pr__pfet_01v8     w=6     l=0.15  nf=1 ad=1.74   as=1.74   pd=12.58  ps=12.58
-xmhu2n su2     su2x    vss    vss  sky130_fd_pr__nfet_01v8     w=3     l=0.15  nf=1 ad=0.87   as=0.87   pd=6.58   ps=6.58
-xmhd1p sd1     sd1x    vdd    vdd  sky130_fd_pr__pfet_01v8     w=3     l=0.15  nf=1 ad=0.87   as=0.87   pd=6.58   ps=6.58
-xmhd1n sd1     sd1x    vss    vss  sky130_fd_pr__nfet_01v8     w=1.5   l=0.15  nf=1 ad=0.435  as=0.435  pd=3.58   ps=3.58
-xmhd2p sd2     sd2x    vdd    vdd  sky130_fd_pr__pfet_01v8     w=3     l=0.15  nf=1 ad=0.87   as=0.87   pd=6.58   ps=6.58
-xmhd2n sd2     sd2x    vss    vss  sky130_fd_pr__nfet_01v8     w=1.5   l=0.15  nf=1 ad=0.435  as=0.435  pd=3.58   ps=3.58
-cwsu1  su1    vss                2f   $ wire estimate
-cwsu2  su2    vss                2f   $ wire estimate
-cwsd1  sd1    vss                2f   $ wire estimate
-cwsd2  sd2    vss                2f   $ wire estimate
-
-* switch pairs
-xmsu1  vctrl   su1     nup    vdd  sky130_fd_pr__pfet_01v8     w=20    l=0.15  nf=1 ad=5.8    as=5.8    pd=40.58  ps=40.58
-xmsu2  vdump   su2     nup    vdd  sky130_fd_pr__pfet_01v8     w=20    l=0.15  nf=1 ad=5.8    as=5.8    pd=40.58  ps=40.58
-xmsd1  vctrl   sd1     ndn    vss  sky130_fd_pr__nfet_01v8     w=5     l=0.15  nf=1 ad=1.45   as=1.45   pd=10.58  ps=10.58
-xmsd2  vdump   sd2     ndn    vss  sky130_fd_pr__nfet_01v8     w=5     l=0.15  nf=1 ad=1.45   as=1.45   pd=10.58  ps=10.58
+xmsu1  vctrl   upb     nup    vdd  sky130_fd_pr__pfet_01v8     w=20    l=0.15  nf=1 ad=5.8    as=5.8    pd=40.58  ps=40.58
+xmsu2  vdump   up      nup    vdd  sky130_fd_pr__pfet_01v8     w=20    l=0.15  nf=1 ad=5.8    as=5.8    pd=40.58  ps=40.58
+xmsd1  vctrl   dn      ndn    vss  sky130_fd_pr__nfet_01v8     w=5     l=0.15  nf=1 ad=1.45   as=1.45   pd=10.58  ps=10.58
+xmsd2  vdump   dnb     ndn    vss  sky130_fd_pr__nfet_01v8     w=5     l=0.15  nf=1 ad=1.45   as=1.45   pd=10.58  ps=10.58
 cwup   nup    vss                5f   $ wire estimate
 cwdn   ndn    vss                5f   $ wire estimate
 cwct   vctrl  vss                20f   $ wire estimate
@@ -211,10 +184,9 @@ cwct   vctrl  vss                20f   $ wire estimate
 * Dump buffer, complementary unity-gain amplifier
 * ----------------------------------------------------------------------------
 
-* The buffer sources or sinks only about 60 uA, so the dump capacitor carries
-* the other side's current through a one-sided pulse. Four plates hold vdump
-* within 30 mV of vctrl over a 400 ps error at code 8 (one plate let it sag
-* 95 mV and cost 3 % of the charge).
+* The buffer sources or sinks only about 60 uA. A long one-sided pulse during
+* acquisition pulls vdump off vctrl for a few ns, which is harmless in lock
+* because up and dn then switch together.
 * nmos half covers the upper part of the vctrl range
 xmbnt  bnt     ibias   vss    vss  sky130_fd_pr__nfet_01v8     w=4     l=1     nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   m=3
 xmbn1  bnd     vctrl   bnt    vss  sky130_fd_pr__nfet_01v8_lvt w=8     l=0.25  nf=1 ad=2.32   as=2.32   pd=16.58  ps=16.58
@@ -228,7 +200,7 @@ xmbp1  bpd     vctrl   bpt    vdd  sky130_fd_pr__pfet_01v8     w=20    l=0.15  n
 xmbp2  vdump   vdump   bpt    vdd  sky130_fd_pr__pfet_01v8     w=20    l=0.15  nf=1 ad=5.8    as=5.8    pd=40.58  ps=40.58
 xmbp3  bpd     bpd     vss    vss  sky130_fd_pr__nfet_01v8     w=4     l=0.5   nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58
 xmbp4  vdump   bpd     vss    vss  sky130_fd_pr__nfet_01v8     w=4     l=0.5   nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58
-xcdump vdump  vss                sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=4
+xcdump vdump  vss                sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 cwdp   vdump  vss                10f   $ wire estimate
 
 * ----------------------------------------------------------------------------

@@ -499,3 +499,506 @@ falling after 0.5 us (23.3 ps over the last 32 cycles). The bench now
 measures the chosen code at the three vctrl points of the vco bench, as the
 logic's final counts measure it, and presets vctrl where that curve meets
 the target. The bank code is still the law's prediction from codes 0 and 16.
+
+9 Real-number models
+====================
+
+Truncated simulation time under Verilator
+-----------------------------------------
+
+Under Verilator 5.046 every reference edge of the phase-step harness fell on
+a whole nanosecond. ``$realtime * 1.0e-9`` is compiled there as the integer
+time times the factor, so every time read in seconds lost its fraction. Each
+model now reads ``$realtime`` into a real variable before scaling it.
+
+Lost fb edges under Verilator
+-----------------------------
+
+The divider first drove fb and tap with delayed nonblocking assignments from
+the loop that waits for the next oscillator edge. Under Verilator the second
+fb edge came 350 ps late, and after a first fix it did not come at all,
+because the loop's ``disable fork`` also ends a pending delayed assignment
+that the loop made. The outputs now have their own queue and process, and
+both simulators give identical phase-error files over 5 us.
+
+Verilator run time growing with the run
+---------------------------------------
+
+The closed loop took 0.1 s for 5 us and 12 to 22 s for 50 us under Verilator.
+Each loop waits in a fork and disables it, and the simulator keeps every such
+child in a list that it walks at each disable. One-shot timer processes with a
+generation count brought 50 us down to 0.9 s under Verilator but hung Icarus,
+so they were taken out. The growth is still open.
+
+Rail search on every pump pulse
+-------------------------------
+
+The filter first searched for the time at which vctrl would reach the pump's
+compliance limit on every pump pulse, which took 80 % of the Icarus run time.
+The search now starts only when a bound from the segment's steepest slope
+says that the rail can be reached within an eighth of the filter's time
+constant.
+
+Timers of the real-number models
+--------------------------------
+
+A first rebuild of the waiting loops armed each timer as a delayed
+nonblocking assignment of a generation number. Icarus gave identical files,
+but Verilator 5.046 keeps one value per statement, so every timer still in
+flight carried the newest number and the divider counted edges twice. The
+rebuild with one-shot forked timers that carried the number as a task
+argument failed the other way round, because Icarus shares an automatic
+task's variables among the processes that it forks. This is why the earlier
+one-shot timers hung Icarus. Each timer now compares its landing time in
+femtoseconds with the time its loop waits for, so it needs no value of its
+own.
+
+With the timers rebuilt, a bench's preset of vctrl at time 0 ran under
+Verilator before the filter's initial block, which set vctrl back to zero.
+The filter's outputs now start at their default value and are not assigned
+at time 0. The phase-step harness's reference source still waits in a fork
+that it disables at every edge, which keeps 50 us of closed loop at 19.5 s
+under Verilator (run plant2).
+
+Rail crossings closer than the timer's resolution
+-------------------------------------------------
+
+Under Verilator the refchange case stopped at 57.39 us with "Inactive region
+did not converge", Icarus never finished it, and the clock case stopped the
+same way after a wake on development sets of the slow and fast corners.
+After the reference moved from 244 to 250 MHz while LOCKED, the pump drove
+vctrl into its upper rail at about 79 V/us, so one femtosecond of slope was
+79 nV, while the filter took a rail crossing only within 1 nV of the rail.
+The crossing of each new segment lay less than half a femtosecond ahead, its
+timer landed on the same time step short of the rail, and the filter
+published the same segment again (segments 1874 to 1892 at one time in run
+logic2). The phases case stopped the same way at 129.48 us in CLOSE, with
+vctrl 26 nV short of the rail. The filter now sets vctrl to the rail whenever
+the timer of an exact crossing fires and takes a crossing less than one
+femtosecond ahead at once, so every timer it arms lies in the future. The
+parameter sets were not at fault. With the fix the refchange, phases and
+clock cases pass on every committed set under both simulators.
+
+10 Divider headroom, driver bias and power-down
+===============================================
+
+1. Clock pair tail in triode at the tank common mode
+----------------------------------------------------
+
+div2_cml fed by the bias cell at ss, -20 C, 1.71 V needed 300 to 400 mV per
+side before out reached the rails, against a tank swing of 169 mV per side at
+its weakest. The clock pairs took their gates from the tank at 0.8 to 1.1 V
+and left the tail 0.10 to 0.13 V (schematic, design review). The clock pairs
+are now AC coupled and biased at 0.75 vdd.
+
+2. Power-down switch pinched off in the bias path
+-------------------------------------------------
+
+The first series switch was placed between ibias and the diode's drain. At
+ss, -20 C, 1.71 V (div bench, schematic) it sat at 0.8 V with 1.71 V on its
+gate, the pin rose to 1.61 V and the tail carried 117 uA instead of 172 uA.
+The switch now opens the diode's source, where its gate has the whole
+supply.
+
+3. Converter too weak at ss, -20 C
+----------------------------------
+
+With the clock pairs fixed, the latches swung 0.41 V at ss, -20 C, 1.71 V and
+out stalled at 0.20 V low at 4 GHz with 150 mV per side (div bench,
+schematic). The converter's inverters were doubled and its coupling capacitor
+raised from 50 to 98 fF, which gives full swing there.
+
+4. Latch without regeneration at ff, 105 C
+------------------------------------------
+
+Fed straight from the bias cell, the tails carried 0.4 mA at ff, 105 C,
+1.71 V, and the latches sat at their balanced point with 0.1 V of swing. The
+div bench failed at 7 of 8 frequencies and gave out at the input frequency
+at 3.3 to 3.7 GHz (schematic). A wider clock pair did not help. A swing
+replica now sets the tails to 0.25 vdd over the load resistor, the loads
+were raised to 2.6 kOhm and the cross-coupled pairs widened to 6 um, which
+gives a 6 dB margin there and 8 dB or more elsewhere.
+
+5. Driver swing following the bias cell
+---------------------------------------
+
+Mirrored from the bias cell, the driver's tails followed its 69 to 160 uA
+spread, and the swing fell to 427 mV at ss, -20 C, 1.71 V with a mismatch
+sigma of 13.7 mV (drv bench, schematic, design review). The tails now mirror
+a reference of 0.5 vdd over a res_high_po, held by an amplifier, with the
+reference device's drain dropped to the tails' own drain voltage. The least
+swing is 517 mV, at ss, 105 C, 1.71 V.
+
+6. Slow driver wake and a starved amplifier
+-------------------------------------------
+
+The first reference amplifier had a PMOS input pair at 0.25 vdd and a 50 uA
+tail. The driver woke in 41.8 ns at tt and took more than 85 ns at ss,
+-20 C, 1.71 V (drv_pd, schematic), the time for that tail to charge 3 pF of
+tail gates. Raising the tail to 150 uA did not help, because the pfet_01v8
+pair needs about 1.25 V of gate drive (threshold near 1.0 V), which left the
+tail 0.11 V at tt and 74 uA of its 150 uA, and 35 uA at ss, -20 C. The
+amplifier now has an LVT NMOS pair at 0.5 vdd, and an LVT device with its
+gate at 0.75 vdd keeps the reference drain near the tails' drains. The
+driver wakes in 8.5 ns at tt and 13 ns at ss, -20 C.
+
+7. Bias output sunk in power-down
+---------------------------------
+
+The driver's power-down switch shorted its mirror diode to vss, and
+div2_cml left its diode on the pin in power-down, so each sank the bias
+cell's whole output (100 uA at tt) whenever the bias cell stayed on. Both
+now open the diode's source. In power-down the driver draws under 0.002 uA
+from ibias at the three corners and both crossings (drv_pd), and div2_cml
+under 1 nA at tt (div_cml_freq).
+
+8. Period tolerance of the divider bench
+----------------------------------------
+
+The first div bench accepted a period ratio within 1e-3 of exactly 2. At ss,
+-20 C, 1.71 V and 4.7 GHz it read 0.9986 on an output that divided
+correctly, because the converter's self-bias was still settling within the
+60-cycle run. The tolerance is now 1 %, which still catches one edge missing
+or added in 20 cycles (5 %).
+
+9. Oscillator dead at code 16 at ss, -20 C
+------------------------------------------
+
+With the bias cell's 69 uA at ss, -20 C, 1.71 V, the oscillator at code 16
+does not start (4 mV per side after 30 ns at vctrl 0.4 and 1.3 V, div_tank,
+schematic), with the former divider or the new one as its load. It still
+swings 304 mV per side at code 0. This is not mended here, and the divider
+bench's amplitude rests on the weakest oscillating tank instead (169 mV per
+side at ss, 105 C, 1.71 V, code 16).
+
+11 Detector and pump balance
+============================
+
+Every figure below is from the schematic view. benches/pfd.sp is the
+detector transfer bench, with ref from refclk, fb from div2_tspc and the pfd
+driving the cp at code 8 with vctrl and vz held at 0.85 V. Kpd is its charge
+slope over 20 ps either side of zero phase divided by its slope from 100 to
+400 ps. Runs named "probe" are copies of that deck with extra waveform
+output, kept in the run folder and not in the repository.
+
+1. Gain of 1.77 with the real input cells and the real pump
+-----------------------------------------------------------
+
+With the reset NOR split into two half stacks and the dn drivers cut back to
+the size of the up drivers, benches/pfd.sp at tt gave Kpd = 1.77 and a charge
+zero 22 ps late, with the previous pump. The detector was not the main cause:
+the lagging pulse kept a constant width within 3 ps, but the pump's steering
+pairs broke before they made. The PMOS switch gates crossed near 0.5 V while
+nup sat at 1.16 V, so both switches were nearly off, nup rose by 50 mV and
+then discharged into vctrl as a 400 uA peak that decayed over about 100 ps.
+That extra charge is a larger share of a short pulse, so the slope near zero
+phase, where the pulses are short, was too high. The switches now have their
+own two-stage drivers in the cp, with ratioed first stages so that each pair
+makes before it breaks.
+
+2. Output fall depending on the pulse length
+--------------------------------------------
+
+In a probe at tt an output that had been high for 400 ps fell 16 ps later
+after the reset than one that had just risen, because its inverter chain and
+the transmission gate had not settled when the reset came through the chain.
+A wider first inverter cut this to 6 ps. The outputs are now a NOR and a NAND
+gated by reset taps (ra, rb) two stages after rst, so they fall on one edge.
+The first taps came from a transmission gate, and the output gates kicked that
+node by up to 0.2 V (probe, tt), which brought the history back. The taps are
+now driven by inverters, and the flip-flop reset was moved two stages later so
+that the chains never reach the outputs first.
+
+3. Window gate loading the output chains
+----------------------------------------
+
+The OAI22 of the lock window took tu1 and td1, the first nodes of the output
+chains, and its Miller load made the rise of each output depend on whether
+the other side was active (3 ps in a probe at tt). The window now has its own
+inverters (wu, wd), which also feed the reset NAND.
+
+4. Slow cross-coupled switch drivers
+------------------------------------
+
+Cross-coupled NOR and NAND pairs were tried as switch drivers, to guarantee
+make-before-break whatever the skew between up and upb. Their series stacks
+switched the gates in 100 to 140 ps, and Kpd rose to 1.45 and 1.50 (probes at
+tt). Two-stage inverter drivers replaced them. Doubling the second stages
+raised Kpd to 1.61 (probe, tt), so they stay at 6/3 and 3/1.5 um.
+
+5. Dump node sag
+----------------
+
+With one 1 pF plate on the dump node, a 400 ps one-sided pulse pulled vdump
+95 mV below vctrl at tt, because the dump buffer supplies only about 60 uA
+while the other side's current flows from it. The charge of the 400 ps cycle
+was 3 % low, which lowered the linear slope that Kpd is referred to. Four
+plates hold vdump within 30 mV.
+
+6. Gain near zero still 6 to 13 % high
+--------------------------------------
+
+After entries 1 to 5, benches/pfd.sp gives Kpd = 1.064 at tt, 1.059 at ss,
+1.124 at ff, 1.056 at ss, -20 C, 1.71 V and 1.127 at ff, 105 C, 1.71 V,
+against 0.95 to 1.05. A probe at tt that drove each side of the pump alone
+from the pfd showed that the up and dn charges add with no interaction, and a
+cp-only probe with 40 ps source edges showed each side within 2 % of linear
+from 160 to 260 ps. What is left comes from the edges that the pfd delivers:
+the difference of the two switch windows grows 1.10 times faster than the
+phase near zero (probe, tt), from about 2 ps of cross-talk between the rising
+chains and 2 ps of pulse-length dependence in the up switch turn-off. Longer
+pulses help (lengthening them by 10 ps at tt took Kpd from 1.109 to 1.064),
+but the pulses are already 81 ps at ff and 189 ps at ss against 80 to 200 ps,
+so the gate-delay spread between corners leaves no room. The detector_gain
+rows stand in the pending list.
+
+12 Logic
+========
+
+Every figure below comes from the logic bench's testbench around the
+real-number plant (model view) on a development parameter set of the
+typical corner, which is not committed.
+
+1. Code chosen at the counted level
+-----------------------------------
+
+In the chain case, after a locked change to 247 MHz, the loop locked at code 8
+with the target 0.352 band from the code's centre, against 0.35. The law is
+fitted from counts taken at precharge level 2 (0.508·vdd, 0.914 V), while a
+band's centre is at 0.85 V, so rounding the fitted code position shifted every
+choice by about 0.13 code towards higher codes. The prediction now moves the
+code position by δ = (2 − 1.533)·(u0 + k)·dc/6144 before rounding, using the
+measured gain.
+
+2. Fault switch cleared by the plant
+------------------------------------
+
+Under Verilator the dead-oscillator case locked at 50.8 us. The bench set the
+plant's fault switch at time 0, and the plant's own initial block cleared it
+afterwards. The bench now starts its cases 1 ns after the parameters are
+loaded.
+
+3. Runs that stop advancing in the plant
+----------------------------------------
+
+With the plant of this revision, some runs stop advancing in simulated time.
+Under Verilator they end with "Inactive region did not converge", and under
+Icarus they never end. In the refchange case this happened at 56.7 us, just
+after the reference was moved from 244 to 250 MHz while LOCKED (the move
+before the request), and in an earlier chain run at 84.0 us, while the filter
+model published a new zero-length segment at its upper rail (vctrl 1.65 V)
+on every step. The phases case stops the same way. Both cases need a loop
+that reaches a rail of vctrl, which the filter model does not yet leave. This
+lies in the plant, not in the logic, and is not mended here. The bench counts
+each such run as one failure. The plant was mended later (section 9, rail
+crossings closer than the timer's resolution).
+
+4. Code chosen across a band boundary at ss
+-------------------------------------------
+
+In the sweep case on the ss set, a cold start at 248 MHz chose code 3 with the
+target 0.351 band below the code's centre, against 0.35, where code 4 would
+have put it 0.27 band above its own (run logic2, both simulators). The shift
+from the counted level to the band centre uses PRESEL_CENTRE_Q8, 1.533 levels,
+which holds for the drawn ladder at 1.8 V. The ss set puts 0.85 V at 1.72
+levels, because its levels are fractions of 1.71 V while the centre is a fixed
+voltage, so the shift is about 0.18 level too large, about 4 MHz or 0.04 band
+at code 3. It is not mended here. The centre lies at 1.31, 1.50 and 1.72
+levels on the ff, tt and ss sets, so no single constant serves every corner,
+and the logic has no measure of vdd. The case stays in as a listed miss.
+
+5. Lock through a cycle slip at ss
+----------------------------------
+
+In the timeout case on the ss set, with the pump stuck off, lock was asserted
+51.1 us after enable, so neither the time-out to FAIL after a search nor the
+return to SEARCH after a wake came (7 failed checks, run logic2, both
+simulators). The precharged oscillator ran 10.0 MHz above the target, so the
+phase error slid by 10 ps each reference cycle and crossed the whole ±174 ps
+lock window of that set in about 35 cycles, which is more than the eight
+clean reads (32 cycles) that qualify lock. The detector's latches recorded
+every cycle correctly. Any loop that slips by less than about 11 MHz at ss
+passes the qualification once, and the tt window of 81 ps passes less than
+5.1 MHz. It is not mended here, because a longer qualification lengthens
+every relock, whose worst figure on these sets is already 1.096 us. The case
+stays in as a listed miss.
+
+13 Model fit and pump trim
+==========================
+
+1. Trim constant from the plan's figures
+----------------------------------------
+
+The first trim constant was set by hand for Kvco 115 MHz/V and a detector
+gain of 1. The model bench at tt on the schematic then gave 6.46 to 7.77 MHz
+and 1.97 dB, because the detector's gain near zero was 1.34 in that
+revision and code 0 has 148 MHz/V. TRIM_P is now derived from the measured
+figures of the tt run of ``make params`` (code 8 at its centre on 4.9 MHz
+gives 883200) and set to 891000.
+
+2. Detector gain taken at zero phase
+------------------------------------
+
+The detector and pump runs were first placed 20 ps either side of zero
+phase. At ss (model bench, schematic, detector of that time) the charge
+changed sign only with fb 65 ps early, so the gain was measured away from
+where the loop locks. The runs are now placed about the phase of zero
+charge, with more runs where the first ones do not bracket it. The same rule
+gives the right gain when up and down currents differ, which the planted
+pump fault needs.
+
+3. The rows leave almost no room
+--------------------------------
+
+On the runs of ``make params`` (model bench, schematic) the trim meets the
+bandwidth and peaking rows at every corner with margin only for TRIM_P from
+891000 to 891999. Below that range the least bandwidth at ss sits on
+4.0005 MHz, from 892000 the greatest at ff is 6.004 MHz, and near 900000 the
+ss peaking reaches 1.5 dB at code 13, −0.4 band (vctrl 0.5 V, varactor
+1.05 pF, C2 2.5 pF). The gain count is the largest term of the spread: levels 0 and 3 are only 0.33 of vdd apart, so
+dc is 49 to 92 LSB at W = 1024 and moves by ±3 LSB, and each point sees two
+or three DAC codes. Levels further apart or a count over W = 2048 would halve
+it. Neither the pump's ladder nor the count was changed here.
+
+4. DAC floor at the fast corner
+-------------------------------
+
+At ff (run of ``make params``, TRIM_P 891000) the gain-count trim asks for
+DAC codes below 0 at bank codes 0 and 1 (down to −0.55), because I0 = 9·Iu
+is more current than the highest-gain codes need. A base of about 7·Iu would
+remove the clamp. The pump was not changed.
+
+5. Start-up transient after power-down
+--------------------------------------
+
+The start-up expected from a kicked tank with its bias on (about 7 MHz,
+60 ns) is not what a wake sees. Released from power-down together with its
+bias cell (model bench startup deck, schematic), code 8 dips and then
+settles from −15 MHz with 12.5 ns at tt, +3.3 MHz with 67 ns at ss and
+−62 MHz with 19 ns at ff. The parameter file now carries these figures.
+
+6. Model bench time limit
+-------------------------
+
+The ``make params`` run at tt measured and fitted in about 20 minutes but
+reached the bench's 40-minute limit in the corner cases of the logic, which
+took over 20 minutes in Icarus on a shared machine (640 s when it was less
+loaded), so it printed no figures. The limit is now 75 minutes, and the
+logic runs of the ss and ff sets were stopped by hand once their parameter
+files were written. Verilator
+would run faster but stopped on the logic bench with a convergence error of
+its inactive region.
+
+14 Crossings
+============
+
+Oscillator tail in triode at ss, -20 C, 1.71 V
+----------------------------------------------
+
+At ss, -20 C, 1.71 V the oscillator fed by the bias cell (69.1 uA) loses its
+high codes. In the vco bench (schematic) the tank from about code 8 up still
+decays at 13 ns and the law margin is 9.60 % against 10 %, and
+crossings/osc_start_margin.sp needs 100 uA of bias at code 16, a start margin
+of 0.69 against 2. The thresholds of the pfet_01v8 pair (0.85 V) and the
+nfet_01v8_lvt pair (0.65 V) take 1.50 V of the supply, so the tail sits at
+0.056 V against a Vdsat of 0.128 V and carries 0.88 mA instead of 1.8 mA
+(crossings/osc_headroom.sp, code 16, vctrl 0.4 V). More bias does not help
+(1.06 mA at 160 uA). The stack needs headroom. This is open.
+
+Oscillator start margin at ff with res and cap high
+---------------------------------------------------
+
+At ff, -20 C, 1.89 V with res and cap high the bias cell gives 68.6 uA, and
+the tank at code 16 starts from 40 uA but not 30 uA of ideal bias, a start
+margin of 1.72 against 2 (crossings/osc_start_margin.sp, schematic). The
+constant-gm current falls with the square of the res_high_po corner. This is
+open.
+
+vco bench without the bias cell and divider stage
+-------------------------------------------------
+
+After the oscillator decks were fed by their own bias cell and loaded by a
+div2_tspc stage, the vco bench's cell list in the configuration still lacked
+bias and div2_tspc, and every deck stopped on an unknown subcircuit. Both
+cells were added to the list.
+
+vco bench past its time-out
+---------------------------
+
+On the shared machine the vco bench at ss, -20 C, 1.71 V was stopped by its
+20-minute limit in signoff after four of its six decks. The crossings run
+therefore runs benches/vco.py directly on the crossing's header, with no
+limit in seconds.
+
+15 Loop bench
+=============
+
+Entries 1 to 5 come from runs of the loop bench (``benches/model.py
+--loop``) at ss with the 256 MHz reference, schematic view, one ngspice
+thread on a shared machine, with the circuits as they stood before the
+detector, pump and divider revisions of this round.
+
+1. Marginal div2 edge at the probe's release
+--------------------------------------------
+
+At ss with a 256 MHz reference the probe's hold release fell 16 ps before a
+div2 edge, which the first TSPC stage missed, and the alignment stopped with
+"2 div2 edges between release and fb, expected 1". It took the trigger to be
+the only div2 edge between the release and fb. The probe now records div4
+as well, the trigger is the last div2 edge before the first div4 edge, and
+the second edge after the release is accepted only when the first came
+within a quarter of a div2 period of it. The loop's own release stays
+midway between two div2 edges. Unit tests cover the normal and the marginal
+probe with synthetic waveforms, including a chain delay longer than a div2
+period.
+
+2. Probe asked for a node inside the IP that had become a port
+--------------------------------------------------------------
+
+After fb was brought out as a port of swathclock, the probe deck still
+wrote ``v(xip.fb)``, and ngspice stopped with "no such vector xip.fb" after
+the oscillator decks had run. A port is a node of the deck, so fb is now
+recorded as ``v(fb)``, and a unit test checks every recorded vector against
+the ports of circuits/swathclock.sp.
+
+3. Transistor run past the bench's time limit
+---------------------------------------------
+
+The 0.5 us transistor run with the step at 20 ns had not finished after
+39 min of CPU when the bench's 45 minute limit stopped it (run ss1), on a
+machine loaded to 10 to 13 runnable processes. The same run had taken
+1392 s in the first CI run. The run now stops 250 ns plus 33 reference
+cycles after a step that comes after 3 reference cycles, about 395 ns in
+all, and the bench's limit was raised to 90 minutes.
+
+4. Stop time cut by the deck's six digits
+-----------------------------------------
+
+The first run with the shorter stop (run ss2) locked, but the bench then
+stopped with "average_power: window outside the data", because the deck
+writes the stop time to six significant digits (392.805 ns) while the power
+window ended at the unrounded 392.80503 ns. The stop time is now rounded up
+to a whole nanosecond, and a unit test checks it.
+
+5. First feedback period after the release
+------------------------------------------
+
+In run ss2 the first fb period after the release was 3921.5 ps against
+3906.3 ps for the later ones, so the error went from -1.0 ps on the first
+reference edge to +13.4 and +14.7 ps on the next two, before the step. The
+probe measures the delay of the first fb edge only, and the first edges
+through the held TSPC stages are most likely faster than the later ones.
+This is not mended. The transistor run and the model both start from the
+first edge, and the model comparison begins at the step.
+
+6. Static offset of the revised detector and pump
+-------------------------------------------------
+
+With the revised pfd, cp and div2_cml (runs tt3, ss3 and ff3 of the loop
+bench, schematic, at each corner's lock reference) the loop locked at every
+corner but held -28.5 ps (fb early) at tt, +21.4 ps at ss and +12.2 ps at
+ff over its last 32 cycles, so phase_error_ps was 29.53, 23.86 and
+13.32 ps and the lock rows were missed at tt and ss. The error was flat
+over those cycles, so it is the static phase offset of the detector and
+pump, which was -8.8 ps at ss before the revisions (run ss2). It is
+left to those cells, and the loop bench is unchanged for it.

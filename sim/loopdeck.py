@@ -17,19 +17,24 @@ Timing, with T = 1/f_ref and t0 = ref_start_ns:
   without a stale up or down state.
 
 The CML divider runs free while the TSPC stages are held, so the first fb
-edge is the chain delay after the first div2 rising edge that follows the
-release.  probe_deck() runs the deck with the reference held low and a late
-release, and align() reads from it the free-running div2 edges, the buffer
-delay of hold and the chain delay.  It returns a t0 exactly one chain delay
-after a div2 rising edge, with the release midway between that edge and the
-one before it, so the first fb edge lands on the first reference edge.
-Without a probe, release_ns defaults to t0 less one oscillator period (the
-mean wait for a div2 rising edge at N*f_ref) and 200 ps of buffer and TSPC
-delay.
+edge is the chain delay after the div2 rising edge that the first TSPC
+stage takes after the release.  probe_deck() runs the deck with the
+reference held low and a late release, and align() reads from it the
+free-running div2 edges, the buffer delay of hold and the chain delay.  The
+edge that started the chain is the last div2 edge before the first div4
+edge, because a div2 edge that arrives just after the release can be missed
+by the first stage.  align() returns a t0 exactly one chain delay after a
+div2 rising edge, with the release midway between that edge and the one
+before it, so the first stage never sees a marginal edge and the first fb
+edge lands on the first reference edge.  Without a probe, release_ns
+defaults to t0 less one oscillator period (the mean wait for a div2 rising
+edge at N*f_ref) and 200 ps of buffer and TSPC delay.
 """
 
 import os
 import re
+
+import numpy as np
 
 from model.constants import N_DIVIDE
 from sim import measure, spice
@@ -40,15 +45,21 @@ BANK_LINES = [f"b{index}" for index in range(16)]
 PUMP_LINES = [f"icp{index}" for index in range(4)]
 POWER_DOWNS = ["pd_bias", "pd_vco", "pd_div", "pd_cp", "pd_pfd", "pd_drv"]
 CODE_LINES = BANK_LINES + PUMP_LINES + ["pre", "presel0", "presel1", "hold", "ldclr"] + POWER_DOWNS
-WRDATA_VECTORS = ["v(xip.ref)", "v(xip.fb)", "i(vdd)", "v(xip.vctrl)"]
-PROBE_VECTORS = ["v(hold)", "v(xip.div2)", "v(xip.fb)", "v(xip.ref)"]
+WRDATA_VECTORS = ["v(xip.ref)", "v(fb)", "i(vdd)", "v(xip.vctrl)"]
+PROBE_VECTORS = ["v(hold)", "v(xip.div2)", "v(xip.div4)", "v(fb)", "v(xip.ref)"]
 PROBE_RELEASE = 1e-9        # after the earliest reference edge
 PROBE_EDGE = 1.5e-9         # single reference edge, after the release
 PROBE_TAIL = 2e-9
 REF_EDGE = 100e-12
 HOLD_EDGE = 50e-12
 CHAIN_DELAY = 200e-12
+MARGINAL = 0.25             # div2 periods after the release where a missed edge is expected
 POWER_WINDOW = 100e-9
+SETTLE_STOP = 240e-9
+SETTLE_WINDOW = 30e-9
+LADDER_NODES = ["xcore.vb2", "xcore.vb3", "xcore.vb4",
+                "xcore.g1p", "xcore.g1n", "xcore.g2p", "xcore.g2n",
+                "xcore.g3p", "xcore.g3n", "xcore.g4p", "xcore.g4n"]
 LAST_CYCLES = 32
 LOADS = [
     ("rterm", "outp", "outn", "100"),
@@ -287,6 +298,73 @@ def _deck(title, header, netlists, code, icp_code, vctrl0, edges, release, stop,
 
 
 # ----------------------------------------------------------------------------
+# Oscillator settling
+# ----------------------------------------------------------------------------
+
+def settle_deck(header, netlists, code, vctrl, stop_ns=SETTLE_STOP * 1e9, tstep_ps=5.0,
+                wrdata="settle.data", nodes=LADDER_NODES):
+    """The oscillator at one bank code with its loads in the IP (div2_cml and the
+    first TSPC stage, drv into the termination, the bias cell, the filter on
+    vctrl with vz held at vctrl), run long enough for the varactor bias ladder
+    to settle.  wrdata holds tp, tn and the named nodes of xosc."""
+    if not 0 <= code <= 16 or int(code) != code:
+        raise ValueError(f"bank code {code} outside 0..16")
+    if not 0.0 < vctrl < 1.8:
+        raise ValueError(f"vctrl {vctrl} V outside the supply")
+    if not stop_ns * 1e-9 > SETTLE_WINDOW:
+        raise ValueError(f"settling run of {stop_ns} ns is shorter than its window")
+    bits = " ".join(f"b{index}" for index in range(16))
+    lines = [f"oscillator settling at bank code {code}, vctrl {vctrl:.4f} V", ""]
+    lines.append(f".include {header}")
+    lines += [f".include {path}" for path in netlists]
+    lines += ["", "* supplies and code lines",
+              "vdd      vdd    0  {vdd}",
+              f"vset     vset   0  {vctrl:.6f}"]
+    for index in range(16):
+        level = "vdd" if index < code else "0"
+        lines.append(f"rb{index:<7d} b{index:<5d} {level}  500")
+    lines += ["",
+              "* oscillator and its loads",
+              f"xosc     tp tn vctrl {bits} ib_vco 0 vdd 0  osc",
+              "xcml     tp tn div2 ib_div 0 vdd 0   div2_cml",
+              "xfb1     div2 0 div4 div4b vdd 0     div2_tspc",
+              "xdrv     tp tn outp outn ib_drv 0 vdd 0  drv",
+              "xbias    ib_vco ib_cp ib_div ib_drv 0 vdd 0  bias",
+              "xpump    ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 "
+              "w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=5",
+              "xlpf     vctrl vz 0  lpf",
+              "rset     vset  vz  1",
+              "cwtp     tp    0   10f",
+              "cwtn     tn    0   10f",
+              "rterm    outp  outn  100",
+              "ctermp   outp  0   300f",
+              "ctermn   outn  0   300f",
+              "",
+              f".ic v(tp)=0.95 v(tn)=0.85 v(vctrl)={vctrl:.6f} v(vz)={vctrl:.6f}",
+              ".control", "set num_threads=1", "option method=trap",
+              f"tran {tstep_ps:g}p {stop_ns:g}n 0 {tstep_ps:g}p",
+              f"wrdata {wrdata} v(tp) v(tn) " + " ".join(f"v(xosc.{node})" for node in nodes),
+              "rusage", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def settled_levels(wrdata_path, nodes=LADDER_NODES, window=SETTLE_WINDOW):
+    """(frequency, drift, {node: mean volts}) over the last `window` of a
+    settle_deck run.  drift is the second half's frequency less the first's."""
+    time, columns = spice.read_wrdata(wrdata_path, 2 + len(nodes))
+    keep = time >= time[-1] - window
+    if np.count_nonzero(keep) < 100:
+        raise ValueError("settle: too few samples in the window")
+    late, diff = time[keep], columns[0][keep] - columns[1][keep]
+    early_half = late < late[-1] - 0.5 * window
+    drift = (measure.frequency(late[~early_half], diff[~early_half], 0.0)
+             - measure.frequency(late[early_half], diff[early_half], 0.0))
+    freq = measure.frequency(late, diff, 0.0)
+    levels = {node: float(np.mean(values[keep])) for node, values in zip(nodes, columns[2:])}
+    return freq, drift, levels
+
+
+# ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
 
@@ -310,7 +388,7 @@ def align(wrdata_path, vdd, earliest_ns=4.0):
     exactly one chain delay after a free-running div2 rising edge.  The
     source edge leads it by the delay of the reference buffer.
     """
-    time, (hold, div2, fb, ref) = spice.read_wrdata(wrdata_path, len(PROBE_VECTORS))
+    time, (hold, div2, div4, fb, ref) = spice.read_wrdata(wrdata_path, len(PROBE_VECTORS))
     level = 0.5 * vdd
     earliest = earliest_ns * 1e-9
     probe_release = earliest + PROBE_RELEASE
@@ -318,21 +396,39 @@ def align(wrdata_path, vdd, earliest_ns=4.0):
     released = measure.crossings(time, hold, level, "fall")
     if released.size != 1:
         raise ValueError(f"probe: hold falls {released.size} times, expected once")
-    fb_edges = measure.crossings(time, fb, level, "rise")
     div_edges = measure.crossings(time, div2, level, "rise")
-    if fb_edges.size == 0:
-        raise ValueError("probe: no fb edge after the release")
-    triggers = div_edges[(div_edges > released[0]) & (div_edges < fb_edges[0])]
-    if triggers.size != 1:
-        raise ValueError(f"probe: {triggers.size} div2 edges between release and fb, expected 1")
-    chain = fb_edges[0] - triggers[0]
+    free = div_edges[div_edges < released[0]]
+    if free.size < 3:
+        raise ValueError(f"probe: {free.size} div2 edges before the release, need 3")
+    period = float(np.median(np.diff(free)))
+
+    # edge that started the chain
+    stage = measure.crossings(time, div4, level, "rise")
+    stage = stage[stage > released[0]]
+    fb_edges = measure.crossings(time, fb, level, "rise")
+    fb_edges = fb_edges[fb_edges > released[0]]
+    if stage.size == 0 or fb_edges.size == 0:
+        raise ValueError("probe: no div4 or fb edge after the release")
+    candidates = div_edges[(div_edges > released[0]) & (div_edges < stage[0])]
+    if candidates.size == 0:
+        raise ValueError("probe: div4 rose before any div2 edge after the release")
+    if candidates.size > 2:
+        raise ValueError(f"probe: {candidates.size - 1} div2 edges missed after the release")
+    if candidates.size == 2 and candidates[0] - released[0] > MARGINAL * period:
+        raise ValueError(f"probe: div2 edge {(candidates[0] - released[0]) * 1e12:.0f} ps "
+                         "after the release was missed")
+    trigger = candidates[-1]
+    if stage[0] - trigger > 0.5 * period or fb_edges[0] < stage[0]:
+        raise ValueError(f"probe: first stage took {(stage[0] - trigger) * 1e12:.0f} ps, "
+                         f"div2 period {period * 1e12:.0f} ps")
+    chain = fb_edges[0] - trigger
     buffer = released[0] - probe_release
+
     ref_edges = measure.crossings(time, ref, level, "rise")
     if ref_edges.size != 1:
         raise ValueError(f"probe: ref rises {ref_edges.size} times, expected once")
     ref_delay = ref_edges[0] - (probe_release + PROBE_EDGE)
 
-    free = div_edges[div_edges < released[0]]
     for index in range(1, free.size):
         if free[index] + chain >= earliest:
             ref_start = free[index] + chain - ref_delay

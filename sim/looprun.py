@@ -2,33 +2,38 @@
 # looprun.py    whole transistor loop from preset codes
 # ----------------------------------------------------------------------------
 """The oscillator is measured at bank codes 0 and 16 at two vctrl points, with
-the same loads as in the IP.  The exact bank law fitted to the two centre
-points predicts the bank code of the target, and the pump code follows from
-the law's frequency of that code.  The chosen code is then measured across
-its band, as the logic's final counts measure it, and vctrl is preset where
-that tuning curve meets the target.  The whole IP then runs from those
-presets with its feedback chain released on a reference edge and a 100 ps
-reference step.
+the same loads as in the IP, and the exact bank law fitted to the two centre
+points predicts the bank code of the target.  The chosen code is measured
+across its band, as the logic's final counts measure it, vctrl is preset
+where that tuning curve meets the target, and a 240 ns run of the code gives
+the settled varactor ladder and moves vctrl onto the settled frequency.  The
+pump code is the logic's trim from the same curve when a fitted parameter
+file is given.  The whole IP then runs from those presets with its feedback
+chain released on a reference edge and a 100 ps reference step, and the
+plant repeats the step from the same presets.
 """
 
 import csv
+import math
 import os
 import resource
 
 import numpy as np
 
-from model import presets
-from model.constants import N_DIVIDE
-from sim import loopdeck, measure, oscdeck, spice
+from model import params, presets, trim
+from model.constants import GAIN_LEVELS, N_DIVIDE
+from sim import hdl, loopdeck, measure, oscdeck, spice
 
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 STEP_PS = 100.0
-STOP_NS = 500.0
+STEP_CYCLES = 3             # reference edges in lock before the step
+SETTLE_NS = 250.0           # 100 ps step to within 20 ps, 210 ns at worst in the first runs
 TSTEP_PS = 5.0
 TUNING_POINTS = (0.4, 0.85, 1.3)
 
 
 # ----------------------------------------------------------------------------
-# Oscillator points
+# Oscillator and trajectories
 # ----------------------------------------------------------------------------
 
 def measure_oscillator(header, netlist, folder):
@@ -41,6 +46,17 @@ def measure_oscillator(header, netlist, folder):
     return points
 
 
+def curve_slope(curve, vctrl):
+    """Gain of a measured tuning curve {vctrl: f} at vctrl, from the parabola
+    through its points."""
+    volts = np.array(sorted(curve))
+    coefficients = np.polyfit(volts, [curve[v] for v in volts], min(2, volts.size - 1))
+    slope = float(np.polyval(np.polyder(coefficients), vctrl))
+    if not slope > 0:
+        raise ValueError(f"tuning curve {curve} has gain {slope:.3g} Hz/V at {vctrl:.3f} V")
+    return slope
+
+
 def write_trajectory(wrdata, vdd, path):
     """Phase error of every reference edge and vctrl, for the lock plot."""
     time, (ref, fb, _, vctrl) = spice.read_wrdata(wrdata, len(loopdeck.WRDATA_VECTORS))
@@ -51,64 +67,174 @@ def write_trajectory(wrdata, vdd, path):
         for edge, error in zip(edges, errors):
             writer.writerow([f"{edge * 1e9:.4f}", f"{error * 1e12:.3f}",
                              f"{np.interp(edge, time, vctrl):.5f}"])
+    return edges, errors
 
 
 # ----------------------------------------------------------------------------
-# Run
+# Timing
 # ----------------------------------------------------------------------------
 
-def run(header, netlist, folder, f_ref):
-    """Figures of the transistor loop at one corner, reference f_ref."""
-    vdd = loopdeck.header_vdd(header)
-    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    netlists = [netlist, os.path.join(root, "circuits", "osc.sp"),
-                os.path.join(root, "circuits", "swathclock.sp")]
-    f_target = N_DIVIDE * f_ref
+def step_timing(ref_start_ns, f_ref):
+    """(step_ns, stop_ns) of the loop deck.
 
+    The step falls midway between two reference edges, so that both the
+    transistor run and the model delay the same edge.  The run stops on the
+    whole nanosecond after the settling time and the window of the phase
+    error, because the deck writes the stop time to six digits.
+    """
+    period_ns = 1e9 / f_ref
+    step_ns = ref_start_ns + (STEP_CYCLES - 0.5) * period_ns
+    stop_ns = math.ceil(step_ns + SETTLE_NS + (loopdeck.LAST_CYCLES + 1) * period_ns)
+    return step_ns, float(stop_ns)
+
+
+# ----------------------------------------------------------------------------
+# Presets and runs
+# ----------------------------------------------------------------------------
+
+def oscillator_presets(header, netlist, netlists, folder, f_target):
+    """Bank code, pump code, vctrl and the settled ladder for the target."""
     points = measure_oscillator(header, netlist, folder)
     preset = presets.presets(points, f_target)
+    preset["points"] = points
 
     # the chosen code across its band
     curve = {}
     for vctrl in TUNING_POINTS:
         _, _, freqs = oscdeck.simulate(header, netlist, folder, vctrl, (preset["code"],))
         curve[vctrl] = freqs[0] * 1e9
+    preset["curve"] = curve
     preset["vctrl_law"] = preset["vctrl"]
-    preset["vctrl"] = measure.tuning_point(curve, f_target)
+    preset["vctrl_curve"] = measure.tuning_point(curve, f_target)
 
-    # feedback chain alignment
+    # settled varactor ladder, and vctrl moved onto the settled frequency
+    settle_dir = os.path.join(folder, "settle")
+    deck = loopdeck.settle_deck(header, netlists, preset["code"], preset["vctrl_curve"])
+    spice.run(deck, settle_dir, "settle")
+    f_settled, drift, levels = loopdeck.settled_levels(os.path.join(settle_dir, "settle.data"))
+    vctrl = preset["vctrl_curve"] + (f_target - f_settled) / curve_slope(curve, preset["vctrl_curve"])
+    preset["vctrl"] = min(max(vctrl, presets.VCTRL_RANGE[0]), presets.VCTRL_RANGE[1])
+    preset["f_settled"] = f_settled
+    preset["settle_drift"] = drift
+    preset["ladder"] = {f"xip.xosc.{node}": volts for node, volts in levels.items()}
+    return preset
+
+
+def transistor_step(header, netlists, folder, f_ref, preset, vdd):
+    """Probe, alignment and the closed loop; figures and the trajectory."""
     probe_dir = os.path.join(folder, "probe")
-    os.makedirs(probe_dir, exist_ok=True)
     probe = loopdeck.probe_deck(header, netlists, preset["code"], preset["pump"],
-                                preset["vctrl"], wrdata="probe.data", tstep_ps=TSTEP_PS)
+                                preset["vctrl"], wrdata="probe.data", tstep_ps=TSTEP_PS,
+                                presets=preset["ladder"])
     spice.run(probe, probe_dir, "probe")
     ref_start_ns, release_ns = loopdeck.align(os.path.join(probe_dir, "probe.data"), vdd)
+    step_ns, stop_ns = step_timing(ref_start_ns, f_ref)
 
-    # closed loop
     loop_dir = os.path.join(folder, "loop")
     deck = loopdeck.loop_deck(header, netlists, preset["code"], preset["pump"], preset["vctrl"],
-                              f_ref, step_ps=STEP_PS, stop_ns=STOP_NS, tstep_ps=TSTEP_PS,
+                              f_ref, step_ps=STEP_PS, stop_ns=stop_ns, tstep_ps=TSTEP_PS,
                               wrdata="loop.data", ref_start_ns=ref_start_ns,
-                              release_ns=release_ns)
+                              step_ns=step_ns, release_ns=release_ns, presets=preset["ladder"])
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     spice.run(deck, loop_dir, "loop")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    wrdata = os.path.join(loop_dir, "loop.data")
-    figures = loopdeck.measure_loop(wrdata, vdd, STOP_NS * 1e-9)
-    write_trajectory(wrdata, vdd, os.path.join(folder, "lock_trajectory.csv"))
 
+    wrdata = os.path.join(loop_dir, "loop.data")
+    figures = loopdeck.measure_loop(wrdata, vdd, stop_ns * 1e-9)
+    edges, errors = write_trajectory(wrdata, vdd, os.path.join(folder, "lock_trajectory.csv"))
+    figures.update({"ref_start_ns": ref_start_ns, "release_ns": release_ns,
+                    "step_ns": step_ns, "stop_ns": stop_ns, "loop_cpu_s": cpu})
+    return figures, (edges, errors, step_ns * 1e-9), ref_start_ns
+
+
+def trimmed_pump(curve, f_ref, values, vdd):
+    """(driven code, unrounded code) of the pump trim from the chosen code's
+    tuning curve, counted at the two gain levels as the logic counts them."""
+    volts = np.array(sorted(curve))
+    coefficients = np.polyfit(volts, [curve[v] for v in volts], min(2, volts.size - 1))
+    low, high = (float(np.polyval(coefficients, values[f"pre_frac{level}"] * vdd))
+                 for level in GAIN_LEVELS)
+    counts = [trim.count(f, f_ref) for f in (low, high)]
+    real = trim.code_real(counts[1] - counts[0], trim.reference_register(f_ref))
+    return trim.code_out(real), real
+
+
+def model_step(params_path, folder, f_ref, preset, ref_start_ns, step_ns, stop_ns):
+    """The plant on the same step from the same presets, warm, in Icarus."""
+    os.makedirs(folder, exist_ok=True)
+    program = hdl.build_step("icarus", folder)
+    times, errors = hdl.phase_step(program, params_path, preset["code"], preset["pump"],
+                                   preset["vctrl"], f_ref, stop_ns + 2e9 / f_ref,
+                                   step_ps=STEP_PS, step_ns=step_ns, vz=preset["vctrl"],
+                                   ref_start_ns=ref_start_ns, warm=True, folder=folder)
+    times = np.asarray(times)
+    step_time = times[0] + (STEP_CYCLES - 0.5) / f_ref
+    return times, np.asarray(errors), step_time
+
+
+def step_cycles(trajectory):
+    """Errors of the reference edges from the step on."""
+    times, errors, step_time = (np.asarray(item) for item in trajectory)
+    period = float(np.median(np.diff(times)))
+    return errors[times >= step_time - 0.25 * period]
+
+
+def settled_error(trajectory, cycles):
+    """Mean error over the LAST_CYCLES edges that end `cycles` edges after the step."""
+    after = step_cycles(trajectory)
+    if after.size < cycles or cycles < loopdeck.LAST_CYCLES:
+        raise ValueError(f"settled_error: {after.size} edges after the step, need {cycles}")
+    return float(np.mean(after[cycles - loopdeck.LAST_CYCLES:cycles]))
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+
+def run(header, netlist, folder, f_ref, params_path=None):
+    """Figures of the transistor loop at one corner, reference f_ref, and its
+    agreement with the model when a fitted parameter file is given."""
+    vdd = loopdeck.header_vdd(header)
+    netlists = [netlist, os.path.join(ROOT, "circuits", "osc.sp"),
+                os.path.join(ROOT, "circuits", "swathclock.sp")]
+    f_target = N_DIVIDE * f_ref
+    start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+    preset = oscillator_presets(header, netlist, netlists, folder, f_target)
+    if params_path is not None:
+        preset["pump"], pump_real = trimmed_pump(preset["curve"], f_ref,
+                                                 params.read(params_path), vdd)
+    figures, measured, ref_start_ns = transistor_step(header, netlists, folder, f_ref,
+                                                      preset, vdd)
+    cycles = step_cycles(measured).size
+    figures["final_error_ps"] = settled_error(measured, cycles) * 1e12
+
+    # the model on the same step
+    if params_path is not None:
+        predicted = model_step(params_path, os.path.join(folder, "model_step"), f_ref,
+                               preset, ref_start_ns, figures["step_ns"], figures["stop_ns"])
+        figures["model_error_pct"] = measure.trajectory_error_pct(
+            measured, predicted, STEP_PS * 1e-12, 1.0 / f_ref)
+        figures["model_final_error_ps"] = settled_error(predicted, cycles) * 1e12
+        figures["pump_code_real"] = pump_real
+
+    points, curve = preset["points"], preset["curve"]
     figures.update({
         "reference_mhz": f_ref / 1e6,
         "preset_code": preset["code"],
+        "preset_pump_code": preset["pump"],
         "preset_vctrl_v": preset["vctrl"],
         "law_vctrl_v": preset["vctrl_law"],
+        "curve_vctrl_v": preset["vctrl_curve"],
+        "f_settled_ghz": preset["f_settled"] / 1e9,
+        "settle_drift_mhz": preset["settle_drift"] / 1e6,
+        "ladder_vb2_v": preset["ladder"]["xip.xosc.xcore.vb2"],
         "f_code_centre_ghz": curve[presets.CENTRE] / 1e9,
-        "preset_pump_code": preset["pump"],
         "predicted_f_code_ghz": preset["f_code"] / 1e9,
         "kvco_mhz_per_v": preset["kvco"] / 1e6,
         "kvco_end_ratio": preset["kvco_spread"],
         "f_code0_ghz": points[0, presets.CENTRE] / 1e9,
         "f_code16_ghz": points[16, presets.CENTRE] / 1e9,
-        "loop_cpu_s": cpu,
+        "bench_cpu_s": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start,
     })
     return figures

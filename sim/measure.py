@@ -225,3 +225,47 @@ def tuning_point(curve, f_target):
     if len(roots) != 1:
         return float(np.interp(f_target, freq, vctrl))
     return float(roots[0])
+
+
+# ----------------------------------------------------------------------------
+# Model against transistors
+# ----------------------------------------------------------------------------
+
+def _step_samples(times, errors, step_time, period, name):
+    """Errors of the reference edges from step_time on, one a cycle."""
+    times, errors = _waveform(times, errors, name)
+    after = times >= step_time - 0.25 * period
+    times, errors = times[after], errors[after]
+    if times.size < 2:
+        raise ValueError(f"{name}: {times.size} reference edges after the step, need 2")
+    if times[0] > step_time + 0.75 * period:
+        raise ValueError(f"{name}: first edge {times[0] - step_time:.3e} s after the step")
+    spacing = np.diff(times)
+    if np.any(np.abs(spacing - period) > 0.1 * period):
+        where = times[1:][np.argmax(np.abs(spacing - period))]
+        raise ValueError(f"{name}: reference edges not one period apart near {where:.6e} s")
+    return errors
+
+
+def trajectory_error_pct(transistor, model, step, period):
+    """Largest |model - transistor| phase error over the cycles from the step
+    on, in percent of the step.
+
+    transistor, model: (edge times, errors t_fb - t_ref, step time) in
+    seconds, each on its own time base.  The k-th reference edge at or after
+    each step time is compared with the other's k-th.  The model must cover
+    every cycle of the transistor run.
+    """
+    step = _finite(step, "trajectory_error_pct", "step")
+    period = _finite(period, "trajectory_error_pct", "period")
+    if step == 0 or not period > 0:
+        raise ValueError(f"trajectory_error_pct: step {step} and period {period}")
+    measured = _step_samples(*transistor[:2], _finite(transistor[2], "transistor", "step time"),
+                             period, "transistor")
+    predicted = _step_samples(*model[:2], _finite(model[2], "model", "step time"),
+                              period, "model")
+    if predicted.size < measured.size:
+        raise ValueError(f"trajectory_error_pct: model has {predicted.size} cycles after the "
+                         f"step, transistors {measured.size}")
+    difference = np.abs(predicted[:measured.size] - measured)
+    return float(100.0 * np.max(difference) / abs(step))

@@ -174,8 +174,20 @@ def test_control_block(files):
     assert "set num_threads=1" in control
     assert "option method=trap" in control
     assert "tran 4p 300n 0 4p" in control
-    assert "wrdata /tmp/x.data v(xip.ref) v(xip.fb) i(vdd) v(xip.vctrl)" in control
+    assert "wrdata /tmp/x.data v(xip.ref) v(fb) i(vdd) v(xip.vctrl)" in control
     assert "rusage" in control
+
+
+def test_recorded_vectors_name_ports_at_the_top():
+    # a port of swathclock is a bench node, so xip.<port> does not exist
+    ports = set(loopdeck.subckt_ports(TOP, "swathclock"))
+    for vector in loopdeck.WRDATA_VECTORS + loopdeck.PROBE_VECTORS:
+        node = re.fullmatch(r"v\((.+)\)|i\((.+)\)", vector)
+        name = node.group(1) or node.group(2)
+        if name.startswith("xip."):
+            assert name[4:] not in ports, vector
+        else:
+            assert name in ports | {"hold", "vdd"}, vector
 
 
 # ----------------------------------------------------------------------------
@@ -251,25 +263,33 @@ def test_probe_deck_holds_the_reference_low(files):
     release = edge_midpoints(element(deck, "vhold"), rising=False)
     assert release[0] == pytest.approx(5e-9, abs=1e-15)
     assert "tran 5p 7n 0 5p" in deck
-    assert "wrdata probe.data v(hold) v(xip.div2) v(xip.fb) v(xip.ref)" in deck
+    assert "wrdata probe.data v(hold) v(xip.div2) v(xip.div4) v(fb) v(xip.ref)" in deck
     assert element(deck, "xbuf_hold")[-1] == "sky130_fd_sc_hd__buf_2"
 
 
-def write_probe(path, div2_phase, buffer=80e-12, chain=60e-12, ref_delay=70e-12, stop=7e-9):
+def write_probe(path, div2_phase, buffer=80e-12, chain=60e-12, ref_delay=70e-12, stop=7e-9,
+                missed=False, stage=20e-12):
     """div2 at 2 GHz with a rising edge at div2_phase, hold released at 5 ns + buffer,
-    and ref rising ref_delay after the source edge at 6.5 ns."""
+    and ref rising ref_delay after the source edge at 6.5 ns.  With missed, the
+    first stage skips the first div2 edge after the release."""
     time = np.arange(0.0, stop, 1e-12)
     period = 0.5e-9
     rises = div2_phase + period * np.arange(-1, int(stop / period) + 1)
     div2 = square(time, rises, width=period / 2, ramp=10e-12)
     released = 5e-9 + buffer
     hold = np.interp(time, [0, released - 10e-12, released + 10e-12, stop], [1.8, 1.8, 0.0, 0.0])
-    trigger = rises[rises > released][0]
+    trigger = rises[rises > released][1 if missed else 0]
+    div4 = square(time, [trigger + stage], width=period, ramp=10e-12)
     fb = square(time, [trigger + chain], width=2e-9, ramp=10e-12)
     ref = square(time, [6.5e-9 + ref_delay], width=2e-9, ramp=30e-12)
-    columns = [time, hold, time, div2, time, fb, time, ref]
+    columns = [time, hold, time, div2, time, div4, time, fb, time, ref]
     np.savetxt(path, np.column_stack(columns))
     return rises
+
+
+def expected_alignment(rises, chain, ref_delay, buffer):
+    trigger = rises[rises + chain >= 4e-9][0]
+    return trigger + chain - ref_delay, trigger - 0.25e-9 - buffer
 
 
 @pytest.mark.parametrize("phase, ref_delay", [(0.013e-9, 70e-12), (0.26e-9, 15e-12),
@@ -278,21 +298,49 @@ def test_align_known_answer(tmp_path, phase, ref_delay):
     path = tmp_path / "probe.data"
     rises = write_probe(path, phase, buffer=80e-12, chain=60e-12, ref_delay=ref_delay)
     ref_start, release = loopdeck.align(str(path), 1.8, earliest_ns=4.0)
-    expected = rises[rises + 60e-12 >= 4e-9][0]
-    assert ref_start * 1e-9 == pytest.approx(expected + 60e-12 - ref_delay, abs=0.1e-12)
+    start, middle = expected_alignment(rises, 60e-12, ref_delay, 80e-12)
+    assert ref_start * 1e-9 == pytest.approx(start, abs=0.1e-12)
     assert ref_start * 1e-9 + ref_delay - 4e-9 < 0.5e-9
     # released midway between the two div2 edges before the trigger, less the buffer delay
-    assert release * 1e-9 == pytest.approx(expected - 0.25e-9 - 80e-12, abs=0.1e-12)
+    assert release * 1e-9 == pytest.approx(middle, abs=0.1e-12)
+
+
+@pytest.mark.parametrize("chain", [390e-12, 620e-12])
+def test_align_edge_missed_just_after_the_release(tmp_path, chain):
+    # release 16 ps before a div2 edge that the first stage misses, as at ss with 256 MHz
+    path = tmp_path / "probe.data"
+    phase = 0.080e-9 + 0.016e-9
+    rises = write_probe(path, phase, buffer=80e-12, chain=chain, missed=True, stage=120e-12)
+    ref_start, release = loopdeck.align(str(path), 1.8, earliest_ns=4.0)
+    start, middle = expected_alignment(rises, chain, 70e-12, 80e-12)
+    assert ref_start * 1e-9 == pytest.approx(start, abs=0.1e-12)
+    assert release * 1e-9 == pytest.approx(middle, abs=0.1e-12)
+
+
+    # first div2 edge after the loop's release, through the chain, meets ref at the PFD
+    first = rises[rises > release * 1e-9 + 80e-12][0]
+    assert first + chain == pytest.approx(ref_start * 1e-9 + 70e-12, abs=0.1e-12)
+
+
+@pytest.mark.parametrize("phase", [0.013e-9, 0.26e-9, 0.49e-9, 0.096e-9])
+def test_align_release_stays_clear_of_div2_edges(tmp_path, phase):
+    path = tmp_path / "probe.data"
+    rises = write_probe(path, phase, buffer=80e-12, chain=390e-12, missed=phase == 0.096e-9)
+    _, release = loopdeck.align(str(path), 1.8, earliest_ns=4.0)
+    at_stage = release * 1e-9 + 80e-12
+    assert np.min(np.abs(rises - at_stage)) == pytest.approx(0.25e-9, abs=0.1e-12)
 
 
 def test_align_refuses_bad_probes(tmp_path):
     path = tmp_path / "probe.data"
     write_probe(path, 0.1e-9)
-    time, hold, _, div2, _, fb, _, ref = np.loadtxt(path, unpack=True)
+    time, hold, _, div2, _, div4, _, fb, _, ref = np.loadtxt(path, unpack=True)
     cases = {
-        "flat_fb": [hold, div2, np.zeros_like(fb), ref],
-        "never_released": [np.full_like(hold, 1.8), div2, fb, ref],
-        "no_ref": [hold, div2, fb, np.zeros_like(ref)],
+        "flat_fb": [hold, div2, div4, np.zeros_like(fb), ref],
+        "flat_div4": [hold, div2, np.zeros_like(div4), fb, ref],
+        "never_released": [np.full_like(hold, 1.8), div2, div4, fb, ref],
+        "no_ref": [hold, div2, div4, fb, np.zeros_like(ref)],
+        "no_div2": [hold, np.zeros_like(div2), div4, fb, ref],
     }
     for name, columns in cases.items():
         broken = tmp_path / f"{name}.data"
@@ -301,6 +349,14 @@ def test_align_refuses_bad_probes(tmp_path):
             loopdeck.align(str(broken), 1.8)
     with pytest.raises(spice.SimulationFailed):
         loopdeck.align(str(tmp_path / "missing.data"), 1.8)
+
+
+def test_align_refuses_an_edge_missed_far_from_the_release(tmp_path):
+    # 300 ps after the release the first stage must take the edge
+    path = tmp_path / "probe.data"
+    write_probe(path, 0.080e-9 + 0.300e-9, missed=True)
+    with pytest.raises(ValueError, match="missed"):
+        loopdeck.align(str(path), 1.8)
 
 
 # ----------------------------------------------------------------------------
@@ -372,3 +428,70 @@ def test_cpu_time_and_header_supply(tmp_path):
     header.write_text("* none\n")
     with pytest.raises(ValueError):
         loopdeck.header_vdd(str(header))
+
+
+# ----------------------------------------------------------------------------
+# Oscillator settling
+# ----------------------------------------------------------------------------
+
+def test_settle_deck(files):
+    header, _, netlists = files
+    deck = loopdeck.settle_deck(header, netlists, 5, 0.7312, stop_ns=240)
+    for index in range(16):
+        assert element(deck, f"rb{index}")[1:] == [f"b{index}", "vdd" if index < 5 else "0", "500"]
+    assert element(deck, "xosc")[-1] == "osc"
+    assert element(deck, "xosc")[3] == "vctrl"
+    assert element(deck, "vset")[3] == "0.731200"
+    assert element(deck, "rset")[1:] == ["vset", "vz", "1"]
+    assert ".ic v(tp)=0.95 v(tn)=0.85 v(vctrl)=0.731200 v(vz)=0.731200" in deck
+    control = deck[deck.index(".control"):deck.index(".endc")]
+    assert "set num_threads=1" in control and "tran 5p 240n 0 5p" in control
+    assert "v(xosc.xcore.vb2)" in control and "v(xosc.xcore.g4n)" in control
+    includes = [line.split()[1] for line in deck.splitlines() if line.startswith(".include")]
+    assert includes == [header] + netlists
+    for options in (dict(code=17), dict(vctrl=0.0), dict(stop_ns=20)):
+        settings = dict(code=5, vctrl=0.7, stop_ns=240)
+        settings.update(options)
+        with pytest.raises(ValueError):
+            loopdeck.settle_deck(header, netlists, **settings)
+
+
+def write_settle(path, f_start, f_end, levels, stop=150e-9, tau=40e-9):
+    """Tank with frequency f_end - (f_end - f_start) exp(-t/tau) and nodes
+    settling to `levels` with the same time constant."""
+    time = np.arange(0.0, stop, 5e-12)
+    freq = f_end - (f_end - f_start) * np.exp(-time / tau)
+    phase = 2 * np.pi * np.cumsum(freq) * 5e-12
+    columns = [time, 0.9 + 0.4 * np.sin(phase), time, 0.9 - 0.4 * np.sin(phase)]
+    for level in levels:
+        columns += [time, level + 0.07 * np.exp(-time / tau)]
+    np.savetxt(path, np.column_stack(columns))
+
+
+def test_settled_levels_known_answer(tmp_path):
+    path = tmp_path / "settle.data"
+    levels = [1.45, 1.1, 0.75] + [1.0] * 8
+    write_settle(path, 3.993e9, 4.0e9, levels)
+    freq, drift, found = loopdeck.settled_levels(str(path))
+    assert freq == pytest.approx(4.0e9 - 7e6 * np.exp(-135 / 40), abs=0.05e6)
+    assert 0 < drift < 0.2e6
+    assert found["xcore.vb2"] == pytest.approx(1.45 + 0.07 * np.exp(-135 / 40), abs=0.3e-3)
+    assert found["xcore.vb4"] == pytest.approx(0.75 + 0.07 * np.exp(-135 / 40), abs=0.3e-3)
+    assert sorted(found) == sorted(loopdeck.LADDER_NODES)
+
+    falling = tmp_path / "falling.data"
+    write_settle(falling, 4.007e9, 4.0e9, levels)
+    assert loopdeck.settled_levels(str(falling))[1] < 0
+
+
+def test_settled_levels_refuses_bad_files(tmp_path):
+    with pytest.raises(spice.SimulationFailed):
+        loopdeck.settled_levels(str(tmp_path / "missing.data"))
+    short = tmp_path / "short.data"
+    write_settle(short, 3.993e9, 4.0e9, [1.0] * 3)
+    with pytest.raises(spice.SimulationFailed):
+        loopdeck.settled_levels(str(short))
+    flat = tmp_path / "flat.data"
+    write_settle(flat, 0.0, 0.0, [1.0] * len(loopdeck.LADDER_NODES))
+    with pytest.raises(ValueError):
+        loopdeck.settled_levels(str(flat))

@@ -294,3 +294,83 @@ def test_band_overlap_gap_is_negative():
 def test_band_overlap_rejects_bad_bands(bands):
     with pytest.raises(ValueError):
         measure.band_overlap(bands)
+
+
+# ----------------------------------------------------------------------------
+# Model against transistors
+# ----------------------------------------------------------------------------
+
+def step_trajectory(step_time, cycles, start=4e-9, offset=0.0, scale=1.0, step=-100e-12):
+    """Reference edges and a damped response to a phase step at step_time."""
+    times = start + REF_PERIOD * np.arange(cycles)
+    since = np.clip(times - step_time, 0.0, None)
+    errors = np.where(times >= step_time,
+                      scale * step * np.exp(-since / 60e-9) * np.cos(since / 40e-9), 0.0)
+    return times + offset, errors
+
+
+def test_trajectory_error_of_equal_runs_is_zero():
+    times, errors = step_trajectory(20e-9, 60)
+    shifted = step_trajectory(20e-9 + 7e-9, 60, start=11e-9)
+    assert measure.trajectory_error_pct((times, errors, 20e-9), (*shifted, 27e-9),
+                                        100e-12, REF_PERIOD) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_trajectory_error_known_answer():
+    transistor = (*step_trajectory(20e-9, 60), 20e-9)
+    model = (*step_trajectory(20e-9, 60, scale=1.3), 20e-9)
+    # the first sample after the step carries the whole step, so 30 % of it
+    for pair in ((transistor, model), (model, transistor)):
+        assert measure.trajectory_error_pct(*pair, 100e-12, REF_PERIOD) == pytest.approx(30.0)
+    longer = (*step_trajectory(20e-9, 80, scale=1.3), 20e-9)
+    assert measure.trajectory_error_pct(transistor, longer, 100e-12,
+                                        REF_PERIOD) == pytest.approx(30.0)
+
+
+@pytest.mark.parametrize("where", [5, 40])
+def test_trajectory_error_finds_the_worst_cycle_in_both_orders(where):
+    times, errors = step_trajectory(20e-9, 60)
+    bumped = errors.copy()
+    bumped[where] += 12e-12
+    bumped[50 - where // 5] -= 7e-12
+    first = measure.trajectory_error_pct((times, errors, 20e-9), (times, bumped, 20e-9),
+                                         100e-12, REF_PERIOD)
+    second = measure.trajectory_error_pct((times, bumped, 20e-9), (times, errors, 20e-9),
+                                          100e-12, REF_PERIOD)
+    assert first == pytest.approx(12.0) and second == pytest.approx(12.0)
+
+
+def test_trajectory_error_ignores_cycles_before_the_step():
+    times, errors = step_trajectory(20e-9, 60)
+    early = errors.copy()
+    early[:3] = 50e-12
+    assert measure.trajectory_error_pct((times, errors, 20e-9), (times, early, 20e-9),
+                                        100e-12, REF_PERIOD) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_trajectory_error_of_inverted_sign_is_twice_the_response():
+    times, errors = step_trajectory(20e-9, 60)
+    assert measure.trajectory_error_pct((times, errors, 20e-9), (times, -errors, 20e-9),
+                                        100e-12, REF_PERIOD) == pytest.approx(200.0, rel=1e-6)
+
+
+def test_trajectory_error_refuses_misaligned_or_garbled_input():
+    times, errors = step_trajectory(20e-9, 60)
+    good = (times, errors, 20e-9)
+    short = (times[:30], errors[:30], 20e-9)
+    gap = (np.delete(times, 20), np.delete(errors, 20), 20e-9)
+    late_step = (times, errors, 20e-9 + 3 * REF_PERIOD + 0.5 * REF_PERIOD)
+    after_end = (times, errors, times[-1] + REF_PERIOD)
+    nan = (times, np.where(times > 50e-9, np.nan, errors), 20e-9)
+    unequal = (times, errors[:-1], 20e-9)
+    for model in (short, gap, nan, unequal, after_end, late_step):
+        with pytest.raises(ValueError):
+            measure.trajectory_error_pct(good, model, 100e-12, REF_PERIOD)
+    with pytest.raises(ValueError):
+        measure.trajectory_error_pct(gap, good, 100e-12, REF_PERIOD)
+    with pytest.raises(ValueError):
+        measure.trajectory_error_pct(good, good, 100e-12, 0.5 * REF_PERIOD)
+    with pytest.raises(ValueError):
+        measure.trajectory_error_pct(good, good, 0.0, REF_PERIOD)
+    with pytest.raises(ValueError):
+        measure.trajectory_error_pct(good, (times, errors, float("nan")), 100e-12, REF_PERIOD)

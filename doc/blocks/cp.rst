@@ -7,12 +7,7 @@ Charge pump, loop filter and bias
 The pump steers a cascoded PMOS source and a cascoded NMOS sink between
 vctrl and a dump node. A complementary unity-gain buffer holds the dump node
 at vctrl, so the common nodes of the steering pairs stay put when a pulse
-begins and charge sharing is small. Each switch gate has its own two-stage
-driver. The small first stages are ratioed so that each pair makes before it
-breaks, which keeps the source and sink from being left open for part of an
-edge, and they present the PFD with small, nearly equal loads. The pump is
-balanced at these drivers, so up and dn leave the PFD through identical
-gates. The current is I = I0 + code·Iu with
+begins and charge sharing is small. The current is I = I0 + code·Iu with
 I0 = 9·Iu and code = icp[3:0], built from 24 identical units per side (a base
 branch of nine units and binary branches of 1, 2, 4 and 8). A disabled
 branch has its cascode gate railed.
@@ -46,28 +41,20 @@ NMOS source unit       6/0.5                            0.2 V across it at tt
 NMOS cascode unit      6/0.25
 Steering pair, up      PMOS 20/0.15                    feedthrough against drop
 Steering pair, dn      NMOS 5/0.15
-Switch drivers, up     first stage 2.0/0.5 (P/N),      fast on, slow off, so
-                       second stage 6/3                the pair makes first
-Switch drivers, dn     first stage 0.8/1.0 (P/N),      as above, for NMOS
-                       second stage 3/1.5
 Dump buffer            LVT NMOS pair 8/0.25, PMOS      covers 0.2 to 1.6 V
                        pair 20/0.15, 60 µA and 56 µA
-                       tails
-Dump capacitor         4 × MIM 22.2 × 22.2 (4 pF)      vdump within 30 mV of
-                                                       vctrl over a 400 ps error
+                       tails, 1 pF on the dump node
 rref                   8 × res_high_po 1.41/11.8       24 kΩ, same segment as R
 Level switches, vz     LVT NMOS 40/0.15 (120 on the    5 mV in 150 ns at every
                        top level), PMOS 80/0.15        corner run
 =====================  ==============================  =========================
 
-The pump contains 180 MOS instances (270 counting multipliers), 15
-res_high_po and 3 cap_mim_m3_1 instances. Each input of the pump is the gate
-of one first-stage driver, 2.5 µm of gate on up and upb and 1.8 µm on dn and
-dnb.
+The pump contains 164 MOS instances (254 counting multipliers), 15
+res_high_po and 3 cap_mim_m3_1 instances. The inputs load the PFD with about
+13 fF on up and upb and 5 fF on dn and dnb (ac at 100 MHz, tt, schematic).
 
 The DC figures below come from the cp_currents and cp_codes benches
-(schematic, ibias an ideal 100 µA), rerun with the switch drivers of this
-revision. Mismatch is (Iup − Idn) over their mean.
+(schematic, ibias an ideal 100 µA). Mismatch is (Iup − Idn) over their mean.
 
 ==============================  ===========  ===========  ===========
 Figure                          tt           ss           ff
@@ -79,7 +66,7 @@ Mismatch 0.4 to 1.3 V, code 0   +0.5/−0.6 %  +0.5/−0.6 %  +0.5/−1.2 %
 Mismatch 0.4 to 1.3 V, code 6   +0.5/−0.6 %  +0.6/−0.8 %  +0.5/−1.2 %
 Mismatch 0.4 to 1.3 V, code 15  +0.6/−0.6 %  +0.8/−1.1 %  +0.5/−1.1 %
 Code step (% of current)        4.3 to 11.1  4.3 to 11.1  4.3 to 11.1
-Supply current in pd (nA)       6.2          50           6.0
+Supply current in pd (nA)       4.4          37           4.2
 ==============================  ===========  ===========  ===========
 
 Outside 0.4 to 1.3 V the sink or source leaves saturation. At code 15 and tt,
@@ -92,26 +79,22 @@ tt, 3.14 V at ss and 3.45 V at ff, which is the ±5 % of the supply.
 The switching bench (cp_switching) drives up and dn with equal 150 ps pulses
 at 250 MHz through 50 Ω with 40 ps edges, code 6, into lpf plus 0.6 pF for the
 varactor, after a precharge to level 2. Net charge and ripple are taken over
-the last 20 reference cycles of 400 ns. The figures below are from the switch
-drivers of this revision.
+the last 20 reference cycles of 400 ns.
 
 ==============================  ===========  ===========  ===========
 Figure                          tt           ss           ff
 ==============================  ===========  ===========  ===========
-Net charge per cycle (fC)       −1.19        −1.24        −3.28
-vctrl ripple, one cycle (mV)    4.29         4.68         5.39
-Supply current in lock (µA)     712          619          840
+Net charge per cycle (fC)       −1.43        −0.86        −2.25
+vctrl ripple, one cycle (mV)    2.26         1.83         3.09
+Supply current in lock (µA)     663          573          789
 ==============================  ===========  ===========  ===========
 
-The ripple is about twice that of the single-inverter drivers it replaced
-(2.26 mV at tt). Its cause has not been traced. With the pfd in
-front of the pump, the charge zero of the pair is given by benches/pfd.sp and
-listed in the PFD note (8.6 ps at tt).
+In closed loop the net charge becomes a static phase offset of about 5 ps at
+tt (1.43 fC over 275 µA).
 
 The precharge bench (cp_precharge) starts vctrl and vz at 0 V with lpf and
 0.6 pF, raises pre and reads both nodes 150 ns later against their final
-value. The figures below were rerun with the switch drivers of this revision
-and did not change.
+value.
 
 ====================  ========  ========  ========
 Figure                tt        ss        ff
@@ -125,8 +108,7 @@ Supply current (mA)   1.87      1.55      2.30
 ====================  ========  ========  ========
 
 The levels scale with vdd. At the crossings (ss at −20 °C and 1.71 V, ff at
-105 °C and 1.71 V) the worst error was 2.35 mV and 0.004 mV, in runs made
-before the switch drivers were added. The precharge path did not change.
+105 °C and 1.71 V) the worst error was 2.35 mV and 0.004 mV.
 
 2 Loop filter (lpf)
 -------------------

@@ -1,5 +1,5 @@
-Behavioural views and loop deck
-===============================
+Loop deck and loop bench
+========================
 
 1. Views
 --------
@@ -44,7 +44,9 @@ sim/loopdeck.py writes the closed-loop deck. The IP instance xip runs on
 its own supply vdd, and every code line is driven by a kit
 sky130_fd_sc_hd__buf_2 on the separate bench supply vbench. The port
 orders of the buffer and of swathclock are read from the kit file and
-from circuits/swathclock.sp when the deck is written.
+from circuits/swathclock.sp when the deck is written. A port of
+swathclock is a node of the deck (fb, with its 5 fF load), so it is
+recorded by its own name and never as a node inside xip.
 
 The functions are the following.
 
@@ -53,36 +55,203 @@ function                                      returns
 ============================================= =====================================================
 ``loop_deck(header, netlists, code,           deck text: reference from ref_start_ns on, edges at
 icp_code, vctrl0, f_ref, step_ps, stop_ns,    or after step_ns step_ps late, hold released at
-tstep_ps, wrdata, ref_start_ns, step_ns,      release_ns, vctrl and vz preset by ``.ic``, wrdata of
-release_ns, kick, kit)``                      v(xip.ref), v(xip.fb), i(vdd), v(xip.vctrl)
-``probe_deck(header, netlists, code,          7 ns deck with one reference edge and a late release
-icp_code, vctrl0, earliest_ns, ...)``
+tstep_ps, wrdata, ref_start_ns, step_ns,      release_ns, vctrl, vz and further nodes preset by
+release_ns, kick, kit, presets)``             ``.ic``, wrdata of v(xip.ref), v(fb), i(vdd),
+                                              v(xip.vctrl)
+``probe_deck(header, netlists, code,          7 ns deck with one reference edge and a late release,
+icp_code, vctrl0, earliest_ns, ...)``         wrdata of hold, div2, div4, fb and ref
 ``align(probe_data, vdd, earliest_ns)``       (ref_start_ns, release_ns) that put the first fb edge
                                               on the first ref edge at the PFD
+``settle_deck(header, netlists, code,         240 ns deck of the oscillator with its loads in the
+vctrl)``                                      IP, the bias cell and the filter on vctrl
+``settled_levels(settle_data)``               settled frequency, its drift over the last 30 ns and
+                                              the mean of every ladder and varactor gate node
 ``measure_loop(data, vdd, stop)``             phase_error_ps (worst of the last 32 reference
                                               cycles) and power_mw (last 100 ns)
 ``header_vdd(header)``, ``cpu_seconds(log)``  corner supply, analysis time printed by ``rusage``
 ============================================= =====================================================
 
-The CML divider runs free while the TSPC stages are held, so where the
-first fb edge falls depends on the oscillator's phase. The probe reads the
-free-running div2 edges, the hold buffer delay, the delay from div2 to fb
-and the refclk delay, and align() places the first reference edge so that
-it reaches the PFD one chain delay after a div2 rising edge. The step then
-comes at 20 ns. Further ``.ic`` presets can be given for slow internal
-nodes. benches/blocks/loop_run.py runs the probe and the loop for any set
-of transistor cells, and benches/blocks/loop_osc.py derives the bank code
-and vctrl preset from the oscillator's own frequency, with the loop's
-loads and the filter on vctrl. Its ``--settle`` run gives the settled
-frequency and the levels of named nodes after 240 ns, because the vco's
-varactor bias ladder takes about 200 ns to settle.
+3. Loop bench
+-------------
 
-3. Results
+The loop bench (``benches/model.py --loop``, sign-off bench ``loop``)
+runs at the reference of each corner's lock rows, 250 MHz at tt, 256 MHz
+at ss and 244 MHz at ff, the hardest end of the range for each. It first
+measures the blocks and fits the model's parameters exactly as the model
+bench does, and then runs sim/looprun.py. Every step is a schematic run on
+the corner's header, and the steps are the following.
+
+==== =========================================== ==============================================
+step run                                         result
+==== =========================================== ==============================================
+1    oscillator decks (sim/oscdeck.py) at codes  bank code from the exact bank law, gain of the
+     0 and 16, vctrl 0.85 and 1.05 V             code by the cube law
+2    the chosen code at vctrl 0.4, 0.85, 1.3 V   tuning curve, vctrl where it meets 16 f_ref
+3    settle_deck at that vctrl                   ladder and gate presets, vctrl moved by the
+                                                 curve's local gain onto the settled frequency
+4    pump trim                                   code from the tuning curve counted at the two
+                                                 gain levels (below)
+5    probe_deck and align()                      reference start and hold release
+6    loop_deck                                   phase_error_ps, power_mw, the trajectory
+7    the plant in Icarus on the same step        model_error_pct
+==== =========================================== ==============================================
+
+The varactor bias ladder of the vco settles with a time constant of about
+60 ns, and the swing on the varactors moves it, so a code's frequency drifts
+by up to 7 MHz after start-up (swathclock design failures, section 7,
+entry 8).
+The 13 ns oscillator decks do not see that drift. The settle deck runs the
+chosen code for 240 ns, and the loop deck presets vb2 to vb4 and the eight
+varactor gate nodes to their means over the last 30 ns. Because the settled
+frequency differs from the short decks', vctrl is then moved by the tuning
+curve's gain at that point, so vctrl, vz and the ladder all start where the
+loop will hold them.
+
+The pump code is the trim that the logic computes. The chosen code's tuning
+curve (a parabola through its three points) gives the frequency at the two
+gain levels, pre_frac0 and pre_frac3 of vdd from the fitted precharge
+measurement. Each is counted over 1024 logic cycles with zero window phase
+and no slip, and the count difference gives the code through model/trim.py.
+The bench prints the unrounded code as pump_code_real. Without a fitted
+parameter file the pump code is the trim from frequency alone of
+model/presets.py, as in the first transistor loop.
+
+4. Alignment
+------------
+
+The CML divider runs free while the TSPC stages are held, so where the first
+fb edge falls depends on the oscillator's phase at the release. The probe
+deck holds the reference low, releases hold 1 ns after the earliest start
+and gives one reference edge 1.5 ns later. align() reads the free-running
+div2 edges, the hold buffer delay, the refclk delay and the chain delay
+from div2 to fb.
+
+The chain delay is measured from the div2 edge that the first TSPC stage
+actually took, which is the last div2 rising edge before the first div4
+rising edge. A div2 edge that comes just after the release can be missed by
+the first stage, so the second edge after the release is accepted as the
+trigger when the first came within a quarter of a div2 period of the
+release. align() refuses a probe in which a later edge was missed, in which
+the first stage took more than half a div2 period, or in which hold, div2,
+div4, fb or ref is missing.
+
+The loop deck's first reference edge is then placed one chain delay after a
+free-running div2 edge at or after 4 ns, and hold is released midway
+between that edge and the one before it, a quarter of the oscillator
+period from either, so the first stage never sees a marginal edge.
+
+5. Run length
+-------------
+
+The step comes midway between the third and fourth reference edges, so the
+fourth edge and every later one are 100 ps late, and the transistor run and
+the model delay the same edge. In the first CI runs the 100 ps step settled
+to within 20 ps in 50 to 210 ns. The run therefore stops 250 ns plus 33
+reference cycles after the step, rounded up to a whole nanosecond, so the
+last 32 cycles, over which phase_error_ps is taken, all lie at least 250 ns
+after it. The step time follows the aligned reference start (start plus 2.5
+reference periods). The following table gives the times of runs tt3, ss3
+and ff3 (section 7).
+
+======== ============= ========= =========
+corner   reference     step      stop
+======== ============= ========= =========
+tt       250 MHz       14.40 ns  397 ns
+ss       256 MHz       13.70 ns  393 ns
+ff       244 MHz       14.64 ns  400 ns
+======== ============= ========= =========
+
+6. Agreement with the model
+---------------------------
+
+After the transistor run the bench runs the plant's phase-step testbench
+(benches/logic/tb_step.sv through sim/hdl.py, Icarus) with the parameters
+just fitted at that corner and the same bank code, pump code, vctrl and vz
+preset, reference, step size and step time. The plant starts warm, without
+its start-up frequency offset, because the transistor run starts from the
+settled ladder. Both runs start with the first fb edge on the first
+reference edge, and the static phase offset of the detector and pump then
+builds up in each (the plant carries it as pfd_offset_s). The bench prints
+the mean error of the last 32 cycles of both as final_error_ps and
+model_final_error_ps.
+
+model_error_pct (``trajectory_error_pct`` in sim/measure.py) takes the
+error t_fb − t_ref at every reference edge of each run from its step on,
+pairs the k-th edge of one with the k-th of the other,
+and gives the largest difference as a share of the step. Each trajectory
+must hold one edge per reference period from its step on, with the first
+within three quarters of a period after the step, and the model must cover
+every cycle of the transistor run. Otherwise the measurement fails.
+
+7. Results
 ----------
 
-All runs below are the loop deck at tt (the tt model header that signoff writes for its tt corner), 250 MHz
-reference, 100 ps step, 0.5 us, 5 ps maximum step, with the listed cells
-as transistors and the rest as model views.
+The runs of the loop bench below are schematic runs with junction areas and
+estimated wire loads, one ngspice thread each, started with ``signoff sim``
+from copies of the project on a machine shared with other runs (8 to 13
+runnable processes), so their CPU times are high. Runs ss1 and ss2 used the
+circuits as they stood before the detector, pump and divider revisions of
+this round, and runs tt3, ss3 and ff3 used the revised circuits, side by
+side. No run measured the blocks, fitted the model or ran the plant, so the
+pump code is the trim from frequency alone of model/presets.py and no run
+printed model_error_pct.
+
+Run ss1 had the step at 20 ns and the stop at 0.5 us. Its probe passed the
+alignment at ss with the 256 MHz reference, but the transistor run had not
+finished after 39 min of CPU when the bench's 45 minute limit stopped it.
+Run ss2 had the run length of section 5. Its first div2 edge came 229 ps
+after the probe's release, the first stage took it after 102 ps, and the
+chain delay was 353 ps. The settle deck gave 4094.15 MHz at vctrl 1.0175 V
+with 17 kHz of drift over its last 30 ns, so vctrl was preset 15.7 mV
+higher, at 1.0332 V, and the loop ended at 1.031 V. The error stood at
++14.7 ps before the step (swathclock design failures, Loop bench, entry 5),
+went to -82.7 ps on the first late edge, crossed zero at about 75 ns,
+overshot to +14.6 ps at about 107 ns, swung back to -14.5 ps at about
+205 ns and settled near -9 ps. The bench then stopped on the power window
+(same section, entry 4), and its figures were taken from its data with the
+bench's own functions.
+
+In runs tt3, ss3 and ff3 every corner locked after the step and held a
+constant error over its last 32 cycles (within 1.2 ps at tt and 0.2 ps at
+ss), but at tt and ss that error is the static offset of the revised
+detector and pump, -28.5 ps (fb early) at tt and +21.4 ps at ss, against
+-8.8 ps at ss in run ss2. The lock rows are therefore missed at tt and ss
+by the offset and not by settling. The error is within 20 ps of its final
+value about 60 ns after the step at every corner.
+
+The following table gives the runs. Final error is the mean over the last
+32 cycles (final_error_ps), and CPU is the transistor run alone.
+
+====== ====== ========= ==== ==== ========= ============== ======== ======== =========
+run    corner reference code pump vctrl (V) phase_error_ps final    power_mw loop CPU
+                                                           error ps          (s)
+====== ====== ========= ==== ==== ========= ============== ======== ======== =========
+ss2    ss     256 MHz   2    5    1.0332    10.26          -8.8     21.11    2265
+tt3    tt     250 MHz   6    6    0.5725    29.53          -28.5    24.62    2915
+ss3    ss     256 MHz   2    5    1.0306    23.86          +21.4    20.11    2724
+ff3    ff     244 MHz   13   7    0.9718    13.32          +12.2    31.17    2948
+====== ====== ========= ==== ==== ========= ============== ======== ======== =========
+
+The whole bench took 3351, 3139 and 3401 s of CPU at tt, ss and ff in runs
+tt3, ss3 and ff3, of which the settle decks took 217, 214 and 229 s and the
+probes 155, 121 and 143 s. Each transistor run took more than the 30
+minutes of CPU beyond which the specification's two-run substitute applies.
+
+The plant was run afterwards on the steps of runs tt3, ss3 and ff3 with the
+same presets and the committed parameter sets generated at the end of this
+round, not with a fit made by the loop bench. It gave 108, 64 and 20.3 %
+of the step as the largest difference, and settled at +60, +68 and +26 ps
+against -28.5, +21.4 and +12.2 ps. At the transistors' vctrl presets those
+parameter sets place the chosen codes 7.9, 5.0 and 1.6 MHz below the
+target, so the plant must move vz through the slow tail of the loop's zero.
+These figures only show where the model stands and are not the row's.
+
+Earlier runs
+~~~~~~~~~~~~
+
+The runs below are the loop deck at tt before the loop bench existed, 250
+MHz reference, 100 ps step at 20 ns, 0.5 us, 5 ps maximum step, with the
+listed cells as transistors and the rest as model views.
 
 The all-behavioural loop (bank code 7 and vctrl 0.8453 V from the osc
 view's law, pump code 6) starts 3.5 ps from alignment, reaches -96 ps after

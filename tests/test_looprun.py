@@ -1,0 +1,167 @@
+# ----------------------------------------------------------------------------
+# test_looprun.py    timing and presets of the transistor loop run
+# ----------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from sim import loopdeck, looprun
+
+
+# ----------------------------------------------------------------------------
+# Step and stop
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("f_ref", [244e6, 250e6, 256e6])
+def test_step_falls_midway_between_reference_edges(f_ref):
+    period_ns = 1e9 / f_ref
+    step_ns, stop_ns = looprun.step_timing(4.137, f_ref)
+    cycles = (step_ns - 4.137) / period_ns
+    assert cycles == pytest.approx(looprun.STEP_CYCLES - 0.5)
+    edges = 4.137 + period_ns * np.arange(200)
+    assert np.count_nonzero(edges < step_ns) == looprun.STEP_CYCLES
+
+
+@pytest.mark.parametrize("f_ref", [244e6, 256e6])
+def test_window_starts_after_settling(f_ref):
+    period_ns = 1e9 / f_ref
+    step_ns, stop_ns = looprun.step_timing(4.0, f_ref)
+    edges = 4.0 + period_ns * np.arange(int(stop_ns / period_ns) + 2)
+    inside = edges[edges <= stop_ns - 0.5 * period_ns]
+    window = inside[-loopdeck.LAST_CYCLES:]
+    assert window[0] >= step_ns + looprun.SETTLE_NS
+    assert window[0] < step_ns + looprun.SETTLE_NS + 2 * period_ns
+    assert stop_ns < 500.0
+    assert stop_ns == round(stop_ns)
+
+
+# ----------------------------------------------------------------------------
+# Tuning curve
+# ----------------------------------------------------------------------------
+
+def test_curve_slope_of_a_parabola():
+    curve = {v: 3.9e9 + 120e6 * (v - 0.4) - 20e6 * (v - 0.4) ** 2 for v in (0.4, 0.85, 1.3)}
+    assert looprun.curve_slope(curve, 0.4) == pytest.approx(120e6)
+    assert looprun.curve_slope(curve, 1.0) == pytest.approx(120e6 - 40e6 * 0.6)
+
+
+def test_curve_slope_refuses_a_falling_curve():
+    curve = {0.4: 4.0e9, 0.85: 3.95e9, 1.3: 3.9e9}
+    with pytest.raises(ValueError):
+        looprun.curve_slope(curve, 0.85)
+
+
+# ----------------------------------------------------------------------------
+# Pump trim from the tuning curve
+# ----------------------------------------------------------------------------
+
+LEVELS = {"pre_frac0": 0.3, "pre_frac1": 0.4, "pre_frac2": 0.5, "pre_frac3": 0.7}
+
+
+def linear_curve(gain, f_mid=4.0e9):
+    return {v: f_mid + gain * (v - 0.85) for v in looprun.TUNING_POINTS}
+
+
+def test_trimmed_pump_known_answer():
+    curve = linear_curve(120e6)
+    code, real = looprun.trimmed_pump(curve, 250e6, LEVELS, 1.8)
+    low = 4.0e9 + 120e6 * (0.54 - 0.85)
+    high = 4.0e9 + 120e6 * (1.26 - 0.85)
+    dc = np.floor(1024 * high / 1e9) - np.floor(1024 * low / 1e9)
+    assert dc == 89
+    assert real == pytest.approx(looprun.trim.TRIM_P * 1000 ** 2 / (dc * 1000 ** 3) - 9)
+    assert code == int(np.floor(real + 0.5))
+
+
+def test_trimmed_pump_follows_the_gain_and_the_supply():
+    _, real = looprun.trimmed_pump(linear_curve(120e6), 250e6, LEVELS, 1.8)
+    _, doubled = looprun.trimmed_pump(linear_curve(240e6), 250e6, LEVELS, 1.8)
+    assert doubled + 9 == pytest.approx((real + 9) / 2, rel=0.03)
+    _, low_supply = looprun.trimmed_pump(linear_curve(120e6), 250e6, LEVELS, 0.9)
+    assert low_supply + 9 == pytest.approx(2 * (real + 9), rel=0.03)
+
+
+def test_trimmed_pump_refuses_a_flat_curve():
+    with pytest.raises(ValueError):
+        looprun.trimmed_pump(linear_curve(0.0), 250e6, LEVELS, 1.8)
+
+
+# ----------------------------------------------------------------------------
+# Model on the same step (the plant replaced by a stand-in)
+# ----------------------------------------------------------------------------
+
+def test_model_step_runs_the_same_presets(tmp_path, monkeypatch):
+    calls = {}
+    f_ref = 256e6
+    period = 1 / f_ref
+
+    def build_step(simulator, folder):
+        calls["build"] = (simulator, folder)
+        return "program"
+
+    def phase_step(program, params_path, bank, icp, vctrl, f, stop_ns, **options):
+        calls["step"] = dict(params=params_path, bank=bank, icp=icp, vctrl=vctrl, f=f,
+                             stop_ns=stop_ns, **options)
+        times = 4.2e-9 + period * np.arange(int(stop_ns * 1e-9 / period) - 1)
+        return list(times), list(np.zeros_like(times))
+
+    monkeypatch.setattr(looprun.hdl, "build_step", build_step)
+    monkeypatch.setattr(looprun.hdl, "phase_step", phase_step)
+    preset = {"code": 2, "pump": 11, "vctrl": 1.0157}
+    step_ns, stop_ns = looprun.step_timing(4.135, f_ref)
+    times, errors, step_time = looprun.model_step("p.txt", str(tmp_path / "m"), f_ref, preset,
+                                                  4.135, step_ns, stop_ns)
+    step = calls["step"]
+    assert calls["build"][0] == "icarus"
+    assert (step["bank"], step["icp"], step["vctrl"], step["vz"]) == (2, 11, 1.0157, 1.0157)
+    assert step["step_ns"] == step_ns and step["ref_start_ns"] == 4.135
+    assert step["step_ps"] == looprun.STEP_PS and step["warm"] is True
+    assert step["stop_ns"] > stop_ns + 1e9 / f_ref
+    assert step_time == pytest.approx(4.2e-9 + (looprun.STEP_CYCLES - 0.5) * period)
+    assert np.count_nonzero(times < step_time) == looprun.STEP_CYCLES
+
+
+def test_model_step_compares_cycle_by_cycle_with_the_transistors(tmp_path, monkeypatch):
+    f_ref = 250e6
+    period = 1 / f_ref
+    ref_start_ns = 4.135
+    step_ns, stop_ns = looprun.step_timing(ref_start_ns, f_ref)
+
+    def response(times, first):
+        since = times - (first + looprun.STEP_CYCLES * period)
+        return np.where(since >= -1e-12, -100e-12 * np.exp(-np.clip(since, 0, None) / 80e-9), 0.0)
+
+    def phase_step(program, params_path, bank, icp, vctrl, f, stop, **options):
+        times = 4.3e-9 + period * np.arange(int(stop * 1e-9 / period) - 1)
+        return list(times), list(0.8 * response(times, 4.3e-9))
+
+    monkeypatch.setattr(looprun.hdl, "build_step", lambda simulator, folder: None)
+    monkeypatch.setattr(looprun.hdl, "phase_step", phase_step)
+    predicted = looprun.model_step("p.txt", str(tmp_path), f_ref,
+                                   {"code": 6, "pump": 6, "vctrl": 0.6}, ref_start_ns,
+                                   step_ns, stop_ns)
+    edges = ref_start_ns * 1e-9 + 0.12e-9 + period * np.arange(int(stop_ns * f_ref * 1e-9) - 1)
+    measured = (edges, response(edges, edges[0]), step_ns * 1e-9)
+    error = looprun.measure.trajectory_error_pct(measured, predicted, 100e-12, period)
+    assert error == pytest.approx(20.0)
+
+
+# ----------------------------------------------------------------------------
+# Settled error
+# ----------------------------------------------------------------------------
+
+def test_settled_error_takes_the_window_before_the_count():
+    period = 4e-9
+    times = 4e-9 + period * np.arange(120)
+    errors = np.where(np.arange(120) < 3, 0.0, 5e-12)
+    errors[80:] = 9e-12                             # past the transistor's span
+    errors[50] = 37e-12                             # inside the window
+    step_time = 4e-9 + 2.5 * period
+    cycles = 77                                     # edges 3 .. 79
+    found = looprun.settled_error((times, errors, step_time), cycles)
+    assert found == pytest.approx((31 * 5e-12 + 37e-12) / 32)
+    assert looprun.step_cycles((times, errors, step_time)).size == 117
+    with pytest.raises(ValueError):
+        looprun.settled_error((times, errors, step_time), 200)
+    with pytest.raises(ValueError):
+        looprun.settled_error((times, errors, step_time), 20)
