@@ -135,9 +135,16 @@ def main():
 
     figures = {}
     if args.loop:
-        model_figures(header, netlist, folder, corner, temp)
-        figures.update(looprun.run(header, netlist, folder, lock_reference(corner),
-                                   os.path.join(folder, "params.txt")))
+        # A failed fit leaves the transistor run to go on with the trim from
+        # frequency alone, and the missing model_error_pct fails its own row.
+        params_path = os.path.join(folder, "params.txt")
+        try:
+            model_figures(header, netlist, folder, corner, temp)
+        except (spice.SimulationFailed, blocks.MeasurementFailed, fit.FitFailed,
+                params.ParamsError, ValueError) as error:
+            print(f"model.py: no fitted model for the loop: {error}", file=sys.stderr)
+            params_path = None
+        figures.update(looprun.run(header, netlist, folder, lock_reference(corner), params_path))
     else:
         figures.update(model_figures(header, netlist, folder, corner, temp))
         figures.update(logic_figures(folder, os.path.join(folder, "params.txt")))

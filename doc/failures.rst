@@ -1002,3 +1002,28 @@ ff over its last 32 cycles, so phase_error_ps was 29.53, 23.86 and
 over those cycles, so it is the static phase offset of the detector and
 pump, which was -8.8 ps at ss before the revisions (run ss2). It is
 left to those cells, and the loop bench is unchanged for it.
+
+7. Revision withdrawn
+---------------------
+
+Because the lock row had been met at every corner before, the revised pfd
+and cp (commit 75d362b) were returned to their earlier versions, and the
+divider, driver and loop-bench changes were kept. The detector in use gives
+up and dn pulses of 49 to 146 ps and a gain near zero of 1.84 to 2.31 times
+its linear slope on benches/pfd.sp at tt, ss and ff (schematic), so the
+detector rows stay open. A revision must balance the pump over vctrl 0.4 to
+1.3 V, and the transfer bench must sweep vctrl, before it is tried in the
+loop again.
+
+16 Benches and configuration
+============================
+
+1. Oscillator decks without their bias cell
+-------------------------------------------
+
+When the oscillator decks of sim/oscdeck.py were given a bias cell per
+oscillator and a div2_tspc after the CML divider, the vco bench's list of
+cells in signoff/swathclock.toml still named only vco, bank, coil, div2_cml
+and drv. signoff supplies only the listed cells to a command bench, so every
+vco deck stopped with "unknown subckt bias". The slip was found when the
+crossings run used the bench, and bias and div2_tspc were added to the list.

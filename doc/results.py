@@ -2,12 +2,16 @@
 # ----------------------------------------------------------------------------
 # results.py    README results tables from a sign-off run
 # ----------------------------------------------------------------------------
-"""Usage: results.py RUN_FOLDER CI_LOG [--readme README.md]
+"""Usage: results.py RUN_FOLDER CI_LOG [--readme README.md] [--unfinished COMMIT]
 
 RUN_FOLDER is the folder that `signoff run signoff/swathclock.toml` wrote
 (build/signoff/swathclock), and CI_LOG the printed output of the whole CI
 run, whose closing lines carry the commit, the verdict and the wall time.
 The tables replace everything between the two marker lines of the README.
+
+With --unfinished, the run is still going: the figures come from the logs of
+the bench runs that have finished, no row is given a status, and the text
+says so.
 """
 
 import argparse
@@ -86,9 +90,15 @@ def read_log(path):
     return commit.group(1)[:7], verdicts, int(wall.group(1))
 
 
-def bench_figures(run, bench, corner):
-    """Figures `name = number` that a bench printed at a corner."""
-    path = os.path.join(run, "spec", bench, corner, "run.log")
+def bench_figures(run, bench, folder):
+    """Figures `name = number` that a bench printed in one run folder.
+
+    A deck bench prints into run.log and a command bench into command.log.
+    """
+    for name in ("run.log", "command.log"):
+        path = os.path.join(run, "spec", bench, folder, name)
+        if os.path.isfile(path):
+            break
     figures = {}
     with open(path) as handle:
         for line in handle:
@@ -96,6 +106,54 @@ def bench_figures(run, bench, corner):
             if match:
                 figures[match.group(1)] = float(match.group(2))
     return figures
+
+
+FOLDER = re.compile(r"^(tt|ss|ff)(?:_temp_(-?[0-9.]+))?(?:_vdd_([0-9.]+))?(?:_sample_([0-9]+))?$")
+
+
+def wanted(spec, folder):
+    """True where a run folder is one of a row's runs, as the sign-off tool names them."""
+    match = FOLDER.match(folder)
+    if not match:
+        return False
+    corner, temp, vdd, sample = match.groups()
+    if spec.get("corners") and corner not in spec["corners"]:
+        return False
+    if bool(sample) != bool(spec.get("samples")):
+        return False
+    at = spec.get("at") or {}
+    for key, value in (("temp", temp), ("vdd", vdd)):
+        allowed = at.get(key)
+        if allowed is None:
+            if value is not None:
+                return False
+            continue
+        allowed = allowed if isinstance(allowed, list) else [allowed]
+        if value is None or not any(abs(float(value) - a) < 1e-9 for a in allowed):
+            return False
+    return True
+
+
+def logged_values(run, rows):
+    """{row: {where: (value, view)}} from the bench runs that have finished."""
+    values = {}
+    for name, spec in rows:
+        bench, figure = spec["figure"].split(".", 1)
+        try:
+            folders = sorted(os.listdir(os.path.join(run, "spec", bench)))
+        except OSError:
+            continue
+        for folder in folders:
+            if not wanted(spec, folder):
+                continue
+            try:
+                found = bench_figures(run, bench, folder)
+            except OSError:
+                continue
+            if figure in found:
+                where = folder.replace("_", " ", 1)
+                values.setdefault(name, {})[where] = (found[figure], "schematic")
+    return values
 
 
 # ----------------------------------------------------------------------------
@@ -131,7 +189,9 @@ def rows_table(rows, values, status):
                      for corner in CORNERS}
         views = sorted({netlist for _, netlist in found.values()})
         state, pending = status.get(name, ("not run", None))
-        if state == "pass":
+        if state == "no verdict yet":
+            text = state
+        elif state == "pass":
             text = "met"
         elif pending:
             text = "pending"
@@ -139,6 +199,9 @@ def rows_table(rows, values, status):
             text = state
         if spec.get("stretch"):
             text += " (stretch)"
+        if spec.get("at") or spec.get("corners"):
+            where = ", ".join(f"{key} {value}" for key, value in (spec.get("at") or {}).items())
+            text += f" ({where})" if where else ""
         lines.append(f"| {name} | {spec['figure']} | {limit_text(spec)} | "
                      + " | ".join(cell(by_corner[c]) for c in CORNERS)
                      + f" | {', '.join(views)} | {text} |")
@@ -157,6 +220,26 @@ def loop_table(run):
         texts = [form.format(columns[c][key]) if key in columns[c] else "" for c in CORNERS]
         lines.append(f"| {label} | " + " | ".join(texts) + " |")
     return lines
+
+
+def unfinished_section(run, config, commit):
+    rows = read_rows(config)
+    values = logged_values(run, rows)
+    if not values:
+        raise ValueError(f"{run}: no bench run has finished")
+    status = {name: ("no verdict yet", None) for name, _ in rows}
+    lines = [BEGIN, "",
+             f"The whole CI run of commit {commit} (`bash .ci/run` in a fresh clone) had not "
+             "finished when this table was written, so it gives no verdict and no status. "
+             "The figures below are those of the bench runs of that run that had finished, "
+             "with the worst value at each corner, on the schematic view. An empty cell is "
+             "a run that had not finished or a figure that is not built yet.", ""]
+    lines += rows_table(rows, values, status)
+    lines += ["", "The transistor loop bench at each corner is summarised in the "
+              "following table.", ""]
+    lines += loop_table(run)
+    lines += ["", END]
+    return "\n".join(lines)
 
 
 def section(run, log, config):
@@ -195,8 +278,13 @@ def main():
     parser.add_argument("log")
     parser.add_argument("--readme", default=os.path.join(ROOT, "README.md"))
     parser.add_argument("--config", default=os.path.join(ROOT, "signoff", "swathclock.toml"))
+    parser.add_argument("--unfinished", metavar="COMMIT",
+                        help="the run has not finished; take the finished bench runs' logs")
     args = parser.parse_args()
-    text = section(args.run, args.log, args.config)
+    if args.unfinished:
+        text = unfinished_section(args.run, args.config, args.unfinished)
+    else:
+        text = section(args.run, args.log, args.config)
     body = replace(args.readme, text)
     with open(args.readme, "w") as handle:
         handle.write(body)

@@ -62,7 +62,7 @@ KPD_PHASES = (-30e-12, -15e-12, 0.0, 15e-12, 30e-12)
 KPD_SPAN = 25e-12               # runs this close to the zero of charge set the gain
 REFINE_STEPS = (-10e-12, 0.0, 10e-12)
 REFINE_ROUNDS = 3
-LD_PHASES = (60e-12, 100e-12, 140e-12, 180e-12)
+LD_PHASES = (0.0, 20e-12, 40e-12, 60e-12, 100e-12, 140e-12, 180e-12)
 
 # precharge and bias runs
 PRE_START = 10e-9

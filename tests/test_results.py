@@ -88,3 +88,33 @@ def test_replace_keeps_the_rest(tmp_path):
     readme.write_text(f"head\n{results.BEGIN}\nold\n{results.END}\ntail\n")
     body = results.replace(str(readme), f"{results.BEGIN}\nnew\n{results.END}")
     assert body == f"head\n{results.BEGIN}\nnew\n{results.END}\ntail\n"
+
+
+def test_unfinished_run_from_bench_logs(tmp_path):
+    spec = tmp_path / "run" / "spec"
+    for folder, text in (("loop/tt", "phase_error_ps = 6.4\n"),
+                         ("loop/ss", "phase_error_ps = 9.7\n"),
+                         ("pfd/ss_temp_-20_vdd_1.71", "kpd = 2.26\n"),
+                         ("pfd/ss", "kpd = 1.84\n")):
+        (spec / folder).mkdir(parents=True)
+        name = "command.log" if folder.startswith("loop") else "run.log"
+        (spec / folder / name).write_text(text)
+    config = tmp_path / "config.toml"
+    config.write_text(
+        '[[spec]]\nname = "lock"\nfigure = "loop.phase_error_ps"\nmax = 20\nunit = "ps"\n'
+        '[[spec]]\nname = "gain"\nfigure = "pfd.kpd"\nmax = 1.05\n'
+        '[[spec]]\nname = "gain_cold"\nfigure = "pfd.kpd"\nmax = 1.05\n'
+        'at = {temp = -20, vdd = 1.71}\ncorners = ["ss"]\n')
+    text = results.unfinished_section(str(tmp_path / "run"), str(config), "0123456")
+    assert "had not finished" in text and "0123456" in text
+    assert "| lock | loop.phase_error_ps | at most 20 ps | 6.4 | 9.7 |  | schematic | no verdict yet |" in text
+    assert "| gain | pfd.kpd | at most 1.05 |  | 1.84 |  | schematic | no verdict yet |" in text
+    assert "| gain_cold | pfd.kpd | at most 1.05 |  | 2.26 |  |" in text
+
+
+def test_unfinished_run_with_nothing_finished_fails(tmp_path):
+    (tmp_path / "run" / "spec").mkdir(parents=True)
+    config = tmp_path / "config.toml"
+    config.write_text('[[spec]]\nname = "lock"\nfigure = "loop.phase_error_ps"\nmax = 20\n')
+    with pytest.raises(ValueError):
+        results.unfinished_section(str(tmp_path / "run"), str(config), "0123456")
