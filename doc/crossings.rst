@@ -186,3 +186,10 @@ benches took 6470 s (1575 to 1660 s each, 860 to 1210 s of wall time each, two
 decks at a time). The other decks took 2440 s of CPU, two at a time. A whole
 ``make crossings`` therefore takes about 1.5 hours of wall time and 2.5 hours
 of CPU under that load. It was not run in one piece here.
+
+Note that the detector and pump rows above were run on a revision of the pfd
+and cp that was later withdrawn, because it moved the loop's static phase
+offset with vctrl (the detector's block note, section 6). On the detector in
+use, benches/pfd.sp gave a gain near zero of 2.26 at ss, -20 C, 1.71 V and
+2.17 at ff, 105 C, 1.71 V, and a shortest pulse of 66 ps at the second
+(signoff sim, schematic). The pump's mismatch decks were not rerun on it.

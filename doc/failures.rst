@@ -1027,3 +1027,18 @@ cells in signoff/swathclock.toml still named only vco, bank, coil, div2_cml
 and drv. signoff supplies only the listed cells to a command bench, so every
 vco deck stopped with "unknown subckt bias". The slip was found when the
 crossings run used the bench, and bias and div2_tspc were added to the list.
+
+2. Lock-window fit on the detector in use
+-----------------------------------------
+
+The whole CI run of commit b886e67 (a fresh clone with an empty HOME) was
+stopped after about 35 minutes, because the model bench at tt and ff and the
+loop bench at tt had ended with "ld_window: every phase gave the same ld".
+The model bench probed the lock window at 60 to 180 ps, and with the
+detector in use every one of those phases was dirty, so the fit found no
+clean phase. Probe runs of the same deck at 0, 20 and 40 ps were clean at
+tt, ss and ff, and the window is now probed from 0 ps. The loop bench had
+also stopped with the fit, before its transistor run, so a fit that fails
+now leaves the transistor run to go on with the trim from frequency alone,
+and only model_error_pct is then missing. The CI run was not repeated in
+full after these changes.

@@ -222,18 +222,19 @@ def loop_table(run):
     return lines
 
 
-def unfinished_section(run, config, commit):
+def unfinished_section(run, config, commit, source=None):
     rows = read_rows(config)
     values = logged_values(run, rows)
     if not values:
         raise ValueError(f"{run}: no bench run has finished")
     status = {name: ("no verdict yet", None) for name, _ in rows}
+    source = source or (f"the whole CI run of commit {commit} (`bash .ci/run` in a fresh "
+                        "clone), which had not finished when this table was written")
     lines = [BEGIN, "",
-             f"The whole CI run of commit {commit} (`bash .ci/run` in a fresh clone) had not "
-             "finished when this table was written, so it gives no verdict and no status. "
-             "The figures below are those of the bench runs of that run that had finished, "
-             "with the worst value at each corner, on the schematic view. An empty cell is "
-             "a run that had not finished or a figure that is not built yet.", ""]
+             f"The figures below come from {source}, so they carry no verdict and no "
+             "status. They are those of the bench runs that had finished, with the worst "
+             "value at each corner, on the schematic view. An empty cell is a run that had "
+             "not finished or a figure that is not built yet.", ""]
     lines += rows_table(rows, values, status)
     lines += ["", "The transistor loop bench at each corner is summarised in the "
               "following table.", ""]
@@ -280,9 +281,10 @@ def main():
     parser.add_argument("--config", default=os.path.join(ROOT, "signoff", "swathclock.toml"))
     parser.add_argument("--unfinished", metavar="COMMIT",
                         help="the run has not finished; take the finished bench runs' logs")
+    parser.add_argument("--source", help="with --unfinished: which runs the logs come from")
     args = parser.parse_args()
     if args.unfinished:
-        text = unfinished_section(args.run, args.config, args.unfinished)
+        text = unfinished_section(args.run, args.config, args.unfinished, args.source)
     else:
         text = section(args.run, args.log, args.config)
     body = replace(args.readme, text)

@@ -106,7 +106,7 @@ def test_unfinished_run_from_bench_logs(tmp_path):
         '[[spec]]\nname = "gain_cold"\nfigure = "pfd.kpd"\nmax = 1.05\n'
         'at = {temp = -20, vdd = 1.71}\ncorners = ["ss"]\n')
     text = results.unfinished_section(str(tmp_path / "run"), str(config), "0123456")
-    assert "had not finished" in text and "0123456" in text
+    assert "had not finished" in text and "0123456" in text and "no verdict" in text
     assert "| lock | loop.phase_error_ps | at most 20 ps | 6.4 | 9.7 |  | schematic | no verdict yet |" in text
     assert "| gain | pfd.kpd | at most 1.05 |  | 1.84 |  | schematic | no verdict yet |" in text
     assert "| gain_cold | pfd.kpd | at most 1.05 |  | 2.26 |  |" in text
