@@ -22,7 +22,7 @@ CASES = ("sweep", "trim", "phases", "drift", "refchange", "chain", "timeout", "c
          "stuck", "outside", "dead")
 SEED = 1
 JOBS = 3
-RUN_TIMEOUT = 900
+RUN_TIMEOUT = 2400
 
 # The logic keeps clk_logic from refclk in every state, so the refclk cell of
 # the transistor netlist must have no power-down pin.

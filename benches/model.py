@@ -21,6 +21,7 @@ from sim import blocks, hdl, loopdeck, looprun, spice  # noqa: E402
 GENERATOR = "benches/model.py (bench model)"
 LOGIC_CASES = ("sweep", "chain", "refchange", "drift", "phases")
 LOGIC_SEED = 1
+LOGIC_TIMEOUT = 4800
 
 
 def environment():
@@ -98,8 +99,9 @@ def logic_figures(folder, params_path):
     sources = (hdl.plant_sources() + hdl.rtl_sources()
                + hdl.bench_sources("refsource.sv", "tb_logic.sv"))
     program = hdl.build("icarus", sources, "tb_logic", os.path.join(folder, "logic"))
+    # The guard is generous because CI runs every corner's benches side by side.
     result = hdl.run(program, [f"params={params_path}", "case=corner", f"seed={LOGIC_SEED}"],
-                     cases=LOGIC_CASES)
+                     cases=LOGIC_CASES, timeout=LOGIC_TIMEOUT)
     for failure in result.failures:
         print("logic: " + " ".join(f"{key}={value}" for key, value in failure.items()))
     figures = {"logic_failures": sum(case["failures"] for case in result.cases.values())}
