@@ -1042,3 +1042,13 @@ also stopped with the fit, before its transistor run, so a fit that fails
 now leaves the transistor run to go on with the trim from frequency alone,
 and only model_error_pct is then missing. The CI run was not repeated in
 full after these changes.
+
+3. Model step that stopped the loop bench
+-----------------------------------------
+
+A run of the loop bench's code at tt on this revision (sim/looprun.run on
+the model bench's fitted parameters) finished its transistor run, and the
+plant's phase-step harness then stopped with "release before time 0", which
+ended the whole run without its lock figures. A failed model step now leaves
+only model_error_pct out. The cause of the negative release in the harness
+is not found yet.

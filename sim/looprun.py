@@ -17,6 +17,7 @@ import csv
 import math
 import os
 import resource
+import sys
 
 import numpy as np
 
@@ -210,12 +211,17 @@ def run(header, netlist, folder, f_ref, params_path=None):
     figures["final_error_ps"] = settled_error(measured, cycles) * 1e12
 
     # the model on the same step
+    # A model run that fails leaves model_error_pct out, which fails its own
+    # row, and keeps the transistor figures.
     if params_path is not None:
-        predicted = model_step(params_path, os.path.join(folder, "model_step"), f_ref,
-                               preset, ref_start_ns, figures["step_ns"], figures["stop_ns"])
-        figures["model_error_pct"] = measure.trajectory_error_pct(
-            measured, predicted, STEP_PS * 1e-12, 1.0 / f_ref)
-        figures["model_final_error_ps"] = settled_error(predicted, cycles) * 1e12
+        try:
+            predicted = model_step(params_path, os.path.join(folder, "model_step"), f_ref,
+                                   preset, ref_start_ns, figures["step_ns"], figures["stop_ns"])
+            figures["model_error_pct"] = measure.trajectory_error_pct(
+                measured, predicted, STEP_PS * 1e-12, 1.0 / f_ref)
+            figures["model_final_error_ps"] = settled_error(predicted, cycles) * 1e12
+        except (hdl.HdlError, ValueError) as error:
+            print(f"looprun: the model step did not run: {error}", file=sys.stderr)
         figures["pump_code_real"] = pump_real
 
     points, curve = preset["points"], preset["curve"]
