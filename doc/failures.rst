@@ -1052,3 +1052,23 @@ plant's phase-step harness then stopped with "release before time 0", which
 ended the whole run without its lock figures. A failed model step now leaves
 only model_error_pct out. The cause of the negative release in the harness
 is not found yet.
+
+   Cause, found later: the transistor run may start its reference within a
+   nanosecond of time 0 (the alignment places it on a div2 edge), and the
+   plant's harness releases its chain one oscillator period and one divider
+   delay (0.70 ns at tt) ahead of the reference, which was then before time
+   0. The plant now runs MODEL_LEAD_NS (10 ns) later on its own time base;
+   the comparison counts cycles from each run's own step, so the figures do
+   not move. tests/test_looprun.py runs the plant from a reference at 0.3 ns.
+
+4. The logic fault's clean run in CI
+------------------------------------
+
+The CI run on commit a2a880d ended with the faults step failed: "the command
+fails without the fault", because make logic-outside stopped at once with
+"iverilog failed:" and no message. The make target passes a folder relative
+to the project, and the build ran in that folder and wrote its image to the
+same relative path inside itself, which did not exist. Builds now resolve
+the folder and the sources to absolute paths; tests/test_hdl.py builds in a
+relative folder with both simulators. The clean target passes, and the
+planted fault fails it with six fail_cause checks (Icarus, tt, ss, ff).

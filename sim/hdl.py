@@ -92,6 +92,8 @@ def build(simulator, sources, top, folder, defines=(), timeout=BUILD_TIMEOUT):
     """Compile sources with top as the root module into folder."""
     if simulator not in SIMULATORS:
         raise HdlError(f"unknown simulator {simulator!r}")
+    folder = os.path.abspath(folder)
+    sources = [os.path.abspath(path) for path in sources]
     for path in sources:
         if not os.path.isfile(path):
             raise HdlError(f"missing source {path}")

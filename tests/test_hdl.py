@@ -82,6 +82,18 @@ def probe(request, tmp_path_factory):
     return hdl.build(request.param, [PROBE], "hdl_probe", str(folder))
 
 
+@pytest.mark.parametrize("simulator", hdl.SIMULATORS)
+def test_build_in_a_relative_folder(simulator, tmp_path, monkeypatch):
+    # make logic-outside passes a folder relative to the project; the build
+    # runs in that folder and must not look for it inside itself
+    monkeypatch.chdir(tmp_path)
+    program = hdl.build(simulator, [os.path.relpath(PROBE, tmp_path)], "hdl_probe",
+                        os.path.join("build", "relative"))
+    assert os.path.isabs(program.folder)
+    result = hdl.run(program, ["mode=good"], cases=["alpha", "beta"])
+    assert result.cases["alpha"]["failures"] == 1
+
+
 def test_run_good(probe):
     result = hdl.run(probe, ["mode=good"], cases=["alpha", "beta"], figures=["unknown_outputs"])
     assert result.cases["alpha"] == {"failures": 1, "relock_us": 0.75}
