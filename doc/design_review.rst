@@ -9,7 +9,7 @@ swathclock design review findings
 1 First review of the plan
 ==========================
 
-The plan was reviewed before any circuit was designed, by reading and hand
+The plan was reviewed before any circuit was designed, by reading and by
 calculation only. Each finding below gives the case that fails, the fix now in
 the plan, and the test or run of this project that covers it. Where nothing
 covers it yet, the row says which part of the work will.
@@ -311,7 +311,7 @@ checked against an independent calculation of the plan's case (5.108 MHz and
      - minor
      - Bench machinery sat beside the model, the loop bench imported the vco
        bench, the reference was written in four places and N in two, and the
-       README tables were typed by hand.
+       README tables were typed in, not generated.
      - sim/ holds the machinery (decks, runs, reading, measuring), model/ the
        law, the loop equations, the real-number models and their parameters.
        N, the lock references and the pump constants are defined once in
@@ -345,7 +345,7 @@ checked against an independent calculation of the plan's case (5.108 MHz and
 ============================
 
 The plan revised after the first loop was reviewed once more by reading and
-hand calculation, after a numpy model of the third-order loop with the
+calculation, after a numpy model of the third-order loop with the
 sampling delay had reproduced the plan's figures. The findings are given in
 the following table.
 

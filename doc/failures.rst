@@ -829,7 +829,7 @@ stays in as a listed miss.
 1. Trim constant from the plan's figures
 ----------------------------------------
 
-The first trim constant was set by hand for Kvco 115 MHz/V and a detector
+The first trim constant was set for Kvco 115 MHz/V and a detector
 gain of 1. The model bench at tt on the schematic then gave 6.46 to 7.77 MHz
 and 1.97 dB, because the detector's gain near zero was 1.34 in that
 revision and code 0 has 148 MHz/V. TRIM_P is now derived from the measured
@@ -884,7 +884,7 @@ The ``make params`` run at tt measured and fitted in about 20 minutes but
 reached the bench's 40-minute limit in the corner cases of the logic, which
 took over 20 minutes in Icarus on a shared machine (640 s when it was less
 loaded), so it printed no figures. The limit is now 75 minutes, and the
-logic runs of the ss and ff sets were stopped by hand once their parameter
+logic runs of the ss and ff sets were stopped once their parameter
 files were written. Verilator
 would run faster but stopped on the logic bench with a convergence error of
 its inactive region.
@@ -1050,16 +1050,15 @@ A run of the loop bench's code at tt on this revision (sim/looprun.run on
 the model bench's fitted parameters) finished its transistor run, and the
 plant's phase-step harness then stopped with "release before time 0", which
 ended the whole run without its lock figures. A failed model step now leaves
-only model_error_pct out. The cause of the negative release in the harness
-is not found yet.
+only model_error_pct out.
 
-   Cause, found later: the transistor run may start its reference within a
-   nanosecond of time 0 (the alignment places it on a div2 edge), and the
-   plant's harness releases its chain one oscillator period and one divider
-   delay (0.70 ns at tt) ahead of the reference, which was then before time
-   0. The plant now runs MODEL_LEAD_NS (10 ns) later on its own time base;
-   the comparison counts cycles from each run's own step, so the figures do
-   not move. tests/test_looprun.py runs the plant from a reference at 0.3 ns.
+The cause was found in the loop bench of the CI run of commit 132f5c2. The
+bench hands the harness numpy scalars, and the plusargs were written with
+repr, which numpy gives as "np.float64(14.397...)". Icarus warned "Invalid
+real value passed to $value$plusargs" and left ref_start_ns and step_ns at
+their initial values, so the release fell before time 0 at tt and ss. The
+plusargs are now written from float(); tests/test_hdl.py runs the phase step
+from numpy scalars and fails on the old code.
 
 4. The logic fault's clean run in CI
 ------------------------------------
@@ -1072,3 +1071,132 @@ same relative path inside itself, which did not exist. Builds now resolve
 the folder and the sources to absolute paths; tests/test_hdl.py builds in a
 relative folder with both simulators. The clean target passes, and the
 planted fault fails it with six fail_cause checks (Icarus, tt, ss, ff).
+
+17 Detector gain, second attempt
+================================
+
+Every figure below comes from a schematic run. The detector transfer bench
+is benches/pfd.sp (ref from refclk, fb from div2_tspc, the pump at code 8
+fed by the bias cell, vctrl and vz held at 0.85 V). The offset bench is
+benches/blocks/pump_offset.sp (pump at code 6, ibias an ideal 100 uA, vctrl
+and vz held). Runs named "probe" are copies of the transfer bench with extra
+waveform output and a zero-volt sense source in series with each vctrl
+switch of the pump, kept in the run folder and not in the repository. Four
+pairings were run: the detector and pump in use, the withdrawn pair
+described under detector and pump balance, the withdrawn detector with the
+pump in use, and the detector in use with the withdrawn pump.
+
+1. Gain of 1.9 near zero phase with the pair in use
+---------------------------------------------------
+
+The transfer bench gave Kpd = 1.923 at tt, 1.840 at ss and 2.313 at ff, and
+a shortest pulse of 49.0 ps at ff. A probe at tt with 20 cycles from -400 to
++400 ps (Kpd = 1.72 in its own cycle order) separated the edges. The falling
+edges of the flip-flop nodes (yu, yd) follow the input phase with a slope of
+1.00, and the reset net rises a common delay after the later of them, so the
+reset path itself adds nothing to the width difference. The difference of
+the up and dn widths at mid-supply still grows by 1.49 ps per ps of phase
+within 20 ps of zero, against 1.05 to 1.15 from 100 to 400 ps.
+
+Nearly all of the excess comes from the falling edges of the outputs. The
+delay from the reset edge to the fall of an output grows with the time that
+output has been high. For up it is 188 ps as the lagging pulse, 192 ps at
+zero and 207 ps when up leads by 400 ps. For dn it is 165 ps as the lagging
+pulse at 400 ps, 181 ps at zero and 224 ps when dn leads by 400 ps. The
+overlap pulse (115 to 157 ps at mid-supply) is barely longer than the 60 to
+70 ps edges of the output chains into the pump switches, so a chain that has
+just risen has not settled when the reset reaches it, and its fall comes
+early. The short pulses also deliver less charge than their width implies,
+so each added ps of width adds more charge than on a long pulse. The up
+switch gained 0.50 fC per ps of pulse width at widths of 140 to 180 ps and
+0.32 fC per ps beyond 260 ps, and the dn switch 0.38 and 0.32 fC per ps. The
+up switch's dead time (width less charge over current) fell from 69 ps at
+140 ps of width to 35 ps above 260 ps.
+
+The detector is the main cause. With the withdrawn detector, whose outputs
+fall from reset taps on one edge, and the pump in use, the transfer bench
+gave Kpd = 1.224 at tt, 1.206 at ss and 1.243 at ff. With the detector in
+use and the withdrawn pump it gave 1.995, 1.876 and 2.154.
+
+2. Static offset that follows vctrl
+-----------------------------------
+
+The offset bench was run at vctrl 0.4, 0.85 and 1.3 V at tt and ss for each
+pairing. The bench prints the net charge per reference cycle at three fb
+delays, and the offset is the phase (fb late positive) at which that charge
+crosses zero, found by linear interpolation. The delays were 385, 420 and
+455 ps, with a second sweep 85 ps earlier or 35 ps later where the zero lay
+outside. The runs used a 10 ps step in place of the deck's 2 ps, which moved
+the charge by at most 0.47 fC and the offset by 0.2 ps (tt, 0.85 V, pair in
+use). The table lists the offsets in ps.
+
+=========  =========  ======  =======  =======  =======
+Detector   Pump       Corner  0.4 V    0.85 V   1.3 V
+=========  =========  ======  =======  =======  =======
+in use     in use     tt      -8.7     +6.5     +9.3
+in use     in use     ss      -11.1    +2.9     +14.1
+withdrawn  withdrawn  tt      -38.4    +9.3     +31.2
+withdrawn  withdrawn  ss      -28.4    +23.7    +63.7
+withdrawn  in use     tt      +12.4    +27.2    +33.0
+withdrawn  in use     ss      +29.3    +43.6    +70.1
+in use     withdrawn  tt      -56.7    -22.5    -12.6
+in use     withdrawn  ss      -60.7    -34.2    -14.7
+=========  =========  ======  =======  =======  =======
+
+No pairing stays within 5 ps. The pair in use spans 18 ps at tt and 25 ps at
+ss, and only its doubled gain near zero keeps the span that small. Measured
+as charge at a fixed phase of 3 ps at tt, the charge falls by 9.2 fC from
+0.4 to 1.3 V with the pump in use and the detector in use, by 5.1 fC with
+the pump in use and the withdrawn detector, and by 18.1 and 21.3 fC with the
+withdrawn pump.
+
+The cause is the dump buffer. An operating point of the pump at code 6 with
+both switch pairs steered to the dump node gave vdump - vctrl = +52, +3 and
+-36 mV at vctrl 0.4, 0.85 and 1.3 V at tt (+40, +2 and -31 mV at ss). At 0.4
+V the common node of the sink pair sits 48 mV higher on the dump side than
+on the vctrl side, and at 1.3 V the node of the source pair sits 30 mV
+lower. Each change-over moves that node, and its charge is taken from or
+given to vctrl. The DC mismatch of the up and dn currents is 0.6 % at most
+over the same range and adds under 0.3 fC. With the dump node forced to
+vctrl by an ideal source (a diagnostic probe, not a design), the withdrawn
+pair gave +3.0, +10.4 and +4.2 ps at tt, so the span fell from 70 to 7 ps.
+The withdrawn pump most likely suffers more because its make-before-break
+steering joins vctrl and the dump node through both switches of a pair
+during each change-over, and its four-plate dump capacitor holds vdump at
+the buffer's offset.
+
+3. Result
+---------
+
+The transfer bench gave the figures below for the four pairings (schematic,
+pulses at 90 % of vdd in the zero-phase cycles). The pair in use was run by
+the sign-off tool and the other pairings by the same deck on the corner
+headers that the tool wrote, which reproduced Kpd = 1.9233 at tt.
+
+=========  =========  =====  =====  =====  ===========  ===========  =========
+Detector   Pump       Kpd    Kpd    Kpd    Pulses tt    Pulses ss    Pulses ff
+                      tt     ss     ff     (ps)         (ps)         (ps)
+=========  =========  =====  =====  =====  ===========  ===========  =========
+in use     in use     1.923  1.840  2.313  80.6-107.2   108.3-146.2  49.0-77.5
+withdrawn  withdrawn  1.064  1.060  1.127  114.0-130.3  168.5-189.2  80.5-94.0
+withdrawn  in use     1.224  1.206  1.243  97.6-107.4   152.4-160.9  65.6-75.2
+in use     withdrawn  1.995  1.876  2.154  83.2-134.3   113.2-178.6  49.4-99.2
+=========  =========  =====  =====  =====  ===========  ===========  =========
+
+No pairing meets the detector rows and the offset together, and no further
+change was tried. The withdrawn pair comes closest on the transfer bench,
+but its Kpd is 1.064 at tt, 1.060 at ss and 1.127 at ff, above 1.05, and its
+offset spans 70 ps at tt and 92 ps at ss. A pairing that meets both needs
+outputs that fall from one reset edge through settled stages into the pump
+switch gates (entry 1) and a dump node that tracks vctrl within a few mV
+from 0.4 to 1.3 V at every corner (entry 2). The charge steps at 0.4 V (5 to
+14 fC against 0.85 V for a 48 mV step at tt) put a steering node at roughly
+0.1 to 0.3 pF, so 4 mV of tracking error already moves about 1 fC, which is
+about 4 ps at Kpd = 1 and code 6. The detector rows stay in the pending
+list. The crossings of the transfer bench, the offset bench at ff and the
+whole transistor loop were not run for any pairing.
+
+This is the second recorded attempt at the detector rows (detector_gain,
+detector_pulse_min and their crossings) and, through them, at
+bandwidth_high and peaking. The first is the revision of sections 11 and
+15 (commit 75d362b).

@@ -255,6 +255,12 @@ def read_trajectory(path):
     return times, errors
 
 
+def _real(value):
+    """A plusarg number that $value$plusargs reads; a numpy scalar's repr is
+    np.float64(...), which the simulators take as no value."""
+    return repr(float(value))
+
+
 def phase_step(program, params, bank, icp, vctrl, f_ref, stop_ns, step_ps=100.0,
                step_ns=20.0, vz=None, ref_start_ns=4.0, warm=True, folder=None):
     """Phase error t_fb - t_ref at the pfd for every reference edge of a step run."""
@@ -262,10 +268,10 @@ def phase_step(program, params, bank, icp, vctrl, f_ref, stop_ns, step_ps=100.0,
     path = os.path.join(folder, "step_trajectory.csv")
     if os.path.exists(path):
         os.remove(path)
-    plusargs = [f"params={params}", f"bank={bank}", f"icp={icp}", f"vctrl={vctrl!r}",
-                f"vz={vctrl if vz is None else vz!r}", f"fref={f_ref!r}",
-                f"stop_ns={stop_ns!r}", f"step_ps={step_ps!r}", f"step_ns={step_ns!r}",
-                f"ref_start_ns={ref_start_ns!r}", f"csv={path}"]
+    plusargs = [f"params={params}", f"bank={int(bank)}", f"icp={int(icp)}",
+                f"vctrl={_real(vctrl)}", f"vz={_real(vctrl if vz is None else vz)}",
+                f"fref={_real(f_ref)}", f"stop_ns={_real(stop_ns)}", f"step_ps={_real(step_ps)}",
+                f"step_ns={_real(step_ns)}", f"ref_start_ns={_real(ref_start_ns)}", f"csv={path}"]
     if warm:
         plusargs.append("plant_warm")
     result = run(program, plusargs, figures=["pairs"], cwd=folder)
@@ -281,8 +287,9 @@ def fb_edges(program, params, bank, vctrl, stop_ns, folder=None):
     path = os.path.join(folder, "fb_edges.csv")
     if os.path.exists(path):
         os.remove(path)
-    plusargs = [f"params={params}", f"bank={bank}", "icp=0", f"vctrl={vctrl!r}",
-                "fref=250e6", f"stop_ns={stop_ns!r}", f"edges={path}", "open_loop", "plant_warm"]
+    plusargs = [f"params={params}", f"bank={int(bank)}", "icp=0", f"vctrl={_real(vctrl)}",
+                "fref=250e6", f"stop_ns={_real(stop_ns)}", f"edges={path}", "open_loop",
+                "plant_warm"]
     run(program, plusargs, figures=["pairs"], cwd=folder)
     with open(path) as handle:
         lines = handle.read().split()

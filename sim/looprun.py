@@ -29,7 +29,6 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 STEP_PS = 100.0
 STEP_CYCLES = 3             # reference edges in lock before the step
 SETTLE_NS = 250.0           # 100 ps step to within 20 ps, 210 ns at worst in the first runs
-MODEL_LEAD_NS = 10.0        # the plant's own time base starts this much earlier (model_step)
 TSTEP_PS = 5.0
 TUNING_POINTS = (0.4, 0.85, 1.3)
 
@@ -162,20 +161,13 @@ def trimmed_pump(curve, f_ref, values, vdd):
 
 
 def model_step(params_path, folder, f_ref, preset, ref_start_ns, step_ns, stop_ns):
-    """The plant on the same step from the same presets, warm, in Icarus.
-
-    The plant's run is MODEL_LEAD_NS later on its own time base, so that its
-    chain can be released ahead of a reference that the transistor run starts
-    within a nanosecond of time 0; the comparison counts cycles from each
-    run's own step."""
+    """The plant on the same step from the same presets, warm, in Icarus."""
     os.makedirs(folder, exist_ok=True)
     program = hdl.build_step("icarus", folder)
     times, errors = hdl.phase_step(program, params_path, preset["code"], preset["pump"],
-                                   preset["vctrl"], f_ref,
-                                   stop_ns + MODEL_LEAD_NS + 2e9 / f_ref,
-                                   step_ps=STEP_PS, step_ns=step_ns + MODEL_LEAD_NS,
-                                   vz=preset["vctrl"], ref_start_ns=ref_start_ns + MODEL_LEAD_NS,
-                                   warm=True, folder=folder)
+                                   preset["vctrl"], f_ref, stop_ns + 2e9 / f_ref,
+                                   step_ps=STEP_PS, step_ns=step_ns, vz=preset["vctrl"],
+                                   ref_start_ns=ref_start_ns, warm=True, folder=folder)
     times = np.asarray(times)
     step_time = times[0] + (STEP_CYCLES - 0.5) / f_ref
     return times, np.asarray(errors), step_time

@@ -161,6 +161,21 @@ def test_step_trajectory(plant):
     assert len(times) == pytest.approx(250, abs=2)
 
 
+def test_step_takes_numpy_numbers(plant, tmp_path):
+    # the loop bench hands over numpy scalars, whose repr the simulators
+    # would read as no value
+    import numpy as np
+    path, builds = plant
+    times, errors = hdl.phase_step(builds["icarus"], path, bank=np.int64(6), icp=np.int64(5),
+                                   vctrl=np.float64(LOCK_VCTRL), f_ref=np.float64(250e6),
+                                   stop_ns=np.float64(1000.0), step_ps=np.float64(100.0),
+                                   step_ns=np.float64(20.0), ref_start_ns=np.float64(6.0),
+                                   folder=str(tmp_path))
+    stepped = [error for time, error in zip(times, errors) if time > 20e-9]
+    assert times[0] == pytest.approx(6.0e-9, abs=0.5e-9)
+    assert stepped[0] == pytest.approx(-100e-12, abs=2e-12)
+
+
 def test_simulators_agree_on_closed_loop(plant, tmp_path):
     path, builds = plant
     runs = {}

@@ -114,13 +114,9 @@ def test_model_step_runs_the_same_presets(tmp_path, monkeypatch):
     step = calls["step"]
     assert calls["build"][0] == "icarus"
     assert (step["bank"], step["icp"], step["vctrl"], step["vz"]) == (2, 11, 1.0157, 1.0157)
-    # the same step and reference start, MODEL_LEAD_NS later on the plant's time base
-    lead = looprun.MODEL_LEAD_NS
-    assert lead > 0
-    assert step["step_ns"] == pytest.approx(step_ns + lead)
-    assert step["ref_start_ns"] == pytest.approx(4.135 + lead)
+    assert step["step_ns"] == step_ns and step["ref_start_ns"] == 4.135
     assert step["step_ps"] == looprun.STEP_PS and step["warm"] is True
-    assert step["stop_ns"] > stop_ns + lead + 1e9 / f_ref
+    assert step["stop_ns"] > stop_ns + 1e9 / f_ref
     assert step_time == pytest.approx(4.2e-9 + (looprun.STEP_CYCLES - 0.5) * period)
     assert np.count_nonzero(times < step_time) == looprun.STEP_CYCLES
 
@@ -169,24 +165,3 @@ def test_settled_error_takes_the_window_before_the_count():
         looprun.settled_error((times, errors, step_time), 200)
     with pytest.raises(ValueError):
         looprun.settled_error((times, errors, step_time), 20)
-
-
-# ----------------------------------------------------------------------------
-# The plant's step on a reference that starts near time 0
-# ----------------------------------------------------------------------------
-
-@pytest.mark.parametrize("ref_start_ns", [0.3, 4.0])
-def test_model_step_runs_a_reference_that_starts_near_time_zero(tmp_path, ref_start_ns):
-    # The transistor run may start its reference within a nanosecond of time
-    # 0; the plant must still release its chain ahead of it, on its own time
-    # base, and give every cycle from the step on.
-    import os
-    f_ref = 250e6
-    params_path = os.path.join(looprun.ROOT, "model", "params", "tt.txt")
-    step_ns, stop_ns = looprun.step_timing(ref_start_ns, f_ref)
-    preset = {"code": 8, "pump": 8, "vctrl": 0.85}
-    times, errors, step_time = looprun.model_step(params_path, str(tmp_path), f_ref, preset,
-                                                  ref_start_ns, step_ns, stop_ns)
-    cycles_after = np.count_nonzero(times >= step_time - 0.25 / f_ref)
-    assert cycles_after >= (stop_ns - step_ns) * 1e-9 * f_ref - 1
-    assert np.all(np.isfinite(errors))

@@ -182,7 +182,7 @@ column is computed by ``model/fit.py``, as the bench computes it, from the
 their parameter files and did not print figures themselves. At tt the bench
 reached its time limit, then 40 minutes, in the logic cases while the
 machine was heavily shared (the limit is now 75 minutes). At ss and ff the
-logic run was stopped by hand once the parameter file was written, so that
+logic run was stopped once the parameter file was written, so that
 the set of three was finished in time. The last two rows show the trim from
 frequency alone that the first transistor loop used (275 µA at 4.0 GHz,
 scaled by the cube of frequency) on the same measurements.
@@ -268,7 +268,7 @@ that the trim from frequency alone leaves points outside the window, and
 derives TRIM_P again.
 
 The planted fault ``tests/faults/cp_base_width.patch`` draws the pump's base
-source branch 6 µm wide instead of 16 µm. It was checked by hand at tt on the
+source branch 6 µm wide instead of 16 µm. It was run once outside CI at tt on the
 schematic by running the pump and detector decks of the model bench on the
 patched cells and taking every other measurement from the unpatched tt run
 of section 5. Only the pump is patched, so the other measurements do not
