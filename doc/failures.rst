@@ -1200,3 +1200,142 @@ This is the second recorded attempt at the detector rows (detector_gain,
 detector_pulse_min and their crossings) and, through them, at
 bandwidth_high and peaking. The first is the revision of sections 11 and
 15 (commit 75d362b).
+
+18 Detector and pump, third attempt
+==================================
+
+Every figure below comes from a schematic run. The detector transfer bench
+is benches/pfd.sp and the offset bench is benches/blocks/pump_offset.sp, both
+as described under detector gain, second attempt. The transfer bench was run
+as one ngspice deck per corner on the corner headers that the sign-off tool
+writes, which reproduced Kpd = 1.0637 at tt for the withdrawn pair. Runs
+named "offset copy" are copies of the offset bench with a 10 ps step (as in
+the second attempt) and an added measure of vdump - vctrl over the last eight
+cycles. Runs named "buffer deck" drive the pump alone at code 6 from an ideal
+100 uA ibias with up and dn low, so both switch pairs are steered to the dump
+node. Neither kind is kept in the repository. The crossings are ss at -20 C
+and 1.71 V, and ff at 105 C and 1.71 V.
+
+1. Dump buffer
+--------------
+
+The complementary pair of five-transistor followers in both pumps was
+replaced by a two-stage amplifier in unity gain. The first stage is a folded
+cascode with an LVT NMOS pair for the upper part of the range and a PMOS pair
+for the lower part, both summed into a wide-swing NMOS mirror. The second
+stage is a PMOS common source with an NMOS sink. The amplifier is Miller
+compensated (2 pF with a 1 kohm res_high_po in series) and drives the four
+dump plates of the withdrawn pump. Every current is a multiple of the pump's
+own unit (vbp, vbn) and the cascodes take the pump's vbpc and vbnc, so the
+buffer has no bias of its own and is off in power-down with the rest of the
+pump.
+
+The table lists vdump - vctrl in mV from buffer decks (operating point,
+code 6) and, while switching at 250 MHz, the mean over the last eight cycles
+in the offset copies with the withdrawn detector (three fb delays each).
+
+=====================  ==========  ==========  ==========
+Run                    0.4 V       0.85 V      1.3 V
+=====================  ==========  ==========  ==========
+Operating point, tt    +0.24       +0.13       +0.13
+Operating point, ss    +0.36       +0.21       +0.24
+Operating point, ff    +0.30       +0.14       +0.13
+Switching, tt          +0.14/+0.33 +0.04/+0.16 +0.09/+0.14
+Switching, ss          -0.45/+0.52 +0.13/+0.26 -0.22/+0.31
+=====================  ==========  ==========  ==========
+
+The second attempt found +52, +3 and -36 mV at tt with the followers. A
+20 mV step of vctrl (buffer deck) overshoots by 1.0 to 2.3 mV at tt, ss and
+ff and by up to 3.0 mV at the fast crossing, and comes within 2 mV in 13 to
+36 ns. A 100 uA, 400 ps pulse into the dump node (40 fC) moves it by 7 to
+10 mV, of which 2.4 to 5.3 mV are left 4 ns later and under 1.9 mV 40 ns
+later. The loop gain at tt is 76 to 85 dB with a crossover of 16 to 22 MHz
+and a phase margin of 59 to 66 degrees. The same analysis at ss and ff gave
+no usable answer (the ac solution jumps between points), so stability there
+rests on the step responses, which ring by no more than the tt ones. The
+supply current over 0.4 to 1.3 V is 104 to 117 uA at tt, 84 to 94 uA at ss
+and 132 to 147 uA at ff (buffer decks), and vdump - vctrl stays between +0.1
+and +0.4 mV at every corner over that range. The buffer adds 92 um2 of gate area and
+1000 um2 of MIM capacitor, about 1400 um2 in all with wiring (an estimate,
+not drawn).
+
+2. Static offset with the new buffer
+------------------------------------
+
+The offset copies gave the offsets below (fb late positive), each the zero
+of the net charge per cycle, interpolated between the two fb delays that
+bracket it. The first three rows have the withdrawn pump's drivers and the
+new buffer. The row named "last row" is the detector and pump of the last
+row of the table in entry 3.
+
+=========  ======  =======  =======  =======
+Detector   Corner  0.4 V    0.85 V   1.3 V
+=========  ======  =======  =======  =======
+withdrawn  tt      +2.6     +10.6    +4.3
+withdrawn  ss      +12.3    +24.3    +13.3
+in use     tt      -27.1    -21.9    -23.5
+last row   tt      -7.3     -7.6     -11.6
+=========  ======  =======  =======  =======
+
+With the buffer the offset of the withdrawn detector moves by 8 ps at tt and
+12 ps at ss over 0.4 to 1.3 V, against 70 and 92 ps with the followers, and
+that of the detector in use by 5 ps at tt, so the dump node is no longer the
+cause of the spread. What is left is a common part of +10 to +24 ps at mid
+range with the withdrawn detector, which the buffer does not touch and which
+depends on the pulse width (entry 3). The dn pulse delivers more
+charge than the up pulse at zero phase although it is 14 to 21 ps shorter
+at the detector outputs.
+
+3. Gain near zero phase
+-----------------------
+
+With the withdrawn detector and the new pump the transfer bench gave the
+figures in the first row of the table below. The large-phase slope matches
+the pump current (387.5 uA against 387 uA at code 8, ff), so the excess is
+near zero. The shortest pulses are the cause: at ff they are 80 ps, and a
+lagging pulse that short ends before its switch has settled, so each added
+ps of width adds more than one ps of charge. Lengthening every pulse by
+27 ps at ff (0.30 um channels in the first stage after rst and in the
+flip-flop reset) gave Kpd = 1.045 there, but would take the ss pulses past
+200 ps. The second stages of the pump's switch drivers were then swept at
+ff: 1.5 times their width gave Kpd = 1.341, 0.7 times 1.069 and 0.5 times
+1.109, so 0.7 was kept. With both changes, and 0.21 um channels after rst,
+the result is in the last row.
+
+==========================  =====  =====  =====  ===========  ===========  ===========
+Detector and pump           Kpd    Kpd    Kpd    Pulses tt    Pulses ss    Pulses ff
+                            tt     ss     ff     (ps)         (ps)         (ps)
+==========================  =====  =====  =====  ===========  ===========  ===========
+withdrawn, new buffer       1.051  1.041  1.112  114.0-130.3  168.5-189.2  80.5-94.0
+as above, drivers 0.7       1.052  1.037  1.069  113.5-130.3  168.2-189.1  80.1-94.0
+0.21 um after rst, 0.7      1.037  1.026  1.055  126.0-142.9  179.7-200.5  90.9-104.7
+==========================  =====  =====  =====  ===========  ===========  ===========
+
+The tt figure of the last row comes from a run before the junction areas of
+the eight resized driver devices were brought in line with their widths.
+The ss and ff figures are from the final netlists (the earlier areas gave
+1.029 and 1.058). The transfer bench's own offset at 0.85 V (bias cell, code
+8) went from +9.8, +23.0 and +14.0 ps (first row) to -8.9, +1.5 and +1.6 ps
+(last row), so the longer overlap also moves the common part of the offset.
+
+4. Result
+---------
+
+The last row misses Kpd at ff (1.055 against 1.05) and the longest pulse at
+ss (200.5 against 200 ps). Because the ss pulses sit at the 200 ps limit
+while the ff pulses are still too short for the pump to settle, pulse width
+alone cannot meet both rows. The pulse width scales with gate delay, about
+2.1 times longer at ss than at ff, while the rows leave 1.7 times between
+the shortest ff pulse that settles (about 105 ps) and 200 ps less the
+difference of 21 ps between up and dn at ss. A design that meets both needs
+a pump whose switches settle within about 80 ps at ff, or up and dn pulses
+of equal width at ss. The offset bench was not run with the last row's
+detector at ss, nor at ff for any pairing, nor with the detector in use at
+ss. At tt the last row's offset lies at -7.3 to -11.6 ps, outside 5 ps, and
+the detector in use lies at -22 to -27 ps. The crossings of the transfer
+bench were not run, because the corners did not pass. The whole transistor
+loop was not run.
+
+This is the third recorded attempt at the detector rows (detector_gain,
+detector_pulse_min, detector_pulse_max and their crossings) and, through
+them, at bandwidth_high and peaking.

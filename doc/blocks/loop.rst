@@ -246,6 +246,27 @@ parameter sets place the chosen codes 7.9, 5.0 and 1.6 MHz below the
 target, so the plant must move vz through the slow tail of the loop's zero.
 These figures only show where the model stands and are not the row's.
 
+The loop bench of the CI run of commit b298dbb ran the circuits in use
+(the first-loop detector and pump with the revised divider and driver) at
+every corner, with the pump code from the logic's trim on the model bench's
+own fit. Every corner locked, with the results in the following table
+(schematic). The plant on the same presets and step gave 65.2, 44.9 and
+19.2 % of the step as the largest difference, and settled at +36.3, +23.4
+and +11.0 ps where the transistors settled at -10.6, -7.4 and -0.2 ps, so
+the model_agreement row is missed at tt and ss. The CI run of commit
+132f5c2 gave the same transistor figures, but its plant step stopped
+before it began (swathclock design failures, Benches and configuration,
+entry 3).
+
+====== ========= ==== ==== ========= ============== ======== ======== =========
+corner reference code pump vctrl (V) phase_error_ps final    power_mw loop CPU
+                                                    error ps          (s)
+====== ========= ==== ==== ========= ============== ======== ======== =========
+tt     250 MHz   6    3    0.5725    12.23          -10.6    24.31    2416
+ss     256 MHz   2    4    1.0306    8.83           -7.4     19.88    2353
+ff     244 MHz   13   4    0.9718    0.82           -0.2     30.82    2428
+====== ========= ==== ==== ========= ============== ======== ======== =========
+
 Earlier runs
 ~~~~~~~~~~~~
 
