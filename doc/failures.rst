@@ -1339,3 +1339,164 @@ loop was not run.
 This is the third recorded attempt at the detector rows (detector_gain,
 detector_pulse_min, detector_pulse_max and their crossings) and, through
 them, at bandwidth_high and peaking.
+
+19 Relock above 1 us from the divider model's start state
+=========================================================
+
+Every figure below comes from the model view. The runs use the logic
+bench's testbench (benches/logic/tb_logic.sv) in its corner group
+(``+case=corner``, seed 1) around the real-number plant and the logic, on
+the committed parameter sets of tt, ss and ff, built as the model bench
+builds it. Run relock1 is Icarus 13 on the tree as committed, at tt. Run
+relock2 is Verilator 5.046 on the same tree at tt, ss and ff, with display
+lines added to a copy of the testbench that trace every relock (state,
+hold, pre, codes, vctrl, vz, oscillator frequency and the phase error at
+the detector), and its figures equal those of relock1 at tt. Run relock3 is
+relock2 with the change to the logic of entry 4, at tt. Run relock4 is
+relock2 with the change to the plant of entry 5, and run relock5 is the same
+tree under Icarus at the three corners. The model bench itself (fresh fit)
+and the transistor loop were not run.
+
+1. Relock above 1 us from the feedback chain's start state
+-----------------------------------------------------------
+
+The worst relock of the corner group was 1.123 us at tt (chain case, wake
+from standby into 244 MHz), 1.000 us at ss (phases case) and 1.025 us at ff
+(chain case, the same wake), against the 1 us of the specification's relock
+row. The parts of the worst wake at tt and at ff are given in the following
+table (relock2). The pull-in runs from the release of hold and pre to the
+last dirty read, and the qualification from there to lock.
+
+==========================================  ===========  ===========
+Part                                        tt           ff
+==========================================  ===========  ===========
+standby pin to WAKE (2 synchroniser flops)  57 ns        57 ns
+WAKE to release (WAKE_CYCLES = 10)          180 ns       180 ns
+pin to release, in logic cycles             14.5         14.5
+oscillator start after pd_vco falls         73 ns        48 ns
+precharge within 1 mV before the release    66 ns        98 ns
+first phase error after the release         +3741 ps     +3384 ps
+vctrl at the pump's upper limit             120 ns       145 ns
+error through zero, after the release       172 ns       184 ns
+largest undershoot                          −323 ps      −246 ps
+pull-in                                     693 ns       594 ns
+qualification (LOCK_CYCLES = 8)             193 ns       193 ns
+total                                       1.123 us     1.025 us
+==========================================  ===========  ===========
+
+The logic's own share is the 14.5 cycles to the release and the 11.75
+cycles of the qualification, about 430 ns. The precharge and the oscillator
+start both end inside WAKE, and the start transient of the oscillator has
+decayed by the release. The pull-in alone exceeds the architecture's
+allocation (acquisition 450 ns, architecture section 6), because the loop
+starts from a phase error of nearly one reference period. In relock2 every
+relock above 0.85 us began with a first error of +2.6 to +3.7 ns, and every
+relock that began below +1 ns locked in 0.45 to 0.78 us.
+
+2. Cause
+--------
+
+hold stays high through STANDBY and WAKE. The plant's divider clears its
+bits 1 to 3 (the three held TSPC stages) only on a rising edge of hold,
+and loads its start state when the chain is powered up. On a wake the held
+stages therefore come up in bits 1 to 3 of the start state and keep them
+under hold, so the first fb edge after the release comes 1 to 16 oscillator
+edges later instead of on the next rising CML edge. The detector is powered
+in WAKE, and its up flip-flop has been set by a reference edge before the
+release, which costs only the first-edge delay for a chain that starts on the
+next CML edge. It pairs that edge with the first fb edge and reads fb late by
+up to one reference period (3.74 ns at tt). The pump holds vctrl at its
+upper limit, the error crosses zero and undershoots, and the error takes
+another 260 to 330 ns to fall from 100 ps into the lock window while vz, pulled 0.26 V (tt) and 0.29 V (ff) above its lock value,
+returns through R and C1.
+
+The chain as drawn cannot start this way. Only div2_cml has a power-down,
+the TSPC stages stay on the supply, and while hold is high their first-stage
+and state nodes are pulled high with out low, even with the clock stopped
+(Dividers, section 3). The plant's notes give the same rule (Real-number
+models, section 1). A cold start powers the chain up with hold low, so the
+sweep and trim cases are not affected.
+
+The relock time depends on bits 0 to 3 of the start state. In the corner
+group the chain case inherits state 61 from the sweep's random draws, which
+gives the worst figure. The logic bench runs each case in its own process,
+draws other states and gives 0.6 to 1.0 us for the same cases.
+
+3. Parts that were not changed
+------------------------------
+
+LOCK_CYCLES and CLOSE_BLANK were left as they are. Eight clean reads
+already let a loop that slips slowly through the lock window qualify lock
+at ss (Logic, note 5), and the two blank reads cover the registered
+outputs. WAKE_CYCLES was left at 10, because the oscillator starts 110 ns
+after pd_vco falls on the ss set and the relock has enough margin once the
+chain starts as drawn (entry 5).
+
+4. Detector held in reset until the release (not kept)
+------------------------------------------------------
+
+pd_pfd was made to follow the pump (high until CLOSE), so that no
+reference edge is stored before the release. In relock3 the worst relock at
+tt rose to 1.504 us (refchange case), and the worst figure of every case
+lay between 1.240 and 1.504 us. The release edge itself is then missed, the first fb edge comes
+0.7 ns after it, and the detector reads fb early by the rest of the
+reference period (−2.8 to −3.3 ns). The chain as drawn would give the same
+error, so the change was withdrawn.
+
+5. Held stages cleared at power-up (tried in the plant)
+-------------------------------------------------------
+
+The divider model now clears bits 1 to 3 when it is powered up with hold
+high. The worst relocks in relock5 (Icarus) are given in the following
+table, beside relock1 and relock2. The coldstart figures did not change,
+and neither did the two failed checks of the ss set (sweep at 248 MHz,
+band position −0.351, and chain after the locked change to 256 MHz, band
+position −0.381), which fail in relock2 as well.
+
+==========  ======================  ======================
+Case        before (tt, ss, ff)     after (tt, ss, ff)
+==========  ======================  ======================
+chain       1.123, 0.728, 1.025     0.582, 0.598, 0.536
+refchange   0.720, 0.784, 0.766     0.720, 0.784, 0.766
+drift       0.568, 0.584, 0.776     0.568, 0.584, 0.776
+phases      0.872, 1.000, 1.000     0.552, 0.584, 0.520
+worst       1.123, 1.000, 1.025     0.720, 0.784, 0.776
+==========  ======================  ======================
+
+The first phase error after a release is now +0.39 to +1.04 ns over the
+three corners (fb late by the chain's first-edge delay), and the worst wake at tt (chain, 244 MHz) takes
+238 ns to the release, 156 ns of pull-in and 189 ns of qualification. The
+worst figures now come from cases without a power-up. In the refchange case
+the stable write is given 2.0 us after the request, while the prediction
+that the request starts takes about 2.2 us, so WAKE waits about 215 ns for
+the codes (448 ns from the write to the release at tt and ss). At ff the
+drift case, after a 20 °C step in standby, releases at level 2 (0.996 V)
+with the lock point at 0.815 V, and the pull-in takes 360 ns.
+
+A unit test (tests/test_hdl.py, divider powered up under hold) checks that
+start states 0, 14 and 62 give the same fb edges when the chain is powered
+up under hold, and that start state 1 moves them by one oscillator period.
+It fails on the plant as committed.
+
+The whole logic bench with this plant (run relock6, benches/logic.py,
+Icarus only, committed sets, two simulator processes on one core) failed one
+check, the sweep at 248 MHz on the ss set (band position −0.351), which
+fails without the change too. The reset test found no unknown output. Its
+relock figures were 0.552 to 0.720 us at tt, 0.552 to 0.784 us at ss and
+0.520 to 0.808 us at ff (drift case), and its coldstart figures those of the
+committed tree's runs. It took 1399 s of CPU. Verilator was not run on the
+changed plant beyond the corner group of relock4.
+
+The change was kept. With it, the model bench's own logic cases
+(benches/model.py, its logic_figures function, Icarus, on the parameter
+sets of this revision, which are the model bench's fits) gave relock_us
+0.720 at tt, 0.784 at ss and 0.776 at ff, coldstart_us 52.07, 52.12 and
+55.37, and the same two failed checks at ss, and the whole logic bench under
+both simulators failed the same 2 checks as before (the ss sweep, one under
+each simulator). The loop bench's plant step gave the same model_error_pct
+on the transistor trajectories of the CI run of commit 132f5c2 as without
+the change. The model bench itself (signoff sim, model bench, tt, ss and ff,
+schematic fits) then printed relock 0.72, 0.784 and 0.776 us, met at every
+corner, with every other row as in that CI run. These are runs outside CI;
+the whole CI run of commit b298dbb, which the README records, was made
+before the change.

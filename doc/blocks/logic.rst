@@ -339,34 +339,34 @@ The reset test (benches/logic/tb_reset.sv) holds enable low and counts the
 output bits of swathclock_logic that are x or z during reset, after its
 release and through a read of every register.
 
-The whole bench ran as run logic2 outside signoff, on the committed sets of
-tt, ss and ff and with TRIM_P at 891000, with three simulator processes at
-once. Icarus 13 and Verilator 5.046 printed the same figures for every case,
-and the reset test found no unknown output. The failed checks of each case
-are listed below, with the same count under both simulators.
+The whole bench ran outside signoff on the parameter sets of this revision
+(model bench fits on the detector in use) with the divider model that keeps
+its held stages clear at power-up, with three simulator processes at once.
+Icarus 13 and Verilator 5.046 printed the same figures for every case, and
+the reset test found no unknown output. The failed checks of each case are
+listed below, with the same count under both simulators.
 
 ==========  ======  ======  ======  ==========================================
 Case        tt      ss      ff      Figure (tt, ss, ff)
 ==========  ======  ======  ======  ==========================================
-sweep       0       1       0       coldstart_us 52.10, 52.02, 55.48
-trim        0       0       0       coldstart_us 56.81, 64.16, 53.63
-phases      0       0       0       relock_us 1.016, 1.016, 1.096
-drift       0       0       0       relock_us 0.728, 0.424, 0.824
-refchange   0       0       0       relock_us 0.752, 0.816, 0.736
-chain       0       0       0       relock_us 0.776, 0.585, 0.906
-timeout     0       7       0
+sweep       0       1       0       coldstart_us 52.07, 52.10, 55.37
+trim        0       0       0       coldstart_us 56.78, 64.19, 53.58
+phases      0       0       0       relock_us 0.552, 0.584, 0.520
+drift       0       0       0       relock_us 0.568, 0.552, 0.808
+refchange   0       0       0       relock_us 0.720, 0.784, 0.704
+chain       0       0       0       relock_us 0.567, 0.566, 0.792
+timeout     0       0       0
 clock       0       0       0
 stuck       0       0       0
 outside     0       0       0
 dead        0       0       0
 ==========  ======  ======  ======  ==========================================
 
-The two cases that fail at ss are listed misses, described in the design
-failures (Logic, notes 4 and 5). In the sweep at 248 MHz the chosen code
-leaves the target 0.351 band from its centre, against 0.35, and in the
-timeout case a loop whose pump is stuck off slips through the lock window
-slowly enough to qualify lock. The phases case relocks in up to 1.096 µs on
-the ff set, above the 1 µs of the specification's relock row. The bench took
-1877 s of CPU and 708 s of wall time on a machine loaded by other jobs (load
-average 13 on 8 cores), nearly all of it in Icarus, whose sweep case alone
-takes 220 to 450 s at each corner.
+The case that fails at ss is a listed miss, described in the design
+failures (Logic, note 4). In the sweep at 248 MHz the chosen code leaves the
+target 0.351 band from its centre, against 0.35. The timeout case, which
+failed 7 checks on the earlier ss set because a loop with its pump stuck off
+slipped through the lock window slowly enough to qualify lock (note 5),
+passes on this set. The lock detection is unchanged, so a slower slip
+could still qualify lock. The bench
+took 1461 s of CPU and 516 s of wall time on a machine shared with a CI run.

@@ -58,8 +58,10 @@ window).
 
 The divider's bit 0 is the CML stage and bits 1 to 3 are the held TSPC stages.
 Hold clears bits 1 to 3 and leaves bit 0 running, so the first fb edge after
-hold falls comes on the next rising CML edge, as in the cell. Bits 4 and 5
-stop with fb during hold.
+hold falls comes on the next rising CML edge, as in the cell. A chain that is
+powered up while hold is high comes up with bits 1 to 3 clear, because the
+cell's TSPC stages have no power-down and hold keeps them cleared. Bits 4 and
+5 stop with fb during hold.
 
 The filter holds vctrl at a rail while the pump pushes it further, and a
 segment that reaches a rail ends there. The timer of a rail crossing lands on

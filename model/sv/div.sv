@@ -183,6 +183,8 @@ module div_model (
     held = (hold === 1'b1);
     if (counting && !was_counting) begin
       count = start_state;
+      // the cell's hold pull-ups keep the TSPC stages clear through a power-up
+      if (held) count[3:1] = 3'b000;
       edge_index = $floor(phase_now());
       drive(now_s());
     end

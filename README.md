@@ -110,6 +110,8 @@ The transistor loop bench at each corner is summarised in the following table.
 
 <!-- end of results -->
 
+After that run, the divider model was mended so that a chain powered up under hold starts with its held stages clear, as the cell does ("swathclock design failures", section 19). The model bench then printed a worst relock of 0.72, 0.784 and 0.776 µs at tt, ss and ff (`signoff sim` at each corner, outside CI, the fits on the schematic and the relock from the model with the logic acting), with its other rows as in that CI run, and the relock row was taken out of `signoff/pending`. The whole CI has not been run again since.
+
 ## 3 Commands
 
 `make test` runs what CI runs: the unit tests of the model, the measurements and the generators, then `signoff run` on every configuration in `signoff/` (the PLL in `swathclock.toml` and the bank in `bank.toml`), and prints `signoff/pending`. The design runs and the longer runs outside CI are given in the following table.
@@ -147,7 +149,7 @@ The block decks in `benches/blocks/` are plain ngspice decks that include `hdr.s
 The open items are listed in `signoff/pending`, with their figures. The main ones are given below.
 
 - The detector in use has a gain near zero phase of 1.8 to 2.3 times its linear slope (benches/pfd.sp, schematic). The trim cannot see this gain, so the loop runs above its bandwidth window and peaks above 1.5 dB. A revision that brought the gain to 1.06 to 1.13 moved the loop's static phase offset with vctrl and missed the lock row at tt and ss, so it was withdrawn ("PFD and reference buffer", section 6). Two further attempts traced the gain to output stages that fall from the reset before they settle and the offset to a dump buffer that sits up to 52 mV away from vctrl. A rail-to-rail dump buffer with the withdrawn detector came to 1.037, 1.026 and 1.055 at tt, ss and ff, with pulses up to 200.5 ps at ss, and has not been run in the loop ("swathclock design failures", sections 17 and 18).
-- The worst relock in the model with the logic acting is above 1 µs, and the logic bench keeps one listed miss at the slow corner, run under both simulators ("Logic").
+- The logic bench keeps one listed miss at the slow corner, under both simulators, where the band search leaves the target 0.351 band from the chosen code's centre against 0.35 ("Logic").
 - The plant on the model bench's fit does not follow the transistor loop on the same phase step at tt and ss, where it settles 30 to 47 ps away from the transistors ("Loop deck and loop bench", section 7).
 - The oscillator's tail leaves too little headroom at ss, −20 °C, 1.71 V, where codes from about 8 up start too slowly ("swathclock blocks at the crossings").
 - The pump fault that moves the bandwidth row runs only with `signoff run --release`, because it reruns the model bench at every corner.
