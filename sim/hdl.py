@@ -281,8 +281,9 @@ def phase_step(program, params, bank, icp, vctrl, f_ref, stop_ns, step_ps=100.0,
     return times, errors
 
 
-def fb_edges(program, params, bank, vctrl, stop_ns, folder=None):
-    """fb rising edge times of an open-loop run (pump and detector powered down)."""
+def fb_edges(program, params, bank, vctrl, stop_ns, folder=None, start_state=None):
+    """fb rising edge times of an open-loop run (pump and detector powered down),
+    with the divider powered up in start_state when it is given."""
     folder = folder or program.folder
     path = os.path.join(folder, "fb_edges.csv")
     if os.path.exists(path):
@@ -290,6 +291,8 @@ def fb_edges(program, params, bank, vctrl, stop_ns, folder=None):
     plusargs = [f"params={params}", f"bank={int(bank)}", "icp=0", f"vctrl={_real(vctrl)}",
                 "fref=250e6", f"stop_ns={_real(stop_ns)}", f"edges={path}", "open_loop",
                 "plant_warm"]
+    if start_state is not None:
+        plusargs.append(f"div_start={int(start_state)}")
     run(program, plusargs, figures=["pairs"], cwd=folder)
     with open(path) as handle:
         lines = handle.read().split()

@@ -213,23 +213,18 @@ def test_plant_reader_refuses_bad_file(plant, tmp_path, change):
                        f_ref=250e6, stop_ns=100.0)
 
 
-def divider_edges(program, path, start, folder):
-    edges = os.path.join(folder, f"fb_edges_{start}.csv")
-    hdl.run(program, [f"params={path}", "bank=6", "icp=0", "vctrl=0.6", "fref=250e6",
-                      "stop_ns=200.0", f"edges={edges}", "open_loop", "plant_warm",
-                      f"div_start={start}"], figures=["pairs"], cwd=folder)
-    with open(edges) as handle:
-        return [float(line) for line in handle.read().split()[1:]]
-
-
 def test_divider_powered_up_under_hold(plant, tmp_path):
     # Hold clears the TSPC stages even when they power up under it, so only
     # the CML stage (bit 0) of the start state moves the first fb edge.
     path, builds = plant
-    program = builds["icarus"]
-    cleared = divider_edges(program, path, 0, str(tmp_path))
+
+    def edges(start):
+        return hdl.fb_edges(builds["icarus"], path, bank=6, vctrl=0.6, stop_ns=200.0,
+                            folder=str(tmp_path), start_state=start)
+
+    cleared = edges(0)
     for start in (14, 62):
-        assert divider_edges(program, path, start, str(tmp_path)) == cleared
+        assert edges(start) == cleared
     period = cleared[1] - cleared[0]
-    shifted = divider_edges(program, path, 1, str(tmp_path))
+    shifted = edges(1)
     assert abs(shifted[0] - cleared[0]) == pytest.approx(period / 16, rel=0.02)

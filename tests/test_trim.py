@@ -111,9 +111,9 @@ def test_trim_constant_inverts_the_formula():
 # Typed from the runs of `make params` of commit b886e67 (model bench,
 # benches/model.py, schematic view), made on the withdrawn detector revision,
 # whose gain near zero was 1.03 to 1.10. The detector in use has about 2, which
-# the trim cannot see, so the bandwidth rows stay open. Tuning in MHz at vctrl 0.4, 0.625, 0.85,
-# 1.075 and 1.3 V; pump currents in uA, the mean of up and down at every DAC
-# code at 0.85 V, then at code 8 over the same vctrl points.
+# the trim cannot see, so the bandwidth rows stay open. Tuning in MHz at vctrl
+# 0.4, 0.625, 0.85, 1.075 and 1.3 V; pump currents in uA, the mean of up and
+# down at every DAC code at 0.85 V, then at code 8 over the same vctrl points.
 TUNING_POINTS = (0.4, 0.625, 0.85, 1.075, 1.3)
 CORNERS = {
     "tt": {
