@@ -1500,3 +1500,61 @@ schematic fits) then printed relock 0.72, 0.784 and 0.776 us, met at every
 corner, with every other row as in that CI run. These are runs outside CI;
 the whole CI run of commit b298dbb, which the README records, was made
 before the change.
+
+20 Band position at ss and the refit
+====================================
+
+Every figure below comes from the model view: the logic bench's testbench
+(benches/logic/tb_logic.sv) under Icarus 13, in its corner group
+(``+case=corner``, seed 1) and its sweep case, on the committed parameter
+sets of tt, ss and ff, with display lines added to a copy of the testbench
+that print the band position of every lock and the anchor registers. The
+whole logic bench was then run on the final tree under both simulators.
+
+1. Target 0.351 band from the centre in the ss sweep
+----------------------------------------------------
+
+On the ss set the sweep at 248 MHz locked on code 3 with the target 0.351
+band below its centre, against 0.35, where code 4 would have placed it
+0.262 band above. The band is centred on a fixed 0.85 V, while the logic's
+centre is a number of precharge levels, which follow vdd. With
+PRESEL_CENTRE_Q8 = 393 (0.85 V at 1.8 V) the logic's centre lies 0.035 V
+low at 1.71 V, which moves its view of the position by 0.039 band. A unit
+step is also larger at ss, 0.613 of a band against 0.538 at tt and 0.476 at
+ff, so the nearest code can be 0.307 band off at ss before any error. The
+centre was moved to 427 (1.668 levels), which balances the worst position
+of the two supply ends on the step sizes.
+
+2. Locked change 0.381 band from the centre
+-------------------------------------------
+
+In the corner group on the ss set, the chain case's locked change from 244
+to 256 MHz chose code 1 with the target 0.381 band from its centre, where
+code 2 was 0.231 band away. The centre move of entry 1 did not change it.
+The anchor registers gave C0/Cu = 29.75 against 28.13 in the set, 5.8 %
+high. The refit took C0/Cu from one step between adjacent codes counted at
+W = 256, about 15 LSB, so one LSB of slip at each end moves it by up to
+6 %, and the prediction carries the error times (f_cal/f)² − 1, 9 % across
+the range, into the code: 0.15 code here. The pair is now counted again at
+W = 1024 before the refit. On the law mirror of the search
+(model/banklaw.py) the worst error of the fitted Cu/C0 over slip patterns
+fell from 19 % to 4.7 %.
+
+3. Result
+---------
+
+The table gives the band position range of every lock in the corner group
+(128 locks a set).
+
+================================  ===============  ===============  ===============
+Logic                             tt               ss               ff
+================================  ===============  ===============  ===============
+centre 393, refit at W = 256      −0.254, +0.280   −0.381, +0.274   −0.249, +0.293
+centre 427, refit at W = 256      −0.231, +0.321   −0.381, +0.316   −0.151, +0.337
+centre 427, refit at W = 1024     −0.232, +0.321   −0.315, +0.287   −0.153, +0.326
+================================  ===============  ===============  ===============
+
+The whole logic bench then failed no check under either simulator (Logic,
+section 10). The cold start grows by about 33 us, to 86 to 103 us, against
+the stretch row's 10 us. The model bench's own fit was not run with this
+logic.

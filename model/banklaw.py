@@ -16,7 +16,7 @@ can land one LSB (a quarter count) either side of the edge it was meant for.
 import itertools
 import math
 
-from model.constants import N_DIVIDE
+from model.constants import GAIN_WINDOW, N_DIVIDE
 
 TAP_DIVIDE = 64
 LOGIC_DIVIDE = 4
@@ -156,9 +156,10 @@ def search(count_at, check_ratio=True):
         above = count_at(code, FINE_WINDOW) / FINE_WINDOW
         below = count_at(code + 1, FINE_WINDOW) / FINE_WINDOW
         if above >= 1.0 - lsb and below <= 1.0 + lsb:
-            anchor = fit(code, above, code + 1, below)
             nearer = code if above - 1.0 <= 1.0 - below else code + 1
-            return nearer, anchor
+            upper = count_at(code, GAIN_WINDOW) / GAIN_WINDOW
+            lower = count_at(code + 1, GAIN_WINDOW) / GAIN_WINDOW
+            return nearer, fit(code, upper, code + 1, lower)
         code = code + 1 if below > 1.0 else code - 1
         if not LOW_CODE <= code <= HIGH_CODE - 1:
             break

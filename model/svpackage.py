@@ -92,8 +92,11 @@ package swathclock_pkg;
   localparam int PRESEL_GAIN_LOW  = {PRESEL_GAIN_LOW};
   localparam int PRESEL_GAIN_HIGH = {PRESEL_GAIN_HIGH};
 
-  // band centre (0.85 V at 1.8 V) in levels above level 0, times 256
-  localparam int PRESEL_CENTRE_Q8 = 393;
+  // Band centre in levels above level 0, times 256.  The levels follow vdd
+  // while the band is centred on a fixed 0.85 V, and a unit step is 0.61
+  // band at 1.71 V against 0.48 at 1.89 V, so the centre is placed to give
+  // the nearest code the same worst position at both ends of the supply.
+  localparam int PRESEL_CENTRE_Q8 = 427;
 
   // ----------------------------------------------------------------------------
   // Times in logic cycles

@@ -51,6 +51,7 @@ module swathclock_calc
   localparam int CODE_SHL      = CODE_SHIFT > 0 ? CODE_SHIFT : 0;
   localparam int CODE_SHR      = CODE_SHIFT < 0 ? -CODE_SHIFT : 0;
   localparam int FINE_SQUARE   = 2 * LOG2_FINE_TARGET;
+  localparam int REFIT_SQUARE  = 2 * $clog2(COUNT_FRACTION * GAIN_WINDOW);
 
   typedef enum logic [4:0] {
     IDLE,
@@ -507,8 +508,8 @@ module swathclock_calc
           end
 
           R_A2: if (result) begin
-            a2_new <= alu_product[FINE_SQUARE +: 24];
-            if (alu_product[71:FINE_SQUARE + 24] != '0)
+            a2_new <= alu_product[REFIT_SQUARE +: 24];
+            if (alu_product[71:REFIT_SQUARE + 24] != '0)
               finish(1'b1, FAIL_REFIT);
             else
               step <= R_REF;

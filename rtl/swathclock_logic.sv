@@ -191,10 +191,10 @@ module swathclock_logic
   // Sequencer
   // ----------------------------------------------------------------------------
 
-  typedef enum logic [3:0] {
+  typedef enum logic [4:0] {
     PH_NONE,
     PH_LOW, PH_HIGH, PH_COARSE, PH_PAIR_UPPER, PH_PAIR_LOWER, PH_MOVE_DOWN, PH_BRACKET,
-    PH_REFIT, PH_GAIN_LOW, PH_GAIN_HIGH, PH_GAIN,
+    PH_FIT_UPPER, PH_FIT_LOWER, PH_REFIT, PH_GAIN_LOW, PH_GAIN_HIGH, PH_GAIN,
     PH_PREP,
     PH_RENEW, PH_DOWN
   } phase_t;
@@ -479,8 +479,9 @@ module swathclock_logic
                     fail(FAIL_STEP);
                   end else if (count_high >= COUNT_BITS'(FINE_TARGET - BRACKET_SLACK)
                                && count_low <= COUNT_BITS'(FINE_TARGET + BRACKET_SLACK)) begin
-                    issue(CMD_REFIT, count_high, count_low, pair_code);
-                    phase <= PH_REFIT;
+                    search_code <= pair_code;
+                    phase       <= PH_FIT_UPPER;
+                    measure(WINDOW_GAIN);
                   end else if (steps_done == 2'(SEARCH_STEPS - 1)) begin
                     fail(FAIL_NO_BRACKET);
                   end else if (count_low > COUNT_BITS'(FINE_TARGET)) begin
@@ -506,6 +507,21 @@ module swathclock_logic
                       measure(WINDOW_FINE);
                     end
                   end
+                end
+
+                // The bracketing pair is counted again in the long window,
+                // because C0/Cu from one step at W = 256 is off by up to 6 %
+                // and carries that into every prediction far from the anchor.
+                PH_FIT_UPPER: if (measured) begin
+                  count_high  <= count;
+                  search_code <= pair_code + 1'b1;
+                  phase       <= PH_FIT_LOWER;
+                  measure(WINDOW_GAIN);
+                end
+
+                PH_FIT_LOWER: if (measured) begin
+                  issue(CMD_REFIT, count_high, count, pair_code);
+                  phase <= PH_REFIT;
                 end
 
                 PH_REFIT: if (foreground_done) begin

@@ -142,3 +142,16 @@ def test_search_settles_on_a_code_centre_with_alternating_slips():
     for slips in ((-1, 1), (1, -1), (-1,), (1,)):
         code, _ = banklaw.search(banklaw.counts_from_table(freqs, f_ref, 0.0, slips))
         assert code == 8
+
+
+def test_refit_unit_within_six_percent_under_worst_slips():
+    # the pair is recounted at W = 1024; at W = 256 this reached 19 %
+    freqs = bank_table()
+    worst = 0.0
+    for f_ref in (244e6, 247.5e6, 250e6, 253.25e6, 256e6):
+        for phase in (0.0, 0.25, 0.5, 0.75):
+            for slips in ((1, -1), (-1, 1), (1, 1, -1, -1), (-1, -1, 1, 1)):
+                _, anchor = banklaw.search(banklaw.counts_from_table(freqs, f_ref, phase, slips))
+                true = 0.05 / (1.25 + 0.05 * anchor.code_a)
+                worst = max(worst, abs(anchor.ratio / true - 1.0))
+    assert 0.01 < worst < 0.06

@@ -115,7 +115,7 @@ cycles takes the difference of two reads, each through two flops, so a count
 is c = W·f/(4·f_ref) LSB and a code on target counts t = 4W. A read may land
 one LSB either side of the edge it was meant for. The windows are W = 64 at
 codes 0 and 16, W = 256 for the search and the renewal, and W = 1024 for the
-gain. Every count waits 16 cycles after a change of code or level.
+refit and the gain. Every count waits 16 cycles after a change of code or level.
 
 The checks of the two coarse counts come first, in the order below, and each
 ends the search in FAIL with its cause in the status register.
@@ -143,7 +143,13 @@ old pair is kept, so each move costs one window. A stuck bank line makes two
 adjacent codes equal, and the step check catches it whenever the search
 counts that pair.
 
-The refit and the anchor use the bracketing pair:
+The bracketing pair is then counted again with W = 1024, and the refit and
+the anchor use these two counts. At W = 256 one code step is about 15 LSB, so
+a slip of one LSB at each end moves C0/Cu by up to 6 %, which the law carries
+into every prediction far from the anchor (a locked change from 244 to
+256 MHz on the ss set landed 0.38 band from centre). At W = 1024 the same
+slips move it by about 1.5 %.
+
 
 - u = c_(k+1)²/(c_k² − c_(k+1)²), the tank at code k in units of Cu,
 - u0 = u − k,
@@ -164,11 +170,11 @@ register units, the code position at the counted level is
 
     k = A2·(ref_cal/ref)² − u0.
 
-The counted level (2, 0.508·vdd) lies above the band centre (0.85 V, 1.533
-levels above level 0 at 1.8 V), so the code is chosen from the target's place
-relative to the centre:
+The counted level (2) lies above the band centre (1.668 levels above level
+0, section 9), so the code is chosen from the target's place relative to the
+centre:
 
-    code = round(k − δ),   δ = (2 − 1.533)·(u0 + round(k))·dc/6144,
+    code = round(k − δ),   δ = (2 − 1.668)·(u0 + round(k))·dc/6144,
 
 clamped to 0 to 16. The pump code is
 
@@ -271,7 +277,7 @@ WAKE_CYCLES           10        codes applied to CLOSE
 LOCK_CYCLES           8         clean reads for lock
 CLOSE_TIMEOUT         128       cycles of CLOSE without lock
 PRESEL_MID            2         level of every search and renewal count
-PRESEL_CENTRE_Q8      393       band centre in levels, times 256
+PRESEL_CENTRE_Q8      427       band centre in levels, times 256
 TRIM_P                891000    pump trim constant
 TRIM_BASE             9         I0/Iu
 GAIN_MIN              29646     least dc·ref_cal
@@ -285,10 +291,13 @@ of cause 5 are half and twice the designed 0.0337, and the C0/Cu limits of
 cause 8 are their reciprocals. These belong to the logic alone and are kept
 in the generator.
 
-PRESEL_CENTRE_Q8 places 0.85 V at 1.533 levels, which holds for the ladder's
-drawn fractions (0.354 to 0.585 of vdd) at 1.8 V. The fitted sets put it at
-1.31 levels at ff, 1.50 at tt and 1.72 at ss, because their levels span 0.31
-to 0.64 of vdd and the centre is a fixed voltage while the levels follow vdd.
+The band is centred on a fixed 0.85 V, while the levels follow vdd. The
+fitted sets put 0.85 V at 1.31 levels at ff (1.89 V), 1.50 at tt and 1.72
+at ss (1.71 V), and a unit step is 0.48, 0.54 and 0.61 of a band there. With
+the centre at 0.85 V at 1.8 V (393, the first value) the ss sweep left the
+target 0.351 band from the centre of the chosen code. PRESEL_CENTRE_Q8 = 427
+(1.668 levels) gives the nearest code about the same worst position at the
+two ends of the supply, 0.31 band from the step sizes alone.
 
 10 Verification
 ---------------
@@ -339,22 +348,22 @@ The reset test (benches/logic/tb_reset.sv) holds enable low and counts the
 output bits of swathclock_logic that are x or z during reset, after its
 release and through a read of every register.
 
-The whole bench ran outside signoff on the parameter sets of this revision
-(model bench fits on the detector in use) with the divider model that keeps
-its held stages clear at power-up, with three simulator processes at once.
-Icarus 13 and Verilator 5.046 printed the same figures for every case, and
-the reset test found no unknown output. The failed checks of each case are
-listed below, with the same count under both simulators.
+The whole bench ran outside signoff on the committed parameter sets (model
+bench fits on the detector in use), with the refit from the pair recounted
+at W = 1024 and PRESEL_CENTRE_Q8 = 427, three simulator processes at once.
+Icarus 13 and Verilator 5.046 printed the same figures for every case, no
+check failed, and the reset test found no unknown output. The figures are
+given below.
 
 ==========  ======  ======  ======  ==========================================
 Case        tt      ss      ff      Figure (tt, ss, ff)
 ==========  ======  ======  ======  ==========================================
-sweep       0       1       0       coldstart_us 52.07, 52.10, 55.37
-trim        0       0       0       coldstart_us 56.78, 64.19, 53.58
+sweep       0       0       0       coldstart_us 86.25, 86.25, 88.85
+trim        0       0       0       coldstart_us 94.16, 102.98, 88.84
 phases      0       0       0       relock_us 0.552, 0.584, 0.520
 drift       0       0       0       relock_us 0.568, 0.552, 0.808
 refchange   0       0       0       relock_us 0.720, 0.784, 0.704
-chain       0       0       0       relock_us 0.567, 0.566, 0.792
+chain       0       0       0       relock_us 0.696, 0.566, 0.549
 timeout     0       0       0
 clock       0       0       0
 stuck       0       0       0
@@ -362,11 +371,10 @@ outside     0       0       0
 dead        0       0       0
 ==========  ======  ======  ======  ==========================================
 
-The case that fails at ss is a listed miss, described in the design
-failures (Logic, note 4). In the sweep at 248 MHz the chosen code leaves the
-target 0.351 band from its centre, against 0.35. The timeout case, which
-failed 7 checks on the earlier ss set because a loop with its pump stuck off
-slipped through the lock window slowly enough to qualify lock (note 5),
-passes on this set. The lock detection is unchanged, so a slower slip
-could still qualify lock. The bench
-took 1461 s of CPU and 516 s of wall time on a machine shared with a CI run.
+The recount adds two windows of 1024 cycles and their settling, about 33 us,
+to every cold start. The timeout case failed 7 checks on an earlier ss set,
+because a loop with its pump stuck off slipped through the lock window
+slowly enough to qualify lock (design failures, Logic, note 5). It passes on
+these sets, but the lock detection is unchanged, so a slower slip could
+still qualify lock. The bench took 2422 s of CPU and 811 s of wall time on a
+machine shared with other runs.
