@@ -172,35 +172,85 @@ xmdc3x ndn     gn3     ds3    vss  sky130_fd_pr__nfet_01v8     w=6     l=0.25  n
 * Steering switches
 * ----------------------------------------------------------------------------
 
-xmsu1  vctrl   upb     nup    vdd  sky130_fd_pr__pfet_01v8     w=20    l=0.15  nf=1 ad=5.8    as=5.8    pd=40.58  ps=40.58
-xmsu2  vdump   up      nup    vdd  sky130_fd_pr__pfet_01v8     w=20    l=0.15  nf=1 ad=5.8    as=5.8    pd=40.58  ps=40.58
-xmsd1  vctrl   dn      ndn    vss  sky130_fd_pr__nfet_01v8     w=5     l=0.15  nf=1 ad=1.45   as=1.45   pd=10.58  ps=10.58
-xmsd2  vdump   dnb     ndn    vss  sky130_fd_pr__nfet_01v8     w=5     l=0.15  nf=1 ad=1.45   as=1.45   pd=10.58  ps=10.58
+* Each switch gate has a two-stage driver. The small first stages are
+* ratioed so that a switch pair makes before it breaks (the vctrl switch
+* turns on before its dump switch turns off, and off after it turns on).
+* The second stages were sized by trial. At ff the gain near zero phase was
+* 1.34 with them 1.5 times wider, 1.11 at the earlier size and 1.07 at this
+* one, because a faster gate edge couples more charge into vctrl.
+* The pull-down that turns the vctrl PMOS switch on is wider than the rest.
+* That switch has its source near vctrl and its body on vdd, so it conducts
+* only late in the fall of its gate. At 2.1 um, with up and dn pulses made
+* nearly equal, the charge zero lay up to 37 ps late (ss), and 3.2 um moves
+* it back by 10 to 16 ps.
+xmgu1p su1x    upb     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58
+xmgu1n su1x    upb     vss    vss  sky130_fd_pr__nfet_01v8     w=0.5   l=0.15  nf=1 ad=0.145  as=0.145  pd=1.58   ps=1.58
+xmgu2p su2x    up      vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58
+xmgu2n su2x    up      vss    vss  sky130_fd_pr__nfet_01v8     w=0.5   l=0.15  nf=1 ad=0.145  as=0.145  pd=1.58   ps=1.58
+xmgd1p sd1x    dn      vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.8   l=0.15  nf=1 ad=0.232  as=0.232  pd=2.18   ps=2.18
+xmgd1n sd1x    dn      vss    vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58
+xmgd2p sd2x    dnb     vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.8   l=0.15  nf=1 ad=0.232  as=0.232  pd=2.18   ps=2.18
+xmgd2n sd2x    dnb     vss    vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58
+xmhu1p su1     su1x    vdd    vdd  sky130_fd_pr__pfet_01v8     w=4.2    l=0.15  nf=1 ad=1.218  as=1.218  pd=8.98   ps=8.98
+xmhu1n su1     su1x    vss    vss  sky130_fd_pr__nfet_01v8     w=3.2    l=0.15  nf=1 ad=0.928  as=0.928  pd=6.98   ps=6.98   $ earlier vctrl switch turn-on
+xmhu2p su2     su2x    vdd    vdd  sky130_fd_pr__pfet_01v8     w=4.2    l=0.15  nf=1 ad=1.218  as=1.218  pd=8.98   ps=8.98
+xmhu2n su2     su2x    vss    vss  sky130_fd_pr__nfet_01v8     w=2.1    l=0.15  nf=1 ad=0.609  as=0.609  pd=4.78   ps=4.78
+xmhd1p sd1     sd1x    vdd    vdd  sky130_fd_pr__pfet_01v8     w=2.1    l=0.15  nf=1 ad=0.609  as=0.609  pd=4.78   ps=4.78
+xmhd1n sd1     sd1x    vss    vss  sky130_fd_pr__nfet_01v8     w=1.05   l=0.15  nf=1 ad=0.3045 as=0.3045 pd=2.68   ps=2.68
+xmhd2p sd2     sd2x    vdd    vdd  sky130_fd_pr__pfet_01v8     w=2.1    l=0.15  nf=1 ad=0.609  as=0.609  pd=4.78   ps=4.78
+xmhd2n sd2     sd2x    vss    vss  sky130_fd_pr__nfet_01v8     w=1.05   l=0.15  nf=1 ad=0.3045 as=0.3045 pd=2.68   ps=2.68
+cwsu1  su1    vss                2f   $ wire estimate
+cwsu2  su2    vss                2f   $ wire estimate
+cwsd1  sd1    vss                2f   $ wire estimate
+cwsd2  sd2    vss                2f   $ wire estimate
+
+* switch pairs
+xmsu1  vctrl   su1     nup    vdd  sky130_fd_pr__pfet_01v8     w=20    l=0.15  nf=1 ad=5.8    as=5.8    pd=40.58  ps=40.58
+xmsu2  vdump   su2     nup    vdd  sky130_fd_pr__pfet_01v8     w=20    l=0.15  nf=1 ad=5.8    as=5.8    pd=40.58  ps=40.58
+xmsd1  vctrl   sd1     ndn    vss  sky130_fd_pr__nfet_01v8     w=5     l=0.15  nf=1 ad=1.45   as=1.45   pd=10.58  ps=10.58
+xmsd2  vdump   sd2     ndn    vss  sky130_fd_pr__nfet_01v8     w=5     l=0.15  nf=1 ad=1.45   as=1.45   pd=10.58  ps=10.58
 cwup   nup    vss                5f   $ wire estimate
 cwdn   ndn    vss                5f   $ wire estimate
 cwct   vctrl  vss                20f   $ wire estimate
 
 * ----------------------------------------------------------------------------
-* Dump buffer, complementary unity-gain amplifier
+* Dump buffer, two-stage rail-to-rail unity-gain amplifier
 * ----------------------------------------------------------------------------
 
-* The buffer sources or sinks only about 60 uA. A long one-sided pulse during
-* acquisition pulls vdump off vctrl for a few ns, which is harmless in lock
-* because up and dn then switch together.
-* nmos half covers the upper part of the vctrl range
-xmbnt  bnt     ibias   vss    vss  sky130_fd_pr__nfet_01v8     w=4     l=1     nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   m=3
-xmbn1  bnd     vctrl   bnt    vss  sky130_fd_pr__nfet_01v8_lvt w=8     l=0.25  nf=1 ad=2.32   as=2.32   pd=16.58  ps=16.58
-xmbn2  vdump   vdump   bnt    vss  sky130_fd_pr__nfet_01v8_lvt w=8     l=0.25  nf=1 ad=2.32   as=2.32   pd=16.58  ps=16.58
-xmbn3  bnd     bnd     vdd    vdd  sky130_fd_pr__pfet_01v8     w=8     l=0.15  nf=1 ad=2.32   as=2.32   pd=16.58  ps=16.58
-xmbn4  vdump   bnd     vdd    vdd  sky130_fd_pr__pfet_01v8     w=8     l=0.15  nf=1 ad=2.32   as=2.32   pd=16.58  ps=16.58
+* Each change-over of a switch pair moves its common node by vdump - vctrl
+* and pushes that charge into vctrl, so the buffer holds vdump within
+* 0.5 mV of vctrl from 0.4 to 1.3 V. The four plates carry a one-sided
+* pulse, which the amplifier cannot follow within a reference cycle.
 
-* pmos half covers the lower part
-xmbpt  bpt     vbp     vdd    vdd  sky130_fd_pr__pfet_01v8     w=16    l=0.5   nf=1 ad=4.64   as=4.64   pd=32.58  ps=32.58  m=3
-xmbp1  bpd     vctrl   bpt    vdd  sky130_fd_pr__pfet_01v8     w=20    l=0.15  nf=1 ad=5.8    as=5.8    pd=40.58  ps=40.58
-xmbp2  vdump   vdump   bpt    vdd  sky130_fd_pr__pfet_01v8     w=20    l=0.15  nf=1 ad=5.8    as=5.8    pd=40.58  ps=40.58
-xmbp3  bpd     bpd     vss    vss  sky130_fd_pr__nfet_01v8     w=4     l=0.5   nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58
-xmbp4  vdump   bpd     vss    vss  sky130_fd_pr__nfet_01v8     w=4     l=0.5   nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58
-xcdump vdump  vss                sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+* input pairs, NMOS for the upper and PMOS for the lower part of the range
+xmbn1  bf1     vdump   bnt    vss  sky130_fd_pr__nfet_01v8_lvt w=8     l=0.5   nf=1 ad=2.32   as=2.32   pd=16.58  ps=16.58
+xmbn2  bf2     vctrl   bnt    vss  sky130_fd_pr__nfet_01v8_lvt w=8     l=0.5   nf=1 ad=2.32   as=2.32   pd=16.58  ps=16.58
+xmbnt  bnt     vbn     vss    vss  sky130_fd_pr__nfet_01v8     w=6     l=0.5   nf=1 ad=1.74   as=1.74   pd=12.58  ps=12.58   $ one unit
+xmbp1  bx1     vdump   bpt    vdd  sky130_fd_pr__pfet_01v8     w=16    l=0.5   nf=1 ad=4.64   as=4.64   pd=32.58  ps=32.58
+xmbp2  bx2     vctrl   bpt    vdd  sky130_fd_pr__pfet_01v8     w=16    l=0.5   nf=1 ad=4.64   as=4.64   pd=32.58  ps=32.58
+xmbpt  bpt     vbp     vdd    vdd  sky130_fd_pr__pfet_01v8     w=16    l=0.5   nf=1 ad=4.64   as=4.64   pd=32.58  ps=32.58   $ one unit
+
+* folded cascode, top sources and cascodes
+xmbt1  bf1     vbp     vdd    vdd  sky130_fd_pr__pfet_01v8     w=16    l=0.5   nf=1 ad=4.64   as=4.64   pd=32.58  ps=32.58
+xmbt2  bf2     vbp     vdd    vdd  sky130_fd_pr__pfet_01v8     w=16    l=0.5   nf=1 ad=4.64   as=4.64   pd=32.58  ps=32.58
+xmbc1  bl      vbpc    bf1    vdd  sky130_fd_pr__pfet_01v8     w=16    l=0.25  nf=1 ad=4.64   as=4.64   pd=32.58  ps=32.58
+xmbc2  bo      vbpc    bf2    vdd  sky130_fd_pr__pfet_01v8     w=16    l=0.25  nf=1 ad=4.64   as=4.64   pd=32.58  ps=32.58
+
+* bottom mirror, wide-swing
+xmbk1  bl      vbnc    bx1    vss  sky130_fd_pr__nfet_01v8     w=6     l=0.25  nf=1 ad=1.74   as=1.74   pd=12.58  ps=12.58  m=2
+xmbk2  bo      vbnc    bx2    vss  sky130_fd_pr__nfet_01v8     w=6     l=0.25  nf=1 ad=1.74   as=1.74   pd=12.58  ps=12.58  m=2
+xmbm1  bx1     bl      vss    vss  sky130_fd_pr__nfet_01v8     w=6     l=0.5   nf=1 ad=1.74   as=1.74   pd=12.58  ps=12.58  m=2
+xmbm2  bx2     bl      vss    vss  sky130_fd_pr__nfet_01v8     w=6     l=0.5   nf=1 ad=1.74   as=1.74   pd=12.58  ps=12.58  m=2
+
+* output stage, three units
+xmbo   vdump   bo      vdd    vdd  sky130_fd_pr__pfet_01v8     w=24    l=0.25  nf=1 ad=6.96   as=6.96   pd=48.58  ps=48.58
+xmbs   vdump   vbn     vss    vss  sky130_fd_pr__nfet_01v8     w=6     l=0.5   nf=1 ad=1.74   as=1.74   pd=12.58  ps=12.58  m=3
+
+* Miller compensation, 1 kohm nulling resistor and 2 pF
+xrbz   bo     bz     vss         sky130_fd_pr__res_high_po w=1.41 l=4
+xcbc   bz     vdump              sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+
+xcdump vdump  vss                sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=4
 cwdp   vdump  vss                10f   $ wire estimate
 
 * ----------------------------------------------------------------------------

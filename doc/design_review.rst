@@ -236,10 +236,11 @@ checked against an independent calculation of the plan's case (5.108 MHz and
        switch loads.
      - The detector transfer bench ``benches/pfd.sp`` (refclk and div2_tspc
        drive the detector, the real pump its load) with the project's rows
-       detector_* at every corner and both crossings. A revision that met the
-       pulse widths but not Kpd (1.056 to 1.127) moved the loop's static
-       offset with vctrl and failed the lock row, so it was withdrawn (the
-       detector's block note, section 6). Open, listed in signoff/pending.
+       detector_* at every corner and both crossings. The detector and pump
+       in use (swathclock design failures, sections 18, 21 and 22) give Kpd
+       1.007 to 1.048 with pulses of 94 to 191 ps there, and a dump buffer
+       within 0.4 mV of vctrl. Their loop rows come from the whole CI run
+       that the README records.
    * - R3-3
      - serious
      - At ss, -20 C, 1.71 V with the bias cell's 69 uA, div2_cml needed 300 to
@@ -368,7 +369,8 @@ the following table.
        worst-case product and let the model judge the true combination.
      - Model bench rows at every code and corner with the measured Kpd. The
        gain-count levels are taps of the pump's precharge ladder, fractions
-       of vdd. Kpd within 5 % is not met (rows detector_gain*, listed).
+       of vdd. Kpd is within 5 % at every corner and crossing (rows
+       detector_gain*).
    * - R4-2
      - serious
      - At W = 256 the gain count's two readings, each of which may slip by one

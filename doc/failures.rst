@@ -1506,8 +1506,8 @@ before the change.
 
 Every figure below comes from the model view: the logic bench's testbench
 (benches/logic/tb_logic.sv) under Icarus 13, in its corner group
-(``+case=corner``, seed 1) and its sweep case, on the committed parameter
-sets of tt, ss and ff, with display lines added to a copy of the testbench
+(``+case=corner``, seed 1) and its sweep case, on the parameter sets of tt,
+ss and ff then committed (fits on the first-loop detector), with display lines added to a copy of the testbench
 that print the band position of every lock and the anchor registers. The
 whole logic bench was then run on the final tree under both simulators.
 
@@ -1556,5 +1556,402 @@ centre 427, refit at W = 1024     −0.232, +0.321   −0.315, +0.287   −0.153
 
 The whole logic bench then failed no check under either simulator (Logic,
 section 10). The cold start grows by about 33 us, to 86 to 103 us, against
-the stretch row's 10 us. The model bench's own fit was not run with this
-logic.
+the stretch row's 10 us. With the detector and pump of section 21, the
+model bench's own fits and the logic bench on the sets made from them
+failed no check either (section 21, entry 6, and Logic, section 10).
+
+21 Detector and pump, fourth attempt
+====================================
+
+Every figure below comes from a schematic run. The transfer bench
+(benches/pfd.sp) and the offset bench (benches/blocks/pump_offset.sp) are
+those described under detector gain, second attempt. The final figures of
+the transfer bench come from the sign-off tool, one run per corner (tt, ss
+and ff), each of which also ran the rows of the two crossings at that
+corner's process. Runs named "probe" are copies of the transfer bench with
+added measures of the ref, fb, yu, yd, tu2 and td2 edges and of each output's
+width, run on the corner headers of the third attempt. They reproduced
+Kpd = 1.0550 at ff, 1.0256 at ss and 1.0339 at tt for the candidate of the
+third attempt. Runs named "offset copy" are copies of the offset bench with
+a 10 ps step, as in the second attempt. Neither kind is kept in the
+repository.
+
+1. Up wider than dn at zero phase
+---------------------------------
+
+With the candidate the up pulse was 13.8 ps wider than dn at ff, 16.8 ps at
+tt and 20.8 ps at ss (probe), and the longest pulse at ss was 200.5 ps. Both
+outputs fell on the same reset edge within 0.6 ps. The difference came from
+the rising edges, and those from the inputs. At ff ref rose in 22 ps (20 to
+80 %) from refclk and fb in 52 ps from div2_tspc. With equal evaluate stacks
+the slow fb edge made yd fall 13.0 ps after yu at ff and 16.5 ps at tt, and
+the output chains after yu and yd differ by under 2 ps. The evaluate stack
+on yd (the transistors gated by fb and xd) was widened. At 1.5 um it
+overshot, with dn wider than up by 2.5 ps at ff, 6.5 ps at tt and 15.2 ps at
+ss (probe), so it was set to 1.35 um.
+
+2. Charge zero moved with the wider dn
+--------------------------------------
+
+The pump needs up wider than dn for equal charge. With the 1.5 um stack and
+the pump unchanged, the transfer bench's own charge zero moved from -8.7,
++1.5 and +1.6 ps to +15.0, +36.9 and +17.7 ps at tt, ss and ff (probe, fb
+late positive). The vctrl PMOS switch has its source near vctrl and its body
+on vdd, so it conducts only late in the fall of its gate. The NMOS of its
+second driver stage (the pull-down that turns the switch on) was widened from
+2.1 to 3.2 um, which brought the zero back by 10 to 16 ps. At 4.2 um it moved
+another 7.5 ps at tt but raised Kpd there from 1.020 to 1.028, so 3.2 um was
+kept.
+
+3. Longer reset stage
+---------------------
+
+Channels of 0.23 um in place of 0.21 um in the first stage after rst and in
+the flip-flop reset lengthened the pulses by only 2.4 ps at tt, left Kpd at
+1.040 and moved the charge zero by -7 ps (probe), so they were not kept.
+
+4. Lock window at ss with equal input edges
+-------------------------------------------
+
+pfd_lock drives ref and fb with equal 40 ps edges, so there the wider dn
+stack makes yd fall about 10 ps early. At ss an error of +200 ps (fb late)
+now reads clean (ld at most 83 mV) and the window-read case, which uses
++200 ps, gives 7 uV in place of 1.71 V, while -200 ps still reads dirty (ld
+at least 1.55 V). The candidate read both signs dirty there (1.54 and
+1.55 V). The dirty threshold at ss therefore lies just below 200 ps, and the
+change moved one side of it past 200 ps. At tt and ff pfd_lock gives what
+is intended (clean within 2 mV at 0 and 50 ps, dirty above 1.52 V at 200 ps,
+window read and both clears correct). At the slow crossing +200 ps also
+reads clean, where the candidate already read it dirty in some windows only
+(ld from -0.03 to 1.76 V), and -200 ps reads dirty (ld at least 1.68 V). At
+the fast crossing both signs read dirty (ld at least 1.36 V) and the window
+read gives 1.71 V. With the real fb edge the window is more symmetric than
+before, but the threshold at ss is far above the architecture's 100 ps and
+is not mended here.
+
+cp_switching at tt (equal 150 ps pulses, code 6) gave a net charge of
++2.35 fC a cycle and 3.79 mV of ripple, against -0.56 fC and 3.31 mV for the
+candidate's pump. The added charge is the intended effect of the wider
+pull-down, and the ripple grows by 0.5 mV.
+
+5. Result
+---------
+
+The sign-off runs gave the figures below. Every detector row is met at tt, ss
+and ff and at both crossings, with Kpd 1.007 to 1.046 and pulses of 94.2 to
+191.6 ps. The offset column is the transfer bench's own charge zero (code 8,
+bias cell).
+
+======================  ======  ===============  ===========
+Corner                  Kpd     Pulses (ps)      Offset (ps)
+======================  ======  ===============  ===========
+tt                      1.034   129.2-132.7      -0.2
+ss                      1.011   181.5-191.6      +13.0
+ff                      1.027   94.2-95.2        +5.3
+ss, -20 C, 1.71 V       1.046   167.2-169.0      -41.6
+ff, 105 C, 1.71 V       1.007   121.9-125.6      +10.8
+======================  ======  ===============  ===========
+
+The same runs also gave the crossing settings at other processes, which no
+row asks for: Kpd 1.013 at tt, -20 C, 1.71 V (offset -30.2 ps), 1.021 at tt,
+105 C, 1.71 V, and 1.057 at ff, -20 C, 1.71 V (offset -17.9 ps). At ss and ff
+the cold, low supply settings give the highest gain, and every cold, low
+supply setting gives a large negative charge zero.
+The candidate gave Kpd = 1.053 and a zero of -51.5 ps at the slow crossing,
+and 1.061 and -25.2 ps at ff, -20 C, 1.71 V (probe), so the change improves
+both there.
+
+The offset copies gave the charge zeros below (code 6, ideal 100 uA ibias,
+fb late positive), interpolated between the two fb delays that bracket each.
+
+======  =======  =======  =======
+Corner  0.4 V    0.85 V   1.3 V
+======  =======  =======  =======
+tt      +0.5     +0.9     -2.8
+ss      +11.9    +13.9    +5.7
+======  =======  =======  =======
+
+The third attempt's candidate gave -7.3, -7.6 and -11.6 ps at tt. The
+charge zero now lies within 3 ps of zero at tt and 6 to 14 ps late at ss.
+One offset copy at ff and 0.85 V gave +6.4 ps.
+
+The offset bench was not run at ff at 0.4 and 1.3 V or at either crossing,
+and cp_switching was run only at tt. The whole transistor loop was not run,
+so the effect of the cold charge zero on the lock rows is not known.
+
+This is the fourth recorded attempt at the detector rows (detector_gain,
+detector_pulse_min, detector_pulse_max and their crossings).
+
+6. In the design
+----------------
+
+The detector and pump of this attempt, with the lock-window mend of section
+22, are now in use. The model bench (signoff sim through ``make params``,
+schematic, one run a corner) then gave the least bandwidth 4.281, 4.060 and
+4.039 MHz, the greatest 5.396, 5.087 and 5.668 MHz and the peaking 1.047,
+1.431 and 1.260 dB at tt, ss and ff, inside every row, against 7.4 to
+12.2 MHz and up to 3.9 dB with the first-loop detector. Its relock was
+0.917, 0.960 and 0.904 us, and its logic cases failed no check. The loop
+bench at tt (outside CI, schematic, run on this attempt's detector before
+the lock-window mend, which leaves the up and dn path as it is) locked with
+phase_error_ps 14.61 and a final error of −13.4 ps, and drew 24.58 mW. The
+loop bench at ss and ff was left to the whole CI run.
+
+22 Lock window of the fourth detector
+=====================================
+
+Every figure below comes from a schematic run. The lock bench
+(benches/blocks/pfd_lock.sp) was run at the tt, ss and ff headers that the
+sign-off tool writes, and at the two crossings, with phases of 0, 20, 60,
+100, 140, 180 and 200 ps of either sign in place of its own 0, 50 and
+200 ps. Runs named "window probe" are copies of the lock bench that hold
+ldclr low, start latch A clean and run 10 ns, and record whether latch A
+is set and the lowest level of its qab node. They step the phase by 5 to
+40 ps and are not kept in the repository. The transfer figures come from
+the sign-off tool, one run per corner.
+
+1. Threshold near 200 ps at ss
+------------------------------
+
+With the fourth detector the window probe put the dirty threshold between
+140 and 180 ps (fb late) and between 100 and 140 ps (ref late) at tt, above
+200 ps and between 140 and 160 ps at ss, and between 100 and 140 ps and
+between 60 and 100 ps at ff. At ss and +100 ps w0 peaked at 0.85 V, and at
+-100 ps it rose and fell about 105 ps after its inputs crossed mid-supply.
+w0 drove the threshold delay and the gates of both latches (4.6 um) from
+two 1.68 um PMOS or two 0.42 um NMOS in series. Its slope set the window,
+so tying the latch inputs straight to w0, with no threshold delay, left
+every probed phase at ss and ff reading as before. With w0 buffered, a
+latch at ss still needed about 100 ps of overlap of the buffered w0 and wd2
+to flip, with 0.84 um set stacks and minimum threshold delay inverters.
+
+2. Window wider for ref late
+----------------------------
+
+The lock bench drives ref and fb with equal 40 ps edges. There the wider
+evaluate stack on yd makes yd fall 53 ps after fb against 69 ps from ref to
+yu at ss, so a window that opens on one flip-flop node and closes on the
+other is about 32 ps longer for ref late than for fb late. With w0
+buffered it also rose 16 ps slower when yu opened the window (92 against
+76 ps at ss). The thresholds of the two signs differed by about 40 ps at
+every corner.
+
+3. Fix
+------
+
+w0 now drives only a buffer (wb1, wb), and wb drives the threshold delay
+and the latches. The threshold delay inverters were doubled to 0.84/1.68 um
+and the latch set stacks widened from 0.84 to 1.26 um. xm76, the PMOS gated
+by wu in the pull-up that opens the window for ref late, went from
+1.68/0.15 um to 1.12/0.22 um, which weakens it by about half at nearly the
+same gate area, so the load on wu hardly moves. Before the threshold
+delay and the set stacks were widened, 1.00/0.25 um overshot (about 165 ps
+for ref late against 160 ps for fb late at ss). With them, 1.26/0.20 um
+left about 25 ps between the signs at ss. The up and dn pulse path,
+the reset path and the pump are unchanged.
+
+4. Result
+---------
+
+The window probe gave the thresholds below (ps, the last clean and the
+first dirty phase).
+
+======  ==================  ==================
+Corner  fb late             ref late
+======  ==================  ==================
+tt      100-105             95-100
+ss      130-135             115-120
+ff      70-80               75-80
+======  ==================  ==================
+
+The lock bench agrees. At ss and at the slow crossing it reads clean at
+every phase up to 100 ps of either sign and dirty from 140 ps. At tt it reads clean up to +100 ps and dirty from -100 ps, and at
+ff dirty from 100 ps of either sign. At the fast crossing -100 ps reads
+dirty and +100 ps dirty in some windows only (ld from -0.01 to 1.75 V).
+The window read gives the full supply and both clears give under 0.2 mV
+at every corner and crossing. The lowest level of a dirty ld is 1.49 V at
+ss, 1.44 V at ff and 1.30 V at the fast crossing, against 1.55, 1.52 and
+1.36 V before. At ss the clean ld is still 0.15 V at the start of the
+measured span (36.0 ns), which is the end of the clear of the dirty
+power-up state at 35.5 ns, against 0.08 V before.
+
+The sign-off runs of the transfer bench gave the figures below. Every
+detector row is met. Against the fourth attempt the pulses are 0.4 to
+1.1 ps shorter and the gain moves by -0.006 at tt, -0.004 at ss and
++0.001 at the slow crossing. The likely cause is the smaller overlap
+capacitance of xm76 on wu, which feeds the reset NAND. The charge zero
+moves by under 0.2 ps.
+
+======================  ======  ===============  ===========
+Corner                  Kpd     Pulses (ps)      Offset (ps)
+======================  ======  ===============  ===========
+tt                      1.028   128.5-132.1      -0.2
+ss                      1.007   180.3-190.5      +13.1
+ff                      1.027   93.8-94.8        +5.4
+ss, -20 C, 1.71 V       1.048   166.2-167.9      -41.5
+ff, 105 C, 1.71 V       1.007   121.5-125.2      +10.8
+======================  ======  ===============  ===========
+
+The gain at the slow crossing is 1.048 against a limit of 1.05, with
+0.002 of margin in place of 0.004.
+
+The window is symmetric on the lock bench, where ref and fb have equal
+edges. With the real fb edge from div2_tspc, for which the yd stack was
+widened, the threshold for ref late is expected to lie up to about 20 ps
+above the one for fb late. This estimate comes from the 16 ps skew and was
+not run. The model bench, the offset bench and the whole transistor loop
+were not run with this change, so the fitted ld_window_s at each corner is
+not known.
+
+23 Agreement of the plant with the transistor loop
+==================================================
+
+1. Seen
+-------
+
+On the loop bench of the last whole CI run (benches/model.py with the loop
+option, tt, ss and ff, schematic view) the plant repeated the 100 ps
+reference step from the transistor run's presets and gave model_error_pct
+65.2, 44.9 and 19.2. The plant settled at +36.3, +23.4 and +11.0 ps while
+the transistors settled at −10.6, −7.4 and −0.2 ps. At tt the plant
+overshot to +83 ps where the transistors reached +20 ps, and it was still
+drifting down at the end of the run.
+
+2. Causes
+---------
+
+The plant was rerun in Icarus on each loop folder of that run, with the
+folder's presets and step timing and with parameters refitted from its
+measurements.json. With the new terms of section 3 set to zero the reruns
+give exactly the CI figures (65.18, 44.91, 19.22), so the refit and the
+reruns stand for the bench.
+
+The main cause was the plant's oscillator. It followed the exact bank law
+with code 0's tuning curve scaled by the cube law, while the measured
+centres of code 8 lie 0.18 % to 0.22 % above the law and its gain 5 %
+above the cube law. At the preset code and vctrl the plant ran below the
+target by the amounts in the following table, while the transistor
+oscillator was placed on the target by the bench. The plant then had to
+move vz through the slow tail of the filter's zero (R·C1 about 480 ns),
+which added a long positive phase error to the step response.
+
+==========================  ========  ========  ========
+Plant at the preset (MHz)   tt        ss        ff
+==========================  ========  ========  ========
+bank law                    −7.9      −5.0      −1.6
+law and measured departure  −0.9      −1.0      +3.5
+==========================  ========  ========  ========
+
+The detector offset has the right sign. Both the plant and the
+detector-and-pump decks count fb late as positive, and the plant settles at
++pfd_offset_s, where the measured charge is zero. The measurement is taken at
+pump code 8 and vctrl 0.85 V, however, and the zero moves with both. Runs of
+the same kpd deck at the loop's pump code and preset vctrl (schematic, one
+run each at two or three phases) gave the zeros in the following table.
+Near the zero the charge rises by 2.0 to 2.2 times the pump current per
+second of phase, but at tt the slope falls to 1.4 times between −64 and
+−34 ps and 1.1 times between −94 and −64 ps. The plant keeps pfd_gain out to
+one reset width (158 ps at tt), so a 100 ps error draws about 1.5 times
+the transistors' charge from it.
+
+================================  ========  ========  ========
+Zero of charge (ps, fb late +)    tt        ss        ff
+================================  ========  ========  ========
+code 8, 0.85 V (model bench)      +5.97     +0.29     +3.74
+loop code, 0.85 V                 +8.2      not run   not run
+loop code and preset vctrl        −0.85     +1.0      +4.35
+transistor loop, settled          −10.6     −7.4      −0.2
+================================  ========  ========  ========
+
+The loop codes are 3 (tt), 4 (ss) and 4 (ff), at 0.5725, 1.0306 and
+0.9718 V. The whole loop settles a further 9.7, 8.4 and 4.6 ps early
+against the detector and pump alone, and no deck of this work found where
+that comes from.
+
+The transistor oscillator also runs slow at the start of the loop run. Over
+two fb periods, against the chosen code's measured curve moved onto the
+settled frequency, it runs 6.2 MHz (tt), 6.2 MHz (ss) and 4.6 MHz (ff)
+below the target at the release and reaches +0.35 to +0.5 MHz only after
+about 170 ns. The step falls at 14 ns, inside this transient, and the warm
+plant does not have it. At ff it is the largest term.
+
+3. Measured departure from the law (tried, not kept)
+----------------------------------------------------
+
+A parameter set was made to carry the measured departure from the law, as
+polynomials in code that vanish at code 0: the centre (osc_dev_c1,
+osc_dev_c2), the gain over the cube-law scale (osc_k1_c1, osc_k1_c2) and
+the curvature (osc_k2_c1, osc_k2_c2). The fit took them from the
+parabolas of codes 8 and 16, so the plant's oscillator met the
+measured curve at every measured code and vctrl. The oscillator model and
+the logic bench's frequency check used them, and the logic kept the exact
+law. The stuck-line case of the logic bench took its reference from
+that check's frequency of the flat pair instead of the bare law, because
+the law no longer put the target on the pair. The parameter sets were
+refitted from the CI run's model bench measurements.
+
+4. Result
+---------
+
+Plant reruns on the CI run's transistor trajectories (loop bench data,
+schematic view, plant in Icarus) gave the figures in the following table.
+
+=====================================  ========  ========  ========
+Figure                                 tt        ss        ff
+=====================================  ========  ========  ========
+model_error_pct, bank law              65.2      44.9      19.2
+model_error_pct, measured departure    26.1      17.4      26.2
+plant settled (ps), bank law           +36.3     +23.4     +11.0
+plant settled (ps), measured departure +12.4     +7.4      −0.8
+transistors settled (ps)               −10.6     −7.4      −0.2
+=====================================  ========  ========  ========
+
+The row still fails at tt and ff. At tt the largest difference is now the
+static offset at the end of the run (plant +11 ps, transistors −13.6 ps at
+220 ns). At ff it lies in the first cycles after the step, where the plant
+runs 3.5 MHz fast and the transistors about 4 MHz slow. The ff figure of the
+bank law passed because the law's error there happened to offset the
+transistors' slow start. As diagnostics only, the plant with the offsets of
+the loop's code and vctrl gave 19.1 (tt), 18.1 (ss) and 26.0 (ff), and
+with the high-gain region of the detector cut to ±45 ps it gave 25.7, 18.1
+and 43.1. Neither change was kept. The first needs kpd runs at more than
+one vctrl in the model bench, and the second made ff worse.
+
+The logic bench (benches/logic.py, Icarus and Verilator, the three
+refitted sets) no longer fails the ss sweep at 248 MHz, which failed before
+with band position −0.351. It fails two other checks at ff, each under both
+simulators, so 4 checks in all (relock_worst_us 0.880, coldstart_worst_us
+64.12, no unknown output). Before the stuck-line stimulus was changed, that
+case failed 5 checks at ff as well, under each simulator. In the trim case the pump code of bank code 8 is 3 against an
+ideal 2.09 and a tolerance of 0.79. The trim model gives codes 2 and 3 for
+this point over the window phases and slips, because the check allows 2 LSB
+of the gain count where the count can move by 3. In the timeout case,
+with the pump held off, the second search locks. There code 10 at
+precharge level 0 and code 11 at level 2 now lie 0.5 and 0.9 MHz from the
+4.000 GHz target, against 4.9 and 6.4 MHz on the bank law, so the phase
+stays inside the lock window long enough to count as lock without any pump
+current. Both are properties of the logic and its bench that the more exact
+plant shows, and neither was changed here.
+
+Not run: the transistor loop, the model bench and the sign-off tool. Every
+figure above comes from the CI run's stored measurements and trajectories,
+apart from the kpd runs named in section 2.
+
+The change was not brought into the design. It moves model_agreement from
+failing at tt and ss to failing at tt and ff, and it makes the logic bench
+fail four checks at ff that pass today, while the largest remaining terms
+(the detector's gain of about 2 near zero, which the detector of the fourth
+attempt removes, and the transistor oscillator's slow start after the
+release) lie outside the oscillator model. It is to be taken up again with
+the detector of the fourth attempt in the loop, with the loop bench's step
+moved past the oscillator's settling or the plant started with it. This is
+the first recorded attempt at the model_agreement row.
+
+With the detector and pump of section 21 in the loop, the loop bench at tt
+(outside CI, schematic) gave model_error_pct 98.3, with the plant settling
+at +68.0 ps and the transistors at −13.4 ps, because the lower detector gain
+makes the plant's removal of the law's 7.9 MHz error slower still. The plant
+with the measured departure of entry 3, rerun on that run's own
+measurements and trajectory, gave 28.7 and settled at +13.4 ps, so a static
+difference of about 27 ps is left, against a fitted charge zero of −0.5 ps
+at code 8 and 0.85 V.

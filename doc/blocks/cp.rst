@@ -1,16 +1,44 @@
+.. ----------------------------------------------------------------------------
+.. cp.rst    charge pump, loop filter and bias
+.. ----------------------------------------------------------------------------
+
 Charge pump, loop filter and bias
 =================================
 
 1 Charge pump (cp)
 ------------------
 
+1.1 Design
+~~~~~~~~~~
+
 The pump steers a cascoded PMOS source and a cascoded NMOS sink between
-vctrl and a dump node. A complementary unity-gain buffer holds the dump node
-at vctrl, so the common nodes of the steering pairs stay put when a pulse
-begins and charge sharing is small. The current is I = I0 + code·Iu with
-I0 = 9·Iu and code = icp[3:0], built from 24 identical units per side (a base
-branch of nine units and binary branches of 1, 2, 4 and 8). A disabled
-branch has its cascode gate railed.
+vctrl and a dump node. A two-stage amplifier in unity gain holds the dump
+node at vctrl, so the common nodes of the steering pairs do not move when a
+pair changes over and charge sharing is small. The current is
+I = I0 + code·Iu with I0 = 9·Iu and code = icp[3:0], built from 24 identical
+units per side (a base branch of nine units and binary branches of 1, 2, 4
+and 8). A disabled branch has its cascode gate railed.
+
+Each switch gate has its own two-stage driver. The small first stages are
+ratioed so that each pair makes before it breaks, which keeps the source and
+sink from being left open for part of an edge, and they present the PFD with
+small loads. The second stages are 0.7 times the size first chosen, because
+a faster gate edge couples more charge into vctrl and raised the gain near
+zero phase at ff. The pump's charge balance is set at these drivers. The
+pull-down that turns the vctrl PMOS switch on is 3.2 um against 2.1 um for
+the others. That switch has its source near vctrl and its body on vdd, so it
+conducts only late in the fall of its gate, and with the narrower pull-down
+equal up and dn pulses left the up side short of charge.
+
+The dump buffer is a folded cascode with an LVT NMOS input pair for the upper
+part of the vctrl range and a PMOS pair for the lower part, both summed into
+a wide-swing NMOS mirror, followed by a PMOS common-source stage with an
+NMOS sink. It is Miller compensated with 2 pF and a 1 kΩ res_high_po in
+series. Four MIM plates on the dump node carry the one-sided pulses of
+acquisition, which the amplifier cannot follow within a reference cycle.
+Every current of the buffer is a multiple of the pump's own unit (vbp, vbn)
+and its cascodes take vbpc and vbnc, so it has no bias of its own and is off
+in power-down with the rest of the pump.
 
 The unit current is a reference voltage over a resistor. An amplifier forces
 vref = 0.484·vdd across rref, eight 3 kΩ res_high_po segments of the same
@@ -30,6 +58,30 @@ left them almost off between 0.9 and 1.1 V at the slow corner at −20 °C.
 pd high clamps ibias, vbp and vbn and switches off the ladder and the
 divider.
 
+1.2 Ports
+~~~~~~~~~
+
+The pump ports are listed below in subcircuit order.
+
+=================  =========  =================================================
+Port               Direction  Description
+=================  =========  =================================================
+up, upb            input      source current into vctrl while up is high
+dn, dnb            input      sink current from vctrl while dn is high
+icp0 to icp3       input      pump code, I = (9 + code)·Iu
+pre                input      precharge vz and vctrl, pump outputs disabled
+presel0, presel1   input      precharge level, 0 to 3
+ibias              input      100 µA from the bias block
+vctrl              output     control node, R and C2 of the filter
+vz                 output     node between R and C1, precharge only
+pd                 input      power-down
+vdd                supply     1.8 V
+vss                supply     ground
+=================  =========  =================================================
+
+1.3 Key sizes
+~~~~~~~~~~~~~
+
 The key sizes are listed below.
 
 =====================  ==============================  =========================
@@ -41,20 +93,67 @@ NMOS source unit       6/0.5                            0.2 V across it at tt
 NMOS cascode unit      6/0.25
 Steering pair, up      PMOS 20/0.15                    feedthrough against drop
 Steering pair, dn      NMOS 5/0.15
-Dump buffer            LVT NMOS pair 8/0.25, PMOS      covers 0.2 to 1.6 V
-                       pair 20/0.15, 60 µA and 56 µA
-                       tails, 1 pF on the dump node
+Switch drivers, up     first stage 2.0/0.5 (P/N),      make before break, gain
+                       second stage 4.2/2.1            near zero at ff
+vctrl switch pull-     NMOS 3.2/0.15                   earlier turn-on of the
+down, up                                               vctrl PMOS switch
+Switch drivers, dn     first stage 0.8/1.0 (P/N),      as above, for NMOS
+                       second stage 2.1/1.05
+Buffer input pairs     LVT NMOS 8/0.5, PMOS 16/0.5,    covers 0.4 to 1.3 V
+                       one unit tail each
+Buffer output stage    PMOS 24/0.25, NMOS sink of      drives the dump plates
+                       three units
+Buffer compensation    MIM 31.6 × 31.6 (2 pF),         phase margin at tt
+                       res_high_po 1.41/4 (1 kΩ)
+Dump capacitor         4 × MIM 22.2 × 22.2 (4 pF)      one-sided pulses
 rref                   8 × res_high_po 1.41/11.8       24 kΩ, same segment as R
 Level switches, vz     LVT NMOS 40/0.15 (120 on the    5 mV in 150 ns at every
                        top level), PMOS 80/0.15        corner run
 =====================  ==============================  =========================
 
-The pump contains 164 MOS instances (254 counting multipliers), 15
-res_high_po and 3 cap_mim_m3_1 instances. The inputs load the PFD with about
-13 fF on up and upb and 5 fF on dn and dnb (ac at 100 MHz, tt, schematic).
+The pump contains 186 MOS instances (278 counting multipliers), 16
+res_high_po and 4 cap_mim_m3_1 instances. Each input of the pump is the gate
+of one first-stage driver, 2.5 µm of gate on up and upb and 1.8 µm on dn and
+dnb. The buffer adds about 92 µm² of gate and 1000 µm² of MIM capacitor,
+about 1400 µm² in all with wiring (an estimate, not drawn).
+
+1.4 Results
+~~~~~~~~~~~
+
+The buffer figures come from buffer decks, copies of the pump alone at code 6
+with an ideal 100 µA ibias and up and dn low, so both switch pairs are
+steered to the dump node (schematic, operating point and transient, not kept
+in the repository). The switching rows are the mean over the last eight
+cycles of offset bench copies (benches/blocks/pump_offset.sp at 250 MHz with
+a 10 ps time step, schematic) at three fb delays, with the withdrawn detector
+of commit 75d362b in front of a pump that had this buffer. The following
+table gives vdump − vctrl in mV.
+
+=====================  ===========  ===========  ===========
+Run                    0.4 V        0.85 V       1.3 V
+=====================  ===========  ===========  ===========
+Operating point, tt    +0.24        +0.13        +0.13
+Operating point, ss    +0.36        +0.21        +0.24
+Operating point, ff    +0.30        +0.14        +0.13
+Switching, tt          +0.14/+0.33  +0.04/+0.16  +0.09/+0.14
+Switching, ss          −0.45/+0.52  +0.13/+0.26  −0.22/+0.31
+=====================  ===========  ===========  ===========
+
+In the buffer decks a 20 mV step of vctrl overshoots by 1.0 to 2.3 mV at tt,
+ss and ff and by up to 3.0 mV at the fast crossing, and settles within 2 mV in
+13 to 36 ns. A 100 µA, 400 ps pulse into the dump node (40 fC) moves it by
+7 to 10 mV, with under 1.9 mV left 40 ns later. The loop gain at tt is 76 to
+85 dB with a crossover of 16 to 22 MHz and a phase margin of 59 to 66
+degrees. The ac analysis at ss and ff gave no usable answer, so stability
+there rests on the step responses, which ring no more than at tt. The buffer
+draws 104 to 117 µA at tt, 84 to 94 µA at ss and 132 to 147 µA at ff over
+vctrl 0.4 to 1.3 V.
 
 The DC figures below come from the cp_currents and cp_codes benches
-(schematic, ibias an ideal 100 µA). Mismatch is (Iup − Idn) over their mean.
+(schematic, ibias an ideal 100 µA) run on the first-loop pump. Its sources,
+sinks, mirrors and reference are those of the present pump, but the benches
+were not rerun with the present drivers and buffer. Mismatch is
+(Iup − Idn) over their mean.
 
 ==============================  ===========  ===========  ===========
 Figure                          tt           ss           ff
@@ -66,12 +165,13 @@ Mismatch 0.4 to 1.3 V, code 0   +0.5/−0.6 %  +0.5/−0.6 %  +0.5/−1.2 %
 Mismatch 0.4 to 1.3 V, code 6   +0.5/−0.6 %  +0.6/−0.8 %  +0.5/−1.2 %
 Mismatch 0.4 to 1.3 V, code 15  +0.6/−0.6 %  +0.8/−1.1 %  +0.5/−1.1 %
 Code step (% of current)        4.3 to 11.1  4.3 to 11.1  4.3 to 11.1
-Supply current in pd (nA)       4.4          37           4.2
 ==============================  ===========  ===========  ===========
 
 Outside 0.4 to 1.3 V the sink or source leaves saturation. At code 15 and tt,
 Idn is 395.5 µA at 0.2 V and Iup is 378.6 µA at 1.6 V. At ss Iup falls to
-207 µA at 1.6 V, and at ff it stays at 525.8 µA.
+207 µA at 1.6 V, and at ff it stays at 525.8 µA. The supply current in
+power-down was 4.4 nA at tt, 37 nA at ss and 4.2 nA at ff with the first-loop
+pump and has not been measured with the present one.
 
 With the filter resistor measured by lpf_values, Icp·R at code 6 is 3.30 V at
 tt, 3.14 V at ss and 3.45 V at ff, which is the ±5 % of the supply.
@@ -79,22 +179,29 @@ tt, 3.14 V at ss and 3.45 V at ff, which is the ±5 % of the supply.
 The switching bench (cp_switching) drives up and dn with equal 150 ps pulses
 at 250 MHz through 50 Ω with 40 ps edges, code 6, into lpf plus 0.6 pF for the
 varactor, after a precharge to level 2. Net charge and ripple are taken over
-the last 20 reference cycles of 400 ns.
+the last 20 reference cycles of 400 ns. It was run with the present pump at
+tt only (schematic), where it gave the figures below.
 
-==============================  ===========  ===========  ===========
-Figure                          tt           ss           ff
-==============================  ===========  ===========  ===========
-Net charge per cycle (fC)       −1.43        −0.86        −2.25
-vctrl ripple, one cycle (mV)    2.26         1.83         3.09
-Supply current in lock (µA)     663          573          789
-==============================  ===========  ===========  ===========
+==============================  ===========
+Figure                          tt
+==============================  ===========
+Net charge per cycle (fC)       +2.35
+vctrl ripple, one cycle (mV)    3.79
+Supply current in lock (µA)     701
+Supply current in precharge     1.89
+(mA)
+==============================  ===========
 
-In closed loop the net charge becomes a static phase offset of about 5 ps at
-tt (1.43 fC over 275 µA).
+The net charge is 2.9 fC more positive than with the pull-down at 2.1 µm
+(−0.56 fC on the same bench at tt), which is the intended effect of the wider
+pull-down, and the ripple is 0.5 mV larger (3.31 mV before). With the PFD in front of the
+pump, the charge zero of the pair comes from benches/pfd.sp and the offset
+bench and is given in "PFD and reference buffer", section 4.
 
 The precharge bench (cp_precharge) starts vctrl and vz at 0 V with lpf and
 0.6 pF, raises pre and reads both nodes 150 ns later against their final
-value.
+value. The figures below come from the first-loop pump and were not rerun
+with the present drivers and buffer.
 
 ====================  ========  ========  ========
 Figure                tt        ss        ff
@@ -109,6 +216,23 @@ Supply current (mA)   1.87      1.55      2.30
 
 The levels scale with vdd. At the crossings (ss at −20 °C and 1.71 V, ff at
 105 °C and 1.71 V) the worst error was 2.35 mV and 0.004 mV.
+
+1.5 Known issues and history
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+cp_switching was run only at tt, and cp_currents, cp_codes and cp_precharge
+were not rerun with the present drivers and buffer. The whole transistor loop
+with this pump is run in CI, and its results are not in this note. No
+mismatch run has been made.
+
+The pump's earlier forms are recorded in "swathclock design failures". The
+make-before-break drivers and four dump plates came with the revision of
+section 11 ("Detector and pump balance"), and the complementary followers
+that then held the dump node were found 52 to −36 mV off vctrl over 0.4 to
+1.3 V (section 17, "Detector gain, second attempt"). The two-stage buffer
+and the drivers at 0.7 times are described in section 18 ("Detector and
+pump, third attempt"), and the wider pull-down of the vctrl switch in
+section 21 ("Detector and pump, fourth attempt").
 
 2 Loop filter (lpf)
 -------------------

@@ -136,13 +136,13 @@ column comes from the run of ``make params`` behind ``model/params/*.txt``
 =====================  ========  =========  =========  =========
 parameter              unit      tt         ss         ff
 =====================  ========  =========  =========  =========
-osc_f0_hz              GHz       4.4077     4.2121     4.5972
+osc_f0_hz              GHz       4.4078     4.2121     4.5972
 osc_ratio                        0.03335    0.03555    0.03049
 osc_k1_hz_per_v        MHz/V     148.4      132.5      160.2
 osc_k2_hz_per_v2       MHz/V²    −1.3       −15.3      13.2
 osc_tc_ppm_per_c       ppm/°C    −66.5      −33.6      −129.8
-osc_start_hz           MHz       −15.0      3.3        −62.5
-osc_start_tau_s        ns        12.5       67.2       19.2
+osc_start_hz           MHz       −17.1      3.3        −62.5
+osc_start_tau_s        ns        13.1       67.2       19.2
 osc_start_delay_s      ns        46.9       73.7       28.5
 var_c_lo_f             pF        1.031      1.052      1.024
 var_c_mid_f            pF        0.696      0.695      0.711
@@ -159,10 +159,10 @@ pre_frac1                        0.4169     0.4186     0.4144
 pre_frac2                        0.5282     0.5284     0.5271
 pre_frac3                        0.6395     0.6383     0.6398
 pre_tau_s              ns        14.5       19.6       11.0
-pfd_gain                         1.063      1.026      1.099
-pfd_offset_s           ps        9.5        22.3       10.5
-pfd_reset_s            ps        193        282        145
-ld_window_s            ps        81         174        72
+pfd_gain                         1.030      1.006      1.052
+pfd_offset_s           ps        −0.5       13.4       6.2
+pfd_reset_s            ps        187        264        146
+ld_window_s            ps        82         95         73
 div_delay_s            ps        455        598        342
 ref_delay_s            ps        85         107        70
 bias_start_s           ns        26.3       35.9       19.2
@@ -176,42 +176,35 @@ scaled from code 0 puts the gain of code 16 4.6 % (ss) to 6.5 % (ff)
 under its measured value, and the parameter file's curve misses measured
 points by up to 11 MHz, mostly through the law's error at code 8.
 
-The loop figures with TRIM_P = 891000 are given in the following table. Each
-column is computed by ``model/fit.py``, as the bench computes it, from the
-``measurements.json`` of the run named above. The ``make params`` runs wrote
-their parameter files and did not print figures themselves. At tt the bench
-reached its time limit, then 40 minutes, in the logic cases while the
-machine was heavily shared (the limit is now 75 minutes). At ss and ff the
-logic run was stopped once the parameter file was written, so that
-the set of three was finished in time. The last two rows show the trim from
-frequency alone that the first transistor loop used (275 µA at 4.0 GHz,
-scaled by the cube of frequency) on the same measurements.
+The loop figures with TRIM_P = 891000 are given in the following table.
+Each column is printed by the model bench in the run of ``make params``
+behind ``model/params/*.txt`` (signoff sim, schematic view, the detector and
+pump of the fourth attempt with the lock-window mend, swathclock design
+failures, sections 21 and 22). With the first-loop detector, whose gain
+near zero was about 2, the same bench gave 7.4 to 12.2 MHz and up to
+3.9 dB (CI run of commit b298dbb).
 
 ===========================================  ===============  ===============  ===============
 figure                                       tt               ss               ff
 ===========================================  ===============  ===============  ===============
-least bandwidth (MHz), code and point        4.409, 10, −0.4  4.138, 16, +0.4  4.223, 13, −0.4
-greatest bandwidth (MHz), code and point     5.561, 16, +0.4  5.165, 13, −0.4  5.930, 13, +0.4
-greatest peaking (dB), code and point        1.069, 9, −0.4   1.476, 13, −0.4  1.230, 13, −0.4
-trim from frequency alone, bandwidth (MHz)   5.423 to 6.298   4.843 to 5.553   5.356 to 6.999
-trim from frequency alone, peaking (dB)      1.227            1.725            1.102
+least bandwidth (MHz), code and point        4.281, 10, −0.4  4.060, 16, +0.4  4.039, 13, −0.4
+greatest bandwidth (MHz), code and point     5.396, 16, +0.4  5.087, 13, −0.4  5.668, 13, +0.4
+greatest peaking (dB), code and point        1.047, 9, −0.4   1.431, 13, −0.4  1.260, 13, −0.4
+relock (us)                                  0.917            0.960            0.904
 ===========================================  ===============  ===============  ===============
 
 With the gain-count trim every code and point stays inside 4 to 6 MHz and
-under 1.5 dB at all three corners, with 3 % to spare at the low end at ss,
-1 % at the high end at ff and 0.02 dB on the peaking at ss. The trim from
-frequency alone leaves 13 points at tt, 17 at ss and 31 at ff outside the
-rows.
+under 1.5 dB at all three corners, with 1 % to spare at the low end at ss
+and ff, 6 % at the high end at ff and 0.07 dB on the peaking at ss.
 
 After the fit the bench runs the corner-dependent cases of the logic bench
 (``+case=corner``: the reference sweep, chained changes, a reference change,
 the drift case and every divider start phase) in Icarus around the model on its own ``params.txt``, and
 prints ``relock_us`` and ``coldstart_us`` (worst over the cases that measured
 them) and ``logic_failures``. A case that never locks prints no time, so the
-relock row then has no value and fails. On the logic of this revision no
-case locked: one run of the four cases on the parameter set of an earlier
-ss run took 640 s and reported 69 failed checks (49 in the sweep), with no
-relock or cold-start time.
+relock row then has no value and fails. In the runs of the table every case
+locked and no check failed at any corner, and the cold start took 86.4, 86.4
+and 89.0 us at tt, ss and ff.
 
 6 Trim budget
 -------------
@@ -230,14 +223,15 @@ rounding                      ±2 % (code 15) to ±5.5 % (code 0) of the DAC ste
 Kvco over ±0.4 band           at code 16, −0.4 and +0.4 band against the centre: −3 %
                               and +3 % at tt, +7 % and −7 % at ss, −10 % and +9 % at ff,
                               because the C-V curve bends opposite ways at ss and ff
-Kpd                           1.03 to 1.10 across the corners
+Kpd                           1.006 to 1.052 across the corners
 clamp at DAC code 0           at ff bank codes 0 to 1 ask for codes below 0
                               (down to −0.55), so they run hot
 C2                            the varactor adds 1.05 pF at vctrl 0.5 V at ss (C2 2.5 pF,
-                              6 % of C1), which sets the 1.48 dB peak of code 13 at −0.4
+                              6 % of C1), which sets the 1.43 dB peak of code 13 at −0.4
 ============================  ===========================================================
 
-The rows leave almost no room for TRIM_P. Below 891000 the least bandwidth
+The rows leave almost no room for TRIM_P. On the sets of the withdrawn
+detector (Kpd 1.03 to 1.10), below 891000 the least bandwidth
 at ss drops to 4.0005 MHz, on the row's edge (code 1 at +0.4 band gets DAC
 code 2), from 892000 the greatest at ff reaches 6.004 MHz (code 15 at
 +0.4 band gets DAC code 6), and ss peaking reaches 1.5 dB near 900000. A

@@ -349,21 +349,21 @@ output bits of swathclock_logic that are x or z during reset, after its
 release and through a read of every register.
 
 The whole bench ran outside signoff on the committed parameter sets (model
-bench fits on the detector in use), with the refit from the pair recounted
-at W = 1024 and PRESEL_CENTRE_Q8 = 427, three simulator processes at once.
-Icarus 13 and Verilator 5.046 printed the same figures for every case, no
-check failed, and the reset test found no unknown output. The figures are
+bench fits on the detector and pump in use), with the refit from the pair
+recounted at W = 1024 and PRESEL_CENTRE_Q8 = 427, four simulator processes at
+once. Icarus 13 and Verilator 5.046 printed the same figures for every case,
+no check failed, and the reset test found no unknown output. The figures are
 given below.
 
 ==========  ======  ======  ======  ==========================================
 Case        tt      ss      ff      Figure (tt, ss, ff)
 ==========  ======  ======  ======  ==========================================
-sweep       0       0       0       coldstart_us 86.25, 86.25, 88.85
-trim        0       0       0       coldstart_us 94.16, 102.98, 88.84
-phases      0       0       0       relock_us 0.552, 0.584, 0.520
-drift       0       0       0       relock_us 0.568, 0.552, 0.808
-refchange   0       0       0       relock_us 0.720, 0.784, 0.704
-chain       0       0       0       relock_us 0.696, 0.566, 0.549
+sweep       0       0       0       coldstart_us 86.37, 86.32, 89.04
+trim        0       0       0       coldstart_us 94.41, 103.12, 88.82
+phases      0       0       0       relock_us 0.536, 0.856, 0.520
+drift       0       0       0       relock_us 0.632, 0.632, 0.952
+refchange   0       0       0       relock_us 0.752, 0.960, 0.736
+chain       0       0       0       relock_us 0.885, 0.664, 0.631
 timeout     0       0       0
 clock       0       0       0
 stuck       0       0       0
@@ -372,9 +372,12 @@ dead        0       0       0
 ==========  ======  ======  ======  ==========================================
 
 The recount adds two windows of 1024 cycles and their settling, about 33 us,
-to every cold start. The timeout case failed 7 checks on an earlier ss set,
-because a loop with its pump stuck off slipped through the lock window
-slowly enough to qualify lock (design failures, Logic, note 5). It passes on
-these sets, but the lock detection is unchanged, so a slower slip could
-still qualify lock. The bench took 2422 s of CPU and 811 s of wall time on a
-machine shared with other runs.
+to every cold start. With the detector's gain near 1 in place of about 2 the
+loop pulls in more slowly, and the worst relock rose from 0.808 us (ff,
+first-loop detector) to 0.960 us (ss, refchange), 4 % under the limit. The
+timeout case failed 7 checks on an earlier ss set, because a loop with its
+pump stuck off slipped through the lock window slowly enough to qualify
+lock (design failures, Logic, note 5). It passes on these sets, but the
+lock detection is unchanged, so a slower slip could still qualify lock.
+The bench took 2509 s of CPU and 631 s of wall time on a machine shared
+with other runs.

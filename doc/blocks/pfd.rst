@@ -1,3 +1,7 @@
+.. ----------------------------------------------------------------------------
+.. pfd.rst    phase-frequency detector and reference buffer
+.. ----------------------------------------------------------------------------
+
 PFD and reference buffer
 ========================
 
@@ -7,32 +11,55 @@ PFD and reference buffer
 The phase-frequency detector (circuits/pfd.sp) is a pair of true
 single-phase flip-flops with a shared reset. Each flip-flop has a precharged
 node x (armed while its input is low) and an evaluation node y that falls on
-the rising input edge. A NOR of yu and yd, followed by two inverters, drives
-the reset net, so both outputs stay high together for 108 to 193 ps over the
-corners and the pump switches always turn fully on near zero phase error.
-Power-down is built into the flip-flops: pd holds x low and blocks its
-precharge, so up and dn stay low and upb and dnb stay high with no activity.
+the rising input edge. Power-down is built into the flip-flops. pd holds x
+low and blocks its precharge, so up and dn stay low and upb and dnb stay high
+with no activity.
 
-Each output pair is made from the y node by a three-inverter chain (up, dn)
-and by an inverter, a transmission gate and an inverter (upb, dnb). The gate
-stands in for the missing inverter, so the complementary edges cross within
-8 to 21 ps.
+The two sides are alike except for the evaluate stack of the dn flip-flop,
+which is 1.35 um wide against 1.0 um on the up side. fb comes from
+div2_tspc with an edge about twice as slow as ref from refclk (52 against
+22 ps from 20 to 80 % at ff), and with equal stacks yd fell 13.0 ps after yu
+at ff and 16.5 ps at tt, which made up wider than dn by about as much. These
+skews come from copies of benches/pfd.sp with added edge measures
+(schematic). The pump balances its own charge at its switch drivers, so the
+detector is only asked to deliver equal pulses.
 
-The lock window is judged in every reference cycle. An OAI22 of yu, td1, yd
-and tu1 gives a signal w0 that is high while exactly one flip-flop is active.
-Because yu and yd rise at the end of a reset before tu1 and td1 fall, the
-reset leaves no pulse on w0. A dirty cycle sets a sticky latch when w0 and a
-copy delayed by two inverters are high together, which happens for phase
-errors above about 100 ps at tt. The width test sits in the set stack of the
-latch itself.
+Each y node drives an inverter (t1), which feeds an inverter (t2) towards the
+true output and a transmission gate (t3) towards the complement. The true
+output is a NOR of t2 and the reset tap ra, and the complement a NAND of t3
+and the tap rb. An output therefore rises through its own chain and falls
+when the taps arrive, so both outputs of a side fall on the same edge
+whatever state their chains are in. The transmission gate stands in for one
+inverter delay, so the complementary edges cross close together.
 
-Two set-dominant latches share the window. ldclr selects them: while ldclr is
+The reset starts from r1, a NAND of wu and wd, the inverted y nodes of the
+window logic. Its pull-down is two half stacks with the inputs swapped, so
+its delay does not depend on which side arrives last, and it puts no Miller
+load on the y nodes. An inverter makes rst. Two stages after rst the taps ra
+(inverter pair) and rb (transmission gate and inverter) end both outputs, and
+the flip-flops are reset through two more inverters (rsx), so the reset comes
+back through the chains four stages after the outputs have fallen. The first
+stage after rst and the first flip-flop reset stage have 0.21 um channels.
+They stretch the overlap pulse by about 10 ps at ff, where shorter pulses
+ended before the pump switches had settled and raised the gain near zero.
+
+The lock window is judged in every reference cycle. An OAI22 of yu, wd, yd
+and wu gives a signal w0 that is high while exactly one flip-flop is active.
+Because yu and yd rise at the end of a reset before wu and wd fall, the reset
+leaves no pulse on w0. w0 drives only a two-inverter buffer (wb), because
+with the latches and the delay on it its edges took about 100 ps at ss and
+its slope, not the delay, set the window. A dirty cycle sets a sticky latch
+when wb and a copy delayed by two inverters (wd2) are high together. The
+width test sits in the set stack of the latch itself. The PMOS of the OAI22
+gated by wu on the yd branch (xm76) is weaker than the others, so the window
+opens later for ref late and the two signs have nearly equal thresholds.
+
+Two set-dominant latches share the window. ldclr selects them. While ldclr is
 low latch A records and latch B is presented on ld, and while it is high the
 roles swap. The ldclr edge on which a latch starts recording also clears it,
-through a NAND of ldclr and a copy delayed by three long-channel inverters,
-which makes a clear pulse of about 170 ps at tt. Each latch therefore records
-exactly one logic cycle and is read during the next. A dirty cycle that
-coincides with the clear still sets the latch.
+through a NAND of ldclr and a copy delayed by three long-channel inverters.
+Each latch therefore records exactly one logic cycle and is read during the
+next. A dirty cycle that coincides with the clear still sets the latch.
 
 The reference buffer (circuits/refclk.sp) is two inverters with no
 power-down. The first is ratioed for a trip point near half the supply, which
@@ -48,9 +75,9 @@ The PFD ports are listed below in subcircuit order.
 Port     Direction  Description
 =======  =========  ==========================================================
 ref      input      buffered reference from refclk, rising edge active
-fb       input      divided feedback clock, rising edge active
+fb       input      divided feedback clock from div2_tspc, rising edge active
 up       output     high while the pump sources current into vctrl
-upb      output     complement of up for the differential switch
+upb      output     complement of up
 dn       output     high while the pump sinks current from vctrl
 dnb      output     complement of dn
 ld       output     dirty flag of the previous logic cycle (high = dirty)
@@ -74,112 +101,207 @@ vss      supply     ground
 3 Key sizes
 -----------
 
-The sizes that set the timing are given below. Every channel is 0.15 um
-unless stated.
+The sizes that set the timing are given in the following table. Widths are
+NMOS/PMOS in um, and every channel is 0.15 um unless stated.
 
-==========================  ===================================  ==============
-Part                        Size (W in um)                       Sets
-==========================  ===================================  ==============
-flip-flop y pull-up         2.5 PMOS                             reset recovery
-reset NOR                   3.5 PMOS in series, 0.42 NMOS        overlap pulse
-reset inverters             0.84/1.68, then 2.0/4.0              overlap pulse
-output inverters            2.0/4.0                              edges into 20 fF
-window OAI22                0.42 NMOS, 1.68 PMOS                 window, gain
-window delay                two inverters 0.42/0.84              dirty threshold
-clear delay                 three inverters 0.42/0.84, L = 0.3   clear pulse
-refclk input inverter       1.0/2.6                              trip point
-refclk driver               3.0/8.0                              edges into 25 fF
-==========================  ===================================  ==============
+============================  ====================================  ======================
+Part                          Size                                  Sets
+============================  ====================================  ======================
+flip-flop y pull-up           2.5 PMOS                              reset recovery
+up evaluate stack             1.0 NMOS in series                    yu fall
+dn evaluate stack             1.35 NMOS in series                   yd fall with slow fb
+first chain inverter t1       1.5/3.0                               output rise
+output NOR (up, dn)           2.0 NMOS, 8.0 PMOS in series          edges into cp
+output NAND (upb, dnb)        4.0 NMOS in series, 4.0 PMOS          edges into cp
+reset NAND r1                 1.0 NMOS half stacks, 1.0 PMOS        reset delay
+reset taps rd1, rdt           0.42/0.70 inverter, 0.70 gate,        pulse width
+                              L = 0.21
+flip-flop reset stage rsx1    0.42/0.70, L = 0.21                   reset after the taps
+tap drivers ra, rb            3.0/6.0                               output fall
+window OAI22                  0.42 NMOS, 1.68 PMOS                  window
+OAI22 PMOS xm76               1.12, L = 0.22                        window symmetry
+window buffer wb1, wb         0.42/0.84, 0.84/1.68                  w0 edge
+window delay                  two inverters 0.84/1.68               dirty threshold
+latch set stacks              1.26 NMOS in series                   overlap to flip
+clear delay                   three inverters 0.42/0.84, L = 0.3    clear pulse
+refclk input inverter         1.0/2.6                               trip point
+refclk driver                 3.0/8.0                               edges into 25 fF
+============================  ====================================  ======================
 
-The PFD has 108 transistors and the reference buffer 4.
+The PFD has 136 transistors and the reference buffer 4.
 
 4 Results
 ---------
 
-The figures below come from schematic runs of the benches in benches/blocks
-at the tt, ss and ff headers. The pfd_transfer and pfd_lock rows were rerun
-after the dn and dnb drivers were made 1.75 times wider (7/3.5 um), and the
-other rows come from the cell before that change. Each output of the PFD carries 10 fF of pump
-gate and a 10 fF wire estimate, ld carries 5 fF, and ref and fb come from
-sources with 50 ohm and 40 ps edges at 250 MHz.
+4.1 Transfer
+~~~~~~~~~~~~
 
-================================================  =============  =========  =========  =========
-Figure                                            Bench          tt         ss         ff
-================================================  =============  =========  =========  =========
-overlap pulse at zero phase, up (ps)              pfd_transfer   143.1      193.1      108.5
-overlap pulse at zero phase, dn (ps)              pfd_transfer   121.5      161.8      86.7
-lagging pulse, dn lagging by 1 ns (ps)            pfd_transfer   73.9       105.3      no value
-lagging pulse, up lagging by 1 ns (ps)            pfd_transfer   140.6      187.5      105.1
-width difference at 0 ps error (ps)               pfd_transfer   20.1       29.8       20.7
-width difference at 50 ps error (ps)              pfd_transfer   96.5       104.8      114.5
-width difference at -50 ps error (ps)             pfd_transfer   -56.1      -49.7      -56.4
-width difference at 2 ns error (ps)               pfd_transfer   2083       2104       2087
-up and dn rising skew (ps)                        pfd_transfer   22.3       27.5       20.4
-ref to up delay (ps)                              pfd_transfer   220        287        175
-supply current at 250 MHz, zero phase (uA)        pfd_transfer   103.1      101.4      106.4
-up duty, fb at 240 MHz (%)                        pfd_freq       42.0       42.2       44.8
-dn duty, fb at 240 MHz (%)                        pfd_freq       3.3        4.5        2.2
-dn duty, fb at 260 MHz (%)                        pfd_freq       42.9       40.8       45.5
-ld peak at 0 and 50 ps, either sign (V)           pfd_lock       0.002      0.095      0.002
-ld minimum at 200 ps, either sign (V)             pfd_lock       1.57       1.54       1.50
-ld in the window read after one dirty window (V)  pfd_lock       1.80       1.71       1.89
-ld after latch A, then B, were cleared (V)        pfd_lock       0.000      0.000      0.000
-up and dn peak with pd high (uV)                  pfd_pd         6.4        9.7        5.0
-supply current with pd high (uA)                  pfd_pd         0.17       0.22       0.16
-refclk duty cycle, 244 and 256 MHz (%)            refclk_buffer  50.18      50.07      50.25
-refclk delay (ps)                                 refclk_buffer  98         122        80
-refclk rise and fall, 10 to 90 % (ps)             refclk_buffer  57, 50     71, 66     47, 41
-refclk supply current, 244 to 256 MHz (uA)        refclk_buffer  22.6-23.7  22.0-23.1  23.3-24.4
-================================================  =============  =========  =========  =========
+The transfer figures come from benches/pfd.sp, the sign-off bench for the
+detector rows (detector_*), run with signoff sim on the schematic view, one
+run per corner. ref comes from refclk, fed from 50 ohm with 100 ps edges, and
+fb from a div2_tspc clocked through 50 ohm and two inverters, each loaded by
+its next divider stage. The pfd drives the cp at code 8, fed by the bias
+cell, with vctrl and vz held at 0.85 V. Each of twelve reference cycles has
+its own fb phase (three at zero, then -20, -10, 0, 10, 20, 100, -100, 400
+and -400 ps), after a short run that aligns fb with ref at that corner.
+Widths are taken where up and dn cross 90 % of vdd in the zero-phase cycles.
+The gain near zero is the least-squares slope of the charge per cycle over
+-20 to 20 ps, the linear slope is the mean of the chords from 100 to 400 ps
+on either side, and Kpd is their ratio. The charge zero (fb late positive) is
+the static phase offset of the detector and pump at this vctrl.
 
-The transfer characteristic is monotonic from -2 ns to +2 ns with no dead
-zone at any corner. Its slope is about 1.5 within 50 ps of zero and 1.0
-beyond about 200 ps. The dirty threshold lay between 90 and 125 ps at tt,
-125 and 175 ps at ss, and 75 and 90 ps at ff in probe runs made before the
-driver change, which were not repeated.
+The following table gives the figures at each corner and at the two
+crossings. The slow crossing column comes from the ss run and the fast
+crossing column from the ff run.
+
+================================  ========  ========  ========  =============  =============
+Figure                            tt        ss        ff        ss, -20 C,     ff, 105 C,
+                                                                1.71 V         1.71 V
+================================  ========  ========  ========  =============  =============
+Shortest full-swing pulse (ps)    128.5     180.3     93.8      166.2          121.5
+Longest full-swing pulse (ps)     132.1     190.5     94.8      167.9          125.2
+Slope near zero (uA)              321.9     255.1     397.6     280.4          333.3
+Linear slope (uA)                 313.3     253.3     387.0     267.6          331.0
+Kpd                               1.0275    1.0070    1.0274    1.0477         1.0068
+Charge zero (ps)                  -0.21     +13.06    +5.35     -41.47         +10.85
+================================  ========  ========  ========  =============  =============
+
+Every detector row is met at tt, ss and ff and at both crossings, against 80
+to 200 ps for the pulses and 0.95 to 1.05 for Kpd.
+
+4.2 Charge zero over vctrl
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The charge zero at other control voltages comes from copies of
+benches/blocks/pump_offset.sp (schematic, pump at code 6, ibias an ideal
+100 uA, vctrl and vz held) with a 10 ps time step in place of the deck's
+2 ps. Each copy gives the net charge per reference cycle at three fb delays,
+and the zero is interpolated between the two that bracket it. These runs
+were made on the detector before the lock window change of section 4.3,
+which leaves the pulse path and the pump as they were and moved the charge
+zero of the transfer bench by under 0.2 ps.
+
+The following table gives the charge zero in ps (fb late positive).
+
+======  =======  =======  =======
+Corner  0.4 V    0.85 V   1.3 V
+======  =======  =======  =======
+tt      +0.5     +0.9     -2.8
+ss      +11.9    +13.9    +5.7
+ff      not run  +6.4     not run
+======  =======  =======  =======
+
+The offset bench was not run at ff at 0.4 and 1.3 V or at either crossing.
+
+4.3 Lock window
+~~~~~~~~~~~~~~~
+
+The lock window figures come from benches/blocks/pfd_lock.sp (schematic, ref
+and fb from sources with 50 ohm and equal 40 ps edges, 20 fF on each output,
+ldclr toggled every 16 ns), run on the tt, ss and ff headers that signoff sim
+writes and on the two crossings, with phases of 0, 20, 60, 100, 140, 180 and
+200 ps of either sign in place of the bench's own 0, 50 and 200 ps. The
+thresholds come from window probes, copies of the same bench that hold ldclr
+low, start latch A clean, run 10 ns and step the phase by 5 to 40 ps. The
+probes are not kept in the repository.
+
+The following table gives the last clean and the first dirty phase in ps.
+
+======  ==================  ==================
+Corner  fb late             ref late
+======  ==================  ==================
+tt      100-105             95-100
+ss      130-135             115-120
+ff      70-80               75-80
+======  ==================  ==================
+
+The lock bench agrees. At ss and at the slow crossing it reads clean at every
+phase up to 100 ps of either sign and dirty from 140 ps. At tt it reads clean
+up to +100 ps and dirty from -100 ps, and at ff it reads clean up to 60 ps
+and dirty from 100 ps of either sign. At the fast crossing -100 ps reads
+dirty and +100 ps reads dirty in some windows only (ld from -0.01 to
+1.75 V). The following table gives the levels of ld on the same runs.
+
+=====================================  ======  ======  ======  =============  =============
+Figure                                 tt      ss      ff      ss, -20 C,     ff, 105 C,
+                                                               1.71 V         1.71 V
+=====================================  ======  ======  ======  =============  =============
+ld peak in clean windows (V)           0.002   0.153   0.002   0.135          0.002
+ld minimum in dirty windows (V)        1.54    1.49    1.44    1.66           1.30
+ld in the window read (V)              1.80    1.71    1.89    1.71           1.71
+=====================================  ======  ======  ======  =============  =============
+
+Both clears leave ld under 0.2 mV at every corner and crossing. The clean
+peak of 0.15 V at ss and 0.13 V at the slow crossing sits at the start of the
+measured span (36.0 ns), at the end of the clear of the dirty power-up state
+at 35.5 ns, and ld is near 0 V for the rest of the span.
+
+4.4 Reference buffer
+~~~~~~~~~~~~~~~~~~~~
+
+The reference buffer figures below come from benches/blocks/refclk_buffer.sp
+(schematic) for the refclk cell, which is unchanged.
+
+================================================  =========  =========  =========
+Figure                                            tt         ss         ff
+================================================  =========  =========  =========
+refclk duty cycle, 244 and 256 MHz (%)            50.18      50.07      50.25
+refclk delay (ps)                                 98         122        80
+refclk rise and fall, 10 to 90 % (ps)             57, 50     71, 66     47, 41
+refclk supply current, 244 to 256 MHz (uA)        22.6-23.7  22.0-23.1  23.3-24.4
+================================================  =========  =========  =========
+
+4.5 Not run
+~~~~~~~~~~~
+
+pfd_freq and pfd_pd were not rerun with this cell, so its supply current,
+its behaviour with fb off frequency and its power-down leakage are not
+recorded here. pfd_transfer (ideal input pulses and fixed loads) is
+superseded by benches/pfd.sp. The whole transistor loop with this detector
+and pump is run in CI, and its results are not in this note. The model bench
+was not rerun, so the fitted gain, offset and ld_window_s are not known for
+this cell. No mismatch run has been made.
 
 5 Known issues
 --------------
 
-The dn and dnb drivers are 1.75 times wider than up and upb, so that the
-pump's net charge is zero within 7 ps of zero phase error with the real pump
-loads (benches/blocks/pump_offset.sp at tt, ss and ff). With the equal 20 fF
-loads of pfd_transfer this shows as a 20 to 30 ps wider up pulse at zero
-phase, and the lagging dn pulse falls to 74 ps at tt. At ff the measure of
-the lagging dn pulse found no pulse above mid-supply, so it gave no value.
-The lagging pulse is shorter when dn lags than when up lags, because yd
-drives the PMOS next to the NOR output. The dead-zone target of 100 ps for a
-lagging pulse is therefore missed on the dn side, and the transfer is still
-monotonic through zero at every corner.
+The charge zero is late at ss, by +13.06 ps on the transfer bench and by
++6 to +14 ps over vctrl 0.4 to 1.3 V on the offset bench, against under 3 ps
+at tt. At the slow crossing the transfer bench puts it at -41.47 ps. The
+cold, low-supply settings give a negative zero at every process (-30.3 ps at
+tt and -18.1 ps at ff, -20 C, 1.71 V, from the same sign-off runs, which no
+row asks for), so the shift follows the cold, low-supply setting rather than
+the process. Whether these offsets keep the lock rows will be known only
+from the whole transistor loop.
 
-The gain near zero phase is above the ideal at every corner, because the
-NOR resets sooner when one input has long been low than when both fall
-together. The loop model should take the slope at zero from pfd_transfer
-rather than assume unity.
+Kpd at the slow crossing is 1.0477 against a limit of 1.05, so 0.002 of
+margin is left. The two highest gains of those runs both come from the
+cold, low-supply setting (1.0477 at ss and 1.0461 at ff).
 
-When both latches are dirty, ld dips to about 1.5 V at each ldclr edge
-while the select changes. ld is sampled a full logic cycle later, so the
-dip is harmless.
+The lock window is symmetric on pfd_lock, where ref and fb have equal edges.
+With the real fb edge from div2_tspc, for which the dn stack was widened, the
+threshold for ref late is expected to lie up to about 20 ps above the one for
+fb late. That figure is an estimate from the 16 ps by which yd falls before
+yu at ss with equal input edges, and it was not simulated. The threshold
+also spreads from 70 ps at ff to 135 ps at ss, around the 100 ps that the
+architecture asks for.
 
-The benches drive ldclr 0.5 ns after a reference edge. No mismatch run and no
-run at the crossed corners (slow and cold, fast and hot at low supply) has
-been made.
+6 History
+---------
 
-6 Withdrawn revision
---------------------
-
-A revision of the detector and the pump (commit 75d362b) made the reset
-path symmetric, gave up and dn equal drivers, and balanced the pump at its
-switches with make-before-break steering drivers and a four-plate dump
-capacitor. On the detector transfer bench (benches/pfd.sp, schematic) it gave
-full-swing pulses of 81 to 189 ps and Kpd of 1.056 to 1.127 at tt, ss, ff and
-both crossings, still above the 1.05 target. In the whole transistor loop
-(loop bench, schematic, lock references) it held a static phase offset of
--28.5 ps at tt (vctrl 0.57 V), +21.4 ps at ss (vctrl 1.03 V) and +12.2 ps at
-ff (vctrl 0.97 V), so the lock row, met before at every corner, was missed
-at tt and ss (29.5 and 23.9 ps against 20 ps). The offset follows vctrl,
-which the transfer bench holds at 0.85 V, so the pump's balance was judged at
-one point only. The revision was withdrawn and this page describes the
-circuit in use. The detector rows of the transfer bench are listed in
-signoff/pending until a revision balances the pump over vctrl 0.4 to 1.3 V
-in the loop.
+The detector and pump took four attempts, each recorded in "swathclock
+design failures". The first-loop detector gave a gain near zero of 1.84 to
+2.31 and pulses down to 49 ps at ff on the transfer bench. The revision with
+the symmetric reset, equal drivers and make-before-break steering (commit 75d362b, section 11,
+"Detector and pump balance") reached Kpd 1.056 to 1.127 but held a static
+offset of -28.5 ps at tt and +21.4 ps at ss in the loop bench and was
+withdrawn (section 15, "Loop bench"). Pairing the two detectors and pumps
+traced that offset to a dump buffer 52 to -36 mV off vctrl (section 17,
+"Detector gain, second attempt"). The rail-to-rail dump buffer, the pump
+drivers at 0.7 times and the 0.21 um reset stages then left Kpd 1.055 at ff
+and a 200.5 ps pulse at ss (section 18, "Detector and pump, third attempt").
+The 1.35 um dn evaluate stack and the wider switch pull-down in the pump
+(section 21, "Detector and pump, fourth attempt") met every detector row,
+and the buffered window, the wider window delay and latch stacks and the
+weaker xm76 (section 22, "Lock window of the fourth detector") brought the
+dirty threshold at ss back from above 200 ps.
