@@ -1533,9 +1533,9 @@ to 256 MHz chose code 1 with the target 0.381 band from its centre, where
 code 2 was 0.231 band away. The centre move of entry 1 did not change it.
 The anchor registers gave C0/Cu = 29.75 against 28.13 in the set, 5.8 %
 high. The refit took C0/Cu from one step between adjacent codes counted at
-W = 256, about 15 LSB, so one LSB of slip at each end moves it by up to
-6 %, and the prediction carries the error times (f_cal/f)² − 1, 9 % across
-the range, into the code: 0.15 code here. The pair is now counted again at
+W = 256, about 15 LSB, so one LSB of slip at each end in opposite
+directions moves it by about 13 %, and the prediction carries the error
+times (f_cal/f)² − 1, 9 % across the range, into the code: 0.15 code here. The pair is now counted again at
 W = 1024 before the refit. On the law mirror of the search
 (model/banklaw.py) the worst error of the fitted Cu/C0 over slip patterns
 fell from 19 % to 4.7 %.
@@ -1955,3 +1955,8 @@ with the measured departure of entry 3, rerun on that run's own
 measurements and trajectory, gave 28.7 and settled at +13.4 ps, so a static
 difference of about 27 ps is left, against a fitted charge zero of −0.5 ps
 at code 8 and 0.85 V.
+
+The CI run of commit d04c799, with the plant as it stands, gave
+model_error_pct 98.5, 79.1 and 32.1 at tt, ss and ff, with the plant
+settling at +68.2, +64.7 and +27.5 ps and the transistors at −13.4, −0.5 and
++1.6 ps (loop bench, schematic).

@@ -510,8 +510,8 @@ module swathclock_logic
                 end
 
                 // The bracketing pair is counted again in the long window,
-                // because C0/Cu from one step at W = 256 is off by up to 6 %
-                // and carries that into every prediction far from the anchor.
+                // because one step at W = 256 is only about 15 LSB, and the
+                // error of C0/Cu reaches every prediction far from the anchor.
                 PH_FIT_UPPER: if (measured) begin
                   count_high  <= count;
                   search_code <= pair_code + 1'b1;

@@ -145,10 +145,10 @@ counts that pair.
 
 The bracketing pair is then counted again with W = 1024, and the refit and
 the anchor use these two counts. At W = 256 one code step is about 15 LSB, so
-a slip of one LSB at each end moves C0/Cu by up to 6 %, which the law carries
-into every prediction far from the anchor (a locked change from 244 to
-256 MHz on the ss set landed 0.38 band from centre). At W = 1024 the same
-slips move it by about 1.5 %.
+a slip of one LSB at each end in opposite directions moves C0/Cu by about
+13 %, which the law carries into every prediction far from the anchor (a
+locked change from 244 to 256 MHz on an ss set landed 0.38 band from centre
+with C0/Cu 5.8 % high). At W = 1024 the same slips move it by about 3 %.
 
 
 - u = c_(k+1)²/(c_k² − c_(k+1)²), the tank at code k in units of Cu,

@@ -267,6 +267,23 @@ ss     256 MHz   2    4    1.0306    8.83           -7.4     19.88    2353
 ff     244 MHz   13   4    0.9718    0.82           -0.2     30.82    2428
 ====== ========= ==== ==== ========= ============== ======== ======== =========
 
+The loop bench of the CI run of commit d04c799 ran the detector and pump of
+the fourth attempt with the lock-window mend (swathclock design failures,
+sections 21 and 22), with the same presets. Every corner locked with the
+results in the following table (schematic). The plant on the same presets
+and step gave 98.5, 79.1 and 32.1 % of the step as the largest difference,
+and settled at +68.2, +64.7 and +27.5 ps, so the model_agreement row is
+missed at every corner (same section 23).
+
+====== ========= ==== ==== ========= ============== ======== ======== =========
+corner reference code pump vctrl (V) phase_error_ps final    power_mw loop CPU
+                                                    error ps          (s)
+====== ========= ==== ==== ========= ============== ======== ======== =========
+tt     250 MHz   6    3    0.5725    14.59          -13.4    24.58    3210
+ss     256 MHz   2    4    1.0306    3.90           -0.5     20.06    3104
+ff     244 MHz   13   4    0.9718    3.14           +1.6     31.01    3502
+====== ========= ==== ==== ========= ============== ======== ======== =========
+
 Earlier runs
 ~~~~~~~~~~~~
 
