@@ -1960,3 +1960,121 @@ The CI run of commit d04c799, with the plant as it stands, gave
 model_error_pct 98.5, 79.1 and 32.1 at tt, ss and ff, with the plant
 settling at +68.2, +64.7 and +27.5 ps and the transistors at −13.4, −0.5 and
 +1.6 ps (loop bench, schematic).
+
+24 Agreement of the plant, second attempt
+=========================================
+
+1. Seen
+-------
+
+After the detector and pump of section 21 came into use, the loop bench of
+the CI run of commit d04c799 gave model_error_pct 98.5, 79.1 and 32.1 at tt,
+ss and ff (schematic). Two things still lay before the step: the transistor
+oscillator's slow start after the release, and the plant's oscillator
+running several MHz off the target at the preset (section 23).
+
+2. Cause of the slow start
+--------------------------
+
+The loop deck preset the varactor bias ladder and gate nodes to their
+settled means, but started the oscillator with a kick of ±50 mV about
+0.9 V, while the oscillating tank's mean lies near 1.05 V. In the first
+nanoseconds tp and tn rose together by about 0.15 V and carried the eight
+varactor gates up by about 0.1 V through their coupling capacitors, which
+undid the presets and restarted the ladder's settling (time constant about
+60 ns). Runs of the tt loop folder's settle deck at code 6 and vctrl
+0.5740 V (schematic, tt, ngspice with the settings the sign-off tool writes,
+outside CI) gave the following frequencies.
+
+==========================================  =============  ==============
+Settle deck at code 6, tt                   first 2 ns     later
+==========================================  =============  ==============
+no presets, kick about 0.9 V (as in CI)     3.9886 GHz     4.0002 at 240 ns
+presets, kick about 0.9 V (the loop deck)   3.9921 GHz     3.9997 at 150 ns
+presets, kick about the settled 1.0487 V    4.0002 GHz     4.0004 from 30 ns
+==========================================  =============  ==============
+
+Over the fb edges of the CI run's tt loop, the transistor oscillator ran
+6.3 MHz below its settled curve at the release and came within 0.5 MHz only
+after about 170 ns, so the step at 14 ns fell inside this transient.
+
+The same decks run without those settings (without ngbehavior=hsa) settle
+at another amplitude (0.95 V against 0.76 V per side) and 2.4 MHz lower, so
+every deck of this section was run with them.
+
+3. Cause of the plant's offset at the preset
+--------------------------------------------
+
+The bench moves the transistor run's vctrl onto the settled curve of its own
+oscillator, and then preset the plant at that same vctrl. The plant's
+oscillator follows the exact bank law and its gain, which at the preset
+code and vctrl runs 7.9, 5.0 and 1.6 MHz below the target (tt, ss, ff).
+The plant then spent the first few hundred ns removing that error through
+the slow tail of the filter's zero, and the comparison measured the model's
+static accuracy (about 0.2 % at a preset) more than its loop response.
+
+4. Fix
+------
+
+- sim/loopdeck.py: settled_levels also returns the tank's mean common mode
+  over the settle deck's last 30 ns, and the probe and loop decks set the
+  kick about it (tank_cm). The bench prints it as tank_cm_v.
+- sim/looprun.py and model/fit.py: the plant is preset at the vctrl where
+  its own oscillator meets the target (fit.plant_vctrl), with the same bank
+  and pump codes, reference, step and step time, so that both loops are on
+  the target before the step. The plant's static error is printed as
+  model_preset_offset_mhz (its frequency at the transistor run's vctrl less
+  the target) with model_preset_vctrl_v.
+
+The measured departure from the law (section 23) was tried again with the
+plant preset on its own curve, and was not kept. Plant reruns on the CI
+run's tt, ss and ff data gave 37.1, 23.0 and 16.2 % with it against 37.6,
+23.6 and 17.3 % without it, so it adds little once the plant is on the
+target. In the model bench at tt (make params in a copy, schematic, outside
+CI) it made the logic's relock 1.184 µs against 1 µs in the reference-change
+case: after a move first to 1000 with the loop out of lock, the predicted
+code 7 at precharge level 3 put the plant 11 MHz below the target, where the
+bare law gives code 6 at level 0 and 0.752 µs. The departure polynomial is
+fitted to codes 8 and 16 alone; at ff it put the plant 3.5 MHz fast at code
+4 where the bare law put it 1.6 MHz slow (section 23), so it is not known to
+be nearer the transistors at every code. The relock figure on a more exact
+oscillator model is an open question for the model, and it stands here as a
+finding: the row's margin at tt depends on how closely the oscillator
+follows the law between the counted codes.
+
+5. Result
+---------
+
+Loop bench at tt, ss and ff with the settled start (signoff sim, schematic,
+copies of the project side by side, outside CI), and plant reruns on those
+runs' trajectories and fits with the plant preset on its own curve (Icarus,
+the bench's own functions):
+
+=========================================  ========  ========  ========
+Figure                                     tt        ss        ff
+=========================================  ========  ========  ========
+lock phase_error_ps (was 14.59/3.90/3.14)  4.39      7.30      9.02
+transistors settled (ps)                   −1.8      +2.0      +6.5
+plant settled (ps)                         +5.9      +20.8     +15.0
+model_error_pct                            22.9      22.5      18.7
+model_preset_offset_mhz                    −7.90     −5.02     −1.63
+transistor loop CPU (s)                    2670      2578      2695
+=========================================  ========  ========  ========
+
+The transistor loop now starts within about 1 MHz of its settled curve, and
+its run takes about 17 % less CPU than the CI run's (3210 s at tt).
+
+The row is still missed at tt and ss. What is left lies in the first
+100 ns: the plant recovers about 1.4 times faster than the transistors
+(at tt −68 against −81 ps 38 ns after the step, −30 against −52 ps at
+70 ns) and overshoots further (+13.4 against +3.7 ps at tt, +29.8 against
++16.4 ps at ss), and at ss and ff it settles near its fitted detector offset
+(+13.4 and +6.2 ps) where the transistors settle at +2.0 and +6.5 ps. As
+diagnostics only, the plant with 0.5 pF more on vctrl gave 20.2, 20.9 and
+16.4 %, and with the pump current 0.7 times 15.2 % at tt; neither is a
+measured figure, and neither was kept. Capacitance on vctrl that the model
+leaves out (the pump's output and switch junctions are not in the filter
+or varactor measurements) and the detector's offset at the loop's own pump
+code and vctrl are what a third attempt would measure.
+
+This is the second recorded attempt at the model_agreement row.

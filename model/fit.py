@@ -96,6 +96,23 @@ def lock_point(params, code, offset, curve=None):
     return 0.5 * (a + b), target
 
 
+def plant_vctrl(params, code, f_target):
+    """vctrl at which the plant's oscillator (the law and its gain) runs at
+    f_target on `code`."""
+    curve = LawCurve(params)
+    a, b = VCTRL_RANGE
+    if not curve.frequency(code, a) <= f_target <= curve.frequency(code, b):
+        raise FitFailed(f"plant_vctrl: code {code} does not reach {f_target / 1e9:.6f} GHz "
+                        f"over {a} to {b} V")
+    for _ in range(60):
+        middle = 0.5 * (a + b)
+        if curve.frequency(code, middle) < f_target:
+            a = middle
+        else:
+            b = middle
+    return 0.5 * (a + b)
+
+
 class LawCurve:
     """Tuning curves of the parameter file: code 0's quadratic scaled by the cube law."""
 

@@ -57,6 +57,7 @@ MARGINAL = 0.25             # div2 periods after the release where a missed edge
 POWER_WINDOW = 100e-9
 SETTLE_STOP = 240e-9
 SETTLE_WINDOW = 30e-9
+TANK_CM = 0.9               # kick centre when no settled common mode is given
 LADDER_NODES = ["xcore.vb2", "xcore.vb3", "xcore.vb4",
                 "xcore.g1p", "xcore.g1n", "xcore.g2p", "xcore.g2n",
                 "xcore.g3p", "xcore.g3n", "xcore.g4p", "xcore.g4n"]
@@ -184,13 +185,18 @@ def reference_source(edges, stop):
 
 def loop_deck(header, netlists, code, icp_code, vctrl0, f_ref, step_ps=100.0,
               stop_ns=500.0, tstep_ps=5.0, wrdata="loop.data", ref_start_ns=4.0,
-              step_ns=20.0, release_ns=None, kick=0.05, kit=None, presets=None):
+              step_ns=20.0, release_ns=None, kick=0.05, kit=None, presets=None,
+              tank_cm=TANK_CM):
     """Text of the closed-loop deck.
 
     header: corner model header to include; netlists: every block file plus
     circuits/swathclock.sp; code: bank code (b0 .. b[code-1] high);
     icp_code: pump DAC code 0..15; vctrl0: preset of vctrl and vz in volts;
     kick: the .ic imbalance on tp and tn in volts that starts the oscillator;
+    tank_cm: the common mode of tp and tn around which the kick is set, the
+    oscillating tank's mean from settled_levels (a kick about any other
+    level moves the varactor gates through their coupling capacitors, which
+    undoes the presets below and restarts the ladder's settling);
     presets: further {node: volts} initial conditions, node names as the
     simulator flattens them (xip.xosc.xcore.vb2).
     """
@@ -210,11 +216,11 @@ def loop_deck(header, netlists, code, icp_code, vctrl0, f_ref, step_ps=100.0,
     title = (f"swathclock closed loop, bank code {code}, pump code {icp_code}, "
              f"{step_ps:g} ps reference step")
     return _deck(title, header, netlists, code, icp_code, vctrl0, edges, release, stop,
-                 tstep_ps, wrdata, WRDATA_VECTORS, kick, kit, presets)
+                 tstep_ps, wrdata, WRDATA_VECTORS, kick, kit, presets, tank_cm)
 
 
 def probe_deck(header, netlists, code, icp_code, vctrl0, earliest_ns=4.0, tstep_ps=5.0,
-               wrdata="probe.data", kick=0.05, kit=None, presets=None):
+               wrdata="probe.data", kick=0.05, kit=None, presets=None, tank_cm=TANK_CM):
     """Short deck for align(): hold released PROBE_RELEASE after earliest_ns,
     one reference rising edge PROBE_EDGE after the release, and the run
     stopped PROBE_TAIL after the release."""
@@ -223,11 +229,11 @@ def probe_deck(header, netlists, code, icp_code, vctrl0, earliest_ns=4.0, tstep_
     title = f"swathclock divider probe, bank code {code}"
     edges = [(release + PROBE_EDGE, True)]
     return _deck(title, header, netlists, code, icp_code, vctrl0, edges, release, stop,
-                 tstep_ps, wrdata, PROBE_VECTORS, kick, kit, presets)
+                 tstep_ps, wrdata, PROBE_VECTORS, kick, kit, presets, tank_cm)
 
 
 def _deck(title, header, netlists, code, icp_code, vctrl0, edges, release, stop, tstep_ps,
-          wrdata, vectors, kick, kit, presets):
+          wrdata, vectors, kick, kit, presets, tank_cm):
     if not 0 <= code <= 16 or int(code) != code:
         raise ValueError(f"bank code {code} outside 0..16")
     if not 0 <= icp_code <= 15 or int(icp_code) != icp_code:
@@ -236,6 +242,8 @@ def _deck(title, header, netlists, code, icp_code, vctrl0, edges, release, stop,
         raise ValueError(f"vctrl preset {vctrl0} V outside the supply")
     if release < HOLD_EDGE:
         raise ValueError(f"release at {release * 1e9:.3f} ns is before the start")
+    if not kick < tank_cm < 1.8 - kick:
+        raise ValueError(f"tank common mode {tank_cm} V with kick {kick} V outside the supply")
 
     kit = kit or kit_file()
     buffer_ports = subckt_ports(kit, BUFFER)
@@ -283,7 +291,7 @@ def _deck(title, header, netlists, code, icp_code, vctrl0, edges, release, stop,
 
     lines += ["", "* presets"]
     lines.append(f".ic v(xip.vctrl)={vctrl0:.6f} v(xip.vz)={vctrl0:.6f}")
-    lines.append(f".ic v(xip.tp)={0.9 + kick:.4f} v(xip.tn)={0.9 - kick:.4f}")
+    lines.append(f".ic v(xip.tp)={tank_cm + kick:.4f} v(xip.tn)={tank_cm - kick:.4f}")
     for node, volts in sorted((presets or {}).items()):
         if not re.fullmatch(r"[A-Za-z0-9_.]+", node) or not 0.0 <= volts <= 2.0:
             raise ValueError(f"bad preset {node} = {volts}")
@@ -349,8 +357,9 @@ def settle_deck(header, netlists, code, vctrl, stop_ns=SETTLE_STOP * 1e9, tstep_
 
 
 def settled_levels(wrdata_path, nodes=LADDER_NODES, window=SETTLE_WINDOW):
-    """(frequency, drift, {node: mean volts}) over the last `window` of a
-    settle_deck run.  drift is the second half's frequency less the first's."""
+    """(frequency, drift, {node: mean volts}, tank common mode) over the last
+    `window` of a settle_deck run.  drift is the second half's frequency less
+    the first's; the common mode is the mean of (tp + tn)/2."""
     time, columns = spice.read_wrdata(wrdata_path, 2 + len(nodes))
     keep = time >= time[-1] - window
     if np.count_nonzero(keep) < 100:
@@ -361,7 +370,8 @@ def settled_levels(wrdata_path, nodes=LADDER_NODES, window=SETTLE_WINDOW):
              - measure.frequency(late[early_half], diff[early_half], 0.0))
     freq = measure.frequency(late, diff, 0.0)
     levels = {node: float(np.mean(values[keep])) for node, values in zip(nodes, columns[2:])}
-    return freq, drift, levels
+    tank_cm = float(np.mean(columns[0][keep] + columns[1][keep])) / 2
+    return freq, drift, levels, tank_cm
 
 
 # ----------------------------------------------------------------------------

@@ -6,7 +6,11 @@ the same loads as in the IP, and the exact bank law fitted to the two centre
 points predicts the bank code of the target.  The chosen code is measured
 across its band, as the logic's final counts measure it, vctrl is preset
 where that tuning curve meets the target, and a 240 ns run of the code gives
-the settled varactor ladder and moves vctrl onto the settled frequency.  The
+the settled varactor ladder and tank common mode and moves vctrl onto the
+settled frequency.  The whole IP starts from that ladder, with the tank's
+kick set about the settled common mode, so that the oscillator is within
+about 1 MHz of its settled frequency from the first nanoseconds and the
+step falls on a settled oscillator.  The
 pump code is the logic's trim from the same curve when a fitted parameter
 file is given.  The whole IP then runs from those presets with its feedback
 chain released on a reference edge and a 100 ps reference step, and the
@@ -21,7 +25,7 @@ import sys
 
 import numpy as np
 
-from model import params, presets, trim
+from model import fit, params, presets, trim
 from model.constants import GAIN_LEVELS, N_DIVIDE
 from sim import hdl, loopdeck, measure, oscdeck, spice
 
@@ -112,12 +116,14 @@ def oscillator_presets(header, netlist, netlists, folder, f_target):
     settle_dir = os.path.join(folder, "settle")
     deck = loopdeck.settle_deck(header, netlists, preset["code"], preset["vctrl_curve"])
     spice.run(deck, settle_dir, "settle")
-    f_settled, drift, levels = loopdeck.settled_levels(os.path.join(settle_dir, "settle.data"))
+    f_settled, drift, levels, tank_cm = loopdeck.settled_levels(
+        os.path.join(settle_dir, "settle.data"))
     vctrl = preset["vctrl_curve"] + (f_target - f_settled) / curve_slope(curve, preset["vctrl_curve"])
     preset["vctrl"] = min(max(vctrl, presets.VCTRL_RANGE[0]), presets.VCTRL_RANGE[1])
     preset["f_settled"] = f_settled
     preset["settle_drift"] = drift
     preset["ladder"] = {f"xip.xosc.{node}": volts for node, volts in levels.items()}
+    preset["tank_cm"] = tank_cm
     return preset
 
 
@@ -126,7 +132,7 @@ def transistor_step(header, netlists, folder, f_ref, preset, vdd):
     probe_dir = os.path.join(folder, "probe")
     probe = loopdeck.probe_deck(header, netlists, preset["code"], preset["pump"],
                                 preset["vctrl"], wrdata="probe.data", tstep_ps=TSTEP_PS,
-                                presets=preset["ladder"])
+                                presets=preset["ladder"], tank_cm=preset["tank_cm"])
     spice.run(probe, probe_dir, "probe")
     ref_start_ns, release_ns = loopdeck.align(os.path.join(probe_dir, "probe.data"), vdd)
     step_ns, stop_ns = step_timing(ref_start_ns, f_ref)
@@ -135,7 +141,8 @@ def transistor_step(header, netlists, folder, f_ref, preset, vdd):
     deck = loopdeck.loop_deck(header, netlists, preset["code"], preset["pump"], preset["vctrl"],
                               f_ref, step_ps=STEP_PS, stop_ns=stop_ns, tstep_ps=TSTEP_PS,
                               wrdata="loop.data", ref_start_ns=ref_start_ns,
-                              step_ns=step_ns, release_ns=release_ns, presets=preset["ladder"])
+                              step_ns=step_ns, release_ns=release_ns, presets=preset["ladder"],
+                              tank_cm=preset["tank_cm"])
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     spice.run(deck, loop_dir, "loop")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
@@ -160,17 +167,32 @@ def trimmed_pump(curve, f_ref, values, vdd):
     return trim.code_out(real), real
 
 
+def plant_preset(params_path, preset, f_ref):
+    """(vctrl, offset) of the plant at the preset code: the vctrl at which its
+    oscillator meets the target, as the transistor run's vctrl is placed on its
+    own settled curve, and its frequency at the transistor run's vctrl less
+    the target."""
+    values = params.read(params_path)
+    f_target = N_DIVIDE * f_ref
+    vctrl = fit.plant_vctrl(values, preset["code"], f_target)
+    offset = fit.frequency(values, preset["code"], preset["vctrl"]) - f_target
+    return vctrl, offset
+
+
 def model_step(params_path, folder, f_ref, preset, ref_start_ns, step_ns, stop_ns):
-    """The plant on the same step from the same presets, warm, in Icarus."""
+    """The plant on the same step from the same bank and pump codes, warm and on
+    the target, in Icarus.  Returns the trajectory and the plant's preset."""
     os.makedirs(folder, exist_ok=True)
+    vctrl, offset = plant_preset(params_path, preset, f_ref)
     program = hdl.build_step("icarus", folder)
     times, errors = hdl.phase_step(program, params_path, preset["code"], preset["pump"],
-                                   preset["vctrl"], f_ref, stop_ns + 2e9 / f_ref,
-                                   step_ps=STEP_PS, step_ns=step_ns, vz=preset["vctrl"],
+                                   vctrl, f_ref, stop_ns + 2e9 / f_ref,
+                                   step_ps=STEP_PS, step_ns=step_ns, vz=vctrl,
                                    ref_start_ns=ref_start_ns, warm=True, folder=folder)
     times = np.asarray(times)
     step_time = times[0] + (STEP_CYCLES - 0.5) / f_ref
-    return times, np.asarray(errors), step_time
+    return (times, np.asarray(errors), step_time), {"model_preset_vctrl_v": vctrl,
+                                                    "model_preset_offset_mhz": offset / 1e6}
 
 
 def step_cycles(trajectory):
@@ -215,12 +237,14 @@ def run(header, netlist, folder, f_ref, params_path=None):
     # row, and keeps the transistor figures.
     if params_path is not None:
         try:
-            predicted = model_step(params_path, os.path.join(folder, "model_step"), f_ref,
-                                   preset, ref_start_ns, figures["step_ns"], figures["stop_ns"])
+            predicted, plant = model_step(params_path, os.path.join(folder, "model_step"),
+                                          f_ref, preset, ref_start_ns, figures["step_ns"],
+                                          figures["stop_ns"])
+            figures.update(plant)
             figures["model_error_pct"] = measure.trajectory_error_pct(
                 measured, predicted, STEP_PS * 1e-12, 1.0 / f_ref)
             figures["model_final_error_ps"] = settled_error(predicted, cycles) * 1e12
-        except (hdl.HdlError, ValueError) as error:
+        except (hdl.HdlError, ValueError) as error:  # FitFailed is a ValueError
             print(f"looprun: the model step did not run: {error}", file=sys.stderr)
         figures["pump_code_real"] = pump_real
 
@@ -235,6 +259,7 @@ def run(header, netlist, folder, f_ref, params_path=None):
         "f_settled_ghz": preset["f_settled"] / 1e9,
         "settle_drift_mhz": preset["settle_drift"] / 1e6,
         "ladder_vb2_v": preset["ladder"]["xip.xosc.xcore.vb2"],
+        "tank_cm_v": preset["tank_cm"],
         "f_code_centre_ghz": curve[presets.CENTRE] / 1e9,
         "predicted_f_code_ghz": preset["f_code"] / 1e9,
         "kvco_mhz_per_v": preset["kvco"] / 1e6,

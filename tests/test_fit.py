@@ -192,3 +192,21 @@ def test_ld_window_in_either_order():
         fit.ld_window(phases, [True, False, False, True])
     with pytest.raises(fit.FitFailed):
         fit.ld_window(phases, [False] * 4)
+
+
+@pytest.mark.parametrize("target", [3.93e9, 3.95e9])
+def test_plant_vctrl_puts_the_plant_on_the_target(target):
+    values = fit.oscillator(tuning())
+    vctrl = fit.plant_vctrl(values, 8, target)
+    assert 0.4 < vctrl < 1.3
+    assert fit.frequency(values, 8, vctrl) == pytest.approx(target, abs=1.0)
+
+
+def test_plant_vctrl_rises_with_the_target_and_refuses_targets_out_of_reach():
+    values = fit.oscillator(tuning())
+    low, high = fit.plant_vctrl(values, 8, 3.93e9), fit.plant_vctrl(values, 8, 3.95e9)
+    # 20 MHz over a gain near 100 MHz/V: a factor of 2 or a sign would show
+    assert 0.1 < high - low < 0.3
+    for target in (fit.frequency(values, 8, 0.39), fit.frequency(values, 8, 1.31)):
+        with pytest.raises(fit.FitFailed):
+            fit.plant_vctrl(values, 8, target)

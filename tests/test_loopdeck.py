@@ -472,7 +472,8 @@ def test_settled_levels_known_answer(tmp_path):
     path = tmp_path / "settle.data"
     levels = [1.45, 1.1, 0.75] + [1.0] * 8
     write_settle(path, 3.993e9, 4.0e9, levels)
-    freq, drift, found = loopdeck.settled_levels(str(path))
+    freq, drift, found, tank_cm = loopdeck.settled_levels(str(path))
+    assert tank_cm == pytest.approx(0.9, abs=1e-3)
     assert freq == pytest.approx(4.0e9 - 7e6 * np.exp(-135 / 40), abs=0.05e6)
     assert 0 < drift < 0.2e6
     assert found["xcore.vb2"] == pytest.approx(1.45 + 0.07 * np.exp(-135 / 40), abs=0.3e-3)
@@ -482,6 +483,31 @@ def test_settled_levels_known_answer(tmp_path):
     falling = tmp_path / "falling.data"
     write_settle(falling, 4.007e9, 4.0e9, levels)
     assert loopdeck.settled_levels(str(falling))[1] < 0
+
+
+@pytest.mark.parametrize("cm", [0.85, 1.05])
+def test_settled_tank_common_mode(tmp_path, cm):
+    # the mean of tp and tn, not of either alone: tp rides 0.03 V above tn
+    path = tmp_path / "settle.data"
+    time = np.arange(0.0, 150e-9, 5e-12)
+    phase = 2 * np.pi * 4.0e9 * time
+    columns = [time, cm + 0.03 + 0.4 * np.sin(phase), time, cm - 0.03 - 0.4 * np.sin(phase)]
+    for level in [1.45, 1.1, 0.75] + [1.0] * 8:
+        columns += [time, level + 0 * time]
+    np.savetxt(path, np.column_stack(columns))
+    assert loopdeck.settled_levels(str(path))[3] == pytest.approx(cm, abs=2e-3)
+
+
+@pytest.mark.parametrize("cm", [0.9, 1.0487])
+def test_kick_is_set_about_the_tank_common_mode(files, cm):
+    deck = deck_of(files, tank_cm=cm)
+    tp = float(re.search(r"v\(xip\.tp\)=([0-9.]+)", deck).group(1))
+    tn = float(re.search(r"v\(xip\.tn\)=([0-9.]+)", deck).group(1))
+    assert (tp + tn) / 2 == pytest.approx(cm, abs=1e-4)
+    assert tp - tn == pytest.approx(0.1, abs=1e-4)
+    for bad in (0.02, 1.79):
+        with pytest.raises(ValueError):
+            deck_of(files, tank_cm=bad)
 
 
 def test_settled_levels_refuses_bad_files(tmp_path):

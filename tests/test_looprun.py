@@ -107,13 +107,16 @@ def test_model_step_runs_the_same_presets(tmp_path, monkeypatch):
 
     monkeypatch.setattr(looprun.hdl, "build_step", build_step)
     monkeypatch.setattr(looprun.hdl, "phase_step", phase_step)
+    monkeypatch.setattr(looprun, "plant_preset", lambda path, preset, f: (0.9871, -1.5e6))
     preset = {"code": 2, "pump": 11, "vctrl": 1.0157}
     step_ns, stop_ns = looprun.step_timing(4.135, f_ref)
-    times, errors, step_time = looprun.model_step("p.txt", str(tmp_path / "m"), f_ref, preset,
-                                                  4.135, step_ns, stop_ns)
+    (times, errors, step_time), plant = looprun.model_step("p.txt", str(tmp_path / "m"), f_ref,
+                                                           preset, 4.135, step_ns, stop_ns)
     step = calls["step"]
     assert calls["build"][0] == "icarus"
-    assert (step["bank"], step["icp"], step["vctrl"], step["vz"]) == (2, 11, 1.0157, 1.0157)
+    # the same bank and pump codes, and vctrl and vz where the plant meets the target
+    assert (step["bank"], step["icp"], step["vctrl"], step["vz"]) == (2, 11, 0.9871, 0.9871)
+    assert plant == {"model_preset_vctrl_v": 0.9871, "model_preset_offset_mhz": -1.5}
     assert step["step_ns"] == step_ns and step["ref_start_ns"] == 4.135
     assert step["step_ps"] == looprun.STEP_PS and step["warm"] is True
     assert step["stop_ns"] > stop_ns + 1e9 / f_ref
@@ -137,13 +140,41 @@ def test_model_step_compares_cycle_by_cycle_with_the_transistors(tmp_path, monke
 
     monkeypatch.setattr(looprun.hdl, "build_step", lambda simulator, folder: None)
     monkeypatch.setattr(looprun.hdl, "phase_step", phase_step)
-    predicted = looprun.model_step("p.txt", str(tmp_path), f_ref,
-                                   {"code": 6, "pump": 6, "vctrl": 0.6}, ref_start_ns,
-                                   step_ns, stop_ns)
+    monkeypatch.setattr(looprun, "plant_preset", lambda path, preset, f: (0.6, 0.0))
+    predicted, _ = looprun.model_step("p.txt", str(tmp_path), f_ref,
+                                      {"code": 6, "pump": 6, "vctrl": 0.6}, ref_start_ns,
+                                      step_ns, stop_ns)
     edges = ref_start_ns * 1e-9 + 0.12e-9 + period * np.arange(int(stop_ns * f_ref * 1e-9) - 1)
     measured = (edges, response(edges, edges[0]), step_ns * 1e-9)
     error = looprun.measure.trajectory_error_pct(measured, predicted, 100e-12, period)
     assert error == pytest.approx(20.0)
+
+
+def plant_values(f0):
+    """Oscillator parameters of a plant whose code 0 runs at f0 at 0.85 V."""
+    return {"osc_f0_hz": f0, "osc_ratio": 0.0334, "osc_vmid_v": 0.85,
+            "osc_k1_hz_per_v": 150e6, "osc_k2_hz_per_v2": -2e6}
+
+
+@pytest.mark.parametrize("f0, transistor_vctrl", [(4.4e9, 0.62), (4.4e9, 0.95), (4.41e9, 0.62)])
+def test_plant_preset_meets_the_target(monkeypatch, f0, transistor_vctrl):
+    values = plant_values(f0)
+    monkeypatch.setattr(looprun.params, "read", lambda path: values)
+    code, f_ref = 6, 250e6
+    vctrl, offset = looprun.plant_preset("p.txt", {"code": code, "vctrl": transistor_vctrl}, f_ref)
+    assert looprun.fit.frequency(values, code, vctrl) == pytest.approx(16 * f_ref, abs=1.0)
+    # the offset is the plant's frequency at the transistors' vctrl less the target,
+    # so a plant running fast there sits lower, and its offset is positive
+    expected = looprun.fit.frequency(values, code, transistor_vctrl) - 16 * f_ref
+    assert offset == pytest.approx(expected, abs=1.0)
+    assert abs(offset) > 1e6
+    assert (offset > 0) == (vctrl < transistor_vctrl)
+
+
+def test_plant_preset_refuses_a_target_out_of_reach(monkeypatch):
+    monkeypatch.setattr(looprun.params, "read", lambda path: plant_values(4.4e9))
+    with pytest.raises(looprun.fit.FitFailed):
+        looprun.plant_preset("p.txt", {"code": 0, "vctrl": 0.85}, 250e6)
 
 
 # ----------------------------------------------------------------------------

@@ -107,6 +107,23 @@ frequency differs from the short decks', vctrl is then moved by the tuning
 curve's gain at that point, so vctrl, vz and the ladder all start where the
 loop will hold them.
 
+The presets held only if the tank starts about its own common mode. The
+kick that starts the oscillator was set about 0.9 V, while the oscillating
+tank's mean is near 1.05 V at tt, so in the first nanoseconds tp and tn
+rose by about 0.15 V together and carried the varactor gates up by about
+0.1 V through their coupling capacitors. That undid the presets, and the
+oscillator again ran about 6 MHz slow at the release and came within
+0.5 MHz only after about 170 ns, while the step falls at 14 ns. The settle
+deck now also gives the tank's mean common mode over its last 30 ns, and
+the probe and loop decks set the kick about it. Two runs of the tt CI run's
+settle deck at code 6 with the presets (schematic, tt, outside CI) show the
+difference: with the kick about 0.9 V the code ran 3.992 GHz over its first
+2 ns and 3.9997 GHz only at 150 ns; with the kick about the settled 1.0487 V
+it ran 4.0002 to 4.0010 GHz from the first 2 ns and held 4.0004 GHz from
+30 ns on. (Both runs used the ngspice settings that the sign-off tool gives every
+simulation, ngbehavior=hsa among them. Without them the same deck settles
+at another amplitude, 0.95 V against 0.76 V, and 2.4 MHz lower.)
+
 The pump code is the trim that the logic computes. The chosen code's tuning
 curve (a parabola through its three points) gives the frequency at the two
 gain levels, pre_frac0 and pre_frac3 of vdd from the fitted precharge
@@ -166,10 +183,18 @@ ff       244 MHz       14.64 ns  400 ns
 
 After the transistor run the bench runs the plant's phase-step testbench
 (benches/logic/tb_step.sv through sim/hdl.py, Icarus) with the parameters
-just fitted at that corner and the same bank code, pump code, vctrl and vz
-preset, reference, step size and step time. The plant starts warm, without
-its start-up frequency offset, because the transistor run starts from the
-settled ladder. Both runs start with the first fb edge on the first
+just fitted at that corner and the same bank code, pump code, reference,
+step size and step time. The plant starts warm, without its start-up
+frequency offset, because the transistor run starts from the settled ladder
+and tank. Its vctrl and vz are preset where its own oscillator meets the
+target (fit.plant_vctrl), as the transistor run's vctrl is placed on the
+settled curve of its own oscillator, so that both loops are on the target
+frequency before the step and the comparison is of the two responses to the
+step. The plant's oscillator follows the exact bank law and its gain, which
+puts it a few MHz off the transistors at the same vctrl; the bench prints
+that difference as model_preset_offset_mhz (the plant's frequency at the
+transistor run's vctrl less the target) and the plant's vctrl as
+model_preset_vctrl_v, so the model's static error stays in view. Both runs start with the first fb edge on the first
 reference edge, and the static phase offset of the detector and pump then
 builds up in each (the plant carries it as pfd_offset_s). The bench prints
 the mean error of the last 32 cycles of both as final_error_ps and
