@@ -2072,9 +2072,76 @@ The row is still missed at tt and ss. What is left lies in the first
 (+13.4 and +6.2 ps) where the transistors settle at +2.0 and +6.5 ps. As
 diagnostics only, the plant with 0.5 pF more on vctrl gave 20.2, 20.9 and
 16.4 %, and with the pump current 0.7 times 15.2 % at tt; neither is a
-measured figure, and neither was kept. Capacitance on vctrl that the model
-leaves out (the pump's output and switch junctions are not in the filter
-or varactor measurements) and the detector's offset at the loop's own pump
-code and vctrl are what a third attempt would measure.
+measured figure, and neither was kept. Two causes of a slower transistor
+response were then looked for at tt and not found (schematic, outside CI):
+the pump's own capacitance on vctrl, from an AC run of the pump with its
+pulses off and its bias from the bias cell, is 0.08 to 0.09 pF at 0.57,
+0.85 and 1.03 V, against 2.2 pF of C2 and varactor; and the varactor's
+capacitance at the loop's 0.5725 V, from the model bench's own varactor
+deck, is 0.898 pF, where the model interpolates 0.903 pF. Still open are
+the loop gain seen in the run (fb periods against vctrl over the run give
+102.5 MHz/V, where the plant's law gives 113 MHz/V at code 6), the
+detector and pump's charge for errors near 100 ps with the pump driving the
+filter, and the detector's offset at the loop's own pump code and vctrl.
+
+Plant reruns on the same trajectories, as diagnostics only (none kept),
+show which term weighs most at each corner:
+
+=======================================  ========  ========  ========
+Plant rerun                              tt        ss        ff
+=======================================  ========  ========  ========
+as fitted                                22.9      22.5      18.7
+detector offset set to 0                 23.4      10.6      13.5
+oscillator gain 0.9 times                17.0      23.1      13.2
+detector gain 0.9                        15.5      23.1      14.0
+=======================================  ========  ========  ========
+
+At ss the fitted offset (+13.4 ps, from the charge zero at pump code 8 and
+vctrl 0.85 V) is most of the difference, while the loop there runs at pump
+code 4 and 1.03 V and settles at +2.0 ps; at tt the plant's loop gain is
+about 10 % high.
+
+The model bench's detector-and-pump deck run at the loop's own pump code 4
+and vctrl 1.0306 V at ss (three phases, schematic, outside CI) puts the zero
+of charge at +10.47 ps, so the pump code and vctrl move it by only about
+3 ps, and about 8.5 ps of the transistor loop's offset at ss is not in that
+deck. The pump's own DC current into vctrl with its pulses off is 0.24 nA at
+ss (0.006 nA at tt, −0.0003 nA at ff), far too small to need a standing
+offset. What the deck does not share with the loop is its fb edge (a TSPC
+stage clocked by an ideal inverter, against the divider chain), its
+250 MHz reference (256 MHz in the ss loop) and the oscillator's ripple on
+vctrl; these are what a third attempt would compare, with the 10 % of loop
+gain at tt.
+
+The fb load was compared first. In the IP fb carries a 5 fF wire estimate
+and the logic's 5 fF port load of the loop deck, while the detector deck
+loaded it with the 5 fF wire estimate alone, and the loop's fb edge took
+133 to 137 ps from 10 % to 90 % at ss against 106 to 111 ps in the deck.
+The same deck with fb loaded by 10 fF (schematic, outside CI) moved the
+zero of charge as in the following table.
+
+=======================================  ========  ========  ========
+Zero of charge (ps, fb late +)           tt        ss        ff
+=======================================  ========  ========  ========
+code 8, 0.85 V, fb 5 fF (the fit)        −0.5      +13.4     +6.2
+code 8, 0.85 V, fb 10 fF                 −6.45     +5.90     +1.87
+loop code and vctrl, fb 5 fF             +1.92     +10.47    +5.60
+loop code and vctrl, fb 10 fF            −3.91     +2.91     +1.28
+transistor loop, last 32 cycles          −1.8      +2.0      +6.5
+=======================================  ========  ========  ========
+
+The transistor loops were still moving at the end of their runs (at tt from
++3.7 ps at 210 ns to −4.3 ps at 390 ns, at ff from +10.1 to +4.5 ps), so
+their last-window means are not their static offsets. Plant reruns on the
+same trajectories with pfd_offset_s set to the 10 fF zeros at code 8 gave
+17.5, 15.7 and 15.0 %, and with the 10 fF zeros at the loop's code and
+vctrl 19.7, 13.1 and 14.5 % (diagnostics only, not kept). A detector deck
+that loads fb as the IP does would be the third attempt; it changes the model
+bench's fit at every corner and has not been run through the model bench, the
+parameter sets or CI here.
+
+The CI run of commit 1d7ff73 gave the same figures: lock 4.39, 7.30 and
+9.02 ps, model_error_pct 22.9, 22.5 and 18.7 at tt, ss and ff (loop bench,
+schematic), with the transistor runs taking 2270, 2141 and 2292 s of CPU.
 
 This is the second recorded attempt at the model_agreement row.

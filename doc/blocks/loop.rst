@@ -309,6 +309,25 @@ ss     256 MHz   2    4    1.0306    3.90           -0.5     20.06    3104
 ff     244 MHz   13   4    0.9718    3.14           +1.6     31.01    3502
 ====== ========= ==== ==== ========= ============== ======== ======== =========
 
+The loop bench of the CI run of commit 1d7ff73 started the oscillator about
+its settled tank common mode and preset the plant on its own curve (sections
+3 and 6; swathclock design failures, section 24), with the same presets.
+Every corner locked with the results in the following table (schematic).
+The plant gave 22.9, 22.5 and 18.7 % of the step as the largest difference,
+with its preset vctrl at 0.6421, 1.0747 and 0.9882 V (its oscillator 7.90,
+5.02 and 1.63 MHz below the target at the transistors' vctrl), and settled
+at +7.1, +21.7 and +16.9 ps, so the model_agreement row is missed at tt and
+ss.
+
+====== ========= ==== ==== ========= ============== ======== ======== =========
+corner reference code pump vctrl (V) phase_error_ps final    power_mw loop CPU
+                                                    error ps          (s)
+====== ========= ==== ==== ========= ============== ======== ======== =========
+tt     250 MHz   6    3    0.5725    4.39           -1.8     24.58    2270
+ss     256 MHz   2    4    1.0306    7.30           +2.0     20.06    2141
+ff     244 MHz   13   4    0.9718    9.02           +6.5     31.01    2292
+====== ========= ==== ==== ========= ============== ======== ======== =========
+
 Earlier runs
 ~~~~~~~~~~~~
 
