@@ -84,29 +84,28 @@ def lock_point(params, code, offset, curve=None):
     low, high = VCTRL_RANGE
     band = curve.frequency(code, high) - curve.frequency(code, low)
     target = curve.centre(code) + offset * band
-    a, b = low, high
-    if not curve.frequency(code, a) <= target <= curve.frequency(code, b):
+    if not curve.frequency(code, low) <= target <= curve.frequency(code, high):
         raise FitFailed(f"lock_point: code {code} does not reach {offset} band")
-    for _ in range(60):
-        middle = 0.5 * (a + b)
-        if curve.frequency(code, middle) < target:
-            a = middle
-        else:
-            b = middle
-    return 0.5 * (a + b), target
+    return bisect_vctrl(curve, code, target), target
 
 
 def plant_vctrl(params, code, f_target):
     """vctrl at which the plant's oscillator (the law and its gain) runs at
     f_target on `code`."""
     curve = LawCurve(params)
-    a, b = VCTRL_RANGE
-    if not curve.frequency(code, a) <= f_target <= curve.frequency(code, b):
+    low, high = VCTRL_RANGE
+    if not curve.frequency(code, low) <= f_target <= curve.frequency(code, high):
         raise FitFailed(f"plant_vctrl: code {code} does not reach {f_target / 1e9:.6f} GHz "
-                        f"over {a} to {b} V")
+                        f"over {low} to {high} V")
+    return bisect_vctrl(curve, code, f_target)
+
+
+def bisect_vctrl(curve, code, target):
+    """vctrl in VCTRL_RANGE where a rising tuning curve meets target."""
+    a, b = VCTRL_RANGE
     for _ in range(60):
         middle = 0.5 * (a + b)
-        if curve.frequency(code, middle) < f_target:
+        if curve.frequency(code, middle) < target:
             a = middle
         else:
             b = middle
