@@ -95,15 +95,10 @@ Every figure below is from the schematic view with junction areas and
 estimated wire loads, one nominal sample (no mismatch), made by
 ``make crossings`` (crossings/run.py) or by that script run for some blocks
 at a time. The run of each block, its tree and its times are named in the
-tables, which the script generates. Every run was made on commit 25f472a with
-uncommitted changes, while the detector, pump, divider and driver were being
-mended, and the files each run used are listed by their SHA-1 under each
-block. The pfd and div2_cml runs predate that record, and ran on
-benches/pfd.sp 782435f1, circuits/pfd.sp f9763b44, circuits/cp.sp 02ed47b3,
-benches/div.sp d318fc76 and circuits/div2_cml.sp eca952b8. The vco bench at
-ff_hot_low, ss_rc_low and ff_rc_high ran before the last edits of
-circuits/div2_cml.sp and circuits/drv.sp, which load the tank, and at ss_cold
-after them (div2_cml.sp eca952b8, drv.sp 2a82cd34).
+tables, which the script generates. The tables below come from one whole
+``make crossings`` on a clean clone of commit 1d7ff73, which carries the
+detector and pump in use (swathclock design failures, section 21), and the
+files each run used are listed by their SHA-1 under each block.
 
 .. include:: ../crossings/results.rst
 
@@ -161,13 +156,13 @@ here. Across the six runs it spreads from 68.6 uA (ff_rc_high) to 167.9 uA
 4.3 Detector gain near zero
 ---------------------------
 
-The detector-and-pump gain near zero phase is above its large-signal slope by
-5.6 to 13.4 % at every run here, against 5 %. It is 5.6 to 5.9 % on ss
-devices and 12.4 to 13.4 % on ff devices, and the highest figure is at ff
-with res and cap high (benches/pfd.sp, schematic). The shortest up or dn pulse
-there is 80.5 ps, at the lower end of its 80 to 200 ps window. The crossings
-move the gain by less than 1.1 % from its corner, so they add no cause of
-their own to the one given for the detector's own rows, which are open.
+The detector-and-pump gain near zero phase lies within 0.2 to 4.8 % of its
+large-signal slope at every point here, against 5 %, the highest at ss,
+−20 C, 1.71 V (benches/pfd.sp, schematic). The shortest up or dn pulse is
+93.5 ps, on ff devices with res and cap high, and the longest 190.5 ps at
+ss. The charge zero moves from −41.5 ps at ss, −20 C, 1.71 V to +13.4 ps at
+ss with res and cap low; the loop bench measures its own. No block of the
+detector and pump fails at the crossings.
 
 5 Running
 =========
@@ -180,16 +175,8 @@ run used. ``crossings/run.py --only BLOCK --reuse`` reruns some blocks and
 keeps the finished runs of the others. The script returns an error when any
 block fails at any point, after the tables are written.
 
-The runs recorded here were made in parts on a shared machine with a load of
-about 8 on 8 cores. Their CPU time adds up to 8910 s, of which the four vco
-benches took 6470 s (1575 to 1660 s each, 860 to 1210 s of wall time each, two
-decks at a time). The other decks took 2440 s of CPU, two at a time. A whole
-``make crossings`` therefore takes about 1.5 hours of wall time and 2.5 hours
-of CPU under that load. It was not run in one piece here.
-
-Note that the detector and pump rows above were run on a revision of the pfd
-and cp that was later withdrawn, because it moved the loop's static phase
-offset with vctrl (the detector's block note, section 6). On the detector in
-use, benches/pfd.sp gave a gain near zero of 2.26 at ss, -20 C, 1.71 V and
-2.17 at ff, 105 C, 1.71 V, and a shortest pulse of 66 ps at the second
-(signoff sim, schematic). The pump's mismatch decks were not rerun on it.
+The run recorded here was one whole ``make crossings`` on a clean clone of
+commit 1d7ff73, at the lowest scheduling priority beside a whole CI run on
+the same 8 cores, so its 7856 s of wall time are mostly waiting; it took
+7481 s of CPU. It returned an error, as it must, for the two oscillator
+failures of section 4, which are listed in signoff/pending.
