@@ -2136,9 +2136,15 @@ their last-window means are not their static offsets. Plant reruns on the
 same trajectories with pfd_offset_s set to the 10 fF zeros at code 8 gave
 17.5, 15.7 and 15.0 %, and with the 10 fF zeros at the loop's code and
 vctrl 19.7, 13.1 and 14.5 % (diagnostics only, not kept). A detector deck
-that loads fb as the IP does would be the third attempt; it changes the model
-bench's fit at every corner and has not been run through the model bench, the
-parameter sets or CI here.
+that loads fb as the IP does would be the third attempt. It changes the
+model bench's fit at every corner. make params in a copy with that deck
+(schematic, outside CI, not brought into the design) fitted pfd_offset_s at
+−6.44, +5.88 and +1.87 ps, but also moved the fitted lock window from 82, 95
+and 73 ps to 94, 110 and 54 ps, and the model bench's worst relock to 0.885,
+1.088 and 1.016 µs at tt, ss and ff against 1 µs (bandwidth and peaking
+moved by less than 0.01). The lock window at ff narrows with the slower fb
+edge, so the window and the relock have to be looked at again with fb
+loaded as in the IP before the deck can change.
 
 The CI run of commit 1d7ff73 gave the same figures: lock 4.39, 7.30 and
 9.02 ps, model_error_pct 22.9, 22.5 and 18.7 at tt, ss and ff (loop bench,
