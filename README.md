@@ -148,7 +148,7 @@ The open items are listed in `signoff/pending`, with their figures. The main one
 
 - The plant on the loop bench's own fit does not yet follow the transistor loop closely enough on the same phase step (model_agreement 22.9, 22.5 and 18.7 % at tt, ss and ff in the CI run, against 20 %). The transistor loop now starts on its settled oscillator and the plant on its own lock point, which brought the figure down from 98.5, 79.1 and 32.1 %. The plant recovers about 1.4 times faster than the transistors in the first 100 ns, and at ss it settles near its fitted detector offset (+13.4 ps) where the transistors settle at +2.0 ps; the detector-and-pump deck at the loop's own pump code and vctrl puts that zero at +10.5 ps, so the difference is not yet traced ("swathclock design failures", sections 23 and 24).
 - Carrying the oscillator's measured departure from the bank law into the plant, tried and not kept, made the model bench's worst relock at tt 1.18 µs against 1 µs (a run outside CI on the schematic fit), in a reference change made with the loop out of lock; the relock row's margin at tt depends on how closely the oscillator follows the law between the counted codes (same section 24).
-- The model bench's detector deck loads fb with its 5 fF wire estimate alone, where the IP adds the logic's 5 fF port load. With fb loaded as in the IP (make params in a copy, outside CI, schematic) the fitted charge zero moves by 4.4 to 7.5 ps toward the transistor loop's own, which would bring the plant's agreement within 20 %, but the fitted lock window at ff narrows from 73 to 54 ps and the model bench's worst relock becomes 1.09 µs at ss and 1.02 µs at ff against 1 µs ("swathclock design failures", section 24). The relock row is met on the deck as it stands.
+- The model bench's detector deck loads fb with its 5 fF wire estimate alone, where the IP adds the logic's 5 fF port load. With fb loaded as in the IP (make params in a copy, outside CI, schematic) the fitted charge zero moves by 4.4 to 7.6 ps toward the transistor loop's own, and plant reruns with those zeros gave 17.5, 15.7 and 15.0 % of the step, but the fitted lock window at ff narrows from 73 to 54 ps and the model bench's worst relock becomes 1.09 µs at ss and 1.02 µs at ff against 1 µs ("swathclock design failures", section 24). The relock row is met on the deck as it stands.
 - The detector and pump in use meet every detector row with little margin at the slow crossing (gain 1.048 against 1.05), and their charge zero on the transfer bench is +13 ps at ss and −41.5 ps at the slow crossing ("PFD and reference buffer").
 - The model rows are met with small margins: the least bandwidth is 4.04 MHz at ff and 4.06 MHz at ss, the peaking 1.43 dB at ss and the worst relock 0.96 µs at ss.
 - A cold start takes 86 to 89 µs in the model bench, against 10 µs for the stretch row, since the refit counts its pair again at W = 1024.
