@@ -7,14 +7,13 @@ points predicts the bank code of the target.  The chosen code is measured
 across its band, as the logic's final counts measure it, vctrl is preset
 where that tuning curve meets the target, and a 240 ns run of the code gives
 the settled varactor ladder and tank common mode and moves vctrl onto the
-settled frequency.  The whole IP starts from that ladder, with the tank's
-kick set about the settled common mode, so that the oscillator is within
-about 1 MHz of its settled frequency from the first nanoseconds and the
-step falls on a settled oscillator.  The
-pump code is the logic's trim from the same curve when a fitted parameter
-file is given.  The whole IP then runs from those presets with its feedback
-chain released on a reference edge and a 100 ps reference step, and the
-plant repeats the step from the same presets.
+settled frequency.  The pump code is the logic's trim from the same curve
+when a fitted parameter file is given.  The whole IP then runs from those
+presets, with the tank's kick set about the settled common mode so that the
+oscillator is within about 1 MHz of its settled frequency from the first
+nanoseconds, its feedback chain released on a reference edge and a 100 ps
+reference step.  The plant repeats the step with the same bank and pump
+codes, from the vctrl where its own oscillator meets the target.
 """
 
 import csv
