@@ -7,7 +7,10 @@ import argparse
 import json
 import math
 import os
+import resource
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -95,20 +98,29 @@ def model_figures(header, netlist, folder, corner, temp):
 
 
 def logic_figures(folder, params_path):
-    """Corner-dependent cases of the logic bench on this run's own fit."""
+    """Corner-dependent cases of the logic bench on this run's own fit, each
+    in its own simulator process, as the logic bench runs them."""
     sources = (hdl.plant_sources() + hdl.rtl_sources()
                + hdl.bench_sources("refsource.sv", "tb_logic.sv"))
     program = hdl.build("icarus", sources, "tb_logic", os.path.join(folder, "logic"))
+
     # The guard is generous because CI runs every corner's benches side by side.
-    result = hdl.run(program, [f"params={params_path}", "case=corner", f"seed={LOGIC_SEED}"],
-                     cases=LOGIC_CASES, timeout=LOGIC_TIMEOUT)
-    for failure in result.failures:
-        print("logic: " + " ".join(f"{key}={value}" for key, value in failure.items()))
-    figures = {"logic_failures": sum(case["failures"] for case in result.cases.values())}
+    def run_case(name):
+        return hdl.run(program, [f"params={params_path}", f"case={name}", f"seed={LOGIC_SEED}"],
+                       cases=[name], timeout=LOGIC_TIMEOUT)
+
+    with ThreadPoolExecutor(max_workers=len(LOGIC_CASES)) as pool:
+        results = list(pool.map(run_case, LOGIC_CASES))
+    cases = {}
+    for result in results:
+        for failure in result.failures:
+            print("logic: " + " ".join(f"{key}={value}" for key, value in failure.items()))
+        cases.update(result.cases)
+    figures = {"logic_failures": sum(case["failures"] for case in cases.values())}
 
     # A case that never locked prints no time, so its row has no value and fails.
     for name in ("relock_us", "coldstart_us"):
-        times = [case[name] for case in result.cases.values() if name in case]
+        times = [case[name] for case in cases.values() if name in case]
         if times:
             figures[name] = max(times)
     return figures
@@ -137,19 +149,14 @@ def main():
 
     figures = {}
     if args.loop:
-        # A failed fit leaves the transistor run to go on with the trim from
-        # frequency alone, and the missing model_error_pct fails its own row.
-        params_path = os.path.join(folder, "params.txt")
-        try:
-            model_figures(header, netlist, folder, corner, temp)
-        except (spice.SimulationFailed, blocks.MeasurementFailed, fit.FitFailed,
-                params.ParamsError, ValueError) as error:
-            print(f"model.py: no fitted model for the loop: {error}", file=sys.stderr)
-            params_path = None
-        figures.update(looprun.run(header, netlist, folder, lock_reference(corner), params_path))
+        figures.update(looprun.run(header, netlist, folder, lock_reference(corner), temp,
+                                   f"{GENERATOR} at corner {corner}, loop option"))
     else:
+        wall_start = time.time()
         figures.update(model_figures(header, netlist, folder, corner, temp))
         figures.update(logic_figures(folder, os.path.join(folder, "params.txt")))
+        figures["bench_cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        figures["bench_wall_s"] = time.time() - wall_start
     report(figures)
     return 0
 

@@ -58,6 +58,7 @@ xci4  clk    cinb  0   0    sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.3
 xfb   clk    hold  fb   fbb   vdd 0  div2_tspc
 xtap  fb     0     d32  d32b  vdd 0  div2_tspc
 cwfb  fb     0     5f   $ wire estimate
+cfbl  fb     0     5f   $ logic port, as in the IP
 
 * ----------------------------------------------------------------------------
 * detector, pump at code 8 and bias

@@ -15,6 +15,7 @@ import concurrent.futures
 import csv
 import math
 import os
+import resource
 import sys
 
 import numpy as np
@@ -130,6 +131,7 @@ def main():
     for code in (0, 8, 16):
         low, high = edges[code]
         figures[f"kvco_code{code}_mhz_per_v"] = (high - low) * 1e3 / (VCTRL[-1] - VCTRL[0])
+    figures["bench_cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     for key, value in figures.items():
         if not math.isfinite(value):
             print(f"vco.py: {key} is not finite", file=sys.stderr)

@@ -154,10 +154,14 @@ xm134  wb1     w0      vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 a
 xm135  wb      wb1     vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xm136  wb      wb1     vss     vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * threshold delay
-xm77   wd1     wb      vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xm78   wd1     wb      vss     vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xm79   wd2     wd1     vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xm80   wd2     wd1     vss     vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* 0.21 um channels, because with fb loaded as in the IP minimum channels left
+* the window at about 59 ps at ff, and the relock then took over 1 us. Four
+* minimum stages gave 162 ps at ss, where a loop with its pump off then
+* qualified lock.
+xm77   wd1     wb      vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.21 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xm78   wd1     wb      vss     vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.21 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xm79   wd2     wd1     vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.21 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xm80   wd2     wd1     vss     vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.21 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * ----------------------------------------------------------------------------
 * ldclr edge pulses

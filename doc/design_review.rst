@@ -326,12 +326,10 @@ checked against an independent calculation of the plan's case (5.108 MHz and
        existed.
      - The transistor loop runs no longer than settling and the 32-cycle
        window need, and long sweeps are make targets.
-     - Model bench rows bandwidth_low, bandwidth_high and peaking at every
-       corner, every code at its centre and 0.4 band either side, after the
-       trim as the logic computes it. ``tests/test_trim.py`` runs the trim
-       through the loop equations on measured corner figures and requires 4
-       to 6 MHz, and shows that the trim from frequency alone leaves points
-       outside. ``tests/test_loopdyn.py`` covers the sampling delay.0
+     - The loop bench's run stops 208 ns plus 33 reference cycles after its
+       step, and its plant's measurements run beside the transistor run
+       instead of before it. The README's results give CI's wall time and
+       each bench's wall and CPU time from the CI run.
    * - R3-11
      - minor
      - In lock the phase error alternates between two values every reference

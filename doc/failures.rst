@@ -2151,3 +2151,102 @@ The CI run of commit 1d7ff73 gave the same figures: lock 4.39, 7.30 and
 schematic), with the transistor runs taking 2270, 2141 and 2292 s of CPU.
 
 This is the second recorded attempt at the model_agreement row.
+
+25 Agreement of the plant, third attempt
+========================================
+
+1. Seen
+-------
+
+The CI run of commit 1d7ff73 gave model_error_pct 22.9, 22.5 and 18.7 at
+tt, ss and ff (loop bench, schematic). Section 24 left two leads: the
+detector deck loaded fb with its 5 fF wire estimate alone, where the IP
+adds the logic's 5 fF port, and the plant took its detector figures from
+pump code 8 and vctrl 0.85 V, where the loop runs at pump codes 3 and 4
+and vctrl 0.57 to 1.03 V.
+
+2. Change
+---------
+
+- The detector decks of the model and loop benches and the detector
+  transfer bench (benches/pfd.sp) load fb with the logic's 5 fF port as
+  well as the tap stage and the 5 fF wire estimate, as in the IP.
+- The loop bench no longer repeats the model bench's measurement and fit
+  at code 8 and 0.85 V before its transistor run. It measures the blocks
+  for its plant beside the transistor run, with the detector and pump at
+  the loop's own pump code and preset vctrl ("Loop deck and loop bench",
+  section 3).
+
+3. Relock with fb loaded as in the IP
+-------------------------------------
+
+With the first change alone, the model bench at ss and ff (signoff sim,
+schematic, outside CI) gave a worst relock of 1.088 and 1.016 µs against
+1 µs, from a fitted lock window of 110 and 54 ps (95 and 73 ps before).
+The logic's cases were rerun one by one in Icarus on those fits, with a
+copy of the logic bench that prints every relock (not kept). At ss the
+worst was the reference change made with the loop out of lock (move_first,
+code 3, pump code 5), and at ff the 20 °C drift in standby (code 10,
+1.048 µs in that copy). Both lose one lock qualification of 8 logic
+cycles, 128 ns, to a dirty cycle while the loop rings into lock. Reruns of
+the same ss case with one parameter changed back gave 0.912 µs with the
+charge zero back at +13.4 ps, 1.152 µs with the window back at 95 ps and
+1.056 µs with the reset width back, and with wider windows 0.944 µs at
+130 ps and 0.896 µs at 150 ps. At ff the drift case gave 0.952 µs at 75 ps
+and 0.888 µs at 95 ps. The timeout case (pump held off) still timed out
+without lock at 150 ps (ss) and 95 ps (ff), so those windows do not let a
+slipping loop qualify.
+
+The window at ff was far below the 100 ps of the plan, so the detector's
+window delay was lengthened. Four minimum inverters in place of two gave
+the last clean and first dirty phases 114-134, 150-170 and 94-104 ps at
+tt, ss and ff on the lock-window deck with fb loaded as in the IP (from
+54-64 ps at ff with two). With those windows fitted, the model bench's
+worst relock was 0.759, 0.880 and 0.856 µs (make params, schematic, outside
+CI), but the logic bench on those sets failed 4 checks, all in the timeout
+case at ss under both simulators: with the pump held off the loop
+qualified lock inside a 162 ps window, so the wake did not time out to
+SEARCH. The pair of delay inverters was kept with 0.21 um channels
+instead, which gave 94-104, 135-140 and 84-89 ps, and the detector
+transfer bench with fb loaded as in the IP still met every detector row
+("PFD and reference buffer", section 4.4).
+
+4. Result
+---------
+
+With both changes the model bench at tt, ss and ff (make params, schematic,
+outside CI) gave a worst relock of 0.822, 0.928 and 0.904 µs and fitted
+windows of 99, 135 and 89 ps, with bandwidth and peaking within 0.001 of
+their earlier figures, and the logic bench on those sets failed no check.
+
+The loop bench was run at tt, ss and ff (signoff sim, schematic, outside
+CI) with the four-stage window delay, whose up and dn path is the same, and
+with the plant's oscillator fitted from three vctrl points. It gave
+model_error_pct 18.4 at tt and 15.0 at ff. At ss the plant's detector fit
+stopped with two runs within 25 ps of the charge zero, because the five
+first runs bracketed the zero at the loop's pump code and vctrl but the
+refinement ran only without a bracket. The refinement now also runs while
+fewer than three runs lie within 25 ps of the zero (a unit test covers
+both). The plant was then refitted on each run's corner with the loop
+bench's own functions and the sign-off tool's ngspice settings, with five
+vctrl points as kept, and rerun on the same transistor trajectories:
+
+=========================================  ========  ========  ========
+Figure                                     tt        ss        ff
+=========================================  ========  ========  ========
+model_error_pct (was 22.9/22.5/18.7)       19.5      12.4      14.9
+plant's charge zero at the loop point (ps) −4.0      +2.9      +1.3
+transistors settled (ps)                   +0.4      +5.7      +7.7
+plant settled (ps)                         +5.1      +12.3     +12.7
+model_preset_offset_mhz                    −7.90     −5.02     −1.63
+lock phase_error_ps                        4.52      14.65     10.68
+=========================================  ========  ========  ========
+
+The transistor runs of that table stop 208 ns plus 33 cycles after the
+step, so their last 32 cycles start earlier in the ringing than before,
+which raised the lock figure at ss from 7.30 to 14.65 ps. The plant still
+recovers faster than the transistors in the first 100 ns at tt, where the
+largest difference lies (−69 against −56 ps twelve cycles after the step, −47 against −29 ps at eighteen).
+
+This is the third recorded attempt at the model_agreement row.
+

@@ -222,6 +222,52 @@ def loop_table(run):
     return lines
 
 
+def bench_times(run):
+    """{bench: (runs, longest wall s, summed wall s, summed CPU s or None)}.
+
+    A run's wall time runs from its command file to the last write of its log.
+    CPU is the bench's own bench_cpu_s or cpu_s where it prints one; a bench
+    where only some runs print it gets None.
+    """
+    times = {}
+    spec = os.path.join(run, "spec")
+    for bench in sorted(os.listdir(spec)):
+        if not os.path.isdir(os.path.join(spec, bench)):
+            continue
+        walls, cpus = [], []
+        for folder in sorted(os.listdir(os.path.join(spec, bench))):
+            path = os.path.join(spec, bench, folder)
+            logs = [name for name in ("command.log", "run.log")
+                    if os.path.isfile(os.path.join(path, name))]
+            if not logs:
+                raise ValueError(f"{path}: no log")
+            log = os.path.join(path, logs[0])
+            walls.append(os.path.getmtime(log) - os.path.getmtime(log + ".cmd"))
+            printed = bench_figures(run, bench, folder)
+            cpus.append(printed.get("bench_cpu_s", printed.get("cpu_s")))
+        if walls:
+            cpu = None if None in cpus else sum(cpus)
+            times[bench] = (len(walls), max(walls), sum(walls), cpu)
+    if not times:
+        raise ValueError(f"{spec}: no bench runs")
+    return times
+
+
+def times_table(run):
+    lines = ["| bench | runs | longest run, wall (s) | all runs, wall (s) | all runs, CPU (s) |",
+             "|---|---|---|---|---|"]
+    for bench, (count, longest, total, cpu) in bench_times(run).items():
+        cpu_text = f"{cpu:.0f}" if cpu is not None else "not printed"
+        lines.append(f"| {bench} | {count} | {longest:.0f} | {total:.0f} | {cpu_text} |")
+    return lines
+
+
+TIMES_TEXT = ("The time of each bench in that run is given in the following table. The "
+              "runs of every bench and corner shared the 8 cores, so a wall time includes "
+              "waiting for a core. A deck bench is one ngspice process a run and prints no "
+              "CPU time, so its CPU is at most its wall time.")
+
+
 def unfinished_section(run, config, commit, source=None):
     rows = read_rows(config)
     values = logged_values(run, rows)
@@ -260,6 +306,8 @@ def section(run, log, config):
     lines += ["", "The transistor loop bench at each corner is summarised in the "
               "following table.", ""]
     lines += loop_table(run)
+    lines += ["", TIMES_TEXT, ""]
+    lines += times_table(run)
     lines += ["", END]
     return "\n".join(lines)
 

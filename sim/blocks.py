@@ -62,7 +62,7 @@ KPD_PHASES = (-30e-12, -15e-12, 0.0, 15e-12, 30e-12)
 KPD_SPAN = 25e-12               # runs this close to the zero of charge set the gain
 REFINE_STEPS = (-10e-12, 0.0, 10e-12)
 REFINE_ROUNDS = 3
-LD_PHASES = (0.0, 20e-12, 40e-12, 60e-12, 100e-12, 140e-12, 180e-12)
+LD_PHASES = (0.0, 40e-12, 70e-12, 80e-12, 90e-12, 100e-12, 110e-12, 120e-12, 140e-12, 200e-12)
 
 # precharge and bias runs
 PRE_START = 10e-9
@@ -281,6 +281,7 @@ def pfd_deck(header, netlist, phase, pump=True, code=PUMP_CODE, vctrl=VMID):
         "xpfd ref fb up upb dn dnb ld ldclr pd vdd 0 pfd",
         "cref ref 0 5f   $ wire estimate",
         "cfb fb 0 5f   $ wire estimate",
+        "cfbl fb 0 5f   $ logic port, as in the IP",
         "cld ld 0 5f",
     ]
     vectors = ["v(refin)", "v(ref)", "v(fb)", "v(up)", "v(dn)", "v(ld)"]
@@ -657,9 +658,10 @@ def _phase_name(prefix, phase):
     return f"{prefix}_{'m' if picoseconds < 0 else 'p'}{abs(picoseconds):03d}"
 
 
-def _pfd_charge(header, netlist, folder, phase, vdd):
-    work, _ = _run(pfd_deck(header, netlist, phase), folder, _phase_name("kpd", phase),
-                   ("written",))
+def _pfd_charge(header, netlist, folder, phase, vdd, point=(PUMP_CODE, VMID)):
+    code, vctrl = point
+    work, _ = _run(pfd_deck(header, netlist, phase, code=code, vctrl=vctrl), folder,
+                   _phase_name("kpd", phase), ("written",))
     time, (refin, ref, fb, up, dn, ld, current) = _read(work, "pfd.txt", 7)
     return {
         "requested": phase,
@@ -729,23 +731,26 @@ def zero_crossing(runs):
     return -intercept / slope, False
 
 
-def refine_detector(header, netlist, folder, vdd, runs, rounds=REFINE_ROUNDS):
+def refine_detector(header, netlist, folder, vdd, runs, rounds=REFINE_ROUNDS,
+                    point=(PUMP_CODE, VMID)):
     """Detector runs around the phase of zero charge, where the loop locks.
 
     A pump whose up and down currents differ locks away from zero phase,
     and there its gain is that of the side whose pulse grows, so more runs
-    are made about the zero until it lies inside the runs.
+    are made about the zero until it lies inside the runs with three of
+    them within KPD_SPAN of it.
     """
     runs = list(runs)
     for _ in range(rounds):
         zero, bracketed = zero_crossing(runs)
-        if bracketed:
+        near = [run for run in runs if abs(run["phase"] - zero) <= KPD_SPAN]
+        if bracketed and len(near) >= 3:
             break
         shift = np.mean([run["phase"] - run["requested"] for run in runs])
         phases = [zero - shift + step for step in REFINE_STEPS]
         with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            runs += list(pool.map(lambda phase: _pfd_charge(header, netlist, folder, phase, vdd),
-                                  phases))
+            runs += list(pool.map(
+                lambda phase: _pfd_charge(header, netlist, folder, phase, vdd, point), phases))
     zero, bracketed = zero_crossing(runs)
     if not bracketed:
         raise MeasurementFailed(f"detector: no zero of charge found near {zero * 1e12:.0f} ps")
@@ -755,8 +760,18 @@ def refine_detector(header, netlist, folder, vdd, runs, rounds=REFINE_ROUNDS):
     return near
 
 
-def measure_all(header, netlist, folder, temp, vdd):
-    """Every block measurement of one corner, at most WORKERS decks at a time."""
+def measure_precharge(header, netlist, folder):
+    """The precharge levels alone, which the pump trim needs first."""
+    return _precharge(header, netlist, folder)
+
+
+def measure_all(header, netlist, folder, temp, vdd, detector=(PUMP_CODE, VMID),
+                precharge=None):
+    """Every block measurement of one corner, at most WORKERS decks at a time.
+
+    detector: the pump code and vctrl of the detector-and-pump runs; precharge:
+    the levels when they were measured already.
+    """
     drift_temp = moved_temperature(temp)
     jobs = {"startup": (_startup, header, netlist, folder)}
     for vctrl in VARACTOR_POINTS:
@@ -766,22 +781,23 @@ def measure_all(header, netlist, folder, temp, vdd):
     jobs["drift_base"] = (_drift, header, netlist, folder, temp)
     jobs["drift"] = (_drift, header, netlist, folder, drift_temp)
     for phase in KPD_PHASES:
-        jobs[f"kpd_{phase}"] = (_pfd_charge, header, netlist, folder, phase, vdd)
+        jobs[f"kpd_{phase}"] = (_pfd_charge, header, netlist, folder, phase, vdd, detector)
     for phase in LD_PHASES:
         jobs[f"ld_{phase}"] = (_pfd_window, header, netlist, folder, phase, vdd)
     jobs["pump"] = (_pump, header, netlist, folder)
-    jobs["precharge"] = (_precharge, header, netlist, folder)
+    if precharge is None:
+        jobs["precharge"] = (_precharge, header, netlist, folder)
     jobs["lpf"] = (_lpf, header, netlist, folder)
     jobs["bias"] = (_bias_start, header, netlist, folder)
 
-    results = {}
+    results = {"precharge": precharge}
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futures = {pool.submit(job[0], *job[1:]): key for key, job in jobs.items()}
         for future in concurrent.futures.as_completed(futures):
             results[futures[future]] = future.result()
 
     kpd = refine_detector(header, netlist, folder, vdd,
-                          [results[f"kpd_{phase}"] for phase in KPD_PHASES])
+                          [results[f"kpd_{phase}"] for phase in KPD_PHASES], point=detector)
 
     tuning = {}
     for vctrl in TUNING_POINTS:

@@ -8,30 +8,37 @@ across its band, as the logic's final counts measure it, vctrl is preset
 where that tuning curve meets the target, and a 240 ns run of the code gives
 the settled varactor ladder and tank common mode and moves vctrl onto the
 settled frequency.  The pump code is the logic's trim from the same curve
-when a fitted parameter file is given.  The whole IP then runs from those
+and the measured precharge levels.  The whole IP then runs from those
 presets, with the tank's kick set about the settled common mode so that the
 oscillator is within about 1 MHz of its settled frequency from the first
 nanoseconds, its feedback chain released on a reference edge and a 100 ps
-reference step.  The plant repeats the step with the same bank and pump
-codes, from the vctrl where its own oscillator meets the target.
+reference step.
+
+While the transistor loop runs, the blocks are measured for the plant, with
+the detector and pump at the loop's own pump code and preset vctrl, and the
+model's parameters are fitted from them.  The plant then repeats the step
+with the same bank and pump codes, from the vctrl where its own oscillator
+meets the target.
 """
 
+import concurrent.futures
 import csv
 import math
 import os
 import resource
 import sys
+import time
 
 import numpy as np
 
 from model import fit, params, presets, trim
 from model.constants import GAIN_LEVELS, N_DIVIDE
-from sim import hdl, loopdeck, measure, oscdeck, spice
+from sim import blocks, hdl, loopdeck, measure, oscdeck, spice
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 STEP_PS = 100.0
 STEP_CYCLES = 3             # reference edges in lock before the step
-SETTLE_NS = 250.0           # 100 ps step to within 20 ps, 210 ns at worst in the first runs
+SETTLE_NS = 208.0           # 100 ps step to within 20 ps of its final value by about 60 ns
 TSTEP_PS = 5.0
 TUNING_POINTS = (0.4, 0.85, 1.3)
 
@@ -142,9 +149,7 @@ def transistor_step(header, netlists, folder, f_ref, preset, vdd):
                               wrdata="loop.data", ref_start_ns=ref_start_ns,
                               step_ns=step_ns, release_ns=release_ns, presets=preset["ladder"],
                               tank_cm=preset["tank_cm"])
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    spice.run(deck, loop_dir, "loop")
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    _, cpu = spice.run_timed(deck, loop_dir, "loop")
 
     wrdata = os.path.join(loop_dir, "loop.data")
     figures = loopdeck.measure_loop(wrdata, vdd, stop_ns * 1e-9)
@@ -154,12 +159,13 @@ def transistor_step(header, netlists, folder, f_ref, preset, vdd):
     return figures, (edges, errors, step_ns * 1e-9), ref_start_ns
 
 
-def trimmed_pump(curve, f_ref, values, vdd):
+def trimmed_pump(curve, f_ref, fractions, vdd):
     """(driven code, unrounded code) of the pump trim from the chosen code's
-    tuning curve, counted at the two gain levels as the logic counts them."""
+    tuning curve, counted at the two gain levels as the logic counts them;
+    fractions are the precharge levels over vdd."""
     volts = np.array(sorted(curve))
     coefficients = np.polyfit(volts, [curve[v] for v in volts], min(2, volts.size - 1))
-    low, high = (float(np.polyval(coefficients, values[f"pre_frac{level}"] * vdd))
+    low, high = (float(np.polyval(coefficients, fractions[level] * vdd))
                  for level in GAIN_LEVELS)
     counts = [trim.count(f, f_ref) for f in (low, high)]
     real = trim.code_real(counts[1] - counts[0], trim.reference_register(f_ref))
@@ -213,27 +219,52 @@ def settled_error(trajectory, cycles):
 # Bench
 # ----------------------------------------------------------------------------
 
-def run(header, netlist, folder, f_ref, params_path=None):
+def fit_plant(header, netlist, folder, temp, vdd, f_ref, preset, precharge, generator):
+    """Block measurements at the loop's pump code and preset vctrl, and the
+    parameter file fitted from them; returns its path."""
+    data = blocks.measure_all(header, netlist, folder, temp, vdd,
+                              detector=(preset["pump"], preset["vctrl"]), precharge=precharge)
+    values = fit.parameters(data, vdd, temp, f_ref, blocks.PUMP_POINTS, preset["pump"],
+                            blocks.VARACTOR_POINTS)
+    path = os.path.join(folder, "params.txt")
+    params.write(path, values, generator)
+    return path
+
+
+def run(header, netlist, folder, f_ref, temp, generator):
     """Figures of the transistor loop at one corner, reference f_ref, and its
-    agreement with the model when a fitted parameter file is given."""
+    agreement with the plant fitted in the same run."""
     vdd = loopdeck.header_vdd(header)
     netlists = [netlist, os.path.join(ROOT, "circuits", "osc.sp"),
                 os.path.join(ROOT, "circuits", "swathclock.sp")]
     f_target = N_DIVIDE * f_ref
     start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    wall_start = time.time()
 
-    preset = oscillator_presets(header, netlist, netlists, folder, f_target)
-    if params_path is not None:
-        preset["pump"], pump_real = trimmed_pump(preset["curve"], f_ref,
-                                                 params.read(params_path), vdd)
-    figures, measured, ref_start_ns = transistor_step(header, netlists, folder, f_ref,
-                                                      preset, vdd)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        levels = pool.submit(blocks.measure_precharge, header, netlist, folder)
+        preset = oscillator_presets(header, netlist, netlists, folder, f_target)
+        precharge = levels.result()
+    preset["pump"], pump_real = trimmed_pump(preset["curve"], f_ref, precharge["fractions"], vdd)
+
+    # The plant's measurements run beside the transistor loop.  A fit that
+    # fails leaves model_error_pct out, which fails its own row, and keeps the
+    # transistor figures.
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        loop = pool.submit(transistor_step, header, netlists, folder, f_ref, preset, vdd)
+        try:
+            params_path = fit_plant(header, netlist, folder, temp, vdd, f_ref, preset,
+                                    precharge, generator)
+        except (spice.SimulationFailed, blocks.MeasurementFailed, params.ParamsError,
+                ValueError) as error:  # FitFailed is a ValueError
+            print(f"looprun: no fitted plant: {error}", file=sys.stderr)
+            params_path = None
+        figures, measured, ref_start_ns = loop.result()
     cycles = step_cycles(measured).size
     figures["final_error_ps"] = settled_error(measured, cycles) * 1e12
+    figures["pump_code_real"] = pump_real
 
     # the model on the same step
-    # A model run that fails leaves model_error_pct out, which fails its own
-    # row, and keeps the transistor figures.
     if params_path is not None:
         try:
             predicted, plant = model_step(params_path, os.path.join(folder, "model_step"),
@@ -245,7 +276,6 @@ def run(header, netlist, folder, f_ref, params_path=None):
             figures["model_final_error_ps"] = settled_error(predicted, cycles) * 1e12
         except (hdl.HdlError, ValueError) as error:  # FitFailed is a ValueError
             print(f"looprun: the model step did not run: {error}", file=sys.stderr)
-        figures["pump_code_real"] = pump_real
 
     points, curve = preset["points"], preset["curve"]
     figures.update({
@@ -266,5 +296,6 @@ def run(header, netlist, folder, f_ref, params_path=None):
         "f_code0_ghz": points[0, presets.CENTRE] / 1e9,
         "f_code16_ghz": points[16, presets.CENTRE] / 1e9,
         "bench_cpu_s": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start,
+        "bench_wall_s": time.time() - wall_start,
     })
     return figures

@@ -23,18 +23,27 @@ def run(deck, folder, name, expect=()):
 
     Every name in `expect` must be printed once as `name = number` and be finite.
     """
+    return run_timed(deck, folder, name, expect)[0]
+
+
+def run_timed(deck, folder, name, expect=()):
+    """As run, with the user CPU seconds of this ngspice process alone."""
     os.makedirs(folder, exist_ok=True)
     deck_path = os.path.join(folder, name + ".sp")
     log_path = os.path.join(folder, name + ".log")
     with open(deck_path, "w") as handle:
         handle.write(deck)
+    # wait4 gives this child's own usage, where RUSAGE_CHILDREN would add
+    # every other run that ended meanwhile
     with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck_path], cwd=folder,
-                                stdout=log, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", deck_path], cwd=folder,
+                                   stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
     with open(log_path) as handle:
         text = handle.read()
-    if result.returncode != 0:
-        raise SimulationFailed(f"{deck_path}: ngspice exit {result.returncode}, see {log_path}")
+    if process.returncode != 0:
+        raise SimulationFailed(f"{deck_path}: ngspice exit {process.returncode}, see {log_path}")
     bad = [line for line in text.splitlines() if FATAL.search(line) and "warning" not in line.lower()]
     if bad:
         raise SimulationFailed(f"{deck_path}: {bad[0].strip()} (see {log_path})")
@@ -42,7 +51,7 @@ def run(deck, folder, name, expect=()):
     for key in expect:
         if key not in figures:
             raise SimulationFailed(f"{deck_path}: no figure {key} (see {log_path})")
-    return figures
+    return figures, usage.ru_utime
 
 
 def parse_figures(text):

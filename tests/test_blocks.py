@@ -38,6 +38,17 @@ def test_decks_feed_every_biased_block_from_a_bias_cell():
     assert "isrc" not in pump.lower() and "\ni" not in pump.lower()
 
 
+def test_detector_deck_at_the_loop_point_with_the_ip_fb_load():
+    deck = blocks.pfd_deck("h.spice", "n.spice", 0.0, code=5, vctrl=1.0306)
+    assert "vctl vctrl 0 1.0306" in deck
+    codes = ("rc0", "rc1", "rc2", "rc3")
+    bits = [line.split()[2] for line in deck.splitlines() if line.startswith(codes)]
+    assert bits == ["vdd", "0", "vdd", "0"]
+    fb_caps = [line.split()[3] for line in deck.splitlines()
+               if line.startswith("c") and line.split()[1:3] == ["fb", "0"]]
+    assert sorted(fb_caps) == ["5f", "5f"]
+
+
 def test_drift_deck_moves_and_reads_its_temperature():
     deck = blocks.tuning_deck("h.spice", "n.spice", 0.85, codes=(8,), temp=85.0, chain=False)
     assert ".temp 85" in deck
@@ -216,3 +227,46 @@ def test_zero_crossing_extrapolates_without_bracket():
     falling = [{"phase": p, "charge": -2e-4 * (p - 80e-12)} for p in (-20e-12, 0.0, 20e-12)]
     with pytest.raises(blocks.MeasurementFailed):
         blocks.zero_crossing(falling)
+
+
+def _charge_runs(zero, shift, phases):
+    """Runs of a detector whose charge crosses zero at `zero`, measured
+    phases `shift` from the requested ones."""
+    return [{"requested": p, "phase": p + shift, "charge": 2e-4 * (p + shift - zero)}
+            for p in phases]
+
+
+def test_refine_detector_adds_runs_when_the_bracket_has_two_near(monkeypatch):
+    zero, shift = 3e-12, 30e-12
+    asked = []
+
+    def fake(header, netlist, folder, phase, vdd, point):
+        asked.append((phase, point))
+        return _charge_runs(zero, shift, [phase])[0]
+
+    monkeypatch.setattr(blocks, "_pfd_charge", fake)
+    first = _charge_runs(zero, shift, blocks.KPD_PHASES)
+    assert sum(abs(run["phase"] - zero) <= blocks.KPD_SPAN for run in first) == 2
+    near = blocks.refine_detector("h", "n", "f", VDD, first, point=(4, 1.03))
+    assert len(asked) == len(blocks.REFINE_STEPS)
+    assert all(point == (4, 1.03) for _, point in asked)
+    assert len(near) >= 3
+    assert all(abs(run["phase"] - zero) <= blocks.KPD_SPAN for run in near)
+
+
+def test_refine_detector_keeps_runs_that_suffice(monkeypatch):
+    monkeypatch.setattr(blocks, "_pfd_charge", lambda *args: pytest.fail("no run was needed"))
+    first = _charge_runs(5e-12, 0.0, blocks.KPD_PHASES)
+    near = blocks.refine_detector("h", "n", "f", VDD, first)
+    assert len(near) == 4
+
+
+def test_refine_detector_fails_without_a_zero(monkeypatch):
+    def positive(phase):
+        return {"requested": phase, "phase": phase,
+                "charge": 1e-15 * (2 + math.tanh(phase / 30e-12))}
+
+    monkeypatch.setattr(blocks, "_pfd_charge",
+                        lambda header, netlist, folder, phase, vdd, point: positive(phase))
+    with pytest.raises(blocks.MeasurementFailed):
+        blocks.refine_detector("h", "n", "f", VDD, [positive(p) for p in blocks.KPD_PHASES])

@@ -55,7 +55,7 @@ def test_curve_slope_refuses_a_falling_curve():
 # Pump trim from the tuning curve
 # ----------------------------------------------------------------------------
 
-LEVELS = {"pre_frac0": 0.3, "pre_frac1": 0.4, "pre_frac2": 0.5, "pre_frac3": 0.7}
+LEVELS = (0.3, 0.4, 0.5, 0.7)      # precharge levels over vdd
 
 
 def linear_curve(gain, f_mid=4.0e9):

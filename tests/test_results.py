@@ -26,7 +26,11 @@ def run(tmp_path):
         "power,tt,22.5,mW,schematic\n"
         "lock,tt,6.4,ps,schematic\nlock,ss,9.7,ps,schematic\nlock,ff,10.2,ps,schematic\n"
         "duty_cycle,tt sample 1,49.4,%,schematic\nduty_cycle,tt sample 2,50.4,%,schematic\n")
-    (spec / "loop" / "ss" / "run.log").write_text("preset_code = 3\nphase_error_ps = 9.7\n")
+    (spec / "loop" / "ss" / "run.log.cmd").write_text("bench\n")
+    (spec / "loop" / "ss" / "run.log").write_text("preset_code = 3\nphase_error_ps = 9.7\n"
+                                                  "bench_cpu_s = 2100\n")
+    os.utime(spec / "loop" / "ss" / "run.log.cmd", (1000.0, 1000.0))
+    os.utime(spec / "loop" / "ss" / "run.log", (3500.0, 3500.0))
     report = {"checks": {"spec": {"items": [
         {"name": "power", "status": "pass"},
         {"name": "lock", "status": "pass"},
@@ -118,3 +122,31 @@ def test_unfinished_run_with_nothing_finished_fails(tmp_path):
     config.write_text('[[spec]]\nname = "lock"\nfigure = "loop.phase_error_ps"\nmax = 20\n')
     with pytest.raises(ValueError):
         results.unfinished_section(str(tmp_path / "run"), str(config), "0123456")
+
+
+def test_bench_times_known_runs(tmp_path):
+    spec = tmp_path / "run" / "spec"
+    for folder, start, stop, text in (("model/tt", 100.0, 700.0, "bench_cpu_s = 1300\n"),
+                                      ("model/ss", 100.0, 900.0, "bench_cpu_s = 1500\n"),
+                                      ("pfd/tt", 50.0, 80.0, "kpd = 1.02\n"),
+                                      ("vco/ss", 0.0, 200.0, "bench_cpu_s = 300\n"),
+                                      ("vco/tt", 0.0, 500.0, "cpu_s = 700\n")):
+        (spec / folder).mkdir(parents=True)
+        name = "run.log" if folder.startswith("pfd") else "command.log"
+        (spec / folder / (name + ".cmd")).write_text("x\n")
+        (spec / folder / name).write_text(text)
+        os.utime(spec / folder / (name + ".cmd"), (start, start))
+        os.utime(spec / folder / name, (stop, stop))
+    times = results.bench_times(str(tmp_path / "run"))
+    assert times["model"] == (2, 800.0, 1400.0, 2800.0)
+    assert times["pfd"] == (1, 30.0, 30.0, None)
+    assert times["vco"] == (2, 500.0, 700.0, 1000.0)
+    lines = results.times_table(str(tmp_path / "run"))
+    assert "| model | 2 | 800 | 1400 | 2800 |" in lines
+    assert "| pfd | 1 | 30 | 30 | not printed |" in lines
+
+
+def test_bench_times_without_a_log_fail(tmp_path):
+    (tmp_path / "run" / "spec" / "model" / "tt").mkdir(parents=True)
+    with pytest.raises(ValueError):
+        results.bench_times(str(tmp_path / "run"))

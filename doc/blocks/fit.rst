@@ -43,9 +43,10 @@ startup             code 8 at 0.85 V with its bias cell, both released       swi
 pump                two pumps (up held on, dn held on) from bias cells       current of every DAC code, and
                                                                              code 8 over vctrl 0.4 to 1.3 V
 kpd_*               refclk and a held div2_tspc drive pfd, pump at code 8    charge per reference cycle
-                    into vctrl 0.85 V, fb late by a set phase                 against the measured phase
-ld_*                refclk and div2_tspc drive pfd with ldclr toggling       ld after a logic cycle with a
-                                                                             constant phase error
+                    into vctrl 0.85 V, fb late by a set phase, fb loaded     against the measured phase
+                    by the tap stage, 5 fF of wire and the logic's 5 fF
+ld_*                refclk and div2_tspc drive pfd with ldclr toggling,      ld after a logic cycle with a
+                    fb loaded as above, fb late by 0 to 200 ps               constant phase error
 precharge           four pumps and filters from 0 V, one per level           levels over vdd, settling
 lpf                 filter driven at vctrl, ac at 10 kHz, 3 MHz, 300 MHz     R, C1 and C2
 bias                bias cell released from power-down into its loads        time to 90 % of its current
@@ -159,10 +160,10 @@ pre_frac1                        0.4169     0.4186     0.4144
 pre_frac2                        0.5282     0.5284     0.5271
 pre_frac3                        0.6395     0.6383     0.6398
 pre_tau_s              ns        14.5       19.6       11.0
-pfd_gain                         1.030      1.006      1.052
-pfd_offset_s           ps        −0.5       13.4       6.2
-pfd_reset_s            ps        187        264        146
-ld_window_s            ps        82         95         73
+pfd_gain                         1.030      1.007      1.053
+pfd_offset_s           ps        −6.4       5.9        1.9
+pfd_reset_s            ps        188        270        146
+ld_window_s            ps        99         135        89
 div_delay_s            ps        455        598        342
 ref_delay_s            ps        85         107        70
 bias_start_s           ns        26.3       35.9       19.2
@@ -180,17 +181,18 @@ The loop figures with TRIM_P = 891000 are given in the following table.
 Each column is printed by the model bench in the run of ``make params``
 behind ``model/params/*.txt`` (signoff sim, schematic view, the detector and
 pump of the fourth attempt with the lock-window mend, swathclock design
-failures, sections 21 and 22). With the first-loop detector, whose gain
+failures, sections 21 and 22, and the 0.21 um window delay with fb loaded
+as in the IP, section 25). With the first-loop detector, whose gain
 near zero was about 2, the same bench gave 7.4 to 12.2 MHz and up to
 3.9 dB (CI run of commit b298dbb).
 
 ===========================================  ===============  ===============  ===============
 figure                                       tt               ss               ff
 ===========================================  ===============  ===============  ===============
-least bandwidth (MHz), code and point        4.281, 10, −0.4  4.060, 16, +0.4  4.039, 13, −0.4
-greatest bandwidth (MHz), code and point     5.396, 16, +0.4  5.087, 13, −0.4  5.668, 13, +0.4
-greatest peaking (dB), code and point        1.047, 9, −0.4   1.431, 13, −0.4  1.260, 13, −0.4
-relock (us)                                  0.917            0.960            0.904
+least bandwidth (MHz), code and point        4.284, 10, −0.4  4.062, 16, +0.4  4.042, 13, −0.4
+greatest bandwidth (MHz), code and point     5.400, 16, +0.4  5.089, 13, −0.4  5.672, 13, +0.4
+greatest peaking (dB), code and point        1.047, 9, −0.4   1.432, 13, −0.4  1.259, 13, −0.4
+relock (us)                                  0.822            0.928            0.904
 ===========================================  ===============  ===============  ===============
 
 With the gain-count trim every code and point stays inside 4 to 6 MHz and
@@ -202,9 +204,10 @@ After the fit the bench runs the corner-dependent cases of the logic bench
 the drift case and every divider start phase) in Icarus around the model on its own ``params.txt``, and
 prints ``relock_us`` and ``coldstart_us`` (worst over the cases that measured
 them) and ``logic_failures``. A case that never locks prints no time, so the
-relock row then has no value and fails. In the runs of the table every case
-locked and no check failed at any corner, and the cold start took 86.4, 86.4
-and 89.0 us at tt, ss and ff.
+relock row then has no value and fails. Each case runs in its own Icarus
+process, as in the logic bench, so the sweep case sets the bench's wall
+time. In the runs of the table every case locked and no check failed at
+any corner, and the cold start took 86.3, 86.2 and 89.0 us at tt, ss and ff.
 
 6 Trim budget
 -------------

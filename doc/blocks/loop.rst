@@ -76,16 +76,18 @@ vctrl)``                                      IP, the bias cell and the filter o
 
 The loop bench (``benches/model.py --loop``, sign-off bench ``loop``)
 runs at the reference of each corner's lock rows, 250 MHz at tt, 256 MHz
-at ss and 244 MHz at ff, the hardest end of the range for each. It first
-measures the blocks and fits the model's parameters exactly as the model
-bench does, and then runs sim/looprun.py. Every step is a schematic run on
-the corner's header, and the steps are the following.
+at ss and 244 MHz at ff, the hardest end of the range for each. It runs
+sim/looprun.py, which sets the presets, starts the transistor loop and,
+while that runs, measures the blocks for its plant at the loop's own
+operating point and fits the plant's parameters from them. Every step is a
+schematic run on the corner's header, and the steps are the following.
 
 ==== =========================================== ==============================================
 step run                                         result
 ==== =========================================== ==============================================
 1    oscillator decks (sim/oscdeck.py) at codes  bank code from the exact bank law, gain of the
-     0 and 16, vctrl 0.85 and 1.05 V             code by the cube law
+     0 and 16, vctrl 0.85 and 1.05 V, and the    code by the cube law; precharge levels
+     precharge deck beside them
 2    the chosen code at vctrl 0.4, 0.85, 1.3 V   tuning curve, vctrl where it meets 16 f_ref
 3    settle_deck at that vctrl                   ladder and gate presets, vctrl moved by the
                                                  curve's local gain onto the settled frequency
@@ -93,8 +95,28 @@ step run                                         result
                                                  gain levels (below)
 5    probe_deck and align()                      reference start and hold release
 6    loop_deck                                   phase_error_ps, power_mw, the trajectory
+6a   beside step 6, the model bench's block      the plant's parameter file
+     decks with the detector and pump at the
+     loop's pump code and preset vctrl
 7    the plant in Icarus on the same step        model_error_pct
 ==== =========================================== ==============================================
+
+The plant's measurements (step 6a) are those of the model bench
+(Model fit and loop figures, section 2), except that the detector and pump
+runs are made at the loop's pump code and preset vctrl, where the loop
+locks, instead of at code 8 and 0.85 V. The parameter file must be whole,
+so the start-up, drift and lock-window decks run as well, although the warm
+phase step reads none of their figures. The oscillator is fitted from
+five vctrl points, as in the model bench, so that the plant's oscillator is
+the model bench's. Three points were tried first (loop bench at tt and ff,
+schematic, outside CI) and put the plant 8.3 and 2.4 MHz below the target
+at the preset, against 7.9 and 1.6 MHz from five points. The decks run in
+up to three ngspice processes beside the transistor run, so the
+bench's wall time is that of steps 1 to 6 and 7, and the loop bench no
+longer repeats the model bench's whole measurement before its transistor
+run. The bench prints bench_cpu_s (every ngspice and Icarus process it ran)
+and bench_wall_s, and loop_cpu_s is the transistor run's own user time from
+wait4.
 
 The varactor bias ladder of the vco settles with a time constant of about
 60 ns, and the swing on the varactors moves it, so a code's frequency drifts
@@ -126,12 +148,10 @@ at another amplitude, 0.95 V against 0.76 V, and 2.4 MHz lower.)
 
 The pump code is the trim that the logic computes. The chosen code's tuning
 curve (a parabola through its three points) gives the frequency at the two
-gain levels, pre_frac0 and pre_frac3 of vdd from the fitted precharge
-measurement. Each is counted over 1024 logic cycles with zero window phase
-and no slip, and the count difference gives the code through model/trim.py.
-The bench prints the unrounded code as pump_code_real. Without a fitted
-parameter file the pump code is the trim from frequency alone of
-model/presets.py, as in the first transistor loop.
+gain levels, the fractions 0 and 3 of vdd from the precharge deck. Each is
+counted over 1024 logic cycles with zero window phase and no slip, and the
+count difference gives the code through model/trim.py. The bench prints the
+unrounded code as pump_code_real.
 
 4. Alignment
 ------------
@@ -162,13 +182,15 @@ period from either, so the first stage never sees a marginal edge.
 
 The step comes midway between the third and fourth reference edges, so the
 fourth edge and every later one are 100 ps late, and the transistor run and
-the model delay the same edge. In the first CI runs the 100 ps step settled
-to within 20 ps in 50 to 210 ns. The run therefore stops 250 ns plus 33
-reference cycles after the step, rounded up to a whole nanosecond, so the
-last 32 cycles, over which phase_error_ps is taken, all lie at least 250 ns
-after it. The step time follows the aligned reference start (start plus 2.5
+the model delay the same edge. With the settled start, the error comes
+within 20 ps of its final value about 60 ns after the step at every corner.
+The run stops 208 ns plus 33 reference cycles after the step, about 340 ns,
+rounded up to a whole nanosecond, so the last 32 cycles, over which
+phase_error_ps is taken, all lie at least 208 ns after it. It stopped
+250 ns plus 33 cycles after the step before, which took about 12 % more
+CPU. The step time follows the aligned reference start (start plus 2.5
 reference periods). The following table gives the times of runs tt3, ss3
-and ff3 (section 7).
+and ff3 (section 7), which ran with the longer stop.
 
 ======== ============= ========= =========
 corner   reference     step      stop
@@ -183,7 +205,7 @@ ff       244 MHz       14.64 ns  400 ns
 
 After the transistor run the bench runs the plant's phase-step testbench
 (benches/logic/tb_step.sv through sim/hdl.py, Icarus) with the parameters
-just fitted at that corner and the same bank code, pump code, reference,
+fitted beside the transistor run and the same bank code, pump code, reference,
 step size and step time. The plant starts warm, without its start-up
 frequency offset, because the transistor run starts from the settled ladder
 and tank. Its vctrl and vz are preset where its own oscillator meets the

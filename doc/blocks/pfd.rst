@@ -49,7 +49,7 @@ Because yu and yd rise at the end of a reset before wu and wd fall, the reset
 leaves no pulse on w0. w0 drives only a two-inverter buffer (wb), because
 with the latches and the delay on it its edges took about 100 ps at ss and
 its slope, not the delay, set the window. A dirty cycle sets a sticky latch
-when wb and a copy delayed by two inverters (wd2) are high together. The
+when wb and a copy delayed by two 0.21 um inverters (wd2) are high together. The
 width test sits in the set stack of the latch itself. The PMOS of the OAI22
 gated by wu on the yd branch (xm76) is weaker than the others, so the window
 opens later for ref late and the two signs have nearly equal thresholds.
@@ -121,7 +121,7 @@ tap drivers ra, rb            3.0/6.0                               output fall
 window OAI22                  0.42 NMOS, 1.68 PMOS                  window
 OAI22 PMOS xm76               1.12, L = 0.22                        window symmetry
 window buffer wb1, wb         0.42/0.84, 0.84/1.68                  w0 edge
-window delay                  two inverters 0.84/1.68               dirty threshold
+window delay                  two inverters 0.84/1.68, L = 0.21     dirty threshold
 latch set stacks              1.26 NMOS in series                   overlap to flip
 clear delay                   three inverters 0.42/0.84, L = 0.3    clear pulse
 refclk input inverter         1.0/2.6                               trip point
@@ -236,7 +236,38 @@ peak of 0.15 V at ss and 0.13 V at the slow crossing sits at the start of the
 measured span (36.0 ns), at the end of the clear of the dirty power-up state
 at 35.5 ns, and ld is near 0 V for the rest of the span.
 
-4.4 Reference buffer
+4.4 Lock window with fb loaded as in the IP
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures of section 4.3 were made with minimum channels in the window
+delay. In the IP fb carries the logic's 5 fF port as well as 5 fF of wire,
+and with that load the model bench's lock-window deck (refclk and div2_tspc
+into the detector, fb late only) fitted the window at 94, 110 and 54 ps at
+tt, ss and ff, and the model bench's relock rose above 1 us at ss and ff
+(swathclock design failures, section 25). The two delay inverters now have
+0.21 um channels. The following table gives the last clean and the first
+dirty measured phase of that deck with fb loaded as in the IP for the
+delays that were tried (schematic, signoff sim headers, outside CI).
+
+======  ====================  ====================  ====================
+Corner  two inverters,        four inverters,       two inverters,
+        L = 0.15 (ps)         L = 0.15 (ps)         L = 0.21 (ps)
+======  ====================  ====================  ====================
+tt      not probed            114-134               94-104
+ss      not probed            150-170               135-140
+ff      54-64                 94-104                84-89
+======  ====================  ====================  ====================
+
+Four minimum stages let a loop with its pump held off qualify lock at ss in
+the logic bench, so the 0.21 um pair is used. The ref-late thresholds were
+not probed with the new delay. The up and dn path is unchanged. The
+detector transfer bench with fb loaded as in the IP and the four-stage
+delay (benches/pfd.sp, signoff sim at each corner and both crossings,
+schematic, outside CI) met every detector row: Kpd 1.033, 1.019 and 1.015
+at tt, ss and ff, 1.040 at the slow crossing and 1.018 at the fast
+crossing, pulses 92.8 to 186.6 ps.
+
+4.5 Reference buffer
 ~~~~~~~~~~~~~~~~~~~~
 
 The reference buffer figures below come from benches/blocks/refclk_buffer.sp
@@ -251,40 +282,42 @@ refclk rise and fall, 10 to 90 % (ps)             57, 50     71, 66     47, 41
 refclk supply current, 244 to 256 MHz (uA)        22.6-23.7  22.0-23.1  23.3-24.4
 ================================================  =========  =========  =========
 
-4.5 Not run
+4.6 Not run
 ~~~~~~~~~~~
 
 pfd_freq and pfd_pd were not rerun with this cell, so its supply current,
 its behaviour with fb off frequency and its power-down leakage are not
 recorded here. pfd_transfer (ideal input pulses and fixed loads) is
 superseded by benches/pfd.sp. The whole transistor loop with this detector
-and pump is run in CI, and its results are not in this note. The model bench
-was not rerun, so the fitted gain, offset and ld_window_s are not known for
-this cell. No mismatch run has been made.
+and pump is run in CI, and its results are not in this note. The fitted gain,
+offset and ld_window_s of this cell are given in "Model fit and loop
+figures". No mismatch run has been made.
 
 5 Known issues
 --------------
 
-The charge zero is late at ss, by +13.06 ps on the transfer bench and by
-+6 to +14 ps over vctrl 0.4 to 1.3 V on the offset bench, against under 3 ps
-at tt. At the slow crossing the transfer bench puts it at -41.47 ps. The
-cold, low-supply settings give a negative zero at every process (-30.3 ps at
-tt and -18.1 ps at ff, -20 C, 1.71 V, from the same sign-off runs, which no
-row asks for), so the shift follows the cold, low-supply setting rather than
-the process. Whether these offsets keep the lock rows will be known only
-from the whole transistor loop.
+With fb loaded as in the IP, the transfer bench puts the charge zero at
+-6.1, +5.5 and +0.7 ps at tt, ss and ff and at -50.9 ps at the slow
+crossing (signoff sim, schematic, outside CI; with fb's wire load alone it
+was +13.06 ps at ss and -41.47 ps at the slow crossing). The cold,
+low-supply settings give a negative zero at every process (-36.9 ps at tt
+and -24.2 ps at ff, -20 C, 1.71 V, from the same runs, which no row asks
+for), so the shift follows the cold, low-supply setting rather than the
+process. The offset bench over vctrl was not rerun with that load.
 
-Kpd at the slow crossing is 1.0477 against a limit of 1.05, so 0.002 of
-margin is left. The two highest gains of those runs both come from the
-cold, low-supply setting (1.0477 at ss and 1.0461 at ff).
+Kpd at the slow crossing is 1.040 against a limit of 1.05 with fb loaded as
+in the IP (1.0477 with its wire load alone). The two highest gains of those
+runs both come from the cold, low-supply setting (1.040 at ss and 1.046 at
+ff).
 
 The lock window is symmetric on pfd_lock, where ref and fb have equal edges.
 With the real fb edge from div2_tspc, for which the dn stack was widened, the
 threshold for ref late is expected to lie up to about 20 ps above the one for
 fb late. That figure is an estimate from the 16 ps by which yd falls before
 yu at ss with equal input edges, and it was not simulated. The threshold
-also spreads from 70 ps at ff to 135 ps at ss, around the 100 ps that the
-architecture asks for.
+spreads from about 86 ps at ff to 137 ps at ss with the 0.21 um delay and fb
+loaded as in the IP (section 4.4), around the 100 ps that the architecture
+asks for.
 
 6 History
 ---------

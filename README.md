@@ -117,7 +117,7 @@ The transistor loop bench at each corner is summarised in the following table.
 | target | what it runs |
 |---|---|
 | `make loop`, `make vco`, `make drv` | one sign-off bench at the typical corner (`signoff sim`) |
-| `make params` | the model bench at tt, ss and ff, writing the parameter sets `model/params/CORNER.txt` of the logic bench |
+| `make -j3 params` | the model bench at tt, ss and ff side by side, writing the parameter sets `model/params/CORNER.txt` of the logic bench |
 | `make rtl-constants` | `rtl/swathclock_pkg.sv` from `model/constants.py` and the law's constants |
 | `make crossings` | every block's shortest bench at the crossings of the supply and temperature ranges, recorded in `doc/crossings.rst` |
 | `make plots` | the tuning-curve and lock plots from a run's tables |
