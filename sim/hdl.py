@@ -27,6 +27,7 @@ PLANT_FILES = ("swathclock_params.sv", "trajectory.sv", "bias.sv", "refclk.sv", 
                "cp.sv", "lpf.sv", "osc.sv", "div.sv", "swathclock_model.sv")
 BUILD_TIMEOUT = 900
 RUN_TIMEOUT = 1800
+BACKGROUND = 10                 # nice of every run, as sim/spice.py's block decks
 VERILATOR_JOBS = 2
 
 # Computed delays are the point of these models, and a bench may tie a pin
@@ -200,12 +201,13 @@ def parse(text):
 # ----------------------------------------------------------------------------
 
 def run(program, plusargs=(), cases=None, figures=None, cwd=None, timeout=RUN_TIMEOUT):
-    """Run a build and parse its output.
+    """Run a build and parse its output, at the block decks' lower priority.
 
     plusargs: strings without the leading +; cases, figures: names whose
     summary must be printed (with neither, at least one of either).
     """
-    command = program.command + ["+" + word for word in plusargs]
+    command = (["nice", "-n", str(BACKGROUND)] + program.command
+               + ["+" + word for word in plusargs])
     result = _call(command, cwd or program.folder, timeout, f"{program.simulator} run")
     text = result.stdout + result.stderr
     if result.returncode != 0:

@@ -121,7 +121,7 @@ def oscillator_presets(header, netlist, netlists, folder, f_target):
     # settled varactor ladder, and vctrl moved onto the settled frequency
     settle_dir = os.path.join(folder, "settle")
     deck = loopdeck.settle_deck(header, netlists, preset["code"], preset["vctrl_curve"])
-    spice.run(deck, settle_dir, "settle")
+    spice.run(deck, settle_dir, "settle", nice=spice.FOREGROUND)
     f_settled, drift, levels, tank_cm = loopdeck.settled_levels(
         os.path.join(settle_dir, "settle.data"))
     vctrl = preset["vctrl_curve"] + (f_target - f_settled) / curve_slope(curve, preset["vctrl_curve"])
@@ -139,7 +139,7 @@ def transistor_step(header, netlists, folder, f_ref, preset, vdd):
     probe = loopdeck.probe_deck(header, netlists, preset["code"], preset["pump"],
                                 preset["vctrl"], wrdata="probe.data", tstep_ps=TSTEP_PS,
                                 presets=preset["ladder"], tank_cm=preset["tank_cm"])
-    spice.run(probe, probe_dir, "probe")
+    spice.run(probe, probe_dir, "probe", nice=spice.FOREGROUND)
     ref_start_ns, release_ns = loopdeck.align(os.path.join(probe_dir, "probe.data"), vdd)
     step_ns, stop_ns = step_timing(ref_start_ns, f_ref)
 
@@ -149,7 +149,7 @@ def transistor_step(header, netlists, folder, f_ref, preset, vdd):
                               wrdata="loop.data", ref_start_ns=ref_start_ns,
                               step_ns=step_ns, release_ns=release_ns, presets=preset["ladder"],
                               tank_cm=preset["tank_cm"])
-    _, cpu = spice.run_timed(deck, loop_dir, "loop")
+    _, cpu = spice.run_timed(deck, loop_dir, "loop", nice=spice.FOREGROUND)
 
     wrdata = os.path.join(loop_dir, "loop.data")
     figures = loopdeck.measure_loop(wrdata, vdd, stop_ns * 1e-9)

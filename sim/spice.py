@@ -14,19 +14,33 @@ FATAL = re.compile(r"(^|\s)(error|fatal|aborted|timestep too small|singular matr
                    re.IGNORECASE)
 
 
+# Block decks run at a lower priority than the whole-loop transistor run,
+# the longest single process of a sign-off run, so that it keeps a core
+# while every bench and corner share the machine.
+BACKGROUND = 10
+FOREGROUND = 0
+
+
 class SimulationFailed(Exception):
     """ngspice stopped, complained or left a figure out."""
 
 
-def run(deck, folder, name, expect=()):
+def run(deck, folder, name, expect=(), nice=BACKGROUND):
     """Write `deck` to folder/name.sp, run ngspice in batch and return its figures.
 
     Every name in `expect` must be printed once as `name = number` and be finite.
     """
-    return run_timed(deck, folder, name, expect)[0]
+    return run_timed(deck, folder, name, expect, nice)[0]
 
 
-def run_timed(deck, folder, name, expect=()):
+def command(deck_path, nice=BACKGROUND):
+    """ngspice batch command line, under `nice` when it is above zero."""
+    if nice < 0:
+        raise ValueError(f"nice {nice}: a run is never raised above normal priority")
+    return (["nice", "-n", str(nice)] if nice else []) + ["ngspice", "-b", deck_path]
+
+
+def run_timed(deck, folder, name, expect=(), nice=BACKGROUND):
     """As run, with the user CPU seconds of this ngspice process alone."""
     os.makedirs(folder, exist_ok=True)
     deck_path = os.path.join(folder, name + ".sp")
@@ -36,7 +50,7 @@ def run_timed(deck, folder, name, expect=()):
     # wait4 gives this child's own usage, where RUSAGE_CHILDREN would add
     # every other run that ended meanwhile
     with open(log_path, "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", deck_path], cwd=folder,
+        process = subprocess.Popen(command(deck_path, nice), cwd=folder,
                                    stdout=log, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)

@@ -40,3 +40,11 @@ def test_run_timed_fails_on_a_broken_deck(tmp_path):
     with pytest.raises(spice.SimulationFailed):
         spice.run_timed("broken\nx1 a 0 nosuch\n.control\nset num_threads=1\ntran 1p 1n\n"
                         ".endc\n.end\n", str(tmp_path), "broken")
+
+
+def test_block_decks_run_below_the_loop_run():
+    assert spice.command("d.sp") == ["nice", "-n", str(spice.BACKGROUND), "ngspice", "-b", "d.sp"]
+    assert spice.command("d.sp", spice.FOREGROUND) == ["ngspice", "-b", "d.sp"]
+    assert spice.BACKGROUND > spice.FOREGROUND
+    with pytest.raises(ValueError):
+        spice.command("d.sp", -5)
