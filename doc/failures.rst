@@ -2248,5 +2248,9 @@ which raised the lock figure at ss from 7.30 to 14.65 ps. The plant still
 recovers faster than the transistors in the first 100 ns at tt, where the
 largest difference lies (−69 against −56 ps twelve cycles after the step, −47 against −29 ps at eighteen).
 
-This is the third recorded attempt at the model_agreement row.
+The whole CI run of commit 07baeb5 (fresh clone, schematic) gave
+model_error_pct 19.51 and 12.41 at tt and ss, lock 4.52 and 14.65 ps, and a
+model bench relock of 0.822, 0.928 and 0.904 µs with no failed logic case.
+Its loop bench at ff had not finished when this was written.
 
+This is the third recorded attempt at the model_agreement row.
