@@ -21,13 +21,14 @@ import re
 import shutil
 import subprocess
 
+from sim import spice
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SIMULATORS = ("icarus", "verilator")
 PLANT_FILES = ("swathclock_params.sv", "trajectory.sv", "bias.sv", "refclk.sv", "pfd.sv",
                "cp.sv", "lpf.sv", "osc.sv", "div.sv", "swathclock_model.sv")
 BUILD_TIMEOUT = 900
 RUN_TIMEOUT = 1800
-BACKGROUND = 10                 # nice of every run, as sim/spice.py's block decks
 VERILATOR_JOBS = 2
 
 # Computed delays are the point of these models, and a bench may tie a pin
@@ -206,7 +207,7 @@ def run(program, plusargs=(), cases=None, figures=None, cwd=None, timeout=RUN_TI
     plusargs: strings without the leading +; cases, figures: names whose
     summary must be printed (with neither, at least one of either).
     """
-    command = (["nice", "-n", str(BACKGROUND)] + program.command
+    command = (["nice", "-n", str(spice.BACKGROUND)] + program.command
                + ["+" + word for word in plusargs])
     result = _call(command, cwd or program.folder, timeout, f"{program.simulator} run")
     text = result.stdout + result.stderr
