@@ -265,7 +265,8 @@ detector transfer bench with fb loaded as in the IP and the four-stage
 delay (benches/pfd.sp, signoff sim at each corner and both crossings,
 schematic, outside CI) met every detector row: Kpd 1.033, 1.019 and 1.015
 at tt, ss and ff, 1.040 at the slow crossing and 1.018 at the fast
-crossing, pulses 92.8 to 186.6 ps.
+crossing, pulses 92.8 to 186.6 ps. The whole CI run of commit 07baeb5, with
+the 0.21 um delay, gave the same figures to within 0.0001 in Kpd.
 
 4.5 Reference buffer
 ~~~~~~~~~~~~~~~~~~~~
