@@ -64,8 +64,8 @@ The figures below come from the whole CI run of commit 07baeb5 (`bash .ci/run` i
 | lock_typical | loop.phase_error_ps | at most 20 ps | 4.521 |  |  | schematic | no verdict yet |
 | lock | loop.phase_error_ps | at most 20 ps | 4.521 | 14.65 |  | schematic | no verdict yet |
 | model_agreement | loop.model_error_pct | at most 20 % | 19.51 | 12.41 |  | schematic | no verdict yet |
-| logic_bench | logic.failures | at most 0 |  |  |  |  | no verdict yet |
-| logic_reset | logic.unknown_outputs | at most 0 |  |  |  |  | no verdict yet |
+| logic_bench | logic.failures | at most 0 | 0 |  |  | schematic | no verdict yet |
+| logic_reset | logic.unknown_outputs | at most 0 | 0 |  |  | schematic | no verdict yet |
 | route_violations | flow.route_violations | at most 0 |  |  |  |  | no verdict yet |
 | setup_slack | flow.setup_slack_ns | at least 0 ns |  |  |  |  | no verdict yet |
 | hold_slack | flow.hold_slack_ns | at least 0 ns |  |  |  |  | no verdict yet |
@@ -77,15 +77,15 @@ The figures below come from the whole CI run of commit 07baeb5 (`bash .ci/run` i
 | divider_margin_fast_crossing | div.margin_db | at least 3 dB |  |  | 6 | schematic | no verdict yet (temp 105, vdd 1.71) |
 | driver_swing | drv.swing_mv | at least 400 mV | 549.9 to 673.9 | 516.8 to 635.6 | 588.8 to 722.7 | schematic | no verdict yet (temp [-20, 105], vdd [1.71, 1.89]) |
 | driver_swing_mismatch | drv.swing_mv | at least 400 mV | 580 to 644 |  |  | schematic | no verdict yet |
-| detector_pulse_min | pfd.pulse_min_ps | at least 80 ps |  |  |  |  | no verdict yet |
-| detector_pulse_max | pfd.pulse_max_ps | at most 200 ps |  |  |  |  | no verdict yet |
-| detector_gain | pfd.kpd | 0.95 to 1.05 |  |  |  |  | no verdict yet |
-| detector_pulse_min_slow_crossing | pfd.pulse_min_ps | at least 80 ps |  |  |  |  | no verdict yet (temp -20, vdd 1.71) |
-| detector_pulse_min_fast_crossing | pfd.pulse_min_ps | at least 80 ps |  |  |  |  | no verdict yet (temp 105, vdd 1.71) |
-| detector_pulse_max_slow_crossing | pfd.pulse_max_ps | at most 200 ps |  |  |  |  | no verdict yet (temp -20, vdd 1.71) |
-| detector_pulse_max_fast_crossing | pfd.pulse_max_ps | at most 200 ps |  |  |  |  | no verdict yet (temp 105, vdd 1.71) |
-| detector_gain_slow_crossing | pfd.kpd | 0.95 to 1.05 |  |  |  |  | no verdict yet (temp -20, vdd 1.71) |
-| detector_gain_fast_crossing | pfd.kpd | 0.95 to 1.05 |  |  |  |  | no verdict yet (temp 105, vdd 1.71) |
+| detector_pulse_min | pfd.pulse_min_ps | at least 80 ps | 128.6 | 184.4 | 92.85 | schematic | no verdict yet |
+| detector_pulse_max | pfd.pulse_max_ps | at most 200 ps | 133.1 | 186.6 | 98 | schematic | no verdict yet |
+| detector_gain | pfd.kpd | 0.95 to 1.05 | 1.033 | 1.019 | 1.015 | schematic | no verdict yet |
+| detector_pulse_min_slow_crossing | pfd.pulse_min_ps | at least 80 ps |  | 164.7 |  | schematic | no verdict yet (temp -20, vdd 1.71) |
+| detector_pulse_min_fast_crossing | pfd.pulse_min_ps | at least 80 ps |  |  | 121.6 | schematic | no verdict yet (temp 105, vdd 1.71) |
+| detector_pulse_max_slow_crossing | pfd.pulse_max_ps | at most 200 ps |  | 175.1 |  | schematic | no verdict yet (temp -20, vdd 1.71) |
+| detector_pulse_max_fast_crossing | pfd.pulse_max_ps | at most 200 ps |  |  | 125.5 | schematic | no verdict yet (temp 105, vdd 1.71) |
+| detector_gain_slow_crossing | pfd.kpd | 0.95 to 1.05 |  | 1.04 |  | schematic | no verdict yet (temp -20, vdd 1.71) |
+| detector_gain_fast_crossing | pfd.kpd | 0.95 to 1.05 |  |  | 1.018 | schematic | no verdict yet (temp 105, vdd 1.71) |
 | model_logic_cases | model.logic_failures | at most 0 | 0 | 0 | 0 | schematic | no verdict yet |
 
 The transistor loop bench at each corner is summarised in the following table.
