@@ -62,8 +62,8 @@ The figures below come from the whole CI run of commit 07baeb5 (`bash .ci/run` i
 | duty_cycle | drv.duty_pct | 47 to 53 % | 49.49 to 50.41 |  |  | schematic | no verdict yet |
 | power | loop.power_mw | at most 50 mW | 24.58 |  |  | schematic | no verdict yet |
 | lock_typical | loop.phase_error_ps | at most 20 ps | 4.521 |  |  | schematic | no verdict yet |
-| lock | loop.phase_error_ps | at most 20 ps | 4.521 | 14.65 |  | schematic | no verdict yet |
-| model_agreement | loop.model_error_pct | at most 20 % | 19.51 | 12.41 |  | schematic | no verdict yet |
+| lock | loop.phase_error_ps | at most 20 ps | 4.521 | 14.65 | 10.68 | schematic | no verdict yet |
+| model_agreement | loop.model_error_pct | at most 20 % | 19.51 | 12.41 | 14.86 | schematic | no verdict yet |
 | logic_bench | logic.failures | at most 0 | 0 |  |  | schematic | no verdict yet |
 | logic_reset | logic.unknown_outputs | at most 0 | 0 |  |  | schematic | no verdict yet |
 | route_violations | flow.route_violations | at most 0 |  |  |  |  | no verdict yet |
@@ -92,14 +92,14 @@ The transistor loop bench at each corner is summarised in the following table.
 
 | loop bench | tt | ss | ff |
 |---|---|---|---|
-| reference (MHz) | 250 | 256 |  |
-| bank code predicted by the law | 6 | 2 |  |
-| pump code | 3 | 4 |  |
-| vctrl preset (V) | 0.573 | 1.031 |  |
-| worst phase error, last 32 cycles (ps) | 4.52 | 14.65 |  |
-| model against transistors (% of the step) | 19.5 | 12.4 |  |
-| power (mW) | 24.58 | 20.05 |  |
-| CPU time of the transistor run (s) | 2215 | 2254 |  |
+| reference (MHz) | 250 | 256 | 244 |
+| bank code predicted by the law | 6 | 2 | 13 |
+| pump code | 3 | 4 | 4 |
+| vctrl preset (V) | 0.573 | 1.031 | 0.972 |
+| worst phase error, last 32 cycles (ps) | 4.52 | 14.65 | 10.68 |
+| model against transistors (% of the step) | 19.5 | 12.4 | 14.9 |
+| power (mW) | 24.58 | 20.05 | 31.03 |
+| CPU time of the transistor run (s) | 2215 | 2254 | 1752 |
 
 <!-- end of results -->
 
