@@ -2251,6 +2251,6 @@ largest difference lies (−69 against −56 ps twelve cycles after the step, �
 The whole CI run of commit 07baeb5 (fresh clone, schematic) gave
 model_error_pct 19.51 and 12.41 at tt and ss, lock 4.52 and 14.65 ps, and a
 model bench relock of 0.822, 0.928 and 0.904 µs with no failed logic case.
-Its loop bench at ff gave 14.86 and a lock of 10.68 ps; the run had not printed its verdict when this was written.
+Its loop bench at ff gave 14.86 and a lock of 10.68 ps; the run ended with exit 0 in 5269 s.
 
 This is the third recorded attempt at the model_agreement row.
