@@ -8,7 +8,7 @@ CONFIG  := signoff/swathclock.toml
 CONFIGS := signoff/swathclock.toml signoff/bank.toml
 JOBS    ?= 8
 
-.PHONY: all loop vco drv logic-outside unit signoff test plots clean
+.PHONY: all loop vco drv logic-outside trim-tt unit signoff test plots clean
 
 # ----------------------------------------------------------------------------
 # Design runs, one bench at the typical corner
@@ -29,6 +29,11 @@ drv:
 logic-outside:
 	SIGNOFF_NETLIST=circuits/refclk.sp $(PYTHON) benches/logic.py --cases outside \
 	  --simulators icarus --strict --out build/logic-outside
+
+# the model bench's pump deck and trim at tt, around the committed tt set,
+# failing when the bandwidth leaves its window
+trim-tt:
+	$(PYTHON) benches/trim_check.py --corner tt --out build/trim-tt
 
 # ----------------------------------------------------------------------------
 # What CI runs

@@ -316,9 +316,12 @@ def worst(records):
 
 def vctrl_factor(points, up, dn):
     """Callable giving the mean pump current at v relative to the centre vctrl."""
-    means = 0.5 * (np.asarray(up, dtype=float) + np.asarray(dn, dtype=float))
+    up, dn = np.asarray(up, dtype=float), np.asarray(dn, dtype=float)
     points = np.asarray(points, dtype=float)
-    if points.size != means.size or points.size < 2 or np.any(means <= 0):
+    if not points.size == up.size == dn.size:
+        raise FitFailed("vctrl_factor: garbled pump sweep")
+    means = 0.5 * (up + dn)
+    if points.size < 2 or np.any(means <= 0):
         raise FitFailed("vctrl_factor: garbled pump sweep")
     centre_value = np.interp(VMID, points, means)
     return lambda vctrl: float(np.interp(vctrl, points, means) / centre_value)

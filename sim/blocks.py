@@ -760,6 +760,11 @@ def refine_detector(header, netlist, folder, vdd, runs, rounds=REFINE_ROUNDS,
     return near
 
 
+def measure_pump(header, netlist, folder):
+    """The pump's currents alone, at every DAC code and over vctrl."""
+    return _pump(header, netlist, folder)
+
+
 def measure_precharge(header, netlist, folder):
     """The precharge levels alone, which the pump trim needs first."""
     return _precharge(header, netlist, folder)

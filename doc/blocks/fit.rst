@@ -274,3 +274,23 @@ locks with fb 155 ps late where the detector's gain is 0.75, and with
 TRIM_P = 891000 the least bandwidth fell from 4.409 to 2.175 MHz (greatest
 3.305 MHz), outside the bandwidth_low row. The whole model bench was not run
 on the patched copy.
+
+Every sign-off run plants that fault and runs ``make trim-tt``
+(``benches/trim_check.py``): the model bench's pump deck at tt on
+transistors (schematic), its currents put into the committed tt set's loop
+(tuning law, filter, varactor, detector gain) and the trim applied as the
+model bench applies it, failing when the least or greatest bandwidth leaves
+4 to 6 MHz. It takes about 30 s. On the clean circuits it gave 4.408 to
+5.207 MHz (run here on commit 07baeb5's circuits, outside CI); on the patched
+copy 3.051 to 4.515 MHz, and it printed ``trim check: bandwidth 3.051 MHz
+below 4.0 MHz`` (``signoff run --only faults``, outside CI). It uses the
+parameter file's law where the model bench uses the measured curves and the
+detector gain of the clean set where the patched loop locks at a lower one, so
+its least bandwidth on the patched copy is higher than the model bench's
+2.175 MHz; at ss the law alone gives 3.97 MHz on the clean circuits, so the
+check is kept to tt. The same fault through the whole model bench at every
+corner (``fails = "spec:bandwidth_low"``) runs with ``signoff run
+--release`` only. ``tests/test_trim_check.py`` checks the judgement with the
+set's own pump law (inside the window), half and twice that pump (below and
+above), a weak up side alone, a garbled sweep and a corner it is not meant
+for.
