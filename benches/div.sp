@@ -41,6 +41,7 @@ cw4   div4  0  5f   $ wire estimate
 
 .control
 set num_threads=1
+option klu
 set abench = 0.15
 set fails = 0
 set margin = 8

@@ -40,6 +40,7 @@ cldn  outn 0    300f
 
 .control
 set num_threads=1
+option klu
 tran 1p 16n 0 1p
 
 * measurement window, after the input coupling has settled

@@ -80,6 +80,7 @@ vvz   vz     0  {vc}
 
 .control
 set num_threads=1
+option klu
 
 * ----------------------------------------------------------------------------
 * align fb to ref at this corner

@@ -107,7 +107,10 @@ def _head(title, header, netlist, osc=False, temp=None):
 
 
 def _tail(analysis, wrdata=None, vectors=(), extra=()):
-    lines = [".option method=trap", ".control", "set num_threads=1", analysis]
+    lines = [".option method=trap", ".control", "set num_threads=1"]
+    if analysis.startswith("tran "):
+        lines.append(spice.TRANSIENT_SOLVER)
+    lines.append(analysis)
     if wrdata:
         lines.append(f"wrdata {wrdata} {' '.join(vectors)}")
         lines.append('echo "written = 1"')

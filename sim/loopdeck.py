@@ -297,7 +297,7 @@ def _deck(title, header, netlists, code, icp_code, vctrl0, edges, release, stop,
             raise ValueError(f"bad preset {node} = {volts}")
         lines.append(f".ic v({node})={volts:.6f}")
 
-    lines += ["", ".control", "set num_threads=1", "option method=trap"]
+    lines += ["", ".control", "set num_threads=1", "option method=trap", spice.TRANSIENT_SOLVER]
     lines.append(f"tran {tstep_ps:g}p {stop * 1e9:.6g}n 0 {tstep_ps:g}p")
     lines.append(f"wrdata {wrdata} " + " ".join(vectors))
     lines.append("rusage")
@@ -349,7 +349,7 @@ def settle_deck(header, netlists, code, vctrl, stop_ns=SETTLE_STOP * 1e9, tstep_
               "ctermn   outn  0   300f",
               "",
               f".ic v(tp)=0.95 v(tn)=0.85 v(vctrl)={vctrl:.6f} v(vz)={vctrl:.6f}",
-              ".control", "set num_threads=1", "option method=trap",
+              ".control", "set num_threads=1", "option method=trap", spice.TRANSIENT_SOLVER,
               f"tran {tstep_ps:g}p {stop_ns:g}n 0 {tstep_ps:g}p",
               f"wrdata {wrdata} v(tp) v(tn) " + " ".join(f"v(xosc.{node})" for node in nodes),
               "rusage", ".endc", ".end", ""]

@@ -58,6 +58,7 @@ def deck(header, netlist, vctrl, codes):
     lines += [".option method=trap",
               ".control",
               "set num_threads=1",
+              spice.TRANSIENT_SOLVER,
               f"tran {STEP:g} {STOP:g} 0 {STEP:g}",
               f"wrdata tank.txt {vectors}",
               "echo \"tank_written = 1\"",

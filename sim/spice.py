@@ -20,6 +20,10 @@ FATAL = re.compile(r"(^|\s)(error|fatal|aborted|timestep too small|singular matr
 BACKGROUND = 10
 FOREGROUND = 0
 
+# KLU runs a transient about a fifth faster with the same edges, but breaks
+# .noise, so it is set in transient decks only.
+TRANSIENT_SOLVER = "option klu"
+
 
 class SimulationFailed(Exception):
     """ngspice stopped, complained or left a figure out."""
