@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/swathclock.toml
-CONFIGS := signoff/swathclock.toml signoff/bank.toml
+BANK_CONFIG := signoff/bank.toml
 JOBS    ?= 8
 
 .PHONY: all loop vco drv logic-outside trim-tt unit signoff test plots clean
@@ -44,10 +44,16 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# The bank's configuration runs beside the PLL's, its output held until the
+# PLL's run ends; either failing fails the target.
 signoff:
-	for config in $(CONFIGS); do $(SIGNOFF) run $$config -j $(JOBS) || exit 1; done
-	@echo "---- signoff/pending ----"
-	@cat signoff/pending
+	mkdir -p build
+	$(SIGNOFF) run $(BANK_CONFIG) -j $(JOBS) > build/signoff-bank.log 2>&1 & bank=$$!; \
+	$(SIGNOFF) run $(CONFIG) -j $(JOBS); pll=$$?; \
+	wait $$bank; bank=$$?; \
+	cat build/signoff-bank.log; \
+	echo "---- signoff/pending ----"; cat signoff/pending; \
+	[ $$pll -eq 0 ] && [ $$bank -eq 0 ]
 
 # ----------------------------------------------------------------------------
 # Longer runs, recorded in doc/

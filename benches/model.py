@@ -66,6 +66,7 @@ def model_figures(header, netlist, folder, corner, temp):
     curve = fit.MeasuredCurve(data["tuning"], values)
     records = fit.loop_points(values, fit.pump_means(pump), factor, curve=curve)
     low, high, peak = fit.worst(records)
+    span, span_code, span_side, span_sign = fit.drift_span(values, curve, fit.BANK_CODES)
 
     # the parameter file's curves against the measured ones
     errors = [abs(fit.frequency(values, code, vctrl) - freq)
@@ -93,6 +94,10 @@ def model_figures(header, netlist, folder, corner, temp):
         "osc_tc_ppm_per_c": values["osc_tc_ppm_per_c"],
         "osc_start_mhz": values["osc_start_hz"] / 1e6,
         "osc_start_tau_ns": values["osc_start_tau_s"] * 1e9,
+        "drift_span_c": span,
+        "drift_span_code": span_code,
+        "drift_span_band": span_side,
+        "drift_span_direction": span_sign,
     }
     return figures
 

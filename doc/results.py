@@ -85,9 +85,10 @@ def read_log(path):
     verdicts = re.findall(r"^SIGNOFF (?:PASS|OPEN|FAIL|PARTIAL|ERROR)\b.*$", text, re.MULTILINE)
     commit = re.search(r"^ci commit: ([0-9a-f]{7,40})$", text, re.MULTILINE)
     wall = re.search(r"^ci wall time: (\d+) s$", text, re.MULTILINE)
-    if not verdicts or not commit or not wall:
-        raise ValueError(f"{path}: no verdict, commit or wall time line")
-    return commit.group(1)[:7], verdicts, int(wall.group(1))
+    cpu = re.search(r"^ci cpu time: (\d+) s$", text, re.MULTILINE)
+    if not verdicts or not commit or not wall or not cpu:
+        raise ValueError(f"{path}: no verdict, commit, wall time or CPU time line")
+    return commit.group(1)[:7], verdicts, int(wall.group(1)), int(cpu.group(1))
 
 
 def bench_figures(run, bench, folder):
@@ -223,49 +224,58 @@ def loop_table(run):
 
 
 def bench_times(run):
-    """{bench: (runs, longest wall s, summed wall s, summed CPU s or None)}.
+    """{(bench, corner): (runs, longest wall s, summed wall s, summed CPU s or None)}.
 
     A run's wall time runs from its command file to the last write of its log.
     CPU is the bench's own bench_cpu_s or cpu_s where it prints one; a bench
-    where only some runs print it gets None.
+    where only some runs of a corner print it gets None there.
     """
     times = {}
     spec = os.path.join(run, "spec")
     for bench in sorted(os.listdir(spec)):
         if not os.path.isdir(os.path.join(spec, bench)):
             continue
-        walls, cpus = [], []
+        groups = {}
         for folder in sorted(os.listdir(os.path.join(spec, bench))):
             path = os.path.join(spec, bench, folder)
+            match = FOLDER.match(folder)
+            if not match:
+                raise ValueError(f"{path}: not a run folder of a corner")
             logs = [name for name in ("command.log", "run.log")
                     if os.path.isfile(os.path.join(path, name))]
             if not logs:
                 raise ValueError(f"{path}: no log")
             log = os.path.join(path, logs[0])
-            walls.append(os.path.getmtime(log) - os.path.getmtime(log + ".cmd"))
             printed = bench_figures(run, bench, folder)
+            walls, cpus = groups.setdefault(match.group(1), ([], []))
+            walls.append(os.path.getmtime(log) - os.path.getmtime(log + ".cmd"))
             cpus.append(printed.get("bench_cpu_s", printed.get("cpu_s")))
-        if walls:
+        for corner in sorted(groups, key=CORNERS.index):
+            walls, cpus = groups[corner]
             cpu = None if None in cpus else sum(cpus)
-            times[bench] = (len(walls), max(walls), sum(walls), cpu)
+            times[bench, corner] = (len(walls), max(walls), sum(walls), cpu)
     if not times:
         raise ValueError(f"{spec}: no bench runs")
     return times
 
 
 def times_table(run):
-    lines = ["| bench | runs | longest run, wall (s) | all runs, wall (s) | all runs, CPU (s) |",
-             "|---|---|---|---|---|"]
-    for bench, (count, longest, total, cpu) in bench_times(run).items():
+    lines = ["| bench | corner | runs | longest run, wall (s) | all runs, wall (s) "
+             "| all runs, CPU (s) |",
+             "|---|---|---|---|---|---|"]
+    for (bench, corner), (count, longest, total, cpu) in bench_times(run).items():
         cpu_text = f"{cpu:.0f}" if cpu is not None else "not printed"
-        lines.append(f"| {bench} | {count} | {longest:.0f} | {total:.0f} | {cpu_text} |")
+        lines.append(f"| {bench} | {corner} | {count} | {longest:.0f} | {total:.0f} "
+                     f"| {cpu_text} |")
     return lines
 
 
-TIMES_TEXT = ("The time of each bench in that run is given in the following table. The "
-              "runs of every bench and corner shared the 8 cores, so a wall time includes "
-              "waiting for a core. A deck bench is one ngspice process a run and prints no "
-              "CPU time, so its CPU is at most its wall time.")
+TIMES_TEXT = ("The time of each bench at each corner in that run is given in the following "
+              "table, read from the sign-off tool's logs. The runs of every bench and corner "
+              "shared the 8 cores, so a wall time includes waiting for a core. A deck bench "
+              "is one ngspice process a run and prints no CPU time, so its CPU is at most "
+              "its wall time. The logic bench runs once, in the sign-off tool's tt folder, "
+              "and closes its loops around the models of all three corners.")
 
 
 def unfinished_section(run, config, commit, source=None):
@@ -290,13 +300,14 @@ def unfinished_section(run, config, commit, source=None):
 
 
 def section(run, log, config):
-    commit, verdicts, wall = read_log(log)
+    commit, verdicts, wall, cpu = read_log(log)
     values = read_values(os.path.join(run, "spec", "values.csv"))
     status = read_status(os.path.join(run, "report.json"))
     rows = read_rows(config)
     lines = [BEGIN, "",
              f"The figures below come from the CI run of commit {commit} "
-             f"(`bash .ci/run`, {wall} s of wall time on 8 cores). "
+             f"(`bash .ci/run`, {wall} s of wall time and {cpu} s of CPU time on 8 "
+             "cores, the CPU time of every process the script waited for). "
              "Each names its bench and view as the sign-off tool printed them. "
              "Its verdict lines were printed as follows.", "", "```"]
     lines += verdicts

@@ -22,6 +22,7 @@ from model.constants import N_DIVIDE, TRIM_P
 
 VMID = 0.85
 VCTRL_RANGE = (0.4, 1.3)
+DRIFT_OFFSET = 0.35             # bands from centre, the worst lock the band search leaves
 BANK_CODES = range(17)
 BAND_OFFSETS = (-0.4, 0.0, 0.4)
 
@@ -173,6 +174,33 @@ class MeasuredCurve:
         return self.frequency(code, VMID)
 
 
+def drift_span(params, curve, codes, offset=DRIFT_OFFSET):
+    """Least temperature change, in either direction, that a lock `offset`
+    bands either side of a code's centre survives before the loop needs vctrl
+    outside VCTRL_RANGE; (degrees C, code, offset, sign of the change).
+
+    A fixed code's frequency scales as 1 + tc*dT, so the loop holds its lock
+    frequency while f_lock / (1 + tc*dT) stays inside the code's band.
+    """
+    tc = params["osc_tc_ppm_per_c"] * 1e-6
+    if tc == 0 or not math.isfinite(tc):
+        raise FitFailed(f"drift_span: no usable drift ({params['osc_tc_ppm_per_c']} ppm/C)")
+    low, high = VCTRL_RANGE
+    worst = None
+    for code in codes:
+        ends = (curve.frequency(code, low), curve.frequency(code, high))
+        for side in (-offset, offset):
+            _, f_lock = lock_point(params, code, side, curve)
+            for end in ends:
+                change = (f_lock / end - 1.0) / tc
+                candidate = (abs(change), code, side, 1 if change > 0 else -1)
+                if worst is None or candidate[0] < worst[0]:
+                    worst = candidate
+    if worst is None:
+        raise FitFailed("drift_span: no codes")
+    return worst
+
+
 def varactor(params, vctrl):
     """Varactor capacitance on vctrl, parabola through the three measured points."""
     volts = [VCTRL_RANGE[0], VMID, VCTRL_RANGE[1]]
@@ -189,10 +217,17 @@ def pump_means(pump):
     return 0.5 * (np.asarray(pump["up"]) + np.asarray(pump["dn"]))
 
 
+# Names that a warm phase step at a constant temperature never reads: the
+# drift with temperature, the start-up after power-up, the lock window and
+# the bias cell's start.  The loop bench does not measure them and writes
+# them as zero.
+NOT_IN_STEP = ("osc_tc_ppm_per_c", "osc_start_hz", "osc_start_tau_s", "osc_start_delay_s",
+               "ld_window_s", "bias_start_s")
+
+
 def parameters(data, vdd, temp, f_ref, pump_points, pump_code, vctrl_points):
     """Every name of the parameter file from one corner's measurements."""
-    params = {"vdd_v": vdd, "temp_c": temp, "f_ref_hz": f_ref}
-    params.update(oscillator(data["tuning"]))
+    params = step_parameters(data, vdd, temp, f_ref, pump_points, pump_code, vctrl_points)
 
     (t_base, t_moved), (f_base, f_moved) = data["drift"]["temps"], data["drift"]["freqs"]
     params["osc_tc_ppm_per_c"] = (f_moved - f_base) / f_base / (t_moved - t_base) * 1e6
@@ -200,6 +235,20 @@ def parameters(data, vdd, temp, f_ref, pump_points, pump_code, vctrl_points):
     start = data["startup"]
     params.update({"osc_start_hz": start["start_hz"], "osc_start_tau_s": start["start_tau"],
                    "osc_start_delay_s": start["start_delay"]})
+
+    windows = data["ld"]
+    params["ld_window_s"] = ld_window([run["phase"] for run in windows],
+                                      [run["dirty"] for run in windows])
+    params["bias_start_s"] = data["bias_start"]
+    return params
+
+
+def step_parameters(data, vdd, temp, f_ref, pump_points, pump_code, vctrl_points):
+    """The names a warm phase step reads, from its measurements, and every
+    name of NOT_IN_STEP at zero."""
+    params = {"vdd_v": vdd, "temp_c": temp, "f_ref_hz": f_ref}
+    params.update(oscillator(data["tuning"]))
+    params.update(dict.fromkeys(NOT_IN_STEP, 0.0))
 
     caps = data["varactor"]
     params.update({"var_c_lo_f": caps[vctrl_points[0]], "var_c_mid_f": caps[vctrl_points[1]],
@@ -235,12 +284,7 @@ def parameters(data, vdd, temp, f_ref, pump_points, pump_code, vctrl_points):
     params["pfd_offset_s"] = float(-intercept / slope)
     params["pfd_reset_s"] = float(np.mean([run["reset"] for run in runs]))
     params["ref_delay_s"] = float(np.mean([run["ref_delay"] for run in runs]))
-
-    windows = data["ld"]
-    params["ld_window_s"] = ld_window([run["phase"] for run in windows],
-                                      [run["dirty"] for run in windows])
     params["div_delay_s"] = data["div_delay"]
-    params["bias_start_s"] = data["bias_start"]
     return params
 
 

@@ -781,22 +781,44 @@ def measure_all(header, netlist, folder, temp, vdd, detector=(PUMP_CODE, VMID),
     the levels when they were measured already.
     """
     drift_temp = moved_temperature(temp)
-    jobs = {"startup": (_startup, header, netlist, folder)}
+    jobs = {"startup": (_startup, header, netlist, folder),
+            "drift_base": (_drift, header, netlist, folder, temp),
+            "drift": (_drift, header, netlist, folder, drift_temp),
+            "bias": (_bias_start, header, netlist, folder)}
+    for phase in LD_PHASES:
+        jobs[f"ld_{phase}"] = (_pfd_window, header, netlist, folder, phase, vdd)
+    data, results = _measure(header, netlist, folder, vdd, detector, precharge, jobs)
+    data.update({
+        "drift": {"temps": (temp, drift_temp),
+                  "freqs": (results["drift_base"], results["drift"])},
+        "startup": results["startup"],
+        "ld": [results[f"ld_{phase}"] for phase in LD_PHASES],
+        "bias_start": results["bias"],
+    })
+    return data
+
+
+def measure_step(header, netlist, folder, vdd, detector, precharge=None):
+    """What a warm phase step of the model reads: the tuning law, the
+    varactor, the pump, the detector near zero, the filter and the dividers'
+    delays."""
+    data, _ = _measure(header, netlist, folder, vdd, detector, precharge, {})
+    return data
+
+
+def _measure(header, netlist, folder, vdd, detector, precharge, jobs):
+    """The step's measurements and any further `jobs`; (data, results)."""
+    jobs = dict(jobs)
     for vctrl in VARACTOR_POINTS:
         jobs[f"varactor_{vctrl}"] = (_varactor, header, netlist, folder, vctrl)
     for vctrl in TUNING_POINTS:
         jobs[f"tune_{vctrl}"] = (_tuning, header, netlist, folder, vctrl, vdd)
-    jobs["drift_base"] = (_drift, header, netlist, folder, temp)
-    jobs["drift"] = (_drift, header, netlist, folder, drift_temp)
     for phase in KPD_PHASES:
         jobs[f"kpd_{phase}"] = (_pfd_charge, header, netlist, folder, phase, vdd, detector)
-    for phase in LD_PHASES:
-        jobs[f"ld_{phase}"] = (_pfd_window, header, netlist, folder, phase, vdd)
     jobs["pump"] = (_pump, header, netlist, folder)
     if precharge is None:
         jobs["precharge"] = (_precharge, header, netlist, folder)
     jobs["lpf"] = (_lpf, header, netlist, folder)
-    jobs["bias"] = (_bias_start, header, netlist, folder)
 
     results = {"precharge": precharge}
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
@@ -811,17 +833,13 @@ def measure_all(header, netlist, folder, temp, vdd, detector=(PUMP_CODE, VMID),
     for vctrl in TUNING_POINTS:
         for code, freq in results[f"tune_{vctrl}"]["freq"].items():
             tuning[code, vctrl] = freq
-    return {
+    data = {
         "tuning": tuning,
         "div_delay": results[f"tune_{VMID}"]["div_delay"],
-        "drift": {"temps": (temp, drift_temp),
-                  "freqs": (results["drift_base"], results["drift"])},
         "varactor": {vctrl: results[f"varactor_{vctrl}"] for vctrl in VARACTOR_POINTS},
-        "startup": results["startup"],
         "pump": results["pump"],
         "kpd": kpd,
-        "ld": [results[f"ld_{phase}"] for phase in LD_PHASES],
         "precharge": results["precharge"],
         "lpf": results["lpf"],
-        "bias_start": results["bias"],
     }
+    return data, results

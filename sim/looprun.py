@@ -16,7 +16,9 @@ reference step.
 
 While the transistor loop runs, the blocks are measured for the plant, with
 the detector and pump at the loop's own pump code and preset vctrl, and the
-model's parameters are fitted from them.  The plant then repeats the step
+model's parameters are fitted from them.  Only what a warm step reads is
+measured: the drift, the start-up, the lock window and the bias start are
+left to the model bench and written as zero.  The plant then repeats the step
 with the same bank and pump codes, from the vctrl where its own oscillator
 meets the target.
 """
@@ -220,14 +222,15 @@ def settled_error(trajectory, cycles):
 # ----------------------------------------------------------------------------
 
 def fit_plant(header, netlist, folder, temp, vdd, f_ref, preset, precharge, generator):
-    """Block measurements at the loop's pump code and preset vctrl, and the
-    parameter file fitted from them; returns its path."""
-    data = blocks.measure_all(header, netlist, folder, temp, vdd,
-                              detector=(preset["pump"], preset["vctrl"]), precharge=precharge)
-    values = fit.parameters(data, vdd, temp, f_ref, blocks.PUMP_POINTS, preset["pump"],
-                            blocks.VARACTOR_POINTS)
+    """The step's block measurements at the loop's pump code and preset vctrl,
+    and the parameter file fitted from them; returns its path."""
+    data = blocks.measure_step(header, netlist, folder, vdd,
+                               (preset["pump"], preset["vctrl"]), precharge=precharge)
+    values = fit.step_parameters(data, vdd, temp, f_ref, blocks.PUMP_POINTS, preset["pump"],
+                                 blocks.VARACTOR_POINTS)
     path = os.path.join(folder, "params.txt")
-    params.write(path, values, generator)
+    params.write(path, values, f"{generator}; zero, not read by a warm step: "
+                 + " ".join(fit.NOT_IN_STEP))
     return path
 
 

@@ -270,3 +270,51 @@ def test_refine_detector_fails_without_a_zero(monkeypatch):
                         lambda header, netlist, folder, phase, vdd, point: positive(phase))
     with pytest.raises(blocks.MeasurementFailed):
         blocks.refine_detector("h", "n", "f", VDD, [positive(p) for p in blocks.KPD_PHASES])
+
+
+# ----------------------------------------------------------------------------
+# Which decks a measurement runs
+# ----------------------------------------------------------------------------
+
+def _fake_decks(monkeypatch, ran):
+    """Every deck of the measurements as a fake that records its name."""
+    def record(name, value):
+        def fake(*args):
+            ran.append(name)
+            return value(*args) if callable(value) else value
+        return fake
+
+    tuning = {"freq": {code: 4e9 - 1e7 * code for code in blocks.TUNING_CODES}, "div_delay": 4e-10}
+    monkeypatch.setattr(blocks, "_tuning", record("tuning", tuning))
+    monkeypatch.setattr(blocks, "_varactor", record("varactor", 0.7e-12))
+    monkeypatch.setattr(blocks, "_pfd_charge", record(
+        "kpd", lambda header, netlist, folder, phase, vdd, point: _charge_runs(5e-12, 0.0, [phase])[0]))
+    monkeypatch.setattr(blocks, "_pump", record("pump", {"up": [1.0], "dn": [1.0]}))
+    monkeypatch.setattr(blocks, "_precharge", record("precharge", {"fractions": [0.3]}))
+    monkeypatch.setattr(blocks, "_lpf", record("lpf", (12e3, 40e-12, 1.3e-12)))
+    monkeypatch.setattr(blocks, "_drift", record("drift", 4e9))
+    monkeypatch.setattr(blocks, "_startup", record("startup", {}))
+    monkeypatch.setattr(blocks, "_pfd_window", record(
+        "ld", lambda header, netlist, folder, phase, vdd: {"phase": phase, "dirty": False}))
+    monkeypatch.setattr(blocks, "_bias_start", record("bias", 2e-8))
+
+
+def test_measure_step_runs_only_what_a_warm_step_reads(monkeypatch):
+    ran = []
+    _fake_decks(monkeypatch, ran)
+    data = blocks.measure_step("h", "n", "f", VDD, (4, 1.03), precharge={"fractions": [0.3]})
+    assert not {"drift", "startup", "ld", "bias", "precharge"} & set(ran)
+    assert ran.count("tuning") == len(blocks.TUNING_POINTS)
+    assert ran.count("varactor") == len(blocks.VARACTOR_POINTS)
+    assert set(data) == {"tuning", "div_delay", "varactor", "pump", "kpd", "precharge", "lpf"}
+    assert len(data["tuning"]) == len(blocks.TUNING_POINTS) * len(blocks.TUNING_CODES)
+
+
+def test_measure_all_adds_the_rest(monkeypatch):
+    ran = []
+    _fake_decks(monkeypatch, ran)
+    data = blocks.measure_all("h", "n", "f", 27.0, VDD)
+    assert ran.count("ld") == len(blocks.LD_PHASES) and ran.count("drift") == 2
+    assert {"startup", "bias", "precharge"} <= set(ran)
+    assert set(data) == {"tuning", "div_delay", "varactor", "pump", "kpd", "precharge", "lpf",
+                         "drift", "startup", "ld", "bias_start"}

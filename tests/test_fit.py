@@ -141,6 +141,27 @@ def test_missing_measurement_fails():
         fit.parameters(data, 1.8, 27.0, 250e6, POINTS, 8, (0.4, 0.85, 1.3))
 
 
+def test_step_parameters_measure_what_a_step_reads_and_zero_the_rest():
+    data = measurements()
+    for name in ("drift", "startup", "ld", "bias_start"):
+        del data[name]
+    step = fit.step_parameters(data, 1.8, 27.0, 250e6, POINTS, 8, (0.4, 0.85, 1.3))
+    whole = fitted()
+    assert set(step) == set(params.NAMES)
+    for name in params.NAMES:
+        if name in fit.NOT_IN_STEP:
+            assert step[name] == 0.0 and whole[name] != 0.0
+        else:
+            assert step[name] == pytest.approx(whole[name])
+
+
+def test_step_parameters_need_the_steps_measurements():
+    data = measurements()
+    del data["kpd"]
+    with pytest.raises(KeyError):
+        fit.step_parameters(data, 1.8, 27.0, 250e6, POINTS, 8, (0.4, 0.85, 1.3))
+
+
 def test_varactor_parabola_through_points():
     values = fitted()
     assert fit.varactor(values, 0.4) == pytest.approx(0.5e-12)
@@ -210,3 +231,60 @@ def test_plant_vctrl_rises_with_the_target_and_refuses_targets_out_of_reach():
     for target in (fit.frequency(values, 8, 0.39), fit.frequency(values, 8, 1.31)):
         with pytest.raises(fit.FitFailed):
             fit.plant_vctrl(values, 8, target)
+
+
+# ----------------------------------------------------------------------------
+# Drift a lock survives
+# ----------------------------------------------------------------------------
+
+class LinearCurve:
+    """Every code at fc + K*(v - 0.85), no cube law, for known answers."""
+
+    def __init__(self, fc=4.0e9, k=100e6):
+        self.fc, self.k = fc, k
+
+    def frequency(self, code, vctrl):
+        return self.fc - 50e6 * code + self.k * (vctrl - fit.VMID)
+
+    def centre(self, code):
+        return self.frequency(code, fit.VMID)
+
+
+@pytest.mark.parametrize("tc_ppm", [-66.0, 130.0])
+def test_drift_span_known_answer_in_both_directions(tc_ppm):
+    curve = LinearCurve()
+    values = {"osc_tc_ppm_per_c": tc_ppm}
+    span, code, side, sign = fit.drift_span(values, curve, [0])
+    # a lock 0.35 band (0.315 K) off centre keeps 0.135 K = 13.5 MHz to its nearer end
+    f_lock = 4.0e9 + 0.315 * 100e6 * (1 if side > 0 else -1)
+    end = 4.0e9 + 0.45 * 100e6 * (1 if side > 0 else -1)
+    assert span == pytest.approx(abs((f_lock / end - 1) / (tc_ppm * 1e-6)), rel=1e-9)
+    assert span == pytest.approx(13.5e6 / 4.045e9 / abs(tc_ppm) * 1e6, rel=1e-6)
+    # the same hertz are the smaller fraction above centre, so that lock runs out
+    # first, on heating when the drift is negative and on cooling when positive
+    assert side > 0 and sign == (1 if tc_ppm < 0 else -1)
+
+
+def test_drift_span_takes_the_least_code_in_either_order():
+    curve = LinearCurve()
+    values = {"osc_tc_ppm_per_c": -100.0}
+    forward = fit.drift_span(values, curve, [0, 16])
+    backward = fit.drift_span(values, curve, [16, 0])
+    assert forward == backward
+    # the same hertz are a larger fraction of code 16's lower frequency
+    assert forward[1] == 0
+    assert forward[0] < fit.drift_span(values, curve, [16])[0]
+
+
+def test_drift_span_halves_when_the_drift_doubles():
+    curve = LinearCurve()
+    single = fit.drift_span({"osc_tc_ppm_per_c": -60.0}, curve, [8])[0]
+    double = fit.drift_span({"osc_tc_ppm_per_c": -120.0}, curve, [8])[0]
+    assert double == pytest.approx(single / 2, rel=1e-9)
+
+
+def test_drift_span_without_drift_fails():
+    with pytest.raises(fit.FitFailed):
+        fit.drift_span({"osc_tc_ppm_per_c": 0.0}, LinearCurve(), [0])
+    with pytest.raises(fit.FitFailed):
+        fit.drift_span({"osc_tc_ppm_per_c": float("nan")}, LinearCurve(), [0])

@@ -14,7 +14,7 @@ results = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(results)
 
 LOG = ("SIGNOFF OPEN swathclock (not signed off): 9 passed\n"
-       "ci commit: 0123456789abcdef\nci wall time: 1834 s\n")
+       "ci commit: 0123456789abcdef\nci wall time: 1834 s\nci cpu time: 9876 s\n")
 
 
 @pytest.fixture
@@ -50,7 +50,8 @@ def run(tmp_path):
 
 def test_rows_and_corners(run):
     text = results.section(*run)
-    assert "commit 0123456" in text and "1834 s" in text
+    assert "commit 0123456" in text and "1834 s of wall time" in text
+    assert "9876 s of CPU time" in text
     assert "SIGNOFF OPEN swathclock (not signed off): 9 passed" in text
     assert "| lock | loop.phase_error_ps | at most 20 ps | 6.4 | 9.7 | 10.2 | schematic | met |" in text
     assert "| duty_cycle | drv.duty_pct | 47 to 53 | 49.4 to 50.4 |  |  | schematic | met |" in text
@@ -129,6 +130,8 @@ def test_bench_times_known_runs(tmp_path):
     for folder, start, stop, text in (("model/tt", 100.0, 700.0, "bench_cpu_s = 1300\n"),
                                       ("model/ss", 100.0, 900.0, "bench_cpu_s = 1500\n"),
                                       ("pfd/tt", 50.0, 80.0, "kpd = 1.02\n"),
+                                      ("pfd/ss_temp_-20_vdd_1.71", 60.0, 100.0, "kpd = 1.03\n"),
+                                      ("pfd/ss", 50.0, 70.0, "kpd = 1.01\n"),
                                       ("vco/ss", 0.0, 200.0, "bench_cpu_s = 300\n"),
                                       ("vco/tt", 0.0, 500.0, "cpu_s = 700\n")):
         (spec / folder).mkdir(parents=True)
@@ -138,15 +141,34 @@ def test_bench_times_known_runs(tmp_path):
         os.utime(spec / folder / (name + ".cmd"), (start, start))
         os.utime(spec / folder / name, (stop, stop))
     times = results.bench_times(str(tmp_path / "run"))
-    assert times["model"] == (2, 800.0, 1400.0, 2800.0)
-    assert times["pfd"] == (1, 30.0, 30.0, None)
-    assert times["vco"] == (2, 500.0, 700.0, 1000.0)
+    assert times["model", "tt"] == (1, 600.0, 600.0, 1300.0)
+    assert times["model", "ss"] == (1, 800.0, 800.0, 1500.0)
+    assert times["pfd", "ss"] == (2, 40.0, 60.0, None)
+    assert times["vco", "tt"] == (1, 500.0, 500.0, 700.0)
+    # corners in the order tt, ss, ff whatever the folders' order
+    assert [key for key in times if key[0] == "model"] == [("model", "tt"), ("model", "ss")]
     lines = results.times_table(str(tmp_path / "run"))
-    assert "| model | 2 | 800 | 1400 | 2800 |" in lines
-    assert "| pfd | 1 | 30 | 30 | not printed |" in lines
+    assert "| model | ss | 1 | 800 | 800 | 1500 |" in lines
+    assert "| pfd | ss | 2 | 40 | 60 | not printed |" in lines
 
 
 def test_bench_times_without_a_log_fail(tmp_path):
     (tmp_path / "run" / "spec" / "model" / "tt").mkdir(parents=True)
     with pytest.raises(ValueError):
         results.bench_times(str(tmp_path / "run"))
+
+
+def test_bench_times_with_a_strange_folder_fail(tmp_path):
+    folder = tmp_path / "run" / "spec" / "model" / "corner_x"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("bench_cpu_s = 1\n")
+    (folder / "command.log.cmd").write_text("x\n")
+    with pytest.raises(ValueError):
+        results.bench_times(str(tmp_path / "run"))
+
+
+def test_log_without_cpu_time_fails(tmp_path):
+    log = tmp_path / "ci.log"
+    log.write_text(LOG.replace("ci cpu time: 9876 s\n", ""))
+    with pytest.raises(ValueError):
+        results.read_log(str(log))
