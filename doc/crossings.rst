@@ -124,16 +124,16 @@ The cause is the tail's headroom. An operating point of the oscillator at
 code 16 and vctrl 0.4 V (crossings/osc_headroom.sp, schematic, on the ss and
 ss_cold headers) gives the figures of the following table.
 
-===========================  ==================  ==================
-quantity                     ss, 105 C, 1.71 V   ss, -20 C, 1.71 V
-===========================  ==================  ==================
-pfet_01v8 pair threshold     0.60 V              0.85 V
-nfet_01v8_lvt pair threshold 0.54 V              0.65 V
-tail node, 69 uA bias        0.187 V             0.056 V
-tail Vdsat, 69 uA bias       0.217 V             0.128 V
-tail current, 69 uA bias     1.98 mA             0.88 mA
-tail current, 160 uA bias    2.68 mA             1.06 mA
-===========================  ==================  ==================
+============================  ==================  ==================
+quantity                      ss, 105 C, 1.71 V   ss, -20 C, 1.71 V
+============================  ==================  ==================
+pfet_01v8 pair threshold      0.60 V              0.85 V
+nfet_01v8_lvt pair threshold  0.54 V              0.65 V
+tail node, 69 uA bias         0.187 V             0.056 V
+tail Vdsat, 69 uA bias        0.217 V             0.128 V
+tail current, 69 uA bias      1.98 mA             0.88 mA
+tail current, 160 uA bias     2.68 mA             1.06 mA
+============================  ==================  ==================
 
 At the cold end the two thresholds take 1.50 V of the 1.71 V supply, the
 tail mirror falls deep into triode and gives 12.8 times its bias instead of

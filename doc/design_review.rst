@@ -410,3 +410,303 @@ the following table.
        its fresh fit at each corner, with their failed checks as a row.
      - The model bench's own row model_logic_cases, from the corner group of
        the logic bench run around that run's fit.
+
+5 Review of the logic, model and corners
+========================================
+
+The logic, the fitted model and the corner runs were reviewed after they
+landed. The circuits changed since the first loop, the logic and its bench,
+the crossings record and the pending list were read, and a whole CI run was
+made on commit a51b7ba (3709 s, passed, with the same figures as the
+developers' run of commit 1d7ff73). The loop bench's phase-step trajectories
+of that run were fitted with the loop equations, the logic was run around the
+committed parameter sets on mode changes that its bench does not hold, and the
+oscillator and bank were run briefly at the ends of the supply and
+temperature ranges. The figures come from those runs (Icarus and schematic
+ngspice) and from the crossings record of commit 1d7ff73, and the findings are
+given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 26 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R5-1
+     - serious
+     - A reference written 3 us into standby, while the renewal count
+       (W = 256, about 4.1 us) is running, corrupts the anchor. The wake then
+       searches and locks after 84 us at tt and ss instead of 1 us. Written
+       at entry or after the count, the same change relocks in 0.51 to
+       0.65 us.
+     - A write of the reference register is honoured in every state. A write
+       during the renewal discards its count, and a renewal count is folded
+       into C0 only if it lies within the drift budget of the anchor's own
+       prediction at that code.
+     - Not covered yet: the reference-write cases of the logic bench, with
+       the write at every logic cycle across the renewal window and a
+       reference moved without a write during it. The chain case writes the
+       new reference only at standby entry.
+   * - R5-2
+     - serious
+     - A reference write during SEARCH after the refit, while the gain is
+       being counted, either ends in FAIL by CLOSE time-out or locks 0.54
+       band off centre with an anchor that stores a reference its counts were
+       not made at, which puts every later prediction about 1.5 codes off.
+       SEARCH ignores the write, and the refit latches the reference when it
+       starts and commits it at the end.
+     - A write in SEARCH, in any phase including the final precharge,
+       restarts the search, so the counts and the stored reference always
+       belong together.
+     - Not covered yet: logic bench cases with the write in each phase of
+       SEARCH, from a cold start and after a loss of lock with
+       auto-recalibration. The refchange case's only write in SEARCH comes
+       early in the search, on a reference that has already moved
+       (move_first_auto).
+   * - R5-3
+     - serious
+     - A reference write 4 to 8 logic cycles after standby is released, with
+       the reference moved in standby, is lost. WAKE has already applied the
+       old prediction and the write's one-cycle pulse is gone before CLOSE
+       can act on it, so CLOSE times out and the wake searches (84 to 88 us).
+     - A write in WAKE prepares again with the new prediction, or is held as
+       a pending request until CLOSE or LOCKED takes it.
+     - Not covered yet: a logic bench case with the write at every cycle
+       from 0 to 16 after the release. The bench's cases that change the
+       reference across standby write it before the release.
+   * - R5-4
+     - serious
+     - At ss, -20 C, 1.71 V the oscillator's tail has 0.056 V across it
+       against a Vdsat of 0.128 V and gives 0.88 mA instead of 1.8 mA. Codes
+       from about 8 up do not start (start margin 0.69), and because the
+       search counts code 16 first, a cold start there ends in FAIL inside
+       the operating range. At ff with res and cap high the margin at code
+       16 is 1.72 against 2. Three quarters of the bias cell's spread (69 to
+       168 uA) reaches the tail through its 26:1 mirror.
+     - The tail current is taken from a fraction of vdd over a res_high_po
+       resistor, as in the pump and driver (about 18 % either way), and the
+       pair and tail are widened at the same capacitance, trimmed back with
+       the fixed capacitor, to give the tail headroom. The start margin at
+       every code at both crossings is kept as rows of a short bench.
+     - Not covered yet: the start-margin rows at both crossings, to be added
+       with the oscillator's new tail bias. The crossings run of commit
+       1d7ff73 records both margins (swathclock blocks at the crossings,
+       sections 3 and 4), and signoff/pending lists them as
+       crossing_vco_ss_cold and crossing_vco_start_ff_rc_high. The vco
+       bench's rows range_low, range_high, band_overlap and law_prediction
+       judge the oscillator at tt, ss and ff.
+   * - R5-5
+     - serious
+     - Every off bank switch has 2.21 to 2.46 V between gate and drain
+       (2.21 V at tt and code 8, 2.46 V at ff, -20 C, 1.89 V and code 0),
+       above the 1.95 V that the 1.8 V devices are rated for and outside
+       their models' range. The off inner plates are pulled to vdd and carry
+       the tank's swing on top of it. The first varactor segment, whose gates
+       are biased to vdd, reaches 1.92 V.
+     - The off inner plates are biased at about 0.6 vdd from a decoupled
+       res_high_po divider (about 1.0 V, with the switch still off at
+       -0.45 V or less and about 1 fF more off capacitance a unit), and the
+       first varactor segment is biased from a ladder tap below vdd.
+     - Not covered yet: a row of the largest voltage across any two
+       terminals of any oscillator or bank device at ff, -20 C, 1.89 V and
+       codes 0, 8 and 16, at most 1.95 V, to be added with the bank's plate
+       bias. No bench measures it today.
+   * - R5-6
+     - serious
+     - CI took 5866 s of its 7200 s limit on commit 1d7ff73, with the bank's
+       checks and bench, the noise budget, the pump bench and the flow still
+       to come. The loop bench repeated the model bench's whole block
+       measurement (about 30 minutes a corner on a shared machine) before
+       its 2100 to 2300 s transistor run, which made it the critical path,
+       and every bench runs two or three ngspice processes while eight
+       benches run at once.
+     - The loop bench measures only what its model step needs (the
+       oscillator at the chosen code, the pump at its code, the detector near
+       zero, the filter and the dividers' delays). CI stays under 60 minutes
+       on 8 cores with what exists, and the README records each bench's CPU
+       and wall time.
+     - Not met yet. The README's results give CI's wall time and each
+       bench's wall and CPU time, and the last CI run recorded there (commit
+       07baeb5) took 5269 s. A CI run with the reduced loop bench will show
+       whether the 60 minutes hold.
+   * - R5-7
+     - minor
+     - A fixed code drifts -130 ppm/C at ff, -66 at tt and -34 at ss
+       (fitted). A lock placed 0.35 band from centre has 0.15 band, about
+       18 MHz, left before vctrl leaves 0.4 to 1.3 V, which a 35 C change
+       uses up at the ff rate, and the pump then leaves compliance and lock
+       is lost. At ss most of the drift is the bias current rising with
+       temperature through the tail mirror. After 60 C of drift while
+       locked, a standby short enough to abort the renewal wakes 0.485 band
+       off centre.
+     - The tail bias of R5-4 removes most of the ss drift. The model bench
+       prints the temperature change that a lock survives from its worst
+       position at each corner, and the datasheet states it. A tracking mode
+       (a window monitor on vctrl that moves the bank by one code while
+       locked) is left until the specification is built.
+     - Not covered yet: the model bench's figure drift_span_c at each corner
+       and its line in the datasheet. The model bench prints the fixed-code
+       drift today (osc_tc_ppm_per_c), which the drift cases use.
+   * - R5-8
+     - minor
+     - In the first 100 ns of the phase step the plant recovers about 1.4
+       times faster than the transistors, and its oscillator gain at tt is
+       about 10 % above the one seen in the transistor run (113 against
+       102.5 MHz/V). The model's bandwidth and relock figures may therefore
+       be optimistic, and relock keeps only 4 % margin at ss in the model
+       (0.96 us).
+     - The transistor wake with the logic acting is compared with the
+       model's relock in the same case, and the model's oscillator gain is
+       taken from the measured curve at the operating code.
+     - Partly. The loop bench's row model_agreement (model_error_pct, at
+       most 20 % of the step) compares the plant with the transistors on the
+       same phase step at tt, ss and ff (19.51, 12.41 and 14.86 % in the CI
+       run of commit 07baeb5). Not covered yet: the transistor wake with the
+       logic acting (standby_relock in signoff/pending) and its comparison in
+       the datasheet.
+   * - R5-9
+     - serious
+     - The transistor loop is much slower than the model that judges its
+       bandwidth. Fitted with the third-order loop equations on the bench's
+       own measured figures, the phase-step trajectories of the CI run of
+       commit a51b7ba give an effective loop gain of 0.55 to 0.64 of those
+       figures at tt, 0.66 to 0.72 at ss and 0.74 to 0.81 at ff, that is
+       2.7 to 3.2, 3.5 to 3.8 and 3.6 to 4.0 MHz at each corner's lock code
+       against 4 to 6 MHz. The plant fits at 0.88 to 1.04 (4.4 to 5.3 MHz),
+       so the bandwidth rows met in the model (bw_min 4.04 to 4.28 MHz) are
+       not met by the loop they stand for, and the relock row is optimistic
+       by as much. Part of the loss is the oscillator's gain. A 50 mV vctrl
+       step at code 6, tt, moves the tank by 101 MHz/V at once and
+       108 MHz/V after 150 ns, where the loop bench's curve gives 126 MHz/V
+       and the plant's law 113 MHz/V. The rest lies in the pump and detector
+       as the loop drives them.
+     - Find the missing gain on transistors (the oscillator's gain at the
+       lock point from a vctrl step rather than a parabola through three
+       points, and the pump's charge per cycle as the loop drives it),
+       correct the model until its plant and the transistors agree, and
+       centre the trim on the transistors' true gain. The loop bench prints
+       the transistor loop's own bandwidth from its trajectory, by a fit with
+       known-answer tests, beside the model's at the same code and pump, as a
+       project row of 4 to 6 MHz at each corner.
+     - Not covered yet: the loop bench's rows of the transistor loop's
+       bandwidth at tt, ss and ff, with the fit's unit tests. The
+       model_agreement row judges the difference of the two trajectories as
+       a share of the step, not the bandwidth.
+
+The same review estimated the noise by hand from the circuits. The jitter at
+ss is about 0.42 ps, dominated by the noise of the bias cell and the tail
+mirror through the tail pushing (-14 MHz/mA), which the tail gate's present
+filter (pole near 100 MHz) does not remove. The supply pushing is about
+-120 MHz/V, so 1 mV of supply ripple at the 62.5 MHz logic clock gives a
+-60 dBc sideband. The reference spur from the pump's figures is about
+-64 dBc or better.
+
+6 Review of the fixes for R5
+============================
+
+The fixes chosen for R5-1 to R5-9 were reviewed once more, independently of
+their choice, by reading and by running the project's own loop equations,
+trim and lock-point code on the committed parameter sets with the loop gain
+scaled by the factors of R5-9, which reproduces its bandwidths (2.5 to 3.2,
+2.7 to 3.8 and 3.3 to 4.2 MHz at tt, ss and ff). The oscillator's tail from
+vdd over a resistor and the bank's off plates near 0.6 vdd were found to
+hold. The start margin at ss is about 2.0 to 2.7 on the old tail current, the
+off capacitance rises by 0.3 to 0.5 fF a unit, and range_high at ss falls by
+10 to 20 MHz of its 172 MHz margin. The inverter PMOS that drives a plate from
+the divider node should have its well on that node. The four faults found are
+given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 26 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R6-1
+     - serious
+     - Once the transistors' missing gain is counted, no single trim
+       constant fits every corner. tt reaches 4.0 MHz only at about 1.6 times
+       the present constant, where ff rises to 6.75 MHz and ss peaks at
+       1.62 dB (code 2, -0.4 band), and at 1.5 to 1.6 times ss needs pump
+       codes 25 to 28 of 15. The missing gain differs by corner (0.55 to
+       0.81), while the trim sees only the oscillator's static counted gain.
+     - First find and remove the corner-dependent loss on transistors (the
+       pump and detector as the loop drives them, the tuning path's fast
+       gain). If what remains still differs by corner, the trim measures
+       what it holds, the frequency moved by a known number of pump pulses
+       with the loop open, which counts Icp, Kpd and Kvco together. I0 and Iu
+       are sized again with headroom at ss code 16, the pump's compliance and
+       mismatch are checked at the higher current, and the model's correction
+       and the trim land together.
+     - Not covered yet: the loop bench's rows of the transistor loop's
+       bandwidth at tt, ss and ff, with the model rows and a logic bench
+       trim case on the new trim. Today the model bench's rows
+       bandwidth_low, bandwidth_high and peaking, the logic bench's trim
+       case and ``make trim-tt`` judge the present trim through the model
+       alone.
+   * - R6-2
+     - serious
+     - Restarting SEARCH on every reference write breaks the two-write
+       protocol. The host writes the request and retunes its source for tens
+       of us before it writes stable, so the restarted search counts on a
+       moving source and stores counts made at one reference with another. A
+       host that writes the reference more often than a search lasts (86 to
+       103 us) keeps SEARCH from ever finishing, with no lock, no FAIL and no
+       time-out.
+     - In every state but RESET and FAIL a request write parks the loop as
+       REFCHANGE does (open, precharged, counter stopped), and the search
+       restarts, or the wake goes on, only at the stable write. A write equal
+       to the reference in use is ignored. After three restarts without a
+       finished search, SEARCH ends in FAIL with a cause of its own.
+     - Not covered yet: the reference-write cases of the logic bench, with
+       the two-write protocol and a slow source in each state, and repeated
+       writes during SEARCH that end in FAIL with that cause. The refchange
+       and chain cases hold the protocol from LOCKED only.
+   * - R6-3
+     - serious
+     - A renewal check sized on the relock row's 20 C rejects the drift that
+       the renewal exists for. Calibrated at 25 C at ff and warmed 60 C while
+       locked, the count differs from the anchor by about 31 MHz (0.26 band)
+       and is rejected, and the wake predicts from the stale anchor, 0.485
+       band off centre. CLOSE then times out and SEARCH takes about 84 us.
+       REFCHANGE never renews, and a discarded or aborted renewal leaves the
+       same stale anchor.
+     - The check catches gross errors only, at the whole drift that a lock
+       can hold (about 0.85 band) plus two LSB. A discarded or aborted
+       renewal is repeated after the stable write and before the blocks
+       power down, and REFCHANGE renews at its stable write.
+     - Partly. The logic bench's drift case at tt, ss and ff, also run in
+       the model bench on its own fit (row model_logic_cases), warms the
+       oscillator 60 C while locked and checks that the wake after standby
+       locks without a search. The chain case aborts a renewal by an early
+       release, without drift, and checks that the anchor is kept. Not
+       covered yet: a discarded or aborted renewal followed by a wake after
+       drift, and the renewal at REFCHANGE's stable write.
+   * - R6-4
+     - serious
+     - A 60-minute CI does not hold as planned. The transistor loop run takes
+       2141 to 2292 CPU-s a corner on the developers' machine, beyond the
+       specification's 30 minutes a corner at which its two-run substitute
+       applies. The model bench takes about 48 minutes a corner against a
+       planned 5, the logic bench 2509 CPU-s before the new write cases, and
+       the bank's configuration runs after the PLL's.
+     - The transistor run is cut to settling plus the 32 judged cycles
+       (about 340 ns after the step, about 1450 to 1560 CPU-s), which keeps
+       both the lock rows and the bandwidth fit. The loop bench measures only
+       what its step needs, the two configurations run side by side, and the
+       logic's corner cases start from a preset anchor instead of a cold
+       start each. Per-cycle sweeps and the transistor wake stay recorded
+       make targets, with representative cases in CI.
+     - Not covered yet: CI's wall time and each bench's CPU and wall time in
+       the README's results, from a whole CI run with these changes. The last
+       run recorded there (commit 07baeb5) took 5269 s, with 1752 to 2254
+       CPU-s in each transistor loop run and 2464 CPU-s in the logic bench.
+       ``make signoff`` still runs the two configurations one after the
+       other. The KLU solver in every transient deck and the pump fault's
+       trim check (``make trim-tt``) came after that run.

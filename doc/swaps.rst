@@ -8,7 +8,7 @@ Each run is the loop deck of sim/loopdeck.py at tt (the tt model header that sig
 250 MHz reference, 100 ps reference step at 20 ns, 0.5 us, 5 ps maximum
 step, run by benches/blocks/loop_run.py. The listed cells are transistor
 files from circuits/ and every other block is its model view. A run locks
-when phase_error_ps, the worst |t_fb - t_ref| over the last 32 reference
+when phase_error_ps, the worst magnitude of t_fb - t_ref over the last 32 reference
 cycles at vdd/2, is at most 20 ps. Swaps are cumulative, and a swap that
 misses 20 ps is left out of the later runs. CPU is the analysis time that
 ``rusage`` prints, with two runs sharing the machine.
@@ -41,13 +41,13 @@ run transistor cells                         <= 20 ps phase_error_ps   power   C
 10a run 9 + osc, preset 0.6217 V             no       40.8             24.3    819
 10b run 9 + osc, preset 0.5980 V             no       24.9             24.3    1047
 10c run 9 + osc, preset 0.5575 V and ladder  yes      4.9              24.3    1166
-11a every cell, preset 0.6217 V             yes      6.6              24.1    973
+11a every cell, preset 0.6217 V              yes      6.6              24.1    973
 11b every cell (run 10c + pfd)               yes      0.85             24.1    1365
 === ======================================== ======== ================ ======= ========
 
 Run 0 is the all-model loop. Run 7 was first made with the model pfd
 before its reset fix, and then gave vctrl jumps of up to 100 mV and
-20.9 ps (the fault lay in the model view, see behav_failures.rst).
+20.9 ps (the fault lay in the model view, see the design failures, section 7).
 
 Runs 10 and 11 use bank code 6, which benches/blocks/loop_osc.py chose from
 the transistor oscillator with its loop loads (4.1379 GHz at code 4,

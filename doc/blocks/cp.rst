@@ -280,3 +280,19 @@ Supply current in pd (nA)           0.46      4.2       0.43
 The output current rises with temperature. At the crossings it was 69.1 µA
 (ss, −20 °C, 1.71 V) and 159.9 µA (ff, 105 °C, 1.71 V), with start-up in
 32 ns and 27 ns.
+
+4 Dump node tracking
+--------------------
+
+The dump node must follow vctrl within a few millivolts over the whole
+control range. Every change-over of a steering pair moves the pair's common
+node, and the charge of that node is taken from or given to vctrl. With the
+complementary followers that first held the dump node, vdump - vctrl was
++52, +3 and -36 mV at vctrl 0.4, 0.85 and 1.3 V (tt, both pairs steered to
+the dump node), and the charge zero of the withdrawn detector and pump spread
+over 70 ps at tt. With the dump node forced to vctrl by an ideal source the
+spread fell to 7 ps. The charge steps put a steering node at roughly 0.1 to
+0.3 pF, so 4 mV of tracking error already moves about 1 fC, about 4 ps at
+Kpd = 1 and code 6. The two-stage buffer holds vdump - vctrl between +0.1
+and +0.4 mV over 0.4 to 1.3 V at every corner (swathclock design failures,
+sections 17 and 18).

@@ -142,7 +142,7 @@ whichever divider loads it. That corner of the oscillator is outside this
 block. Its highest code still swings 304 mV per side there.
 
 3. div2_tspc
------------
+------------
 
 
 div2_tspc is a nine-device TSPC flip-flop with its output state fed back to the

@@ -39,33 +39,33 @@ cells, of which 1223 are flops.
 
 The ports of swathclock_logic are listed below.
 
-==============  =========  ===================================================
-Port            Direction  Description
-==============  =========  ===================================================
-clk_logic       input      reference divided by 4
-rst_n           input      reset, low active
-enable          input      pin, low holds the sequencer in RESET
-standby         input      pin, high enters STANDBY
-fb              input      divide-by-16 output, clocks the Gray counter
-ld              input      lock-window latch selected by ldclr, high = dirty
-reg_write       input      register write strobe
-reg_addr[3:0]   input      register address
-reg_wdata[15:0] input      write data
-reg_rdata[15:0] output     read data, one cycle after reg_addr
-bank[15:0]      output     thermometer code, bank[k-1:0] high for code k
-icp[3:0]        output     pump DAC code
-pre             output     precharge vctrl and vz, pump off
-presel[1:0]     output     precharge level 0 to 3
-hold            output     holds the three feedback TSPC stages
-ldclr           output     toggles every cycle in CLOSE and LOCKED
-pd_bias         output     power-down of the bias
-pd_vco          output     power-down of the oscillator
-pd_div          output     power-down of the dividers
-pd_cp           output     power-down of the pump
-pd_pfd          output     power-down of the detector
-pd_drv          output     power-down of the output driver
-lock            output     lock status
-==============  =========  ===================================================
+================  =========  ===================================================
+Port              Direction  Description
+================  =========  ===================================================
+clk_logic         input      reference divided by 4
+rst_n             input      reset, low active
+enable            input      pin, low holds the sequencer in RESET
+standby           input      pin, high enters STANDBY
+fb                input      divide-by-16 output, clocks the Gray counter
+ld                input      lock-window latch selected by ldclr, high = dirty
+reg_write         input      register write strobe
+reg_addr[3:0]     input      register address
+reg_wdata[15:0]   input      write data
+reg_rdata[15:0]   output     read data, one cycle after reg_addr
+bank[15:0]        output     thermometer code, bank[k-1:0] high for code k
+icp[3:0]          output     pump DAC code
+pre               output     precharge vctrl and vz, pump off
+presel[1:0]       output     precharge level 0 to 3
+hold              output     holds the three feedback TSPC stages
+ldclr             output     toggles every cycle in CLOSE and LOCKED
+pd_bias           output     power-down of the bias
+pd_vco            output     power-down of the oscillator
+pd_div            output     power-down of the dividers
+pd_cp             output     power-down of the pump
+pd_pfd            output     power-down of the detector
+pd_drv            output     power-down of the output driver
+lock              output     lock status
+================  =========  ===================================================
 
 3 Sequencer
 -----------
@@ -381,3 +381,19 @@ lock (design failures, Logic, note 5). It passes on these sets, but the
 lock detection is unchanged, so a slower slip could still qualify lock.
 The bench took 2509 s of CPU and 631 s of wall time on a machine shared
 with other runs.
+
+11 Design history
+-----------------
+
+A relock above 1 us in the model came from the plant's divider, which
+started its held TSPC stages from its start state, and not from the logic
+(swathclock design failures, section 19). Holding the detector in reset
+until the release, by making pd_pfd follow the pump, misses the release edge
+itself. The detector then reads fb early by the rest of the reference period
+(−2.8 to −3.3 ns), and the worst relock at tt rose to 1.504 us, so the
+detector is powered in WAKE. LOCK_CYCLES stays at 8. Eight clean reads
+already let a slow slip through the window qualify lock at ss, but a longer
+qualification lengthens every relock. CLOSE_BLANK stays at two reads,
+which cover the registered outputs. WAKE_CYCLES stays at 10, because the
+oscillator starts 110 ns after pd_vco falls on the ss set and the relock
+keeps enough margin once the chain starts as drawn.

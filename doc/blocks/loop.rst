@@ -50,26 +50,26 @@ recorded by its own name and never as a node inside xip.
 
 The functions are the following.
 
-============================================= =====================================================
-function                                      returns
-============================================= =====================================================
-``loop_deck(header, netlists, code,           deck text: reference from ref_start_ns on, edges at
-icp_code, vctrl0, f_ref, step_ps, stop_ns,    or after step_ns step_ps late, hold released at
-tstep_ps, wrdata, ref_start_ns, step_ns,      release_ns, vctrl, vz and further nodes preset by
-release_ns, kick, kit, presets)``             ``.ic``, wrdata of v(xip.ref), v(fb), i(vdd),
-                                              v(xip.vctrl)
-``probe_deck(header, netlists, code,          7 ns deck with one reference edge and a late release,
-icp_code, vctrl0, earliest_ns, ...)``         wrdata of hold, div2, div4, fb and ref
-``align(probe_data, vdd, earliest_ns)``       (ref_start_ns, release_ns) that put the first fb edge
-                                              on the first ref edge at the PFD
-``settle_deck(header, netlists, code,         240 ns deck of the oscillator with its loads in the
-vctrl)``                                      IP, the bias cell and the filter on vctrl
-``settled_levels(settle_data)``               settled frequency, its drift over the last 30 ns and
-                                              the mean of every ladder and varactor gate node
-``measure_loop(data, vdd, stop)``             phase_error_ps (worst of the last 32 reference
-                                              cycles) and power_mw (last 100 ns)
-``header_vdd(header)``, ``cpu_seconds(log)``  corner supply, analysis time printed by ``rusage``
-============================================= =====================================================
+==================  ============================================================
+function            returns
+==================  ============================================================
+``loop_deck``       deck text: reference from ref_start_ns on, edges at or after
+                    step_ns step_ps late, hold released at release_ns, vctrl, vz
+                    and further nodes preset by ``.ic``, wrdata of v(xip.ref),
+                    v(fb), i(vdd), v(xip.vctrl)
+``probe_deck``      7 ns deck with one reference edge and a late release, wrdata
+                    of hold, div2, div4, fb and ref
+``align``           (ref_start_ns, release_ns) that put the first fb edge on the
+                    first ref edge at the PFD
+``settle_deck``     240 ns deck of the oscillator with its loads in the IP, the
+                    bias cell and the filter on vctrl
+``settled_levels``  settled frequency, its drift over the last 30 ns and the
+                    mean of every ladder and varactor gate node
+``measure_loop``    phase_error_ps (worst of the last 32 reference cycles) and
+                    power_mw (last 100 ns)
+``header_vdd``      corner supply
+``cpu_seconds``     analysis time printed by ``rusage``
+==================  ============================================================
 
 3. Loop bench
 -------------
@@ -379,4 +379,14 @@ With every block a transistor cell (bank code 6, vctrl 0.5575 V and the
 ladder presets from a 240 ns oscillator deck, pump code 6), the loop
 reaches +38 ps 85 ns after the step, settles within 2.4 ps from 184 ns,
 and ends with phase_error_ps of 0.85 ps and power_mw of 24.1 mW, in
-1365 s of CPU. The swaps that led there are recorded in behav_swaps.rst.
+1365 s of CPU. The swaps that led there are recorded in the loop swaps, model views to transistors.
+
+The search for the slower transistor response after the step (swathclock
+design failures, section 24) ruled out two causes at tt (schematic, outside
+CI). The pump's own capacitance on vctrl, from an AC run of the pump with its
+pulses off, is 0.08 to 0.09 pF at 0.57, 0.85 and 1.03 V, against 2.2 pF of
+C2 and varactor. The varactor's capacitance at the loop's 0.5725 V is
+0.898 pF, where the model interpolates 0.903 pF. The pump's DC current into
+vctrl with its pulses off is 0.24 nA at ss, far too small to need a standing
+offset. The loop gain seen in the run (fb periods against vctrl give
+102.5 MHz/V, where the plant's law gives 113 MHz/V at code 6) was left open.

@@ -192,3 +192,25 @@ The behavioural views of ``model/behav/`` and the loop deck are described in
 the notes on the loop. ``sim/measure.py`` turns bench waveforms into figures
 and ``model/loopdyn.py`` holds the third-order loop equations (bandwidth,
 peaking, crossover, margin and the linear phase and frequency steps).
+
+Two hazards of ngspice are handled in the views themselves (swathclock design
+failures, section 7). Every divider and PFD latch is cleared while time is
+below 1 ps, because with the clock at its DC level a toggle flip-flop's
+inverting loop has a single DC solution at mid-level, where the operating
+point would leave every divider. Every ratio in a B-source is a subcircuit
+.param used by its single name, because ngspice substitutes an expression in
+braces as text inside a B-source expression.
+
+7 History
+---------
+
+The plant's oscillator follows the exact bank law. A parameter set that
+carried the measured departure from the law, as polynomials in code fitted
+to codes 8 and 16, was tried twice and not kept (swathclock design failures,
+sections 23 and 24). With the plant preset on its own curve, plant reruns on
+the CI run's tt, ss and ff data gave model_error_pct 37.1, 23.0 and 16.2 %
+with it against 37.6, 23.6 and 17.3 % without it. In the model bench at tt it
+raised the worst relock to 1.184 us in the reference-change case. Fitted to
+two codes, it is not known to be nearer the transistors at every code, and
+at ff it put the plant 3.5 MHz fast at code 4 where the bare law put it
+1.6 MHz slow.

@@ -134,3 +134,21 @@ The band search once found no bracket in three steps when read slips of
 alternating sign met a code centre within a count of the target (246 MHz at
 tt). The search now takes a count within one LSB of the window as a bracket,
 and law_margin_pct covers count phases and read slips together.
+
+5 History
+---------
+
+The varactor gates are AC coupled and biased from a ladder because the two
+plain forms failed (swathclock design failures, section 1). With the gates on
+the tank common mode the C-V step sat near vctrl 0.3 V, and nearly all of the
+tuning fell between vctrl 0.4 and 0.85 V. With the gates on vctrl and the
+sources and drains AC coupled, the gain was -92 to -127 MHz/V at code 8 (tt),
+while the pump and detector assume a positive gain. One bias point gave 7 to
+82 MHz/V over the range, and two or three segments left a hump in the middle
+(93 to 156 MHz/V), which is why four segments are used.
+
+The gate bias resistors are short on purpose. At 40 um (about 37 kOhm) the
+gate bias settled in about 15 ns with the 0.4 pF coupling capacitors, which
+put a pole near 10 MHz in the tuning path, close to the loop bandwidth. At
+10 um (about 10 kOhm) it settles in about 4 ns, at the cost of a gain ripple
+at code 16 of +12.0 % against +9.8 %.

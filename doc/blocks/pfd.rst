@@ -339,3 +339,17 @@ The 1.35 um dn evaluate stack and the wider switch pull-down in the pump
 and the buffered window, the wider window delay and latch stacks and the
 weaker xm76 (section 22, "Lock window of the fourth detector") brought the
 dirty threshold at ss back from above 200 ps.
+
+Two findings of those attempts set the present form. On the first-loop
+detector nearly all of the gain near zero came from the falling edges of the
+outputs. The overlap pulse (115 to 157 ps at mid-supply, tt) was barely
+longer than the 60 to 70 ps edges of the output chains, so a chain that had
+just risen had not settled when the reset reached it and its fall came
+early, and a short pulse delivered less charge than its width implies. This
+is why both outputs of a side fall on the reset taps. Pulse width alone
+cannot then meet both the gain and the pulse rows, because the width scales
+with gate delay, about 2.1 times longer at ss than at ff, while the rows
+leave 1.7 times between the shortest ff pulse that settles (about 105 ps)
+and 200 ps less the up and dn difference at ss. The fourth attempt made the
+up and dn pulses equal at ss instead, with the wider dn evaluate stack
+(swathclock design failures, sections 17, 18 and 21).
