@@ -124,11 +124,12 @@ The time of each bench in that run is given in the following table. The runs of 
 
 ## 3 Commands
 
-`make test` runs what CI runs: the unit tests of the model, the measurements and the generators, then `signoff run` on every configuration in `signoff/` (the PLL in `swathclock.toml` and the bank in `bank.toml`), and prints `signoff/pending`. The design runs and the longer runs outside CI are given in the following table.
+`make test` runs what CI runs: the unit tests of the model, the measurements and the generators, then `signoff run` on the two configurations in `signoff/` side by side (the PLL in `swathclock.toml` and the bank in `bank.toml`, whose output follows the PLL's), and prints `signoff/pending`. `.ci/run` prints its wall time and the CPU time of every process it waited for. The design runs and the longer runs outside CI are given in the following table.
 
 | target | what it runs |
 |---|---|
 | `make loop`, `make vco`, `make drv` | one sign-off bench at the typical corner (`signoff sim`) |
+| `make trim-tt` | the model bench's pump deck at tt on transistors, with the trim and loop equations around the committed tt set, failing when the bandwidth leaves 4 to 6 MHz (the check that every sign-off run plants the pump fault against) |
 | `make -j3 params` | the model bench at tt, ss and ff side by side, writing the parameter sets `model/params/CORNER.txt` of the logic bench |
 | `make rtl-constants` | `rtl/swathclock_pkg.sv` from `model/constants.py` and the law's constants |
 | `make crossings` | every block's shortest bench at the crossings of the supply and temperature ranges, recorded in `doc/crossings.rst` |
