@@ -96,17 +96,28 @@ step run                                         result
 5    probe_deck and align()                      reference start and hold release
 6    loop_deck                                   phase_error_ps, power_mw, the trajectory
 6a   beside step 6, the model bench's block      the plant's parameter file
-     decks with the detector and pump at the
-     loop's pump code and preset vctrl
+     decks that a warm step reads, with the
+     detector and pump at the loop's pump code
+     and preset vctrl
 7    the plant in Icarus on the same step        model_error_pct
 ==== =========================================== ==============================================
 
 The plant's measurements (step 6a) are those of the model bench
-(Model fit and loop figures, section 2), except that the detector and pump
-runs are made at the loop's pump code and preset vctrl, where the loop
-locks, instead of at code 8 and 0.85 V. The parameter file must be whole,
-so the start-up, drift and lock-window decks run as well, although the warm
-phase step reads none of their figures. The oscillator is fitted from
+(Model fit and loop figures, section 2) that a warm phase step reads: the
+tuning law, the varactor, the pump, the detector near zero, the filter and
+the dividers' delays. The detector and pump runs are made at the loop's pump
+code and preset vctrl, where the loop locks, instead of at code 8 and
+0.85 V. The start-up, drift, lock-window and bias-start decks do not run,
+and the parameter file holds zero for their six names (the file's first
+line lists them). With those six names set to zero, the plant's step on the
+loop bench's transistor trajectory of the CI run of commit 07baeb5 at tt gave
+a byte-identical trajectory (plant rerun outside CI, Icarus), and a whole
+loop bench at tt then gave the same lock, power and model_error_pct figures
+as that CI run (4.5211 ps, 24.58 mW, 19.51 %, signoff sim outside CI,
+schematic). That run took 1929 s of CPU beside two other benches, where the
+CI run's loop bench at tt took 4653 s on a fully loaded machine, so the two
+figures show the direction of the saving rather than its size. The
+oscillator is fitted from
 five vctrl points, as in the model bench, so that the plant's oscillator is
 the model bench's. Three points were tried first (loop bench at tt and ff,
 schematic, outside CI) and put the plant 8.3 and 2.4 MHz below the target
