@@ -209,6 +209,18 @@ process, as in the logic bench, so the sweep case sets the bench's wall
 time. In the runs of the table every case locked and no check failed at
 any corner, and the cold start took 86.3, 86.2 and 89.0 us at tt, ss and ff.
 
+The bench also prints ``drift_span_c``, the least temperature change that a
+lock 0.35 band from a code's centre survives before the loop needs vctrl
+outside 0.4 to 1.3 V, over every code, both sides of centre and both
+directions of the change, from the measured drift (``osc_tc_ppm_per_c``)
+and the measured tuning curves. It is a figure for the datasheet and gates
+nothing. The code, side and direction of the worst case follow it
+(``drift_span_code``, ``drift_span_band``, ``drift_span_direction``). At tt
+it gave 44.1 °C at code 16, 0.35 band below centre, on cooling (model bench
+at tt, signoff sim outside CI, schematic). The parameter files' own law
+curves give 43.6, 66.0 and 21.6 °C at tt, ss and ff, the ff figure on
+cooling at code 16.
+
 6 Trim budget
 -------------
 
