@@ -167,5 +167,5 @@ The open items are listed in `signoff/pending`, with their figures. The main one
 - The loop bench's transistor run now stops 208 ns plus 33 reference cycles after its step, which puts the lock row's 32 cycles earlier in the ringing at ss (14.65 ps against 20 ps, loop bench outside CI, schematic, against 7.30 ps with the longer run).
 - A cold start takes 86 to 89 µs in the model bench, against 10 µs for the stretch row, since the refit counts its pair again at W = 1024.
 - The oscillator's tail leaves too little headroom at ss, −20 °C, 1.71 V, where codes from about 8 up start too slowly ("swathclock blocks at the crossings").
-- The pump fault that moves the bandwidth row runs only with `signoff run --release`, because it reruns the model bench at every corner. Run outside CI at tt in a patched copy on an earlier lock window, it took the least bandwidth from 4.28 to 2.34 MHz (model bench, schematic); it was not run at ss or ff.
+- The pump fault is caught in every sign-off run by `make trim-tt`, the model bench's pump deck at tt with the trim and loop equations around the committed tt set, and not by the model bench itself, which reruns at every corner and plants the fault only with `signoff run --release`. The trim check uses the set's tuning law and detector gain where the model bench uses fresh measurements, so it gives 3.05 MHz on the patched copy where the model bench's pump and detector decks on the patched cells gave 2.18 MHz ("Model fit and loop figures", section 7).
 - CI does not yet hold its 60-minute aim: the whole CI run of commit 07baeb5 took 5269 s (about 88 minutes) of its 7200 s limit. The sign-off tool started the loop bench at ff only about 54 minutes in, after the vco and model benches, so that bench sets the wall time. Each bench's time is in the results section. A run of the commit before it (48f314f), with the pump fault in every run, was stopped after 39 minutes.
