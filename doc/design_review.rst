@@ -528,10 +528,15 @@ given in the following table.
        zero, the filter and the dividers' delays). CI stays under 60 minutes
        on 8 cores with what exists, and the README records each bench's CPU
        and wall time.
-     - Not met yet. The README's results give CI's wall time and each
-       bench's wall and CPU time, and the last CI run recorded there (commit
-       07baeb5) took 5269 s. A CI run with the reduced loop bench will show
-       whether the 60 minutes hold.
+     - Partly. The CI run of commit ea2a14c took 2918 s of wall time and
+       17901 s of CPU, with the loop bench measuring only what the model's
+       warm step reads (sim/blocks.py measure_step, and the test
+       test_measure_step_runs_only_what_a_warm_step_reads in
+       tests/test_blocks.py). The README records CI's wall and CPU time and
+       each bench's wall and CPU time at each corner, read from the sign-off
+       tool's logs by doc/results.py (tests/test_results.py). The bank's
+       checks and bench, the noise budget, the pump bench and the flow are
+       not yet in that time.
    * - R5-7
      - minor
      - A fixed code drifts -130 ppm/C at ff, -66 at tt and -34 at ss
@@ -547,9 +552,10 @@ given in the following table.
        position at each corner, and the datasheet states it. A tracking mode
        (a window monitor on vctrl that moves the bank by one code while
        locked) is left until the specification is built.
-     - Not covered yet: the model bench's figure drift_span_c at each corner
-       and its line in the datasheet. The model bench prints the fixed-code
-       drift today (osc_tc_ppm_per_c), which the drift cases use.
+     - Partly. The model bench prints drift_span_c at every corner, with the
+       code, side and direction of its worst case (tests/test_fit.py, the
+       drift_span tests). The datasheet's line is not written yet, and the
+       tail bias of R5-4 is not yet in the IP.
    * - R5-8
      - minor
      - In the first 100 ns of the phase step the plant recovers about 1.4
@@ -703,10 +709,13 @@ given in the following table.
        logic's corner cases start from a preset anchor instead of a cold
        start each. Per-cycle sweeps and the transistor wake stay recorded
        make targets, with representative cases in CI.
-     - Not covered yet: CI's wall time and each bench's CPU and wall time in
-       the README's results, from a whole CI run with these changes. The last
-       run recorded there (commit 07baeb5) took 5269 s, with 1752 to 2254
-       CPU-s in each transistor loop run and 2464 CPU-s in the logic bench.
-       ``make signoff`` still runs the two configurations one after the
-       other. The KLU solver in every transient deck and the pump fault's
-       trim check (``make trim-tt``) came after that run.
+     - Partly. The transistor run stops 208 ns plus 33 reference cycles after
+       the step (about 340 ns), every transient deck runs with ngspice's KLU
+       solver, the loop bench measures only what its step reads, and
+       ``make signoff`` runs the two configurations side by side. The CI run
+       of commit ea2a14c took 2918 s of wall time and 17901 s of CPU, with
+       975 to 1282 CPU-s in each transistor run, 1654 to 1720 CPU-s in each
+       model bench and 1696 CPU-s in the logic bench (README results). Not
+       done yet: the logic's corner cases from a preset anchor, and the
+       per-cycle sweeps as make targets, so the CPU stays above the 12,000 s
+       aimed at.
