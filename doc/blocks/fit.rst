@@ -215,11 +215,11 @@ outside 0.4 to 1.3 V, over every code, both sides of centre and both
 directions of the change, from the measured drift (``osc_tc_ppm_per_c``)
 and the measured tuning curves. It is a figure for the datasheet and gates
 nothing. The code, side and direction of the worst case follow it
-(``drift_span_code``, ``drift_span_band``, ``drift_span_direction``). At tt
-it gave 44.1 °C at code 16, 0.35 band below centre, on cooling (model bench
-at tt, signoff sim outside CI, schematic). The parameter files' own law
-curves give 43.6, 66.0 and 21.6 °C at tt, ss and ff, the ff figure on
-cooling at code 16.
+(``drift_span_code``, ``drift_span_band``, ``drift_span_direction``). The CI
+run of commit ea2a14c gave 44.1, 71.8 and 21.2 °C at tt, ss and ff, each at
+code 16, 0.35 band below centre on cooling at tt and ff and above centre on
+heating at ss (model bench, schematic), from drifts of −66.5, −33.6 and
+−129.8 ppm/°C.
 
 6 Trim budget
 -------------
