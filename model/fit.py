@@ -227,7 +227,7 @@ NOT_IN_STEP = ("osc_tc_ppm_per_c", "osc_start_hz", "osc_start_tau_s", "osc_start
 
 def parameters(data, vdd, temp, f_ref, pump_points, pump_code, vctrl_points):
     """Every name of the parameter file from one corner's measurements."""
-    params = step_parameters(data, vdd, temp, f_ref, pump_points, pump_code, vctrl_points)
+    params = _step_names(data, vdd, temp, f_ref, pump_points, pump_code, vctrl_points)
 
     (t_base, t_moved), (f_base, f_moved) = data["drift"]["temps"], data["drift"]["freqs"]
     params["osc_tc_ppm_per_c"] = (f_moved - f_base) / f_base / (t_moved - t_base) * 1e6
@@ -246,9 +246,16 @@ def parameters(data, vdd, temp, f_ref, pump_points, pump_code, vctrl_points):
 def step_parameters(data, vdd, temp, f_ref, pump_points, pump_code, vctrl_points):
     """The names a warm phase step reads, from its measurements, and every
     name of NOT_IN_STEP at zero."""
+    params = _step_names(data, vdd, temp, f_ref, pump_points, pump_code, vctrl_points)
+    params.update(dict.fromkeys(NOT_IN_STEP, 0.0))
+    return params
+
+
+def _step_names(data, vdd, temp, f_ref, pump_points, pump_code, vctrl_points):
+    """Every name but those of NOT_IN_STEP, so that a set missing one of them
+    fails when it is written."""
     params = {"vdd_v": vdd, "temp_c": temp, "f_ref_hz": f_ref}
     params.update(oscillator(data["tuning"]))
-    params.update(dict.fromkeys(NOT_IN_STEP, 0.0))
 
     caps = data["varactor"]
     params.update({"var_c_lo_f": caps[vctrl_points[0]], "var_c_mid_f": caps[vctrl_points[1]],

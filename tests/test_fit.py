@@ -155,6 +155,14 @@ def test_step_parameters_measure_what_a_step_reads_and_zero_the_rest():
             assert step[name] == pytest.approx(whole[name])
 
 
+def test_names_outside_the_step_are_never_zero_by_default():
+    # the whole set gets them from its own measurements or not at all
+    names = fit._step_names(measurements(), 1.8, 27.0, 250e6, POINTS, 8, (0.4, 0.85, 1.3))
+    assert set(params.NAMES) - set(names) == set(fit.NOT_IN_STEP)
+    with pytest.raises(params.ParamsError):
+        params.format_text(names, "tests")
+
+
 def test_step_parameters_need_the_steps_measurements():
     data = measurements()
     del data["kpd"]
