@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/swathclock.toml
 BANK_CONFIG := signoff/bank.toml
-JOBS    ?= 8
+JOBS    ?= 16
 
 .PHONY: all loop vco drv logic-outside trim-tt unit signoff test plots clean
 
@@ -45,7 +45,9 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # The bank's configuration runs beside the PLL's, its output held until the
-# PLL's run ends; either failing fails the target.
+# PLL's run ends; either failing fails the target. JOBS is above the core
+# count so that the loop, model and vco runs of every corner start at once:
+# with 8 slots the loop at ff waited 25 minutes for a vco run to end.
 signoff:
 	mkdir -p build
 	$(SIGNOFF) run $(BANK_CONFIG) -j $(JOBS) > build/signoff-bank.log 2>&1 & bank=$$!; \
