@@ -75,8 +75,12 @@ clean:
 
 .PHONY: crossings
 
+# BLOCKS="oscillator bias" runs those blocks alone and keeps the others' record.
+BLOCKS ?=
+
 crossings:
-	$(PYTHON) crossings/run.py --out build/crossings --record crossings/results.rst
+	$(PYTHON) crossings/run.py --out build/crossings --record crossings/results.rst \
+	  $(if $(BLOCKS),--only $(BLOCKS))
 
 # ----------------------------------------------------------------------------
 # Parameter sets of the logic bench, from the model bench at each corner

@@ -374,7 +374,8 @@ def main():
     parser.add_argument("--out", default=os.path.join(ROOT, "build", "crossings"))
     parser.add_argument("--only", nargs="*", default=None, help="blocks to run")
     parser.add_argument("--reuse", action="store_true", help="keep runs that finished in --out")
-    parser.add_argument("--record", help="write the results tables to this file")
+    parser.add_argument("--record", help="write the results tables to this file; with --only, "
+                        "the other blocks' sections already in it are kept")
     args = parser.parse_args()
 
     out = os.path.abspath(args.out)
@@ -452,9 +453,14 @@ def main():
                          if block.name in summary["blocks"]}
     with open(merged, "w") as handle:
         json.dump(summary, handle, indent=1)
+    # A run of some blocks keeps the other blocks' sections of the record
     if args.record:
+        text = report.render(summary)
+        if args.only is not None and os.path.isfile(args.record):
+            with open(args.record) as handle:
+                text = report.merge(handle.read(), summary, [block.name for block in blocks.BLOCKS])
         with open(args.record, "w") as handle:
-            handle.write(report.render(summary))
+            handle.write(text)
     print(f"wall {this_run['wall_s']} s, CPU {this_run['cpu_s']} s, "
           f"tree {state['commit']}{' with uncommitted changes' if state['dirty'] else ''}")
     return 1 if failed else 0

@@ -7,7 +7,7 @@ import os
 
 import pytest
 
-from crossings import blocks, headers, output, run
+from crossings import blocks, headers, output, report, run
 from crossings.output import Figures, OutputError
 
 KIT = "/kit/combined"
@@ -282,3 +282,55 @@ def test_every_deck_exists():
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
     for source, deck in blocks.DECKS.items():
         assert os.path.isfile(os.path.join(root, deck)), deck
+
+
+# ----------------------------------------------------------------------------
+# Record of an earlier run
+# ----------------------------------------------------------------------------
+
+def _summary(name, value, commit):
+    item = {"figure": "start_margin", "unit": "", "limit": ">= 2", "value": value, "ok": value >= 2}
+    result = {"ok": item["ok"], "reason": None, "files": {"circuits/vco.sp": "0123abcd"},
+              "checks": [item]}
+    return {"crossings": {}, "blocks": {name: {"ss": result}},
+            "tree_of": {name: {"commit": commit, "dirty": False}},
+            "runs": [{"blocks": [name], "tree": {"commit": commit, "dirty": False},
+                      "wall_s": 10, "cpu_s": 9}]}
+
+
+def _record():
+    first = report.render(_summary("bias", 3.0, "aaaaaaa"))
+    second = report.render(_summary("oscillator", 1.5, "aaaaaaa"))
+    # one record holding both blocks, as a whole run writes it
+    rows, sections = report.read_record(second)
+    return first.rstrip("\n") + "\n\n" + "\n".join(sections["oscillator"]) + "\n"
+
+
+def test_merge_replaces_the_block_run_and_keeps_the_others():
+    merged = report.merge(_record(), _summary("oscillator", 2.5, "bbbbbbb"),
+                          ["oscillator", "bias"])
+    rows, sections = report.read_record(merged)
+    assert rows == [["bias", "aaaaaaa, clean", "10", "9"],
+                    ["oscillator", "bbbbbbb, clean", "10", "9"]]
+    assert list(sections) == ["oscillator", "bias"]
+    assert sections["oscillator"][0] == "**oscillator**, tree bbbbbbb, clean"
+    assert any("2.5" in line for line in sections["oscillator"])
+    assert not any("1.5" in line for line in sections["oscillator"])
+    assert sections["bias"][0] == "**bias**, tree aaaaaaa, clean"
+
+
+def test_merge_of_a_new_block_adds_its_section():
+    merged = report.merge(report.render(_summary("bias", 3.0, "aaaaaaa")),
+                          _summary("oscillator", 2.5, "bbbbbbb"), ["oscillator", "bias"])
+    _, sections = report.read_record(merged)
+    assert list(sections) == ["oscillator", "bias"]
+
+
+def test_garbled_records_fail():
+    with pytest.raises(report.RecordError):
+        report.read_record("no tables here\n")
+    text = report.render(_summary("bias", 3.0, "aaaaaaa"))
+    with pytest.raises(report.RecordError):
+        report.read_record(text.replace("aaaaaaa, clean", "aaaaaaa"))
+    with pytest.raises(report.RecordError):
+        report.read_record(text.replace("**bias**, tree", "bias, tree"))
