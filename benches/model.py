@@ -26,6 +26,10 @@ LOGIC_CASES = ("sweep", "chain", "refchange", "drift", "phases")
 LOGIC_SEED = 1
 LOGIC_TIMEOUT = 4800
 
+# Verilator gives these cases the same figures as Icarus in about a quarter
+# of the CPU time; the logic bench runs them under both.
+LOGIC_SIMULATOR = "verilator"
+
 
 def environment():
     try:
@@ -107,7 +111,7 @@ def logic_figures(folder, params_path):
     in its own simulator process, as the logic bench runs them."""
     sources = (hdl.plant_sources() + hdl.rtl_sources()
                + hdl.bench_sources("refsource.sv", "tb_logic.sv"))
-    program = hdl.build("icarus", sources, "tb_logic", os.path.join(folder, "logic"))
+    program = hdl.build(LOGIC_SIMULATOR, sources, "tb_logic", os.path.join(folder, "logic"))
 
     # The guard is generous because CI runs every corner's benches side by side.
     def run_case(name):

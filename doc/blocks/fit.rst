@@ -201,12 +201,15 @@ and ff, 6 % at the high end at ff and 0.07 dB on the peaking at ss.
 
 After the fit the bench runs the corner-dependent cases of the logic bench
 (``+case=corner``: the reference sweep, chained changes, a reference change,
-the drift case and every divider start phase) in Icarus around the model on its own ``params.txt``, and
+the drift case and every divider start phase) in Verilator around the model on its own ``params.txt``, and
 prints ``relock_us`` and ``coldstart_us`` (worst over the cases that measured
 them) and ``logic_failures``. A case that never locks prints no time, so the
-relock row then has no value and fails. Each case runs in its own Icarus
-process, as in the logic bench, so the sweep case sets the bench's wall
-time. In the runs of the table every case locked and no check failed at
+relock row then has no value and fails. Each case runs in its own
+simulator process, as in the logic bench, so the sweep case sets the bench's
+wall time. Verilator was chosen because it printed the same figures as
+Icarus for all five cases at tt in 138 CPU-s against 488, build included
+(the committed tt set of the oscillator's development, outside CI, with
+other runs loading the machine). In the runs of the table every case locked and no check failed at
 any corner, and the cold start took 86.3, 86.2 and 89.0 us at tt, ss and ff.
 
 The bench also prints ``drift_span_c``, the least temperature change that a
