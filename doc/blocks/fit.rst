@@ -208,7 +208,7 @@ relock row then has no value and fails. Each case runs in its own
 simulator process, as in the logic bench, so the sweep case sets the bench's
 wall time. Verilator was chosen because it printed the same figures as
 Icarus for all five cases at tt in 138 CPU-s against 488, build included
-(the committed tt set of the oscillator's development, outside CI, with
+(both simulators on one development parameter set at tt, outside CI, with
 other runs loading the machine). In the runs of the table every case locked and no check failed at
 any corner, and the cold start took 86.3, 86.2 and 89.0 us at tt, ss and ff.
 
