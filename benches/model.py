@@ -71,6 +71,7 @@ def model_figures(header, netlist, folder, corner, temp):
     records = fit.loop_points(values, fit.pump_means(pump), factor, curve=curve)
     low, high, peak = fit.worst(records)
     span, span_code, span_side, span_sign = fit.drift_span(values, curve, fit.BANK_CODES)
+    spread, spread_code, spread_side = fit.kvco_spread(values, curve, fit.BANK_CODES)
 
     # the parameter file's curves against the measured ones
     errors = [abs(fit.frequency(values, code, vctrl) - freq)
@@ -102,6 +103,9 @@ def model_figures(header, netlist, folder, corner, temp):
         "drift_span_code": span_code,
         "drift_span_band": span_side,
         "drift_span_direction": span_sign,
+        "kvco_spread_pct": 100 * spread,
+        "kvco_spread_code": spread_code,
+        "kvco_spread_band": spread_side,
     }
     return figures
 

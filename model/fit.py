@@ -201,6 +201,26 @@ def drift_span(params, curve, codes, offset=DRIFT_OFFSET):
     return worst
 
 
+def kvco_spread(params, curve, codes, offsets=BAND_OFFSETS):
+    """Largest relative change of the gain at `offsets` bands from a code's
+    centre against the gain at the centre; (fraction, code, offset)."""
+    worst = None
+    for code in codes:
+        centre = curve.gain(code, lock_point(params, code, 0.0, curve)[0])
+        if not centre > 0:
+            raise FitFailed(f"kvco_spread: gain {centre} at the centre of code {code}")
+        for offset in offsets:
+            if offset == 0:
+                continue
+            gain = curve.gain(code, lock_point(params, code, offset, curve)[0])
+            candidate = (abs(gain / centre - 1.0), code, offset)
+            if worst is None or candidate[0] > worst[0]:
+                worst = candidate
+    if worst is None:
+        raise FitFailed("kvco_spread: no codes or offsets")
+    return worst
+
+
 def varactor(params, vctrl):
     """Varactor capacitance on vctrl, parabola through the three measured points."""
     volts = [VCTRL_RANGE[0], VMID, VCTRL_RANGE[1]]

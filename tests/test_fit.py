@@ -296,3 +296,56 @@ def test_drift_span_without_drift_fails():
         fit.drift_span({"osc_tc_ppm_per_c": 0.0}, LinearCurve(), [0])
     with pytest.raises(fit.FitFailed):
         fit.drift_span({"osc_tc_ppm_per_c": float("nan")}, LinearCurve(), [0])
+
+
+class BentCurve:
+    """Every code at fc + K*x + a*x^2 with x = vctrl - 0.85, for known gains."""
+
+    def __init__(self, bend, fc=4.0e9, k=100e6):
+        self.fc, self.k, self.a = fc, k, bend * k
+
+    def frequency(self, code, vctrl):
+        x = vctrl - fit.VMID
+        return self.fc - 50e6 * code + self.k * x + self.a * x * x
+
+    def centre(self, code):
+        return self.frequency(code, fit.VMID)
+
+    def gain(self, code, vctrl):
+        return self.k + 2 * self.a * (vctrl - fit.VMID)
+
+
+@pytest.mark.parametrize("bend, side", [(0.25, -0.4), (-0.25, 0.4)])
+def test_kvco_spread_known_answer_on_the_right_side(bend, side):
+    # The band over 0.4 to 1.3 V is 0.9 K whatever the bend, so 0.4 band is
+    # 0.36 K, and the gain there is K*sqrt(1 +- 1.44*bend): 0.8 K on the
+    # flatter side and 1.166 K on the other.
+    spread, code, offset = fit.kvco_spread({}, BentCurve(bend), [0])
+    assert spread == pytest.approx(0.2, rel=1e-6)
+    assert code == 0 and offset == side
+
+
+def test_kvco_spread_picks_the_worst_code_in_either_order():
+    class TwoCodes(BentCurve):
+        def gain(self, code, vctrl):
+            scale = 2.0 if code == 16 else 1.0
+            return self.k + scale * 2 * self.a * (vctrl - fit.VMID)
+
+    curve = TwoCodes(0.1)
+    forward = fit.kvco_spread({}, curve, [0, 16])
+    backward = fit.kvco_spread({}, curve, [16, 0])
+    assert forward == backward and forward[1] == 16
+    assert forward[0] > fit.kvco_spread({}, curve, [0])[0]
+
+
+def test_kvco_spread_of_a_straight_curve_is_zero_and_a_dead_one_fails():
+    assert fit.kvco_spread({}, BentCurve(0.0), [0, 8])[0] == pytest.approx(0.0, abs=1e-9)
+
+    class Dead(BentCurve):
+        def gain(self, code, vctrl):
+            return 0.0
+
+    with pytest.raises(fit.FitFailed):
+        fit.kvco_spread({}, Dead(0.0), [0])
+    with pytest.raises(fit.FitFailed):
+        fit.kvco_spread({}, BentCurve(0.1), [])

@@ -224,6 +224,16 @@ code 16, 0.35 band below centre on cooling at tt and ff and above centre on
 heating at ss (model bench, schematic), from drifts of −66.5, −33.6 and
 −129.8 ppm/°C.
 
+``kvco_spread_pct`` is the largest change of the measured gain at 0.4 band
+either side of a code's centre against the gain at that centre, over every
+code, with its code and side (``kvco_spread_code``, ``kvco_spread_band``).
+The varactor is meant to hold it within 8 %, the Kvco term of the trim
+budget below. On the measurements of the CI run of commit ea2a14c it is
+3.4, 8.7 and 9.8 % at tt, ss and ff (code 16 below centre at tt and ff,
+code 0 above centre at ss), so the ss and ff figures exceed that, and
+signoff/pending lists them (computed by the same function on that run's
+measurements.json outside the bench, schematic).
+
 6 Trim budget
 -------------
 
@@ -238,8 +248,7 @@ gain count                    the two levels are 0.33 of vdd apart (0.60 V at tt
                               values (window phase and slip), so dc moves by ±3 LSB,
                               ±3 % to ±6 %, and each point sees two or three DAC codes.
 rounding                      ±2 % (code 15) to ±5.5 % (code 0) of the DAC step
-Kvco over ±0.4 band           at code 16, −0.4 and +0.4 band against the centre: −3 %
-                              and +3 % at tt, +7 % and −7 % at ss, −10 % and +9 % at ff,
+Kvco over ±0.4 band           kvco_spread_pct, 3.4, 8.7 and 9.8 % at tt, ss and ff,
                               because the C-V curve bends opposite ways at ss and ff
 Kpd                           1.006 to 1.052 across the corners
 clamp at DAC code 0           at ff bank codes 0 to 1 ask for codes below 0
