@@ -178,6 +178,6 @@ The open items are listed in `signoff/pending`, with their figures. The main one
 - The model rows are met with small margins: the least bandwidth is 4.04 MHz at ff and 4.06 MHz at ss, the peaking 1.43 dB at ss and the worst relock 0.976 µs at ss (CI run of commit ea2a14c, model bench, schematic; the same circuits gave 0.928 µs at ss in the CI run of commit 07baeb5, and the model bench's only change between the two runs is the KLU solver in its transient decks).
 - The loop bench's transistor run now stops 208 ns plus 33 reference cycles after its step, which puts the lock row's 32 cycles earlier in the ringing at ss (14.65 ps against 20 ps, loop bench outside CI, schematic, against 7.30 ps with the longer run).
 - A cold start takes 86 to 89 µs in the model bench, against 10 µs for the stretch row, since the refit counts its pair again at W = 1024.
-- The oscillator's tail leaves too little headroom at ss, −20 °C, 1.71 V, where codes from about 8 up start too slowly ("swathclock blocks at the crossings"), and every off bank switch sees more than the 1.95 V its devices are rated for. A tail taken from a fraction of vdd over res_high_po, bank plates at half of vdd and a varactor tap below vdd are designed but not yet in the IP: on their own they gave start margins of 2.41 to above 3.3 at every corner and crossing and met the vco rows at tt, ss and ff, but the varactor gates still reach 2.40 V against the substrate, the law margin at the slow crossing is 8.64 %, and the model bench on them gave a relock of 1.008 and 1.160 µs at tt and ss and a least bandwidth of 3.80 MHz at ff, because their tail reference starts 101 to 155 ns after power-down and the drift grows to −133 to −165 ppm/°C (signoff sim, make -j3 params and hand runs outside CI, schematic; the loop and logic benches were not run on them).
+- The oscillator's tail leaves too little headroom at ss, −20 °C, 1.71 V, where codes from about 8 up start too slowly ("swathclock blocks at the crossings"), and every off bank switch sees more than the 1.95 V its devices are rated for. A tail reference taken from vdd over n-diffusion and res_xhigh_po with a start kick, bank plates at half of vdd, a first varactor tap at 0.88 of vdd with an LVT first segment and a 1.1 pF C2 are designed but not yet in the IP. On them the oscillator starts with a margin of 2.19 or more at every corner and crossing, the vco rows hold at tt, ss and ff, and the model bench meets its bandwidth, peaking, relock and logic rows at every corner (4.07 to 5.66 MHz, at most 1.36 dB, at most 0.928 µs). They are held back because the loop bench on them gave a model_error_pct of 26.3 % at tt and a phase error of 21.07 ps at ss against 20, the logic bench on their parameter sets found 30 failed checks (the timeout case locks at tt and ss with the pump stuck off, since the preset lands within the lock window, and the trim case misses its code at ss code 0), and the varactor gates still reach 2.39 V over the substrate (signoff sim, make -j3 params and hand runs outside CI, schematic).
 - The pump fault is caught in every sign-off run by `make trim-tt`, the model bench's pump deck at tt with the trim and loop equations around the committed tt set, and not by the model bench itself, which reruns at every corner and plants the fault only with `signoff run --release`. The trim check uses the set's tuning law and detector gain where the model bench uses fresh measurements, so it gives 3.05 MHz on the patched copy where the model bench's pump and detector decks on the patched cells gave 2.18 MHz ("Model fit and loop figures", section 7).
 - CI's whole run of commit ea2a14c took 2918 s of wall time, inside its 60-minute aim, but 17901 s of CPU against the 12,000 s aimed at for a machine with fewer cores. The sign-off tool started the loop bench at ff about 26 minutes in, after eight other runs had taken the eight job slots, so that bench set the wall time. The cuts since the run of commit 07baeb5 (5269 s) are ngspice's KLU solver in every transient deck, the loop bench measuring only what the model's warm step reads, and the bank's configuration beside the PLL's. The logic's corner cases still start from a cold start each, and the bank's checks and bench, the noise budget, the pump bench and the flow are still to come.
