@@ -528,8 +528,10 @@ given in the following table.
        zero, the filter and the dividers' delays). CI stays under 60 minutes
        on 8 cores with what exists, and the README records each bench's CPU
        and wall time.
-     - Partly. The CI run of commit ea2a14c took 2918 s of wall time and
-       17901 s of CPU, with the loop bench measuring only what the model's
+     - Partly. The CI run of commit 5c4867b took 2837 s of wall time and
+       19684 s of CPU, with the sign-off tool's 16 job slots starting the
+       loop, model and vco runs of every corner together, and the loop bench
+       measuring only what the model's
        warm step reads (sim/blocks.py measure_step, and the test
        test_measure_step_runs_only_what_a_warm_step_reads in
        tests/test_blocks.py). The README records CI's wall and CPU time and
@@ -712,10 +714,12 @@ given in the following table.
      - Partly. The transistor run stops 208 ns plus 33 reference cycles after
        the step (about 340 ns), every transient deck runs with ngspice's KLU
        solver, the loop bench measures only what its step reads, and
-       ``make signoff`` runs the two configurations side by side. The CI run
-       of commit ea2a14c took 2918 s of wall time and 17901 s of CPU, with
-       975 to 1282 CPU-s in each transistor run, 1654 to 1720 CPU-s in each
-       model bench and 1696 CPU-s in the logic bench (README results). Not
+       ``make signoff`` runs the two configurations side by side with 16
+       job slots. The model bench runs its logic cases under Verilator. The
+       CI run of commit 5c4867b took 2837 s of wall time and 19684 s of CPU,
+       with 1461 to 1561 CPU-s in each transistor run, 1385 to 1502 CPU-s in
+       each model bench and 2026 CPU-s in the logic bench, on a machine
+       loaded to about three times its cores (README results). Not
        done yet: the logic's corner cases from a preset anchor, and the
        per-cycle sweeps as make targets, so the CPU stays above the 12,000 s
        aimed at.
