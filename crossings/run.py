@@ -453,12 +453,15 @@ def main():
                          if block.name in summary["blocks"]}
     with open(merged, "w") as handle:
         json.dump(summary, handle, indent=1)
-    # A run of some blocks keeps the other blocks' sections of the record
+    # A run of some blocks keeps the other blocks' sections of the record,
+    # which already lists the runs before this one
     if args.record:
-        text = report.render(summary)
         if args.only is not None and os.path.isfile(args.record):
             with open(args.record) as handle:
-                text = report.merge(handle.read(), summary, [block.name for block in blocks.BLOCKS])
+                text = report.merge(handle.read(), dict(summary, runs=[this_run]),
+                                    [block.name for block in blocks.BLOCKS])
+        else:
+            text = report.render(summary)
         with open(args.record, "w") as handle:
             handle.write(text)
     print(f"wall {this_run['wall_s']} s, CPU {this_run['cpu_s']} s, "
