@@ -168,6 +168,9 @@ def main():
         wall_start = time.time()
         figures.update(model_figures(header, netlist, folder, corner, temp))
         figures.update(logic_figures(folder, os.path.join(folder, "params.txt")))
+        figures.update(looprun.settle_figures(os.path.join(folder, "params.txt"),
+                                              os.path.join(folder, "settle"),
+                                              lock_reference(corner)))
         figures["bench_cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
         figures["bench_wall_s"] = time.time() - wall_start
     report(figures)

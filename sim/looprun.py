@@ -33,7 +33,7 @@ import time
 
 import numpy as np
 
-from model import fit, params, presets, trim
+from model import fit, params, presets, stepfit, trim
 from model.constants import GAIN_LEVELS, N_DIVIDE
 from sim import blocks, hdl, loopdeck, measure, oscdeck, spice
 
@@ -43,6 +43,9 @@ STEP_CYCLES = 3             # reference edges in lock before the step
 SETTLE_NS = 208.0           # 100 ps step to within 20 ps of its final value by about 60 ns
 TSTEP_PS = 5.0
 TUNING_POINTS = (0.4, 0.85, 1.3)
+
+SETTLE_STEPS_PS = (100.0, 200.0, 300.0)
+SETTLE_STOP_NS = 1600.0     # a 300 ps step settles by about 250 ns in the plant at tt
 
 
 # ----------------------------------------------------------------------------
@@ -218,6 +221,97 @@ def settled_error(trajectory, cycles):
 
 
 # ----------------------------------------------------------------------------
+# Bandwidth from the trajectories
+# ----------------------------------------------------------------------------
+
+def bandwidth_figures(params_path, preset, measured, predicted=None, plant_vctrl=None):
+    """The transistor loop's bandwidth fitted on its own trajectory, the
+    model's at the same codes and vctrl, and the same fit on the plant's
+    trajectory at the plant's vctrl.  A figure that cannot be had is left
+    out, with the reason on stderr."""
+    if params_path is None:
+        print("looprun: no loop bandwidth: no fitted parameter file", file=sys.stderr)
+        return {}
+    try:
+        values = params.read(params_path)
+        loop = stepfit.loop_figures(values, preset["code"], preset["pump"], preset["vctrl"])
+        model_bw = stepfit.bandwidth(loop)
+    except (OSError, ValueError) as error:  # ParamsError and StepFitFailed too
+        print(f"looprun: no loop bandwidth: {error}", file=sys.stderr)
+        return {}
+    figures = {"model_bw_mhz": model_bw / 1e6}
+
+    try:
+        result = stepfit.fit_step(stepfit.step_errors(*measured), loop)
+        figures.update({
+            "loop_bw_mhz": result["bandwidth"] / 1e6,
+            "loop_gain_factor": result["gain"],
+            "loop_fit_rms_ps": result["rms"] * 1e12,
+            "bw_agreement_pct": 100 * abs(model_bw - result["bandwidth"]) / result["bandwidth"],
+        })
+    except ValueError as error:
+        print(f"looprun: no transistor loop bandwidth: {error}", file=sys.stderr)
+
+    if predicted is None or plant_vctrl is None:
+        print("looprun: no plant gain factor: the plant step did not run", file=sys.stderr)
+        return figures
+    try:
+        plant = stepfit.loop_figures(values, preset["code"], preset["pump"], plant_vctrl)
+        figures["plant_gain_factor"] = stepfit.fit_step(stepfit.step_errors(*predicted),
+                                                        plant)["gain"]
+    except ValueError as error:
+        print(f"looprun: no plant gain factor: {error}", file=sys.stderr)
+    return figures
+
+
+# ----------------------------------------------------------------------------
+# Settling of the plant after larger steps
+# ----------------------------------------------------------------------------
+
+def model_lock_point(values, f_ref):
+    """(bank code, pump code, vctrl) at which the parameter set's own plant
+    locks on 16 f_ref: the code whose centre is nearest, the trim counted at
+    the two gain levels, and the vctrl on the law."""
+    f_target = N_DIVIDE * f_ref
+    place = ((values["osc_f0_hz"] / f_target) ** 2 - 1.0) / values["osc_ratio"]
+    code = int(min(max(math.floor(place + 0.5), 0), 16))
+    vdd = values["vdd_v"]
+    low, high = (fit.frequency(values, code, values[f"pre_frac{level}"] * vdd)
+                 for level in GAIN_LEVELS)
+    return code, trim.trim(low, high, f_ref), fit.plant_vctrl(values, code, f_target)
+
+
+def settle_figures(params_path, folder, f_ref):
+    """Settling time to 20 ps after each of SETTLE_STEPS_PS, from the plant in
+    Icarus at its own lock point.  A step that does not settle within the run
+    is left out, with the reason on stderr."""
+    try:
+        values = params.read(params_path)
+        code, pump, vctrl = model_lock_point(values, f_ref)
+        program = hdl.build_step("icarus", folder)
+    except (OSError, ValueError, hdl.HdlError) as error:
+        print(f"looprun: no settling figures: {error}", file=sys.stderr)
+        return {}
+    figures = {"settle_bank_code": code, "settle_pump_code": pump}
+
+    ref_start_ns = 4.0
+    step_ns = ref_start_ns + (STEP_CYCLES - 0.5) * 1e9 / f_ref
+    for step in SETTLE_STEPS_PS:
+        name = f"settle_{int(step)}ps_ns"
+        try:
+            times, errors = hdl.phase_step(program, params_path, code, pump, vctrl, f_ref,
+                                           SETTLE_STOP_NS, step_ps=step, step_ns=step_ns,
+                                           vz=vctrl, ref_start_ns=ref_start_ns, warm=True,
+                                           folder=folder)
+            times = np.asarray(times)
+            step_time = times[0] + (STEP_CYCLES - 0.5) / f_ref
+            figures[name] = stepfit.settling_time(times, errors, step_time) * 1e9
+        except (hdl.HdlError, ValueError) as error:
+            print(f"looprun: no {name} after a {step:.0f} ps step: {error}", file=sys.stderr)
+    return figures
+
+
+# ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
 
@@ -268,6 +362,7 @@ def run(header, netlist, folder, f_ref, temp, generator):
     figures["pump_code_real"] = pump_real
 
     # the model on the same step
+    predicted, plant = None, {}
     if params_path is not None:
         try:
             predicted, plant = model_step(params_path, os.path.join(folder, "model_step"),
@@ -279,6 +374,8 @@ def run(header, netlist, folder, f_ref, temp, generator):
             figures["model_final_error_ps"] = settled_error(predicted, cycles) * 1e12
         except (hdl.HdlError, ValueError) as error:  # FitFailed is a ValueError
             print(f"looprun: the model step did not run: {error}", file=sys.stderr)
+    figures.update(bandwidth_figures(params_path, preset, measured, predicted,
+                                     plant.get("model_preset_vctrl_v")))
 
     points, curve = preset["points"], preset["curve"]
     figures.update({
