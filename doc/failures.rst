@@ -721,3 +721,22 @@ by 5 to 40 ps.
    having raised the ss lock figure from 7.30 ps. The plant still recovers
    faster than the transistors in the first 100 ns at tt. This is the third
    recorded attempt at the model_agreement row.
+
+26 Transistor loop bandwidth below the model's
+==============================================
+
+1. **Seen.** Fitted with the sampled third-order loop on the figures of its
+   own parameter file (Loop deck and loop bench, section 8),
+   the transistor loop's phase step over 60 edges gives a loop gain of 0.739,
+   0.842 and 0.856 of those figures at tt, ss and ff, a bandwidth of 3.32,
+   3.80 and 3.95 MHz against 4.48, 4.47 and 4.65 MHz for the model at the
+   same codes and vctrl (loop bench runs of commit 8bbf661, schematic, fit
+   made afterwards on their trajectories). The plant's own trajectories fit
+   at 0.994, 1.006 and 1.003, so the fit is sound and the gain is lost in
+   the transistors.
+2. **Cause.** Not found yet. The transistor error hardly moves for about
+   20 ns after the step and then recovers faster than the fitted loop, which
+   a single gain factor does not follow (rms residual 1.9 to 2.7 ps).
+3. **Fix.** None yet. The loop bench now prints loop_bw_mhz and
+   bw_agreement_pct as rows (4 to 6 MHz at every corner, agreement within
+   10 %), which stay unmet until the gain is mended.

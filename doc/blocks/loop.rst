@@ -401,3 +401,134 @@ C2 and varactor. The varactor's capacitance at the loop's 0.5725 V is
 vctrl with its pulses off is 0.24 nA at ss, far too small to need a standing
 offset. The loop gain seen in the run (fb periods against vctrl give
 102.5 MHz/V, where the plant's law gives 113 MHz/V at code 6) was left open.
+
+8. Transistor loop bandwidth and settling
+-----------------------------------------
+
+The bandwidth rows of the specification are judged on the model, so the loop
+bench also measures the bandwidth of the transistor loop from its own phase
+step (model/stepfit.py). The trajectory of the transistor run is fitted with
+the third-order loop on the figures of the parameter file fitted in the same
+run, with the loop gain Kpd·Icp·Kvco scaled by one factor g. The figures are
+taken at the loop's bank code, pump code and preset vctrl: the pump current
+I0 + code·Iu, R, C1, C2 with the varactor's capacitance at vctrl, the law's
+oscillator gain at vctrl, N = 16 and the detector gain. The bandwidth of the
+transistor loop is then the -3 dB bandwidth of that loop at g, with the half
+reference period of sampling delay that the model's bandwidth figures carry.
+
+The loop is modelled as sampled. At every reference edge the pump puts
+Kpd·Icp·e of charge on vctrl for the error e = t_fb − t_ref, and between
+edges the filter and the oscillator run freely, so each edge's error is
+given exactly by a 3 × 3 matrix exponential over one period. The error of
+the k-th edge from the first after the step is fitted as
+offset + amplitude·h_k(g), where h is the response to a unit error with the
+filter at rest. The offset is free because the detector and pump leave a
+static phase offset, and the error settles towards it and not towards zero.
+The amplitude is free because the step comes three edges after the run
+starts, before either loop has settled, so the first late edge alone is not
+a clean measure of the step. Both enter linearly and are solved at every
+trial of g.
+
+The fit has a fixed number of evaluations and fails rather than return a
+figure in the cases listed below.
+
+============================== ================================================
+item                           value
+============================== ================================================
+edges fitted                   60 from the first edge after the step (234 to
+                               246 ns)
+search of g                    81-point log grid over 0.1 to 10, then 60
+                               golden-section steps about the best point
+fails when                     fewer than 60 edges, an edge missing, a
+                               parameter missing, g at either end of the grid,
+                               a fitted step under 20 ps, or an rms residual
+                               above 5 % of the fitted step
+============================== ================================================
+
+The same fit runs on the plant's trajectory, with the figures taken at the
+plant's own vctrl. The plant is a sampled loop of exactly these figures, so
+its factor must come out near 1, which checks the fit on every run. A
+trajectory of the sampled loop at g = 0.7 is fitted back within 2 %, twice
+that gain gives twice the factor, a step of the opposite sign gives the same
+factor because the equations are linear, and 3 ps rms of noise moves the
+factor by less than 7 % (tests/test_stepfit.py).
+
+The loop bench prints the figures in the following table. A figure that
+cannot be had is left out with its reason on stderr, so its row fails.
+
+===================== ==========================================================
+figure                meaning
+===================== ==========================================================
+loop_bw_mhz           bandwidth of the transistor loop at its fitted g
+loop_gain_factor      g of the transistor trajectory
+loop_fit_rms_ps       rms residual of that fit
+model_bw_mhz          bandwidth of the model at the same codes and vctrl (g = 1)
+bw_agreement_pct      ``100·|model_bw − loop_bw| / loop_bw``
+plant_gain_factor     g of the plant's trajectory, a check of the fit
+===================== ==========================================================
+
+The fit was run on the trajectories and parameter files of loop bench runs
+of commit 8bbf661 at tt, ss and ff (signoff sim outside CI, schematic),
+whose folders were read after the runs and not simulated again. The results
+are in the following table.
+
+====== ==== ==== ======== ========= ======== ====== ========= ======== ============
+corner code pump vctrl    g loop    rms (ps) loop   model bw  agree-   g plant
+                                             bw     (MHz)     ment (%)
+                                             (MHz)
+====== ==== ==== ======== ========= ======== ====== ========= ======== ============
+tt     6    3    0.5725   0.739     2.23     3.32   4.48      34.8     0.994
+ss     2    4    1.0306   0.842     2.73     3.80   4.47      17.6     1.006
+ff     13   4    0.9718   0.856     1.94     3.95   4.65      17.8     1.003
+====== ==== ==== ======== ========= ======== ====== ========= ======== ============
+
+A loop bench run at tt of commit 74075f1 (signoff sim outside CI,
+schematic), which fits inside the bench, gave the same trajectory and
+printed the same tt figures. The fit adds about 0.2 s of CPU a corner to the
+bench, in its own process.
+
+The transistor loop is therefore below the 4 MHz of loop_bandwidth_low at
+every corner, and the model is 18 to 35 % faster than the loop it stands
+for. The plant fits at 0.994 to 1.006 with a residual of 0.1 to 0.2 ps, so
+the difference lies in the transistors and not in the fit. The transistor
+trajectory also differs in shape. Its error hardly moves for about 20 ns
+after the step and then recovers faster than the fitted loop, so the
+residual swings by up to 6 ps about the fit, and the factor depends on the
+number of edges fitted (0.58, 0.66 and 0.77 over 40
+edges and 0.79, 0.93 and 0.88 over 80 at tt, ss and ff). The 60 edges cover
+the first zero crossing and the overshoot at every corner. With fewer than
+about 40 the offset and the amplitude are no longer separable from g.
+
+Settling after larger steps
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench prints settle_100ps_ns, settle_200ps_ns and settle_300ps_ns,
+the time from a reference step of that size to the first reference edge
+after which the error t_fb − t_ref stays within ±20 ps to the end of the
+run. The band is the lock row's, so it includes the static offset. The
+plant runs in Icarus (benches/logic/tb_step.sv) on the parameter file of the
+same run, warm, at its own lock point: the bank code whose centre is nearest
+16·f_ref on the law, the pump code that the trim counts at the two gain
+levels, and the vctrl where the law meets the target. The step falls midway
+between the third and fourth reference edges and the run stops at 1.6 us,
+so at least 32 edges must lie in the band at the end or the figure is left
+out. The three runs take under 1 s of CPU a corner.
+
+The figures in the following table come from the committed parameter sets
+of the model bench (model/params, make params, schematic) at each corner's
+reference, run through the same functions outside the bench. The model
+bench itself was not rerun with them.
+
+====== ==== ==== ======== ======= ======= ======= ===============
+corner code pump vctrl    100 ps  200 ps  300 ps  final error
+                          (ns)    (ns)    (ns)    (ps)
+====== ==== ==== ======== ======= ======= ======= ===============
+tt     6    4    0.6421   82.1    190.2   250.3   −6.1 to −5.3
+ss     2    4    1.0747   201.3   306.8   529.6   +7.8 to +9.3
+ff     13   5    0.9882   67.7    305.5   424.5   +3.2 to +3.5
+====== ==== ==== ======== ======= ======= ======= ===============
+
+The overshoot after a 300 ps step is +37, +49 and +43 ps, on the side of
+the static offset at ss and ff, so a larger step settles later there. These
+are figures of the plant at g = 1. The transistor loop, slower by the
+factors above, will settle later until its gain is mended.
