@@ -350,3 +350,29 @@ def test_model_lock_point_moves_with_the_target(values):
     low = looprun.model_lock_point(values, 244e6)[0]
     high = looprun.model_lock_point(values, 256e6)[0]
     assert low > high
+
+
+# ----------------------------------------------------------------------------
+# Settling runs of the plant in Icarus
+# ----------------------------------------------------------------------------
+
+TT_PARAMS = os.path.join(ROOT, "model", "params", "tt.txt")
+
+
+def test_settling_grows_with_the_step(tmp_path):
+    figures = looprun.settle_figures(TT_PARAMS, str(tmp_path), 250e6)
+    times = [figures[f"settle_{int(step)}ps_ns"] for step in looprun.SETTLE_STEPS_PS]
+    assert 0 < times[0] < times[1] < times[2] < looprun.SETTLE_STOP_NS
+    assert figures["settle_bank_code"] == looprun.model_lock_point(params.read(TT_PARAMS),
+                                                                   250e6)[0]
+
+
+def test_a_step_that_does_not_settle_in_the_run_is_left_out(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(looprun, "SETTLE_STOP_NS", 200.0)
+    figures = looprun.settle_figures(TT_PARAMS, str(tmp_path), 250e6)
+    assert "settle_300ps_ns" not in figures
+    assert "settle_300ps_ns" in capsys.readouterr().err
+
+
+def test_settling_needs_a_parameter_file(tmp_path):
+    assert looprun.settle_figures(str(tmp_path / "none.txt"), str(tmp_path), 250e6) == {}
