@@ -33,7 +33,7 @@ import time
 
 import numpy as np
 
-from model import fit, params, presets, stepfit, trim
+from model import fit, loopdyn, params, presets, stepfit, trim
 from model.constants import GAIN_LEVELS, N_DIVIDE
 from sim import blocks, hdl, loopdeck, measure, oscdeck, spice
 
@@ -224,22 +224,48 @@ def settled_error(trajectory, cycles):
 # Bandwidth from the trajectories
 # ----------------------------------------------------------------------------
 
-def bandwidth_figures(params_path, preset, measured, predicted=None, plant_vctrl=None):
+def model_bandwidth(values, data, code, pump, vctrl):
+    """Bandwidth of the model at one bank code, pump code and vctrl, taken as
+    fit.loop_points takes it: the measured tuning curves and pump currents of
+    `data` with the parameter set's filter, varactor and detector gain."""
+    try:
+        curve = fit.MeasuredCurve(data["tuning"], values)
+        pump_data = data["pump"]
+        factor = fit.vctrl_factor(blocks.PUMP_POINTS, pump_data["up_vctrl"],
+                                  pump_data["dn_vctrl"])
+        icp = fit.pump_current(fit.pump_means(pump_data), factor(vctrl), pump)
+        c2 = values["lpf_c2_f"] + fit.varactor(values, vctrl)
+        return loopdyn.bandwidth(icp, values["lpf_r_ohm"], values["lpf_c1_f"], c2,
+                                 curve.gain(code, vctrl), N_DIVIDE, kpd=values["pfd_gain"],
+                                 delay=loopdyn.sampling_delay(values["f_ref_hz"]))
+    except (KeyError, IndexError, TypeError) as error:
+        raise fit.FitFailed(f"model_bandwidth: garbled measurements ({error!r})") from None
+
+
+def bandwidth_figures(params_path, preset, measured, predicted=None, plant_vctrl=None,
+                      data=None):
     """The transistor loop's bandwidth fitted on its own trajectory, the
-    model's at the same codes and vctrl, and the same fit on the plant's
-    trajectory at the plant's vctrl.  A figure that cannot be had is left
-    out, with the reason on stderr."""
+    model's at the same codes and vctrl from the measurements `data`, and
+    the same fit on the plant's trajectory at the plant's vctrl.  A figure
+    that cannot be had is left out, with the reason on stderr."""
     if params_path is None:
         print("looprun: no loop bandwidth: no fitted parameter file", file=sys.stderr)
         return {}
     try:
         values = params.read(params_path)
         loop = stepfit.loop_figures(values, preset["code"], preset["pump"], preset["vctrl"])
-        model_bw = stepfit.bandwidth(loop)
     except (OSError, ValueError) as error:  # ParamsError and StepFitFailed too
         print(f"looprun: no loop bandwidth: {error}", file=sys.stderr)
         return {}
-    figures = {"model_bw_mhz": model_bw / 1e6}
+    figures = {}
+    try:
+        if data is None:
+            raise fit.FitFailed("no block measurements")
+        model_bw = model_bandwidth(values, data, preset["code"], preset["pump"], preset["vctrl"])
+        figures["model_bw_mhz"] = model_bw / 1e6
+    except ValueError as error:
+        print(f"looprun: no model bandwidth: {error}", file=sys.stderr)
+        model_bw = None
 
     try:
         result = stepfit.fit_step(stepfit.step_errors(*measured), loop)
@@ -247,8 +273,10 @@ def bandwidth_figures(params_path, preset, measured, predicted=None, plant_vctrl
             "loop_bw_mhz": result["bandwidth"] / 1e6,
             "loop_gain_factor": result["gain"],
             "loop_fit_rms_ps": result["rms"] * 1e12,
-            "bw_agreement_pct": 100 * abs(model_bw - result["bandwidth"]) / result["bandwidth"],
         })
+        if model_bw is not None:
+            figures["bw_agreement_pct"] = (100 * abs(model_bw - result["bandwidth"])
+                                           / result["bandwidth"])
     except ValueError as error:
         print(f"looprun: no transistor loop bandwidth: {error}", file=sys.stderr)
 
@@ -317,7 +345,8 @@ def settle_figures(params_path, folder, f_ref):
 
 def fit_plant(header, netlist, folder, temp, vdd, f_ref, preset, precharge, generator):
     """The step's block measurements at the loop's pump code and preset vctrl,
-    and the parameter file fitted from them; returns its path."""
+    and the parameter file fitted from them; returns its path and the
+    measurements."""
     data = blocks.measure_step(header, netlist, folder, vdd,
                                (preset["pump"], preset["vctrl"]), precharge=precharge)
     values = fit.step_parameters(data, vdd, temp, f_ref, blocks.PUMP_POINTS, preset["pump"],
@@ -325,7 +354,7 @@ def fit_plant(header, netlist, folder, temp, vdd, f_ref, preset, precharge, gene
     path = os.path.join(folder, "params.txt")
     params.write(path, values, f"{generator}; zero, not read by a warm step: "
                  + " ".join(fit.NOT_IN_STEP))
-    return path
+    return path, data
 
 
 def run(header, netlist, folder, f_ref, temp, generator):
@@ -350,12 +379,12 @@ def run(header, netlist, folder, f_ref, temp, generator):
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
         loop = pool.submit(transistor_step, header, netlists, folder, f_ref, preset, vdd)
         try:
-            params_path = fit_plant(header, netlist, folder, temp, vdd, f_ref, preset,
-                                    precharge, generator)
+            params_path, data = fit_plant(header, netlist, folder, temp, vdd, f_ref, preset,
+                                          precharge, generator)
         except (spice.SimulationFailed, blocks.MeasurementFailed, params.ParamsError,
                 ValueError) as error:  # FitFailed is a ValueError
             print(f"looprun: no fitted plant: {error}", file=sys.stderr)
-            params_path = None
+            params_path, data = None, None
         figures, measured, ref_start_ns = loop.result()
     cycles = step_cycles(measured).size
     figures["final_error_ps"] = settled_error(measured, cycles) * 1e12
@@ -375,7 +404,7 @@ def run(header, netlist, folder, f_ref, temp, generator):
         except (hdl.HdlError, ValueError) as error:  # FitFailed is a ValueError
             print(f"looprun: the model step did not run: {error}", file=sys.stderr)
     figures.update(bandwidth_figures(params_path, preset, measured, predicted,
-                                     plant.get("model_preset_vctrl_v")))
+                                     plant.get("model_preset_vctrl_v"), data))
 
     points, curve = preset["points"], preset["curve"]
     figures.update({

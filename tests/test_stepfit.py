@@ -8,8 +8,8 @@ import os
 import numpy as np
 import pytest
 
-from model import loopdyn, params, stepfit
-from sim import looprun
+from model import fit, loopdyn, params, stepfit
+from sim import blocks, looprun
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -258,17 +258,46 @@ def loop_trajectory(values, gain, code=6, pump=3, vctrl=0.6):
     return times, errors, STEP_TIME
 
 
+def block_data(values, gain=1.0):
+    """Measurements that follow the parameter set's law, with the tuning
+    gain scaled by `gain`, and a pump without vctrl dependence."""
+    tuning = {}
+    for code in blocks.TUNING_CODES:
+        centre = fit.frequency(values, code, values["osc_vmid_v"])
+        for vctrl in blocks.TUNING_POINTS:
+            tuning[code, vctrl] = centre + gain * (fit.frequency(values, code, vctrl) - centre)
+    currents = values["cp_i0_a"] + values["cp_iu_a"] * np.arange(16)
+    flat = np.full(len(blocks.PUMP_POINTS), 300e-6)
+    return {"tuning": tuning, "pump": {"up": currents, "dn": currents,
+                                       "up_vctrl": flat, "dn_vctrl": flat}}
+
+
+@pytest.mark.parametrize("gain", [1.0, 1.1])
+def test_model_bandwidth_follows_the_measured_gain(values, gain):
+    figures = stepfit.loop_figures(values, 6, 3, 0.6)
+    model = looprun.model_bandwidth(values, block_data(values, gain), 6, 3, 0.6)
+    assert model == pytest.approx(stepfit.bandwidth(figures, gain), rel=1e-6)
+
+
+def test_model_bandwidth_refuses_garbled_measurements(values):
+    data = block_data(values)
+    del data["pump"]["up_vctrl"]
+    with pytest.raises(ValueError):
+        looprun.model_bandwidth(values, data, 6, 3, 0.6)
+
+
 def test_bench_figures_of_a_known_loop(tmp_path, values):
     path = write_params(tmp_path, values)
     preset = {"code": 6, "pump": 3, "vctrl": 0.6}
     measured = loop_trajectory(values, 0.7)
     predicted = loop_trajectory(values, 1.0, vctrl=0.65)
-    figures = looprun.bandwidth_figures(path, preset, measured, predicted, 0.65)
-    model = stepfit.bandwidth(stepfit.loop_figures(values, 6, 3, 0.6))
+    figures = looprun.bandwidth_figures(path, preset, measured, predicted, 0.65,
+                                        block_data(values, 1.05))
+    model = stepfit.bandwidth(stepfit.loop_figures(values, 6, 3, 0.6), 1.05)
     loop = stepfit.bandwidth(stepfit.loop_figures(values, 6, 3, 0.6), 0.7)
     assert figures["loop_gain_factor"] == pytest.approx(0.7, rel=0.02)
     assert figures["plant_gain_factor"] == pytest.approx(1.0, rel=0.02)
-    assert figures["model_bw_mhz"] == pytest.approx(model / 1e6, rel=1e-9)
+    assert figures["model_bw_mhz"] == pytest.approx(model / 1e6, rel=1e-6)
     assert figures["loop_bw_mhz"] == pytest.approx(loop / 1e6, rel=0.02)
     assert figures["bw_agreement_pct"] == pytest.approx(100 * (model - loop) / loop, abs=1.0)
 
@@ -276,15 +305,26 @@ def test_bench_figures_of_a_known_loop(tmp_path, values):
 def test_bench_prints_nothing_without_a_parameter(tmp_path, values):
     path = write_params(tmp_path, values, drop="pfd_gain")
     preset = {"code": 6, "pump": 3, "vctrl": 0.6}
-    assert looprun.bandwidth_figures(path, preset, loop_trajectory(values, 0.7)) == {}
-    assert looprun.bandwidth_figures(None, preset, loop_trajectory(values, 0.7)) == {}
+    data = block_data(values)
+    assert looprun.bandwidth_figures(path, preset, loop_trajectory(values, 0.7), data=data) == {}
+    assert looprun.bandwidth_figures(None, preset, loop_trajectory(values, 0.7), data=data) == {}
+
+
+def test_bench_prints_no_agreement_without_measurements(tmp_path, values):
+    path = write_params(tmp_path, values)
+    figures = looprun.bandwidth_figures(path, {"code": 6, "pump": 3, "vctrl": 0.6},
+                                        loop_trajectory(values, 0.7))
+    assert "loop_bw_mhz" in figures
+    assert "model_bw_mhz" not in figures and "bw_agreement_pct" not in figures
 
 
 def test_bench_prints_no_loop_bandwidth_from_a_short_run(tmp_path, values):
     path = write_params(tmp_path, values)
     times, errors, step_time = loop_trajectory(values, 0.7)
     figures = looprun.bandwidth_figures(path, {"code": 6, "pump": 3, "vctrl": 0.6},
-                                        (times[:40], errors[:40], step_time))
+                                        (times[:40], errors[:40], step_time),
+                                        data=block_data(values))
+    assert "model_bw_mhz" in figures
     assert "loop_bw_mhz" not in figures and "bw_agreement_pct" not in figures
     assert "loop_gain_factor" not in figures and "plant_gain_factor" not in figures
 
