@@ -729,7 +729,7 @@ by 5 to 40 ps.
    own parameter file (Loop deck and loop bench, section 8),
    the transistor loop's phase step over 60 edges gives a loop gain of 0.739,
    0.842 and 0.856 of those figures at tt, ss and ff, a bandwidth of 3.32,
-   3.80 and 3.95 MHz against 4.48, 4.47 and 4.65 MHz for the model at the
+   3.80 and 3.95 MHz against 4.60, 4.56 and 5.02 MHz for the model at the
    same codes and vctrl (loop bench runs of commit 8bbf661, schematic, fit
    made afterwards on their trajectories). The plant's own trajectories fit
    at 0.994, 1.006 and 1.003, so the fit is sound and the gain is lost in

@@ -445,6 +445,15 @@ fails when                     fewer than 60 edges, an edge missing, a
                                above 5 % of the fitted step
 ============================== ================================================
 
+The model's bandwidth at the same bank code, pump code and vctrl is taken
+as the model bench takes its bandwidth figures (Model fit and loop figures,
+section 5). The oscillator gain comes from the measured tuning curves of
+codes 0, 8 and 16 carried to the code, and the pump current from the
+measured current of the code with its vctrl factor. The filter, varactor,
+detector gain and sampling delay are those above. Because the measured
+curves give 3 to 8 % more gain than the law of the parameter file, this
+bandwidth lies above that of the fitted figures at g = 1.
+
 The same fit runs on the plant's trajectory, with the figures taken at the
 plant's own vctrl. The plant is a sampled loop of exactly these figures, so
 its factor must come out near 1, which checks the fit on every run. A
@@ -462,7 +471,7 @@ figure                meaning
 loop_bw_mhz           bandwidth of the transistor loop at its fitted g
 loop_gain_factor      g of the transistor trajectory
 loop_fit_rms_ps       rms residual of that fit
-model_bw_mhz          bandwidth of the model at the same codes and vctrl (g = 1)
+model_bw_mhz          bandwidth of the model at the same codes and vctrl
 bw_agreement_pct      ``100·|model_bw − loop_bw| / loop_bw``
 plant_gain_factor     g of the plant's trajectory, a check of the fit
 ===================== ==========================================================
@@ -477,19 +486,19 @@ corner code pump vctrl    g loop    rms (ps) loop   model bw  agree-   g plant
                                              bw     (MHz)     ment (%)
                                              (MHz)
 ====== ==== ==== ======== ========= ======== ====== ========= ======== ============
-tt     6    3    0.5725   0.739     2.23     3.32   4.48      34.8     0.994
-ss     2    4    1.0306   0.842     2.73     3.80   4.47      17.6     1.006
-ff     13   4    0.9718   0.856     1.94     3.95   4.65      17.8     1.003
+tt     6    3    0.5725   0.739     2.23     3.32   4.60      38.4     0.994
+ss     2    4    1.0306   0.842     2.73     3.80   4.56      19.8     1.006
+ff     13   4    0.9718   0.856     1.94     3.95   5.02      27.2     1.003
 ====== ==== ==== ======== ========= ======== ====== ========= ======== ============
 
-A loop bench run at tt of commit 74075f1 (signoff sim outside CI,
+A loop bench run at tt of commit ac13db5 (signoff sim outside CI,
 schematic), which fits inside the bench, gave the same trajectory and
-printed the same tt figures. The fit adds about 0.2 s of CPU a corner to the
-bench, in its own process.
+printed the same tt figures. The fit adds about 0.2 s of CPU a corner in the
+bench's own Python process, which bench_cpu_s does not count.
 
 The transistor loop is therefore below the 4 MHz of loop_bandwidth_low at
-every corner, and the model is 18 to 35 % faster than the loop it stands
-for. The plant fits at 0.994 to 1.006 with a residual of 0.1 to 0.2 ps, so
+every corner, and the model is 20 to 38 % faster than the loop it stands
+for. The fitted figures alone give 4.48, 4.47 and 4.65 MHz at g = 1. The plant fits at 0.994 to 1.006 with a residual of 0.1 to 0.2 ps, so
 the difference lies in the transistors and not in the fit. The transistor
 trajectory also differs in shape. Its error hardly moves for about 20 ns
 after the step and then recovers faster than the fitted loop, so the
