@@ -241,6 +241,9 @@ def settling_time(times, errors, step_time, band=SETTLE_BAND_S, held=SETTLE_HELD
     t, e = times[after], errors[after]
     if t.size <= held:
         raise StepFitFailed(f"settling_time: {t.size} edges after the step, need more than {held}")
+    period = float(np.median(np.diff(t)))
+    if not period > 0 or np.any(np.abs(np.diff(t) / period - 1.0) > 0.1):
+        raise StepFitFailed("settling_time: the edges after the step are not one a period")
     outside = np.nonzero(np.abs(e) > band)[0]
     first = 0 if outside.size == 0 else int(outside[-1]) + 1
     if t.size - first < held:

@@ -366,6 +366,13 @@ def test_settling_needs_the_band_held_to_the_end_of_the_run():
         stepfit.settling_time(times, errors, STEP_TIME)
 
 
+def test_settling_refuses_a_missing_edge():
+    times, errors = decay(-100e-12, 20e-9)
+    keep = np.arange(times.size) != 60
+    with pytest.raises(stepfit.StepFitFailed, match="one a period"):
+        stepfit.settling_time(times[keep], errors[keep], STEP_TIME)
+
+
 def test_settling_refuses_a_non_finite_error():
     times, errors = decay(-100e-12, 20e-9)
     errors[50] = math.inf
