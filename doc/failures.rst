@@ -736,7 +736,14 @@ by 5 to 40 ps.
    the transistors.
 2. **Cause.** Not found yet. The transistor error hardly moves for about
    20 ns after the step and then recovers faster than the fitted loop, which
-   a single gain factor does not follow (rms residual 1.9 to 2.7 ps).
+   a single gain factor does not follow (rms residual 1.9 to 2.7 ps). A
+   diagnostic fit on the same trajectories and figures, with one more pole
+   between vctrl and the oscillator's frequency and its time constant free
+   (a grid search outside the project's code), follows them within 0.6 to
+   0.8 ps rms with a time constant of 7 to 11 ns and g of 0.81, 0.91 and
+   0.88, and puts the plant's time constant under 1 ns at g of 0.99 to 1.02.
+   The transistors' tuning path thus lags vctrl by about 10 ns, and a loss
+   of gain remains beside it.
 3. **Fix.** None yet. The loop bench now prints loop_bw_mhz and
    bw_agreement_pct as rows (4 to 6 MHz at every corner, agreement within
    10 %), which stay unmet until the gain is mended.
