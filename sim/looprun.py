@@ -45,7 +45,7 @@ TSTEP_PS = 5.0
 TUNING_POINTS = (0.4, 0.85, 1.3)
 
 SETTLE_STEPS_PS = (100.0, 200.0, 300.0)
-SETTLE_STOP_NS = 1600.0     # a 300 ps step settles by about 250 ns in the plant at tt
+SETTLE_STOP_NS = 1600.0     # a 300 ps step settles by 530 ns in the plant at every corner
 
 
 # ----------------------------------------------------------------------------
