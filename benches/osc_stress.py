@@ -1,0 +1,181 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# osc_stress.py    Largest terminal voltages of oscillator devices
+# ----------------------------------------------------------------------------
+"""Each vctrl point is one deck, and the decks run one after the other."""
+
+import csv
+import math
+import os
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from sim import spice, stress  # noqa: E402
+
+VCTRL = (0.4, 1.3)
+INSTANCES = (stress.Instance("0", 0, True),
+             stress.Instance("8", 8, True),
+             stress.Instance("16", 16, True),
+             stress.Instance("pd", 8, False))
+TOP = "osc"
+TRANSISTOR = ("n", "p")
+INVERSION_RULE = ("gate to bulk is judged only at samples where the channel is not inverted, "
+                  "and a channel counts as inverted where the gate passes the lower of source "
+                  "and drain (NMOS) or the higher (PMOS) by more than the kit model's own vth "
+                  "at that sample")
+
+
+# ----------------------------------------------------------------------------
+# Run
+# ----------------------------------------------------------------------------
+
+def find_devices(netlist, osc):
+    texts = []
+    for path in (netlist, osc):
+        with open(path) as handle:
+            texts.append(handle.read())
+    subcircuits = stress.read_subcircuits(texts)
+    if TOP not in subcircuits:
+        raise stress.NetlistError(f"no subcircuit {TOP}")
+    ports = subcircuits[TOP][0]
+    found = {}
+    for instance in INSTANCES:
+        nets = stress.top_nets(instance, ports)
+        found[instance] = stress.devices(subcircuits, TOP, nets, f"xosc{instance.name}")
+        if not any(device.kind != "mim" for device in found[instance]):
+            raise stress.NetlistError(f"no transistor below {TOP}")
+    return found
+
+
+def check_settled(instance, vctrl, found, waves):
+    """Raise unless a running oscillator swings and its device voltages no longer rise."""
+    before, last = stress.windows(waves["time"])
+    if instance.powered:
+        diff = waves[f"v(tp{instance.name})"] - waves[f"v(tn{instance.name})"]
+        swing = float(np.max(np.abs(diff[last])))
+        if swing < stress.MIN_SWING:
+            raise stress.WaveformError(f"{state(instance)}, vctrl {vctrl}: swing {swing:.3f} V, "
+                                       "the oscillator is not running")
+    rise = stress.largest(found, waves, last) - stress.largest(found, waves, before)
+    if rise > stress.SETTLE_RISE:
+        raise stress.WaveformError(f"{state(instance)}, vctrl {vctrl}: device voltage still "
+                                   f"rises {1e3 * rise:.1f} mV over the last "
+                                   f"{stress.SETTLE_WINDOW:g} s")
+
+
+def run_point(header, netlist, osc, folder, vctrl, found):
+    """[(vctrl, instance, device, {pair: V})] and the CPU seconds of one deck."""
+    name = f"stress_{int(round(vctrl * 100)):03d}"
+    work = os.path.join(folder, name)
+    records = {}
+    for instance in INSTANCES:
+        tank = [f"v(tp{instance.name})", f"v(tn{instance.name})"] if instance.powered else []
+        records[f"{name}_{instance.name}.txt"] = list(dict.fromkeys(
+            tank + stress.vectors(found[instance])))
+    text = stress.deck(header, netlist, osc, vctrl, INSTANCES, records)
+    _, cpu = spice.run_timed(text, work, name, expect=("stress_written",))
+
+    rows = []
+    for instance in INSTANCES:
+        waves = stress.read_named(os.path.join(work, f"{name}_{instance.name}.txt"))
+        check_settled(instance, vctrl, found[instance], waves)
+        rows += [(vctrl, instance, device, stress.device_stress(device, waves))
+                 for device in found[instance]]
+    return rows, cpu
+
+
+def state(instance):
+    return f"code {instance.code}" + ("" if instance.powered else " powered down")
+
+
+def worst(results, kinds, pairs, cell=None):
+    """(V, vctrl, instance, device, pair) of the largest listed pair."""
+    best = None
+    for vctrl, instance, device, values in results:
+        if device.kind not in kinds:
+            continue
+        if cell is not None and not stress.strip_top(device.path).startswith(cell + "."):
+            continue
+        for pair in pairs:
+            if best is None or values[pair] > best[0]:
+                best = (values[pair], vctrl, instance, device, pair)
+    if best is None:
+        raise ValueError(f"no device of kind {'/'.join(kinds)} in {cell or TOP}")
+    return best
+
+
+def describe(best):
+    volts, vctrl, instance, device, pair = best
+    return (f"{stress.strip_top(device.path)} ({device.model}), {pair}, {volts:.3f} V "
+            f"at {state(instance)}, vctrl {vctrl:.2f} V")
+
+
+def write_table(path, results):
+    columns = stress.PAIRS + ("top-bottom",)
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["vctrl_v", "code", "powered", "device", "model"] + list(columns))
+        for vctrl, instance, device, values in results:
+            writer.writerow([f"{vctrl:.2f}", instance.code, int(instance.powered),
+                             stress.strip_top(device.path), device.model]
+                            + [f"{values[pair]:.4f}" if pair in values else ""
+                               for pair in columns])
+
+
+def main():
+    try:
+        header = os.path.abspath(os.environ["SIGNOFF_HEADER"])
+        netlist = os.path.abspath(os.environ["SIGNOFF_NETLIST"])
+        folder = os.path.abspath(os.environ["SIGNOFF_DIR"])
+    except KeyError as missing:
+        print(f"osc_stress.py: environment variable {missing} is not set", file=sys.stderr)
+        return 2
+    os.makedirs(folder, exist_ok=True)
+    osc = os.path.join(ROOT, "circuits", "osc.sp")
+    found = find_devices(netlist, osc)
+
+    results, cpu = [], 0.0
+    for vctrl in VCTRL:
+        rows, seconds = run_point(header, netlist, osc, folder, vctrl, found)
+        results += rows
+        cpu += seconds
+    write_table(os.path.join(folder, "stress_table.csv"), results)
+
+    overall = worst(results, TRANSISTOR, stress.PAIRS)
+    figures = {
+        "device_voltage_v": overall[0],
+        "oxide_voltage_v": worst(results, TRANSISTOR, stress.OXIDE_PAIRS)[0],
+        "drain_source_voltage_v": worst(results, TRANSISTOR, ("drain-source",))[0],
+        "junction_voltage_v": worst(results, TRANSISTOR, ("source-bulk", "drain-bulk"))[0],
+        "mim_voltage_v": worst(results, ("mim",), ("top-bottom",))[0],
+        "bench_cpu_s": cpu,
+    }
+    for key, value in figures.items():
+        if not math.isfinite(value):
+            print(f"osc_stress.py: {key} is not finite", file=sys.stderr)
+            return 1
+
+    for key, value in figures.items():
+        print(f"{key} = {value:.4f}")
+    print(f"worst device: {describe(overall)}")
+    cells = sorted({stress.strip_top(device.path).split(".")[0]
+                    for _, _, device, _ in results if device.kind in TRANSISTOR})
+    for cell in cells:
+        print(f"worst in {cell}: {describe(worst(results, TRANSISTOR, stress.PAIRS, cell))}")
+    print(f"inversion rule: {INVERSION_RULE}")
+    print(f"judged from {1e9 * stress.RECORD_START:g} to {1e9 * stress.STOP:g} ns after the kick, "
+          "with the MIM capacitors listed but not judged, as they are rated far higher")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationFailed, stress.NetlistError, stress.WaveformError,
+            OSError, ValueError) as error:
+        print(f"osc_stress.py: {error}", file=sys.stderr)
+        sys.exit(1)
