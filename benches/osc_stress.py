@@ -17,10 +17,7 @@ sys.path.insert(0, ROOT)
 from sim import spice, stress  # noqa: E402
 
 VCTRL = (0.4, 1.3)
-INSTANCES = (stress.Instance("0", 0, True),
-             stress.Instance("8", 8, True),
-             stress.Instance("16", 16, True),
-             stress.Instance("pd", 8, False))
+INSTANCES = (stress.Instance("0", 0), stress.Instance("8", 8), stress.Instance("16", 16))
 TOP = "osc"
 TRANSISTOR = ("n", "p")
 INVERSION_RULE = ("gate to bulk is judged only at samples where the channel is not inverted, "
@@ -52,30 +49,27 @@ def find_devices(netlist, osc):
 
 
 def check_settled(instance, vctrl, found, waves):
-    """Raise unless a running oscillator swings and its device voltages no longer rise."""
+    """Raise unless the oscillator swings and its device voltages no longer rise."""
     before, last = stress.windows(waves["time"])
-    if instance.powered:
-        diff = waves[f"v(tp{instance.name})"] - waves[f"v(tn{instance.name})"]
-        swing = float(np.max(np.abs(diff[last])))
-        if swing < stress.MIN_SWING:
-            raise stress.WaveformError(f"{state(instance)}, vctrl {vctrl}: swing {swing:.3f} V, "
-                                       "the oscillator is not running")
+    diff = waves[f"v(tp{instance.name})"] - waves[f"v(tn{instance.name})"]
+    swing = float(np.max(np.abs(diff[last])))
+    if swing < stress.MIN_SWING:
+        raise stress.WaveformError(f"code {instance.code}, vctrl {vctrl}: swing {swing:.3f} V, "
+                                   "the oscillator is not running")
     rise = stress.largest(found, waves, last) - stress.largest(found, waves, before)
     if rise > stress.SETTLE_RISE:
-        raise stress.WaveformError(f"{state(instance)}, vctrl {vctrl}: device voltage still "
+        raise stress.WaveformError(f"code {instance.code}, vctrl {vctrl}: device voltage still "
                                    f"rises {1e3 * rise:.1f} mV over the last "
                                    f"{stress.SETTLE_WINDOW:g} s")
 
 
 def run_point(header, netlist, osc, folder, vctrl, found):
-    """[(vctrl, instance, device, {pair: V})] and the CPU seconds of one deck."""
+    """[(vctrl, instance, device, {pair: (V, s)})] and the CPU seconds of one deck."""
     name = f"stress_{int(round(vctrl * 100)):03d}"
     work = os.path.join(folder, name)
-    records = {}
-    for instance in INSTANCES:
-        tank = [f"v(tp{instance.name})", f"v(tn{instance.name})"] if instance.powered else []
-        records[f"{name}_{instance.name}.txt"] = list(dict.fromkeys(
-            tank + stress.vectors(found[instance])))
+    records = {f"{name}_{instance.name}.txt": list(dict.fromkeys(
+        [f"v(tp{instance.name})", f"v(tn{instance.name})"] + stress.vectors(found[instance])))
+        for instance in INSTANCES}
     text = stress.deck(header, netlist, osc, vctrl, INSTANCES, records)
     _, cpu = spice.run_timed(text, work, name, expect=("stress_written",))
 
@@ -83,46 +77,45 @@ def run_point(header, netlist, osc, folder, vctrl, found):
     for instance in INSTANCES:
         waves = stress.read_named(os.path.join(work, f"{name}_{instance.name}.txt"))
         check_settled(instance, vctrl, found[instance], waves)
-        rows += [(vctrl, instance, device, stress.device_stress(device, waves))
+        rows += [(vctrl, instance, device, stress.device_peaks(device, waves))
                  for device in found[instance]]
     return rows, cpu
 
 
-def state(instance):
-    return f"code {instance.code}" + ("" if instance.powered else " powered down")
-
-
 def worst(results, kinds, pairs, cell=None):
-    """(V, vctrl, instance, device, pair) of the largest listed pair."""
+    """(V, vctrl, instance, device, pair, s) of the largest listed pair."""
     best = None
-    for vctrl, instance, device, values in results:
+    for vctrl, instance, device, peaks in results:
         if device.kind not in kinds:
             continue
         if cell is not None and not stress.strip_top(device.path).startswith(cell + "."):
             continue
         for pair in pairs:
-            if best is None or values[pair] > best[0]:
-                best = (values[pair], vctrl, instance, device, pair)
+            volts, time = peaks[pair]
+            if best is None or volts > best[0]:
+                best = (volts, vctrl, instance, device, pair, time)
     if best is None:
         raise ValueError(f"no device of kind {'/'.join(kinds)} in {cell or TOP}")
     return best
 
 
 def describe(best):
-    volts, vctrl, instance, device, pair = best
+    volts, vctrl, instance, device, pair, time = best
+    moment = "in power-down" if time < stress.RELEASE else \
+        f"{1e9 * (time - stress.RELEASE):.1f} ns after release"
     return (f"{stress.strip_top(device.path)} ({device.model}), {pair}, {volts:.3f} V "
-            f"at {state(instance)}, vctrl {vctrl:.2f} V")
+            f"at code {instance.code}, vctrl {vctrl:.2f} V, {moment}")
 
 
 def write_table(path, results):
     columns = stress.PAIRS + ("top-bottom",)
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["vctrl_v", "code", "powered", "device", "model"] + list(columns))
-        for vctrl, instance, device, values in results:
-            writer.writerow([f"{vctrl:.2f}", instance.code, int(instance.powered),
-                             stress.strip_top(device.path), device.model]
-                            + [f"{values[pair]:.4f}" if pair in values else ""
+        writer.writerow(["vctrl_v", "code", "device", "model"] + list(columns))
+        for vctrl, instance, device, peaks in results:
+            writer.writerow([f"{vctrl:.2f}", instance.code, stress.strip_top(device.path),
+                             device.model]
+                            + [f"{peaks[pair][0]:.4f}" if pair in peaks else ""
                                for pair in columns])
 
 
@@ -167,8 +160,9 @@ def main():
     for cell in cells:
         print(f"worst in {cell}: {describe(worst(results, TRANSISTOR, stress.PAIRS, cell))}")
     print(f"inversion rule: {INVERSION_RULE}")
-    print(f"judged from {1e9 * stress.RECORD_START:g} to {1e9 * stress.STOP:g} ns after the kick, "
-          "with the MIM capacitors listed but not judged, as they are rated far higher")
+    print(f"judged over the whole record, from power-down through release at "
+          f"{1e9 * stress.RELEASE:g} ns to {1e9 * stress.STOP:g} ns, with the MIM capacitors "
+          "listed but not judged, as they are rated far higher")
     return 0
 
 

@@ -27,24 +27,26 @@ TRANSISTORS = {
 CAPACITORS = ("sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__cap_mim_m3_2")
 RESISTOR = re.compile(r"^sky130_fd_pr__res_")
 PASSIVES = ("r", "c", "l", "k")
+EXPRESSION = re.compile(r"\{[^}]*\}")
+EQUALS = re.compile(r"\s*=\s*")
 
 OXIDE_PAIRS = ("gate-source", "gate-drain", "gate-bulk")
 PAIRS = OXIDE_PAIRS + ("drain-source", "source-bulk", "drain-bulk")
 
 # oscillator runs
-STOP = 22e-9
+# Every copy starts powered down and is released, so the record holds the
+# power-down state, the start-up with its overshoot and the settled swing.
 STEP = 4e-12
-RECORD_START = 14e-9            # start-up and the kick's settling are not judged
-SETTLE_WINDOW = 3e-9            # the last window is compared with the one before
+STOP = 60e-9
+RELEASE = 2e-9
+RELEASE_EDGE = 50e-12
+SETTLE_WINDOW = 10e-9           # the last window is compared with the one before
 SETTLE_RISE = 0.01              # V, largest rise of a device voltage between them
 MIN_SWING = 0.1                 # V, differential peak of a running oscillator
-CODE_SOURCE = 500               # ohm, output of a code line buffer
+CODE_SOURCE = 500               # ohm, output of a logic line buffer
 
-# The tank is started by a differential current pulse rather than an .ic,
-# because an .ic moves the tank's common mode, which the bank plates and the
-# varactor gate bias then take tens of ns to recover from.
-KICK_CURRENT = 2e-3
-KICK_EDGE = 10e-12
+# A small differential pulse at release makes the start deterministic.
+KICK_CURRENT = 0.2e-3
 KICK_WIDTH = 100e-12
 
 
@@ -75,6 +77,7 @@ def logical_lines(text):
         line = raw.split("$")[0].split(";")[0].strip().lower()
         if not line or line.startswith("*"):
             continue
+        line = EQUALS.sub("=", EXPRESSION.sub("0", line))
         if line.startswith("+"):
             if not lines:
                 raise NetlistError(f"continuation with nothing before it: {raw.strip()}")
@@ -193,39 +196,44 @@ def inverted(kind, gate, source, drain, threshold):
     raise ValueError(f"inverted: no channel in a device of kind {kind}")
 
 
-def transistor_stress(kind, drain, gate, source, bulk, threshold):
-    """{pair: largest |voltage| in V} of one transistor over a waveform.
+def transistor_waves(kind, drain, gate, source, bulk, threshold):
+    """{pair: |voltage| at every sample} of one transistor.
 
     Gate to bulk counts only at samples where the channel is not inverted,
     because an inverted channel carries the oxide's field to source and
-    drain.  It is 0 if the channel is inverted throughout.
+    drain, and it is zero elsewhere.
     """
     waves = [np.asarray(wave, dtype=float) for wave in (drain, gate, source, bulk, threshold)]
     drain, gate, source, bulk, threshold = waves
     if any(wave.ndim != 1 or wave.shape != drain.shape for wave in waves) or drain.size == 0:
-        raise WaveformError("transistor_stress: terminal waveforms of unequal length")
+        raise WaveformError("transistor_waves: terminal waveforms of unequal length")
     if not all(np.all(np.isfinite(wave)) for wave in waves):
-        raise WaveformError("transistor_stress: non-finite sample")
+        raise WaveformError("transistor_waves: non-finite sample")
     open_channel = ~inverted(kind, gate, source, drain, threshold)
-    gate_bulk = np.abs(gate - bulk)[open_channel]
     return {
-        "gate-source": float(np.max(np.abs(gate - source))),
-        "gate-drain": float(np.max(np.abs(gate - drain))),
-        "gate-bulk": float(np.max(gate_bulk)) if gate_bulk.size else 0.0,
-        "drain-source": float(np.max(np.abs(drain - source))),
-        "source-bulk": float(np.max(np.abs(source - bulk))),
-        "drain-bulk": float(np.max(np.abs(drain - bulk))),
+        "gate-source": np.abs(gate - source),
+        "gate-drain": np.abs(gate - drain),
+        "gate-bulk": np.where(open_channel, np.abs(gate - bulk), 0.0),
+        "drain-source": np.abs(drain - source),
+        "source-bulk": np.abs(source - bulk),
+        "drain-bulk": np.abs(drain - bulk),
     }
 
 
-def capacitor_stress(top, bottom):
+def transistor_stress(kind, drain, gate, source, bulk, threshold):
+    """{pair: largest |voltage| in V} of one transistor over a waveform."""
+    return {pair: float(np.max(wave)) for pair, wave in
+            transistor_waves(kind, drain, gate, source, bulk, threshold).items()}
+
+
+def capacitor_waves(top, bottom):
     top = np.asarray(top, dtype=float)
     bottom = np.asarray(bottom, dtype=float)
     if top.shape != bottom.shape or top.ndim != 1 or top.size == 0:
-        raise WaveformError("capacitor_stress: plate waveforms of unequal length")
+        raise WaveformError("capacitor_waves: plate waveforms of unequal length")
     if not (np.all(np.isfinite(top)) and np.all(np.isfinite(bottom))):
-        raise WaveformError("capacitor_stress: non-finite sample")
-    return {"top-bottom": float(np.max(np.abs(top - bottom)))}
+        raise WaveformError("capacitor_waves: non-finite sample")
+    return {"top-bottom": np.abs(top - bottom)}
 
 
 def worst_pair(stress):
@@ -236,21 +244,34 @@ def worst_pair(stress):
     return pair, stress[pair]
 
 
-def device_stress(device, waves):
-    """Stress of one device from {vector: samples}; a missing vector raises."""
+def device_waves(device, waves):
+    """{pair: |voltage| at every sample} of one device. A missing vector raises."""
     def wave(vector):
         if vector not in waves:
             raise WaveformError(f"{device.path}: no waveform {vector}")
         return waves[vector]
 
     def net_wave(net):
-        return np.zeros_like(waves["time"]) if net == "0" else wave(voltage_vector(net))
+        return np.zeros_like(wave("time")) if net == "0" else wave(voltage_vector(net))
 
     if device.kind == "mim":
-        return capacitor_stress(*(net_wave(net) for net in device.nets))
+        return capacitor_waves(*(net_wave(net) for net in device.nets))
     drain, gate, source, bulk = (net_wave(net) for net in device.nets)
-    return transistor_stress(device.kind, drain, gate, source, bulk,
-                             wave(threshold_vector(device)))
+    return transistor_waves(device.kind, drain, gate, source, bulk,
+                            wave(threshold_vector(device)))
+
+
+def device_stress(device, waves):
+    """{pair: largest |voltage| in V} of one device."""
+    return {pair: float(np.max(wave)) for pair, wave in device_waves(device, waves).items()}
+
+
+def device_peaks(device, waves):
+    """{pair: (largest |voltage| in V, time of the first sample at it)} of one device."""
+    time = waves["time"]
+    return {pair: (float(wave[index]), float(time[index]))
+            for pair, wave in device_waves(device, waves).items()
+            for index in [int(np.argmax(wave))]}
 
 
 def windows(time, window=SETTLE_WINDOW):
@@ -309,16 +330,17 @@ def read_named(path):
 class Instance:
     name: str                   # suffix of the oscillator's nets and instances
     code: int
-    powered: bool
 
 
 def instance_lines(instance):
-    """Oscillator with its bias cell, loads and code lines, as in the IP."""
+    """Oscillator with its bias cell, loads, code lines and power-down line."""
     suffix, code = instance.name, instance.code
-    pd = "0" if instance.powered else "vdd"
-    tp, tn = f"tp{suffix}", f"tn{suffix}"
+    tp, tn, pd = f"tp{suffix}", f"tn{suffix}", f"pd{suffix}"
     bits = " ".join(f"b{suffix}_{unit}" for unit in range(16))
-    lines = [f"* {'running' if instance.powered else 'powered down'}, code {code}",
+    edge = (RELEASE - RELEASE_EDGE / 2, RELEASE + RELEASE_EDGE / 2)
+    kick = (edge[1], edge[1] + RELEASE_EDGE, edge[1] + RELEASE_EDGE + KICK_WIDTH,
+            edge[1] + 2 * RELEASE_EDGE + KICK_WIDTH)
+    lines = [f"* code {code}",
              f"xbias{suffix} ibv{suffix} ibc{suffix} ibd{suffix} ibo{suffix} {pd} vdd 0 bias",
              f"xpump{suffix} ibc{suffix} ibc{suffix} 0 0 sky130_fd_pr__nfet_01v8 "
              "w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=5",
@@ -328,23 +350,22 @@ def instance_lines(instance):
              f"xdrv{suffix} {tp} {tn} op{suffix} on{suffix} ibo{suffix} {pd} vdd 0 drv",
              f"rterm{suffix} op{suffix} on{suffix} 100",
              f"cop{suffix} op{suffix} 0 300f",
-             f"con{suffix} on{suffix} 0 300f"]
+             f"con{suffix} on{suffix} 0 300f",
+             f"vpd{suffix} pds{suffix} 0 pwl(0 {{vdd}} {edge[0]:g} {{vdd}} {edge[1]:g} 0)",
+             f"rpd{suffix} pds{suffix} {pd} {CODE_SOURCE}",
+             f"ikick{suffix} {tn} {tp} pwl(0 0 {kick[0]:g} 0 {kick[1]:g} {KICK_CURRENT:g} "
+             f"{kick[2]:g} {KICK_CURRENT:g} {kick[3]:g} 0)"]
     for unit in range(16):
         level = "vdd" if unit < code else "0"
         lines.append(f"rb{suffix}_{unit} b{suffix}_{unit} {level} {CODE_SOURCE}")
-    if instance.powered:
-        lines.append(f"ikick{suffix} {tn} {tp} pwl(0 0 {KICK_EDGE:g} {KICK_CURRENT:g} "
-                     f"{KICK_EDGE + KICK_WIDTH:g} {KICK_CURRENT:g} "
-                     f"{2 * KICK_EDGE + KICK_WIDTH:g} 0)")
     return lines + [""]
 
 
 def top_nets(instance, ports):
     """Flat nets on the ports of osc for one instance, in port order."""
     suffix = instance.name
-    pd = "0" if instance.powered else "vdd"
     by_port = {"tp": f"tp{suffix}", "tn": f"tn{suffix}", "vctrl": "vctrl",
-               "ibias": f"ibv{suffix}", "pd": pd, "vdd": "vdd", "vss": "0"}
+               "ibias": f"ibv{suffix}", "pd": f"pd{suffix}", "vdd": "vdd", "vss": "0"}
     by_port.update({f"b{unit}": f"b{suffix}_{unit}" for unit in range(16)})
     missing = [port for port in ports if port not in by_port]
     if missing:
@@ -363,7 +384,7 @@ def vectors(found):
 
 
 def deck(header, netlist, osc, vctrl, instances, records):
-    """One transient of several oscillators at one vctrl.
+    """One transient of several oscillators released together at one vctrl.
 
     records maps a wrdata file name to the vectors written to it.
     """
@@ -386,7 +407,7 @@ def deck(header, netlist, osc, vctrl, instances, records):
     for names in records.values():
         lines += [f"save {' '.join(names[start:start + 50])}"
                   for start in range(0, len(names), 50)]
-    lines.append(f"tran {STEP:g} {STOP:g} {RECORD_START:g} {STEP:g}")
+    lines.append(f"tran {STEP:g} {STOP:g} 0 {STEP:g}")
     for file_name, names in records.items():
         lines.append(f"wrdata {file_name} {' '.join(names)}")
     lines += ['echo "stress_written = 1"', ".endc", ".end", ""]

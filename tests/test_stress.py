@@ -150,9 +150,9 @@ def test_worst_pair_both_orders():
 def result(name, code, gate_drain, source_bulk):
     device = stress.Device(f"xosc{code}.xbank.{name}", "sky130_fd_pr__nfet_01v8_lvt", "n",
                            ("a", "b", "c", "0"))
-    values = dict.fromkeys(stress.PAIRS, 0.1)
-    values.update({"gate-drain": gate_drain, "source-bulk": source_bulk})
-    return (0.4, stress.Instance(str(code), code, True), device, values)
+    peaks = {pair: (0.1, 1e-9) for pair in stress.PAIRS}
+    peaks.update({"gate-drain": (gate_drain, 30e-9), "source-bulk": (source_bulk, 1e-9)})
+    return (0.4, stress.Instance(str(code), code), device, peaks)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -160,8 +160,17 @@ def test_bench_worst_in_both_orders(order):
     results = [result("xs0", 0, 2.3, 1.0), result("xs1", 8, 1.0, 2.1)][::order]
     best = bench.worst(results, bench.TRANSISTOR, stress.PAIRS)
     assert best[0] == 2.3 and best[3].path == "xosc0.xbank.xs0" and best[4] == "gate-drain"
+    assert best[5] == 30e-9
     junction = bench.worst(results, bench.TRANSISTOR, ("source-bulk", "drain-bulk"))
     assert junction[0] == 2.1 and junction[2].code == 8
+
+
+def test_bench_names_the_moment():
+    best = bench.worst([result("xs0", 0, 2.3, 1.0)], bench.TRANSISTOR, stress.PAIRS)
+    assert "code 0, vctrl 0.40 V" in bench.describe(best)
+    assert f"{1e9 * (30e-9 - stress.RELEASE):.1f} ns after release" in bench.describe(best)
+    early = bench.worst([result("xs0", 0, 0.2, 1.0)], bench.TRANSISTOR, stress.PAIRS)
+    assert "in power-down" in bench.describe(early)
 
 
 def test_bench_worst_of_a_cell():
@@ -218,6 +227,14 @@ def test_capacitor():
                         ("xosc0.xbank.a0", "xosc0.xbank.c0"))
     values = stress.device_stress(cap, switch_waves())
     assert values == {"top-bottom": pytest.approx(0.8, abs=1e-4)}
+
+
+def test_peak_times():
+    # the drain's first crest of 4 GHz lies at 62.5 ps
+    peaks = stress.device_peaks(switch(), switch_waves())
+    assert peaks["gate-drain"][0] == pytest.approx(2.39, abs=1e-4)
+    assert peaks["gate-drain"][1] == pytest.approx(62.5e-12, abs=1.5e-12)
+    assert peaks["gate-source"][1] == pytest.approx(187.5e-12, abs=1.5e-12)
 
 
 def test_largest_and_windows():
@@ -282,7 +299,7 @@ HIERARCHY = """\
 .subckt cell a b vdd vss
 xm1  a  g  n1  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15   $ inline note
 xm2  g  a  vdd
-+ vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15
++ vdd  sky130_fd_pr__pfet_01v8 w = {2 * 1} l= 0.15
 xc1  n1 b  sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xr1  g  vdd vss sky130_fd_pr__res_high_po w=0.35 l=10
 c1   n1 vss 1f
@@ -384,11 +401,12 @@ def test_bench_fails_on_unmapped_device(tmp_path):
     assert completed.returncode == 1 and "cannot map" in completed.stderr
 
 
-def test_deck_records_after_start_up():
-    instance = stress.Instance("0", 0, True)
+def test_deck_releases_from_power_down():
+    instance = stress.Instance("0", 0)
     text = stress.deck("h.spice", "cells.spice", "osc.sp", 0.4, [instance],
                        {"rec.txt": ["v(tp0)", "v(tn0)"]})
-    assert f"tran {stress.STEP:g} {stress.STOP:g} {stress.RECORD_START:g}" in text
+    assert f"tran {stress.STEP:g} {stress.STOP:g} 0 {stress.STEP:g}" in text
     assert "save v(tp0) v(tn0)" in text and "wrdata rec.txt v(tp0) v(tn0)" in text
     assert ".ic" not in text and "ikick0 tn0 tp0" in text
-    assert "set num_threads=1" in text
+    assert "rpd0 pds0 pd0 500" in text and "vpd0 pds0 0 pwl(0 {vdd}" in text
+    assert " ibv0 pd0 vdd 0 osc" in text and "set num_threads=1" in text
