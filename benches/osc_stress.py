@@ -17,7 +17,10 @@ sys.path.insert(0, ROOT)
 from sim import spice, stress  # noqa: E402
 
 VCTRL = (0.4, 1.3)
-INSTANCES = (stress.Instance("0", 0), stress.Instance("8", 8), stress.Instance("16", 16))
+CODES = (0, 8, 16)
+RELEASED = tuple(stress.Instance(f"{code}r", code, True) for code in CODES)
+KICKED = tuple(stress.Instance(f"{code}k", code, False) for code in CODES)
+INSTANCES = RELEASED + KICKED
 TOP = "osc"
 TRANSISTOR = ("n", "p")
 INVERSION_RULE = ("gate to bulk is judged only at samples where the channel is not inverted, "
@@ -50,31 +53,45 @@ def find_devices(netlist, osc):
 
 def check_settled(instance, vctrl, found, waves):
     """Raise unless the oscillator swings and its device voltages no longer rise."""
-    before, last = stress.windows(waves["time"])
+    before, last = stress.windows(waves["time"], stress.timing(instance)[2])
     diff = waves[f"v(tp{instance.name})"] - waves[f"v(tn{instance.name})"]
     swing = float(np.max(np.abs(diff[last])))
     if swing < stress.MIN_SWING:
-        raise stress.WaveformError(f"code {instance.code}, vctrl {vctrl}: swing {swing:.3f} V, "
+        raise stress.WaveformError(f"{case(instance, vctrl)}: swing {swing:.3f} V, "
                                    "the oscillator is not running")
-    rise = stress.largest(found, waves, last) - stress.largest(found, waves, before)
-    if rise > stress.SETTLE_RISE:
-        raise stress.WaveformError(f"code {instance.code}, vctrl {vctrl}: device voltage still "
-                                   f"rises {1e3 * rise:.1f} mV over the last "
-                                   f"{stress.SETTLE_WINDOW:g} s")
+    # A released copy need only be past its start-up peak, since the slow
+    # recovery after it is what the kicked copies measure settled.
+    groups = [found] if instance.released else [[device] for device in found]
+    for group in groups:
+        transistors = [device for device in group if device.kind != "mim"]
+        if not transistors:
+            continue
+        rise = (stress.largest(transistors, waves, last)
+                - stress.largest(transistors, waves, before))
+        if rise > stress.SETTLE_RISE:
+            what = "the worst device" if instance.released else transistors[0].path
+            raise stress.WaveformError(f"{case(instance, vctrl)}: {what} still rises "
+                                       f"{1e3 * rise:.1f} mV in the last window")
 
 
-def run_point(header, netlist, osc, folder, vctrl, found):
+def case(instance, vctrl):
+    start = "released" if instance.released else "kicked"
+    return f"code {instance.code}, vctrl {vctrl:.2f} V, {start}"
+
+
+def run_deck(header, netlist, osc, folder, vctrl, instances, found):
     """[(vctrl, instance, device, {pair: (V, s)})] and the CPU seconds of one deck."""
-    name = f"stress_{int(round(vctrl * 100)):03d}"
+    kind = "release" if instances[0].released else "kick"
+    name = f"stress_{kind}_{int(round(vctrl * 100)):03d}"
     work = os.path.join(folder, name)
     records = {f"{name}_{instance.name}.txt": list(dict.fromkeys(
         [f"v(tp{instance.name})", f"v(tn{instance.name})"] + stress.vectors(found[instance])))
-        for instance in INSTANCES}
-    text = stress.deck(header, netlist, osc, vctrl, INSTANCES, records)
+        for instance in instances}
+    text = stress.deck(header, netlist, osc, vctrl, instances, records)
     _, cpu = spice.run_timed(text, work, name, expect=("stress_written",))
 
     rows = []
-    for instance in INSTANCES:
+    for instance in instances:
         waves = stress.read_named(os.path.join(work, f"{name}_{instance.name}.txt"))
         check_settled(instance, vctrl, found[instance], waves)
         rows += [(vctrl, instance, device, stress.device_peaks(device, waves))
@@ -101,8 +118,12 @@ def worst(results, kinds, pairs, cell=None):
 
 def describe(best):
     volts, vctrl, instance, device, pair, time = best
-    moment = "in power-down" if time < stress.RELEASE else \
-        f"{1e9 * (time - stress.RELEASE):.1f} ns after release"
+    if not instance.released:
+        moment = "settled after a kick"
+    elif time < stress.RELEASE:
+        moment = "in power-down"
+    else:
+        moment = f"{1e9 * (time - stress.RELEASE):.1f} ns after release"
     return (f"{stress.strip_top(device.path)} ({device.model}), {pair}, {volts:.3f} V "
             f"at code {instance.code}, vctrl {vctrl:.2f} V, {moment}")
 
@@ -111,10 +132,11 @@ def write_table(path, results):
     columns = stress.PAIRS + ("top-bottom",)
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["vctrl_v", "code", "device", "model"] + list(columns))
+        writer.writerow(["vctrl_v", "code", "start", "device", "model"] + list(columns))
         for vctrl, instance, device, peaks in results:
-            writer.writerow([f"{vctrl:.2f}", instance.code, stress.strip_top(device.path),
-                             device.model]
+            writer.writerow([f"{vctrl:.2f}", instance.code,
+                             "release" if instance.released else "kick",
+                             stress.strip_top(device.path), device.model]
                             + [f"{peaks[pair][0]:.4f}" if pair in peaks else ""
                                for pair in columns])
 
@@ -133,9 +155,10 @@ def main():
 
     results, cpu = [], 0.0
     for vctrl in VCTRL:
-        rows, seconds = run_point(header, netlist, osc, folder, vctrl, found)
-        results += rows
-        cpu += seconds
+        for instances in (RELEASED, KICKED):
+            rows, seconds = run_deck(header, netlist, osc, folder, vctrl, instances, found)
+            results += rows
+            cpu += seconds
     write_table(os.path.join(folder, "stress_table.csv"), results)
 
     overall = worst(results, TRANSISTOR, stress.PAIRS)
@@ -160,9 +183,11 @@ def main():
     for cell in cells:
         print(f"worst in {cell}: {describe(worst(results, TRANSISTOR, stress.PAIRS, cell))}")
     print(f"inversion rule: {INVERSION_RULE}")
-    print(f"judged over the whole record, from power-down through release at "
-          f"{1e9 * stress.RELEASE:g} ns to {1e9 * stress.STOP:g} ns, with the MIM capacitors "
-          "listed but not judged, as they are rated far higher")
+    print(f"judged over the whole record of copies released from power-down at "
+          f"{1e9 * stress.RELEASE:g} ns (to {1e9 * stress.RELEASE_STOP:g} ns) and from "
+          f"{1e9 * stress.KICK_RECORD:g} to {1e9 * stress.KICK_STOP:g} ns of copies kicked at "
+          "their operating point, with the MIM capacitors listed but not judged, as they are "
+          "rated far higher")
     return 0
 
 

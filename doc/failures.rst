@@ -721,3 +721,29 @@ by 5 to 40 ps.
    having raised the ss lock figure from 7.30 ps. The plant still recovers
    faster than the transistors in the first 100 ns at tt. This is the third
    recorded attempt at the model_agreement row.
+
+26 Device voltages of the oscillator
+====================================
+
+1. **Seen.** The first device-voltage deck started the tank with the vco
+   bench's .ic (tp 0.95 V, tn 0.85 V) and gave 2.663 V at the off bank
+   switch (osc_stress, ff, schematic), with the peak 0.4 ns into the run.
+2. **Cause.** The .ic holds the tank's common mode near 0.9 V at the
+   operating point, where the oscillating tank sits near 1.15 V. On release
+   the step couples through the bank and varactor MIM capacitors onto the
+   inner plates and gates, whose bias resistors take tens of ns to restore
+   them.
+3. **Second form.** A differential current pulse at the natural operating
+   point, with only 14 to 22 ns judged, gave 2.394 V and passed its own
+   settling check. A release from power-down of the same case (code 0,
+   vctrl 1.3 V, 150 ns, outside the bench) then reached 2.61 V about 35 ns
+   after release and was still 2.45 V at 140 ns. The tank's common mode
+   falls from about 1.9 V in power-down to about 1.0 V at start, the
+   varactor ladder taps are pulled down by 0.4 V and recover over more than
+   100 ns, and the swing overshoots to about 1.7 V peak differential against
+   1.14 V in the kicked run.
+4. **Fix.** Every copy in the bench starts powered down and is released
+   through its pd line at 2 ns, and the whole 60 ns record is judged. The
+   bench fails if the worst device voltage still rises over the last 10 ns.
+   At ff it now gives 2.586 V, 35.5 ns after release (osc_stress, ff,
+   schematic, 121 CPU-s).

@@ -34,19 +34,24 @@ OXIDE_PAIRS = ("gate-source", "gate-drain", "gate-bulk")
 PAIRS = OXIDE_PAIRS + ("drain-source", "source-bulk", "drain-bulk")
 
 # oscillator runs
-# Every copy starts powered down and is released, so the record holds the
-# power-down state, the start-up with its overshoot and the settled swing.
 STEP = 4e-12
-STOP = 60e-9
-RELEASE = 2e-9
-RELEASE_EDGE = 50e-12
-SETTLE_WINDOW = 10e-9           # the last window is compared with the one before
-SETTLE_RISE = 0.01              # V, largest rise of a device voltage between them
 MIN_SWING = 0.1                 # V, differential peak of a running oscillator
+SETTLE_RISE = 0.01              # V, largest rise of a device voltage between windows
 CODE_SOURCE = 500               # ohm, output of a logic line buffer
 
-# A small differential pulse at release makes the start deterministic.
-KICK_CURRENT = 0.2e-3
+# A released copy starts powered down, so its record holds the power-down
+# state and the start-up with its overshoot. The varactor ladder recovers
+# from the start-up over more than 100 ns, so the settled swing comes from
+# a kicked copy, started at its own operating point with the pd line low.
+RELEASE = 2e-9
+RELEASE_EDGE = 50e-12
+RELEASE_STOP = 80e-9
+RELEASE_WINDOW = 10e-9
+RELEASE_KICK = 0.2e-3           # A, only makes the start deterministic
+KICK_STOP = 22e-9
+KICK_RECORD = 14e-9             # the kick's own transient is not judged
+KICK_WINDOW = 3e-9
+KICK_CURRENT = 2e-3
 KICK_WIDTH = 100e-12
 
 
@@ -274,7 +279,7 @@ def device_peaks(device, waves):
             for index in [int(np.argmax(wave))]}
 
 
-def windows(time, window=SETTLE_WINDOW):
+def windows(time, window):
     """Masks of the window before the last and of the last window of a record."""
     time = np.asarray(time, dtype=float)
     if time.ndim != 1 or time.size < 4:
@@ -330,6 +335,14 @@ def read_named(path):
 class Instance:
     name: str                   # suffix of the oscillator's nets and instances
     code: int
+    released: bool              # released from power-down, else kicked
+
+
+def timing(instance):
+    """(stop, first recorded time, settling window) of a copy's deck."""
+    if instance.released:
+        return RELEASE_STOP, 0.0, RELEASE_WINDOW
+    return KICK_STOP, KICK_RECORD, KICK_WINDOW
 
 
 def instance_lines(instance):
@@ -337,10 +350,18 @@ def instance_lines(instance):
     suffix, code = instance.name, instance.code
     tp, tn, pd = f"tp{suffix}", f"tn{suffix}", f"pd{suffix}"
     bits = " ".join(f"b{suffix}_{unit}" for unit in range(16))
-    edge = (RELEASE - RELEASE_EDGE / 2, RELEASE + RELEASE_EDGE / 2)
-    kick = (edge[1], edge[1] + RELEASE_EDGE, edge[1] + RELEASE_EDGE + KICK_WIDTH,
-            edge[1] + 2 * RELEASE_EDGE + KICK_WIDTH)
-    lines = [f"* code {code}",
+    if instance.released:
+        edge = (RELEASE - RELEASE_EDGE / 2, RELEASE + RELEASE_EDGE / 2)
+        pd_source = f"pwl(0 {{vdd}} {edge[0]:g} {{vdd}} {edge[1]:g} 0)"
+        start, current = edge[1], RELEASE_KICK
+    else:
+        pd_source = "0"
+        start, current = 0.0, KICK_CURRENT
+    points = [(0.0, 0.0)] + ([(start, 0.0)] if start > 0.0 else []) + [
+        (start + RELEASE_EDGE, current), (start + RELEASE_EDGE + KICK_WIDTH, current),
+        (start + 2 * RELEASE_EDGE + KICK_WIDTH, 0.0)]
+    kick = " ".join(f"{time:g} {value:g}" for time, value in points)
+    lines = [f"* code {code}, {'released' if instance.released else 'kicked'}",
              f"xbias{suffix} ibv{suffix} ibc{suffix} ibd{suffix} ibo{suffix} {pd} vdd 0 bias",
              f"xpump{suffix} ibc{suffix} ibc{suffix} 0 0 sky130_fd_pr__nfet_01v8 "
              "w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=5",
@@ -351,10 +372,9 @@ def instance_lines(instance):
              f"rterm{suffix} op{suffix} on{suffix} 100",
              f"cop{suffix} op{suffix} 0 300f",
              f"con{suffix} on{suffix} 0 300f",
-             f"vpd{suffix} pds{suffix} 0 pwl(0 {{vdd}} {edge[0]:g} {{vdd}} {edge[1]:g} 0)",
+             f"vpd{suffix} pds{suffix} 0 {pd_source}",
              f"rpd{suffix} pds{suffix} {pd} {CODE_SOURCE}",
-             f"ikick{suffix} {tn} {tp} pwl(0 0 {kick[0]:g} 0 {kick[1]:g} {KICK_CURRENT:g} "
-             f"{kick[2]:g} {KICK_CURRENT:g} {kick[3]:g} 0)"]
+             f"ikick{suffix} {tn} {tp} pwl({kick})"]
     for unit in range(16):
         level = "vdd" if unit < code else "0"
         lines.append(f"rb{suffix}_{unit} b{suffix}_{unit} {level} {CODE_SOURCE}")
@@ -384,10 +404,14 @@ def vectors(found):
 
 
 def deck(header, netlist, osc, vctrl, instances, records):
-    """One transient of several oscillators released together at one vctrl.
+    """One transient of several copies of one kind at one vctrl.
 
     records maps a wrdata file name to the vectors written to it.
     """
+    kinds = {timing(instance) for instance in instances}
+    if len(kinds) != 1:
+        raise ValueError("deck: released and kicked copies need decks of their own")
+    stop, record_start, _ = kinds.pop()
     lines = [f"oscillator device voltages at vctrl {vctrl} V",
              f".include {header}",
              f".include {netlist}",
@@ -407,7 +431,7 @@ def deck(header, netlist, osc, vctrl, instances, records):
     for names in records.values():
         lines += [f"save {' '.join(names[start:start + 50])}"
                   for start in range(0, len(names), 50)]
-    lines.append(f"tran {STEP:g} {STOP:g} 0 {STEP:g}")
+    lines.append(f"tran {STEP:g} {stop:g} {record_start:g} {STEP:g}")
     for file_name, names in records.items():
         lines.append(f"wrdata {file_name} {' '.join(names)}")
     lines += ['echo "stress_written = 1"', ".endc", ".end", ""]

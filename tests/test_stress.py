@@ -152,7 +152,7 @@ def result(name, code, gate_drain, source_bulk):
                            ("a", "b", "c", "0"))
     peaks = {pair: (0.1, 1e-9) for pair in stress.PAIRS}
     peaks.update({"gate-drain": (gate_drain, 30e-9), "source-bulk": (source_bulk, 1e-9)})
-    return (0.4, stress.Instance(str(code), code), device, peaks)
+    return (0.4, stress.Instance(f"{code}r", code, True), device, peaks)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -171,6 +171,10 @@ def test_bench_names_the_moment():
     assert f"{1e9 * (30e-9 - stress.RELEASE):.1f} ns after release" in bench.describe(best)
     early = bench.worst([result("xs0", 0, 0.2, 1.0)], bench.TRANSISTOR, stress.PAIRS)
     assert "in power-down" in bench.describe(early)
+    vctrl, _, device, peaks = result("xs0", 0, 2.3, 1.0)
+    kicked = (vctrl, stress.Instance("0k", 0, False), device, peaks)
+    settled = bench.worst([kicked], bench.TRANSISTOR, stress.PAIRS)
+    assert "settled after a kick" in bench.describe(settled)
 
 
 def test_bench_worst_of_a_cell():
@@ -402,11 +406,46 @@ def test_bench_fails_on_unmapped_device(tmp_path):
 
 
 def test_deck_releases_from_power_down():
-    instance = stress.Instance("0", 0)
+    instance = stress.Instance("0r", 0, True)
     text = stress.deck("h.spice", "cells.spice", "osc.sp", 0.4, [instance],
-                       {"rec.txt": ["v(tp0)", "v(tn0)"]})
-    assert f"tran {stress.STEP:g} {stress.STOP:g} 0 {stress.STEP:g}" in text
-    assert "save v(tp0) v(tn0)" in text and "wrdata rec.txt v(tp0) v(tn0)" in text
-    assert ".ic" not in text and "ikick0 tn0 tp0" in text
-    assert "rpd0 pds0 pd0 500" in text and "vpd0 pds0 0 pwl(0 {vdd}" in text
-    assert " ibv0 pd0 vdd 0 osc" in text and "set num_threads=1" in text
+                       {"rec.txt": ["v(tp0r)", "v(tn0r)"]})
+    assert f"tran {stress.STEP:g} {stress.RELEASE_STOP:g} 0 {stress.STEP:g}" in text
+    assert "save v(tp0r) v(tn0r)" in text and "wrdata rec.txt v(tp0r) v(tn0r)" in text
+    assert ".ic" not in text and "ikick0r tn0r tp0r pwl(0 0 2.025e-09 0 " in text
+    assert "rpd0r pds0r pd0r 500" in text and "vpd0r pds0r 0 pwl(0 {vdd}" in text
+    assert " ibv0r pd0r vdd 0 osc" in text and "set num_threads=1" in text
+
+
+def test_deck_kicks_at_operating_point():
+    instance = stress.Instance("8k", 8, False)
+    text = stress.deck("h.spice", "cells.spice", "osc.sp", 1.3, [instance], {"rec.txt": []})
+    assert f"tran {stress.STEP:g} {stress.KICK_STOP:g} {stress.KICK_RECORD:g}" in text
+    assert "vpd8k pds8k 0 0" in text and "ikick8k tn8k tp8k pwl(0 0 5e-11 0.002 " in text
+    assert "rb8k_7 b8k_7 vdd 500" in text and "rb8k_8 b8k_8 0 500" in text
+
+
+def test_deck_of_mixed_starts_fails():
+    with pytest.raises(ValueError):
+        stress.deck("h.spice", "cells.spice", "osc.sp", 0.4,
+                    [stress.Instance("0r", 0, True), stress.Instance("0k", 0, False)], {})
+
+
+def settling_waves(name, growth):
+    time = np.linspace(0.0, 22e-9, 5501)
+    tank = 0.5 * np.sin(2 * np.pi * 4e9 * time)
+    plate = 1.89 + (0.3 + growth * time / 22e-9) * np.sin(2 * np.pi * 4e9 * time)
+    return {"time": time, f"v(tp{name})": tank, f"v(tn{name})": -tank,
+            "v(xosc0.xbank.a0)": plate, "v(b0_0)": np.zeros_like(time),
+            "v(xosc0.xbank.c0)": np.full_like(time, 1.89),
+            "@m.xosc0.xbank.xs0.msky130_fd_pr__nfet_01v8_lvt[vth]": np.full_like(time, 0.4)}
+
+
+def test_settling_check():
+    kicked = stress.Instance("0k", 0, False)
+    bench.check_settled(kicked, 0.4, [switch()], settling_waves("0k", 0.0))
+    with pytest.raises(stress.WaveformError, match="still rises"):
+        bench.check_settled(kicked, 0.4, [switch()], settling_waves("0k", 0.2))
+    dead = settling_waves("0k", 0.0)
+    dead["v(tp0k)"] = dead["v(tn0k)"] = np.zeros_like(dead["time"])
+    with pytest.raises(stress.WaveformError, match="not running"):
+        bench.check_settled(kicked, 0.4, [switch()], dead)
