@@ -742,8 +742,11 @@ by 5 to 40 ps.
    varactor ladder taps are pulled down by 0.4 V and recover over more than
    100 ns, and the swing overshoots to about 1.7 V peak differential against
    1.14 V in the kicked run.
-4. **Fix.** Every copy in the bench starts powered down and is released
-   through its pd line at 2 ns, and the whole 60 ns record is judged. The
-   bench fails if the worst device voltage still rises over the last 10 ns.
-   At ff it now gives 2.586 V, 35.5 ns after release (osc_stress, ff,
-   schematic, 121 CPU-s).
+4. **Fix.** The bench runs each case twice. One copy starts powered down,
+   is released through its pd line at 2 ns and is judged over its whole
+   80 ns record, which must be past its worst by the last 10 ns. The other
+   is kicked at its own operating point and judged from 14 to 22 ns, because
+   in the released record the second varactor segment was still rising at
+   80 ns (1.988 V, against 2.123 V settled). At ff the bench gives 2.586 V,
+   35.5 ns after release, and 2.394 V settled (osc_stress, ff, schematic,
+   219 CPU-s).

@@ -152,3 +152,110 @@ gate bias settled in about 15 ns with the 0.4 pF coupling capacitors, which
 put a pole near 10 MHz in the tuning path, close to the loop bandwidth. At
 10 um (about 10 kOhm) it settles in about 4 ns, at the cost of a gain ripple
 at code 16 of +12.0 % against +9.8 %.
+
+6 Device voltages
+-----------------
+
+The 1.8 V devices of the kit are rated for 1.95 V across any two terminals.
+The sign-off bench benches/osc_stress.py judges every transistor of vco and
+bank against that rating. It finds the devices by walking the subcircuits
+of the netlist it is given from osc downwards, so a device added to either
+cell is judged with no change to the bench. Any element other than a kit
+1.8 V transistor, a MIM capacitor, a res_high_po or a plain R, C or L fails
+the run.
+
+The oscillator is simulated as in the vco bench, with its own bias cell and
+the tank loaded by div2_cml and drv, at bank codes 0, 8 and 16 and at vctrl
+0.4 and 1.3 V. Each case runs in two copies, as listed in the following
+table.
+
+========  =====================================================  ==============
+copy      start                                                  judged
+========  =====================================================  ==============
+released  powered down, pd falls at 2 ns through 500 Ohm         0 to 80 ns
+kicked    at its operating point with pd low, 2 mA for 100 ps    14 to 22 ns
+========  =====================================================  ==============
+
+The released copy holds the power-down state and the start-up, and the
+kicked copy holds the settled swing. The varactor ladder recovers from the
+start-up over more than 100 ns, which is too long to simulate in every run.
+A run fails if a copy swings less than 0.1 V peak differential at its end,
+if any terminal waveform is missing, or if a voltage still rises by more
+than 10 mV over the last window (10 ns released, 3 ns kicked). For a
+released copy this applies to its worst device, and for a kicked copy to
+every device.
+
+Each transistor is judged on the largest magnitude of the voltages in the
+following table over its record.
+
+==============  ==============================================================
+group           terminal pairs
+==============  ==============================================================
+oxide           gate-source, gate-drain, gate-bulk (channel not inverted)
+drain-source    drain-source
+junction        source-bulk, drain-bulk
+==============  ==============================================================
+
+Gate to bulk is counted only at the samples where the channel is not
+inverted. The channel counts as inverted where the gate passes the lower of
+source and drain (NMOS) or the higher (PMOS) by more than the threshold that
+the kit model reports for that device at that sample (the vth of its BSIM4
+instance, recorded in the transient). An inverted channel carries the
+gate's field to source and drain, so a varactor with its sources and drains
+on vctrl is then judged gate to channel. Below threshold the whole gate to
+bulk voltage is charged to the oxide, which ignores the depletion layer's
+share and errs high. A varactor near its threshold is therefore judged at
+about vctrl plus its threshold.
+
+The largest of all is printed as device_voltage_v, which the row
+osc_device_voltage holds to 1.95 V at ff (-20 C, 1.89 V). The bench also
+prints the largest of each group, the largest voltage across a MIM
+capacitor (mim_voltage_v, not judged because the MIM capacitors are rated
+far higher) and a line naming the worst device, its terminal pair, code,
+vctrl and time after release.
+
+The figures of the present oscillator follow, from signoff sim on the
+schematic at tt and ff. Only the ff column is a row, and ss was not run.
+
+=========================  ========  ========
+figure                     tt        ff
+=========================  ========  ========
+device_voltage_v           2.3704    2.5864
+oxide_voltage_v            2.3687    2.5864
+drain_source_voltage_v     1.8529    1.9393
+junction_voltage_v         2.3704    2.5834
+mim_voltage_v              1.8732    1.9605
+largest, kicked copies     2.2500    2.3938
+bench_cpu_s                191.17    219.39
+=========================  ========  ========
+
+The devices over the rating at ff are listed in the following table.
+
+=======================  =============  ========  ==================================
+device                   pair           voltage   case
+=======================  =============  ========  ==================================
+off bank switches        gate-source    2.586 V   code 0, vctrl 1.3 V, 35.5 ns after
+                                                  release (2.394 V kicked)
+off bank switches        drain-bulk     2.519 V   code 8, vctrl 1.3 V, 34.2 ns after
+                                                  release (2.301 V kicked)
+on bank switches         gate-drain     2.456 V   code 16, vctrl 0.4 V, 22.2 ns after
+                                                  release (1.907 V kicked)
+varactor segment 1       gate-bulk      2.195 V   every code, vctrl 1.3 V, kicked
+varactor segment 2       gate-bulk      2.123 V   code 0, vctrl 1.3 V, kicked
+                                                  (2.019 V at code 8)
+core pair (xm1, xm2)     gate-bulk      1.957 V   every code, 20.2 ns after release
+=======================  =============  ========  ==================================
+
+An off bank switch is over the rating because its inner plates are pulled
+to vdd and carry the tank's swing on top of it. With the gate at ground,
+the gate, source and drain junctions all see the same peak. The peak comes
+in the start-up, when the tank's common mode falls from about 1.9 V in
+power-down to about 1.0 V, the varactor ladder taps are pulled down by about
+0.4 V, and the swing overshoots to about 1.7 V peak differential while they
+recover. The same fall pushes the plates of the on units, held at ground
+through their bias resistors, to about -0.5 V, where the junctions clamp
+them (tt, code 16), so an on switch sees its gate at vdd over a negative
+plate. The first two varactor segments exceed the rating gate to bulk at
+vctrl 1.3 V, where their channels are not inverted at the gate's peak. The
+core pair's 1.957 V comes from the tank rising above vdd just after
+release, judged gate to bulk under the conservative rule.
