@@ -7,15 +7,12 @@ judged on its oxide, drain-source and junction voltages, a MIM capacitor on
 the voltage across it.
 """
 
-import os
 import re
 from dataclasses import dataclass
 
 import numpy as np
 
 from sim import spice
-
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 TRANSISTORS = {
     "sky130_fd_pr__nfet_01v8": "n",
