@@ -2,7 +2,7 @@
 # ----------------------------------------------------------------------------
 # osc_stress.py    Largest terminal voltages of oscillator devices
 # ----------------------------------------------------------------------------
-"""Each vctrl point is one deck, and the decks run one after the other."""
+"""Released and kicked copies have decks of their own, run one after the other."""
 
 import csv
 import math
