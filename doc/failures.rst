@@ -747,3 +747,32 @@ by 5 to 40 ps.
 3. **Fix.** None yet. The loop bench now prints loop_bw_mhz and
    bw_agreement_pct as rows (4 to 6 MHz at every corner, agreement within
    10 %), which stay unmet until the gain is mended.
+
+27 Device voltages of the oscillator
+====================================
+
+1. **Seen.** The first device-voltage deck started the tank with the vco
+   bench's .ic (tp 0.95 V, tn 0.85 V) and gave 2.663 V at the off bank
+   switch (osc_stress, ff, schematic), with the peak 0.4 ns into the run.
+2. **Cause.** The .ic holds the tank's common mode near 0.9 V at the
+   operating point, where the oscillating tank sits near 1.15 V. On release
+   the step couples through the bank and varactor MIM capacitors onto the
+   inner plates and gates, whose bias resistors take tens of ns to restore
+   them.
+3. **Second form.** A differential current pulse at the natural operating
+   point, with only 14 to 22 ns judged, gave 2.394 V and passed its own
+   settling check. A release from power-down of the same case (code 0,
+   vctrl 1.3 V, 150 ns, outside the bench) then reached 2.61 V about 35 ns
+   after release and was still 2.45 V at 140 ns. The tank's common mode
+   falls from about 1.9 V in power-down to about 1.0 V at start, the
+   varactor ladder taps are pulled down by 0.4 V and recover over more than
+   100 ns, and the swing overshoots to about 1.7 V peak differential against
+   1.14 V in the kicked run.
+4. **Fix.** The bench runs each case twice. One copy starts powered down,
+   is released through its pd line at 2 ns and is judged over its whole
+   80 ns record, which must be past its worst by the last 10 ns. The other
+   is kicked at its own operating point and judged from 14 to 22 ns, because
+   in the released record the second varactor segment was still rising at
+   80 ns (1.988 V, against 2.123 V settled). At ff the bench gives 2.586 V,
+   35.5 ns after release, and 2.394 V settled (osc_stress, ff, schematic,
+   219 CPU-s).
