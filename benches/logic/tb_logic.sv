@@ -14,6 +14,12 @@ module tb_logic;
   localparam real   VCTRL_HIGH   = 1.3;
   localparam int    COLD_LIMIT   = 8000;      // logic cycles, enable to lock
   localparam int    RELOCK_LIMIT = 1000;      // logic cycles, wake to lock
+  localparam int    REF_LOW      = 976;
+  localparam int    REF_HIGH     = 1024;
+
+  // cases built from the set's own figures
+  localparam real   MISPLACED_BAND = 0.25;    // held-off preset from the lock point
+  localparam real   CROSSINGS      = 3.0;     // held-off window crossing, in qualifications
 
   // ----------------------------------------------------------------------------
   // Logic, plant and reference
@@ -193,6 +199,48 @@ module tb_logic;
          * (centre + (osc_k1_hz_per_v * u + osc_k2_hz_per_v2 * u * u) * (centre / osc_f0_hz) ** 3);
   endfunction
 
+  // frequency at a fractional code position, for placing targets
+  function automatic real position_frequency(input real k, input real v);
+    real centre;
+    real u;
+    centre = osc_f0_hz / $sqrt(1.0 + k * osc_ratio);
+    u = v - osc_vmid_v;
+    return temperature_scale()
+         * (centre + (osc_k1_hz_per_v * u + osc_k2_hz_per_v2 * u * u) * (centre / osc_f0_hz) ** 3);
+  endfunction
+
+  // vctrl at which code k runs at f, clamped to the supply
+  function automatic real vctrl_for(input int k, input real f);
+    real low, high, middle;
+    low = 0.0;
+    high = vdd_v;
+    for (int i = 0; i < 60; i++) begin
+      middle = 0.5 * (low + high);
+      if (code_frequency(k, middle) < f) low = middle;
+      else high = middle;
+    end
+    return 0.5 * (low + high);
+  endfunction
+
+  function automatic real level_voltage(input int level);
+    case (level)
+      0:       return pre_frac0 * vdd_v;
+      1:       return pre_frac1 * vdd_v;
+      2:       return pre_frac2 * vdd_v;
+      default: return pre_frac3 * vdd_v;
+    endcase
+  endfunction
+
+  // vctrl of the band centre that the logic rounds the code about
+  function automatic real centre_voltage();
+    real level;
+    int  below;
+    level = PRESEL_CENTRE_Q8 / 256.0;
+    below = $rtoi($floor(level));
+    if (below > 2) below = 2;
+    return level_voltage(below) + (level - below) * (level_voltage(below + 1) - level_voltage(below));
+  endfunction
+
   // target position inside the band of code k, in bands from its centre
   function automatic real band_position(input int k, input real f_target);
     real span;
@@ -283,6 +331,7 @@ module tb_logic;
     plant.osc.stuck_value   = 0;
     plant.osc.temp_offset_c = 0.0;
     plant.cp.stuck_off      = 1'b0;
+    plant.cp.level_offset_v = 0.0;
     plant.lpf.standby_set   = 1'b0;
   endtask
 
@@ -581,34 +630,56 @@ module tb_logic;
     end_case();
   endtask
 
-  // trimmed Icp*K at every code against the nominal
+  // reference of code k's centre, where the logic rounds the code
+  function automatic int code_reference(input int k);
+    return $rtoi(position_frequency(k, centre_voltage()) / 16.0 / REF_STEP_HZ + 0.5);
+  endfunction
+
+  // pump code against the ideal trim from the plant's secant gain
+  task automatic check_trim(input int k, input int reference);
+    real secant, dv, dc_expected, code_ideal, tolerance;
+    dv = (pre_frac3 - pre_frac0) * vdd_v;
+    check(bank_code() == k, $sformatf("code_%0d_chosen", k),
+          $sformatf("code=%0d reference=%0d", bank_code(), reference));
+    check_lock($sformatf("code_%0d", k), reference);
+    secant = (code_frequency(bank_code(), pre_frac3 * vdd_v)
+            - code_frequency(bank_code(), pre_frac0 * vdd_v)) / dv;
+    dc_expected = GAIN_WINDOW * secant * dv / (4.0 * reference_hz(reference));
+    // Icp*K that TRIM_P stands for, with the pump unit and level step of this corner
+    code_ideal = TRIM_P * 1.0e6 / (GAIN_WINDOW * dv * secant) - cp_i0_a / cp_iu_a;
+    tolerance = 0.5 + (code_ideal + cp_i0_a / cp_iu_a) * 2.0 / dc_expected;
+    if (code_ideal > 15.0) code_ideal = 15.0;
+    if (code_ideal < 0.0) code_ideal = 0.0;
+    check(magnitude(icp - code_ideal) <= tolerance, $sformatf("icp_code_%0d", bank_code()),
+          $sformatf("icp=%0d ideal=%.3f tolerance=%.3f k_secant=%.4e", icp, code_ideal,
+                    tolerance, secant));
+  endtask
+
+  // Codes 1 to 15 are calibrated at their centres. The coarse checks count the
+  // end codes at level 2, which refuses a target at code 0's or code 16's
+  // centre, so those two are reached by a locked change from codes 1 and 15.
   task automatic case_trim();
-    real lock_us, f_target, secant, dv, dc_expected, code_ideal, tolerance, offset;
-    bit  twice;
-    int  reference;
+    real lock_us, relock_us;
+    bit  twice, searched;
+    int  reference, end_code;
     begin_case("trim");
     clear_faults();
-    dv = (pre_frac3 - pre_frac0) * vdd_v;
-    for (int k = 0; k <= 16; k++) begin
-      offset = (k == 0) ? 0.45 : (k == 16) ? -0.45 : 0.0;
-      f_target = osc_f0_hz / $sqrt(1.0 + (k + offset) * osc_ratio);
-      reference = $rtoi(f_target / 16.0 / REF_STEP_HZ + 0.5);
+    for (int k = LOW_CODE + 1; k < HIGH_CODE; k++) begin
+      reference = code_reference(k);
       cold_start(reference, lock_us, twice);
-      check(lock_us >= 0.0, $sformatf("cold_lock_%0d", k), $sformatf("reference=%0d", reference));
+      check(lock_us >= 0.0, $sformatf("cold_lock_%0d", k), $sformatf("reference=%0d %s",
+                                                                     reference, describe()));
       if (lock_us < 0.0) continue;
       if (lock_us > coldstart_worst) coldstart_worst = lock_us;
-      check_lock($sformatf("code_%0d", k), reference);
-      secant = (code_frequency(bank_code(), pre_frac3 * vdd_v)
-              - code_frequency(bank_code(), pre_frac0 * vdd_v)) / dv;
-      dc_expected = GAIN_WINDOW * secant * dv / (4.0 * reference_hz(reference));
-      // Icp*K that TRIM_P stands for, with the pump unit and level step of this corner
-      code_ideal = TRIM_P * 1.0e6 / (GAIN_WINDOW * dv * secant) - cp_i0_a / cp_iu_a;
-      tolerance = 0.5 + (code_ideal + cp_i0_a / cp_iu_a) * 2.0 / dc_expected;
-      if (code_ideal > 15.0) code_ideal = 15.0;
-      if (code_ideal < 0.0) code_ideal = 0.0;
-      check(magnitude(icp - code_ideal) <= tolerance, $sformatf("icp_code_%0d", bank_code()),
-            $sformatf("icp=%0d ideal=%.3f tolerance=%.3f k_secant=%.4e", icp, code_ideal,
-                      tolerance, secant));
+      check_trim(k, reference);
+      if (k == LOW_CODE + 1 || k == HIGH_CODE - 1) begin
+        end_code = (k == LOW_CODE + 1) ? LOW_CODE : HIGH_CODE;
+        reference = code_reference(end_code);
+        change_locked(reference, 0.2, relock_us, searched);
+        check(relock_us >= 0.0 && !searched, $sformatf("change_lock_%0d", end_code),
+              $sformatf("reference=%0d %s", reference, describe()));
+        if (relock_us >= 0.0) check_trim(end_code, reference);
+      end
     end
     end_case();
   endtask
@@ -675,28 +746,169 @@ module tb_logic;
     end_case();
   endtask
 
-  // no lock ever: from a calibration to FAIL, from a wake to SEARCH first
+  // ----------------------------------------------------------------------------
+  // Pump held off
+  // ----------------------------------------------------------------------------
+
+  bit  misplacing = 1'b0;
+  int  misplace_reference = REF_RESET;
+  real misplaced_hz = 0.0;
+
+  function automatic real read_s(input int reference);
+    return 4.0 / reference_hz(reference);
+  endfunction
+
+  // reference in the specification's range nearest the centre of the middle code
+  function automatic int middle_reference();
+    int reference;
+    reference = $rtoi(position_frequency((LOW_CODE + HIGH_CODE) / 2, centre_voltage())
+                      / 16.0 / REF_STEP_HZ + 0.5);
+    if (reference < REF_LOW) reference = REF_LOW;
+    if (reference > REF_HIGH) reference = REF_HIGH;
+    return reference;
+  endfunction
+
+  // precharge of the applied code and level, moved MISPLACED_BAND off the lock point
+  task automatic place_preset();
+    int  k;
+    real f_target, span, v_lock, v_want, direction;
+    k = bank_code();
+    f_target = 16.0 * reference_hz(misplace_reference);
+    span = code_frequency(k, VCTRL_HIGH) - code_frequency(k, VCTRL_LOW);
+    v_lock = vctrl_for(k, f_target);
+    direction = (v_lock > osc_vmid_v) ? -1.0 : 1.0;
+    v_want = vctrl_for(k, f_target + direction * MISPLACED_BAND * span);
+    plant.cp.level_offset_v = v_want - level_voltage(int'(presel));
+    misplaced_hz = code_frequency(k, v_want) - f_target;
+  endtask
+
+  // Every count of a search runs on the levels as drawn, and only the preset
+  // that the loop closes on is moved. The codes reach the plant through the
+  // output flops, so the move waits two cycles.
+  task automatic misplace_presets();
+    bit placed;
+    placed = 1'b0;
+    while (misplacing) begin
+      @(posedge clk_logic);
+      if (logic_top.preparing && logic_top.applied) begin
+        if (!placed) begin
+          cycles(2);
+          place_preset();
+          placed = 1'b1;
+        end
+      end else if (logic_top.state != ST_CLOSE && logic_top.state != ST_LOCKED) begin
+        plant.cp.level_offset_v = 0.0;
+        placed = 1'b0;
+      end
+    end
+    plant.cp.level_offset_v = 0.0;
+  endtask
+
+  // the misplaced tank must cross the lock window in fewer clean reads than lock needs
+  task automatic check_misplaced(input string what, input int reference);
+    real crossing_s;
+    crossing_s = 2.0 * ld_window_s * 16.0 * reference_hz(reference) / magnitude(misplaced_hz);
+    check(crossing_s < (LOCK_CYCLES - 1) * read_s(reference), {what, "_cannot_qualify"},
+          $sformatf("offset_hz=%.4e crossing_ns=%.1f", misplaced_hz, crossing_s * 1.0e9));
+  endtask
+
+  task automatic wait_lock_level(input logic level, input real limit_s, output real waited_s);
+    real t0;
+    t0 = now_us();
+    waited_s = -1.0;
+    for (int n = 0; n < $rtoi(limit_s / read_s(misplace_reference)) + 2; n++) begin
+      @(posedge clk_logic);
+      if (lock === level) begin
+        waited_s = (now_us() - t0) * 1.0e-6;
+        return;
+      end
+    end
+  endtask
+
+  // no lock ever: from a calibration to FAIL, from a wake to SEARCH first,
+  // and a lock declared with the pump held off is lost and flagged
   task automatic case_timeout();
-    real lock_us, relock_us;
+    real lock_us, relock_us, detune, qualification_s, limit_s, waited_s;
     bit  twice, searched, reached;
+    int  reference;
+    logic [15:0] status;
     begin_case("timeout");
+    reference = middle_reference();
+    misplace_reference = reference;
+
+    // calibration, then CLOSE on a preset off the lock point
     clear_faults();
     plant.cp.stuck_off = 1'b1;
-    expect_fail(1000, FAIL_TIMEOUT);
+    misplaced_hz = 0.0;
+    misplacing = 1'b1;
+    fork
+      misplace_presets();
+    join_none
+    expect_fail(reference, FAIL_TIMEOUT);
+    check_misplaced("after_search", reference);
+
+    // wake on a misplaced preset, one search, then FAIL
+    misplacing = 1'b0;
+    cycles(2);
     clear_faults();
-    cold_start(1000, lock_us, twice);
+    cold_start(reference, lock_us, twice);
     check(lock_us >= 0.0, "cold_lock", describe());
     standby = 1'b1;
     #(10000.0);
     plant.cp.stuck_off = 1'b1;
+    misplaced_hz = 0.0;
+    misplacing = 1'b1;
+    fork
+      misplace_presets();
+    join_none
     standby = 1'b0;
     wait_state(ST_CLOSE, 100, reached);
     check(reached, "wake_close");
     wait_state(ST_SEARCH, CLOSE_TIMEOUT + 10, reached);
     check(reached, "wake_timeout_to_search");
+    check(lock === 1'b0, "wake_no_lock");
+    check_misplaced("after_wake", reference);
     wait_lock(COLD_LIMIT, now_us(), lock_us, searched);
-    check(lock_us < 0.0 && logic_top.state == ST_FAIL, "second_timeout_fail",
-          $sformatf("state=%0d", logic_top.state));
+    check(lock_us < 0.0 && logic_top.state == ST_FAIL, "second_timeout_fail", describe());
+    read_status(status);
+    check(status[11:8] == FAIL_TIMEOUT, "second_timeout_cause", $sformatf("status=%h", status));
+    misplacing = 1'b0;
+    cycles(2);
+
+    // Locked, then the pump is held off and the tank detuned by a few degrees,
+    // so that the phase crosses the window in CROSSINGS qualifications. Lock
+    // falls, comes back once the phase has slipped a cycle, and falls again.
+    clear_faults();
+    cold_start(reference, lock_us, twice);
+    check(lock_us >= 0.0, "held_off_cold_lock", describe());
+    if (lock_us >= 0.0) begin
+      qualification_s = (LOCK_CYCLES + 2) * read_s(reference);
+      detune = 2.0 * ld_window_s / (CROSSINGS * qualification_s);
+      limit_s = 2.0 * ld_window_s / detune + 3.0 * read_s(reference);
+      plant.cp.stuck_off = 1'b1;
+      plant.osc.temp_offset_c = -detune / (osc_tc_ppm_per_c * 1.0e-6);
+      wait_lock_level(1'b0, limit_s, waited_s);
+      check(waited_s >= 0.0, "held_off_first_loss", $sformatf("limit_ns=%.1f", limit_s * 1.0e9));
+      read_status(status);
+      check(status[3] && !status[0], "held_off_first_loss_flagged", $sformatf("status=%h", status));
+      write_register(REG_STATUS, 16'h0008);
+      read_status(status);
+      check(!status[3], "held_off_loss_cleared", $sformatf("status=%h", status));
+
+      wait_lock_level(1'b1, 2.0 * read_s(reference) / 4.0 / detune + limit_s, waited_s);
+      check(waited_s >= 0.0, "held_off_lock_declared", describe());
+      if (waited_s >= 0.0) begin
+        wait_lock_level(1'b0, limit_s, waited_s);
+        check(waited_s >= 0.0, "held_off_lock_lost",
+              $sformatf("limit_ns=%.1f", limit_s * 1.0e9));
+        read_status(status);
+        check(status[3] && !status[0] && logic_top.state == ST_LOCKED, "held_off_loss_reported",
+              $sformatf("status=%h", status));
+        if (waited_s >= 0.0)
+          $display("note case=timeout held_off_lock_ns=%.1f limit_ns=%.1f detune_ppm=%.1f",
+                   waited_s * 1.0e9, limit_s * 1.0e9, detune * 1.0e6);
+      end
+    end
     end_case();
   endtask
 

@@ -20,13 +20,15 @@ module cp_model (
   import swathclock_params::*;
 
   // +cp_stuck_off keeps every pump branch off
-  bit stuck_off;
+  bit  stuck_off;
+  real level_offset_v = 0.0;    // +cp_level_offset_v=V, error of every precharge level
 
   initial begin
     current = 0.0;
     precharge = 1'b0;
     level = 0.0;
     stuck_off = $test$plusargs("cp_stuck_off");
+    void'($value$plusargs("cp_level_offset_v=%f", level_offset_v));
   end
 
   function automatic real mean_current();
@@ -42,14 +44,15 @@ module cp_model (
 
   function automatic real precharge_level();
     case ($isunknown(presel) ? 2'd0 : presel)
-      2'd0:    return pre_frac0 * vdd_v;
-      2'd1:    return pre_frac1 * vdd_v;
-      2'd2:    return pre_frac2 * vdd_v;
-      default: return pre_frac3 * vdd_v;
+      2'd0:    return pre_frac0 * vdd_v + level_offset_v;
+      2'd1:    return pre_frac1 * vdd_v + level_offset_v;
+      2'd2:    return pre_frac2 * vdd_v + level_offset_v;
+      default: return pre_frac3 * vdd_v + level_offset_v;
     endcase
   endfunction
 
-  always @(up or dn or icp or pre or presel or pd or bias_ready or stuck_off or loaded) begin
+  always @(up or dn or icp or pre or presel or pd or bias_ready or stuck_off or level_offset_v
+           or loaded) begin
     real i_up;
     real i_dn;
     if (loaded) begin
