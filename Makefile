@@ -8,7 +8,7 @@ CONFIG  := signoff/swathclock.toml
 BANK_CONFIG := signoff/bank.toml
 JOBS    ?= 16
 
-.PHONY: all loop vco drv logic-outside trim-tt unit signoff test plots clean
+.PHONY: all loop vco drv logic-outside logic-variation trim-tt unit signoff test plots clean
 
 # ----------------------------------------------------------------------------
 # Design runs, one bench at the typical corner
@@ -29,6 +29,13 @@ drv:
 logic-outside:
 	SIGNOFF_NETLIST=circuits/refclk.sp $(PYTHON) benches/logic.py --cases outside \
 	  --simulators icarus --strict --out build/logic-outside
+
+# the cases built from a set's own figures, on the committed sets with the
+# oscillator's gain and centre moved by 10 %, failing on any check
+logic-variation:
+	SIGNOFF_NETLIST=circuits/refclk.sp $(PYTHON) benches/logic.py --vary \
+	  --cases timeout,trim,dead,stuck,outside --simulators icarus --jobs 2 --strict \
+	  --out build/logic-variation
 
 # the model bench's pump deck and trim at tt, around the committed tt set,
 # failing when the bandwidth leaves its window

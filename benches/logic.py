@@ -15,6 +15,7 @@ from concurrent.futures import ThreadPoolExecutor
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
+from model import params as paramfile  # noqa: E402
 from sim import hdl  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff")
@@ -23,6 +24,15 @@ CASES = ("sweep", "trim", "phases", "drift", "refchange", "chain", "timeout", "c
 SEED = 1
 JOBS = 3
 RUN_TIMEOUT = 2400
+
+# Committed sets with the oscillator's gain or centre moved, for the cases
+# that are built from a set's own figures
+VARIATIONS = (
+    ("gain_low",    ("osc_k1_hz_per_v", "osc_k2_hz_per_v2"), 0.9),
+    ("gain_high",   ("osc_k1_hz_per_v", "osc_k2_hz_per_v2"), 1.1),
+    ("centre_low",  ("osc_f0_hz",),                          0.9),
+    ("centre_high", ("osc_f0_hz",),                          1.1),
+)
 
 # The logic keeps clk_logic from refclk in every state, so the refclk cell of
 # the transistor netlist must have no power-down pin.
@@ -60,6 +70,27 @@ def refclk_failures(netlist):
 
 
 # ----------------------------------------------------------------------------
+# Set variations
+# ----------------------------------------------------------------------------
+
+def write_variations(folder, out):
+    """Write every variation of the sets in `folder` under out/NAME/CORNER.txt
+    and return {NAME/CORNER: path}; a missing or garbled set raises."""
+    sets = {}
+    for name, keys, factor in VARIATIONS:
+        os.makedirs(os.path.join(out, name), exist_ok=True)
+        for corner in CORNERS:
+            values = paramfile.read(os.path.join(folder, corner + ".txt"))
+            for key in keys:
+                values[key] *= factor
+            path = os.path.abspath(os.path.join(out, name, corner + ".txt"))
+            paramfile.write(path, values, f"benches/logic.py --vary from {corner}.txt, "
+                                          f"{' and '.join(keys)} times {factor}")
+            sets[f"{name}/{corner}"] = path
+    return sets
+
+
+# ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
 
@@ -89,6 +120,11 @@ class Slots:
             self.lock.notify_all()
 
 
+def set_label(path):
+    """Folder and name of a parameter set, which tell a variation from the committed set."""
+    return os.path.join(os.path.basename(os.path.dirname(path)), os.path.basename(path))
+
+
 def case_run(program, params, case, slots):
     """Failed checks of one case; a run that cannot finish counts as one."""
     slots.take(1)
@@ -98,12 +134,12 @@ def case_run(program, params, case, slots):
         summary = result.cases[case]
         for failure in result.failures:
             print("FAIL " + " ".join(f"{key}={value}" for key, value in failure.items())
-                  + f" simulator={program.simulator} params={os.path.basename(params)}")
+                  + f" simulator={program.simulator} params={set_label(params)}")
         return summary["failures"], summary
     except hdl.HdlError as error:
         first = str(error).splitlines()[0] if str(error) else "no output"
         print(f"FAIL case={case} check=run simulator={program.simulator} "
-              f"params={os.path.basename(params)} reason={first!r}")
+              f"params={set_label(params)} reason={first!r}")
         return 1, {}
     finally:
         slots.give(1)
@@ -138,6 +174,8 @@ def main():
     parser.add_argument("--jobs", type=int, default=JOBS, help="simulator processes at once")
     parser.add_argument("--strict", action="store_true",
                         help="exit with an error when any check failed")
+    parser.add_argument("--vary", action="store_true",
+                        help="run on the sets with the oscillator's gain and centre moved")
     args = parser.parse_args()
 
     wall_start = time.time()
@@ -160,13 +198,19 @@ def main():
 
     # parameter sets
     params = {}
-    for corner in CORNERS:
-        path = os.path.abspath(os.path.join(args.params, corner + ".txt"))
-        if os.path.isfile(path):
-            params[corner] = path
-        else:
-            print(f"FAIL case=all check=params corner={corner} missing={path}")
-            failures += len(cases) * len(simulators)
+    if args.vary:
+        try:
+            params = write_variations(args.params, os.path.join(args.out, "sets"))
+        except (OSError, paramfile.ParamsError) as error:
+            sys.exit(f"logic: {error}")
+    else:
+        for corner in CORNERS:
+            path = os.path.abspath(os.path.join(args.params, corner + ".txt"))
+            if os.path.isfile(path):
+                params[corner] = path
+            else:
+                print(f"FAIL case=all check=params corner={corner} missing={path}")
+                failures += len(cases) * len(simulators)
 
     # builds, then every case at every corner on each simulator
     if args.jobs < hdl.VERILATOR_JOBS:

@@ -8,18 +8,18 @@ module tb_logic;
   import swathclock_params::*;
   import swathclock_pkg::*;
 
-  localparam real   REF_STEP_HZ  = 0.25e6;
-  localparam real   BAND_LIMIT   = 0.35;
-  localparam real   VCTRL_LOW    = 0.4;
-  localparam real   VCTRL_HIGH   = 1.3;
-  localparam int    COLD_LIMIT   = 8000;      // logic cycles, enable to lock
-  localparam int    RELOCK_LIMIT = 1000;      // logic cycles, wake to lock
-  localparam int    REF_LOW      = 976;
-  localparam int    REF_HIGH     = 1024;
+  localparam real   REF_STEP_HZ     = 0.25e6;
+  localparam real   BAND_LIMIT      = 0.35;
+  localparam real   VCTRL_LOW       = 0.4;
+  localparam real   VCTRL_HIGH      = 1.3;
+  localparam int    COLD_LIMIT      = 8000;   // logic cycles, enable to lock
+  localparam int    RELOCK_LIMIT    = 1000;   // logic cycles, wake to lock
 
   // cases built from the set's own figures
-  localparam real   MISPLACED_BAND = 0.25;    // held-off preset from the lock point
-  localparam real   CROSSINGS      = 3.0;     // held-off window crossing, in qualifications
+  localparam real   MISPLACED_BAND  = 0.25;   // held-off preset from the lock point
+  localparam real   CROSSINGS       = 3.0;    // held-off window crossing, in qualifications
+  localparam real   SETTLE_US       = 20.0;   // lock to pump held off
+  localparam real   DRIFT_TOLERANCE = 0.2;    // measured held-off drift against the detune
 
   // ----------------------------------------------------------------------------
   // Logic, plant and reference
@@ -707,31 +707,37 @@ module tb_logic;
     end_case();
   endtask
 
-  // A line stuck low makes two adjacent codes equal. The reference puts the
-  // target on that flat pair, where the coarse fit also starts the search.
+  // A line stuck low makes codes u and u + 1 equal. The target is placed half
+  // a code above u on the coarse fit, worked out from the counts at level 2
+  // with code 16 one unit short, so that the search starts on the flat pair.
+  // Units whose target lies in the reference range are preferred.
+  function automatic real stuck_target(input int units);
+    real f_low, f_high, ratio;
+    f_low = code_frequency(LOW_CODE, level_voltage(PRESEL_MID));
+    f_high = position_frequency(HIGH_CODE - 1, level_voltage(PRESEL_MID));
+    ratio = ((f_low / f_high) ** 2 - 1.0) / HIGH_CODE;
+    return f_low / $sqrt(1.0 + (units + 0.5) * ratio);
+  endfunction
+
   task automatic case_stuck();
-    int  best_units, reference;
-    real best, f, score;
+    int  units, reference;
+    real f, score, best;
     begin_case("stuck");
     clear_faults();
+    units = (LOW_CODE + HIGH_CODE) / 2;
     best = 1.0e9;
-    best_units = -1;
-    for (int units = 1; units < 15; units++) begin
-      f = osc_f0_hz / $sqrt(1.0 + units * osc_ratio);
-      score = magnitude(units / 15.0 - $floor(units / 15.0) - 0.5);
-      if (f / 16.0 >= 244.0e6 && f / 16.0 <= 256.0e6 && score < best) begin
+    for (int candidate = 1; candidate < HIGH_CODE - 1; candidate++) begin
+      f = stuck_target(candidate) / 16.0;
+      score = magnitude(candidate - (LOW_CODE + HIGH_CODE) / 2.0);
+      if (f >= 244.0e6 && f <= 256.0e6 && score < best) begin
         best = score;
-        best_units = units;
+        units = candidate;
       end
     end
-    check(best_units > 0, "stuck_line_chosen");
-    if (best_units > 0) begin
-      f = osc_f0_hz / $sqrt(1.0 + best_units * osc_ratio);
-      reference = $rtoi(f / 16.0 / REF_STEP_HZ + 0.5);
-      plant.osc.stuck_line  = best_units;
-      plant.osc.stuck_value = 0;
-      expect_fail(reference, FAIL_STEP);
-    end
+    reference = $rtoi(stuck_target(units) / 16.0 / REF_STEP_HZ + 0.5);
+    plant.osc.stuck_line  = units;
+    plant.osc.stuck_value = 0;
+    expect_fail(reference, FAIL_STEP);
     end_case();
   endtask
 
@@ -758,14 +764,9 @@ module tb_logic;
     return 4.0 / reference_hz(reference);
   endfunction
 
-  // reference in the specification's range nearest the centre of the middle code
+  // reference of the middle code's centre
   function automatic int middle_reference();
-    int reference;
-    reference = $rtoi(position_frequency((LOW_CODE + HIGH_CODE) / 2, centre_voltage())
-                      / 16.0 / REF_STEP_HZ + 0.5);
-    if (reference < REF_LOW) reference = REF_LOW;
-    if (reference > REF_HIGH) reference = REF_HIGH;
-    return reference;
+    return code_reference((LOW_CODE + HIGH_CODE) / 2);
   endfunction
 
   // precharge of the applied code and level, moved MISPLACED_BAND off the lock point
@@ -825,6 +826,32 @@ module tb_logic;
     end
   endtask
 
+  // Lock asserted with the pump held off must fall within the window crossing
+  // at the drift measured over its first two reads, plus three reads.
+  task automatic held_off_loss(input int reference, input real detune);
+    real t_first, e_first, drift, limit_s, held_s;
+    t_first = now_us();
+    e_first = plant.pfd.phase_error_s;
+    drift = 0.0;
+    held_s = -1.0;
+    for (int n = 1; n <= 4 * CROSSINGS * (LOCK_CYCLES + 2); n++) begin
+      @(posedge clk_logic);
+      if (n == 2) drift = (plant.pfd.phase_error_s - e_first) / ((now_us() - t_first) * 1.0e-6);
+      if (lock === 1'b0) begin
+        held_s = (now_us() - t_first) * 1.0e-6;
+        break;
+      end
+    end
+    check(magnitude(magnitude(drift) / detune - 1.0) < DRIFT_TOLERANCE, "held_off_drift",
+          $sformatf("drift_ppm=%.1f detune_ppm=%.1f", drift * 1.0e6, detune * 1.0e6));
+    limit_s = 2.0 * ld_window_s / (magnitude(drift) > 0.0 ? magnitude(drift) : detune)
+            + 3.0 * read_s(reference);
+    check(held_s >= 0.0 && held_s <= limit_s, "held_off_lock_lost",
+          $sformatf("held_ns=%.1f limit_ns=%.1f", held_s * 1.0e9, limit_s * 1.0e9));
+    $display("note case=timeout held_off_lock_ns=%.1f limit_ns=%.1f drift_ppm=%.1f detune_ppm=%.1f",
+             held_s * 1.0e9, limit_s * 1.0e9, drift * 1.0e6, detune * 1.0e6);
+  endtask
+
   // no lock ever: from a calibration to FAIL, from a wake to SEARCH first,
   // and a lock declared with the pump held off is lost and flagged
   task automatic case_timeout();
@@ -875,13 +902,18 @@ module tb_logic;
     misplacing = 1'b0;
     cycles(2);
 
-    // Locked, then the pump is held off and the tank detuned by a few degrees,
-    // so that the phase crosses the window in CROSSINGS qualifications. Lock
-    // falls, comes back once the phase has slipped a cycle, and falls again.
+    // Locked and settled, then the pump is held off and the tank detuned by a
+    // few degrees, so that the phase crosses the window in CROSSINGS
+    // qualifications. Lock falls, comes back once the phase has slipped a
+    // cycle, and must fall again. A lock is qualified while the loop still
+    // pulls in, so the pump is held off only after SETTLE_US, and the second
+    // lock is judged on the drift measured while it is asserted.
     clear_faults();
     cold_start(reference, lock_us, twice);
     check(lock_us >= 0.0, "held_off_cold_lock", describe());
     if (lock_us >= 0.0) begin
+      #(SETTLE_US * 1.0e3);
+      check(lock === 1'b1, "held_off_settled_lock", describe());
       qualification_s = (LOCK_CYCLES + 2) * read_s(reference);
       detune = 2.0 * ld_window_s / (CROSSINGS * qualification_s);
       limit_s = 2.0 * ld_window_s / detune + 3.0 * read_s(reference);
@@ -898,15 +930,10 @@ module tb_logic;
       wait_lock_level(1'b1, 2.0 * read_s(reference) / 4.0 / detune + limit_s, waited_s);
       check(waited_s >= 0.0, "held_off_lock_declared", describe());
       if (waited_s >= 0.0) begin
-        wait_lock_level(1'b0, limit_s, waited_s);
-        check(waited_s >= 0.0, "held_off_lock_lost",
-              $sformatf("limit_ns=%.1f", limit_s * 1.0e9));
+        held_off_loss(reference, detune);
         read_status(status);
         check(status[3] && !status[0] && logic_top.state == ST_LOCKED, "held_off_loss_reported",
               $sformatf("status=%h", status));
-        if (waited_s >= 0.0)
-          $display("note case=timeout held_off_lock_ns=%.1f limit_ns=%.1f detune_ppm=%.1f",
-                   waited_s * 1.0e9, limit_s * 1.0e9, detune * 1.0e6);
       end
     end
     end_case();
