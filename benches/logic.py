@@ -171,7 +171,8 @@ def main():
                                                         os.path.join(ROOT, "build", "logic")))
     parser.add_argument("--cases", default=",".join(CASES))
     parser.add_argument("--simulators", default=",".join(hdl.SIMULATORS))
-    parser.add_argument("--jobs", type=int, default=JOBS, help="simulator processes at once")
+    parser.add_argument("--jobs", type=int, default=int(os.environ.get("LOGIC_JOBS", JOBS)),
+                        help="simulator processes at once (default LOGIC_JOBS, else 3)")
     parser.add_argument("--strict", action="store_true",
                         help="exit with an error when any check failed")
     parser.add_argument("--vary", action="store_true",
