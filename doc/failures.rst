@@ -721,3 +721,42 @@ by 5 to 40 ps.
    having raised the ss lock figure from 7.30 ps. The plant still recovers
    faster than the transistors in the first 100 ns at tt. This is the third
    recorded attempt at the model_agreement row.
+
+26 Logic cases on changed parameter sets
+========================================
+
+These runs use the logic bench around the real-number plant (model view)
+under Icarus, on the committed sets and on the twelve sets of
+``make logic-variation`` (Logic, section 10).
+
+1. **Cannot-succeed case passing by chance.** With the held-off preset
+   placed only 0.005 band from the lock point (a trial edit of the timeout
+   case, not kept), the case still ended in FAIL with cause 10 at tt, ss and
+   ff, because the phase at CLOSE drifted away from the window and took
+   longer than the time-out to come round. A pass therefore did not show
+   that the loop could not qualify lock. The preset is now placed 0.25 band
+   off the lock point and the case checks that the phase crosses the window
+   in fewer than seven reads.
+2. **Held-off lock outlasting its limit.** On the gain_high ff and gain_low
+   ss sets the lock asserted with the pump held off lasted more than its
+   541 ns limit. The pump had been held off as soon as lock was asserted,
+   while the loop was still pulling in, and its remaining error of about
+   +500 ppm cancelled the detune, so the phase drifted at 20 ppm. The pump is
+   now held off 20 us after lock, and the drift is measured and must lie
+   within 20 % of the detune.
+3. **Stuck-line case locked.** On the centre_high tt and gain_high ff sets
+   the stuck case locked with its bank line stuck low. Its target at the
+   stuck code's centre put the coarse fit's first pair one code above the
+   flat pair, and the search never counted that pair. The target is now half
+   a code above the flat pair on the set's own coarse fit.
+4. **End codes refused.** The coarse checks count codes 0 and 16 at level 2,
+   which lies above the band centre. A code 16 target moved inwards until c16
+   cleared the target by 1.25 LSB needed 0.54 to 0.63 of a code, and the
+   logic then chose code 15 at tt, ss and ff. Codes 0 and 16 are now reached
+   by a locked change from codes 1 and 15.
+5. **Trim from the neighbouring code.** In the same run, at ff, a target
+   0.37 code above code 15's centre was counted for the gain at code 16 and
+   closed on code 15 after the centre shift. The pump code was 7 against an
+   ideal 5.82 (tolerance 0.97), because dc is the gain of the counted code.
+   Not mended. The trim case calibrates at code centres, where the two codes
+   agree.

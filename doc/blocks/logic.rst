@@ -198,6 +198,23 @@ Eight clean reads in a row in CLOSE assert lock. In LOCKED two dirty reads in
 a row set the loss-of-lock flag and drop lock, which is asserted again after
 eight clean reads. With auto-recalibration set, the loss starts a new SEARCH.
 
+The detector sees the phase error and not the pump, so a loop whose pump is
+held off is told from a locked loop only by the drift of its phase. A tank
+that runs a fraction δ off its target moves the phase error by δ seconds a
+second. A lock asserted with the pump held off therefore falls, and the
+loss-of-lock flag is set, no later than
+
+    t_loss = 2·ld_window/δ + 3 reads
+
+after lock is asserted, where a read is one clk_logic cycle (16 ns at
+250 MHz). For the detune of the timeout case (section 10) this is 511 to
+568 ns on the committed sets. A tank whose crossing of the window takes
+fewer than seven reads never qualifies lock, and CLOSE then times out. A tank
+closer to its target than 2·ld_window/t is not told from a locked loop within
+a time t. The phase keeps slipping, so lock is asserted again whenever it
+crosses the window in more than eight reads, while the loss flag stays set
+until it is cleared.
+
 7 Standby, wake and reference change
 ------------------------------------
 
@@ -328,18 +345,54 @@ refchange   request then move (both directions), move then request without
 drift       60 °C while locked, then standby, then 20 °C steps in standby,
             relock_us
 phases      wake at each of the 64 start states of the divider chain
-trim        calibration at every code 0 to 16, pump code within half a code
-            plus the count's error of the ideal trim from the plant's secant
-            gain
+trim        every code 0 to 16 chosen, and its pump code against the ideal
+            trim from the plant's secant gain (tolerance below)
 dead        oscillator that never starts, FAIL with cause 1
-stuck       bank line stuck low with the target on the flat pair, FAIL with
-            cause 6
+stuck       bank line stuck low with the target half a code above the flat
+            pair on the coarse fit, FAIL with cause 6
 outside     target above and below the bank, FAIL with causes 3 and 4
-timeout     pump stuck off, CLOSE time-out to FAIL after a search and to
-            SEARCH after a wake
+timeout     pump stuck off on a preset 0.25 band off the lock point, CLOSE
+            time-out to FAIL after a search and to SEARCH after a wake, and a
+            lock asserted with the pump held off lost within t_loss
 clock       clk_logic running in reset, in RESET and in STANDBY, and the
             refclk model never powered down
 ==========  ==================================================================
+
+The trim, stuck, timeout and outside cases are built from the figures of the
+set they run on, so that they test what they name on any plausible set. The
+trim case calibrates codes 1 to 15 with the target at the code's centre at
+the logic's band centre (level 1.668), and reaches codes 0 and 16 by a locked
+change from codes 1 and 15, because the coarse checks count the end codes at
+level 2 and refuse a target at their centres. The chosen code must equal the
+code aimed at, and the pump code must lie within
+
+    0.5 + 2·(icp_ideal + I0/Iu)/dc
+
+of icp_ideal = TRIM_P·10⁶/(GAIN_WINDOW·ΔV·K) − I0/Iu, where K is the plant's
+secant gain between levels 0 and 3, ΔV their spacing and dc the gain count
+the plant gives, with icp_ideal clamped to 0 to 15. The second term is the
+error of a gain count of ±2 LSB.
+Most of these references lie outside the specification's range of 976 to
+1024, because the bank spans about 222 to 276 MHz.
+
+The timeout case holds the pump off in three ways. After a search and after
+a wake, the precharge of the applied code and level is moved, once the codes
+are applied, to the voltage at which the tank runs 0.25 band off the lock
+point, and the case checks that the phase then crosses the lock window in
+fewer than seven reads. A loop locked and settled for 20 us then has its
+pump held off and its tank detuned through temperature by
+δ = 2·ld_window/(30 reads), a few degrees. Lock must fall with the loss flag
+set within t_loss. After the flag is cleared, lock is asserted again once the
+phase has slipped a cycle, and it must fall within t_loss at the drift
+measured over its first two reads, which must lie within 20 % of δ.
+
+``make logic-variation`` runs the timeout, trim, dead, stuck and outside
+cases under Icarus on twelve sets made from the committed ones, with
+osc_k1_hz_per_v and osc_k2_hz_per_v2, or osc_f0_hz, scaled by 0.9 and 1.1.
+The generated sets name their generator and stay under build/. Its run on
+the final cases (two processes) failed no check on any of the twelve sets,
+with the worst cold start of the trim case at 110.1 us (centre_low, ss), and
+took 774 s of CPU.
 
 The cases sweep, chain, refchange, drift and phases are the corner group
 (+case=corner), which the model bench reruns on its own fit at each corner,
@@ -348,22 +401,22 @@ The reset test (benches/logic/tb_reset.sv) holds enable low and counts the
 output bits of swathclock_logic that are x or z during reset, after its
 release and through a read of every register.
 
-The whole bench ran outside signoff on the committed parameter sets (model
-bench fits on the detector and pump in use), with the refit from the pair
-recounted at W = 1024 and PRESEL_CENTRE_Q8 = 427, four simulator processes at
-once. Icarus 13 and Verilator 5.046 printed the same figures for every case,
-no check failed, and the reset test found no unknown output. The figures are
+The whole bench ran through signoff (``signoff sim signoff/swathclock.toml
+logic --corner tt``, model view of the plant around the committed parameter
+sets, refclk ports from the schematic) with two simulator processes at once.
+Icarus 13 and Verilator 5.046 printed the same figures for every case, no
+check failed, and the reset test found no unknown output. The figures are
 given below.
 
 ==========  ======  ======  ======  ==========================================
 Case        tt      ss      ff      Figure (tt, ss, ff)
 ==========  ======  ======  ======  ==========================================
-sweep       0       0       0       coldstart_us 86.37, 86.32, 89.04
-trim        0       0       0       coldstart_us 94.41, 103.12, 88.82
-phases      0       0       0       relock_us 0.536, 0.856, 0.520
-drift       0       0       0       relock_us 0.632, 0.632, 0.952
-refchange   0       0       0       relock_us 0.752, 0.960, 0.736
-chain       0       0       0       relock_us 0.885, 0.664, 0.631
+sweep       0       0       0       coldstart_us 86.33, 86.19, 89.01
+trim        0       0       0       coldstart_us 93.79, 99.13, 88.33
+phases      0       0       0       relock_us 0.520, 0.696, 0.504
+drift       0       0       0       relock_us 0.616, 0.584, 0.904
+refchange   0       0       0       relock_us 0.736, 0.928, 0.720
+chain       0       0       0       relock_us 0.822, 0.632, 0.508
 timeout     0       0       0
 clock       0       0       0
 stuck       0       0       0
@@ -371,16 +424,20 @@ outside     0       0       0
 dead        0       0       0
 ==========  ======  ======  ======  ==========================================
 
-The recount adds two windows of 1024 cycles and their settling, about 33 us,
-to every cold start. With the detector's gain near 1 in place of about 2 the
-loop pulls in more slowly, and the worst relock rose from 0.808 us (ff,
-first-loop detector) to 0.960 us (ss, refchange), 4 % under the limit. The
-timeout case failed 7 checks on an earlier ss set, because a loop with its
-pump stuck off slipped through the lock window slowly enough to qualify
-lock (design failures, Logic, note 5). It passes on these sets, but the
-lock detection is unchanged, so a slower slip could still qualify lock.
-The bench took 2509 s of CPU and 631 s of wall time on a machine shared
-with other runs.
+The worst relock is 0.928 us (ss, refchange), 7 % under the limit, and the
+worst cold start 99.1 us (ss, trim). The bench took 886 s of CPU and 445 s
+of wall time on a machine shared with other runs.
+
+The timeout case, run alone under Icarus on the same sets, gave the figures
+below for the lock asserted again with the pump held off.
+
+=======  ===========  ===========  ============  ===========
+Set      Detune, ppm  Drift, ppm   Lock, ns      t_loss, ns
+=======  ===========  ===========  ============  ===========
+tt       404.6        405.7        375.5         537.5
+ss       521.0        521.3        396.1         568.0
+ff       381.1        381.2        371.7         510.9
+=======  ===========  ===========  ============  ===========
 
 11 Design history
 -----------------
@@ -393,7 +450,8 @@ itself. The detector then reads fb early by the rest of the reference period
 (−2.8 to −3.3 ns), and the worst relock at tt rose to 1.504 us, so the
 detector is powered in WAKE. LOCK_CYCLES stays at 8. Eight clean reads
 already let a slow slip through the window qualify lock at ss, but a longer
-qualification lengthens every relock. CLOSE_BLANK stays at two reads,
+qualification lengthens every relock, and a lock so qualified is lost within
+t_loss (section 6). CLOSE_BLANK stays at two reads,
 which cover the registered outputs. WAKE_CYCLES stays at 10, because the
 oscillator starts 110 ns after pd_vco falls on the ss set and the relock
 keeps enough margin once the chain starts as drawn.
