@@ -8,7 +8,7 @@ CONFIG  := signoff/swathclock.toml
 BANK_CONFIG := signoff/bank.toml
 JOBS    ?= 16
 
-.PHONY: all loop vco drv logic-outside logic-variation trim-tt unit signoff test plots clean
+.PHONY: all loop vco drv logic-outside logic-variation logic-trimrange trim-tt unit signoff test plots clean
 
 # ----------------------------------------------------------------------------
 # Design runs, one bench at the typical corner
@@ -36,6 +36,11 @@ logic-variation:
 	SIGNOFF_NETLIST=circuits/refclk.sp $(PYTHON) benches/logic.py --vary \
 	  --cases timeout,trim,dead,stuck,outside --simulators icarus --jobs 2 --strict \
 	  --out build/logic-variation
+
+# the trim at every reference of the range on the committed sets, a listed miss
+logic-trimrange:
+	SIGNOFF_NETLIST=circuits/refclk.sp $(PYTHON) benches/logic.py --cases trimrange \
+	  --simulators icarus --jobs 2 --out build/logic-trimrange
 
 # the model bench's pump deck and trim at tt, around the committed tt set,
 # failing when the bandwidth leaves its window

@@ -21,6 +21,8 @@ from sim import hdl  # noqa: E402
 CORNERS = ("tt", "ss", "ff")
 CASES = ("sweep", "trim", "phases", "drift", "refchange", "chain", "timeout", "clock",
          "stuck", "outside", "dead")
+# run only when named, because it stands as a listed miss
+EXTRA_CASES = ("trimrange",)
 SEED = 1
 JOBS = 3
 RUN_TIMEOUT = 2400
@@ -184,7 +186,7 @@ def main():
     cases = [case for case in args.cases.split(",") if case]
     simulators = [name for name in args.simulators.split(",") if name]
     for name in cases:
-        if name not in CASES:
+        if name not in CASES + EXTRA_CASES:
             sys.exit(f"logic: unknown case {name}")
     failures = 0
 

@@ -636,12 +636,12 @@ module tb_logic;
   endfunction
 
   // pump code against the ideal trim from the plant's secant gain
-  task automatic check_trim(input int k, input int reference);
+  task automatic check_trim(input string what, input int k, input int reference);
     real secant, dv, dc_expected, code_ideal, tolerance;
     dv = (pre_frac3 - pre_frac0) * vdd_v;
-    check(bank_code() == k, $sformatf("code_%0d_chosen", k),
-          $sformatf("code=%0d reference=%0d", bank_code(), reference));
-    check_lock($sformatf("code_%0d", k), reference);
+    check(bank_code() == k, {what, "_chosen"},
+          $sformatf("code=%0d expected=%0d reference=%0d", bank_code(), k, reference));
+    check_lock(what, reference);
     secant = (code_frequency(bank_code(), pre_frac3 * vdd_v)
             - code_frequency(bank_code(), pre_frac0 * vdd_v)) / dv;
     dc_expected = GAIN_WINDOW * secant * dv / (4.0 * reference_hz(reference));
@@ -650,9 +650,9 @@ module tb_logic;
     tolerance = 0.5 + (code_ideal + cp_i0_a / cp_iu_a) * 2.0 / dc_expected;
     if (code_ideal > 15.0) code_ideal = 15.0;
     if (code_ideal < 0.0) code_ideal = 0.0;
-    check(magnitude(icp - code_ideal) <= tolerance, $sformatf("icp_code_%0d", bank_code()),
-          $sformatf("icp=%0d ideal=%.3f tolerance=%.3f k_secant=%.4e", icp, code_ideal,
-                    tolerance, secant));
+    check(magnitude(icp - code_ideal) <= tolerance, {what, "_icp"},
+          $sformatf("code=%0d icp=%0d ideal=%.3f tolerance=%.3f k_secant=%.4e", bank_code(), icp,
+                    code_ideal, tolerance, secant));
   endtask
 
   // Codes 1 to 15 are calibrated at their centres. The coarse checks count the
@@ -671,15 +671,33 @@ module tb_logic;
                                                                      reference, describe()));
       if (lock_us < 0.0) continue;
       if (lock_us > coldstart_worst) coldstart_worst = lock_us;
-      check_trim(k, reference);
+      check_trim($sformatf("code_%0d", k), k, reference);
       if (k == LOW_CODE + 1 || k == HIGH_CODE - 1) begin
         end_code = (k == LOW_CODE + 1) ? LOW_CODE : HIGH_CODE;
         reference = code_reference(end_code);
         change_locked(reference, 0.2, relock_us, searched);
         check(relock_us >= 0.0 && !searched, $sformatf("change_lock_%0d", end_code),
               $sformatf("reference=%0d %s", reference, describe()));
-        if (relock_us >= 0.0) check_trim(end_code, reference);
+        if (relock_us >= 0.0) check_trim($sformatf("code_%0d", end_code), end_code, reference);
       end
+    end
+    end_case();
+  endtask
+
+  // Every reference of the range, by locked changes from one calibration,
+  // which covers a gain counted on the code next to the one chosen.
+  task automatic case_trimrange();
+    real lock_us, relock_us;
+    bit  twice, searched;
+    begin_case("trimrange");
+    clear_faults();
+    cold_start(REF_RESET, lock_us, twice);
+    check(lock_us >= 0.0, "cold_lock", describe());
+    if (lock_us >= 0.0) coldstart_worst = lock_us;
+    for (int reference = 976; reference <= 1024 && lock_us >= 0.0; reference++) begin
+      change_locked(reference, 0.2, relock_us, searched);
+      check(relock_us >= 0.0 && !searched, $sformatf("change_lock_%0d", reference), describe());
+      if (relock_us >= 0.0) check_trim($sformatf("reference_%0d", reference), bank_code(), reference);
     end
     end_case();
   endtask
@@ -1016,6 +1034,7 @@ module tb_logic;
     if (selected(wanted, "drift", 1'b1))     begin known = 1'b1; case_drift();     end
     if (selected(wanted, "phases", 1'b1))    begin known = 1'b1; case_phases();    end
     if (selected(wanted, "trim", 1'b0))      begin known = 1'b1; case_trim();      end
+    if (wanted == "trimrange")               begin known = 1'b1; case_trimrange(); end
     if (selected(wanted, "dead", 1'b0))      begin known = 1'b1; case_dead();      end
     if (selected(wanted, "stuck", 1'b0))     begin known = 1'b1; case_stuck();     end
     if (selected(wanted, "outside", 1'b0))   begin known = 1'b1; case_outside();   end
