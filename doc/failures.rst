@@ -754,9 +754,13 @@ under Icarus, on the committed sets and on the twelve sets of
    cleared the target by 1.25 LSB needed 0.54 to 0.63 of a code, and the
    logic then chose code 15 at tt, ss and ff. Codes 0 and 16 are now reached
    by a locked change from codes 1 and 15.
-5. **Trim from the neighbouring code.** In the same run, at ff, a target
-   0.37 code above code 15's centre was counted for the gain at code 16 and
-   closed on code 15 after the centre shift. The pump code was 7 against an
-   ideal 5.82 (tolerance 0.97), because dc is the gain of the counted code.
-   Not mended. The trim case calibrates at code centres, where the two codes
-   agree.
+5. **Trim away from the code centres.** At ff, a target 0.37 code above
+   code 15's centre was counted for the gain at code 16 and closed on code 15
+   after the centre shift, with pump code 7 against an ideal 5.82 (tolerance
+   0.97). The trimrange case, which reaches every reference from 976 to 1024
+   by locked changes from one calibration at 1000, failed at ff and 1015
+   (pump code 4 against 3.117, tolerance 0.836) when run after the trim
+   case's calibrations, passed on the committed sets when run alone, and
+   failed 12 checks on the varied sets. The prediction scales the counted
+   gain with (ref_cal/ref)³, while the plant's gain follows the centre of the
+   chosen code. Not mended, and listed (Logic, section 10).

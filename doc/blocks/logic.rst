@@ -394,6 +394,20 @@ the final cases (two processes) failed no check on any of the twelve sets,
 with the worst cold start of the trim case at 110.1 us (centre_low, ss), and
 took 774 s of CPU.
 
+The trimrange case is a listed miss and runs only when named
+(``make logic-trimrange``). It calibrates at 1000, reaches every reference
+from 976 to 1024 by a locked change and applies the trim case's checks. Run
+alone on the committed sets it failed no check, but run after the trim
+case's calibrations, at another count phase, it gave pump code 4 against an
+ideal 3.117 (tolerance 0.836) at ff and 1015. On the twelve varied sets it
+failed 12 checks. Pump codes lay up to 0.85 code from the ideal on the
+gain_high tt, gain_low ff and centre_low ff sets, and band positions reached
+0.362 on gain_low tt and ff. On centre_low tt and ss and centre_high ff the
+reference 1000 lies outside the bank. The prediction scales the counted gain
+with (ref_cal/ref)³, while the plant's gain follows the centre of the chosen
+code, and the gain can be counted on the code next to the one chosen. The
+miss stands until the trim uses the chosen code's own gain.
+
 The cases sweep, chain, refchange, drift and phases are the corner group
 (+case=corner), which the model bench reruns on its own fit at each corner,
 so its relock figure covers every divider start phase.
@@ -425,7 +439,7 @@ dead        0       0       0
 ==========  ======  ======  ======  ==========================================
 
 The worst relock is 0.928 us (ss, refchange), 7 % under the limit, and the
-worst cold start 99.1 us (ss, trim). The bench took 886 s of CPU and 445 s
+worst cold start 99.1 us (ss, trim). The bench took 970 s of CPU and 487 s
 of wall time on a machine shared with other runs.
 
 The timeout case, run alone under Icarus on the same sets, gave the figures
