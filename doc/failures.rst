@@ -722,7 +722,7 @@ by 5 to 40 ps.
    faster than the transistors in the first 100 ns at tt. This is the third
    recorded attempt at the model_agreement row.
 
-26 Logic cases on changed parameter sets
+28 Logic cases on changed parameter sets
 ========================================
 
 These runs use the logic bench around the real-number plant (model view)

@@ -392,7 +392,7 @@ osc_k1_hz_per_v and osc_k2_hz_per_v2, or osc_f0_hz, scaled by 0.9 and 1.1.
 The generated sets name their generator and stay under build/. Its run on
 the final cases (two processes) failed no check on any of the twelve sets,
 with the worst cold start of the trim case at 110.1 us (centre_low, ss), and
-took 774 s of CPU.
+took 889 s of CPU.
 
 The trimrange case is a listed miss and runs only when named
 (``make logic-trimrange``). It calibrates at 1000, reaches every reference
