@@ -776,3 +776,46 @@ by 5 to 40 ps.
    80 ns (1.988 V, against 2.123 V settled). At ff the bench gives 2.586 V,
    35.5 ns after release, and 2.394 V settled (osc_stress, ff, schematic,
    219 CPU-s).
+
+28 Logic cases on changed parameter sets
+========================================
+
+These runs use the logic bench around the real-number plant (model view)
+under Icarus, on the committed sets and on the twelve sets of
+``make logic-variation`` (Logic, section 10).
+
+1. **Cannot-succeed case passing by chance.** With the held-off preset
+   placed only 0.005 band from the lock point (a trial edit of the timeout
+   case, not kept), the case still ended in FAIL with cause 10 at tt, ss and
+   ff, because the phase at CLOSE drifted away from the window and took
+   longer than the time-out to come round. A pass therefore did not show
+   that the loop could not qualify lock. The preset is now placed 0.25 band
+   off the lock point and the case checks that the phase crosses the window
+   in fewer than seven reads.
+2. **Held-off lock outlasting its limit.** On the gain_high ff and gain_low
+   ss sets the lock asserted with the pump held off lasted more than its
+   541 ns limit. The pump had been held off as soon as lock was asserted,
+   while the loop was still pulling in, and its remaining error of about
+   +500 ppm cancelled the detune, so the phase drifted at 20 ppm. The pump is
+   now held off 20 us after lock, and the drift is measured and must lie
+   within 20 % of the detune.
+3. **Stuck-line case locked.** On the centre_high tt and gain_high ff sets
+   the stuck case locked with its bank line stuck low. Its target at the
+   stuck code's centre put the coarse fit's first pair one code above the
+   flat pair, and the search never counted that pair. The target is now half
+   a code above the flat pair on the set's own coarse fit.
+4. **End codes refused.** The coarse checks count codes 0 and 16 at level 2,
+   which lies above the band centre. A code 16 target moved inwards until c16
+   cleared the target by 1.25 LSB needed 0.54 to 0.63 of a code, and the
+   logic then chose code 15 at tt, ss and ff. Codes 0 and 16 are now reached
+   by a locked change from codes 1 and 15.
+5. **Trim away from the code centres.** At ff, a target 0.37 code above
+   code 15's centre was counted for the gain at code 16 and closed on code 15
+   after the centre shift, with pump code 7 against an ideal 5.82 (tolerance
+   0.97). The trimrange case, which reaches every reference from 976 to 1024
+   by locked changes from one calibration at 1000, failed at ff and 1015
+   (pump code 4 against 3.117, tolerance 0.836) when run after the trim
+   case's calibrations, passed on the committed sets when run alone, and
+   failed 12 checks on the varied sets. The prediction scales the counted
+   gain with (ref_cal/ref)³, while the plant's gain follows the centre of the
+   chosen code. Not mended, and listed (Logic, section 10).
