@@ -68,7 +68,9 @@ def model_figures(header, netlist, folder, corner, temp):
     pump = data["pump"]
     factor = fit.vctrl_factor(blocks.PUMP_POINTS, pump["up_vctrl"], pump["dn_vctrl"])
     curve = fit.MeasuredCurve(data["tuning"], values)
-    records = fit.loop_points(values, fit.pump_means(pump), factor, curve=curve)
+    step_ratio = fit.step_ratio(curve, data["step_gain"])
+    records = fit.loop_points(values, fit.pump_means(pump), factor, curve=curve,
+                              gain_ratio=step_ratio)
     low, high, peak = fit.worst(records)
     span, span_code, span_side, span_sign = fit.drift_span(values, curve, fit.BANK_CODES)
     spread, spread_code, spread_side = fit.kvco_spread(values, curve, fit.BANK_CODES)
@@ -93,6 +95,8 @@ def model_figures(header, netlist, folder, corner, temp):
         "tuning_fit_error_mhz": max(errors) / 1e6,
         "kvco_law_error_code16_pct": 100 * law_gain,
         "kvco_centre_code0_mhz_per_v": values["osc_k1_hz_per_v"] / 1e6,
+        "kvco_step_mhz_per_v": data["step_gain"]["gain"] / 1e6,
+        "kvco_step_ratio": step_ratio,
         "pfd_gain": values["pfd_gain"],
         "pfd_offset_ps": values["pfd_offset_s"] * 1e12,
         "var_c_mid_pf": values["var_c_mid_f"] * 1e12,

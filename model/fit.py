@@ -221,6 +221,16 @@ def kvco_spread(params, curve, codes, offsets=BAND_OFFSETS):
     return worst
 
 
+def step_ratio(curve, step):
+    """Gain from a small vctrl step over the tuning curve's gain at the same
+    code and vctrl."""
+    static = curve.gain(step["code"], step["vctrl"])
+    if not static > 0 or not step["gain"] > 0:
+        raise FitFailed(f"step_ratio: step gain {step['gain']:.4g} against curve gain "
+                        f"{static:.4g} at code {step['code']}, {step['vctrl']} V")
+    return step["gain"] / static
+
+
 def varactor(params, vctrl):
     """Varactor capacitance on vctrl, parabola through the three measured points."""
     volts = [VCTRL_RANGE[0], VMID, VCTRL_RANGE[1]]
@@ -276,6 +286,12 @@ def _step_names(data, vdd, temp, f_ref, pump_points, pump_code, vctrl_points):
     fails when it is written."""
     params = {"vdd_v": vdd, "temp_c": temp, "f_ref_hz": f_ref}
     params.update(oscillator(data["tuning"]))
+
+    # The loop sees the gain of a small step, not the slope of the static
+    # curve, so the law's gain terms are scaled onto the step gain.
+    ratio = step_ratio(LawCurve(params), data["step_gain"])
+    params["osc_k1_hz_per_v"] *= ratio
+    params["osc_k2_hz_per_v2"] *= ratio
 
     caps = data["varactor"]
     params.update({"var_c_lo_f": caps[vctrl_points[0]], "var_c_mid_f": caps[vctrl_points[1]],
@@ -337,15 +353,18 @@ def pump_current(means, factor, code):
 
 
 def loop_points(params, means, vctrl_factor, trim_p=TRIM_P, delay=True, curve=None,
-                pump_codes=None):
+                pump_codes=None, gain_ratio=1.0):
     """Bandwidth and peaking at every code and band point, over every trim outcome.
 
     means: measured mean pump current of each DAC code at the centre vctrl;
     vctrl_factor(v): the pump current at v relative to the centre; curve:
-    the oscillator's tuning curves (the parameter file's by default);
-    pump_codes(code, f_low, f_high, f_ref): the driven DAC codes, by default
-    every outcome of the gain-count trim.
+    the oscillator's tuning curves (the parameter file's by default), which
+    the trim's counts see; gain_ratio: the loop's gain over the curve's
+    (step_ratio); pump_codes(code, f_low, f_high, f_ref): the driven DAC
+    codes, by default every outcome of the gain-count trim.
     """
+    if not gain_ratio > 0:
+        raise FitFailed(f"loop_points: gain ratio {gain_ratio}")
     curve = curve or LawCurve(params)
     if pump_codes is None:
         def pump_codes(code, f_low, f_high, f_ref):
@@ -359,7 +378,7 @@ def loop_points(params, means, vctrl_factor, trim_p=TRIM_P, delay=True, curve=No
         for offset in BAND_OFFSETS:
             vctrl, f_lock = lock_point(params, code, offset, curve)
             f_ref = f_lock / N_DIVIDE
-            kvco = curve.gain(code, vctrl)
+            kvco = curve.gain(code, vctrl) * gain_ratio
             c2 = params["lpf_c2_f"] + varactor(params, vctrl)
             for pump in pump_codes(code, f_low, f_high, f_ref):
                 icp = pump_current(means, vctrl_factor(vctrl), pump)

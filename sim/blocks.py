@@ -43,6 +43,9 @@ RAMP_START = 10e-9
 RAMP_TIME = 2e-9
 RAMP_STOP = 22e-9
 RAMP_STEP = 0.05                # V, centred on the point
+GAIN_STEP = 0.02                # V, each oscillator moved this far up or down
+GAIN_STEP_AT = 10e-9
+GAIN_WINDOW = (20e-9, 60e-9)    # after the step, past the varactor gates' fast response
 STARTUP_STEP = 5e-12
 STARTUP_RELEASE = 2e-9
 STARTUP_STOP = 250e-9
@@ -53,7 +56,7 @@ REF_PERIOD = 4e-9
 REF_START = 6e-9                # first reference edge
 LOGIC_PERIOD = 4 * REF_PERIOD
 LDCLR_EDGE = 14e-9              # first toggle, after the bias has settled
-CHARGE_CYCLES = 3
+CHARGE_CYCLES = 4               # the free vctrl alternates between cycles
 CHARGE_START = REF_START + REF_PERIOD
 PFD_STOP = LDCLR_EDGE + LOGIC_PERIOD + 3e-9
 PFD_STEP = 5e-12
@@ -198,6 +201,24 @@ def varactor_deck(header, netlist, vctrl, step=RAMP_STEP):
         ["i(vhold)", "i(vramp)", "v(vramped)", "v(tph)-v(tnh)"])
 
 
+def step_gain_deck(header, netlist, vctrl, code, step=GAIN_STEP):
+    """Two oscillators at `code` from the same vctrl, one stepped up and one down."""
+    edge = 100e-12
+    stop = GAIN_STEP_AT + GAIN_WINDOW[1] + 2e-9
+    lines = _head(f"oscillator gain from a vctrl step of {step * 1e3:g} mV, code {code}, "
+                  f"{vctrl} V", header, netlist, osc=True)
+    for tag, sign in (("u", 1), ("d", -1)):
+        moved = vctrl + sign * step
+        lines.append(f"vctl{tag} vctrl{tag} 0 pwl(0 {vctrl:.5f} {GAIN_STEP_AT:g} {vctrl:.5f} "
+                     f"{GAIN_STEP_AT + edge:g} {moved:.5f})")
+    lines += ["vpd pd 0 0", ""]
+    lines += _oscillator("u", "vctrlu", code)
+    lines += _oscillator("d", "vctrld", code)
+    return "\n".join(lines) + "\n" + _tail(
+        f"tran {OSC_STEP:g} {stop:g} 0 {OSC_STEP:g}", "step.txt",
+        ["v(tpu)-v(tnu)", "v(tpd)-v(tnd)", "v(vctrlu)", "v(vctrld)"])
+
+
 def startup_deck(header, netlist, vctrl=VMID, code=VARACTOR_CODE):
     """Bias and oscillator released from power-down together."""
     lines = _head("oscillator start-up after power-down", header, netlist, osc=True)
@@ -248,8 +269,13 @@ def pump_deck(header, netlist):
     return "\n".join(lines) + "\n" + _tail("\n".join(start + control))
 
 
-def pfd_deck(header, netlist, phase, pump=True, code=PUMP_CODE, vctrl=VMID):
-    """refclk and a div2_tspc drive the detector, and the pump if `pump`, fb late by `phase`."""
+def pfd_deck(header, netlist, phase, pump=True, code=PUMP_CODE, vctrl=VMID, load=None):
+    """refclk and a div2_tspc drive the detector, and the pump if `pump`, fb late by `phase`.
+
+    With a `load` (the varactor's capacitance) the pump drives the filter and
+    that load from vctrl and is free to move it, as in the loop; otherwise
+    vctrl and vz are held at `vctrl`.
+    """
     title = "detector and pump charge" if pump else "detector lock window"
     lines = _head(f"{title}, fb late by {phase * 1e12:.0f} ps", header, netlist)
     half = REF_PERIOD / 2
@@ -289,10 +315,20 @@ def pfd_deck(header, netlist, phase, pump=True, code=PUMP_CODE, vctrl=VMID):
     ]
     vectors = ["v(refin)", "v(ref)", "v(fb)", "v(up)", "v(dn)", "v(ld)"]
     if pump:
-        lines += [f"vctl vctrl 0 {vctrl}"] + _bias("bp", "pd", {"cp": "ibc"})
+        if load is None:
+            lines += [f"vctl vctrl 0 {vctrl}"]
+            output = "vctrl vctrl"
+        else:
+            # The switch pairs' common nodes and the dump buffer share charge
+            # with vctrl as it moves, which a held vctrl hides.
+            lines += ["vctl vcp vctrl 0", "xlpf vctrl vz 0 lpf",
+                      f"cvar vctrl 0 {load:g}   $ varactor on vctrl, oscillating",
+                      f".ic v(vctrl)={vctrl} v(vz)={vctrl}"]
+            output = "vcp vz"
+        lines += _bias("bp", "pd", {"cp": "ibc"})
         for bit, value in enumerate(_bits(code)):
             lines.append(f"rc{bit} icp{bit} {'vdd' if value else '0'} {CODE_SOURCE}")
-        lines += ["xcp up upb dn dnb icp0 icp1 icp2 icp3 0 0 0 ibc vctrl vctrl pd vdd 0 cp", ""]
+        lines += [f"xcp up upb dn dnb icp0 icp1 icp2 icp3 0 0 0 ibc {output} pd vdd 0 cp", ""]
         vectors.append("i(vctl)")
         stop = CHARGE_START + (CHARGE_CYCLES + 1) * REF_PERIOD
     else:
@@ -410,6 +446,25 @@ def ramp_capacitance(time, held, ramped, volts, ramp_start, stop, span=2e-9):
     if np.count_nonzero(before) < 2 or np.count_nonzero(after) < 2:
         raise MeasurementFailed("ramp_capacitance: too few samples to average")
     return float((np.mean(charge[after]) - np.mean(charge[before])) / volts)
+
+
+def step_gain(time, raised, lowered, volts, step_at=GAIN_STEP_AT, window=GAIN_WINDOW):
+    """Gain from two oscillators moved apart by `volts` at step_at.
+
+    Both start alike, so their slow settling after start-up cancels in the
+    difference of their mean frequencies over `window` after the step.
+    """
+    if not volts > 0:
+        raise MeasurementFailed(f"step_gain: the oscillators were moved {volts} V apart")
+    start, stop = step_at + window[0], step_at + window[1]
+    if stop > np.asarray(time)[-1]:
+        raise MeasurementFailed("step_gain: window runs past the data")
+    gain = (tank_frequency(time, raised, start, stop)
+            - tank_frequency(time, lowered, start, stop)) / volts
+    if not gain > 0:
+        raise MeasurementFailed(f"step_gain: {gain / 1e6:.1f} MHz/V, the raised oscillator "
+                                f"is not the faster")
+    return gain
 
 
 def exponential_fit(time, value, taus=None):
@@ -627,6 +682,16 @@ def _varactor(header, netlist, folder, vctrl):
     return ramp_capacitance(time, held, ramped, moved, RAMP_START, RAMP_STOP)
 
 
+def _step_gain(header, netlist, folder, code, vctrl):
+    work, _ = _run(step_gain_deck(header, netlist, vctrl, code), folder,
+                   f"step_gain_{code:02d}_{int(round(vctrl * 1000)):04d}", ("written",))
+    time, (raised, lowered, high, low) = _read(work, "step.txt", 4)
+    moved = high[-1] - low[-1]
+    if abs(moved - 2 * GAIN_STEP) > 1e-3:
+        raise MeasurementFailed(f"step gain: vctrl moved {moved:.4f} V apart")
+    return {"code": code, "vctrl": vctrl, "gain": step_gain(time, raised, lowered, moved)}
+
+
 def _startup(header, netlist, folder):
     work, _ = _run(startup_deck(header, netlist), folder, "startup", ("written",))
     time, (diff, _) = _read(work, "startup.txt", 2)
@@ -662,8 +727,10 @@ def _phase_name(prefix, phase):
 
 
 def _pfd_charge(header, netlist, folder, phase, vdd, point=(PUMP_CODE, VMID)):
-    code, vctrl = point
-    work, _ = _run(pfd_deck(header, netlist, phase, code=code, vctrl=vctrl), folder,
+    """point: pump code, vctrl and, to leave vctrl free on the filter, the varactor's capacitance."""
+    code, vctrl = point[:2]
+    load = point[2] if len(point) > 2 else None
+    work, _ = _run(pfd_deck(header, netlist, phase, code=code, vctrl=vctrl, load=load), folder,
                    _phase_name("kpd", phase), ("written",))
     time, (refin, ref, fb, up, dn, ld, current) = _read(work, "pfd.txt", 7)
     return {
@@ -774,11 +841,12 @@ def measure_precharge(header, netlist, folder):
 
 
 def measure_all(header, netlist, folder, temp, vdd, detector=(PUMP_CODE, VMID),
-                precharge=None):
+                precharge=None, oscillator=(VARACTOR_CODE, VMID)):
     """Every block measurement of one corner, at most WORKERS decks at a time.
 
     detector: the pump code and vctrl of the detector-and-pump runs; precharge:
-    the levels when they were measured already.
+    the levels when they were measured already; oscillator: the bank code and
+    vctrl of the step gain.
     """
     drift_temp = moved_temperature(temp)
     jobs = {"startup": (_startup, header, netlist, folder),
@@ -787,7 +855,8 @@ def measure_all(header, netlist, folder, temp, vdd, detector=(PUMP_CODE, VMID),
             "bias": (_bias_start, header, netlist, folder)}
     for phase in LD_PHASES:
         jobs[f"ld_{phase}"] = (_pfd_window, header, netlist, folder, phase, vdd)
-    data, results = _measure(header, netlist, folder, vdd, detector, precharge, jobs)
+    data, results = _measure(header, netlist, folder, vdd, detector, precharge, oscillator,
+                             jobs)
     data.update({
         "drift": {"temps": (temp, drift_temp),
                   "freqs": (results["drift_base"], results["drift"])},
@@ -798,23 +867,23 @@ def measure_all(header, netlist, folder, temp, vdd, detector=(PUMP_CODE, VMID),
     return data
 
 
-def measure_step(header, netlist, folder, vdd, detector, precharge=None):
-    """What a warm phase step of the model reads: the tuning law, the
-    varactor, the pump, the detector near zero, the filter and the dividers'
-    delays."""
-    data, _ = _measure(header, netlist, folder, vdd, detector, precharge, {})
+def measure_step(header, netlist, folder, vdd, detector, precharge=None, oscillator=None):
+    """What a warm phase step of the model reads: the tuning law, the step
+    gain, the varactor, the pump, the detector near zero, the filter and the
+    dividers' delays."""
+    oscillator = oscillator or (VARACTOR_CODE, VMID)
+    data, _ = _measure(header, netlist, folder, vdd, detector, precharge, oscillator, {})
     return data
 
 
-def _measure(header, netlist, folder, vdd, detector, precharge, jobs):
+def _measure(header, netlist, folder, vdd, detector, precharge, oscillator, jobs):
     """The step's measurements and any further `jobs`; (data, results)."""
     jobs = dict(jobs)
+    jobs["step_gain"] = (_step_gain, header, netlist, folder) + tuple(oscillator)
     for vctrl in VARACTOR_POINTS:
         jobs[f"varactor_{vctrl}"] = (_varactor, header, netlist, folder, vctrl)
     for vctrl in TUNING_POINTS:
         jobs[f"tune_{vctrl}"] = (_tuning, header, netlist, folder, vctrl, vdd)
-    for phase in KPD_PHASES:
-        jobs[f"kpd_{phase}"] = (_pfd_charge, header, netlist, folder, phase, vdd, detector)
     jobs["pump"] = (_pump, header, netlist, folder)
     if precharge is None:
         jobs["precharge"] = (_precharge, header, netlist, folder)
@@ -826,8 +895,16 @@ def _measure(header, netlist, folder, vdd, detector, precharge, jobs):
         for future in concurrent.futures.as_completed(futures):
             results[futures[future]] = future.result()
 
-    kpd = refine_detector(header, netlist, folder, vdd,
-                          [results[f"kpd_{phase}"] for phase in KPD_PHASES], point=detector)
+    # the detector runs load vctrl with the varactor measured above
+    caps = [results[f"varactor_{vctrl}"] for vctrl in VARACTOR_POINTS]
+    load = float(np.polyval(np.polyfit(VARACTOR_POINTS, caps, 2), detector[1]))
+    if not load > 0:
+        raise MeasurementFailed(f"detector: varactor load {load:.3g} F at {detector[1]} V")
+    point = (detector[0], detector[1], load)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        runs = list(pool.map(
+            lambda phase: _pfd_charge(header, netlist, folder, phase, vdd, point), KPD_PHASES))
+    kpd = refine_detector(header, netlist, folder, vdd, runs, point=point)
 
     tuning = {}
     for vctrl in TUNING_POINTS:
@@ -836,6 +913,7 @@ def _measure(header, netlist, folder, vdd, detector, precharge, jobs):
     data = {
         "tuning": tuning,
         "div_delay": results[f"tune_{VMID}"]["div_delay"],
+        "step_gain": results["step_gain"],
         "varactor": {vctrl: results[f"varactor_{vctrl}"] for vctrl in VARACTOR_POINTS},
         "pump": results["pump"],
         "kpd": kpd,

@@ -225,7 +225,8 @@ def fit_plant(header, netlist, folder, temp, vdd, f_ref, preset, precharge, gene
     """The step's block measurements at the loop's pump code and preset vctrl,
     and the parameter file fitted from them; returns its path."""
     data = blocks.measure_step(header, netlist, folder, vdd,
-                               (preset["pump"], preset["vctrl"]), precharge=precharge)
+                               (preset["pump"], preset["vctrl"]), precharge=precharge,
+                               oscillator=(preset["code"], preset["vctrl"]))
     values = fit.step_parameters(data, vdd, temp, f_ref, blocks.PUMP_POINTS, preset["pump"],
                                  blocks.VARACTOR_POINTS)
     path = os.path.join(folder, "params.txt")

@@ -49,6 +49,16 @@ def test_detector_deck_at_the_loop_point_with_the_ip_fb_load():
     assert sorted(fb_caps) == ["5f", "5f"]
 
 
+def test_detector_deck_with_a_load_leaves_vctrl_free_on_the_filter():
+    deck = blocks.pfd_deck("h.spice", "n.spice", 0.0, code=3, vctrl=0.5725, load=0.9e-12)
+    lines = deck.splitlines()
+    assert "vctl vcp vctrl 0" in lines and "xlpf vctrl vz 0 lpf" in lines
+    assert not any(line.startswith("vctl vctrl 0") for line in lines)
+    assert any(line.startswith("cvar vctrl 0 9e-13") for line in lines)
+    assert ".ic v(vctrl)=0.5725 v(vz)=0.5725" in lines
+    assert any(" ibc vcp vz pd vdd 0 cp" in line for line in lines)
+
+
 def test_drift_deck_moves_and_reads_its_temperature():
     deck = blocks.tuning_deck("h.spice", "n.spice", 0.85, codes=(8,), temp=85.0, chain=False)
     assert ".temp 85" in deck
@@ -70,6 +80,46 @@ def test_tank_frequency_dead_oscillator_fails():
     time = np.linspace(0, 10e-9, 2001)
     with pytest.raises(blocks.MeasurementFailed):
         blocks.tank_frequency(time, 0.01 * np.sin(2 * math.pi * 4e9 * time), 2e-9)
+
+
+def _stepped_pair(gain, step=blocks.GAIN_STEP, f0=4.0e9, stop=75e-9):
+    """Tanks that part at GAIN_STEP_AT by +-gain*step, with a common slow drift."""
+    time = np.arange(0, stop, 2e-12)
+    moved = np.where(time > blocks.GAIN_STEP_AT, gain * step, 0.0)
+    drift = 5e6 * (1 - np.exp(-time / 60e-9))
+    phases = [2 * math.pi * np.cumsum(f0 + drift + sign * moved) * 2e-12 for sign in (1, -1)]
+    return time, 0.5 * np.sin(phases[0]), 0.5 * np.sin(phases[1])
+
+
+def test_step_gain_known_answer():
+    time, raised, lowered = _stepped_pair(105e6)
+    gain = blocks.step_gain(time, raised, lowered, 2 * blocks.GAIN_STEP)
+    assert gain == pytest.approx(105e6, rel=0.01)
+    doubled = blocks.step_gain(*_stepped_pair(210e6), 2 * blocks.GAIN_STEP)
+    assert doubled == pytest.approx(2 * gain, rel=0.01)
+
+
+def test_step_gain_swapped_or_short_or_unmoved_fails():
+    time, raised, lowered = _stepped_pair(105e6)
+    with pytest.raises(blocks.MeasurementFailed):
+        blocks.step_gain(time, lowered, raised, 2 * blocks.GAIN_STEP)
+    with pytest.raises(blocks.MeasurementFailed):
+        blocks.step_gain(time, raised, lowered, 0.0)
+    short = time < 50e-9
+    with pytest.raises(blocks.MeasurementFailed):
+        blocks.step_gain(time[short], raised[short], lowered[short], 2 * blocks.GAIN_STEP)
+    with pytest.raises(blocks.MeasurementFailed):
+        blocks.step_gain(time, raised, 0.01 * lowered, 2 * blocks.GAIN_STEP)
+
+
+def test_step_gain_deck_moves_the_two_oscillators_apart():
+    deck = blocks.step_gain_deck("h.spice", "n.spice", 0.5725, 6)
+    sources = {line.split()[0]: line for line in deck.splitlines() if line.startswith("vctl")}
+    assert sources["vctlu"].endswith(f"{0.5725 + blocks.GAIN_STEP:.5f})")
+    assert sources["vctld"].endswith(f"{0.5725 - blocks.GAIN_STEP:.5f})")
+    bits = [line.split()[2] for line in deck.splitlines() if line.startswith("rbu_")]
+    assert bits == ["vdd"] * 6 + ["0"] * 10
+    assert deck.count(" osc\n") == 2 and "set num_threads=1" in deck
 
 
 def test_stage_delay_from_the_right_edge():
@@ -297,16 +347,28 @@ def _fake_decks(monkeypatch, ran):
     monkeypatch.setattr(blocks, "_pfd_window", record(
         "ld", lambda header, netlist, folder, phase, vdd: {"phase": phase, "dirty": False}))
     monkeypatch.setattr(blocks, "_bias_start", record("bias", 2e-8))
+    monkeypatch.setattr(blocks, "_step_gain", record(
+        "step_gain", lambda header, netlist, folder, code, vctrl:
+        {"code": code, "vctrl": vctrl, "gain": 1.05e8}))
 
 
 def test_measure_step_runs_only_what_a_warm_step_reads(monkeypatch):
     ran = []
     _fake_decks(monkeypatch, ran)
-    data = blocks.measure_step("h", "n", "f", VDD, (4, 1.03), precharge={"fractions": [0.3]})
+    points = []
+    monkeypatch.setattr(blocks, "_pfd_charge", lambda header, netlist, folder, phase, vdd, point:
+                        points.append(point) or _charge_runs(5e-12, 0.0, [phase])[0])
+    data = blocks.measure_step("h", "n", "f", VDD, (4, 1.03), precharge={"fractions": [0.3]},
+                               oscillator=(2, 1.03))
     assert not {"drift", "startup", "ld", "bias", "precharge"} & set(ran)
     assert ran.count("tuning") == len(blocks.TUNING_POINTS)
     assert ran.count("varactor") == len(blocks.VARACTOR_POINTS)
-    assert set(data) == {"tuning", "div_delay", "varactor", "pump", "kpd", "precharge", "lpf"}
+    assert ran.count("step_gain") == 1
+    assert (data["step_gain"]["code"], data["step_gain"]["vctrl"]) == (2, 1.03)
+    assert points and all(point[:2] == (4, 1.03) for point in points)
+    assert all(point[2] == pytest.approx(0.7e-12) for point in points)
+    assert set(data) == {"tuning", "div_delay", "step_gain", "varactor", "pump", "kpd",
+                         "precharge", "lpf"}
     assert len(data["tuning"]) == len(blocks.TUNING_POINTS) * len(blocks.TUNING_CODES)
 
 
@@ -316,5 +378,7 @@ def test_measure_all_adds_the_rest(monkeypatch):
     data = blocks.measure_all("h", "n", "f", 27.0, VDD)
     assert ran.count("ld") == len(blocks.LD_PHASES) and ran.count("drift") == 2
     assert {"startup", "bias", "precharge"} <= set(ran)
-    assert set(data) == {"tuning", "div_delay", "varactor", "pump", "kpd", "precharge", "lpf",
-                         "drift", "startup", "ld", "bias_start"}
+    assert set(data) == {"tuning", "div_delay", "step_gain", "varactor", "pump", "kpd",
+                         "precharge", "lpf", "drift", "startup", "ld", "bias_start"}
+    assert (data["step_gain"]["code"], data["step_gain"]["vctrl"]) == (blocks.VARACTOR_CODE,
+                                                                       blocks.VMID)

@@ -43,7 +43,13 @@ def measurements():
         "ld": [{"phase": p, "dirty": p > 110e-12} for p in (60e-12, 100e-12, 140e-12)],
         "div_delay": 470e-12,
         "bias_start": 26e-9,
+        "step_gain": {"code": 8, "vctrl": 0.85, "gain": law_gain(8, 0.85)},
     }
+
+
+def law_gain(code, vctrl):
+    centre = F0 / math.sqrt(1 + code * RATIO)
+    return (K1 + 2 * K2 * (vctrl - 0.85)) * (centre / F0) ** 3
 
 
 def fitted():
@@ -349,3 +355,46 @@ def test_kvco_spread_of_a_straight_curve_is_zero_and_a_dead_one_fails():
         fit.kvco_spread({}, Dead(0.0), [0])
     with pytest.raises(fit.FitFailed):
         fit.kvco_spread({}, BentCurve(0.1), [])
+
+
+# ----------------------------------------------------------------------------
+# Gain of a small vctrl step
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("ratio", (0.85, 1.1))
+def test_step_gain_scales_the_law_gain_and_keeps_the_centres(ratio):
+    data = measurements()
+    data["step_gain"] = {"code": 6, "vctrl": 0.57, "gain": ratio * law_gain(6, 0.57)}
+    values = fit.parameters(data, 1.8, 27.0, 250e6, POINTS, 8, (0.4, 0.85, 1.3))
+    assert values["osc_k1_hz_per_v"] == pytest.approx(ratio * K1, rel=1e-6)
+    assert values["osc_k2_hz_per_v2"] == pytest.approx(ratio * K2, rel=1e-5)
+    assert fit.gain(values, 6, 0.57) == pytest.approx(ratio * law_gain(6, 0.57), rel=1e-6)
+    assert fit.centre(values, 6) == pytest.approx(law_curve(6, 0.85), rel=1e-9)
+
+
+def test_step_ratio_known_answer_and_failures():
+    curve = fit.MeasuredCurve(tuning(), fitted())
+    step = {"code": 12, "vctrl": 1.0, "gain": 0.8 * law_gain(12, 1.0)}
+    assert fit.step_ratio(curve, step) == pytest.approx(0.8, rel=1e-6)
+    for gain in (0.0, -0.8 * law_gain(12, 1.0), float("nan")):
+        with pytest.raises(fit.FitFailed):
+            fit.step_ratio(curve, dict(step, gain=gain))
+    data = measurements()
+    del data["step_gain"]
+    with pytest.raises(KeyError):
+        fit.parameters(data, 1.8, 27.0, 250e6, POINTS, 8, (0.4, 0.85, 1.3))
+
+
+def test_gain_ratio_lowers_every_bandwidth():
+    values = fitted()
+    means = 165e-6 + 18.3e-6 * np.arange(16)
+    flat = fit.vctrl_factor(POINTS, [1.0] * 5, [1.0] * 5)
+    full = fit.loop_points(values, means, flat)
+    low = fit.loop_points(values, means, flat, gain_ratio=0.8)
+    assert len(full) == len(low)
+    for a, b in zip(full, low):
+        assert b["pump"] == a["pump"]
+        assert b["kvco"] == pytest.approx(0.8 * a["kvco"], rel=1e-9)
+        assert b["bandwidth"] < a["bandwidth"]
+    with pytest.raises(fit.FitFailed):
+        fit.loop_points(values, means, flat, gain_ratio=0.0)
