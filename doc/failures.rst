@@ -721,3 +721,31 @@ by 5 to 40 ps.
    having raised the ss lock figure from 7.30 ps. The plant still recovers
    faster than the transistors in the first 100 ns at tt. This is the third
    recorded attempt at the model_agreement row.
+
+26 Loop gain of the transistor loop
+===================================
+
+1. **Seen.** Fitted with the third-order loop equations on the loop bench's
+   own figures (first 40 edges after the 100 ps step), the trajectories of
+   the loop bench at tt, ss and ff (schematic, commit 8bbf661) gave 0.53,
+   0.68 and 0.71 of the nominal loop gain, and the plant on the same steps
+   0.86, 0.96 and 1.03.
+2. **Pump.** A rerun of the tt loop deck with 0 V sensors at the pump output
+   and the oscillator's vctrl port gave a charge slope of 186.4 µA over the
+   step's cycles against Icp·Kpd = 226.2 µA (0.824), and 146.2 against
+   191.9 µA at ss (0.762). With vctrl held, the detector decks gave 223 µA
+   from −136 to +164 ps. With vctrl free on the filter and 0.898 pF of
+   varactor the slope near zero was 197 to 202 µA. When fb is early, vctrl
+   has already fallen when the up switch turns on, and nup, about 0.35 pF of
+   cascode drains and switch, dumps its charge at the old level into vctrl.
+   The dump buffer also lagged a moving vctrl by up to 11.9 mV. A 1 pF dump
+   capacitor and a doubled output stage cut the lag to 4.7 mV but won back
+   only 0.5 of 2.9 fC, so the pump was not changed.
+3. **Oscillator.** fb periods against the mean vctrl of each period gave
+   96.1 MHz/V at tt (0.761 of the 126.2 MHz/V parabola) and 119.7 MHz/V at
+   ss (0.90). The vctrl excursion was 0.82 to 0.94 of the filter driven by
+   the measured pump current, because the varactor's slow gate network loads
+   vctrl. With the loop open, the oscillator drifted 0.17 MHz in 300 ns.
+4. **Change.** The detector decks now run with vctrl free on the filter and
+   the measured varactor load. The model takes the oscillator's gain from a
+   20 mV step, measured over 20 to 60 ns after the step.

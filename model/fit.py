@@ -221,14 +221,41 @@ def kvco_spread(params, curve, codes, offsets=BAND_OFFSETS):
     return worst
 
 
-def step_ratio(curve, step):
+def step_ratio(curve, steps):
     """Gain from a small vctrl step over the tuning curve's gain at the same
-    code and vctrl."""
-    static = curve.gain(step["code"], step["vctrl"])
-    if not static > 0 or not step["gain"] > 0:
-        raise FitFailed(f"step_ratio: step gain {step['gain']:.4g} against curve gain "
-                        f"{static:.4g} at code {step['code']}, {step['vctrl']} V")
-    return step["gain"] / static
+    code and vctrl, as a function of vctrl (linear between the measured
+    points, constant beyond them)."""
+    points = []
+    for step in steps:
+        static = curve.gain(step["code"], step["vctrl"])
+        if not static > 0 or not step["gain"] > 0:
+            raise FitFailed(f"step_ratio: step gain {step['gain']:.4g} against curve gain "
+                            f"{static:.4g} at code {step['code']}, {step['vctrl']} V")
+        points.append((step["vctrl"], step["gain"] / static))
+    if not points:
+        raise FitFailed("step_ratio: no step gain")
+    points.sort()
+    volts = [point[0] for point in points]
+    ratios = [point[1] for point in points]
+    if len(set(volts)) != len(volts):
+        raise FitFailed(f"step_ratio: repeated vctrl in {volts}")
+    return lambda vctrl: float(np.interp(vctrl, volts, ratios))
+
+
+def step_law(params, steps):
+    """(k1, k2) of the law that meet the step gains: scaled by the one ratio
+    for a single step, a least-squares line of gain against vctrl otherwise."""
+    ratio = step_ratio(LawCurve(params), steps)
+    if len(steps) == 1:
+        factor = ratio(steps[0]["vctrl"])
+        return params["osc_k1_hz_per_v"] * factor, params["osc_k2_hz_per_v2"] * factor
+    rows, gains = [], []
+    for step in steps:
+        scale = (centre(params, step["code"]) / params["osc_f0_hz"]) ** 3
+        rows.append([scale, 2 * scale * (step["vctrl"] - params["osc_vmid_v"])])
+        gains.append(step["gain"])
+    (k1, k2), *_ = np.linalg.lstsq(np.array(rows), np.array(gains), rcond=None)
+    return float(k1), float(k2)
 
 
 def varactor(params, vctrl):
@@ -288,10 +315,8 @@ def _step_names(data, vdd, temp, f_ref, pump_points, pump_code, vctrl_points):
     params.update(oscillator(data["tuning"]))
 
     # The loop sees the gain of a small step, not the slope of the static
-    # curve, so the law's gain terms are scaled onto the step gain.
-    ratio = step_ratio(LawCurve(params), data["step_gain"])
-    params["osc_k1_hz_per_v"] *= ratio
-    params["osc_k2_hz_per_v2"] *= ratio
+    # curve, so the law's gain terms are fitted to the step gains.
+    params["osc_k1_hz_per_v"], params["osc_k2_hz_per_v2"] = step_law(params, data["step_gain"])
 
     caps = data["varactor"]
     params.update({"var_c_lo_f": caps[vctrl_points[0]], "var_c_mid_f": caps[vctrl_points[1]],
@@ -359,12 +384,12 @@ def loop_points(params, means, vctrl_factor, trim_p=TRIM_P, delay=True, curve=No
     means: measured mean pump current of each DAC code at the centre vctrl;
     vctrl_factor(v): the pump current at v relative to the centre; curve:
     the oscillator's tuning curves (the parameter file's by default), which
-    the trim's counts see; gain_ratio: the loop's gain over the curve's
-    (step_ratio); pump_codes(code, f_low, f_high, f_ref): the driven DAC
-    codes, by default every outcome of the gain-count trim.
+    the trim's counts see; gain_ratio(v): the loop's gain over the curve's
+    (step_ratio), a number or a function of vctrl; pump_codes(code, f_low,
+    f_high, f_ref): the driven DAC codes, by default every outcome of the
+    gain-count trim.
     """
-    if not gain_ratio > 0:
-        raise FitFailed(f"loop_points: gain ratio {gain_ratio}")
+    ratio = gain_ratio if callable(gain_ratio) else (lambda vctrl: gain_ratio)
     curve = curve or LawCurve(params)
     if pump_codes is None:
         def pump_codes(code, f_low, f_high, f_ref):
@@ -378,7 +403,10 @@ def loop_points(params, means, vctrl_factor, trim_p=TRIM_P, delay=True, curve=No
         for offset in BAND_OFFSETS:
             vctrl, f_lock = lock_point(params, code, offset, curve)
             f_ref = f_lock / N_DIVIDE
-            kvco = curve.gain(code, vctrl) * gain_ratio
+            factor = ratio(vctrl)
+            if not factor > 0:
+                raise FitFailed(f"loop_points: gain ratio {factor} at {vctrl:.3f} V")
+            kvco = curve.gain(code, vctrl) * factor
             c2 = params["lpf_c2_f"] + varactor(params, vctrl)
             for pump in pump_codes(code, f_low, f_high, f_ref):
                 icp = pump_current(means, vctrl_factor(vctrl), pump)

@@ -841,13 +841,14 @@ def measure_precharge(header, netlist, folder):
 
 
 def measure_all(header, netlist, folder, temp, vdd, detector=(PUMP_CODE, VMID),
-                precharge=None, oscillator=(VARACTOR_CODE, VMID)):
+                precharge=None, oscillators=None):
     """Every block measurement of one corner, at most WORKERS decks at a time.
 
     detector: the pump code and vctrl of the detector-and-pump runs; precharge:
-    the levels when they were measured already; oscillator: the bank code and
-    vctrl of the step gain.
+    the levels when they were measured already; oscillators: the (bank code,
+    vctrl) points of the step gain, by default code 8 at the varactor's points.
     """
+    oscillators = oscillators or [(VARACTOR_CODE, vctrl) for vctrl in VARACTOR_POINTS]
     drift_temp = moved_temperature(temp)
     jobs = {"startup": (_startup, header, netlist, folder),
             "drift_base": (_drift, header, netlist, folder, temp),
@@ -855,7 +856,7 @@ def measure_all(header, netlist, folder, temp, vdd, detector=(PUMP_CODE, VMID),
             "bias": (_bias_start, header, netlist, folder)}
     for phase in LD_PHASES:
         jobs[f"ld_{phase}"] = (_pfd_window, header, netlist, folder, phase, vdd)
-    data, results = _measure(header, netlist, folder, vdd, detector, precharge, oscillator,
+    data, results = _measure(header, netlist, folder, vdd, detector, precharge, oscillators,
                              jobs)
     data.update({
         "drift": {"temps": (temp, drift_temp),
@@ -872,14 +873,15 @@ def measure_step(header, netlist, folder, vdd, detector, precharge=None, oscilla
     gain, the varactor, the pump, the detector near zero, the filter and the
     dividers' delays."""
     oscillator = oscillator or (VARACTOR_CODE, VMID)
-    data, _ = _measure(header, netlist, folder, vdd, detector, precharge, oscillator, {})
+    data, _ = _measure(header, netlist, folder, vdd, detector, precharge, [oscillator], {})
     return data
 
 
-def _measure(header, netlist, folder, vdd, detector, precharge, oscillator, jobs):
+def _measure(header, netlist, folder, vdd, detector, precharge, oscillators, jobs):
     """The step's measurements and any further `jobs`; (data, results)."""
     jobs = dict(jobs)
-    jobs["step_gain"] = (_step_gain, header, netlist, folder) + tuple(oscillator)
+    for index, point in enumerate(oscillators):
+        jobs[f"step_gain_{index}"] = (_step_gain, header, netlist, folder) + tuple(point)
     for vctrl in VARACTOR_POINTS:
         jobs[f"varactor_{vctrl}"] = (_varactor, header, netlist, folder, vctrl)
     for vctrl in TUNING_POINTS:
@@ -913,7 +915,7 @@ def _measure(header, netlist, folder, vdd, detector, precharge, oscillator, jobs
     data = {
         "tuning": tuning,
         "div_delay": results[f"tune_{VMID}"]["div_delay"],
-        "step_gain": results["step_gain"],
+        "step_gain": [results[f"step_gain_{index}"] for index in range(len(oscillators))],
         "varactor": {vctrl: results[f"varactor_{vctrl}"] for vctrl in VARACTOR_POINTS},
         "pump": results["pump"],
         "kpd": kpd,

@@ -364,7 +364,7 @@ def test_measure_step_runs_only_what_a_warm_step_reads(monkeypatch):
     assert ran.count("tuning") == len(blocks.TUNING_POINTS)
     assert ran.count("varactor") == len(blocks.VARACTOR_POINTS)
     assert ran.count("step_gain") == 1
-    assert (data["step_gain"]["code"], data["step_gain"]["vctrl"]) == (2, 1.03)
+    assert [(step["code"], step["vctrl"]) for step in data["step_gain"]] == [(2, 1.03)]
     assert points and all(point[:2] == (4, 1.03) for point in points)
     assert all(point[2] == pytest.approx(0.7e-12) for point in points)
     assert set(data) == {"tuning", "div_delay", "step_gain", "varactor", "pump", "kpd",
@@ -380,5 +380,6 @@ def test_measure_all_adds_the_rest(monkeypatch):
     assert {"startup", "bias", "precharge"} <= set(ran)
     assert set(data) == {"tuning", "div_delay", "step_gain", "varactor", "pump", "kpd",
                          "precharge", "lpf", "drift", "startup", "ld", "bias_start"}
-    assert (data["step_gain"]["code"], data["step_gain"]["vctrl"]) == (blocks.VARACTOR_CODE,
-                                                                       blocks.VMID)
+    assert [(step["code"], step["vctrl"]) for step in data["step_gain"]] == [
+        (blocks.VARACTOR_CODE, vctrl) for vctrl in blocks.VARACTOR_POINTS]
+    assert ran.count("step_gain") == len(blocks.VARACTOR_POINTS)

@@ -43,7 +43,7 @@ def measurements():
         "ld": [{"phase": p, "dirty": p > 110e-12} for p in (60e-12, 100e-12, 140e-12)],
         "div_delay": 470e-12,
         "bias_start": 26e-9,
-        "step_gain": {"code": 8, "vctrl": 0.85, "gain": law_gain(8, 0.85)},
+        "step_gain": [{"code": 8, "vctrl": v, "gain": law_gain(8, v)} for v in (0.4, 0.85, 1.3)],
     }
 
 
@@ -362,9 +362,9 @@ def test_kvco_spread_of_a_straight_curve_is_zero_and_a_dead_one_fails():
 # ----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("ratio", (0.85, 1.1))
-def test_step_gain_scales_the_law_gain_and_keeps_the_centres(ratio):
+def test_one_step_gain_scales_the_law_gain_and_keeps_the_centres(ratio):
     data = measurements()
-    data["step_gain"] = {"code": 6, "vctrl": 0.57, "gain": ratio * law_gain(6, 0.57)}
+    data["step_gain"] = [{"code": 6, "vctrl": 0.57, "gain": ratio * law_gain(6, 0.57)}]
     values = fit.parameters(data, 1.8, 27.0, 250e6, POINTS, 8, (0.4, 0.85, 1.3))
     assert values["osc_k1_hz_per_v"] == pytest.approx(ratio * K1, rel=1e-6)
     assert values["osc_k2_hz_per_v2"] == pytest.approx(ratio * K2, rel=1e-5)
@@ -372,13 +372,37 @@ def test_step_gain_scales_the_law_gain_and_keeps_the_centres(ratio):
     assert fit.centre(values, 6) == pytest.approx(law_curve(6, 0.85), rel=1e-9)
 
 
-def test_step_ratio_known_answer_and_failures():
+def test_three_step_gains_refit_the_law_gain():
+    # a step gain falling 20 MHz/V over the band at code 8, in either order
+    data = measurements()
+    scale = (law_curve(8, 0.85) / F0) ** 3
+    steps = [{"code": 8, "vctrl": v, "gain": (100e6 - 20e6 * (v - 0.85) / 0.9) * scale}
+             for v in (1.3, 0.4, 0.85)]
+    data["step_gain"] = steps
+    values = fit.parameters(data, 1.8, 27.0, 250e6, POINTS, 8, (0.4, 0.85, 1.3))
+    assert values["osc_k1_hz_per_v"] == pytest.approx(100e6, rel=1e-6)
+    assert values["osc_k2_hz_per_v2"] == pytest.approx(-20e6 / 1.8, rel=1e-5)
+    for step in steps:
+        assert fit.gain(values, 8, step["vctrl"]) == pytest.approx(step["gain"], rel=1e-6)
+
+
+def test_step_ratio_known_answer_between_points_and_failures():
     curve = fit.MeasuredCurve(tuning(), fitted())
-    step = {"code": 12, "vctrl": 1.0, "gain": 0.8 * law_gain(12, 1.0)}
-    assert fit.step_ratio(curve, step) == pytest.approx(0.8, rel=1e-6)
+    steps = [{"code": 12, "vctrl": 1.0, "gain": 0.8 * law_gain(12, 1.0)},
+             {"code": 12, "vctrl": 0.5, "gain": 0.9 * law_gain(12, 0.5)}]
+    ratio = fit.step_ratio(curve, steps)
+    assert ratio(1.0) == pytest.approx(0.8, rel=1e-6)
+    assert ratio(0.5) == pytest.approx(0.9, rel=1e-6)
+    assert ratio(0.75) == pytest.approx(0.85, rel=1e-6)
+    assert ratio(1.3) == pytest.approx(0.8, rel=1e-6)
+    assert fit.step_ratio(curve, steps[::-1])(0.6) == pytest.approx(ratio(0.6), rel=1e-12)
     for gain in (0.0, -0.8 * law_gain(12, 1.0), float("nan")):
         with pytest.raises(fit.FitFailed):
-            fit.step_ratio(curve, dict(step, gain=gain))
+            fit.step_ratio(curve, [dict(steps[0], gain=gain)])
+    with pytest.raises(fit.FitFailed):
+        fit.step_ratio(curve, [])
+    with pytest.raises(fit.FitFailed):
+        fit.step_ratio(curve, [steps[0], steps[0]])
     data = measurements()
     del data["step_gain"]
     with pytest.raises(KeyError):
@@ -391,10 +415,13 @@ def test_gain_ratio_lowers_every_bandwidth():
     flat = fit.vctrl_factor(POINTS, [1.0] * 5, [1.0] * 5)
     full = fit.loop_points(values, means, flat)
     low = fit.loop_points(values, means, flat, gain_ratio=0.8)
-    assert len(full) == len(low)
-    for a, b in zip(full, low):
-        assert b["pump"] == a["pump"]
+    sloped = fit.loop_points(values, means, flat, gain_ratio=lambda v: 0.6 + 0.2 * v)
+    assert len(full) == len(low) == len(sloped)
+    for a, b, c in zip(full, low, sloped):
+        assert b["pump"] == a["pump"] == c["pump"]
         assert b["kvco"] == pytest.approx(0.8 * a["kvco"], rel=1e-9)
+        assert c["kvco"] == pytest.approx((0.6 + 0.2 * a["vctrl"]) * a["kvco"], rel=1e-9)
         assert b["bandwidth"] < a["bandwidth"]
-    with pytest.raises(fit.FitFailed):
-        fit.loop_points(values, means, flat, gain_ratio=0.0)
+    for bad in (0.0, lambda v: -1.0):
+        with pytest.raises(fit.FitFailed):
+            fit.loop_points(values, means, flat, gain_ratio=bad)

@@ -296,3 +296,30 @@ spread fell to 7 ps. The charge steps put a steering node at roughly 0.1 to
 Kpd = 1 and code 6. The two-stage buffer holds vdump - vctrl between +0.1
 and +0.4 mV over 0.4 to 1.3 V at every corner (swathclock design failures,
 sections 17 and 18).
+
+The buffer holds the dump node only while vctrl stands still. In the loop,
+after the 100 ps step at tt, vctrl falls about 7 mV at every pulse and the
+dump node takes the complementary charge, so vdump − vctrl reached +11.9 mV
+just before a pulse (loop deck rerun with the pump output and vdump
+recorded, schematic). A pulse also moves vctrl while one switch of the pair
+is still on the dump side. When fb is early, the up switch turns on after
+vctrl has fallen, and nup dumps its charge at the old level into vctrl. The
+following table gives the charge per reference cycle with fb early by
+79.8 ps, pump code 3 and vctrl starting at 0.5725 V (detector decks at tt,
+schematic, eight cycles).
+
+=======================================  ==============  =================
+Load on vctrl                            charge (fC)     vdump − vctrl
+                                                         before a pulse
+=======================================  ==============  =================
+held at 0.5725 V                         16.3 to 17.3    not recorded
+filter and 0.898 pF, free                13.5 to 15.5    1.1 to 11.8 mV
+as above, 1 pF dump plate, doubled       14.4 to 15.3    1.4 to 4.9 mV
+output stage
+=======================================  ==============  =================
+
+In the whole loop the charge slope over the step's cycles is 0.824 of
+Icp·Kpd at tt and 0.762 at ss. The faster buffer wins back little, because
+most of the loss is the switching node's own capacitance against C2 and the
+varactor, so the pump was left as it is and the model measures the detector
+and pump with vctrl free (Model fit and loop figures, section 2).

@@ -36,6 +36,9 @@ tune_*              codes 0, 8 and 16 at vctrl 0.4, 0.625, 0.85, 1.075 and   fre
 tune_0850           as above, code 8 with the whole feedback chain           CML and TSPC delays to fb
 varactor_*          two code-8 oscillators, one held at vctrl, one ramped     charge of the ramp over 50 mV,
                     50 mV across it from 10 to 12 ns                          averaged over 2 ns at each end
+step_gain_*         two oscillators at one code and vctrl, moved 20 mV up    gain from the difference of
+                    and 20 mV down at 10 ns                                  their frequencies 20 to 60 ns
+                                                                             after the step
 drift_*             code 8 at 0.85 V alone, at the corner's temperature      frequency shift over 20 °C
                     and 20 °C towards the middle of the range
 startup             code 8 at 0.85 V with its bias cell, both released       swing delay, frequency offset
@@ -43,7 +46,8 @@ startup             code 8 at 0.85 V with its bias cell, both released       swi
 pump                two pumps (up held on, dn held on) from bias cells       current of every DAC code, and
                                                                              code 8 over vctrl 0.4 to 1.3 V
 kpd_*               refclk and a held div2_tspc drive pfd, pump at code 8    charge per reference cycle
-                    into vctrl 0.85 V, fb late by a set phase, fb loaded     against the measured phase
+                    into the filter and the varactor's capacitance, vctrl    against the measured phase
+                    free from 0.85 V, fb late by a set phase, fb loaded
                     by the tap stage, 5 fF of wire and the logic's 5 fF
 ld_*                refclk and div2_tspc drive pfd with ldclr toggling,      ld after a logic cycle with a
                     fb loaded as above, fb late by 0 to 200 ps               constant phase error
@@ -58,7 +62,18 @@ charge does not change sign, three more runs are placed about the
 extrapolated zero, up to three times, and the gain is the slope of the runs
 within 25 ps of it over the mean pump current at code 8. A pump whose up and
 down currents differ locks away from zero phase, and there only the pulse of
-the weaker side grows, so its gain is that side's current. The drift deck
+the weaker side grows, so its gain is that side's current. The detector runs
+leave vctrl free on the filter with the varactor's capacitance at that vctrl
+(the parabola through the varactor decks), because the steering pairs' common
+nodes share charge with a moving vctrl. With vctrl held, the pump at code 3
+and 0.5725 V gave 223 µA of charge slope from −136 to +164 ps at tt, and
+with vctrl free 197 to 202 µA near zero (scratch decks, schematic).
+
+The oscillator's gain in the loop is that of a small step, not the slope of
+the static curve, because the varactor gates follow a vctrl step through the
+varactor and bleed back through their gate resistors over 50 to 100 ns. Both
+oscillators of the step deck start alike, so their slow settling after the
+kick cancels in the difference. The drift deck
 checks through a ``temper`` probe that the moved temperature took. The
 varactor's capacitance is the charge of the ramped oscillator less that of
 the held one, so the slow settling currents of both cancel.
@@ -72,7 +87,9 @@ file. The rules that are not a plain copy are given in the following table.
 =====================  =========================================================
 parameter              rule
 =====================  =========================================================
-osc_f0_hz, k1, k2      least-squares parabola of code 0 over its five points
+osc_f0_hz, k1, k2      least-squares parabola of code 0 over its five points, with
+                       k1 and k2 scaled so that the gain at the step deck's code
+                       and vctrl equals the step gain
 osc_ratio              ((fc(0)/fc(16))^2 - 1)/16 from the two parabolas' centres
 osc_tc_ppm_per_c       shift of code 8 over the temperature step, signed
 osc_start_*            exponential fitted to the frequency in 5 ns windows from
@@ -123,7 +140,9 @@ the same figures.
 
 Each bank code is evaluated at its centre (0.85 V) and 0.4 band either side
 of it, the band being the code's span over vctrl 0.4 to 1.3 V. At each point
-the bench takes Kvco from the curve of section 3, C2 as the filter's C2 plus
+the bench takes Kvco from the curve of section 3 times the step gain over
+that curve's gain at the step deck's point (``kvco_step_ratio``, printed with
+``kvco_step_mhz_per_v``), while the trim's counts see the curve itself, C2 as the filter's C2 plus
 the varactor's capacitance at that vctrl (a parabola through the three
 measured points), Icp as the measured current of each driven DAC code times
 the pump's measured change with vctrl, Kpd, and the pump's sampling delay
