@@ -49,4 +49,4 @@ TRIM_BASE = 9               # I0/Iu
 # TRIM_P sets Icp*Kvco.  On the measured figures it puts code 8 at its centre
 # at tt near 4.9 MHz, the centre of the bandwidth rows, and tests/test_trim.py
 # derives it again from the typical corner's measurements.
-TRIM_P = 891000
+TRIM_P = 1110000

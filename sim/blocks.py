@@ -46,6 +46,9 @@ RAMP_STEP = 0.05                # V, centred on the point
 GAIN_STEP = 0.02                # V, each oscillator moved this far up or down
 GAIN_STEP_AT = 10e-9
 GAIN_WINDOW = (20e-9, 60e-9)    # after the step, past the varactor gates' fast response
+# Step gain points of code 8, inside the loop's +-0.4 band points. A step
+# about 1.3 V runs past the control range and gave 0.62 of the curve's gain.
+GAIN_POINTS = (0.5, 0.85, 1.2)
 STARTUP_STEP = 5e-12
 STARTUP_RELEASE = 2e-9
 STARTUP_STOP = 250e-9
@@ -846,9 +849,9 @@ def measure_all(header, netlist, folder, temp, vdd, detector=(PUMP_CODE, VMID),
 
     detector: the pump code and vctrl of the detector-and-pump runs; precharge:
     the levels when they were measured already; oscillators: the (bank code,
-    vctrl) points of the step gain, by default code 8 at the varactor's points.
+    vctrl) points of the step gain, by default code 8 at GAIN_POINTS.
     """
-    oscillators = oscillators or [(VARACTOR_CODE, vctrl) for vctrl in VARACTOR_POINTS]
+    oscillators = oscillators or [(VARACTOR_CODE, vctrl) for vctrl in GAIN_POINTS]
     drift_temp = moved_temperature(temp)
     jobs = {"startup": (_startup, header, netlist, folder),
             "drift_base": (_drift, header, netlist, folder, temp),

@@ -381,5 +381,5 @@ def test_measure_all_adds_the_rest(monkeypatch):
     assert set(data) == {"tuning", "div_delay", "step_gain", "varactor", "pump", "kpd",
                          "precharge", "lpf", "drift", "startup", "ld", "bias_start"}
     assert [(step["code"], step["vctrl"]) for step in data["step_gain"]] == [
-        (blocks.VARACTOR_CODE, vctrl) for vctrl in blocks.VARACTOR_POINTS]
-    assert ran.count("step_gain") == len(blocks.VARACTOR_POINTS)
+        (blocks.VARACTOR_CODE, vctrl) for vctrl in blocks.GAIN_POINTS]
+    assert ran.count("step_gain") == len(blocks.GAIN_POINTS)

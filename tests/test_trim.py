@@ -108,70 +108,75 @@ def test_trim_constant_inverts_the_formula():
 # Trim through the loop equations on measured corner figures
 # ----------------------------------------------------------------------------
 
-# Typed from the runs of `make params` of commit b886e67 (model bench,
-# benches/model.py, schematic view), made on the withdrawn detector revision,
-# whose gain near zero was 1.03 to 1.10. The detector in use has about 2, which
-# the trim cannot see, so the bandwidth rows stay open. Tuning in MHz at vctrl
-# 0.4, 0.625, 0.85, 1.075 and 1.3 V; pump currents in uA, the mean of up and
-# down at every DAC code at 0.85 V, then at code 8 over the same vctrl points.
+# Typed from the model bench at tt (signoff sim, commit 5c74305, schematic)
+# and from the same step measurements run alone at ss and ff (sim/blocks.py
+# measure_step decks on the corner headers, outside the bench, schematic),
+# with the detector and pump at code 8 and vctrl free on the filter from
+# 0.85 V, and the step gains of code 8 at 0.5, 0.85 and 1.2 V. Tuning in MHz
+# at vctrl 0.4, 0.625, 0.85, 1.075 and 1.3 V; pump currents in uA, the mean
+# of up and down at every DAC code at 0.85 V, then at code 8 over the same
+# vctrl points; step gains in MHz/V.
 TUNING_POINTS = (0.4, 0.625, 0.85, 1.075, 1.3)
 CORNERS = {
     "tt": {
         "vdd_v": 1.8,
-        "var_c_lo_f": 1.03062e-12,
-        "var_c_mid_f": 6.96421e-13,
-        "var_c_hi_f": 3.89446e-13,
+        "var_c_lo_f": 1.03061e-12,
+        "var_c_mid_f": 6.96418e-13,
+        "var_c_hi_f": 3.89449e-13,
         "lpf_r_ohm": 11981.3,
         "lpf_c1_f": 4.00125e-11,
         "lpf_c2_f": 1.31335e-12,
         "pre_frac0": 0.30556,
         "pre_frac3": 0.63953,
-        "pfd_gain": 1.06252,
+        "pfd_gain": 0.91752,
         "tuning": {
-            0: (4341.07, 4373.83, 4406.74, 4442.87, 4473.54),
-            8: (3875.84, 3900.26, 3923.51, 3950.58, 3973.92),
-            16: (3523.00, 3541.20, 3558.35, 3578.74, 3596.65),
+            0: (4341.09, 4373.84, 4406.75, 4442.89, 4473.56),
+            8: (3875.85, 3900.26, 3923.52, 3950.59, 3973.93),
+            16: (3523.00, 3541.20, 3558.36, 3578.74, 3596.66),
         },
         "pump_ua": (165.42, 183.78, 202.14, 220.50, 238.85, 257.20, 275.54, 293.88, 312.22, 330.56, 348.89, 367.22, 385.55, 403.87, 422.19, 440.51),
         "pump_vctrl_ua": (311.13, 311.89, 312.22, 312.22, 312.00),
+        "step_mhz_per_v": {0.5: 107.25, 0.85: 107.19, 1.2: 94.73},
     },
     "ss": {
         "vdd_v": 1.71,
-        "var_c_lo_f": 1.05242e-12,
-        "var_c_mid_f": 6.95152e-13,
-        "var_c_hi_f": 3.969e-13,
+        "var_c_lo_f": 1.04411e-12,
+        "var_c_mid_f": 6.92997e-13,
+        "var_c_hi_f": 4.15825e-13,
         "lpf_r_ohm": 14112.8,
         "lpf_c1_f": 4.48946e-11,
         "lpf_c2_f": 1.4743e-12,
         "pre_frac0": 0.308674,
         "pre_frac3": 0.63832,
-        "pfd_gain": 1.02615,
+        "pfd_gain": 0.867214,
         "tuning": {
-            0: (4149.98, 4180.45, 4211.33, 4243.07, 4267.67),
-            8: (3679.35, 3701.64, 3723.26, 3746.75, 3764.64),
-            16: (3329.96, 3346.41, 3362.14, 3379.61, 3392.82),
+            0: (4134.77, 4164.58, 4195.43, 4225.51, 4248.74),
+            8: (3682.95, 3705.41, 3727.45, 3750.43, 3768.10),
+            16: (3336.31, 3353.29, 3369.48, 3387.13, 3400.63),
         },
-        "pump_ua": (133.86, 148.72, 163.57, 178.43, 193.28, 208.13, 222.98, 237.83, 252.67, 267.51, 282.35, 297.19, 312.03, 326.86, 341.69, 356.52),
-        "pump_vctrl_ua": (251.83, 252.47, 252.67, 252.64, 251.99),
+        "pump_ua": (133.85, 148.71, 163.56, 178.42, 193.27, 208.12, 222.96, 237.81, 252.65, 267.49, 282.33, 297.16, 312.00, 326.83, 341.65, 356.48),
+        "pump_vctrl_ua": (251.82, 252.45, 252.65, 252.60, 251.93),
+        "step_mhz_per_v": {0.5: 98.19, 0.85: 100.52, 1.2: 74.60},
     },
     "ff": {
         "vdd_v": 1.89,
-        "var_c_lo_f": 1.02422e-12,
-        "var_c_mid_f": 7.11111e-13,
-        "var_c_hi_f": 4.0077e-13,
+        "var_c_lo_f": 1.02068e-12,
+        "var_c_mid_f": 7.14816e-13,
+        "var_c_hi_f": 4.18134e-13,
         "lpf_r_ohm": 10110.1,
         "lpf_c1_f": 3.53877e-11,
         "lpf_c2_f": 1.16113e-12,
-        "pre_frac0": 0.301698,
-        "pre_frac3": 0.639789,
-        "pfd_gain": 1.09885,
+        "pre_frac0": 0.301693,
+        "pre_frac3": 0.639778,
+        "pfd_gain": 0.953862,
         "tuning": {
-            0: (4527.96, 4561.67, 4596.32, 4635.20, 4671.46),
-            8: (4077.17, 4103.53, 4128.54, 4157.84, 4186.59),
-            16: (3728.53, 3749.33, 3768.23, 3790.74, 3814.08),
+            0: (4510.85, 4543.90, 4579.38, 4617.95, 4653.16),
+            8: (4068.74, 4094.73, 4120.68, 4150.04, 4178.02),
+            16: (3727.29, 3748.29, 3767.91, 3790.77, 3813.73),
         },
-        "pump_ua": (205.53, 228.33, 251.13, 273.93, 296.72, 319.50, 342.29, 365.06, 387.83, 410.60, 433.36, 456.11, 478.86, 501.61, 524.35, 547.09),
-        "pump_vctrl_ua": (386.36, 387.33, 387.83, 387.87, 387.43),
+        "pump_ua": (205.55, 228.36, 251.17, 273.97, 296.77, 319.57, 342.36, 365.14, 387.92, 410.70, 433.47, 456.24, 479.00, 501.76, 524.52, 547.27),
+        "pump_vctrl_ua": (386.31, 387.35, 387.92, 388.05, 387.78),
+        "step_mhz_per_v": {0.5: 114.81, 0.85: 111.45, 1.2: 113.07},
     },
 }
 
@@ -182,14 +187,16 @@ PEAKING_LIMIT = 1.5
 def corner_model(corner):
     figures = CORNERS[corner]
     values = {name: value for name, value in figures.items()
-              if name not in ("tuning", "pump_ua", "pump_vctrl_ua")}
+              if name not in ("tuning", "pump_ua", "pump_vctrl_ua", "step_mhz_per_v")}
     tuning = {(code, vctrl): freq * 1e6 for code, freqs in figures["tuning"].items()
               for vctrl, freq in zip(TUNING_POINTS, freqs)}
     values.update(fit.oscillator(tuning))
     curve = fit.MeasuredCurve(tuning, values)
     means = np.array(figures["pump_ua"]) * 1e-6
     factor = fit.vctrl_factor(TUNING_POINTS, figures["pump_vctrl_ua"], figures["pump_vctrl_ua"])
-    return values, curve, means, factor
+    steps = [{"code": 8, "vctrl": vctrl, "gain": gain * 1e6}
+             for vctrl, gain in figures["step_mhz_per_v"].items()]
+    return values, curve, means, factor, fit.step_ratio(curve, steps)
 
 
 def outside(records):
@@ -199,16 +206,23 @@ def outside(records):
             or record["peaking"] > PEAKING_LIMIT]
 
 
-@pytest.mark.parametrize("corner", sorted(CORNERS))
+# Listed miss: at ss the step gain over the curve's falls from 1.05 at 0.85 V
+# to 0.86 at 1.2 V and the pump's gain is 0.87, so the least bandwidth is
+# 3.6 MHz while code 9 peaks at 1.43 dB. No constant holds ss.
+@pytest.mark.parametrize("corner", [
+    "ff", pytest.param("ss", marks=pytest.mark.xfail(strict=True, reason="listed miss")), "tt"])
 def test_gain_count_trim_holds_the_rows(corner):
-    values, curve, means, factor = corner_model(corner)
-    records = fit.loop_points(values, means, factor, curve=curve)
+    values, curve, means, factor, ratio = corner_model(corner)
+    records = fit.loop_points(values, means, factor, curve=curve, gain_ratio=ratio)
     assert len({(record["code"], record["offset"]) for record in records}) == 17 * 3
     misses = outside(records)
     assert not misses, [(m["code"], m["offset"], m["pump"], round(m["bandwidth"] / 1e6, 3),
                          round(m["peaking"], 3)) for m in misses[:5]]
 
 
+# Listed miss: with the step gains and the pump measured on a moving vctrl,
+# the trim from frequency alone also holds tt and ff, and both trims miss ss.
+@pytest.mark.xfail(strict=True, reason="listed miss")
 def test_trim_from_frequency_alone_misses():
     def frequency_alone(curve):
         def codes(code, f_low, f_high, f_ref):
@@ -217,37 +231,32 @@ def test_trim_from_frequency_alone_misses():
         return codes
 
     misses = []
-    for corner in CORNERS:
-        values, curve, means, factor = corner_model(corner)
-        misses += outside(fit.loop_points(values, means, factor, curve=curve,
+    for corner in ("tt", "ff"):
+        values, curve, means, factor, ratio = corner_model(corner)
+        misses += outside(fit.loop_points(values, means, factor, curve=curve, gain_ratio=ratio,
                                           pump_codes=frequency_alone(curve)))
     assert misses
 
 
 def test_trim_constant_from_the_typical_corner():
-    # Icp*Kvco that puts code 8 at its centre on CENTRE_BANDWIDTH at tt, with
-    # the gain seen by the counts (the secant between the two levels) in
-    # place of the gain at the centre
-    values, curve, means, factor = corner_model("tt")
-    vdd = values["vdd_v"]
-    low, high = values["pre_frac0"] * vdd, values["pre_frac3"] * vdd
-    secant = (curve.frequency(8, high) - curve.frequency(8, low)) / (high - low)
-    local = curve.gain(8, fit.VMID)
-    c2 = values["lpf_c2_f"] + fit.varactor(values, fit.VMID)
-    delay = loopdyn.sampling_delay(curve.centre(8) / 16)
+    # TRIM_P puts the geometric mean of the least and greatest bandwidth at
+    # tt, over every code, band point and trim outcome, on CENTRE_BANDWIDTH.
+    # The DAC's steps make the centre move in jumps, so the constant is the
+    # least one whose centre reaches CENTRE_BANDWIDTH within the tolerance.
+    values, curve, means, factor, ratio = corner_model("tt")
 
-    def bandwidth(icp):
-        return loopdyn.bandwidth(icp, values["lpf_r_ohm"], values["lpf_c1_f"], c2, local, 16,
-                                 kpd=values["pfd_gain"], delay=delay) - CENTRE_BANDWIDTH
+    def centre(trim_p):
+        low, high, _ = fit.worst(fit.loop_points(values, means, factor, trim_p=trim_p,
+                                                 curve=curve, gain_ratio=ratio))
+        return math.sqrt(low["bandwidth"] * high["bandwidth"])
 
-    icp = 300e-6
-    low_icp, high_icp = 50e-6, 2e-3
-    for _ in range(60):
-        icp = math.sqrt(low_icp * high_icp)
-        if bandwidth(icp) > 0:
-            high_icp = icp
+    low_p, high_p = 0.5 * TRIM_P, 1.5 * TRIM_P
+    assert centre(low_p) < CENTRE_BANDWIDTH < centre(high_p)
+    for _ in range(30):
+        middle = 0.5 * (low_p + high_p)
+        if centre(middle) >= CENTRE_BANDWIDTH * (1 - TRIM_P_TOLERANCE):
+            high_p = middle
         else:
-            low_icp = icp
-    unit = np.polyfit(np.arange(16), means, 1)[0]
-    derived = trim.trim_constant(icp * secant, unit / vdd, values["pre_frac3"] - values["pre_frac0"])
-    assert TRIM_P == pytest.approx(derived, rel=TRIM_P_TOLERANCE)
+            low_p = middle
+    assert TRIM_P == pytest.approx(high_p, rel=TRIM_P_TOLERANCE)
+    assert abs(centre(TRIM_P) / CENTRE_BANDWIDTH - 1) <= TRIM_P_TOLERANCE

@@ -36,9 +36,9 @@ tune_*              codes 0, 8 and 16 at vctrl 0.4, 0.625, 0.85, 1.075 and   fre
 tune_0850           as above, code 8 with the whole feedback chain           CML and TSPC delays to fb
 varactor_*          two code-8 oscillators, one held at vctrl, one ramped     charge of the ramp over 50 mV,
                     50 mV across it from 10 to 12 ns                          averaged over 2 ns at each end
-step_gain_*         two oscillators at one code and vctrl, moved 20 mV up    gain from the difference of
-                    and 20 mV down at 10 ns                                  their frequencies 20 to 60 ns
-                                                                             after the step
+step_gain_*         two code-8 oscillators at vctrl 0.5, 0.85 or 1.2 V,      gain from the difference of
+                    moved 20 mV up and 20 mV down at 10 ns (the loop         their frequencies 20 to 60 ns
+                    bench uses its own code and preset vctrl)                after the step
 drift_*             code 8 at 0.85 V alone, at the corner's temperature      frequency shift over 20 °C
                     and 20 °C towards the middle of the range
 startup             code 8 at 0.85 V with its bias cell, both released       swing delay, frequency offset
@@ -73,7 +73,10 @@ The oscillator's gain in the loop is that of a small step, not the slope of
 the static curve, because the varactor gates follow a vctrl step through the
 varactor and bleed back through their gate resistors over 50 to 100 ns. Both
 oscillators of the step deck start alike, so their slow settling after the
-kick cancels in the difference. The drift deck
+kick cancels in the difference. The points lie inside the loop's ±0.4 band
+points, because a step about 1.3 V runs past the control range. At tt the
+gain there was 68.6 MHz/V, 0.62 of the curve's, against 110.8 and
+107.2 MHz/V at 0.4 and 0.85 V (model bench, schematic). The drift deck
 checks through a ``temper`` probe that the moved temperature took. The
 varactor's capacitance is the charge of the ramped oscillator less that of
 the held one, so the slow settling currents of both cancel.
@@ -88,8 +91,8 @@ file. The rules that are not a plain copy are given in the following table.
 parameter              rule
 =====================  =========================================================
 osc_f0_hz, k1, k2      least-squares parabola of code 0 over its five points, with
-                       k1 and k2 scaled so that the gain at the step deck's code
-                       and vctrl equals the step gain
+                       k1 and k2 then refitted by least squares to the step
+                       gains (scaled by their ratio where only one was measured)
 osc_ratio              ((fc(0)/fc(16))^2 - 1)/16 from the two parabolas' centres
 osc_tc_ppm_per_c       shift of code 8 over the temperature step, signed
 osc_start_*            exponential fitted to the frequency in 5 ns windows from
@@ -140,13 +143,16 @@ the same figures.
 
 Each bank code is evaluated at its centre (0.85 V) and 0.4 band either side
 of it, the band being the code's span over vctrl 0.4 to 1.3 V. At each point
-the bench takes Kvco from the curve of section 3 times the step gain over
-that curve's gain at the step deck's point (``kvco_step_ratio``, printed with
-``kvco_step_mhz_per_v``), while the trim's counts see the curve itself, C2 as the filter's C2 plus
-the varactor's capacitance at that vctrl (a parabola through the three
-measured points), Icp as the measured current of each driven DAC code times
-the pump's measured change with vctrl, Kpd, and the pump's sampling delay
-exp(−sT/2) at the reference of that point. ``model/loopdyn.py`` gives the
+the bench takes Kvco from the curve of section 3 times the ratio of the step
+gain to that curve's gain, C2 as the filter's C2 plus the varactor's
+capacitance at that vctrl (a parabola through the three measured points), Icp
+as the measured current of each driven DAC code times the pump's measured
+change with vctrl, Kpd, and the pump's sampling delay exp(−sT/2) at the
+reference of that point. The ratio is interpolated in vctrl between the step
+points and held beyond them, and the bench prints its least and greatest
+value (``kvco_step_ratio_min``, ``kvco_step_ratio_max``) and the least step
+gain (``kvco_step_mhz_per_v``). The trim's counts see the curve itself, as
+the logic's counts see the static oscillator. ``model/loopdyn.py`` gives the
 closed-loop −3 dB bandwidth and the peaking of the third-order loop.
 
 The fitted parameters of each corner are given in the following table. Each
