@@ -131,12 +131,20 @@ TRIM_P fixes Icp·Kvco. With Iu/vdd the unit current over the supply and
 
    TRIM_P = (Icp·Kvco) · W · Δ / (4 · 0.25 MHz · Iu/vdd),
 
-where Kvco is the secant gain that the two counts see. On the tt run of
-section 5, code 8 at its centre (Kvco 109.5 MHz/V, C2 2.01 pF, Kpd 1.06)
-reaches 4.9 MHz with 240.2 µA, which gives 883200. TRIM_P is set to 891000,
-0.9 % higher, which balances the slow corner's least bandwidth against the
-fast corner's greatest (section 6). ``tests/test_trim.py`` derives the constant again from
-the same figures.
+where Kvco is the secant gain that the two counts see. TRIM_P is 1110000,
+the least value that puts the geometric mean of the least and greatest
+bandwidth at tt on 4.9 MHz, over every code, band point and trim outcome,
+with the step gain and the detector and pump measured on a moving vctrl
+(model bench at tt, commit 5c74305, with the step gains of code 8 at 0.5 and
+1.2 V from the same decks run alone, schematic). Because the DAC moves the
+centre in steps, values from 1108500 to 1125000 give the same tt figures,
+4.29 to 5.65 MHz and 1.13 dB. On the same measurements run alone at ff it
+gives about 4.6 to 5.5 MHz. At ss the step gain falls from 1.05 of the
+curve's at 0.85 V to 0.86 at 1.2 V and the detector and pump give 0.87, so
+the least bandwidth stays near 3.6 MHz while code 9 peaks at 1.43 dB, and
+no constant holds ss. ``tests/test_trim.py`` derives the constant again from
+the typed figures and lists ss as a miss. The earlier constant, 891000,
+was derived with a held vctrl and the static curve's gain.
 
 5 Loop figures
 --------------

@@ -278,10 +278,10 @@ LOCK_CYCLES           8         clean reads for lock
 CLOSE_TIMEOUT         128       cycles of CLOSE without lock
 PRESEL_MID            2         level of every search and renewal count
 PRESEL_CENTRE_Q8      427       band centre in levels, times 256
-TRIM_P                891000    pump trim constant
+TRIM_P                1110000   pump trim constant
 TRIM_BASE             9         I0/Iu
-GAIN_MIN              29646     least dc·ref_cal
-GAIN_MAX              118584    greatest dc·ref_cal
+GAIN_MIN              36933     least dc·ref_cal
+GAIN_MAX              147731    greatest dc·ref_cal
 ====================  ========  ==============================================
 
 TRIM_P is derived in the notes on the model fit (Model fit and loop figures,
