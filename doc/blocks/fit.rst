@@ -232,6 +232,25 @@ With the gain-count trim every code and point stays inside 4 to 6 MHz and
 under 1.5 dB at all three corners, with 1 % to spare at the low end at ss
 and ff, 6 % at the high end at ff and 0.07 dB on the peaking at ss.
 
+Those figures take the detector and pump on a held vctrl and the static
+curve's gain. With both measured as the loop sees them (section 2) and
+TRIM_P = 1110000, the runs of ``make params`` behind the present
+``model/params/*.txt`` (model bench, schematic, commit ad66126) gave the
+figures in the following table. The least bandwidth at ss misses the
+specification's 4 MHz, at code 16 at +0.4 band, where the step gain is 0.83
+of the curve's and the trim has reached DAC code 15.
+
+===========================================  ===============  ===============  ===============
+figure                                       tt               ss               ff
+===========================================  ===============  ===============  ===============
+least bandwidth (MHz), code and point        4.356, 1, +0.4   3.493, 16, +0.4  4.544, 6, 0
+greatest bandwidth (MHz), code and point     5.648, 16, 0     5.409, 2, 0      5.718, 14, +0.4
+greatest peaking (dB), code and point        1.104, 15, −0.4  1.441, 6, −0.4   1.160, 16, −0.4
+Kpd, vctrl free                              0.918            0.868            0.951
+step gain over the curve's, least to most    0.864 to 0.978   0.833 to 1.039   0.893 to 1.021
+relock (us)                                  0.720            0.896            0.856
+===========================================  ===============  ===============  ===============
+
 After the fit the bench runs the corner-dependent cases of the logic bench
 (``+case=corner``: the reference sweep, chained changes, a reference change,
 the drift case and every divider start phase) in Verilator around the model on its own ``params.txt``, and
