@@ -749,3 +749,11 @@ by 5 to 40 ps.
 4. **Change.** The detector decks now run with vctrl free on the filter and
    the measured varactor load. The model takes the oscillator's gain from a
    20 mV step, measured over 20 to 60 ns after the step.
+5. **Trim.** TRIM_P went from 891000 to 1110000, which centres tt's
+   bandwidths on 4.9 MHz in the model. The model bench (make params,
+   commit ad66126) gave 4.356 to 5.648, 3.493 to 5.409 and 4.544 to
+   5.718 MHz at tt, ss and ff, so bandwidth_low is missed at ss.
+6. **Result.** The loop bench at tt on commit 6826e44 (signoff sim,
+   schematic, outside CI) locked with phase_error_ps 5.97 and
+   model_error_pct 8.99, against 19.51 before. Its transistor trajectory
+   fits 3.28 MHz and the plant's 4.27 MHz, so the plant is still faster.
