@@ -227,16 +227,19 @@ def settled_error(trajectory, cycles):
 def model_bandwidth(values, data, code, pump, vctrl):
     """Bandwidth of the model at one bank code, pump code and vctrl, taken as
     fit.loop_points takes it: the measured tuning curves and pump currents of
-    `data` with the parameter set's filter, varactor and detector gain."""
+    `data`, the curve's gain scaled by the step gain's ratio to it, and the
+    parameter set's filter, varactor and detector gain."""
     try:
         curve = fit.MeasuredCurve(data["tuning"], values)
+        ratio = fit.step_ratio(curve, data["step_gain"])
         pump_data = data["pump"]
         factor = fit.vctrl_factor(blocks.PUMP_POINTS, pump_data["up_vctrl"],
                                   pump_data["dn_vctrl"])
         icp = fit.pump_current(fit.pump_means(pump_data), factor(vctrl), pump)
         c2 = values["lpf_c2_f"] + fit.varactor(values, vctrl)
         return loopdyn.bandwidth(icp, values["lpf_r_ohm"], values["lpf_c1_f"], c2,
-                                 curve.gain(code, vctrl), N_DIVIDE, kpd=values["pfd_gain"],
+                                 curve.gain(code, vctrl) * ratio(vctrl), N_DIVIDE,
+                                 kpd=values["pfd_gain"],
                                  delay=loopdyn.sampling_delay(values["f_ref_hz"]))
     except (KeyError, IndexError, TypeError) as error:
         raise fit.FitFailed(f"model_bandwidth: garbled measurements ({error!r})") from None
@@ -348,7 +351,8 @@ def fit_plant(header, netlist, folder, temp, vdd, f_ref, preset, precharge, gene
     and the parameter file fitted from them; returns its path and the
     measurements."""
     data = blocks.measure_step(header, netlist, folder, vdd,
-                               (preset["pump"], preset["vctrl"]), precharge=precharge)
+                               (preset["pump"], preset["vctrl"]), precharge=precharge,
+                               oscillator=(preset["code"], preset["vctrl"]))
     values = fit.step_parameters(data, vdd, temp, f_ref, blocks.PUMP_POINTS, preset["pump"],
                                  blocks.VARACTOR_POINTS)
     path = os.path.join(folder, "params.txt")

@@ -258,18 +258,22 @@ def loop_trajectory(values, gain, code=6, pump=3, vctrl=0.6):
     return times, errors, STEP_TIME
 
 
-def block_data(values, gain=1.0):
+def block_data(values, gain=1.0, step=1.0):
     """Measurements that follow the parameter set's law, with the tuning
-    gain scaled by `gain`, and a pump without vctrl dependence."""
+    gain scaled by `gain`, step gains of `step` times the curve's, and a
+    pump without vctrl dependence."""
     tuning = {}
     for code in blocks.TUNING_CODES:
         centre = fit.frequency(values, code, values["osc_vmid_v"])
         for vctrl in blocks.TUNING_POINTS:
             tuning[code, vctrl] = centre + gain * (fit.frequency(values, code, vctrl) - centre)
+    curve = fit.MeasuredCurve(tuning, values)
+    steps = [{"code": 8, "vctrl": vctrl, "gain": step * curve.gain(8, vctrl)}
+             for vctrl in (0.5, 0.85, 1.2)]
     currents = values["cp_i0_a"] + values["cp_iu_a"] * np.arange(16)
     flat = np.full(len(blocks.PUMP_POINTS), 300e-6)
-    return {"tuning": tuning, "pump": {"up": currents, "dn": currents,
-                                       "up_vctrl": flat, "dn_vctrl": flat}}
+    return {"tuning": tuning, "step_gain": steps,
+            "pump": {"up": currents, "dn": currents, "up_vctrl": flat, "dn_vctrl": flat}}
 
 
 @pytest.mark.parametrize("gain", [1.0, 1.1])
@@ -277,6 +281,20 @@ def test_model_bandwidth_follows_the_measured_gain(values, gain):
     figures = stepfit.loop_figures(values, 6, 3, 0.6)
     model = looprun.model_bandwidth(values, block_data(values, gain), 6, 3, 0.6)
     assert model == pytest.approx(stepfit.bandwidth(figures, gain), rel=1e-6)
+
+
+@pytest.mark.parametrize("step", [0.8, 1.25])
+def test_model_bandwidth_takes_the_step_gain(values, step):
+    figures = stepfit.loop_figures(values, 6, 3, 0.6)
+    model = looprun.model_bandwidth(values, block_data(values, step=step), 6, 3, 0.6)
+    assert model == pytest.approx(stepfit.bandwidth(figures, step), rel=1e-6)
+
+
+def test_model_bandwidth_refuses_missing_step_gains(values):
+    data = block_data(values)
+    del data["step_gain"]
+    with pytest.raises(ValueError):
+        looprun.model_bandwidth(values, data, 6, 3, 0.6)
 
 
 def test_model_bandwidth_refuses_garbled_measurements(values):

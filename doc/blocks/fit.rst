@@ -36,6 +36,9 @@ tune_*              codes 0, 8 and 16 at vctrl 0.4, 0.625, 0.85, 1.075 and   fre
 tune_0850           as above, code 8 with the whole feedback chain           CML and TSPC delays to fb
 varactor_*          two code-8 oscillators, one held at vctrl, one ramped     charge of the ramp over 50 mV,
                     50 mV across it from 10 to 12 ns                          averaged over 2 ns at each end
+step_gain_*         two code-8 oscillators at vctrl 0.5, 0.85 or 1.2 V,      gain from the difference of
+                    moved 20 mV up and 20 mV down at 10 ns (the loop         their frequencies 20 to 60 ns
+                    bench uses its own code and preset vctrl)                after the step
 drift_*             code 8 at 0.85 V alone, at the corner's temperature      frequency shift over 20 °C
                     and 20 °C towards the middle of the range
 startup             code 8 at 0.85 V with its bias cell, both released       swing delay, frequency offset
@@ -43,7 +46,8 @@ startup             code 8 at 0.85 V with its bias cell, both released       swi
 pump                two pumps (up held on, dn held on) from bias cells       current of every DAC code, and
                                                                              code 8 over vctrl 0.4 to 1.3 V
 kpd_*               refclk and a held div2_tspc drive pfd, pump at code 8    charge per reference cycle
-                    into vctrl 0.85 V, fb late by a set phase, fb loaded     against the measured phase
+                    into the filter and the varactor's capacitance, vctrl    against the measured phase
+                    free from 0.85 V, fb late by a set phase, fb loaded
                     by the tap stage, 5 fF of wire and the logic's 5 fF
 ld_*                refclk and div2_tspc drive pfd with ldclr toggling,      ld after a logic cycle with a
                     fb loaded as above, fb late by 0 to 200 ps               constant phase error
@@ -58,7 +62,21 @@ charge does not change sign, three more runs are placed about the
 extrapolated zero, up to three times, and the gain is the slope of the runs
 within 25 ps of it over the mean pump current at code 8. A pump whose up and
 down currents differ locks away from zero phase, and there only the pulse of
-the weaker side grows, so its gain is that side's current. The drift deck
+the weaker side grows, so its gain is that side's current. The detector runs
+leave vctrl free on the filter with the varactor's capacitance at that vctrl
+(the parabola through the varactor decks), because the steering pairs' common
+nodes share charge with a moving vctrl. With vctrl held, the pump at code 3
+and 0.5725 V gave 223 µA of charge slope from −136 to +164 ps at tt, and
+with vctrl free 197 to 202 µA near zero (scratch decks, schematic).
+
+The oscillator's gain in the loop is that of a small step, not the slope of
+the static curve, because the varactor gates follow a vctrl step through the
+varactor and bleed back through their gate resistors over 50 to 100 ns. Both
+oscillators of the step deck start alike, so their slow settling after the
+kick cancels in the difference. The points lie inside the loop's ±0.4 band
+points, because a step about 1.3 V runs past the control range. At tt the
+gain there was 68.6 MHz/V, 0.62 of the curve's, against 110.8 and
+107.2 MHz/V at 0.4 and 0.85 V (model bench, schematic). The drift deck
 checks through a ``temper`` probe that the moved temperature took. The
 varactor's capacitance is the charge of the ramped oscillator less that of
 the held one, so the slow settling currents of both cancel.
@@ -72,7 +90,9 @@ file. The rules that are not a plain copy are given in the following table.
 =====================  =========================================================
 parameter              rule
 =====================  =========================================================
-osc_f0_hz, k1, k2      least-squares parabola of code 0 over its five points
+osc_f0_hz, k1, k2      least-squares parabola of code 0 over its five points, with
+                       k1 and k2 then refitted by least squares to the step
+                       gains (scaled by their ratio where only one was measured)
 osc_ratio              ((fc(0)/fc(16))^2 - 1)/16 from the two parabolas' centres
 osc_tc_ppm_per_c       shift of code 8 over the temperature step, signed
 osc_start_*            exponential fitted to the frequency in 5 ns windows from
@@ -111,23 +131,36 @@ TRIM_P fixes Icp·Kvco. With Iu/vdd the unit current over the supply and
 
    TRIM_P = (Icp·Kvco) · W · Δ / (4 · 0.25 MHz · Iu/vdd),
 
-where Kvco is the secant gain that the two counts see. On the tt run of
-section 5, code 8 at its centre (Kvco 109.5 MHz/V, C2 2.01 pF, Kpd 1.06)
-reaches 4.9 MHz with 240.2 µA, which gives 883200. TRIM_P is set to 891000,
-0.9 % higher, which balances the slow corner's least bandwidth against the
-fast corner's greatest (section 6). ``tests/test_trim.py`` derives the constant again from
-the same figures.
+where Kvco is the secant gain that the two counts see. TRIM_P is 1110000,
+the least value that puts the geometric mean of the least and greatest
+bandwidth at tt on 4.9 MHz, over every code, band point and trim outcome,
+with the step gain and the detector and pump measured on a moving vctrl
+(model bench at tt, commit 5c74305, with the step gains of code 8 at 0.5 and
+1.2 V from the same decks run alone, schematic). Because the DAC moves the
+centre in steps, values from 1108500 to 1125000 give the same tt figures,
+4.29 to 5.65 MHz and 1.13 dB. On the same measurements run alone at ff it
+gives about 4.6 to 5.5 MHz. At ss the step gain falls from 1.05 of the
+curve's at 0.85 V to 0.86 at 1.2 V and the detector and pump give 0.87, so
+the least bandwidth stays near 3.6 MHz while code 9 peaks at 1.43 dB, and
+no constant holds ss. ``tests/test_trim.py`` derives the constant again from
+the typed figures and lists ss as a miss. The earlier constant, 891000,
+was derived with a held vctrl and the static curve's gain.
 
 5 Loop figures
 --------------
 
 Each bank code is evaluated at its centre (0.85 V) and 0.4 band either side
 of it, the band being the code's span over vctrl 0.4 to 1.3 V. At each point
-the bench takes Kvco from the curve of section 3, C2 as the filter's C2 plus
-the varactor's capacitance at that vctrl (a parabola through the three
-measured points), Icp as the measured current of each driven DAC code times
-the pump's measured change with vctrl, Kpd, and the pump's sampling delay
-exp(−sT/2) at the reference of that point. ``model/loopdyn.py`` gives the
+the bench takes Kvco from the curve of section 3 times the ratio of the step
+gain to that curve's gain, C2 as the filter's C2 plus the varactor's
+capacitance at that vctrl (a parabola through the three measured points), Icp
+as the measured current of each driven DAC code times the pump's measured
+change with vctrl, Kpd, and the pump's sampling delay exp(−sT/2) at the
+reference of that point. The ratio is interpolated in vctrl between the step
+points and held beyond them, and the bench prints its least and greatest
+value (``kvco_step_ratio_min``, ``kvco_step_ratio_max``) and the least step
+gain (``kvco_step_mhz_per_v``). The trim's counts see the curve itself, as
+the logic's counts see the static oscillator. ``model/loopdyn.py`` gives the
 closed-loop −3 dB bandwidth and the peaking of the third-order loop.
 
 The fitted parameters of each corner are given in the following table. Each
@@ -198,6 +231,25 @@ relock (us)                                  0.822            0.928            0
 With the gain-count trim every code and point stays inside 4 to 6 MHz and
 under 1.5 dB at all three corners, with 1 % to spare at the low end at ss
 and ff, 6 % at the high end at ff and 0.07 dB on the peaking at ss.
+
+Those figures take the detector and pump on a held vctrl and the static
+curve's gain. With both measured as the loop sees them (section 2) and
+TRIM_P = 1110000, the runs of ``make params`` behind the present
+``model/params/*.txt`` (model bench, schematic, commit ad66126) gave the
+figures in the following table. The least bandwidth at ss misses the
+specification's 4 MHz, at code 16 at +0.4 band, where the step gain is 0.83
+of the curve's and the trim has reached DAC code 15.
+
+===========================================  ===============  ===============  ===============
+figure                                       tt               ss               ff
+===========================================  ===============  ===============  ===============
+least bandwidth (MHz), code and point        4.356, 1, +0.4   3.493, 16, +0.4  4.544, 6, 0
+greatest bandwidth (MHz), code and point     5.648, 16, 0     5.409, 2, 0      5.718, 14, +0.4
+greatest peaking (dB), code and point        1.104, 15, −0.4  1.441, 6, −0.4   1.160, 16, −0.4
+Kpd, vctrl free                              0.918            0.868            0.951
+step gain over the curve's, least to most    0.864 to 0.978   0.833 to 1.039   0.893 to 1.021
+relock (us)                                  0.720            0.896            0.856
+===========================================  ===============  ===============  ===============
 
 After the fit the bench runs the corner-dependent cases of the logic bench
 (``+case=corner``: the reference sweep, chained changes, a reference change,
