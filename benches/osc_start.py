@@ -1,0 +1,228 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# osc_start.py    Oscillator start margin over every bank code
+# ----------------------------------------------------------------------------
+"""Start margin of the oscillator at one corner.
+
+The start margin is the current that the bias cell delivers into the tail
+mirror's input (ibias), over the least current into that input with which the
+oscillator still starts.  An oscillator has started when its differential peak
+over the last 2 ns of a 20 ns run from a 20 mV kick is at least 0.1 V.  The
+least current is found by geometric bisection between 2 and 200 uA in a fixed
+number of steps, at vctrl 0.4 and 1.3 V and every code 0 to 16, with the tank
+loaded by the CML divider and the output driver.  The worst code is printed
+with its margin.
+"""
+
+import math
+import os
+import resource
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from sim import spice  # noqa: E402
+
+CODES = tuple(range(16, -1, -1))        # the highest code is usually the worst
+VCTRL = (0.4, 1.3)
+LOW = 2e-6                              # A, bisection bounds
+HIGH = 200e-6
+STEPS = 8                               # 100:1 in 8 steps leaves 1.8 %
+STOP = 20e-9
+STEP = 4e-12
+WINDOW = 2e-9
+START_SWING = 0.1                       # V, differential peak
+KICK = 0.02                             # V, differential at t = 0
+CODE_SOURCE = 500                       # ohm, code line buffer
+
+
+class MarginError(Exception):
+    """A figure that could not be measured."""
+
+
+# ----------------------------------------------------------------------------
+# Search
+# ----------------------------------------------------------------------------
+
+def least_current(starts, low=LOW, high=HIGH, steps=STEPS):
+    """Least current between low and high at which starts(current) holds.
+
+    Geometric bisection with a fixed number of steps, returning the smallest
+    current seen to start, or inf when even `high` does not start.
+    """
+    if not (0 < low < high) or steps < 1:
+        raise MarginError(f"bad bisection bounds {low}..{high}, {steps} steps")
+    if not starts(high):
+        return math.inf
+    for _ in range(steps):
+        middle = math.sqrt(low * high)
+        if starts(middle):
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+def worst_code(starts, codes=CODES, **bounds):
+    """(least current, code) of the code that needs the most current.
+
+    starts(code, current) tells whether that code starts.  A code that starts
+    at the worst current found so far cannot be worse and costs one run.
+    """
+    worst, worst_at = -math.inf, None
+    for code in codes:
+        if worst_at is not None and starts(code, worst):
+            continue
+        least = least_current(lambda current: starts(code, current), **bounds)
+        if least > worst:
+            worst, worst_at = least, code
+        if math.isinf(least):
+            break
+    if worst_at is None:
+        raise MarginError("no code was searched")
+    return worst, worst_at
+
+
+def margin(delivered, least):
+    """Delivered over least current, 0 when nothing starts."""
+    if not (math.isfinite(delivered) and delivered > 0):
+        raise MarginError(f"delivered current {delivered!r} is not positive")
+    if not least > 0:
+        raise MarginError(f"least current {least!r} is not positive")
+    return delivered / least
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def _head(title, header, netlist):
+    return [title,
+            f".include {header}",
+            f".include {netlist}",
+            f".include {os.path.join(ROOT, 'circuits', 'osc.sp')}",
+            "",
+            "vsup   vdd    0      {vdd}",
+            "vpd    pd     0      0"]
+
+
+def _oscillator(code, vctrl):
+    bits = " ".join(f"b{unit}" for unit in range(16))
+    lines = [f"vctl   vctrl  0      {vctrl}",
+             f"xosc   tp tn vctrl {bits} ibias pd vdd 0 osc",
+             "xbl    ibx ibc ibd ibo pd vdd 0 bias",
+             "xdx    ibx ibx 0 0 sky130_fd_pr__nfet_01v8 w=16 l=0.25 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64",
+             "xdc    ibc ibc 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=5",
+             "xdiv   tp tn dv ibd pd vdd 0 div2_cml",
+             "xtspc  dv 0 q qb vdd 0 div2_tspc",
+             "xdrv   tp tn op on ibo pd vdd 0 drv",
+             "rterm  op on 100",
+             "cop    op 0 300f",
+             "con    on 0 300f"]
+    for unit in range(16):
+        level = "vdd" if unit < code else "0"
+        lines.append(f"rb{unit}    b{unit} {level} {CODE_SOURCE}")
+    return lines
+
+
+def start_deck(header, netlist, code, vctrl, current):
+    """One oscillator fed a bench current into ibias, kicked and left to grow."""
+    lines = _head(f"oscillator start at code {code}, vctrl {vctrl} V, {current * 1e6:.3f} uA",
+                  header, netlist)
+    lines += _oscillator(code, vctrl)
+    lines += [f"ibench vdd    ibias  {current:.6g}",
+              f".ic v(tp)={0.9 + KICK / 2:g} v(tn)={0.9 - KICK / 2:g}",
+              ".option method=trap",
+              ".control",
+              "set num_threads=1",
+              spice.TRANSIENT_SOLVER,
+              f"tran {STEP:g} {STOP:g} 0 {STEP:g}",
+              "let vd = v(tp) - v(tn)",
+              f"meas tran late_peak max vd from={STOP - WINDOW:g} to={STOP:g}",
+              "echo \"late_peak = $&late_peak\"",
+              ".endc",
+              ".end",
+              ""]
+    return "\n".join(lines)
+
+
+def delivered_deck(header, netlist):
+    """The bias cell's own current into ibias at code 16, operating point."""
+    lines = _head("bias cell current into the oscillator's tail mirror", header, netlist)
+    lines += _oscillator(16, 0.85)
+    lines += ["xbias  ibs ibc2 ibd2 ibo2 pd vdd 0 bias",
+              "xdc2   ibc2 ibc2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=5",
+              "xdd2   ibd2 ibd2 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58",
+              "xdo2   ibo2 ibo2 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.3 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16",
+              "vmib   ibs    ibias  0",
+              ".control",
+              "set num_threads=1",
+              "op",
+              "let delivered = i(vmib)",
+              "echo \"delivered = $&delivered\"",
+              ".endc",
+              ".end",
+              ""]
+    return "\n".join(lines)
+
+
+# ----------------------------------------------------------------------------
+# Run
+# ----------------------------------------------------------------------------
+
+def started(figures):
+    """Whether a start run grew to START_SWING; a missing peak is an error."""
+    peak = figures.get("late_peak")
+    if peak is None or not math.isfinite(peak):
+        raise MarginError(f"start run printed no late_peak ({figures!r})")
+    return peak >= START_SWING
+
+
+def main():
+    try:
+        header = os.path.abspath(os.environ["SIGNOFF_HEADER"])
+        netlist = os.path.abspath(os.environ["SIGNOFF_NETLIST"])
+        folder = os.path.abspath(os.environ["SIGNOFF_DIR"])
+    except KeyError as missing:
+        print(f"osc_start.py: environment variable {missing} is not set", file=sys.stderr)
+        return 2
+    os.makedirs(folder, exist_ok=True)
+    runs = []
+
+    def starts(vctrl, code, current):
+        name = f"start_{code:02d}_{int(round(vctrl * 100)):03d}_{len(runs):03d}"
+        figures = spice.run(start_deck(header, netlist, code, vctrl, current),
+                            os.path.join(folder, name), name, expect=("late_peak",))
+        runs.append(name)
+        return started(figures)
+
+    delivered = spice.run(delivered_deck(header, netlist), os.path.join(folder, "delivered"),
+                          "delivered", expect=("delivered",))["delivered"]
+
+    worst, worst_at, worst_vctrl = -math.inf, None, None
+    for vctrl in VCTRL:
+        least, code = worst_code(lambda c, i, v=vctrl: starts(v, c, i))
+        if least > worst:
+            worst, worst_at, worst_vctrl = least, code, vctrl
+
+    figures = {
+        "start_margin": margin(delivered, worst) if math.isfinite(worst) else 0.0,
+        "start_margin_code": worst_at,
+        "start_margin_vctrl": worst_vctrl,
+        "least_start_ua": worst * 1e6 if math.isfinite(worst) else -1.0,
+        "delivered_ua": delivered * 1e6,
+        "start_runs": len(runs),
+        "bench_cpu_s": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime,
+    }
+    for key, value in figures.items():
+        print(f"{key} = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationFailed, MarginError) as error:
+        print(f"osc_start.py: {error}", file=sys.stderr)
+        sys.exit(1)
