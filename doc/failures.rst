@@ -721,3 +721,35 @@ by 5 to 40 ps.
    having raised the ss lock figure from 7.30 ps. The plant still recovers
    faster than the transistors in the first 100 ns at tt. This is the third
    recorded attempt at the model_agreement row.
+
+26 Oscillator start, device voltages and tuning speed
+=====================================================
+
+1. **Tail in triode at the slow crossing.** At ss, -20 C, 1.71 V the tail had
+   0.056 V across it against a Vdsat of 0.128 V, and code 16 needed 100 uA of
+   bias where the constant-gm cell gave 69 uA (start margin 0.69, make
+   crossings, schematic). The pair's gate-source voltages took the supply and
+   three quarters of the bias cell's 69 to 168 uA spread reached the tail
+   through its 26:1 mirror. The pair is now 150/400 um, the tail 640 um in a
+   40:1 mirror, and ib_vco comes from 0.5 vdd over a res_high_po resistor in
+   the bias cell (80 to 123 uA over the corners and crossings, hand runs of
+   the bias cell into the tail's diode). The tail node now sits at 0.43 to
+   0.46 V at code 16 at that crossing (hand runs, ff-like stress deck at
+   ss_cold). The osc_start bench (signoff sim, schematic) gives start margins
+   of 4.06 at tt, 2.50 at ss, 3.01 at ss, -20 C, 1.71 V and 4.08 at ff, 105 C,
+   1.71 V, each worst at code 16 and vctrl 0.4 V.
+2. **Ringing of the new tail reference.** The first amplifier loop of the
+   reference (50 uA amplifier tail, 0.45 pF on the gate line) rang at about
+   33 MHz for more than 100 ns after power-down was released (hand run at tt,
+   bias cell into the tail's diode). The amplifier tail is now 100 uA and the
+   gate line carries 1.25 pF, which settles after one overshoot of 4 %.
+3. **Start margin at ss with a 30:1 tail.** With a 30:1 mirror the least start
+   current at code 16 at ss was about 42 uA against 80 uA delivered (1.9),
+   because the reference current falls as res_high_po warms while the tank
+   needs more. The 40:1 mirror brings the least to 31.9 uA (2.50).
+4. **Off bank switches over 1.95 V.** The off inner plates were pulled to vdd
+   and carried the tank swing on top, 2.21 to 2.46 V gate to drain. They are
+   now pulled to 0.55 vdd from a decoupled res_high_po divider (6.7 uA). At
+   ff, -20 C, 1.89 V the off plates swing from 0.64 to 1.83 V at code 0 and
+   the first varactor segment's gates reach 1.76 V over the channel (hand
+   runs, codes 0, 8 and 16, vctrl 0.4 and 1.3 V, schematic).
