@@ -7,10 +7,10 @@
 * ----------------------------------------------------------------------------
 * cross-coupled pair
 * ----------------------------------------------------------------------------
-xm1   tp     tn     tail   vss  sky130_fd_pr__nfet_01v8_lvt w=150   l=0.15  nf=75  ad=43.5   as=43.5   pd=343.5   ps=343.5
-xm2   tn     tp     tail   vss  sky130_fd_pr__nfet_01v8_lvt w=150   l=0.15  nf=75  ad=43.5   as=43.5   pd=343.5   ps=343.5
-xm3   tp     tn     vdd    vdd  sky130_fd_pr__pfet_01v8  w=400   l=0.15  nf=200 ad=116    as=116    pd=916     ps=916
-xm4   tn     tp     vdd    vdd  sky130_fd_pr__pfet_01v8  w=400   l=0.15  nf=200 ad=116    as=116    pd=916     ps=916
+xm1   tp     tn     tail   vss  sky130_fd_pr__nfet_01v8_lvt w=100   l=0.15  nf=50  ad=29     as=29     pd=229     ps=229
+xm2   tn     tp     tail   vss  sky130_fd_pr__nfet_01v8_lvt w=100   l=0.15  nf=50  ad=29     as=29     pd=229     ps=229
+xm3   tp     tn     vdd    vdd  sky130_fd_pr__pfet_01v8  w=260   l=0.15  nf=130 ad=75.4   as=75.4   pd=595.4   ps=595.4
+xm4   tn     tp     vdd    vdd  sky130_fd_pr__pfet_01v8  w=260   l=0.15  nf=130 ad=75.4   as=75.4   pd=595.4   ps=595.4
 
 * ----------------------------------------------------------------------------
 * tail mirror, 40:1 from ibias, and power-down
@@ -27,7 +27,7 @@ xm10  pdb    pd     vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  nf=1   
 * ----------------------------------------------------------------------------
 * fixed tank capacitance
 * ----------------------------------------------------------------------------
-xc2   tp     tn     sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 m=1
+xc2   tp     tn     sky130_fd_pr__cap_mim_m3_1 w=17.8 l=17.8 m=1
 
 * ----------------------------------------------------------------------------
 * varactor
