@@ -730,14 +730,14 @@ by 5 to 40 ps.
    bias where the constant-gm cell gave 69 uA (start margin 0.69, make
    crossings, schematic). The pair's gate-source voltages took the supply and
    three quarters of the bias cell's 69 to 168 uA spread reached the tail
-   through its 26:1 mirror. The pair is now 150/400 um, the tail 640 um in a
-   40:1 mirror, and ib_vco comes from 0.5 vdd over a res_high_po resistor in
-   the bias cell (80 to 123 uA over the corners and crossings, hand runs of
-   the bias cell into the tail's diode). The tail node now sits at 0.43 to
-   0.46 V at code 16 at that crossing (hand runs, ff-like stress deck at
-   ss_cold). The osc_start bench (signoff sim, schematic) gives start margins
-   of 4.06 at tt, 2.50 at ss, 3.01 at ss, -20 C, 1.71 V and 4.08 at ff, 105 C,
-   1.71 V, each worst at code 16 and vctrl 0.4 V.
+   through its 26:1 mirror. The tail is now 640 um in a 40:1 mirror, the pair
+   is wider (see note 5), and ib_vco comes from 0.5 vdd over a res_high_po
+   resistor in the bias cell (80 to 123 uA over the corners and crossings,
+   hand runs of the bias cell into the tail's diode). On commit 5039ca0 the
+   osc_start bench (schematic, run outside CI on the corner's header) gives
+   start margins of 2.41 at ss, 2.96 at ss, -20 C, 1.71 V and 4.08 at ff,
+   105 C, 1.71 V, each worst at code 16 and vctrl 0.4 V, and make crossings
+   gives 2.22 to 6.15 at code 16 at all six points.
 2. **Ringing of the new tail reference.** The first amplifier loop of the
    reference (50 uA amplifier tail, 0.45 pF on the gate line) rang at about
    33 MHz for more than 100 ns after power-down was released (hand run at tt,
@@ -746,10 +746,28 @@ by 5 to 40 ps.
 3. **Start margin at ss with a 30:1 tail.** With a 30:1 mirror the least start
    current at code 16 at ss was about 42 uA against 80 uA delivered (1.9),
    because the reference current falls as res_high_po warms while the tank
-   needs more. The 40:1 mirror brings the least to 31.9 uA (2.50).
+   needs more. The 40:1 mirror brought the least to 31.9 uA (2.50) with the
+   150/400 um pair of note 5.
 4. **Off bank switches over 1.95 V.** The off inner plates were pulled to vdd
    and carried the tank swing on top, 2.21 to 2.46 V gate to drain. They are
    now pulled to 0.55 vdd from a decoupled res_high_po divider (6.7 uA). At
    ff, -20 C, 1.89 V the off plates swing from 0.64 to 1.83 V at code 0 and
    the first varactor segment's gates reach 1.76 V over the channel (hand
    runs, codes 0, 8 and 16, vctrl 0.4 and 1.3 V, schematic).
+5. **Drift of a wide pair.** A 150/400 um pair (fixed capacitor 15.5 um) met
+   every start margin, but a fixed code (8, vctrl 0.85 V, 20 C inward, hand
+   runs with 20 fF loads) drifted -134, -102 and -162 ppm/C at tt, ss and ff,
+   against -117, -69 and -180 for the former core with its constant-gm bias
+   in the same runs. With an ideal 99 uA the wide pair alone gave -153 ppm/C
+   at tt against -66 for a 60/160 um pair, so the pair's own capacitance
+   carried the drift. The 60/160 um pair needed about 42 uA to start at ss
+   (margin 1.9). The 100/260 um pair with a 17.8 um fixed capacitor gives
+   -92, -68 and -112 ppm/C, and starts from about 33 uA at ss.
+6. **Tuning gain lost at the loop's speed.** With the former ladder (19 uA,
+   0.2 pF a tap) and 10 kOhm gate resistors, a 20 mV vctrl step at code 6
+   and vctrl 0.5725 V moved the frequency by 0.947 to 0.955 of the held
+   static slope 5 to 10 ns after the step, recovering to 0.98 only after
+   50 ns (osc_step.sp at tt, hand run on the former circuits). The ladder now
+   draws 200 uA with 2 pF on every tap and the gate resistors are about
+   3.9 kOhm. On commit 5039ca0 the same deck gives 0.980 to 1.019 from 5 to
+   150 ns, the deck's own noise being about 2 %.
