@@ -27,7 +27,7 @@ xm10  pdb    pd     vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  nf=1   
 * ----------------------------------------------------------------------------
 * fixed tank capacitance
 * ----------------------------------------------------------------------------
-xc2   tp     tn     sky130_fd_pr__cap_mim_m3_1 w=17.8 l=17.8 m=1
+xc2   tp     tn     sky130_fd_pr__cap_mim_m3_1 w=18.35 l=18.35 m=1
 
 * ----------------------------------------------------------------------------
 * varactor
