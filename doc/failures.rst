@@ -771,3 +771,18 @@ by 5 to 40 ps.
    draws 200 uA with 2 pF on every tap and the gate resistors are about
    3.9 kOhm. On commit 5039ca0 the same deck gives 0.980 to 1.019 from 5 to
    150 ns, the deck's own noise being about 2 %.
+7. **Law margin at the slow crossing.** make crossings on commit 5039ca0
+   gives a law margin of 4.06 % at ss, -20 C, 1.71 V against 10 % (9.60 % on
+   commit 1d7ff73), with the range covered (3.450 to 4.427 GHz) and 36.6 %
+   overlap. The bands there are lopsided about the centre curve (code 0:
+   72 MHz below vctrl 0.85 V and 50 MHz above), so a target near a band's
+   upper edge keeps too little of the band. Not mended, and listed in
+   signoff/pending.
+8. **Law margin at ss on a low point.** The vco bench at ss on commit 5039ca0
+   gave a law margin of 8.90 % against 10 % (signoff sim, schematic), with
+   14.15 % at tt and 18.78 % at ff. Moving the measured tables by a fixed
+   capacitance showed the ss figure cycling between 8.7 and 11.6 % every few
+   tens of femtofarads, as the worst reference lands on another part of a
+   band. Commit 36dc0b5 adds about 40 fF to the fixed capacitor (18.35 um),
+   for a predicted 14.6, 11.6 and 17.9 % at tt, ss and ff. The vco bench at ss
+   on 36dc0b5 gives 10.26 %, met but with little room.
