@@ -110,8 +110,9 @@ The law margin moves by 1 to 3 points as the whole table moves by a few
 femtofarads, because the worst reference lands on a different part of a band.
 Moving the three measured tables by 40 fF predicts 14.6, 11.6 and 17.9 % at
 tt, ss and ff, and commit 36dc0b5 adds that capacitance. On commit 36dc0b5
-the vco bench at ss gives 3.386 to 4.302 GHz, 38.91 % overlap and a law
-margin of 10.26 % (599 s of CPU).
+the vco bench gives 3.562 to 4.457 GHz, 46.45 % overlap and a law margin of
+16.00 % at tt, and 3.386 to 4.302 GHz, 38.91 % and 10.26 % at ss. The vco
+bench at ff was not run on 36dc0b5.
 
 law_margin_pct covers every reference from 244 to 256 MHz in 0.25 MHz
 steps, four count phases and five patterns of synchroniser read slips.
@@ -143,6 +144,8 @@ ss, res and cap low    106.8 uA   26.2 uA   4.08          code 16, vctrl 0.4 V
 =====================  =========  ========  ============  ===========================
 
 The last two points swap the passives to the opposite corner of the kit.
+On commit 36dc0b5 the bench at ss gives 2.37 (33.7 uA against 79.8 uA,
+code 16). The other points were not run on 36dc0b5.
 
 3.3 Tuning gain at the loop's speed
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
