@@ -22,7 +22,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from sim import spice  # noqa: E402
+from sim import blocks, spice  # noqa: E402
 
 CODES = tuple(range(16, -1, -1))        # the highest code is usually the worst
 VCTRL = (0.4, 1.3)
@@ -112,8 +112,8 @@ def _oscillator(code, vctrl):
     lines = [f"vctl   vctrl  0      {vctrl}",
              f"xosc   tp tn vctrl {bits} ibias pd vdd 0 osc",
              "xbl    ibx ibc ibd ibo pd vdd 0 bias",
-             "xdx    ibx ibx 0 0 sky130_fd_pr__nfet_01v8 w=16 l=0.25 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64",
-             "xdc    ibc ibc 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=5",
+             f"xdx    ibx ibx 0 0 sky130_fd_pr__nfet_01v8 {blocks.DIODE_LOADS['vco']}",
+             f"xdc    ibc ibc 0 0 sky130_fd_pr__nfet_01v8 {blocks.DIODE_LOADS['cp']}",
              "xdiv   tp tn dv ibd pd vdd 0 div2_cml",
              "xtspc  dv 0 q qb vdd 0 div2_tspc",
              "xdrv   tp tn op on ibo pd vdd 0 drv",
@@ -152,9 +152,9 @@ def delivered_deck(header, netlist):
     lines = _head("bias cell current into the oscillator's tail mirror", header, netlist)
     lines += _oscillator(16, 0.85)
     lines += ["xbias  ibs ibc2 ibd2 ibo2 pd vdd 0 bias",
-              "xdc2   ibc2 ibc2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=5",
-              "xdd2   ibd2 ibd2 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58",
-              "xdo2   ibo2 ibo2 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.3 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16",
+              f"xdc2   ibc2 ibc2 0 0 sky130_fd_pr__nfet_01v8 {blocks.DIODE_LOADS['cp']}",
+              f"xdd2   ibd2 ibd2 0 0 sky130_fd_pr__nfet_01v8 {blocks.DIODE_LOADS['div']}",
+              f"xdo2   ibo2 ibo2 0 0 sky130_fd_pr__nfet_01v8 {blocks.DIODE_LOADS['drv']}",
               "vmib   ibs    ibias  0",
               ".control",
               "set num_threads=1",

@@ -6,19 +6,9 @@
 + vdd vss
 
 * Every unit is a MIM pair with an LVT switch between the inner plates. The
-* resistors pull the inner plates to the inverted code, whose high level is
-* vmid (0.55 vdd) and not vdd. An off switch then keeps its junctions reverse
-* biased while the tank swing on its inner plates stays within 1.95 V of the
-* grounded gate.
-
-* ----------------------------------------------------------------------------
-* off-plate bias, 0.55 vdd
-* ----------------------------------------------------------------------------
-xrm1   vdd   vm1   vss   sky130_fd_pr__res_high_po w=0.35 l=60
-xrm2   vm1   vmid  vss   sky130_fd_pr__res_high_po w=0.35 l=60
-xrm3   vmid  vm3   vss   sky130_fd_pr__res_high_po w=0.35 l=74
-xrm4   vm3   vss   vss   sky130_fd_pr__res_high_po w=0.35 l=74
-xcm    vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=1
+* resistors pull the inner plates to the inverted code, so an off switch
+* sits with its junctions reverse biased by the full supply and adds little
+* capacitance.
 
 * ----------------------------------------------------------------------------
 * units, b0 first in the thermometer code
@@ -31,7 +21,7 @@ xs0    a0    b0    c0    vss  sky130_fd_pr__nfet_01v8_lvt w=22    l=0.15  nf=4  
 xr0a   a0    bb0   vss   sky130_fd_pr__res_high_po w=0.35 l=40
 xr0b   c0    bb0   vss   sky130_fd_pr__res_high_po w=0.35 l=40
 xn0    bb0   b0    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xp0    bb0   b0    vmid   vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xp0    bb0   b0    vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 cwa0   a0    vss   1f    $ wire estimate
 cwc0   c0    vss   1f    $ wire estimate
 
@@ -42,7 +32,7 @@ xs1    a1    b1    c1    vss  sky130_fd_pr__nfet_01v8_lvt w=22    l=0.15  nf=4  
 xr1a   a1    bb1   vss   sky130_fd_pr__res_high_po w=0.35 l=40
 xr1b   c1    bb1   vss   sky130_fd_pr__res_high_po w=0.35 l=40
 xn1    bb1   b1    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xp1    bb1   b1    vmid   vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xp1    bb1   b1    vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 cwa1   a1    vss   1f    $ wire estimate
 cwc1   c1    vss   1f    $ wire estimate
 
@@ -53,7 +43,7 @@ xs2    a2    b2    c2    vss  sky130_fd_pr__nfet_01v8_lvt w=22    l=0.15  nf=4  
 xr2a   a2    bb2   vss   sky130_fd_pr__res_high_po w=0.35 l=40
 xr2b   c2    bb2   vss   sky130_fd_pr__res_high_po w=0.35 l=40
 xn2    bb2   b2    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xp2    bb2   b2    vmid   vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xp2    bb2   b2    vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 cwa2   a2    vss   1f    $ wire estimate
 cwc2   c2    vss   1f    $ wire estimate
 
@@ -64,7 +54,7 @@ xs3    a3    b3    c3    vss  sky130_fd_pr__nfet_01v8_lvt w=22    l=0.15  nf=4  
 xr3a   a3    bb3   vss   sky130_fd_pr__res_high_po w=0.35 l=40
 xr3b   c3    bb3   vss   sky130_fd_pr__res_high_po w=0.35 l=40
 xn3    bb3   b3    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xp3    bb3   b3    vmid   vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xp3    bb3   b3    vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 cwa3   a3    vss   1f    $ wire estimate
 cwc3   c3    vss   1f    $ wire estimate
 
@@ -75,7 +65,7 @@ xs4    a4    b4    c4    vss  sky130_fd_pr__nfet_01v8_lvt w=22    l=0.15  nf=4  
 xr4a   a4    bb4   vss   sky130_fd_pr__res_high_po w=0.35 l=40
 xr4b   c4    bb4   vss   sky130_fd_pr__res_high_po w=0.35 l=40
 xn4    bb4   b4    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xp4    bb4   b4    vmid   vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xp4    bb4   b4    vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 cwa4   a4    vss   1f    $ wire estimate
 cwc4   c4    vss   1f    $ wire estimate
 
@@ -86,7 +76,7 @@ xs5    a5    b5    c5    vss  sky130_fd_pr__nfet_01v8_lvt w=22    l=0.15  nf=4  
 xr5a   a5    bb5   vss   sky130_fd_pr__res_high_po w=0.35 l=40
 xr5b   c5    bb5   vss   sky130_fd_pr__res_high_po w=0.35 l=40
 xn5    bb5   b5    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xp5    bb5   b5    vmid   vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xp5    bb5   b5    vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 cwa5   a5    vss   1f    $ wire estimate
 cwc5   c5    vss   1f    $ wire estimate
 
@@ -97,7 +87,7 @@ xs6    a6    b6    c6    vss  sky130_fd_pr__nfet_01v8_lvt w=22    l=0.15  nf=4  
 xr6a   a6    bb6   vss   sky130_fd_pr__res_high_po w=0.35 l=40
 xr6b   c6    bb6   vss   sky130_fd_pr__res_high_po w=0.35 l=40
 xn6    bb6   b6    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xp6    bb6   b6    vmid   vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xp6    bb6   b6    vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 cwa6   a6    vss   1f    $ wire estimate
 cwc6   c6    vss   1f    $ wire estimate
 
@@ -108,7 +98,7 @@ xs7    a7    b7    c7    vss  sky130_fd_pr__nfet_01v8_lvt w=22    l=0.15  nf=4  
 xr7a   a7    bb7   vss   sky130_fd_pr__res_high_po w=0.35 l=40
 xr7b   c7    bb7   vss   sky130_fd_pr__res_high_po w=0.35 l=40
 xn7    bb7   b7    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xp7    bb7   b7    vmid   vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xp7    bb7   b7    vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 cwa7   a7    vss   1f    $ wire estimate
 cwc7   c7    vss   1f    $ wire estimate
 
@@ -119,7 +109,7 @@ xs8    a8    b8    c8    vss  sky130_fd_pr__nfet_01v8_lvt w=22    l=0.15  nf=4  
 xr8a   a8    bb8   vss   sky130_fd_pr__res_high_po w=0.35 l=40
 xr8b   c8    bb8   vss   sky130_fd_pr__res_high_po w=0.35 l=40
 xn8    bb8   b8    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xp8    bb8   b8    vmid   vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xp8    bb8   b8    vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 cwa8   a8    vss   1f    $ wire estimate
 cwc8   c8    vss   1f    $ wire estimate
 
@@ -130,7 +120,7 @@ xs9    a9    b9    c9    vss  sky130_fd_pr__nfet_01v8_lvt w=22    l=0.15  nf=4  
 xr9a   a9    bb9   vss   sky130_fd_pr__res_high_po w=0.35 l=40
 xr9b   c9    bb9   vss   sky130_fd_pr__res_high_po w=0.35 l=40
 xn9    bb9   b9    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xp9    bb9   b9    vmid   vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xp9    bb9   b9    vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 cwa9   a9    vss   1f    $ wire estimate
 cwc9   c9    vss   1f    $ wire estimate
 
@@ -141,7 +131,7 @@ xs10   a10   b10   c10   vss  sky130_fd_pr__nfet_01v8_lvt w=22    l=0.15  nf=4  
 xr10a  a10   bb10  vss   sky130_fd_pr__res_high_po w=0.35 l=40
 xr10b  c10   bb10  vss   sky130_fd_pr__res_high_po w=0.35 l=40
 xn10   bb10  b10   vss   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xp10   bb10  b10   vmid   vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xp10   bb10  b10   vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 cwa10  a10   vss   1f    $ wire estimate
 cwc10  c10   vss   1f    $ wire estimate
 
@@ -152,7 +142,7 @@ xs11   a11   b11   c11   vss  sky130_fd_pr__nfet_01v8_lvt w=22    l=0.15  nf=4  
 xr11a  a11   bb11  vss   sky130_fd_pr__res_high_po w=0.35 l=40
 xr11b  c11   bb11  vss   sky130_fd_pr__res_high_po w=0.35 l=40
 xn11   bb11  b11   vss   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xp11   bb11  b11   vmid   vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xp11   bb11  b11   vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 cwa11  a11   vss   1f    $ wire estimate
 cwc11  c11   vss   1f    $ wire estimate
 
@@ -163,7 +153,7 @@ xs12   a12   b12   c12   vss  sky130_fd_pr__nfet_01v8_lvt w=22    l=0.15  nf=4  
 xr12a  a12   bb12  vss   sky130_fd_pr__res_high_po w=0.35 l=40
 xr12b  c12   bb12  vss   sky130_fd_pr__res_high_po w=0.35 l=40
 xn12   bb12  b12   vss   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xp12   bb12  b12   vmid   vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xp12   bb12  b12   vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 cwa12  a12   vss   1f    $ wire estimate
 cwc12  c12   vss   1f    $ wire estimate
 
@@ -174,7 +164,7 @@ xs13   a13   b13   c13   vss  sky130_fd_pr__nfet_01v8_lvt w=22    l=0.15  nf=4  
 xr13a  a13   bb13  vss   sky130_fd_pr__res_high_po w=0.35 l=40
 xr13b  c13   bb13  vss   sky130_fd_pr__res_high_po w=0.35 l=40
 xn13   bb13  b13   vss   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xp13   bb13  b13   vmid   vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xp13   bb13  b13   vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 cwa13  a13   vss   1f    $ wire estimate
 cwc13  c13   vss   1f    $ wire estimate
 
@@ -185,7 +175,7 @@ xs14   a14   b14   c14   vss  sky130_fd_pr__nfet_01v8_lvt w=22    l=0.15  nf=4  
 xr14a  a14   bb14  vss   sky130_fd_pr__res_high_po w=0.35 l=40
 xr14b  c14   bb14  vss   sky130_fd_pr__res_high_po w=0.35 l=40
 xn14   bb14  b14   vss   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xp14   bb14  b14   vmid   vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xp14   bb14  b14   vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 cwa14  a14   vss   1f    $ wire estimate
 cwc14  c14   vss   1f    $ wire estimate
 
@@ -196,7 +186,7 @@ xs15   a15   b15   c15   vss  sky130_fd_pr__nfet_01v8_lvt w=22    l=0.15  nf=4  
 xr15a  a15   bb15  vss   sky130_fd_pr__res_high_po w=0.35 l=40
 xr15b  c15   bb15  vss   sky130_fd_pr__res_high_po w=0.35 l=40
 xn15   bb15  b15   vss   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xp15   bb15  b15   vmid   vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xp15   bb15  b15   vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 cwa15  a15   vss   1f    $ wire estimate
 cwc15  c15   vss   1f    $ wire estimate
 

@@ -44,41 +44,13 @@ xmgd   vpc     vpc     vdd    vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.5   nf=1
 * Outputs, 100 uA each
 * ----------------------------------------------------------------------------
 
+xmvcos svco    vpb     vdd    vdd  sky130_fd_pr__pfet_01v8  w=16    l=1     nf=1 ad=4.64   as=4.64   pd=32.58  ps=32.58  m=4
+xmvcoc ib_vco  vpc     svco   vdd  sky130_fd_pr__pfet_01v8  w=16    l=0.5   nf=1 ad=4.64   as=4.64   pd=32.58  ps=32.58  m=4
 xmcps  scp     vpb     vdd    vdd  sky130_fd_pr__pfet_01v8  w=16    l=1     nf=1 ad=4.64   as=4.64   pd=32.58  ps=32.58  m=4
 xmcpc  ib_cp   vpc     scp    vdd  sky130_fd_pr__pfet_01v8  w=16    l=0.5   nf=1 ad=4.64   as=4.64   pd=32.58  ps=32.58  m=4
 xmdivs sdiv    vpb     vdd    vdd  sky130_fd_pr__pfet_01v8  w=16    l=1     nf=1 ad=4.64   as=4.64   pd=32.58  ps=32.58  m=4
 xmdivc ib_div  vpc     sdiv   vdd  sky130_fd_pr__pfet_01v8  w=16    l=0.5   nf=1 ad=4.64   as=4.64   pd=32.58  ps=32.58  m=4
 xmdrvs sdrv    vpb     vdd    vdd  sky130_fd_pr__pfet_01v8  w=16    l=1     nf=1 ad=4.64   as=4.64   pd=32.58  ps=32.58  m=4
 xmdrvc ib_drv  vpc     sdrv   vdd  sky130_fd_pr__pfet_01v8  w=16    l=0.5   nf=1 ad=4.64   as=4.64   pd=32.58  ps=32.58  m=4
-
-* ----------------------------------------------------------------------------
-* Oscillator reference, 0.5 vdd over a res_high_po
-* ----------------------------------------------------------------------------
-
-* The amplifier holds xv at 0.5 vdd, so ib_vco follows vdd over the resistor
-* and not the core's spread. The core only biases the amplifier.
-xmvpu  vgv     pdb     vdd    vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58
-
-xrvd1  vdd     vh      vss        sky130_fd_pr__res_high_po w=0.35 l=40
-xrvd2  vh      vhl     vss        sky130_fd_pr__res_high_po w=0.35 l=40
-xmvd   vhl     pdb     vss    vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58
-xcvh   vh      vss        sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-
-xmvt   vat     vnb     vss    vss  sky130_fd_pr__nfet_01v8  w=8     l=2     nf=1 ad=2.32   as=2.32   pd=16.58  ps=16.58  m=4
-xmv1   vad     xv      vat    vss  sky130_fd_pr__nfet_01v8_lvt w=8  l=0.5   nf=2 ad=1.16   as=2.32   pd=9.16   ps=18.32
-xmv2   vgv     vh      vat    vss  sky130_fd_pr__nfet_01v8_lvt w=8  l=0.5   nf=2 ad=1.16   as=2.32   pd=9.16   ps=18.32
-xmv3   vad     vad     vdd    vdd  sky130_fd_pr__pfet_01v8  w=8     l=0.5   nf=2 ad=1.16   as=2.32   pd=9.16   ps=18.32
-xmv4   vgv     vad     vdd    vdd  sky130_fd_pr__pfet_01v8  w=8     l=0.5   nf=2 ad=1.16   as=2.32   pd=9.16   ps=18.32
-xcvg   vgv     vdd        sky130_fd_pr__cap_mim_m3_1 w=25 l=25   $ dominant pole of the loop
-
-xmvr   rsv     vgv     vdd    vdd  sky130_fd_pr__pfet_01v8  w=16    l=0.5   nf=1 ad=4.64   as=4.64   pd=32.58  ps=32.58
-xmvrc  xv      vpc     rsv    vdd  sky130_fd_pr__pfet_01v8  w=16    l=0.5   nf=1 ad=4.64   as=4.64   pd=32.58  ps=32.58
-xrv1   xv      xv1     vss        sky130_fd_pr__res_high_po w=1.41 l=18.7   $ 18 kohm in four
-xrv2   xv1     xv2     vss        sky130_fd_pr__res_high_po w=1.41 l=18.7
-xrv3   xv2     xv3     vss        sky130_fd_pr__res_high_po w=1.41 l=18.7
-xrv4   xv3     vss     vss        sky130_fd_pr__res_high_po w=1.41 l=18.7
-
-xmvcos svco    vgv     vdd    vdd  sky130_fd_pr__pfet_01v8  w=16    l=0.5   nf=1 ad=4.64   as=4.64   pd=32.58  ps=32.58  m=2
-xmvcoc ib_vco  vpc     svco   vdd  sky130_fd_pr__pfet_01v8  w=16    l=0.5   nf=1 ad=4.64   as=4.64   pd=32.58  ps=32.58  m=2
 
 .ends bias

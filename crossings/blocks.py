@@ -116,7 +116,6 @@ def judge_bias(runs):
             check("ib_vco_ua", figures.one("ib_vco_ua"), "uA", low=BIAS_LEAST),
             check("startup_after_ramp_ns", figures.one("startup_after_ramp_ns"), "ns", 0.0, BIAS_START),
             check("startup_after_pd_ns", figures.one("startup_after_pd_ns"), "ns", 0.0, BIAS_START),
-            Check("vco_startup_after_pd_ns", figures.one("vco_startup_after_pd_ns"), "ns", "", True),
             check("ib_cp_in_pd_na", figures.one("ib_cp_in_pd_na"), "nA", high=BIAS_PD_LEAK),
             check("wake_change_pct", 100.0 * (wake - on) / on, "%", -BIAS_WAKE_MATCH, BIAS_WAKE_MATCH)]
 

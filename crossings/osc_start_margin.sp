@@ -33,7 +33,7 @@ cl2    tn     0      20f
 .control
 set num_threads=1
 foreach vc 0.4 1.3
-  foreach ib 100u 80u 64u 56u 50u 45u 40u 36u 32u 29u 26u 23u 20u 16u 12u
+  foreach ib 100u 60u 40u 30u 20u 15u 10u
     alterparam ib=$ib
     alterparam vc=$vc
     reset

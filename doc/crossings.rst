@@ -49,13 +49,12 @@ refclk       benches/blocks/refclk_buffer.sp       duty cycle 40 to 60 % and 10 
 div2_tspc    benches/blocks/div_tspc_fmax.sp       toggles at 2.4 GHz or above, loaded by the next stage
 bias         benches/blocks/bias_startup.sp        every output at least 10 uA, start-up within 100 ns after the
                                                    supply ramp and after power-down, at most 100 nA in
-                                                   power-down, the same current (within 5 %) after wake; the
-                                                   vco output's own wake time is shown
+                                                   power-down, the same current (within 5 %) after wake
 lpf          benches/blocks/lpf_values.sp          the plan's loop on the measured R, C1 and C2 gives 4 to 6 MHz
                                                    and at most 1.5 dB of peaking
 oscillator   benches/vco.py,                       covers 3.904 to 4.096 GHz, adjacent bands overlap by at least
              crossings/osc_start_margin.sp         30 %, law margin at least 10 %, and at code 16 the tank still
-                                                   starts on half of the bias cell's vco current at that crossing
+                                                   starts on half of the bias cell's current at that crossing
 cp           benches/blocks/cp_currents.sp         up and dn within 5 % of each other over vctrl 0.4 to 1.3 V at
                                                    codes 0, 6 and 15
 pfd          benches/pfd.sp                        full-swing up and dn pulses of 80 to 200 ps at zero phase, and
@@ -72,15 +71,11 @@ sampling delay of half a 250 MHz reference period. On the plan's values
 (12 kOhm, 40 pF, 1.9 pF) they give 5.31 MHz and 0.86 dB.
 
 The oscillator's start margin is the bias cell's vco output at that crossing
-(bias_startup.sp, into a copy of the tail mirror's input device) over the
-least bench current into ibias, among the steps of
-crossings/osc_start_margin.sp (100 down to 12 uA in 15 steps), from which
-the tank at code 16 still reaches 0.1 V differential peak after 18 ns, at
-vctrl 0.4 and 1.3 V. The vco output is 0.5 vdd over a res_high_po resistor,
-so its spread follows the resistor's corner and vdd. The sign-off bench of
-the start margin (benches/osc_start.py) searches every code with the
-divider and driver on the tank, and runs at the corners and at the slow and
-fast crossings in signoff.
+(bias_startup.sp) over the least ideal bias current in the steps of
+crossings/osc_start_margin.sp (the block's former start-up deck, kept here
+because the block deck now runs from the bias cell alone)
+(100, 60, 40, 30, 20, 15 and 10 uA) from which the tank at code 16 still
+reaches 0.1 V differential peak after 18 ns, at vctrl 0.4 and 1.3 V.
 
 The vco bench runs at the four crossings only, because CI runs it at the
 corners. It is run directly, on the crossing's header and the schematics of
@@ -102,11 +97,8 @@ estimated wire loads, one nominal sample (no mismatch), made by
 at a time. The run of each block, its tree and its times are named in the
 tables, which the script generates. The tables below come from one whole
 ``make crossings`` on a clean clone of commit 1d7ff73, which carries the
-detector and pump in use (swathclock design failures, section 21), except
-those of the bias cell and the oscillator. These come from
-``make crossings BLOCKS="oscillator bias"`` on commit 5039ca0 (run 2), during
-which only documentation files were uncommitted. The files each run used are
-listed by their SHA-1 under each block.
+detector and pump in use (swathclock design failures, section 21), and the
+files each run used are listed by their SHA-1 under each block.
 
 .. include:: ../crossings/results.rst
 
@@ -116,33 +108,50 @@ listed by their SHA-1 under each block.
 4.1 Oscillator at ss, -20 C, 1.71 V
 -----------------------------------
 
-In run 1 (commit 1d7ff73) the oscillator did not start from about code 8 up
-at this crossing. Its tail had 0.056 V across it against a Vdsat of
-0.128 V, because the two thresholds of the pair took 1.50 V of the 1.71 V
-supply, and code 16 needed 100 uA of ideal bias where the bias cell gave
-69.1 uA (start margin 0.69). The core now has a wider pair and a 40:1 tail
-of low Vdsat, fed by the bias cell's vco output of 0.5 vdd over a
-res_high_po resistor (swathclock design failures, section 30).
+The oscillator does not keep oscillating at the high bank codes. In the vco
+bench (ss_cold, schematic, fed by its own bias cell) the tank amplitude from
+about code 8 up is still falling at the end of the 13 ns run, by 3 to 5 % a
+nanosecond at codes 12 to 16 (code 16 at vctrl 0.4 V: 0.140 V at 7 to 8 ns,
+0.103 V at 12 to 13 ns), so those codes have not settled and the frequencies
+that the bench reads there belong to a dying tank. On those readings the
+overlap is 30.6 % and the law margin 9.60 % against 10 %. An earlier run of
+the same bench, with the divider and driver loads of the tree before their
+latest edits, had codes 15 and 16 under 0.1 V by 13 ns and stopped there. In
+crossings/osc_start_margin.sp the tank at code 16 starts only from 100 uA of ideal bias,
+while the bias cell gives 69.1 uA there, a start margin of 0.69 against 2.
 
-In run 2 the tank at code 16 starts from 29 uA, and the bias cell gives
-84.8 uA, a margin of 2.92. The range is covered (3.450 to 4.427 GHz, 36.6 %
-overlap), but the law margin is 4.06 % against 10 %, lower than the 9.60 %
-of run 1. The bands at this crossing are lopsided: at code 0 the centre curve
-(vctrl 0.85 V) lies 72 MHz above the band's low edge and 50 MHz below its
-high edge, which points to the regular-threshold segments stepping earlier
-in vctrl at the cold end. The counts of the band search are taken on the centre curve,
-so a target near a band's upper edge is held by too little of the band. The
-case stands in signoff/pending.
+The cause is the tail's headroom. An operating point of the oscillator at
+code 16 and vctrl 0.4 V (crossings/osc_headroom.sp, schematic, on the ss and
+ss_cold headers) gives the figures of the following table.
+
+============================  ==================  ==================
+quantity                      ss, 105 C, 1.71 V   ss, -20 C, 1.71 V
+============================  ==================  ==================
+pfet_01v8 pair threshold      0.60 V              0.85 V
+nfet_01v8_lvt pair threshold  0.54 V              0.65 V
+tail node, 69 uA bias         0.187 V             0.056 V
+tail Vdsat, 69 uA bias        0.217 V             0.128 V
+tail current, 69 uA bias      1.98 mA             0.88 mA
+tail current, 160 uA bias     2.68 mA             1.06 mA
+============================  ==================  ==================
+
+At the cold end the two thresholds take 1.50 V of the 1.71 V supply, the
+tail mirror falls deep into triode and gives 12.8 times its bias instead of
+26 times. More bias current barely helps (160 uA gives 1.06 mA), so the fix
+must give the stack headroom, for example a wider pfet_01v8 pair at lower
+overdrive, a tail device of lower Vdsat, or the tail moved out of the
+stack. The circuit is unchanged here, and the case stands in signoff/pending.
 
 4.2 Oscillator start margin at ff with res and cap high
 -------------------------------------------------------
 
-In run 1 the oscillator at code 16 started only from 40 uA of ideal bias at
-ff with res and cap high, while the constant-gm cell gave 68.6 uA (1.72
-against 2). In run 2 the bias cell's vco output is 92.2 uA there and the
-tank starts from 26 uA, a margin of 3.55. Across the six points the vco
-output spreads from 79.8 uA (ss) to 123.1 uA (ff), where the constant-gm
-outputs still spread from 68.6 to 167.9 uA.
+At ff_rc_high the oscillator covers its range (3.335 to 4.319 GHz, 43.9 %
+overlap), but at code 16 it starts from 40 uA and not from 30 uA of ideal
+bias, while the bias cell gives 68.6 uA, a margin of 1.72 against 2. The
+constant-gm current falls with the square of the res_high_po corner, so at
+res high and -20 C the bias cell gives its lowest current of all the runs
+here. Across the six runs it spreads from 68.6 uA (ff_rc_high) to 167.9 uA
+(ss_rc_low), which every biased block sees as well.
 
 4.3 Detector gain near zero
 ---------------------------
@@ -166,9 +175,8 @@ run used. ``crossings/run.py --only BLOCK --reuse`` reruns some blocks and
 keeps the finished runs of the others. The script returns an error when any
 block fails at any point, after the tables are written.
 
-Run 1 was one whole ``make crossings`` on a clean clone of commit 1d7ff73, at
-the lowest scheduling priority beside a whole CI run on the same 8 cores, so
-its 7856 s of wall time are mostly waiting. It took 7481 s of CPU. Run 2 took
-1835 s of wall time and 3554 s of CPU beside other work. Both returned an
-error, as they must, for the oscillator failures of section 4.1, which are
-listed in signoff/pending.
+The run recorded here was one whole ``make crossings`` on a clean clone of
+commit 1d7ff73, at the lowest scheduling priority beside a whole CI run on
+the same 8 cores, so its 7856 s of wall time are mostly waiting; it took
+7481 s of CPU. It returned an error, as it must, for the two oscillator
+failures of section 4, which are listed in signoff/pending.

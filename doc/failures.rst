@@ -859,6 +859,11 @@ under Icarus, on the committed sets and on the twelve sets of
 30 Oscillator start, device voltages and tuning speed
 =====================================================
 
+These notes record a redesign of the oscillator, its tail reference and the
+bank bias (commits a2e5eca to f081414), which was merged on commit 0a4bbd6
+and withdrawn in the next commit (note 9). Where a note says "now", it means
+that design. The IP keeps the oscillator of commit 8bbf661.
+
 1. **Tail in triode at the slow crossing.** At ss, -20 C, 1.71 V the tail had
    0.056 V across it against a Vdsat of 0.128 V, and code 16 needed 100 uA of
    bias where the constant-gm cell gave 69 uA (start margin 0.69, make
@@ -910,8 +915,7 @@ under Icarus, on the committed sets and on the twelve sets of
    commit 1d7ff73), with the range covered (3.450 to 4.427 GHz) and 36.6 %
    overlap. The bands there are lopsided about the centre curve (code 0:
    72 MHz below vctrl 0.85 V and 50 MHz above), so a target near a band's
-   upper edge keeps too little of the band. Not mended, and listed in
-   signoff/pending.
+   upper edge keeps too little of the band. Not mended.
 8. **Law margin at ss on a low point.** The vco bench at ss on commit 5039ca0
    gave a law margin of 8.90 % against 10 % (signoff sim, schematic), with
    14.15 % at tt and 18.78 % at ff. Moving the measured tables by a fixed
@@ -920,3 +924,17 @@ under Icarus, on the committed sets and on the twelve sets of
    band. Commit 36dc0b5 adds about 40 fF to the fixed capacitor (18.35 um),
    for a predicted 14.6, 11.6 and 17.9 % at tt, ss and ff. The vco bench at ss
    on 36dc0b5 gives 10.26 %, met but with little room.
+9. **Withdrawn for the loop's figures.** On the merged circuits, make -j3
+   params (model bench at tt, ss and ff, schematic, commit 0a4bbd6, outside
+   CI) gave bandwidths of 3.68 to 6.00 MHz at tt, 2.98 to 5.53 MHz at ss with
+   1.61 dB of peaking, and 4.09 to 6.24 MHz at ff, one failed logic case at
+   tt and at ff, a gain spread over +-0.4 band (kvco_spread_pct) of 14.5,
+   21.3 and 8.6 % against 3.4, 8.7 and 9.8 % before, and drift_span_c of 24,
+   24 and 23 C against 44, 72 and 21 C. The least bandwidth fell at code 16,
+   +0.4 band, where the step gain is 0.83 to 0.86 of the curve's. The
+   device-voltage bench gave 2.19 V (osc_stress, ff, schematic), at the
+   second varactor segment gate to bulk 59 ns after release from power-down
+   and at an on bank switch during start-up. The start margins of note 1
+   and the tuning speed of note 6 were met, but the varactor's linearity
+   and the drift must be kept before such an oscillator can replace the
+   present one.

@@ -34,7 +34,18 @@ LOOP_FIGURES = (
     ("phase_error_ps", "worst phase error, last 32 cycles (ps)", "{:.2f}"),
     ("model_error_pct", "model against transistors (% of the step)", "{:.1f}"),
     ("power_mw", "power (mW)", "{:.2f}"),
+    ("loop_bw_mhz", "transistor loop bandwidth, fitted on its step (MHz)", "{:.2f}"),
+    ("loop_gain_factor", "its loop gain over the plant's figures", "{:.3f}"),
+    ("model_bw_mhz", "model bandwidth at the same codes and vctrl (MHz)", "{:.2f}"),
+    ("bw_agreement_pct", "difference of the two bandwidths (%)", "{:.1f}"),
     ("loop_cpu_s", "CPU time of the transistor run (s)", "{:.0f}"),
+)
+SETTLE_FIGURES = (
+    ("settle_bank_code", "bank code", "{:.0f}"),
+    ("settle_pump_code", "pump code", "{:.0f}"),
+    ("settle_100ps_ns", "100 ps step (ns)", "{:.0f}"),
+    ("settle_200ps_ns", "200 ps step (ns)", "{:.0f}"),
+    ("settle_300ps_ns", "300 ps step (ns)", "{:.0f}"),
 )
 
 
@@ -209,15 +220,16 @@ def rows_table(rows, values, status):
     return lines
 
 
-def loop_table(run):
+def corner_table(run, bench, title, figures):
+    """One column a corner of the figures that `bench` printed there."""
     columns = {}
     for corner in CORNERS:
         try:
-            columns[corner] = bench_figures(run, "loop", corner)
+            columns[corner] = bench_figures(run, bench, corner)
         except OSError:
             columns[corner] = {}
-    lines = ["| loop bench | tt | ss | ff |", "|---|---|---|---|"]
-    for key, label, form in LOOP_FIGURES:
+    lines = [f"| {title} | tt | ss | ff |", "|---|---|---|---|"]
+    for key, label, form in figures:
         texts = [form.format(columns[c][key]) if key in columns[c] else "" for c in CORNERS]
         lines.append(f"| {label} | " + " | ".join(texts) + " |")
     return lines
@@ -278,6 +290,12 @@ TIMES_TEXT = ("The time of each bench at each corner in that run is given in the
               "and closes its loops around the models of all three corners.")
 
 
+SETTLE_TEXT = ("The time from a reference phase step until the phase error stays within "
+               "20 ps, printed by the model bench from the real-number plant at its own "
+               "lock code, pump code and reference at each corner, is given in the "
+               "following table (model view).")
+
+
 def unfinished_section(run, config, commit, source=None):
     rows = read_rows(config)
     values = logged_values(run, rows)
@@ -294,7 +312,7 @@ def unfinished_section(run, config, commit, source=None):
     lines += rows_table(rows, values, status)
     lines += ["", "The transistor loop bench at each corner is summarised in the "
               "following table.", ""]
-    lines += loop_table(run)
+    lines += corner_table(run, "loop", "loop bench", LOOP_FIGURES)
     lines += ["", END]
     return "\n".join(lines)
 
@@ -316,7 +334,9 @@ def section(run, log, config):
     lines += rows_table(rows, values, status)
     lines += ["", "The transistor loop bench at each corner is summarised in the "
               "following table.", ""]
-    lines += loop_table(run)
+    lines += corner_table(run, "loop", "loop bench", LOOP_FIGURES)
+    lines += ["", SETTLE_TEXT, ""]
+    lines += corner_table(run, "model", "settling to 20 ps", SETTLE_FIGURES)
     lines += ["", TIMES_TEXT, ""]
     lines += times_table(run)
     lines += ["", END]

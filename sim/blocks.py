@@ -79,7 +79,7 @@ BIAS_STOP = 300e-9
 BIAS_STEP = 0.1e-9
 
 DIODE_LOADS = {                 # input device of each block that the bias cell feeds
-    "vco": "w=16 l=0.25 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64",
+    "vco": "w=4 l=0.25 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16",
     "cp": "w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=5",
     "div": "w=8 l=0.5 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58",
     "drv": "w=10 l=0.3 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16",

@@ -270,7 +270,7 @@ def test_filter_at_the_plan_values_gives_the_plan_loop():
 def test_bias_limits():
     text = ("ib_vco_ua = 80\nib_cp_ua = 90\nib_div_ua = 85\nib_drv_ua = 70\n"
             "startup_after_ramp_ns = 40\nib_cp_in_pd_na = 0.5\nstartup_after_pd_ns = 30\n"
-            "ib_cp_after_wake_ua = 90.5\nvco_startup_after_pd_ns = 38\n")
+            "ib_cp_after_wake_ua = 90.5\n")
     assert all(item.ok for item in blocks.judge_bias({"bias_startup": output.parse(text)}))
     slow = text.replace("startup_after_pd_ns = 30", "startup_after_pd_ns = 130")
     assert not all(item.ok for item in blocks.judge_bias({"bias_startup": output.parse(slow)}))

@@ -172,3 +172,15 @@ def test_log_without_cpu_time_fails(tmp_path):
     log.write_text(LOG.replace("ci cpu time: 9876 s\n", ""))
     with pytest.raises(ValueError):
         results.read_log(str(log))
+
+
+def test_settling_table_from_the_model_bench(run, tmp_path):
+    model = tmp_path / "run" / "spec" / "model"
+    for corner, times in (("ff", (70, 300, 420)), ("tt", (80, 190, 250))):
+        (model / corner).mkdir(parents=True)
+        (model / corner / "command.log.cmd").write_text("bench\n")
+        (model / corner / "command.log").write_text(
+            "".join(f"settle_{step}ps_ns = {value}\n" for step, value in zip((100, 200, 300), times)))
+    text = results.section(*run)
+    assert "| 200 ps step (ns) | 190 |  | 300 |" in text
+    assert "| 300 ps step (ns) | 250 |  | 420 |" in text

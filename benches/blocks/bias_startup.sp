@@ -23,7 +23,7 @@ vmvco  ovco   dvco   0
 vmcp   ocp    dcp    0
 vmdiv  odiv   ddiv   0
 vmdrv  odrv   ddrv   0
-xdvco  dvco   dvco   vss    vss    sky130_fd_pr__nfet_01v8 w=16 l=0.25 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64
+xdvco  dvco   dvco   vss    vss    sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=5
 xdcp   dcp    dcp    vss    vss    sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=5
 xddiv  ddiv   ddiv   vss    vss    sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=5
 xddrv  ddrv   ddrv   vss    vss    sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=5
@@ -48,8 +48,6 @@ meas tran icp_pd find icp at=490n
 meas tran t_ramp when icp=90u rise=1
 meas tran t_wake when icp=90u rise=1 from=500n
 meas tran icp_wake find icp at=790n
-let ivco90 = 0.9*ivco_on
-meas tran t_vwake when ivco=ivco90 rise=1 from=500n
 meas tran vgs_cp find v(dcp) at=290n
 let t_ramp_ns = (t_ramp-20n)*1e9
 let t_wake_ns = (t_wake-500n)*1e9
@@ -59,7 +57,6 @@ let c = idiv_on*1e6
 let d = idrv_on*1e6
 let e = icp_pd*1e9
 let g = icp_wake*1e6
-let t_vwake_ns = (t_vwake-500n)*1e9
 echo "ib_vco_ua = $&a"
 echo "ib_cp_ua = $&b"
 echo "ib_div_ua = $&c"
@@ -69,6 +66,5 @@ echo "startup_after_ramp_ns = $&t_ramp_ns"
 echo "ib_cp_in_pd_na = $&e"
 echo "startup_after_pd_ns = $&t_wake_ns"
 echo "ib_cp_after_wake_ua = $&g"
-echo "vco_startup_after_pd_ns = $&t_vwake_ns"
 .endc
 .end

@@ -6,17 +6,10 @@ Oscillator
 
 The oscillator (osc) is a complementary cross-coupled LC oscillator made of
 three leaf cells: the core (vco), the 16-unit capacitor bank (bank) and the
-coil model (coil). An NMOS tail mirrored 40:1 from ibias sets about 4 mA at
-tt. The tank is 1 nH with Q = 10 at 4 GHz, tuned by a fixed MIM capacitor,
+coil model (coil). An NMOS tail mirrored 26:1 from the 100 uA bias sets about
+3 mA. The tank is 1 nH with Q = 10 at 4 GHz, tuned by a fixed MIM capacitor,
 the bank and a four-segment MOS varactor on vctrl. Raising vctrl raises the
 frequency, and switching a bank unit in lowers it.
-
-The current into ibias comes from the bias cell's vco output, which is 0.5 vdd
-over an 18 kOhm res_high_po resistor and not a copy of the constant-gm core.
-An amplifier biased by the core holds the resistor at 0.5 vdd, and a cascoded
-PMOS mirror delivers twice the resistor current. The current therefore moves
-with vdd and the resistor's corner (80 to 123 uA) instead of the core's 69 to
-168 uA.
 
 The coil's centre tap is left open in osc. The complementary pair sets the
 tank common mode, so no current flows through the tap.
@@ -40,222 +33,102 @@ The key devices are listed in the following table.
 =====================  =======================================  ==============================================
 element                size                                     reason
 =====================  =======================================  ==============================================
-NMOS pair              nfet_01v8_lvt 100/0.15 um, 50 fingers    headroom for the tail at ss, -20 C, 1.71 V
-PMOS pair              pfet_01v8 260/0.15 um, 130 fingers       common mode near mid-supply
-tail, diode            nfet_01v8 640/0.25 and 16/0.25 um        40:1 mirror, low Vdsat
-fixed capacitor        MIM 18.35 x 18.35 um, tp to tn           trimmed back for the wider pair
-varactor segments      40, 18, 18, 40 um, L 0.5 um              first segment LVT, the others nfet_01v8
-varactor gate bias     taps at 0.88, 0.81, 0.62 and 0.42 vdd    ladder of about 9 kOhm, 2 pF on every tap
-coupling capacitors    MIM 14 x 14 um, one per gate             gate bias restored through about 3.9 kOhm
-bank unit              2 x MIM 6.85 x 6.85 um, LVT 22/0.15 um   step about 0.5 of a band
-bank bias resistors    res_high_po 0.35 x 40 um                 off plates held at 0.55 vdd
+NMOS pair              nfet_01v8_lvt 60/0.15 um, 30 fingers     LVT leaves the tail 0.24 V at ss (code 16)
+PMOS pair              pfet_01v8 160/0.15 um, 80 fingers        common mode near mid-supply at 3 mA
+tail, diode            nfet_01v8 104/0.25 and 4/0.25 um         26:1 mirror, short L for headroom
+fixed capacitor        MIM 20.5 x 20.5 um, tp to tn             brings the centre of the bank to 3.93 GHz
+varactor segments      nfet_01v8 40, 18, 18, 40 um, L 0.5 um    gates biased at 1.8, 1.45, 1.1 and 0.75 V
+coupling capacitors    MIM 14 x 14 um, one per gate             gate bias restored through about 10 kOhm
+bank unit              2 x MIM 6.85 x 6.85 um, LVT 22/0.15 um   step 0.51 of a band at tt
+bank bias resistors    res_high_po 0.35 x 40 um                 off switch reverse biased by the supply
 =====================  =======================================  ==============================================
 
 The varactor is split in four segments, each AC coupled to the tank and
-biased about 0.35 V apart from a res_high_po ladder, with the sources and
-drains on vctrl. A single bias point gives a C-V step a few hundred
-millivolts wide, so the sum of four staggered steps is needed to tune near
-linearly over vctrl 0.4 to 1.3 V. The first segment is LVT at 0.88 vdd,
-which puts its step where a regular device at vdd would have it and keeps
-its gates within 1.95 V of the channel.
+biased 0.35 V apart from a res_high_po ladder, with the sources and drains
+on vctrl. A single bias point gives a C-V step a few hundred millivolts wide,
+so the sum of four staggered steps is needed to tune near linearly over
+vctrl 0.4 to 1.3 V. The outer segments are wider than the inner ones to
+hold the gain up at both ends of the range.
 
-The ladder and the gate resistors are low in impedance because a vctrl step
-pushes the varactor's charge through the gate resistors into the taps. With
-the former 19 uA ladder, 0.2 pF taps and 10 kOhm gate resistors the taps and
-gates took 50 to 100 ns to return, and the tank moved by 0.95 of the held
-static slope 5 ns after a step (section 3.3). The stiff ladder draws 200 uA from vdd (0.36 mW), is opened in
-power-down, and holds about 8 pF of MIM (four 32 x 32 um capacitors). The
-shorter gate resistors load the tank with an estimated 1.9 kOhm
-differential through the coupling capacitors, against about 250 Ohm of the
-coil alone.
-
-The off inner plates of the bank are pulled to 0.55 vdd through the unit's
-inverter, whose PMOS source sits on a decoupled res_high_po divider (6.7 uA)
-instead of vdd. An off switch then sees its gate at 0 V and its plates at
-about 1.0 V with the tank swing on top, which stays below 1.95 V.
-
-The cell contains 67 transistors: 19 in the core and 48 in the bank.
+The cell contains 66 transistors: 18 in the core and 48 in the bank.
 
 3 Measured figures
 ------------------
 
-Every figure below is from a schematic simulation of commit 5039ca0 or of
-its circuits, unless it names commit 36dc0b5. Commit 36dc0b5 differs only in
-the fixed capacitor (18.35 um against 17.8 um, about 40 fF more), which moved
-the law margin at ss off a low point of its cycle. The sign-off benches are benches/vco.py and
-benches/osc_start.py, which load the tank with div2_cml and drv (100 Ohm and
-300 fF per side). The block decks in benches/blocks/ and the hand runs load
-each side with 20 to 40 fF as an estimate of the same cells.
+Every figure below is from a schematic simulation. The sign-off bench is
+benches/vco.py, which loads the tank with div2_cml and drv (100 Ohm and
+300 fF per side). The block benches in benches/blocks/ load each side with
+20 fF as an estimate of the same cells.
 
-3.1 Range and band search
-~~~~~~~~~~~~~~~~~~~~~~~~~
+The tuning table at tt from benches/vco.py in the CI sign-off run follows.
 
-The vco bench figures per corner on commit 5039ca0 follow (signoff sim vco,
-schematic, outside CI).
+======  ==============  ===============  ==============
+code    vctrl 0.4 V     vctrl 0.85 V     vctrl 1.3 V
+======  ==============  ===============  ==============
+0       4.3438 GHz      4.4097 GHz       4.4766 GHz
+8       3.8778 GHz      3.9256 GHz       3.9761 GHz
+16      3.5244 GHz      3.5598 GHz       3.5981 GHz
+======  ==============  ===============  ==============
+
+The bench figures per corner follow, from the vco bench of the CI sign-off
+run (signoff run, schematic).
 
 ==============================  ========  ========  ========
 figure (benches/vco.py)         tt        ss        ff
 ==============================  ========  ========  ========
-cover_low_ghz                   3.598     3.422     3.762
-cover_high_ghz                  4.526     4.371     4.658
-overlap_min_pct                 46.46     39.01     51.24
-law_margin_pct                  14.15     8.90      18.78
-band / 0.9 V at code 0, MHz/V   141.2     132.6     145.0
-band / 0.9 V at code 8, MHz/V   104.2     96.7      109.3
-band / 0.9 V at code 16, MHz/V  80.6      73.3      86.2
-bench CPU                       633 s     609 s     581 s
+cover_low_ghz                   3.5243    3.3311    3.7294
+cover_high_ghz                  4.4766    4.2698    4.6871
+overlap_min_pct                 46.91     38.91     54.37
+law_margin_pct                  16.57     15.18     16.17
+band / 0.9 V at code 0, MHz/V   147.5     130.9     163.9
+band / 0.9 V at code 8, MHz/V   109.2     94.9      124.1
+band / 0.9 V at code 16, MHz/V  82.0      69.9      96.3
 ==============================  ========  ========  ========
-
-The law margin moves by 1 to 3 points as the whole table moves by a few
-femtofarads, because the worst reference lands on a different part of a band.
-Moving the three measured tables by 40 fF predicts 14.6, 11.6 and 17.9 % at
-tt, ss and ff, and commit 36dc0b5 adds that capacitance. On commit 36dc0b5
-the vco bench gives 3.562 to 4.457 GHz, 46.45 % overlap and a law margin of
-16.00 % at tt, and 3.386 to 4.302 GHz, 38.91 % and 10.26 % at ss. The vco
-bench at ff was not run on 36dc0b5.
 
 law_margin_pct covers every reference from 244 to 256 MHz in 0.25 MHz
 steps, four count phases and five patterns of synchroniser read slips.
+The bench took 4.0 to 4.5 minutes a corner with two ngspice runs at once
+in the oscillator's own design runs.
 
-3.2 Start margin
-~~~~~~~~~~~~~~~~
+The gain at band centre and its spread over +-0.4 band, from
+benches/blocks/osc_kvco.sp at tt (eleven vctrl points, 0.09 V apart), are
+given in the following table.
 
-The start margin is the current that the bias cell delivers into ibias over
-the least bench current into ibias with which the oscillator still starts.
-The oscillator has started when its differential peak over the last 2 ns of
-a 20 ns run from a 20 mV kick is at least 0.1 V. The least current is found
-by geometric bisection between 2 and 200 uA in 8 steps (1.8 % resolution),
-for every code at vctrl 0.4 and 1.3 V, and a code that starts at the worst
-current found so far is not searched further. The results of
-benches/osc_start.py on commit 5039ca0 (50 runs and 350 to 390 s of CPU a
-point) are given in the following table. The bench was run outside signoff
-on the header that signoff writes for each point.
+======  ===================  ======================
+code    gain at centre       spread over +-0.4 band
+======  ===================  ======================
+0       155.4 MHz/V          -13.2 % to +1.5 %
+8       113.0 MHz/V          -6.6 % to +8.0 %
+16      85.1 MHz/V           -7.8 % to +12.2 %
+======  ===================  ======================
 
-=====================  =========  ========  ============  ===========================
-point                  delivered  least     start margin  worst
-=====================  =========  ========  ============  ===========================
-tt                     98.9 uA    23.9 uA   4.13          code 16, vctrl 0.4 V
-ss                     79.8 uA    33.1 uA   2.41          code 16, vctrl 0.4 V
-ss, -20 C, 1.71 V      84.8 uA    28.7 uA   2.96          code 16, vctrl 0.4 V
-ff, 105 C, 1.71 V      105.0 uA   25.7 uA   4.08          code 16, vctrl 0.4 V
-ff                     123.1 uA   19.0 uA   6.49          code 16, vctrl 0.4 V
-ff, res and cap high   92.2 uA    23.5 uA   3.92          code 16, vctrl 0.4 V
-ss, res and cap low    106.8 uA   26.2 uA   4.08          code 16, vctrl 0.4 V
-=====================  =========  ========  ============  ===========================
+The gain is within +-8 % at code 8 only. At code 0 the large tank swing
+spreads every segment's step and the gain falls at the upper end, and at
+code 16 the small swing leaves a ripple between segments.
 
-The last two points swap the passives to the opposite corner of the kit.
-On commit 36dc0b5 the bench at ss gives 2.37 (33.7 uA against 79.8 uA,
-code 16). The other points were not run on 36dc0b5.
+The supply current from benches/blocks/osc_tune.sp is 3.09 mA at tt
+(code 8, vctrl 0.85 V), 3.30 mA at ss and 2.97 mA at ff. The tank swing at
+code 16 falls to 0.57 V peak differential at ss, against 0.73 V at tt.
 
-3.3 Tuning gain at the loop's speed
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Start-up was checked by benches/blocks/osc_startup.sp at ss (105 C, 1.71 V)
+at code 16, the lowest tank resistance, with a 20 mV kick. The tank holds
+0.30 V peak differential at 60 uA bias (2.0 mA supply) and decays at 30 uA.
+At 40 uA it still swings 0.12 V after 20 ns but is slowly falling, so
+the start-up margin in tail current is about 1.7 to 2.5.
 
-benches/blocks/osc_step.sp holds five oscillators at code 6 and vctrl
-0.5725 V (the lock point at tt). Two are held 20 mV either side for the
-static slope, and two are stepped by +20 and -20 mV at 30 ns. Each stepped
-oscillator's frequency change from the held one at the lock point, over 36
-cycles from each instant, is divided by the static change. The deck's own
-noise is about 2 %, from the timing of zero crossings on a 2 ps step. The
-results at tt are given in the following table, for the former circuits
-(commit 8bbf661) and for commit 5039ca0.
-
-==============  =================  =================
-after the step  former circuits    commit 5039ca0
-==============  =================  =================
-5 ns            0.950 and 0.947    0.980 and 0.982
-10 ns           0.956 and 0.954    0.985 and 0.985
-25 ns           0.969 and 0.966    0.994 and 0.994
-50 ns           0.980 and 0.977    1.000 and 0.998
-100 ns          0.980 and 0.980    1.000 and 1.000
-140 ns          1.000 and 0.980    1.019 and 1.019
-==============  =================  =================
-
-Each cell gives the +20 and -20 mV steps. The static slope at the lock point
-is 124.3 MHz/V on commit 5039ca0 and 116.1 MHz/V on the former circuits. The
-former circuits lose 5 % of the held slope in the first 10 ns, so about half of the
-0.82 to 0.87 once read against a parabola through three vctrl points came
-from the parabola and not from the tuning path. The deck takes about 5
-minutes of CPU.
-
-3.4 Device voltages
-~~~~~~~~~~~~~~~~~~~
-
-The largest voltages at ff, -20 C, 1.89 V over the last 6 ns of a 20 ns run
-(hand runs of the oscillator fed by its bias cell, 20 fF a side, codes 0, 8
-and 16, vctrl 0.4 and 1.3 V) are given in the following table. A varactor
-gate over an inverted channel is judged against the channel.
-
-=======================================  ==========  ======================
-device and terminals                     largest     where
-=======================================  ==========  ======================
-off bank switch, gate to drain           1.84 V      code 0, vctrl 1.3 V
-on bank switch, gate to drain            1.92 V      code 16
-varactor segment 1, gate to channel      1.78 V      code 0, vctrl 0.4 V
-pair, tp to tn                           1.47 V      code 0
-PMOS pair, source to drain               1.48 V      code 0
-tank node to substrate                   1.88 V      code 0
-=======================================  ==========  ======================
-
-The on switch sits with its gate at vdd and its channel near 0 V, so its
-margin is set by the supply alone.
-
-3.5 Drift of a fixed code
-~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The frequency at code 8 and vctrl 0.85 V, fed by its bias cell, was taken at
-the corner and 20 C inward (hand runs, 20 fF a side). The former circuits
-were run the same way. The results are given in the following table.
-
-==========  ======================  ======================
-corner      former circuits         commit 5039ca0
-==========  ======================  ======================
-tt          -117 ppm/C              -92 ppm/C
-ss          -69 ppm/C               -68 ppm/C
-ff          -180 ppm/C              -112 ppm/C
-==========  ======================  ======================
-
-The model bench's own drift figure (osc_tc), taken with the IP's loads, was
-not run on this commit.
-
-3.6 Tail reference
-~~~~~~~~~~~~~~~~~~
-
-The bias cell's vco output into a copy of the tail mirror's input device
-(benches/blocks/bias_startup.sp in make crossings, schematic) is given in the
-following table, with the time to 90 % after power-down is released.
-
-==========  ============  ==============
-point       ib_vco        90 % after pd
-==========  ============  ==============
-ss          79.8 uA       46.2 ns
-ff          123.1 uA      23.1 ns
-ss_cold     84.8 uA       45.1 ns
-ff_hot_low  105.0 uA      34.0 ns
-ss_rc_low   106.8 uA      43.0 ns
-ff_rc_high  92.2 uA       24.4 ns
-==========  ============  ==============
-
-The crossings are those of the crossings record (ss_cold is ss at -20 C and
-1.71 V, ff_hot_low is ff at 105 C and 1.71 V, and the rc points swap the
-passives). Most of the wake time is the constant-gm core's own start, which
-the same bench prints as startup_after_pd_ns. At ss and ss_cold the output
-reaches 90 % 45 to 46 ns after power-down is released, later than the 40 ns
-aimed at.
+The capacitance seen on vctrl, from benches/blocks/osc_vctrl_cap.sp at tt
+(code 8), is 1.02, 0.70 and 0.35 pF at vctrl 0.4, 0.85 and 1.3 V at the
+idle operating point (small signal at 1 MHz), and 0.50 pF while oscillating
+(charge drawn by a 100 mV ramp from 0.8 V, less that of a run without the
+ramp). It belongs in the filter's C2.
 
 4 Open points
 -------------
 
-The gain spread over +-0.4 band (benches/blocks/osc_kvco.sp), the supply
-current and the capacitance on vctrl (benches/blocks/osc_vctrl_cap.sp) were
-not run again on this core. The model bench measures the gain it uses from
-the oscillator decks at every corner, and was not run on this commit.
-
-The bias cell's vco output reaches 90 % 45 to 46 ns after power-down at ss
-and ss_cold, against about 40 ns aimed at.
-
-At ss, -20 C, 1.71 V the law margin is 4.06 % against 10 % (make crossings on
-commit 5039ca0), because the bands are lopsided about the centre curve there
-(swathclock blocks at the crossings, section 4.1).
+The gain spread exceeds +-8 % at codes 0 and 16. The capacitance on vctrl
+depends on vctrl and on whether the tank oscillates (0.35 to 1.02 pF idle,
+0.50 pF oscillating at 0.85 V), so the filter's C2 should be checked against
+both.
 
 The band search once found no bracket in three steps when read slips of
 alternating sign met a code centre within a count of the target (246 MHz at
@@ -277,15 +150,8 @@ while the pump and detector assume a positive gain. One bias point gave 7 to
 The gate bias resistors are short on purpose. At 40 um (about 37 kOhm) the
 gate bias settled in about 15 ns with the 0.4 pF coupling capacitors, which
 put a pole near 10 MHz in the tuning path, close to the loop bandwidth. At
-10 um (about 10 kOhm) the gates settled in about 4 ns, but the charge they
-gave back moved the soft ladder's taps for 50 to 100 ns (swathclock design
-failures, section 30). The gates now use 3 um (about 3.9 kOhm) on a stiff
-ladder.
-
-The tail current came from the constant-gm cell through a 26:1 mirror until
-the oscillator failed to start at ss, -20 C, 1.71 V, and the pair was
-150/400 um for a while, until its drift with temperature showed (swathclock
-design failures, section 30).
+10 um (about 10 kOhm) it settles in about 4 ns, at the cost of a gain ripple
+at code 16 of +12.0 % against +9.8 %.
 
 6 Device voltages
 -----------------
@@ -393,3 +259,54 @@ plate. The first two varactor segments exceed the rating gate to bulk at
 vctrl 1.3 V, where their channels are not inverted at the gate's peak. The
 core pair's 1.957 V comes from the tank rising above vdd just after
 release, judged gate to bulk under the conservative rule.
+
+7 Start margin
+--------------
+
+The start margin is the bias cell's own current into the tail mirror's
+input (ibias) over the least current into that input with which the
+oscillator still starts. The sign-off bench benches/osc_start.py finds the
+least current by a bisection of eight steps at every code from 0 to 16 and
+vctrl 0.4 and 1.3 V, with div2_cml, the first div2_tspc and drv on the tank,
+and reads the delivered current from an operating point of the bias cell
+into the oscillator at code 16. A run starts from a 20 mV differential kick and
+counts as started when the differential peak over its last 2 ns, 18 to
+20 ns after the kick, reaches 0.1 V. The rows
+osc_start_margin (tt, ss and ff), osc_start_margin_slow_crossing (ss, -20 C,
+1.71 V) and osc_start_margin_fast_crossing (ff, 105 C, 1.71 V) require at
+least 2. Each point takes 50 ngspice runs and about 390 CPU-s.
+
+The figures of the present oscillator (signoff sim outside CI, schematic,
+commit 0a4bbd6's bench on the oscillator of commit 8bbf661) are given in the
+following table. The worst case is code 16 at vctrl 0.4 V everywhere.
+
+=====================  ==============  ==============  ============
+point                  least start     delivered       margin
+=====================  ==============  ==============  ============
+tt                     44.1 uA         100.1 uA        2.27
+ss                     65.6 uA         99.7 uA         1.52
+ff                     34.3 uA         110.5 uA        3.22
+ss, -20 C, 1.71 V      129.9 uA        69.2 uA         0.53
+ff, 105 C, 1.71 V      47.4 uA         159.8 uA        3.37
+=====================  ==============  ==============  ============
+
+The margin misses at ss and at the slow crossing, because the tail mirror
+copies the constant-gm cell's current, which falls to 69 uA at the cold end
+of ss while the tail runs out of headroom. A redesign with its tail current
+from 0.5 vdd over a res_high_po resistor met every start margin (2.37 to
+6.49) but was withdrawn for its varactor's linearity and drift (swathclock
+design failures, section 30).
+
+8 Tuning speed
+--------------
+
+benches/blocks/osc_step.sp runs five oscillators at code 6 and the tt lock
+point (vctrl 0.5725 V). Two held 20 mV either side of the lock point give
+the static slope, and two stepped there by 20 mV at 30 ns give the gain that
+the loop sees, each timed against one held at the lock point. On the present
+oscillator the stepped gain is 0.947 to 0.955 of the static slope 5 to 10 ns
+after the step and reaches 0.98 only after about 50 ns (hand run at tt,
+schematic), because the varactor gates follow vctrl through the varactor's
+own capacitance and bleed back through their gate resistors while the
+ladder taps move with them. The model takes its oscillator gain from a
+20 mV step averaged 20 to 60 ns after it ("Model fit and loop figures").
