@@ -141,6 +141,8 @@ The time of each bench at each corner in that run is given in the following tabl
 | target | what it runs |
 |---|---|
 | `make loop`, `make vco`, `make drv` | one sign-off bench at the typical corner (`signoff sim`) |
+| `make logic-variation` | the logic bench's timeout, trim, dead, stuck and outside cases on the committed sets with the oscillator's gain or centre moved by ±10 % |
+| `make logic-trimrange` | the trimrange case (trim at every reference after one calibration), a listed miss |
 | `make trim-tt` | the model bench's pump deck at tt on transistors, with the trim and loop equations around the committed tt set, failing when the bandwidth leaves 4 to 6 MHz (the check that every sign-off run plants the pump fault against) |
 | `make -j3 params` | the model bench at tt, ss and ff side by side, writing the parameter sets `model/params/CORNER.txt` of the logic bench |
 | `make rtl-constants` | `rtl/swathclock_pkg.sv` from `model/constants.py` and the law's constants |
@@ -169,15 +171,12 @@ The block decks in `benches/blocks/` are plain ngspice decks that include `hdr.s
 
 ## 5 Known issues
 
-The open items are listed in `signoff/pending`, with their figures. The main ones are given below.
+The open items are listed in `signoff/pending`, with their figures. The main ones are given below. Figures marked as from the CI run come from the run named in section 2.
 
-- The model's bandwidth, peaking and relock rows are met on the fitted model, but a fit of the transistor loop's own phase-step trajectories with the loop equations (the review of the logic, model and corners, R5-9, on the CI run of commit a51b7ba) puts the transistor loop's effective gain at 0.55 to 0.81 of the model's figures, about 2.7 to 4.0 MHz at the lock code of each corner. The loop bench does not yet print that bandwidth, and the trim is still centred on the model.
-- The plant now follows the transistor loop within 20 % of the step at every corner, with little margin at tt (19.5, 12.4 and 14.9 % at tt, ss and ff in plant reruns outside CI on loop bench runs, schematic). It still recovers faster than the transistors in the first 100 ns at tt ("swathclock design failures", section 25).
-- With fb loaded by the logic's port as in the IP, the detector's lock window with minimum-channel delay stages was 54 ps at ff and the model bench's relock exceeded 1 µs at ss and ff. The delay stages now have 0.21 µm channels, and the fitted window is 99, 135 and 89 ps at tt, ss and ff (make -j3 params, schematic, outside CI). Four minimum stages were tried and let a loop with its pump held off qualify lock at ss (same section 25).
-- The detector and pump meet every detector row with little margin at the slow crossing (gain 1.040 against 1.05 with fb loaded as in the IP, signoff sim outside CI), and their charge zero on the transfer bench is −50.9 ps at the slow crossing ("PFD and reference buffer").
-- The model rows are met with small margins: the least bandwidth is 4.04 MHz at ff and 4.06 MHz at ss, the peaking 1.43 dB at ss and the worst relock 0.976 µs at ss (CI runs of commits ea2a14c and 5c4867b, model bench, schematic; the same circuits gave 0.928 µs at ss in the CI run of commit 07baeb5, and the model bench's only change between those runs is the KLU solver in its transient decks).
-- The loop bench's transistor run now stops 208 ns plus 33 reference cycles after its step, which puts the lock row's 32 cycles earlier in the ringing at ss (14.65 ps against 20 ps, loop bench outside CI, schematic, against 7.30 ps with the longer run).
-- A cold start takes 86 to 89 µs in the model bench, against 10 µs for the stretch row, since the refit counts its pair again at W = 1024.
-- The oscillator's tail leaves too little headroom at ss, −20 °C, 1.71 V, where codes from about 8 up start too slowly ("swathclock blocks at the crossings"), and every off bank switch sees more than the 1.95 V its devices are rated for. A tail reference taken from vdd over n-diffusion and res_xhigh_po with a start kick, bank plates at half of vdd, a first varactor tap at 0.88 of vdd with an LVT first segment and a 1.1 pF C2 are designed but not yet in the IP. On them the oscillator starts with a margin of 2.19 or more at every corner and crossing, the vco rows hold at tt, ss and ff, and the model bench meets its bandwidth, peaking, relock and logic rows at every corner (4.07 to 5.66 MHz, at most 1.36 dB, at most 0.928 µs). They are held back because the loop bench on them gave a model_error_pct of 26.3 % at tt and a phase error of 21.07 ps at ss against 20, the logic bench on their parameter sets found 30 failed checks (the timeout case locks at tt and ss with the pump stuck off, since the preset lands within the lock window, and the trim case misses its code at ss code 0), and the varactor gates still reach 2.39 V over the substrate (signoff sim, make -j3 params and hand runs outside CI, schematic).
-- The pump fault is caught in every sign-off run by `make trim-tt`, the model bench's pump deck at tt with the trim and loop equations around the committed tt set, and not by the model bench itself, which reruns at every corner and plants the fault only with `signoff run --release`. The trim check uses the set's tuning law and detector gain where the model bench uses fresh measurements, so it gives 3.05 MHz on the patched copy where the model bench's pump and detector decks on the patched cells gave 2.18 MHz ("Model fit and loop figures", section 7).
-- CI's whole run of commit 5c4867b took 2837 s of wall time, inside its 60-minute aim, but 19684 s of CPU against the 12,000 s aimed at for a machine with fewer cores. The sign-off tool now has 16 job slots, so the loop, model and vco runs of every corner started together and each took 2270 to 2537 s of wall time; a make crossings run outside CI shared the machine for the first 20 minutes of that run. The CPU figures are higher than in the run of commit ea2a14c (17901 s) although the model bench's logic cases now run under Verilator (1385 to 1502 CPU-s a corner against 1654 to 1720), because every process ran on a machine loaded to about three times its cores. The logic's corner cases still start from a cold start each, and the bank's checks and bench, the noise budget, the pump bench and the flow are still to come.
+- The loop's gain. The model now takes the oscillator's gain from a 20 mV vctrl step (averaged 20 to 60 ns after it) and the detector and pump from runs into the real filter with vctrl free to move, because the pump loses charge when vctrl moves (charge sharing at the switch nodes and the dump buffer's lag, 0.82 of its nominal slope in the loop at tt) and the varactor gates give back part of a vctrl step over 50 to 100 ns ("swathclock design failures", section 29). The pump circuit itself is not mended. The loop bench fits the transistor loop's own phase step with the loop equations and prints its bandwidth beside the model's (`loop_bandwidth_low`, `loop_bandwidth_high`, `bandwidth_agreement`, "Loop deck and loop bench", section 8). The trim constant TRIM_P was re-centred on the corrected model at tt.
+- No single trim constant holds ss on the corrected model: the least bandwidth at ss is 3.49 MHz at code 16, +0.4 band, where the step gain falls to 0.83 of the curve's and the pump already runs at DAC code 15 (model bench, schematic). A trim that measures what it holds (the frequency moved by a known number of pump pulses with the loop open) and more pump headroom are not built.
+- The oscillator still takes its tail current from the constant-gm cell through a 26:1 mirror. It starts with a margin of 1.52 at ss and 0.53 at ss, −20 °C, 1.71 V against 2 (osc_start, schematic), and its off bank switches reach 2.586 V during start-up from power-down against the 1.95 V rating (osc_stress at ff, schematic). A redesign with its tail current from 0.5 vdd over res_high_po, the off bank plates at 0.55 vdd, an LVT first varactor segment on a 0.88 vdd tap and a stiff varactor ladder met every start margin and the tuning speed, but spread the model's bandwidth to 2.98 to 6.24 MHz over the corners, doubled the gain spread over ±0.4 band at tt and ss, halved the drift a lock survives at tt and ss and still reached 2.19 V, so it was withdrawn (make -j3 params and osc_stress outside CI, schematic; "swathclock design failures", section 30).
+- The gain spread over ±0.4 band of a code (kvco_spread_pct) exceeds the plan's ±8 % at ss and ff.
+- A cold start takes 86 to 99 µs in the model and the logic bench, against 10 µs for the stretch row, since the refit counts its pair again at W = 1024.
+- The logic bench's trimrange case (calibration at 1000, trim checked at every reference by locked changes) misses by up to 0.85 of a DAC code, because the prediction scales the counted gain with the cube of the reference ratio while the plant's gain follows the chosen code's centre. It runs only with `make logic-trimrange` and stays a listed miss.
+- The reference writes of the review of the oscillator and CI work (R7-5 to R7-7) and of the logic, model and corners (R5-1 to R5-3) are not handled yet, and the noise budget, the pump bench, the drawn bank and the flow are still to come.
