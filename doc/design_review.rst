@@ -491,13 +491,17 @@ given in the following table.
        pair and tail are widened at the same capacitance, trimmed back with
        the fixed capacitor, to give the tail headroom. The start margin at
        every code at both crossings is kept as rows of a short bench.
-     - Not covered yet: the start-margin rows at both crossings, to be added
-       with the oscillator's new tail bias. The crossings run of commit
-       1d7ff73 records both margins (swathclock blocks at the crossings,
-       sections 3 and 4), and signoff/pending lists them as
-       crossing_vco_ss_cold and crossing_vco_start_ff_rc_high. The vco
-       bench's rows range_low, range_high, band_overlap and law_prediction
-       judge the oscillator at tt, ss and ff.
+     - Partly. The rows osc_start_margin (tt, ss and ff),
+       osc_start_margin_slow_crossing and osc_start_margin_fast_crossing of
+       benches/osc_start.py judge the start margin at every code. On the
+       present oscillator they miss at ss and at the slow crossing and stand
+       in signoff/pending (start margin 2.27, 1.52 and 3.22 at tt, ss and ff, 0.53 at
+       the slow crossing and 3.37 at the fast crossing, CI run of commit
+       f2cb258, schematic). The tail from vdd over a res_high_po
+       resistor was built, met every start margin, and was withdrawn for the
+       loop's figures (R7-3). The vco bench's rows range_low, range_high,
+       band_overlap and law_prediction judge the oscillator at tt, ss and
+       ff.
    * - R5-5
      - serious
      - Every off bank switch has 2.21 to 2.46 V between gate and drain
@@ -510,10 +514,14 @@ given in the following table.
        res_high_po divider (about 1.0 V, with the switch still off at
        -0.45 V or less and about 1 fF more off capacitance a unit), and the
        first varactor segment is biased from a ladder tap below vdd.
-     - Not covered yet: a row of the largest voltage across any two
-       terminals of any oscillator or bank device at ff, -20 C, 1.89 V and
-       codes 0, 8 and 16, at most 1.95 V, to be added with the bank's plate
-       bias. No bench measures it today.
+     - Partly. The row osc_device_voltage of benches/osc_stress.py judges
+       every vco and bank transistor at ff, -20 C, 1.89 V, codes 0, 8 and 16
+       and vctrl 0.4 and 1.3 V, from power-down through start-up and
+       settled. On the present oscillator it gives 2.586 V (signoff sim outside CI, schematic). In the CI run of
+       commit f2cb258 it did not finish inside its 20 minutes on the loaded
+       machine, and its limit was raised to 45 minutes and stands in
+       signoff/pending. The plate bias of the withdrawn oscillator (R7-3)
+       brought it to 2.19 V.
    * - R5-6
      - serious
      - CI took 5866 s of its 7200 s limit on commit 1d7ff73, with the bank's
@@ -571,8 +579,9 @@ given in the following table.
        taken from the measured curve at the operating code.
      - Partly. The loop bench's row model_agreement (model_error_pct, at
        most 20 % of the step) compares the plant with the transistors on the
-       same phase step at tt, ss and ff (19.51, 12.41 and 14.86 % in the CI
-       run of commit 07baeb5). Not covered yet: the transistor wake with the
+       same phase step at tt, ss and ff (8.99, 9.37 and 13.21 % in the CI run of commit f2cb258), and the model's
+       oscillator gain comes from a 20 mV step at the lock point. Not
+       covered yet: the transistor wake with the
        logic acting (standby_relock in signoff/pending) and its comparison in
        the datasheet.
    * - R5-9
@@ -599,10 +608,13 @@ given in the following table.
        the transistor loop's own bandwidth from its trajectory, by a fit with
        known-answer tests, beside the model's at the same code and pump, as a
        project row of 4 to 6 MHz at each corner.
-     - Not covered yet: the loop bench's rows of the transistor loop's
-       bandwidth at tt, ss and ff, with the fit's unit tests. The
-       model_agreement row judges the difference of the two trajectories as
-       a share of the step, not the bandwidth.
+     - Partly. The loop bench's rows loop_bandwidth_low,
+       loop_bandwidth_high and bandwidth_agreement at tt, ss and ff, with
+       the fit's unit tests
+       (tests/test_stepfit.py), and model_agreement (4.25, 4.73 and 4.92 MHz against the model's 4.62, 4.82 and
+       5.57 MHz at tt, ss and ff, model_error_pct 9.0, 9.4 and 13.2 %, CI
+       run of commit f2cb258, schematic. The agreement at ff (13.1 %) stands
+       in signoff/pending).
 
 The same review estimated the noise by hand from the circuits. The jitter at
 ss is about 0.42 ps, dominated by the noise of the bias cell and the tail
@@ -652,12 +664,16 @@ given in the following table.
        are sized again with headroom at ss code 16, the pump's compliance and
        mismatch are checked at the higher current, and the model's correction
        and the trim land together.
-     - Not covered yet: the loop bench's rows of the transistor loop's
-       bandwidth at tt, ss and ff, with the model rows and a logic bench
-       trim case on the new trim. Today the model bench's rows
-       bandwidth_low, bandwidth_high and peaking, the logic bench's trim
-       case and ``make trim-tt`` judge the present trim through the model
-       alone.
+     - Partly. The loop bench's rows loop_bandwidth_low,
+       loop_bandwidth_high and bandwidth_agreement judge the transistor
+       loop at tt, ss and ff, the model now carries the pump's loss with a
+       moving vctrl and the oscillator's step gain, and TRIM_P was
+       re-centred at tt (model bench 4.36 to 5.65, 3.49 to 5.41 and 4.54 to 5.72 MHz,
+       transistor loop 4.25, 4.73 and 4.92 MHz at tt, ss and ff, CI run of
+       commit f2cb258, schematic). The logic bench's trim case checks the
+       code at every bank code. Not covered: ss, where no single constant
+       holds (bandwidth_low in signoff/pending), the trim that counts pump
+       pulses with the loop open, and the pump's headroom at ss code 16.
    * - R6-2
      - serious
      - Restarting SEARCH on every reference write breaks the two-write
@@ -723,3 +739,136 @@ given in the following table.
        done yet: the logic's corner cases from a preset anchor, and the
        per-cycle sweeps as make targets, so the CPU stays above the 12,000 s
        aimed at.
+
+7 Review of the oscillator and CI work
+======================================
+
+The oscillator designed for R5-4 and R5-5, the loop's gain and the CI budget
+were reviewed by fitting the loop bench's trajectories, by independent block
+runs at the loop's operating point and by reading the logic bench's cases on
+the oscillator's parameter sets. The seven faults found are given in the
+following table with their cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 26 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R7-1
+     - serious
+     - The transistor loop's gain is 0.64, 0.73 and 0.80 of the model's at
+       tt, ss and ff (3.2, 3.8 and 4.0 MHz, the plant at 0.86 to 0.94). At
+       tt the oscillator's gain seen by the loop is 103 MHz/V 3 ns after a
+       20 mV vctrl step and 106 to 109 MHz/V from 25 to 130 ns, against
+       126.2 MHz/V from a three-point parabola, and the detector and pump
+       give their nominal slope with vctrl held. About 0.83 is unexplained.
+     - Measure the pump's charge over the step's range on the real filter
+       and the oscillator's drift from its preset, mend a tuning path that
+       loses gain at the loop's speed, take the model's oscillator gain from
+       a small step at the lock point, print the transistor loop's
+       bandwidth as a row and re-centre the trim.
+     - Partly. The loop bench fits its own transistor trajectory with the
+       sampled third-order loop (model/stepfit.py, tests/test_stepfit.py)
+       and judges loop_bandwidth_low, loop_bandwidth_high and
+       bandwidth_agreement at tt, ss and ff. The pump's charge in the loop
+       was found to be 0.82 of its nominal slope at tt (0.76 at ss), from
+       charge sharing at the switch nodes and the dump buffer's lag with a
+       moving vctrl, and the oscillator's gain is taken from a 20 mV step
+       (swathclock design failures, section 29). The model measures both
+       (step_gain, the detector and pump decks with vctrl free) and TRIM_P
+       was re-centred. The results are those of the CI run in the README:
+       loop_bw_mhz 4.25, 4.73 and 4.92 MHz at tt, ss and ff (loop
+       gain 0.913, 0.980 and 0.887 of the plant's figures) against the
+       model's 4.62, 4.82 and 5.57 MHz, an agreement of 8.9, 1.8 and 13.1 %
+       (ff in signoff/pending), and model_error_pct 9.0, 9.4 and 13.2 %
+       (CI run of commit f2cb258, schematic). Not covered: the pump's circuit mend (less capacitance on the
+       switch nodes), the tuning path's mend (withdrawn with the oscillator
+       of R7-3), and the agreement at ff.
+   * - R7-2
+     - serious
+     - After a 200 ps step at tt and 246.1 MHz the error is still -26 ps at
+       337 ns, and after a 150 ps step at ss and 252.7 MHz it ends at +8 to
+       +18 ps. The plant shows the same tail, so the loop is slow and
+       under-gained, not faulty.
+     - Raise the loop to its true bandwidth (R7-1) and state the settling
+       time to 20 ps after 100, 200 and 300 ps steps at every corner from
+       the corrected model.
+     - Partly. The model bench prints settle_100ps_ns, settle_200ps_ns and
+       settle_300ps_ns at every corner from the plant at its lock point, and
+       the README gives them from the CI run (78, 178 and 64 ns after a 100 ps step, 170, 279 and 244 ns
+       after 200 ps and 218, 459 and 359 ns after 300 ps at tt, ss and ff,
+       CI run of commit f2cb258, model view). Not covered: the
+       held-out loop runs at other references and steps, which were not run
+       again.
+   * - R7-3
+     - serious
+     - The oscillator designed for R5-4 and R5-5 took its tail reference
+       from res_xhigh_po and an n-diffusion resistor, outside the
+       specification's devices, its drift figure rested on a resistor to
+       which ngspice gives no temperature coefficient, and its varactor
+       gates reached 2.39 V over the substrate.
+     - Build the tail reference, its start-up and its drift from the listed
+       devices, judge a varactor gate over an inverted channel gate to
+       channel, and land the oscillator.
+     - Not covered. A redesign from the listed devices (tail current from
+       0.5 vdd over res_high_po, off plates at 0.55 vdd, an LVT first
+       varactor segment on a 0.88 vdd tap, a stiff ladder) met every start
+       margin (2.37 to 6.49) and the tuning speed, but gave model
+       bandwidths of 2.98 to 6.24 MHz, a doubled gain spread and 2.19 V on
+       the device-voltage bench, and was withdrawn (swathclock design
+       failures, section 30). Its rows now exist and judge the present
+       oscillator: osc_start_margin at tt, ss and ff and at both crossings
+       (benches/osc_start.py) and osc_device_voltage at ff
+       (benches/osc_stress.py, which judges a varactor gate over an
+       inverted channel gate to channel). Both stand in signoff/pending
+       (start margin 1.52 at ss and 0.53 at the slow crossing, 2.586 V).
+   * - R7-4
+     - serious
+     - On that oscillator's parameter sets the logic bench found 30 failed
+       checks. The case where calibration cannot succeed locked at tt and
+       ss with its pump held off, because the preset landed inside the lock
+       window, and the trim case missed its code at ss code 0.
+     - The cannot-succeed case fails in every parameter set, and a loop
+       that declares lock with its pump held off must lose it and report it
+       within a stated time. A case that still fails stays as a listed
+       miss.
+     - Covered on the committed sets and on twelve sets with the
+       oscillator's gain or centre moved by 10 % either way (make
+       logic-variation, Icarus). The timeout case places its preset a
+       quarter band off the lock point from the set's own figures and holds
+       a settled lock with its pump held off, which must be lost and
+       reported within the time stated in the logic note, section 6. The
+       trim case checks the code at every bank code. The trimrange case is
+       a listed miss in signoff/pending. The logic bench in the CI run of
+       the README reports 0 failures and 0 unknown outputs (commit f2cb258).
+   * - R7-5
+     - serious
+     - A reference write after the predicted codes are applied and before
+       CLOSE is dropped, and the loop locks 0.398 band off, searches for 81
+       to 86 us, stays in LOCKED with lock low, or ends in FAIL.
+     - Honour the write in every state and re-apply the codes when the
+       prediction is cleared after they were applied.
+     - Not covered yet: the write-at-every-cycle cases across WAKE and the
+       end of SEARCH, with the reference-write logic of the architecture's
+       section 5.
+   * - R7-6
+     - serious
+     - A reference outside 976 to 1024 is accepted, and the search stores it
+       as the anchor's reference against the real one.
+     - Refuse a reference outside the specification's range as 0 is, with
+       bounds generated from the constants, and keep the anchor.
+     - Not covered yet: an out-of-range write case, with the same logic
+       work. Note that the trim, timeout and stuck cases of the logic bench
+       use references outside that range and must change with it.
+   * - R7-7
+     - minor
+     - A write of the reference in use while locked opens the loop for up
+       to 20 us, and an anchor at 6.506 codes rounds to code 7 at tt, 0.321
+       band from centre against 0.35.
+     - Ignore an equal write, state the least time from request to stable
+       write, and check the rounding margin at band halves.
+     - Not covered yet: the equal-write case of the logic bench.

@@ -541,3 +541,25 @@ The overshoot after a 300 ps step is +37, +49 and +43 ps, on the side of
 the static offset at ss and ff, so a larger step settles later there. These
 are figures of the plant at g = 1. The transistor loop, slower by the
 factors above, will settle later until its gain is mended.
+
+With the model's oscillator gain taken from a 20 mV step and its detector
+and pump measured with vctrl free on the filter, and TRIM_P re-centred at
+tt ("Model fit and loop figures"), the loop bench of the CI run of commit
+f2cb258 (schematic) gave the figures in the following table. The transistor
+loop now lies inside 4 to 6 MHz at every corner, and the model agrees within
+10 % at tt and ss but is 13.1 % faster at ff.
+
+====== ==== ==== ======== ========= ====== ========= ======== ============
+corner code pump vctrl    g loop    loop   model bw  agree-   model error
+                                    bw     (MHz)     ment (%) (% of step)
+                                    (MHz)
+====== ==== ==== ======== ========= ====== ========= ======== ============
+tt     6    6    0.5725   0.913     4.25   4.62      8.9      9.0
+ss     2    7    1.0306   0.980     4.73   4.82      1.8      9.4
+ff     13   7    0.9718   0.887     4.92   5.57      13.1     13.2
+====== ==== ==== ======== ========= ====== ========= ======== ============
+
+The model bench of the same run printed settling times of 78, 178 and 64 ns
+after a 100 ps step, 170, 279 and 244 ns after 200 ps, and 218, 459 and
+359 ns after 300 ps at tt, ss and ff (model view), so a 200 ps step settles
+inside the loop bench's run at every corner.
