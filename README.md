@@ -199,6 +199,7 @@ The block decks in `benches/blocks/` are plain ngspice decks that include `hdr.s
 The open items are listed in `signoff/pending`, with their figures. The main ones are given below. Figures marked as from the CI run come from the run named in section 2.
 
 - The loop's gain. The model now takes the oscillator's gain from a 20 mV vctrl step (averaged 20 to 60 ns after it) and the detector and pump from runs into the real filter with vctrl free to move, because the pump loses charge when vctrl moves (charge sharing at the switch nodes and the dump buffer's lag, 0.82 of its nominal slope in the loop at tt) and the varactor gates give back part of a vctrl step over 50 to 100 ns ("swathclock design failures", section 29). The pump circuit itself is not mended. The loop bench fits the transistor loop's own phase step with the loop equations and prints its bandwidth beside the model's (`loop_bandwidth_low`, `loop_bandwidth_high`, `bandwidth_agreement`, "Loop deck and loop bench", section 8). The trim constant TRIM_P was re-centred on the corrected model at tt. In the CI run of section 2 the transistor loop's bandwidth is 4.25, 4.73 and 4.92 MHz at tt, ss and ff, and the model's at the same codes and vctrl is 8.9, 1.8 and 13.1 % above it, so the agreement row is met at tt and ss only.
+- The parameter file's tuning law now carries the oscillator's step gain, so the plant's own gain counts (the logic bench's trim cases and the model bench's settling runs) see the step gain where the chip's counts see the static curve. The settling runs took pump codes 7, 7 and 9 at tt, ss and ff where the loop bench's trim gave 6, 7 and 7 (CI run of section 2), so their times are those of a slightly faster loop than the chip's. The plant needs the static curve for its counts beside the step gain for its loop.
 - No single trim constant holds ss on the corrected model: the least bandwidth at ss is 3.49 MHz at code 16, +0.4 band, where the step gain falls to 0.83 of the curve's and the pump already runs at DAC code 15 (model bench, schematic). A trim that measures what it holds (the frequency moved by a known number of pump pulses with the loop open) and more pump headroom are not built.
 - The oscillator still takes its tail current from the constant-gm cell through a 26:1 mirror. It starts with a margin of 1.52 at ss and 0.53 at ss, −20 °C, 1.71 V against 2 (osc_start, schematic), and its off bank switches reach 2.586 V during start-up from power-down against the 1.95 V rating (osc_stress at ff, schematic). A redesign with its tail current from 0.5 vdd over res_high_po, the off bank plates at 0.55 vdd, an LVT first varactor segment on a 0.88 vdd tap and a stiff varactor ladder met every start margin and the tuning speed, but spread the model's bandwidth to 2.98 to 6.24 MHz over the corners, doubled the gain spread over ±0.4 band at tt and ss, halved the drift a lock survives at tt and ss and still reached 2.19 V, so it was withdrawn (make -j3 params and osc_stress outside CI, schematic; "swathclock design failures", section 30).
 - The gain spread over ±0.4 band of a code (kvco_spread_pct) exceeds the plan's ±8 % at ss and ff.
