@@ -562,4 +562,7 @@ ff     13   7    0.9718   0.887     4.92   5.57      13.1     13.2
 The model bench of the same run printed settling times of 78, 178 and 64 ns
 after a 100 ps step, 170, 279 and 244 ns after 200 ps, and 218, 459 and
 359 ns after 300 ps at tt, ss and ff (model view), so a 200 ps step settles
-inside the loop bench's run at every corner.
+inside the loop bench's run at every corner. Note that those runs take the
+pump code that the plant's own counts give (7, 7 and 9), up to two codes
+above the loop bench's, because the parameter file's law now carries the
+step gain, so they are those of a slightly faster loop than the chip's.
