@@ -517,7 +517,7 @@ given in the following table.
      - Partly. The row osc_device_voltage of benches/osc_stress.py judges
        every vco and bank transistor at ff, -20 C, 1.89 V, codes 0, 8 and 16
        and vctrl 0.4 and 1.3 V, from power-down through start-up and
-       settled. On the present oscillator it gives 2.586 V (signoff sim outside CI, schematic). In the CI run of
+       settled. On the present oscillator it gives 2.586 V (CI run of commit c6d9661, schematic). In the CI run of
        commit f2cb258 it did not finish inside its 20 minutes on the loaded
        machine, and its limit was raised to 45 minutes and stands in
        signoff/pending. The plate bias of the withdrawn oscillator (R7-3)
