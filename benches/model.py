@@ -65,12 +65,8 @@ def model_figures(header, netlist, folder, corner, temp):
     params.write(os.path.join(folder, "params.txt"), values, f"{GENERATOR} at corner {corner}")
     save(os.path.join(folder, "measurements.json"), data, values)
 
-    pump = data["pump"]
-    factor = fit.vctrl_factor(blocks.PUMP_POINTS, pump["up_vctrl"], pump["dn_vctrl"])
-    curve = fit.MeasuredCurve(data["tuning"], values)
-    step_ratio = fit.step_ratio(curve, data["step_gain"])
-    records = fit.loop_points(values, fit.pump_means(pump), factor, curve=curve,
-                              gain_ratio=step_ratio)
+    means, factor, curve, step_ratio = fit.measured_loop(values, data, blocks.PUMP_POINTS)
+    records = fit.loop_points(values, means, factor, curve=curve, gain_ratio=step_ratio)
     low, high, peak = fit.worst(records)
     span, span_code, span_side, span_sign = fit.drift_span(values, curve, fit.BANK_CODES)
     spread, spread_code, spread_side = fit.kvco_spread(values, curve, fit.BANK_CODES)

@@ -377,6 +377,34 @@ def pump_current(means, factor, code):
     return float(means[code]) * factor
 
 
+def measured_loop(params, data, pump_points):
+    """(means, vctrl_factor, curve, gain_ratio) of loop_points from one run's
+    block measurements: the pump's mean currents and their vctrl factor, the
+    measured tuning curves, and the step gain's ratio to them."""
+    pump = data["pump"]
+    factor = vctrl_factor(pump_points, pump["up_vctrl"], pump["dn_vctrl"])
+    curve = MeasuredCurve(data["tuning"], params)
+    return pump_means(pump), factor, curve, step_ratio(curve, data["step_gain"])
+
+
+def point_figures(params, means, vctrl_factor, curve, gain_ratio, code, vctrl, pump, f_ref,
+                  delay=True):
+    """Bandwidth and peaking of the loop at one bank code, vctrl and DAC code,
+    with the terms they come from; arguments as in loop_points."""
+    factor = gain_ratio(vctrl)
+    if not factor > 0:
+        raise FitFailed(f"loop_points: gain ratio {factor} at {vctrl:.3f} V")
+    kvco = curve.gain(code, vctrl) * factor
+    c2 = params["lpf_c2_f"] + varactor(params, vctrl)
+    icp = pump_current(means, vctrl_factor(vctrl), pump)
+    loop = (icp, params["lpf_r_ohm"], params["lpf_c1_f"], c2, kvco, N_DIVIDE)
+    extra = {"kpd": params["pfd_gain"],
+             "delay": loopdyn.sampling_delay(f_ref) if delay else 0.0}
+    return {"code": code, "vctrl": vctrl, "pump": pump, "kvco": kvco, "c2": c2, "icp": icp,
+            "bandwidth": loopdyn.bandwidth(*loop, **extra),
+            "peaking": loopdyn.peaking_db(*loop, **extra)}
+
+
 def loop_points(params, means, vctrl_factor, trim_p=TRIM_P, delay=True, curve=None,
                 pump_codes=None, gain_ratio=1.0):
     """Bandwidth and peaking at every code and band point, over every trim outcome.
@@ -403,22 +431,11 @@ def loop_points(params, means, vctrl_factor, trim_p=TRIM_P, delay=True, curve=No
         for offset in BAND_OFFSETS:
             vctrl, f_lock = lock_point(params, code, offset, curve)
             f_ref = f_lock / N_DIVIDE
-            factor = ratio(vctrl)
-            if not factor > 0:
-                raise FitFailed(f"loop_points: gain ratio {factor} at {vctrl:.3f} V")
-            kvco = curve.gain(code, vctrl) * factor
-            c2 = params["lpf_c2_f"] + varactor(params, vctrl)
             for pump in pump_codes(code, f_low, f_high, f_ref):
-                icp = pump_current(means, vctrl_factor(vctrl), pump)
-                loop = (icp, params["lpf_r_ohm"], params["lpf_c1_f"], c2, kvco, N_DIVIDE)
-                extra = {"kpd": params["pfd_gain"],
-                         "delay": loopdyn.sampling_delay(f_ref) if delay else 0.0}
-                records.append({
-                    "code": code, "offset": offset, "vctrl": vctrl, "pump": pump,
-                    "kvco": kvco, "c2": c2, "icp": icp,
-                    "bandwidth": loopdyn.bandwidth(*loop, **extra),
-                    "peaking": loopdyn.peaking_db(*loop, **extra),
-                })
+                record = point_figures(params, means, vctrl_factor, curve, ratio, code, vctrl,
+                                       pump, f_ref, delay)
+                record["offset"] = offset
+                records.append(record)
     return records
 
 

@@ -33,7 +33,7 @@ import time
 
 import numpy as np
 
-from model import fit, loopdyn, params, presets, stepfit, trim
+from model import fit, params, presets, stepfit, trim
 from model.constants import GAIN_LEVELS, N_DIVIDE
 from sim import blocks, hdl, loopdeck, measure, oscdeck, spice
 
@@ -226,21 +226,13 @@ def settled_error(trajectory, cycles):
 
 def model_bandwidth(values, data, code, pump, vctrl):
     """Bandwidth of the model at one bank code, pump code and vctrl, taken as
-    fit.loop_points takes it: the measured tuning curves and pump currents of
-    `data`, the curve's gain scaled by the step gain's ratio to it, and the
-    parameter set's filter, varactor and detector gain."""
+    the model bench takes it (fit.measured_loop, fit.point_figures) from the
+    measurements `data` and the parameter set's filter, varactor and detector
+    gain."""
     try:
-        curve = fit.MeasuredCurve(data["tuning"], values)
-        ratio = fit.step_ratio(curve, data["step_gain"])
-        pump_data = data["pump"]
-        factor = fit.vctrl_factor(blocks.PUMP_POINTS, pump_data["up_vctrl"],
-                                  pump_data["dn_vctrl"])
-        icp = fit.pump_current(fit.pump_means(pump_data), factor(vctrl), pump)
-        c2 = values["lpf_c2_f"] + fit.varactor(values, vctrl)
-        return loopdyn.bandwidth(icp, values["lpf_r_ohm"], values["lpf_c1_f"], c2,
-                                 curve.gain(code, vctrl) * ratio(vctrl), N_DIVIDE,
-                                 kpd=values["pfd_gain"],
-                                 delay=loopdyn.sampling_delay(values["f_ref_hz"]))
+        means, factor, curve, ratio = fit.measured_loop(values, data, blocks.PUMP_POINTS)
+        return fit.point_figures(values, means, factor, curve, ratio, code, vctrl, pump,
+                                 values["f_ref_hz"])["bandwidth"]
     except (KeyError, IndexError, TypeError) as error:
         raise fit.FitFailed(f"model_bandwidth: garbled measurements ({error!r})") from None
 
