@@ -190,15 +190,6 @@ module tb_logic;
     return 1.0 + osc_tc_ppm_per_c * 1.0e-6 * plant.osc.temp_offset_c;
   endfunction
 
-  function automatic real code_frequency(input int k, input real v);
-    real centre;
-    real u;
-    centre = osc_f0_hz / $sqrt(1.0 + k * osc_ratio);
-    u = v - osc_vmid_v;
-    return temperature_scale()
-         * (centre + (osc_k1_hz_per_v * u + osc_k2_hz_per_v2 * u * u) * (centre / osc_f0_hz) ** 3);
-  endfunction
-
   // frequency at a fractional code position, for placing targets
   function automatic real position_frequency(input real k, input real v);
     real centre;
@@ -207,6 +198,10 @@ module tb_logic;
     u = v - osc_vmid_v;
     return temperature_scale()
          * (centre + (osc_k1_hz_per_v * u + osc_k2_hz_per_v2 * u * u) * (centre / osc_f0_hz) ** 3);
+  endfunction
+
+  function automatic real code_frequency(input int k, input real v);
+    return position_frequency(real'(k), v);
   endfunction
 
   // vctrl at which code k runs at f, clamped to the supply
