@@ -31,19 +31,6 @@ LOGIC_TIMEOUT = 4800
 LOGIC_SIMULATOR = "verilator"
 
 
-def environment():
-    try:
-        header = os.path.abspath(os.environ["SIGNOFF_HEADER"])
-        netlist = os.path.abspath(os.environ["SIGNOFF_NETLIST"])
-        folder = os.path.abspath(os.environ["SIGNOFF_DIR"])
-        corner = os.environ["SIGNOFF_CORNER"]
-        temp = float(os.environ["SIGNOFF_TEMP"])
-    except KeyError as missing:
-        raise ValueError(f"environment variable {missing} is not set") from None
-    os.makedirs(folder, exist_ok=True)
-    return header, netlist, folder, corner, temp
-
-
 def report(figures):
     for key, value in figures.items():
         if not math.isfinite(value):
@@ -159,7 +146,7 @@ def main():
     parser.add_argument("--loop", action="store_true",
                         help="go on to the whole transistor loop and the model on the same step")
     args = parser.parse_args()
-    header, netlist, folder, corner, temp = environment()
+    header, netlist, folder, corner, temp = spice.bench_environment()
 
     figures = {}
     if args.loop:

@@ -101,13 +101,10 @@ def write_table(path, table):
 
 def main():
     try:
-        header = os.path.abspath(os.environ["SIGNOFF_HEADER"])
-        netlist = os.path.abspath(os.environ["SIGNOFF_NETLIST"])
-        folder = os.path.abspath(os.environ["SIGNOFF_DIR"])
-    except KeyError as missing:
-        print(f"vco.py: environment variable {missing} is not set", file=sys.stderr)
+        header, netlist, folder, _, _ = spice.bench_environment()
+    except spice.BenchEnvironmentError as error:
+        print(f"vco.py: {error}", file=sys.stderr)
         return 2
-    os.makedirs(folder, exist_ok=True)
 
     table = {v: [math.nan] * len(CODES) for v in VCTRL}
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:

@@ -29,6 +29,32 @@ class SimulationFailed(Exception):
     """ngspice stopped, complained or left a figure out."""
 
 
+class BenchEnvironmentError(ValueError):
+    """A variable the sign-off tool sets for a bench is missing or garbled."""
+
+
+def bench_environment(environ=None):
+    """Header, netlist, run folder, corner and temperature of a sign-off
+    bench from the variables the sign-off tool sets; the folder is made."""
+    environ = os.environ if environ is None else environ
+    try:
+        header = os.path.abspath(environ["SIGNOFF_HEADER"])
+        netlist = os.path.abspath(environ["SIGNOFF_NETLIST"])
+        folder = os.path.abspath(environ["SIGNOFF_DIR"])
+        corner = environ["SIGNOFF_CORNER"]
+        text = environ["SIGNOFF_TEMP"]
+    except KeyError as missing:
+        raise BenchEnvironmentError(f"environment variable {missing} is not set") from None
+    try:
+        temp = float(text)
+    except ValueError:
+        raise BenchEnvironmentError(f"SIGNOFF_TEMP {text!r} is not a number") from None
+    if not math.isfinite(temp):
+        raise BenchEnvironmentError(f"SIGNOFF_TEMP {text!r} is not finite")
+    os.makedirs(folder, exist_ok=True)
+    return header, netlist, folder, corner, temp
+
+
 def run(deck, folder, name, expect=(), nice=BACKGROUND):
     """Write `deck` to folder/name.sp, run ngspice in batch and return its figures.
 

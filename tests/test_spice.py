@@ -48,3 +48,33 @@ def test_block_decks_run_below_the_loop_run():
     assert spice.BACKGROUND > spice.FOREGROUND
     with pytest.raises(ValueError):
         spice.command("d.sp", -5)
+
+
+def bench_variables(tmp_path, **changes):
+    environ = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice",
+               "SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_CORNER": "ss",
+               "SIGNOFF_TEMP": "-20"}
+    environ.update(changes)
+    return {key: value for key, value in environ.items() if value is not None}
+
+
+def test_bench_environment_gives_paths_corner_and_temperature(tmp_path):
+    header, netlist, folder, corner, temp = spice.bench_environment(bench_variables(tmp_path))
+    assert header.endswith("h.spice") and header.startswith("/")
+    assert netlist.endswith("n.spice")
+    assert folder == str(tmp_path / "run") and (tmp_path / "run").is_dir()
+    assert corner == "ss"
+    assert temp == -20.0
+
+
+@pytest.mark.parametrize("name", ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR",
+                                  "SIGNOFF_CORNER", "SIGNOFF_TEMP"])
+def test_bench_environment_fails_on_a_missing_variable(tmp_path, name):
+    with pytest.raises(spice.BenchEnvironmentError, match=name):
+        spice.bench_environment(bench_variables(tmp_path, **{name: None}))
+
+
+@pytest.mark.parametrize("text", ["cold", "", "nan"])
+def test_bench_environment_fails_on_a_garbled_temperature(tmp_path, text):
+    with pytest.raises(spice.BenchEnvironmentError):
+        spice.bench_environment(bench_variables(tmp_path, SIGNOFF_TEMP=text))
