@@ -8,10 +8,10 @@ The start margin is the current that the bias cell delivers into the tail
 mirror's input (ibias), over the least current into that input with which the
 oscillator still starts.  An oscillator has started when its differential peak
 over the last 2 ns of a 20 ns run from a 20 mV kick is at least 0.1 V.  The
-least current is found by geometric bisection between 2 and 200 uA in a fixed
-number of steps, at vctrl 0.4 and 1.3 V and every code 0 to 16, with the tank
-loaded by the CML divider and the output driver.  The worst code is printed
-with its margin.
+least current is found by geometric bisection between 2 and 200 uA to 1.9 %,
+or to 7.5 % where that is clear of the margin's limit, at vctrl 0.4 and 1.3 V
+and every code 0 to 16, with the tank loaded by the CML divider and the output
+driver.  The worst code is printed with its margin.
 """
 
 import math
@@ -28,7 +28,10 @@ CODES = tuple(range(16, -1, -1))        # the highest code is usually the worst
 VCTRL = (0.4, 1.3)
 LOW = 2e-6                              # A, bisection bounds
 HIGH = 200e-6
-STEPS = 8                               # 100:1 in 8 steps leaves 1.8 %
+RESOLUTION = 1.019                      # 100:1 in 8 steps
+COARSE = 1.075                          # 100:1 in 6 steps
+CLEAR = 1.1                             # bracket clear of the margin line
+MARGIN_LINE = 2.0                       # margin at which the search stays fine
 STOP = 20e-9
 STEP = 4e-12
 WINDOW = 2e-9
@@ -45,17 +48,31 @@ class MarginError(Exception):
 # Search
 # ----------------------------------------------------------------------------
 
-def least_current(starts, low=LOW, high=HIGH, steps=STEPS):
+def steps_for(low, high, resolution=RESOLUTION):
+    """Bisection steps that narrow low..high to `resolution` or finer."""
+    if not (0 < low < high) or not resolution > 1:
+        raise MarginError(f"bad bisection bounds {low}..{high}, resolution {resolution}")
+    return max(1, math.ceil(math.log2(math.log(high / low) / math.log(resolution))))
+
+
+def least_current(starts, low=LOW, high=HIGH, steps=None, line=None):
     """Least current between low and high at which starts(current) holds.
 
-    Geometric bisection with a fixed number of steps, returning the smallest
-    current seen to start, or inf when even `high` does not start.
+    Geometric bisection, returning the smallest current seen to start, or
+    inf when even `high` does not start.  `low` must be a current that does
+    not start (or the search floor).  Without `steps` the bisection stops at
+    RESOLUTION.  With `line`, the current at which the margin would equal
+    its limit, it stops at COARSE once the bracket lies clear of the line.
     """
+    if steps is None:
+        steps = steps_for(low, high)
     if not (0 < low < high) or steps < 1:
         raise MarginError(f"bad bisection bounds {low}..{high}, {steps} steps")
     if not starts(high):
         return math.inf
     for _ in range(steps):
+        if line is not None and high / low <= COARSE and (low > line * CLEAR or high < line / CLEAR):
+            break
         middle = math.sqrt(low * high)
         if starts(middle):
             high = middle
@@ -64,23 +81,29 @@ def least_current(starts, low=LOW, high=HIGH, steps=STEPS):
     return high
 
 
-def worst_code(starts, codes=CODES, **bounds):
-    """(least current, code) of the code that needs the most current.
+def worst_point(starts, points, line=None, low=LOW, high=HIGH):
+    """(least current, point) of the point that needs the most current.
 
-    starts(code, current) tells whether that code starts.  A code that starts
-    at the worst current found so far cannot be worse and costs one run.
+    starts(point, current) tells whether the oscillator starts there.  A
+    point that starts at the worst current found so far cannot be worse and
+    costs one run.  One that does not start there needs more, so its search
+    begins at that current.
     """
     worst, worst_at = -math.inf, None
-    for code in codes:
-        if worst_at is not None and starts(code, worst):
-            continue
-        least = least_current(lambda current: starts(code, current), **bounds)
+    for point in points:
+        floor = low
+        if worst_at is not None:
+            if starts(point, worst):
+                continue
+            floor = worst
+        least = least_current(lambda current: starts(point, current), low=floor, high=high,
+                              line=line)
         if least > worst:
-            worst, worst_at = least, code
+            worst, worst_at = least, point
         if math.isinf(least):
             break
     if worst_at is None:
-        raise MarginError("no code was searched")
+        raise MarginError("no point was searched")
     return worst, worst_at
 
 
@@ -200,11 +223,9 @@ def main():
     delivered = spice.run(delivered_deck(header, netlist), os.path.join(folder, "delivered"),
                           "delivered", expect=("delivered",))["delivered"]
 
-    worst, worst_at, worst_vctrl = -math.inf, None, None
-    for vctrl in VCTRL:
-        least, code = worst_code(lambda c, i, v=vctrl: starts(v, c, i))
-        if least > worst:
-            worst, worst_at, worst_vctrl = least, code, vctrl
+    points = [(vctrl, code) for vctrl in VCTRL for code in CODES]
+    worst, (worst_vctrl, worst_at) = worst_point(
+        lambda point, current: starts(*point, current), points, line=delivered / MARGIN_LINE)
 
     figures = {
         "start_margin": margin(delivered, worst) if math.isfinite(worst) else 0.0,

@@ -55,27 +55,111 @@ def test_bad_bounds_fail():
 
 
 # ----------------------------------------------------------------------------
-# Worst code
+# Coarse stop and step count
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("codes", [(16, 8, 0), (0, 8, 16)])
-def test_worst_code_in_either_order(codes):
+def test_steps_for_full_range_is_eight():
+    assert osc_start.steps_for(osc_start.LOW, osc_start.HIGH) == 8
+
+
+def test_steps_for_narrow_bracket_is_fewer():
+    assert osc_start.steps_for(60e-6, osc_start.HIGH) == 6
+
+
+def test_steps_for_bad_bracket_fails():
+    with pytest.raises(osc_start.MarginError):
+        osc_start.steps_for(5e-5, 5e-5)
+
+
+@pytest.mark.parametrize("least", [8e-6, 120e-6])
+def test_coarse_stop_far_from_line(least):
+    calls = []
+
+    def starts(current):
+        calls.append(current)
+        return current >= least
+
+    found = osc_start.least_current(starts, line=40e-6)
+    assert least <= found <= least * osc_start.COARSE
+    assert len(calls) == 7
+
+
+def test_fine_search_near_line():
+    calls = []
+
+    def starts(current):
+        calls.append(current)
+        return current >= 41e-6
+
+    found = osc_start.least_current(starts, line=40e-6)
+    assert 41e-6 <= found <= 41e-6 * 1.02
+    assert len(calls) == 9
+
+
+# ----------------------------------------------------------------------------
+# Worst point
+# ----------------------------------------------------------------------------
+
+def need_of(table):
+    return lambda point, current: current >= table[point]
+
+
+@pytest.mark.parametrize("points", [(16, 8, 0), (0, 8, 16)])
+def test_worst_point_in_either_order(points):
     need = {0: 12e-6, 8: 25e-6, 16: 41e-6}
-    least, code = osc_start.worst_code(lambda c, i: i >= need[c], codes=codes)
-    assert code == 16
+    least, point = osc_start.worst_point(need_of(need), points)
+    assert point == 16
     assert 41e-6 <= least <= 41e-6 * 1.02
 
 
-def test_worst_code_not_first():
+def test_worst_point_not_first():
     need = {16: 30e-6, 15: 60e-6, 14: 10e-6}
-    least, code = osc_start.worst_code(lambda c, i: i >= need[c], codes=(16, 15, 14))
-    assert code == 15
+    least, point = osc_start.worst_point(need_of(need), (16, 15, 14))
+    assert point == 15
     assert 60e-6 <= least <= 60e-6 * 1.02
 
 
-def test_worst_code_dead_code():
-    least, code = osc_start.worst_code(lambda c, i: c != 8 and i >= 20e-6, codes=(16, 8, 0))
-    assert code == 8 and least == math.inf
+def test_worst_point_dead_point():
+    least, point = osc_start.worst_point(lambda p, i: p != 8 and i >= 20e-6, (16, 8, 0))
+    assert point == 8 and least == math.inf
+
+
+def test_worst_point_across_vctrl():
+    need = {(0.4, 16): 65e-6, (0.4, 0): 20e-6, (1.3, 16): 50e-6, (1.3, 0): 70e-6}
+    least, point = osc_start.worst_point(need_of(need), list(need))
+    assert point == (1.3, 0)
+    assert 70e-6 <= least <= 70e-6 * 1.02
+
+
+def test_worst_point_costs_one_run_for_a_point_that_is_not_worse():
+    need = {16: 65e-6, 15: 30e-6, 14: 64e-6}
+    runs = []
+
+    def starts(point, current):
+        runs.append(point)
+        return current >= need[point]
+
+    osc_start.worst_point(starts, (16, 15, 14))
+    assert runs.count(15) == 1 and runs.count(14) == 1
+
+
+def test_worse_point_is_searched_from_the_worst_so_far():
+    need = {16: 30e-6, 15: 90e-6}
+    currents = []
+
+    def starts(point, current):
+        if point == 15:
+            currents.append(current)
+        return current >= need[point]
+
+    osc_start.worst_point(starts, (16, 15))
+    assert min(currents) >= 30e-6
+    assert len(currents) == 1 + 1 + osc_start.steps_for(30e-6 * 1.02, osc_start.HIGH)
+
+
+def test_worst_point_with_no_points_fails():
+    with pytest.raises(osc_start.MarginError):
+        osc_start.worst_point(need_of({}), ())
 
 
 # ----------------------------------------------------------------------------
