@@ -13,11 +13,11 @@ xm3   tp     tn     vdd    vdd  sky130_fd_pr__pfet_01v8  w=160   l=0.15  nf=80  
 xm4   tn     tp     vdd    vdd  sky130_fd_pr__pfet_01v8  w=160   l=0.15  nf=80  ad=46.4   as=46.4   pd=366.4   ps=366.4
 
 * ----------------------------------------------------------------------------
-* tail mirror, 35:1 from ibias, and power-down
+* tail mirror, 26:1 from ibias, and power-down
 * ----------------------------------------------------------------------------
 xm5   ibias  ibias  vss    vss  sky130_fd_pr__nfet_01v8  w=4     l=0.25  nf=2   ad=1.16   as=1.16   pd=9.16    ps=9.16
-xm6   tail   bt     vss    vss  sky130_fd_pr__nfet_01v8  w=140   l=0.25  nf=70  ad=40.6   as=40.6   pd=320.6   ps=320.6
-xc1   bt     vss    sky130_fd_pr__cap_mim_m3_1 w=14 l=14 m=1
+xm6   tail   bt     vss    vss  sky130_fd_pr__nfet_01v8  w=104   l=0.25  nf=52  ad=30.16  as=30.16  pd=238.2   ps=238.2
+xc1   bt     vss    sky130_fd_pr__cap_mim_m3_1 w=15 l=15 m=1
 
 xm7   ibias  pdb    bt     vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15  nf=1   ad=0.58   as=0.58   pd=4.58    ps=4.58
 xm8   bt     pd     vss    vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  nf=1   ad=0.29   as=0.29   pd=2.58    ps=2.58
