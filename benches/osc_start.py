@@ -9,7 +9,7 @@ mirror's input (ibias), over the least current into that input with which the
 oscillator still starts.  An oscillator has started when its differential peak
 over the last 2 ns of a 20 ns run from a 20 mV kick is at least 0.1 V.  The
 least current is found by geometric bisection between 2 and 200 uA to 1.9 %,
-or to 7.5 % where that is clear of the margin's limit, at vctrl 0.4 and 1.3 V
+or to 3.7 % where that is clear of the margin's limit, at vctrl 0.4 and 1.3 V
 and every code 0 to 16, with the tank loaded by the CML divider and the output
 driver.  The worst code is printed with its margin.
 """
@@ -29,7 +29,7 @@ VCTRL = (0.4, 1.3)
 LOW = 2e-6                              # A, bisection bounds
 HIGH = 200e-6
 RESOLUTION = 1.019                      # 100:1 in 8 steps
-COARSE = 1.075                          # 100:1 in 6 steps
+COARSE = 1.037                          # 100:1 in 7 steps
 CLEAR = 1.1                             # bracket clear of the margin line
 MARGIN_LINE = 2.0                       # margin at which the search stays fine
 STOP = 20e-9

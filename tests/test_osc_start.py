@@ -81,7 +81,7 @@ def test_coarse_stop_far_from_line(least):
 
     found = osc_start.least_current(starts, line=40e-6)
     assert least <= found <= least * osc_start.COARSE
-    assert len(calls) == 7
+    assert len(calls) == 8
 
 
 def test_fine_search_near_line():
