@@ -938,3 +938,43 @@ that design. The IP keeps the oscillator of commit 8bbf661.
    and the tuning speed of note 6 were met, but the varactor's linearity
    and the drift must be kept before such an oscillator can replace the
    present one.
+
+31 Start margin from a stiffer tail
+===================================
+
+These notes record an attempt to meet the start margins by the tail mirror
+alone, with the pair, the varactor, the bank and the bias cell unchanged.
+Operating points and swings below come from scratch runs of the oscillator
+with the sign-off header and ngspice settings (schematic, code 16 and
+vctrl 0.4 V unless stated).
+
+1. **Swing and drift of a 35:1 tail.** A 140/0.25 um tail (35:1, commit
+   e6282f5, bt capacitor 14 um to hold its node's capacitance) raised the
+   start margin at ss from 1.52 to 2.065 (least 48.29 uA against 99.74 uA)
+   and at ss, -20 C, 1.71 V from 0.53 to 0.763 (least 90.63 uA against 69.16
+   uA), osc_start at both points, schematic. The swing at code 8, vctrl 0.85
+   V grew from 0.714 to 0.964 V peak differential at tt and from 0.551 to
+   0.787 V at ss. The model bench at ss (run from a copy with two ngspice
+   workers) gave osc_tc -66.4 ppm/C, drift_span_c 34.1 C and kvco_spread_pct
+   12.4 % against -34, 72 and 8.7, with osc_start_tau_ns 35.2 against 67.
+   The vco bench at ss gave a law margin of 11.44 % against 14.47 %. A
+   likely cause of the drift is that the larger swing moves the varactor's
+   mean capacitance with the tail current, which follows the constant-gm
+   cell's rise from 69 to 100 uA between -20 and 105 C at ss. Commit b550913
+   restores the 26:1 tail.
+2. **The slow crossing is the pair's headroom.** At ss, -20 C, 1.71 V code
+   16 grows to 0.1 V in 20 ns from about 0.92 mA of tail current, and the
+   60/160 um pair carries at most about 1.1 mA there with the tail nearly
+   shorted (1.08 mA at 130 uA into a 52:1 tail, 0.022 V across it). A 52:1
+   tail (208 um) still needed 50.06 uA at code 16 (margin 1.38), while at
+   the delivered current it carried 3.46 mA at tt and 4.53 mA at ff against
+   2.12 and 2.45 mA with 26:1. A linear mirror of the constant-gm cell
+   therefore cannot give margin 2 there without raising the tail current at
+   tt and ff by well over half. Not mended. A wider pair or a reference that
+   rises at the cold, slow end is needed.
+3. **Scratch runs without the sign-off ngspice settings.** A scratch copy of
+   the bench's own deck at ss, 47.4 uA started with 0.366 V where the bench
+   had 0.095 V. The scratch run lacked `set ngbehavior=hsa`. With it the
+   tail diode sits at 0.815 V at 47.4 uA, and without it at 0.851 V. Scratch
+   runs now point SPICE_USERINIT_DIR at a folder whose .spiceinit holds the
+   same ngspice settings, and only figures from such runs are given here.

@@ -265,37 +265,53 @@ release, judged gate to bulk under the conservative rule.
 
 The start margin is the bias cell's own current into the tail mirror's
 input (ibias) over the least current into that input with which the
-oscillator still starts. The sign-off bench benches/osc_start.py finds the
-least current by a bisection of eight steps at every code from 0 to 16 and
-vctrl 0.4 and 1.3 V, with div2_cml, the first div2_tspc and drv on the tank,
-and reads the delivered current from an operating point of the bias cell
-into the oscillator at code 16. A run starts from a 20 mV differential kick and
-counts as started when the differential peak over its last 2 ns, 18 to
-20 ns after the kick, reaches 0.1 V. The rows
+oscillator still starts. The sign-off bench benches/osc_start.py reads the
+delivered current from an operating point of the bias cell into the
+oscillator at code 16, and searches every code from 0 to 16 at vctrl 0.4 and
+1.3 V with div2_cml, the first div2_tspc and drv on the tank. A run starts
+from a 20 mV differential kick and counts as started when the differential
+peak over its last 2 ns, 18 to 20 ns after the kick, reaches 0.1 V. The rows
 osc_start_margin (tt, ss and ff), osc_start_margin_slow_crossing (ss, -20 C,
 1.71 V) and osc_start_margin_fast_crossing (ff, 105 C, 1.71 V) require at
-least 2. Each point takes 50 ngspice runs and about 390 CPU-s.
+least 2.
+
+The search runs once over all 34 points, starting at code 16 and vctrl
+0.4 V. The first point is bisected geometrically between 2 and 200 uA to
+1.9 %. A later point that starts at the worst current found so far cannot
+be worse and costs one run, and one that does not start there is bisected
+from that current upwards. A bisection whose bracket lies more than 10 %
+clear of the current for a margin of 2 stops one step early, so a printed
+margin is then at most 3.7 % low. A point takes 41 runs and about 250 CPU-s,
+against about 380 CPU-s for the former search of eight steps at every code
+and vctrl point, which gave the same worst currents to within 0.1 uA at all
+five points.
 
 The figures of the present oscillator (signoff sim outside CI, schematic,
-commit 0a4bbd6's bench on the oscillator of commit 8bbf661) are given in the
-following table. The worst case is code 16 at vctrl 0.4 V everywhere.
+commit 017cf84) are given in the following table. The worst case is code 16
+at vctrl 0.4 V everywhere.
 
-=====================  ==============  ==============  ============
-point                  least start     delivered       margin
-=====================  ==============  ==============  ============
-tt                     44.1 uA         100.1 uA        2.27
-ss                     65.6 uA         99.7 uA         1.52
-ff                     34.3 uA         110.5 uA        3.22
-ss, -20 C, 1.71 V      129.9 uA        69.2 uA         0.53
-ff, 105 C, 1.71 V      47.4 uA         159.8 uA        3.37
-=====================  ==============  ==============  ============
+=====================  ==============  ==============  ============  ======  ========
+point                  least start     delivered       margin        runs    CPU
+=====================  ==============  ==============  ============  ======  ========
+tt                     44.13 uA        100.1 uA        2.269         41      253 s
+ss                     65.56 uA        99.74 uA        1.521         41      250 s
+ff                     34.31 uA        110.5 uA        3.222         41      259 s
+ss, -20 C, 1.71 V      129.9 uA        69.16 uA        0.5325        41      248 s
+ff, 105 C, 1.71 V      47.43 uA        159.8 uA        3.369         41      251 s
+=====================  ==============  ==============  ============  ======  ========
 
-The margin misses at ss and at the slow crossing, because the tail mirror
-copies the constant-gm cell's current, which falls to 69 uA at the cold end
-of ss while the tail runs out of headroom. A redesign with its tail current
-from 0.5 vdd over a res_high_po resistor met every start margin (2.37 to
-6.49) but was withdrawn for its varactor's linearity and drift (swathclock
-design failures, section 30).
+The margin misses at ss and at the slow crossing. At ss the tail is in
+triode at the delivered current (0.19 V across it against a Vdsat of
+0.22 V, 1.98 mA) and code 16 needs about 1.5 mA. At ss, -20 C, 1.71 V the
+gate-source voltages of the 60/160 um pair take all but about 0.05 V of the
+supply. Code 16 needs about 0.92 mA there, and the pair carries at most
+about 1.1 mA even with the tail nearly shorted, so a stiffer tail adds
+little. A 35:1 tail meets the margin at ss (2.065) but not at the slow
+crossing (0.763), and its larger swing costs drift and gain spread at ss
+(swathclock design failures, section 31). A redesign with its tail current
+from 0.5 vdd over a res_high_po resistor and a wider pair met every start
+margin (2.37 to 6.49) but was withdrawn for its varactor's linearity and
+drift (swathclock design failures, section 30).
 
 8 Tuning speed
 --------------
