@@ -19,7 +19,10 @@ xm5   ibias  ibias  vss    vss  sky130_fd_pr__nfet_01v8  w=4     l=0.25  nf=2   
 xm6   tail   bt     vss    vss  sky130_fd_pr__nfet_01v8  w=104   l=0.25  nf=52  ad=30.16  as=30.16  pd=238.2   ps=238.2
 xc1   bt     vss    sky130_fd_pr__cap_mim_m3_1 w=15 l=15 m=1
 
-xm7   ibias  pdb    bt     vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15  nf=1   ad=0.58   as=0.58   pd=4.58    ps=4.58
+* bt is fed through about 18 kOhm, about 11 ns with xc1, so that the tail
+* ramps up at release without the bias cell's start-up overshoot.
+xm7   ibias  pdb    bf     vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15  nf=1   ad=0.58   as=0.58   pd=4.58    ps=4.58
+xr0   bf     bt     vss    sky130_fd_pr__res_high_po w=0.35 l=17
 xm8   bt     pd     vss    vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  nf=1   ad=0.29   as=0.29   pd=2.58    ps=2.58
 xm9   pdb    pd     vss    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1   ad=0.1218 as=0.1218 pd=1.42    ps=1.42
 xm10  pdb    pd     vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  nf=1   ad=0.2436 as=0.2436 pd=2.26    ps=2.26

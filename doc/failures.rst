@@ -943,7 +943,8 @@ that design. The IP keeps the oscillator of commit 8bbf661.
 ===================================
 
 These notes record an attempt to meet the start margins by the tail mirror
-alone, with the pair, the varactor, the bank and the bias cell unchanged.
+alone, with the pair, the varactor, the bank and the bias cell unchanged,
+and the tail's start at release from power-down.
 Operating points and swings below come from scratch runs of the oscillator
 with the sign-off header and ngspice settings (schematic, code 16 and
 vctrl 0.4 V unless stated).
@@ -978,3 +979,18 @@ vctrl 0.4 V unless stated).
    tail diode sits at 0.815 V at 47.4 uA, and without it at 0.851 V. Scratch
    runs now point SPICE_USERINIT_DIR at a folder whose .spiceinit holds the
    same ngspice settings, and only figures from such runs are given here.
+4. **Tail gate overshoot at release.** With the bias cell and the oscillator
+   released together at ff, -20 C, 1.89 V, ib_vco rose to 366 uA about 21 ns
+   after release before settling to 118 uA, the bias cell's own start-up
+   overshoot, and bt followed it to 1.02 V against 0.906 V settled (scratch
+   runs with 20 fF loads, codes 0 and 16, vctrl 1.3 V). bt is now fed
+   through a res_high_po of about 18 kOhm, about 11 ns with xc1, and peaks
+   at 0.914 V against 0.909 V. The tank starts about 25 ns later. osc_stress
+   at ff (signoff sim, schematic) then gives 2.420 V against 2.586 V, at the
+   off bank switches.
+5. **Tank above vdd before the tail conducts.** On the same osc_stress run
+   the core pair reaches 1.956 V gate to bulk at release (1.957 V before),
+   while the tail is still off. The tank drifts from 1.877 to 1.955 V in the
+   20 ns after pd falls. With 20 fF loads in place of div2_cml and drv it
+   stays at 1.877 V, so the charge comes from the released loads. Not
+   mended.

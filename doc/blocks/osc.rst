@@ -36,6 +36,7 @@ element                size                                     reason
 NMOS pair              nfet_01v8_lvt 60/0.15 um, 30 fingers     LVT leaves the tail 0.24 V at ss (code 16)
 PMOS pair              pfet_01v8 160/0.15 um, 80 fingers        common mode near mid-supply at 3 mA
 tail, diode            nfet_01v8 104/0.25 and 4/0.25 um         26:1 mirror, short L for headroom
+tail gate filter       res_high_po 0.35 x 17 um                 about 11 ns with xc1, no overshoot at start
 fixed capacitor        MIM 20.5 x 20.5 um, tp to tn             brings the centre of the bank to 3.93 GHz
 varactor segments      nfet_01v8 40, 18, 18, 40 um, L 0.5 um    gates biased at 1.8, 1.45, 1.1 and 0.75 V
 coupling capacitors    MIM 14 x 14 um, one per gate             gate bias restored through about 10 kOhm
@@ -259,6 +260,22 @@ plate. The first two varactor segments exceed the rating gate to bulk at
 vctrl 1.3 V, where their channels are not inverted at the gate's peak. The
 core pair's 1.957 V comes from the tank rising above vdd just after
 release, judged gate to bulk under the conservative rule.
+
+The tail's gate (bt) is fed from the mirror's diode through about 18 kOhm,
+so that with xc1 it rises with a time constant of about 11 ns. The bias
+cell overshoots at its own start-up (366 uA into ibias about 21 ns after
+release, 118 uA settled, ff), and without the resistor bt followed it to
+1.02 V against 0.906 V settled. bt now peaks at 0.914 V against 0.909 V,
+and the tank starts about 25 ns later (scratch runs of the oscillator and
+its bias cell with 20 fF loads, ff, codes 0 and 16, vctrl 1.3 V). On
+osc_stress at ff (signoff sim, schematic, the circuit of this change) the
+largest voltage falls from 2.586 to 2.420 V, at an off bank switch (code 0,
+vctrl 1.3 V, released, 2.405 V kicked), because the swing no longer
+overshoots while the varactor taps recover. The core pair stays at
+1.956 V gate to bulk. That peak comes before the tail conducts, when the
+tank drifts 65 mV above vdd after release. The same oscillator with 20 fF
+loads in place of div2_cml and drv stays at 1.877 V there, so the drift
+comes from the released loads.
 
 7 Start margin
 --------------
