@@ -987,7 +987,8 @@ vctrl 0.4 V unless stated).
    through a res_high_po of about 18 kOhm, about 11 ns with xc1, and peaks
    at 0.914 V against 0.909 V. The tank starts about 25 ns later. osc_stress
    at ff (signoff sim, schematic) then gives 2.420 V against 2.586 V, at the
-   off bank switches.
+   off bank switches, and the model bench at ss gives osc_start_tau_ns 6.4
+   against 67 with osc_tc -33.5 ppm/C and drift_span_c 71.8 C.
 5. **Tank above vdd before the tail conducts.** On the same osc_stress run
    the core pair reaches 1.956 V gate to bulk at release (1.957 V before),
    while the tail is still off. The tank drifts from 1.877 to 1.955 V in the

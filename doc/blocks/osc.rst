@@ -267,7 +267,11 @@ cell overshoots at its own start-up (366 uA into ibias about 21 ns after
 release, 118 uA settled, ff), and without the resistor bt followed it to
 1.02 V against 0.906 V settled. bt now peaks at 0.914 V against 0.909 V,
 and the tank starts about 25 ns later (scratch runs of the oscillator and
-its bias cell with 20 fF loads, ff, codes 0 and 16, vctrl 1.3 V). On
+its bias cell with 20 fF loads, ff, codes 0 and 16, vctrl 1.3 V). Its
+frequency then settles faster, because the tail current no longer decays
+from an overshoot. The model bench at ss (signoff sim, schematic) gives
+osc_start_tau_ns 6.4 against 67 and an offset at start of -0.59 MHz, with
+osc_tc -33.5 ppm/C, drift_span_c 71.8 C and relock 0.88 us. On
 osc_stress at ff (signoff sim, schematic, the circuit of this change) the
 largest voltage falls from 2.586 to 2.420 V, at an off bank switch (code 0,
 vctrl 1.3 V, released, 2.405 V kicked), because the swing no longer
