@@ -215,22 +215,25 @@ capacitor (mim_voltage_v, not judged because the MIM capacitors are rated
 far higher) and a line naming the worst device, its terminal pair, code,
 vctrl and time after release.
 
-The figures of the present oscillator follow, from signoff sim on the
-schematic at tt and ff. Only the ff column is a row, and ss was not run.
+The figures of the oscillator follow, from signoff sim on the schematic.
+The tt and ff columns are from the circuit before the tail gate filter
+described below, and the last column from the present circuit. Only ff is
+a row, and ss was not run.
 
-=========================  ========  ========
-figure                     tt        ff
-=========================  ========  ========
-device_voltage_v           2.3704    2.5864
-oxide_voltage_v            2.3687    2.5864
-drain_source_voltage_v     1.8529    1.9393
-junction_voltage_v         2.3704    2.5834
-mim_voltage_v              1.8732    1.9605
-largest, kicked copies     2.2500    2.3938
-bench_cpu_s                191.17    219.39
-=========================  ========  ========
+=========================  ========  ========  ==============
+figure                     tt        ff        ff, filtered
+=========================  ========  ========  ==============
+device_voltage_v           2.3704    2.5864    2.4203
+oxide_voltage_v            2.3687    2.5864    2.4166
+drain_source_voltage_v     1.8529    1.9393    1.9256
+junction_voltage_v         2.3704    2.5834    2.4203
+mim_voltage_v              1.8732    1.9605    1.9541
+largest, kicked copies     2.2500    2.3938    2.4053
+bench_cpu_s                191.17    219.39    193.35
+=========================  ========  ========  ==============
 
-The devices over the rating at ff are listed in the following table.
+The devices over the rating at ff before the filter are listed in the
+following table.
 
 =======================  =============  ========  ==================================
 device                   pair           voltage   case
