@@ -36,6 +36,7 @@ element                size                                     reason
 NMOS pair              nfet_01v8_lvt 60/0.15 um, 30 fingers     LVT leaves the tail 0.24 V at ss (code 16)
 PMOS pair              pfet_01v8 160/0.15 um, 80 fingers        common mode near mid-supply at 3 mA
 tail, diode            nfet_01v8 104/0.25 and 4/0.25 um         26:1 mirror, short L for headroom
+tail gate filter       res_high_po 0.35 x 17 um                 about 11 ns with xc1, no overshoot at start
 fixed capacitor        MIM 20.5 x 20.5 um, tp to tn             brings the centre of the bank to 3.93 GHz
 varactor segments      nfet_01v8 40, 18, 18, 40 um, L 0.5 um    gates biased at 1.8, 1.45, 1.1 and 0.75 V
 coupling capacitors    MIM 14 x 14 um, one per gate             gate bias restored through about 10 kOhm
@@ -214,22 +215,25 @@ capacitor (mim_voltage_v, not judged because the MIM capacitors are rated
 far higher) and a line naming the worst device, its terminal pair, code,
 vctrl and time after release.
 
-The figures of the present oscillator follow, from signoff sim on the
-schematic at tt and ff. Only the ff column is a row, and ss was not run.
+The figures of the oscillator follow, from signoff sim on the schematic.
+The tt and ff columns are from the circuit before the tail gate filter
+described below, and the last column from the present circuit. Only ff is
+a row, and ss was not run.
 
-=========================  ========  ========
-figure                     tt        ff
-=========================  ========  ========
-device_voltage_v           2.3704    2.5864
-oxide_voltage_v            2.3687    2.5864
-drain_source_voltage_v     1.8529    1.9393
-junction_voltage_v         2.3704    2.5834
-mim_voltage_v              1.8732    1.9605
-largest, kicked copies     2.2500    2.3938
-bench_cpu_s                191.17    219.39
-=========================  ========  ========
+=========================  ========  ========  ==============
+figure                     tt        ff        ff, filtered
+=========================  ========  ========  ==============
+device_voltage_v           2.3704    2.5864    2.4203
+oxide_voltage_v            2.3687    2.5864    2.4166
+drain_source_voltage_v     1.8529    1.9393    1.9256
+junction_voltage_v         2.3704    2.5834    2.4203
+mim_voltage_v              1.8732    1.9605    1.9541
+largest, kicked copies     2.2500    2.3938    2.4053
+bench_cpu_s                191.17    219.39    193.35
+=========================  ========  ========  ==============
 
-The devices over the rating at ff are listed in the following table.
+The devices over the rating at ff before the filter are listed in the
+following table.
 
 =======================  =============  ========  ==================================
 device                   pair           voltage   case
@@ -260,42 +264,78 @@ vctrl 1.3 V, where their channels are not inverted at the gate's peak. The
 core pair's 1.957 V comes from the tank rising above vdd just after
 release, judged gate to bulk under the conservative rule.
 
+The tail's gate (bt) is fed from the mirror's diode through about 18 kOhm,
+so that with xc1 it rises with a time constant of about 11 ns. The bias
+cell overshoots at its own start-up (366 uA into ibias about 21 ns after
+release, 118 uA settled, ff), and without the resistor bt followed it to
+1.02 V against 0.906 V settled. bt now peaks at 0.914 V against 0.909 V,
+and the tank starts about 25 ns later (scratch runs of the oscillator and
+its bias cell with 20 fF loads, ff, codes 0 and 16, vctrl 1.3 V). Its
+frequency then settles faster, because the tail current no longer decays
+from an overshoot. The model bench at ss (signoff sim, schematic) gives
+osc_start_tau_ns 6.4 against 67 and an offset at start of -0.59 MHz, with
+osc_tc -33.5 ppm/C, drift_span_c 71.8 C and relock 0.88 us. On
+osc_stress at ff (signoff sim, schematic, the circuit of this change) the
+largest voltage falls from 2.586 to 2.420 V, at an off bank switch (code 0,
+vctrl 1.3 V, released, 2.405 V kicked), because the swing no longer
+overshoots while the varactor taps recover. The core pair stays at
+1.956 V gate to bulk. That peak comes before the tail conducts, when the
+tank drifts 65 mV above vdd after release. The same oscillator with 20 fF
+loads in place of div2_cml and drv stays at 1.877 V there, so the drift
+comes from the released loads.
+
 7 Start margin
 --------------
 
 The start margin is the bias cell's own current into the tail mirror's
 input (ibias) over the least current into that input with which the
-oscillator still starts. The sign-off bench benches/osc_start.py finds the
-least current by a bisection of eight steps at every code from 0 to 16 and
-vctrl 0.4 and 1.3 V, with div2_cml, the first div2_tspc and drv on the tank,
-and reads the delivered current from an operating point of the bias cell
-into the oscillator at code 16. A run starts from a 20 mV differential kick and
-counts as started when the differential peak over its last 2 ns, 18 to
-20 ns after the kick, reaches 0.1 V. The rows
+oscillator still starts. The sign-off bench benches/osc_start.py reads the
+delivered current from an operating point of the bias cell into the
+oscillator at code 16, and searches every code from 0 to 16 at vctrl 0.4 and
+1.3 V with div2_cml, the first div2_tspc and drv on the tank. A run starts
+from a 20 mV differential kick and counts as started when the differential
+peak over its last 2 ns, 18 to 20 ns after the kick, reaches 0.1 V. The rows
 osc_start_margin (tt, ss and ff), osc_start_margin_slow_crossing (ss, -20 C,
 1.71 V) and osc_start_margin_fast_crossing (ff, 105 C, 1.71 V) require at
-least 2. Each point takes 50 ngspice runs and about 390 CPU-s.
+least 2.
+
+The search runs once over all 34 points, starting at code 16 and vctrl
+0.4 V. The first point is bisected geometrically between 2 and 200 uA to
+1.9 %. A later point that starts at the worst current found so far cannot
+be worse and costs one run, and one that does not start there is bisected
+from that current upwards. A bisection whose bracket lies more than 10 %
+clear of the current for a margin of 2 stops one step early, so a printed
+margin is then at most 3.7 % low. A point takes 41 runs and about 250 CPU-s,
+against about 380 CPU-s for the former search of eight steps at every code
+and vctrl point, which gave the same worst currents to within 0.1 uA at all
+five points.
 
 The figures of the present oscillator (signoff sim outside CI, schematic,
-commit 0a4bbd6's bench on the oscillator of commit 8bbf661) are given in the
-following table. The worst case is code 16 at vctrl 0.4 V everywhere.
+commit 017cf84) are given in the following table. The worst case is code 16
+at vctrl 0.4 V everywhere.
 
-=====================  ==============  ==============  ============
-point                  least start     delivered       margin
-=====================  ==============  ==============  ============
-tt                     44.1 uA         100.1 uA        2.27
-ss                     65.6 uA         99.7 uA         1.52
-ff                     34.3 uA         110.5 uA        3.22
-ss, -20 C, 1.71 V      129.9 uA        69.2 uA         0.53
-ff, 105 C, 1.71 V      47.4 uA         159.8 uA        3.37
-=====================  ==============  ==============  ============
+=====================  ==============  ==============  ============  ======  ========
+point                  least start     delivered       margin        runs    CPU
+=====================  ==============  ==============  ============  ======  ========
+tt                     44.13 uA        100.1 uA        2.269         41      253 s
+ss                     65.56 uA        99.74 uA        1.521         41      250 s
+ff                     34.31 uA        110.5 uA        3.222         41      259 s
+ss, -20 C, 1.71 V      129.9 uA        69.16 uA        0.5325        41      248 s
+ff, 105 C, 1.71 V      47.43 uA        159.8 uA        3.369         41      251 s
+=====================  ==============  ==============  ============  ======  ========
 
-The margin misses at ss and at the slow crossing, because the tail mirror
-copies the constant-gm cell's current, which falls to 69 uA at the cold end
-of ss while the tail runs out of headroom. A redesign with its tail current
-from 0.5 vdd over a res_high_po resistor met every start margin (2.37 to
-6.49) but was withdrawn for its varactor's linearity and drift (swathclock
-design failures, section 30).
+The margin misses at ss and at the slow crossing. At ss the tail is in
+triode at the delivered current (0.19 V across it against a Vdsat of
+0.22 V, 1.98 mA) and code 16 needs about 1.5 mA. At ss, -20 C, 1.71 V the
+gate-source voltages of the 60/160 um pair take all but about 0.05 V of the
+supply. Code 16 needs about 0.92 mA there, and the pair carries at most
+about 1.1 mA even with the tail nearly shorted, so a stiffer tail adds
+little. A 35:1 tail meets the margin at ss (2.065) but not at the slow
+crossing (0.763), and its larger swing costs drift and gain spread at ss
+(swathclock design failures, section 31). A redesign with its tail current
+from 0.5 vdd over a res_high_po resistor and a wider pair met every start
+margin (2.37 to 6.49) but was withdrawn for its varactor's linearity and
+drift (swathclock design failures, section 30).
 
 8 Tuning speed
 --------------
