@@ -35,14 +35,16 @@ xc2   tp     tn     sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5 m=1
 
 * bias ladder
 * The four segments are biased 0.35 V apart so that their C-V steps overlap
-* and the sum tunes near linearly over vctrl 0.4 to 1.3 V.
-xr1   vdd    vb2    vss    sky130_fd_pr__res_high_po w=0.35 l=20
-xr2   vb2    vb3    vss    sky130_fd_pr__res_high_po w=0.35 l=20
-xr3   vb3    vb4    vss    sky130_fd_pr__res_high_po w=0.35 l=20
-xr4   vb4    vss    vss    sky130_fd_pr__res_high_po w=0.35 l=44
-xc3   vb2    vss    sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=1
-xc4   vb3    vss    sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=1
-xc5   vb4    vss    sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=1
+* and the sum tunes near linearly over vctrl 0.4 to 1.3 V. The ladder draws
+* 100 uA with 1 pF on every tap, so that the taps recover within a few ns
+* from the common-mode step of the tank at start-up.
+xr1   vdd    vb2    vss    sky130_fd_pr__res_high_po w=1.41 l=17.04
+xr2   vb2    vb3    vss    sky130_fd_pr__res_high_po w=1.41 l=17.04
+xr3   vb3    vb4    vss    sky130_fd_pr__res_high_po w=1.41 l=17.04
+xr4   vb4    vss    vss    sky130_fd_pr__res_high_po w=1.41 l=37.93
+xc3   vb2    vss    sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=1
+xc4   vb3    vss    sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=1
+xc5   vb4    vss    sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=1
 
 * varactor segment 1
 xc1p  tp     g1p    sky130_fd_pr__cap_mim_m3_1 w=14 l=14 m=1

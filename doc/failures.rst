@@ -938,3 +938,81 @@ that design. The IP keeps the oscillator of commit 8bbf661.
    and the tuning speed of note 6 were met, but the varactor's linearity
    and the drift must be kept before such an oscillator can replace the
    present one.
+
+31 Device voltages of the bank and varactor
+===========================================
+
+These runs are of the device-voltage bench (osc_stress), the vco bench and
+the model bench through ``signoff sim`` on the schematic, outside CI. Runs
+named "probe" are the device-voltage bench's own decks at one code and vctrl
+point, run by hand at ff (-20 C, 1.89 V).
+
+1. **Off bank switches.** On commit c6d9661 the off switches reached
+   2.586 V gate to source at code 0, vctrl 1.3 V, 35.5 ns after release,
+   because their inner plates sat at vdd with the tank swing on top. The
+   pull-up side of every unit's inverter now takes its source from vpl, a
+   res_high_po divider at 0.6 vdd (about 42 uA) with a 40 x 40 um MIM, which
+   was at 100 uA in banks A and B. The off plates then
+   swing from 0.68 to 1.66 V in the kicked copy at code 0 (bank A). The vco
+   bench at ss gives a law margin of 14.54 % against 14.47 % before, with
+   the upper cover 26 MHz lower (4.242 GHz) from the off junctions' larger
+   capacitance at the lower reverse bias (bank B).
+2. **On bank switches at release.** The plates of switched-in units were
+   held at ground only through their 40 um resistors (about 36 kOhm on
+   about 0.1 pF of plate, some 4 ns), so the 0.9 V fall of the
+   tank's common mode at release drove them to about -0.5 V, and the switch
+   saw 2.456 V gate to drain. Each inner plate now has a 2/0.15 um nfet to
+   ground driven by its own code bit. With a 1 um device the plates dipped to
+   -0.042 V (1.932 V gate to source, bank A). With 2 um the bank's worst is
+   1.919 V (code 8, vctrl 1.3 V, 27.4 ns after release).
+3. **Settling check on the soft ladder.** With the bank change alone and the
+   former varactor ladder (18 uA, 0.2 pF a tap, 10 kOhm gate resistors) the
+   bench stopped because xv3p still rose 17.4 mV over the last 3 ns of the
+   kicked copy at code 16, vctrl 0.4 V (bank C). The taps recover from the
+   tank's common-mode step over more than 100 ns. A ladder of 100 uA with
+   1 pF a tap (candidates S and T) settles within the window and the bench
+   runs through.
+4. **Varactor under the inversion rule.** At vctrl 1.3 V an nfet varactor
+   whose gate reaches inversion is judged gate to bulk at the last sample
+   before inversion, which is vctrl plus its threshold: 2.19 V for the
+   regular device and 2.01 V for LVT (vth 0.88 and 0.71 V at a 1.3 V source
+   to bulk, ff, -20 C). No gate may therefore pass 1.95 V at vctrl 1.3 V.
+   Candidate B made every segment LVT, set the taps at 0.83, 0.70, 0.543 and
+   0.357 vdd on the 100 uA ladder with 3.9 kOhm gate resistors, widened the
+   first segment to 120 um with a 10 x 10 um MIM from each gate to ground
+   (half the swing), and cut the fixed capacitor to 19.6 um. The varactor
+   then peaked at 1.869 V and the tuning table at tt stayed in place (law
+   margin 18.70 %, cover 3.530 to 4.475 GHz, band widths 151.4, 109.9 and
+   82.5 MHz/V at codes 0, 8 and 16). The model bench at ss gave a gain
+   spread (kvco_spread_pct) of 26.2 % at code 16, +0.4 band, against
+   8.72 %, a least bandwidth of 2.45 MHz, 2.15 dB of peaking, drift_span_c
+   40.7 C against 72 C and a step-gain ratio of 0.716 to 1.102. The taps
+   follow vdd, so at ss (1.71 V) the top segment sits about 0.4 V below its
+   threshold at vctrl 1.2 V with half the swing, and the gain falls above
+   band centre. Not kept. A tap reference that gives the same volts at ss
+   and ff is the change this needs.
+5. **Stiff ladder and short gate resistors.** The 100 uA ladder at the
+   former taps with 3.9 kOhm gate resistors (candidate S) gave at ss a gain
+   spread of 11.50 % (code 0, +0.4 band) against 8.72 %, with drift_span_c
+   110.4 C, osc_tc -20.9 ppm/C, a step-gain ratio of 0.849 to 1.029,
+   bandwidths of 3.45 to 5.38 MHz, 1.475 dB of peaking and a relock of
+   0.72 us. The device-voltage bench gave 2.1947 V at ff (segment 1 at the
+   rule's 1.3 V plus threshold, segment 2 at 2.144 V released, the pair at
+   1.960 V, the bank at 1.919 V).
+6. **Release overshoot.** In the released copy at code 0, vctrl 1.3 V the
+   tail mirror's gate (bt) rises to 1.02 V about 20 ns after release and
+   settles to 0.90 V over about 50 ns, and the tank swing follows it (1.71 V
+   peak differential against 1.21 V settled, probe). Every released plate
+   and gate voltage carries that overshoot, and the varactor ladder's taps
+   are pulled down by up to 0.4 V by the common-mode fall at the same time.
+7. **Kept ladder.** Candidate T keeps the 10 kOhm gate resistors with the
+   100 uA ladder at the former taps. At ss the model bench gives a gain
+   spread of 10.05 % (code 0, +0.4 band) against 8.72 %, drift_span_c
+   82.0 C, osc_tc -28.8 ppm/C, a step-gain ratio of 0.841 to 1.035,
+   bandwidths of 3.46 to 5.37 MHz, 1.469 dB of peaking and a relock of
+   0.76 us, and the vco bench a law margin of 14.22 % with a cover of 3.331
+   to 4.242 GHz and 39.3 % overlap. The device-voltage bench gives 2.1947 V
+   at ff (segment 1 gate to bulk at code 0, vctrl 1.3 V, 30.7 ns after
+   release), with the bank at 1.919 V. The higher gain spread is not
+   explained yet. The gates now hold their taps in the model bench's
+   tuning runs, where the former ladder was still recovering.
