@@ -204,13 +204,10 @@ def started(figures):
 
 def main():
     try:
-        header = os.path.abspath(os.environ["SIGNOFF_HEADER"])
-        netlist = os.path.abspath(os.environ["SIGNOFF_NETLIST"])
-        folder = os.path.abspath(os.environ["SIGNOFF_DIR"])
-    except KeyError as missing:
-        print(f"osc_start.py: environment variable {missing} is not set", file=sys.stderr)
+        header, netlist, folder, _, _ = spice.bench_environment()
+    except spice.BenchEnvironmentError as error:
+        print(f"osc_start.py: {error}", file=sys.stderr)
         return 2
-    os.makedirs(folder, exist_ok=True)
     runs = []
 
     def starts(vctrl, code, current):

@@ -143,13 +143,10 @@ def write_table(path, results):
 
 def main():
     try:
-        header = os.path.abspath(os.environ["SIGNOFF_HEADER"])
-        netlist = os.path.abspath(os.environ["SIGNOFF_NETLIST"])
-        folder = os.path.abspath(os.environ["SIGNOFF_DIR"])
-    except KeyError as missing:
-        print(f"osc_stress.py: environment variable {missing} is not set", file=sys.stderr)
+        header, netlist, folder, _, _ = spice.bench_environment()
+    except spice.BenchEnvironmentError as error:
+        print(f"osc_stress.py: {error}", file=sys.stderr)
         return 2
-    os.makedirs(folder, exist_ok=True)
     osc = os.path.join(ROOT, "circuits", "osc.sp")
     found = find_devices(netlist, osc)
 

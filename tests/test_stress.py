@@ -385,7 +385,8 @@ def test_circuits_are_read_whole(tmp_path):
 
 def run_bench(tmp_path, netlist):
     environment = dict(os.environ, SIGNOFF_HEADER=str(tmp_path / "header.spice"),
-                       SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(tmp_path / "run"))
+                       SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(tmp_path / "run"),
+                       SIGNOFF_CORNER="ff", SIGNOFF_TEMP="-20")
     return subprocess.run([sys.executable, os.path.join(ROOT, "benches", "osc_stress.py")],
                           env=environment, capture_output=True, text=True)
 
