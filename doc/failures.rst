@@ -993,5 +993,6 @@ vctrl 0.4 V unless stated).
    the core pair reaches 1.956 V gate to bulk at release (1.957 V before),
    while the tail is still off. The tank drifts from 1.877 to 1.955 V in the
    20 ns after pd falls. With 20 fF loads in place of div2_cml and drv it
-   stays at 1.877 V, so the charge comes from the released loads. Not
-   mended.
+   stays at 1.877 V, with div2_cml alone it reaches 1.906 V and with drv
+   alone 1.918 V (scratch runs, ff, code 0, vctrl 1.3 V), so the charge
+   comes from the loads released with the oscillator. Not mended.
