@@ -277,8 +277,9 @@ osc_start_tau_ns 6.4 against 67 and an offset at start of -0.59 MHz, with
 osc_tc -33.5 ppm/C, drift_span_c 71.8 C and relock 0.88 us. The vco
 bench at ss gives a law margin of 17.28 % against 14.47 % for the circuit
 without the filter in the same conditions, with the same cover (3.330 to
-4.267 GHz) and 38.9 % overlap, because the law margin moves with small
-shifts of the bands (both signoff sim, schematic). On
+4.267 GHz) and 38.9 % overlap (both signoff sim, schematic). The law
+margin is known to move by a few points with small shifts of the bands
+(swathclock design failures, section 30, note 8). On
 osc_stress at ff (signoff sim, schematic, the circuit of this change) the
 largest voltage falls from 2.586 to 2.420 V, at an off bank switch (code 0,
 vctrl 1.3 V, released, 2.405 V kicked), because the swing no longer
