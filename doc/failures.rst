@@ -1074,3 +1074,47 @@ point, run by hand at ff (-20 C, 1.89 V).
    release), with the bank at 1.919 V. The higher gain spread is not
    explained yet. The gates now hold their taps in the model bench's
    tuning runs, where the former ladder was still recovering.
+
+33 Pump range and in-loop charge
+================================
+
+These notes record a resize of the pump's DAC and cascodes (commits cb93f08
+to a9d123e), which was not kept: on it the transistor loop and the model
+agreed less well at tt than on the present pump (note 5), and the row of
+that agreement is met today. The IP keeps the pump of commit fee0928.
+
+1. **Seen.** With I0 = 9·Iu and Iu = 18.3 µA the trim asked for DAC codes
+   up to 18.2 at ss (code 16, +0.4 band) and down to 1.5 at ff, so ss was
+   clamped at code 15. The detector decks with vctrl free gave Kpd of
+   0.918, 0.868 and 0.951 at tt, ss and ff (CI run of commit f2cb258,
+   model bench, schematic).
+2. **Cause.** The DAC spans only 9 to 24 units, a ratio of 2.7, where the
+   trim needs about 3.2 with margin. The charge that the drains on nup and
+   ndn take while a pulse moves vctrl returns to the dump node, so it is
+   lost from the pulse. Narrowing only the output cascodes cut the down
+   current by 6 % and read as a false gain (same decks alone), because the
+   mirror references kept their wide cascodes.
+3. **Fix.** rref is five 3 kΩ segments instead of eight (unit 29.2 µA, and
+   the dump buffer's bias 1.6 times higher with it), the base has five
+   units, and every cascode of the DAC and of its mirror references is
+   narrowed (PMOS 11 µm, NMOS 4 µm a unit). TRIM_BASE is 5 and TRIM_P
+   660000. In runs of the bench's detector and pump decks alone on the
+   corner headers (schematic), cascodes of 8 and 3 µm gave Kpd 0.959 and
+   0.941 at tt and ss but 5.3 % up/down mismatch at ff, code 15, 1.3 V, so
+   11 and 4 µm were kept (3.6 %).
+4. **Run.** make params-tt, params-ss and params-ff on commit cb93f08
+   (schematic) gave Kpd 0.954, 0.928 and 0.969 and bandwidths of 4.199 to
+   5.518, 3.594 to 5.555 and 4.221 to 5.592 MHz, peaking up to 1.491 dB
+   and no logic failure. The ss minimum misses 4 MHz at code 6, +0.4 band,
+   where the step gain is 0.83 of the curve's.
+5. **Not mended.** The loop bench on the same tree (signoff sim, schematic)
+   gave the transistor loop 4.219, 4.678 and 4.944 MHz at tt, ss and ff
+   against the model's 4.723, 4.810 and 5.637 MHz, so bw_agreement_pct is
+   12.0, 2.8 and 14.0 (8.9, 1.8 and 13.1 before) and the loop gain 0.886,
+   0.969 and 0.879 of the plant's figures. The transistor loop stayed where
+   it was while the model rose with Kpd, so the higher charge of the
+   detector decks did not reach the loop at tt and ff, and the missing 12 %
+   lies outside what those decks measure. It was not found. The step deck
+   of each loop run gives 103 to 109 MHz/V from 0.5 to 60 ns after the
+   step at tt and ff (read from its waveforms outside the bench), so a fast
+   loss of tuning gain does not explain it.
