@@ -1011,7 +1011,10 @@ point, run by hand at ff (-20 C, 1.89 V).
    82.0 C, osc_tc -28.8 ppm/C, a step-gain ratio of 0.841 to 1.035,
    bandwidths of 3.46 to 5.37 MHz, 1.469 dB of peaking and a relock of
    0.76 us, and the vco bench a law margin of 14.22 % with a cover of 3.331
-   to 4.242 GHz and 39.3 % overlap. The device-voltage bench gives 2.1947 V
+   to 4.242 GHz and 39.3 % overlap (17.13 %, 3.731 to 4.649 GHz and 52.1 %
+   at ff). At ss, -20 C, 1.71 V the vco bench stops on its own swing check
+   (0.0937 V at code 16 over 7 to 13 ns), as it does on commit fee0928
+   (0.0943 V), so that point has no law margin on either. The device-voltage bench gives 2.1947 V
    at ff (segment 1 gate to bulk at code 0, vctrl 1.3 V, 30.7 ns after
    release), with the bank at 1.919 V. The higher gain spread is not
    explained yet. The gates now hold their taps in the model bench's
