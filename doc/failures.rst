@@ -945,15 +945,19 @@ that design. The IP keeps the oscillator of commit 8bbf661.
 These runs are of the device-voltage bench (osc_stress), the vco bench and
 the model bench through ``signoff sim`` on the schematic, outside CI. Runs
 named "probe" are the device-voltage bench's own decks at one code and vctrl
-point, run by hand at ff (-20 C, 1.89 V).
+point, run by hand at ff (-20 C, 1.89 V). They read up to 60 mV apart from
+the bench on the same circuit, so only bench figures are quoted as results.
+Banks A, B and C are the bank change with 1 um pull-downs and 2 pF on vpl,
+with 2 um and 3.2 pF, and with the divider at 42 uA. Candidates B, S and T
+are the varactor changes of notes 4, 5 and 7, each with bank C.
 
 1. **Off bank switches.** On commit c6d9661 the off switches reached
    2.586 V gate to source at code 0, vctrl 1.3 V, 35.5 ns after release,
    because their inner plates sat at vdd with the tank swing on top. The
    pull-up side of every unit's inverter now takes its source from vpl, a
-   res_high_po divider at 0.6 vdd (about 42 uA) with a 40 x 40 um MIM, which
-   was at 100 uA in banks A and B. The off plates then
-   swing from 0.68 to 1.66 V in the kicked copy at code 0 (bank A). The vco
+   res_high_po divider at 0.6 vdd (about 42 uA, 100 uA in banks A and B)
+   with a 40 x 40 um MIM. The off plates then swing from 0.68 to 1.66 V in
+   the kicked copy at code 0 (bank A). The vco
    bench at ss gives a law margin of 14.54 % against 14.47 % before, with
    the upper cover 26 MHz lower (4.242 GHz) from the off junctions' larger
    capacitance at the lower reverse bias (bank B).
