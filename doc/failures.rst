@@ -1007,7 +1007,8 @@ point, run by hand at ff (-20 C, 1.89 V). They read up to 60 mV apart from
 the bench on the same circuit, so only bench figures are quoted as results.
 Banks A, B and C are the bank change with 1 um pull-downs and 2 pF on vpl,
 with 2 um and 3.2 pF, and with the divider at 42 uA. Candidates B, S and T
-are the varactor changes of notes 4, 5 and 7, each with bank C.
+are the varactor changes of notes 4, 5 and 7, each with bank C. The IP keeps
+the ladder of note 7 with the bank of commit fee0928 (note 8).
 
 1. **Off bank switches.** On commit c6d9661 the off switches reached
    2.586 V gate to source at code 0, vctrl 1.3 V, 35.5 ns after release,
@@ -1081,6 +1082,19 @@ are the varactor changes of notes 4, 5 and 7, each with bank C.
    release), with the bank at 1.919 V. The higher gain spread is not
    explained yet. The gates now hold their taps in the model bench's
    tuning runs, where the former ladder was still recovering.
+
+8. **Bank bias withdrawn for the loop at ss.** On the merged circuits
+   (the bank of notes 1 and 2, the ladder of note 7 and the filtered tail
+   gate of section 31) the loop bench at ss (signoff sim, schematic,
+   commit ec397e0) preset code 1 at vctrl 0.67 V instead of code 2 at
+   1.03 V, because the bands moved up with the off junctions' lower
+   reverse bias. The transistor loop settled to a static phase error of
+   about 9 ps there (1.9 ps before at 1.03 V) and its worst error over the
+   last 32 cycles was 20.24 ps against the lock row's 20 ps, with the step
+   response itself unchanged (overshoot about 22 ps above the final value
+   in both). The pump's charge balance at low vctrl at ss is the likely
+   cause, and it was not measured. The bank of commit fee0928 was put
+   back, so the off switches keep their 2.4 V.
 
 33 Pump range and in-loop charge
 ================================

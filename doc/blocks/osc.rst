@@ -43,10 +43,7 @@ coupling capacitors    MIM 14 x 14 um, one per gate             gate bias restor
 bank unit              2 x MIM 6.85 x 6.85 um, LVT 22/0.15 um   step 0.51 of a band at tt
 varactor ladder        res_high_po 1.41 um wide, 100 uA         taps recover in a few ns after a step
 ladder decoupling      MIM 22 x 22 um on every tap              holds the taps at the start-up
-bank bias resistors    res_high_po 0.35 x 40 um                 off plates pulled to vpl
-off-plate divider      res_high_po 0.35 x 20 and 30 um          vpl at 0.6 vdd, about 42 uA
-vpl decoupling         MIM 40 x 40 um                           holds vpl when the tank moves
-plate pull-downs       nfet_01v8 2/0.15 um, one per plate       on plates held at ground
+bank bias resistors    res_high_po 0.35 x 40 um                 off switch reverse biased by the supply
 =====================  =======================================  ==============================================
 
 The varactor is split in four segments, each AC coupled to the tank and
@@ -56,25 +53,17 @@ so the sum of four staggered steps is needed to tune near linearly over
 vctrl 0.4 to 1.3 V. The outer segments are wider than the inner ones to
 hold the gain up at both ends of the range.
 
-The inner plates of an off bank unit are pulled to vpl, a decoupled
-res_high_po divider at 0.6 vdd, so the tank swing on top of them stays
-within the rating of the grounded switch. Pulling them to vdd would put
-2.4 V on the switch in steady state. Each inner plate also has a small nfet
-to ground driven by the unit's own code bit, which holds the plates of an
-on unit at ground when the tank's common mode falls at release from
-power-down. The 40 um resistors alone take about 4 ns to restore a plate,
-and the fall drove the plates to -0.5 V. The off junctions see about 0.8 V
-less reverse bias than with the plates at vdd, which lowers the top of the
-cover at ss by 26 MHz (4.242 GHz, vco bench at ss, schematic).
-
 The varactor ladder draws 100 uA (0.18 mW) and carries 1 pF on each tap,
 because the tank's common-mode step at start-up couples through the
 coupling capacitors into the taps. The former 18 uA ladder with 0.2 pF a
-tap took more than 100 ns to recover, which the device-voltage bench's
-settling check caught in its kicked copy. The ladder and the off-plate
-divider stay on in power-down (about 140 uA together).
+tap took more than 100 ns to recover, so the gates were still moving
+while the loop settled, and the loop saw about 0.88 of the gain that the
+model's step decks measured at tt and ff. With the stiffer ladder the
+transistor loop's bandwidth agrees with the model's within a few percent
+at every corner (loop bench, LOOPFIG). The ladder stays on in
+power-down.
 
-The cell contains 98 transistors: 18 in the core and 80 in the bank.
+The cell contains 66 transistors: 18 in the core and 48 in the bank.
 
 3 Measured figures
 ------------------
@@ -238,52 +227,65 @@ capacitor (mim_voltage_v, not judged because the MIM capacitors are rated
 far higher) and a line naming the worst device, its terminal pair, code,
 vctrl and time after release.
 
-The figures follow, from signoff sim on the schematic at ff, for the
-oscillator of commit c6d9661 and for the present one (off-plate bias,
-plate pull-downs and the 100 uA ladder). Only ff is a row, and tt and ss
-were not run on the present oscillator.
+The figures of the oscillator follow, from signoff sim on the schematic.
+The tt and ff columns are from the circuit before the tail gate filter
+described below, and the last column from the present circuit. Only ff is
+a row, and ss was not run.
 
-=========================  ==============  ==============
-figure                     c6d9661, ff     present, ff
-=========================  ==============  ==============
-device_voltage_v           2.5864          2.1947
-oxide_voltage_v            2.5864          2.1947
-drain_source_voltage_v     1.9393          1.9349
-junction_voltage_v         2.5834          1.9614
-mim_voltage_v              1.9605          1.9514
-bench_cpu_s                219.39          245.72
-=========================  ==============  ==============
+=========================  ========  ========  ==============
+figure                     tt        ff        ff, filtered
+=========================  ========  ========  ==============
+device_voltage_v           2.3704    2.5864    2.4203
+oxide_voltage_v            2.3687    2.5864    2.4166
+drain_source_voltage_v     1.8529    1.9393    1.9256
+junction_voltage_v         2.3704    2.5834    2.4203
+mim_voltage_v              1.8732    1.9605    1.9541
+largest, kicked copies     2.2500    2.3938    2.4053
+bench_cpu_s                191.17    219.39    193.35
+=========================  ========  ========  ==============
 
-The largest voltage of each group of devices on the present oscillator at
-ff is listed in the following table.
+The devices over the rating at ff before the filter are listed in the
+following table.
 
 =======================  =============  ========  ==================================
 device                   pair           voltage   case
 =======================  =============  ========  ==================================
-varactor segment 1       gate-bulk      2.195 V   code 0, vctrl 1.3 V, 30.7 ns after
-                                                  release
-varactor segment 2       gate-bulk      2.140 V   code 0, vctrl 1.3 V, released
-core pair (xm1, xm2)     gate-bulk      1.961 V   code 0, vctrl 0.4 V, released
-bank switches            gate-drain     1.919 V   code 8, vctrl 1.3 V, 27.2 ns after
-                                                  release
-varactor segment 3       gate-bulk      1.735 V   code 0, vctrl 1.3 V, released
+off bank switches        gate-source    2.586 V   code 0, vctrl 1.3 V, 35.5 ns after
+                                                  release (2.394 V kicked)
+off bank switches        drain-bulk     2.519 V   code 8, vctrl 1.3 V, 34.2 ns after
+                                                  release (2.301 V kicked)
+on bank switches         gate-drain     2.456 V   code 16, vctrl 0.4 V, 22.2 ns after
+                                                  release (1.907 V kicked)
+varactor segment 1       gate-bulk      2.195 V   every code, vctrl 1.3 V, kicked
+varactor segment 2       gate-bulk      2.123 V   code 0, vctrl 1.3 V, kicked
+                                                  (2.019 V at code 8)
+core pair (xm1, xm2)     gate-bulk      1.957 V   every code, 20.2 ns after release
 =======================  =============  ========  ==================================
 
-Every bank transistor is within the rating. The first two varactor segments
-are not. At vctrl 1.3 V a gate that reaches inversion is judged at the last
-sample before it, which is vctrl plus the device's threshold at a 1.3 V
-source to bulk (0.88 V for nfet_01v8 and 0.71 V for nfet_01v8_lvt at ff,
--20 C). Any nfet varactor that still tunes at vctrl 1.3 V is therefore read
-at 2.0 V or more, and every gate must stay below 1.95 V there. The core
-pair's 1.961 V comes from the tank rising above vdd in the 20 ns between
-release and start, judged gate to bulk.
+An off bank switch is over the rating because its inner plates are pulled
+to vdd and carry the tank's swing on top of it. With the gate at ground,
+the gate, source and drain junctions all see the same peak. The peak comes
+in the start-up, when the tank's common mode falls from about 1.9 V in
+power-down to about 1.0 V, the varactor ladder taps are pulled down by about
+0.4 V, and the swing overshoots to about 1.7 V peak differential while they
+recover. The same fall pushes the plates of the on units, held at ground
+through their bias resistors, to about -0.5 V, where the junctions clamp
+them (tt, code 16), so an on switch sees its gate at vdd over a negative
+plate. The first two varactor segments exceed the rating gate to bulk at
+vctrl 1.3 V, where their channels are not inverted at the gate's peak. The
+core pair's 1.957 V comes from the tank rising above vdd just after
+release, judged gate to bulk under the conservative rule.
 
-An all-LVT varactor on taps of 0.83, 0.70, 0.543 and 0.357 vdd, with a MIM
-divider on the first segment's gates, kept every gate at or below 1.869 V
-and the tuning table at tt in place, but spread the gain over +-0.4 band to
-26 % at ss, because the taps follow vdd and leave the top segment far below
-its threshold at 1.71 V (swathclock design failures, section 32). The
-varactor needs tap voltages that do not scale with the supply.
+The bank's off plates were also biased from a decoupled res_high_po
+divider at 0.6 vdd, with a 2/0.15 um nfet to ground on every inner plate
+to hold the plates of on units at release. Every bank transistor then stayed
+within 1.919 V at ff (osc_stress, signoff sim, schematic, commit 3a136c2),
+but the off junctions' lower reverse bias moved the bands up, and the loop
+bench at ss locked on code 1 at vctrl 0.67 V instead of code 2 at 1.03 V.
+There the pump leaves a static phase offset of about 9 ps, and the loop
+ended 20.2 ps off in its last 32 cycles against the 20 ps of the lock row,
+so the bank keeps its plates on vdd (swathclock design failures, section
+32, note 8).
 
 The tail's gate (bt) is fed from the mirror's diode through about 18 kOhm,
 so that with xc1 it rises with a time constant of about 11 ns. The bias
@@ -358,7 +360,7 @@ supply. Code 16 needs about 0.92 mA there, and the pair carries at most
 about 1.1 mA even with the tail nearly shorted, so a stiffer tail adds
 little. A 35:1 tail meets the margin at ss (2.065) but not at the slow
 crossing (0.763), and its larger swing costs drift and gain spread at ss
-(swathclock design failures, section 32). A redesign with its tail current
+(swathclock design failures, section 31). A redesign with its tail current
 from 0.5 vdd over a res_high_po resistor and a wider pair met every start
 margin (2.37 to 6.49) but was withdrawn for its varactor's linearity and
 drift (swathclock design failures, section 30).
