@@ -938,3 +938,36 @@ that design. The IP keeps the oscillator of commit 8bbf661.
    and the tuning speed of note 6 were met, but the varactor's linearity
    and the drift must be kept before such an oscillator can replace the
    present one.
+
+31 Pump range and in-loop charge
+================================
+
+1. **Seen.** With I0 = 9·Iu and Iu = 18.3 µA the trim asked for DAC codes
+   up to 18.2 at ss (code 16, +0.4 band) and down to 1.5 at ff, so ss was
+   clamped at code 15. The detector decks with vctrl free gave Kpd of
+   0.918, 0.868 and 0.951 at tt, ss and ff (CI run of commit f2cb258,
+   model bench, schematic).
+2. **Cause.** The DAC spans only 9 to 24 units, a ratio of 2.7, where the
+   trim needs about 3.2 with margin. The charge that the drains on nup and
+   ndn take while a pulse moves vctrl returns to the dump node, so it is
+   lost from the pulse. Narrowing only the output cascodes cut the down
+   current by 6 % and read as a false gain (same decks alone), because the
+   mirror references kept their wide cascodes.
+3. **Fix.** rref is five 3 kΩ segments instead of eight (unit 29.2 µA, and
+   the dump buffer's bias 1.6 times higher with it), the base has five
+   units, and every cascode of the DAC and of its mirror references is
+   narrowed (PMOS 11 µm, NMOS 4 µm a unit). TRIM_BASE is 5 and TRIM_P
+   660000. In runs of the bench's detector and pump decks alone on the
+   corner headers (schematic), cascodes of 8 and 3 µm gave Kpd 0.959 and
+   0.941 at tt and ss but 5.3 % up/down mismatch at ff, code 15, 1.3 V, so
+   11 and 4 µm were kept (3.6 %).
+4. **Run.** make params-tt, params-ss and params-ff on commit cb93f08
+   (schematic) gave Kpd 0.954, 0.928 and 0.969 and bandwidths of 4.199 to
+   5.518, 3.594 to 5.555 and 4.221 to 5.592 MHz, peaking up to 1.491 dB
+   and no logic failure. The ss minimum misses 4 MHz at code 6, +0.4 band,
+   where the step gain is 0.83 of the curve's. The loop bench at ff on the
+   same tree (signoff sim, schematic) gave loop_bw_mhz 4.944 against the
+   model's 5.637, bw_agreement_pct 14.0 (13.1 before), loop gain 0.879 of
+   the plant's figures. The higher Kpd of the detector decks did not reach
+   the transistor loop at ff, so the missing 12 % lies outside the charge
+   that those decks measure, and it was not found.

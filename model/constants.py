@@ -48,7 +48,7 @@ GAIN_WINDOW = 1024          # logic cycles of each gain count
 GAIN_LEVELS = (0, 3)        # precharge levels counted for the gain
 TRIM_BASE = 5               # I0/Iu
 
-# TRIM_P sets Icp*Kvco.  On the measured figures it puts code 8 at its centre
-# at tt near 4.9 MHz, the centre of the bandwidth rows, and tests/test_trim.py
-# derives it again from the typical corner's measurements.
+# TRIM_P sets Icp*Kvco.  On the measured figures it puts the centre of tt's
+# bandwidths near 4.9 MHz, the centre of the bandwidth rows, and
+# tests/test_trim.py derives it again from the typical corner's measurements.
 TRIM_P = 660000

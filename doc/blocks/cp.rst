@@ -18,8 +18,8 @@ pair changes over and charge sharing is small. The current is
 I = I0 + code·Iu with I0 = 5·Iu and code = icp[3:0], built from 20 identical
 units per side (a base branch of five units and binary branches of 1, 2, 4
 and 8). A disabled branch has its cascode gate railed. The range of 5 to 20
-units leaves the trim more than 20 % of current at both ends of the DAC at
-tt, ss and ff, which covers the oscillator's gain moving by about 10 %.
+units leaves the trim over 20 % of current at both ends of the DAC at tt,
+ss and ff, which covers the oscillator's gain moving by about 10 %.
 
 While a pulse is on, the pump moves vctrl, and the drains on nup and ndn
 follow it. The charge they take is returned to the dump node, not to vctrl,
@@ -227,11 +227,37 @@ Supply current (mA)   1.87      1.55      2.30
 The levels scale with vdd. At the crossings (ss at −20 °C and 1.71 V, ff at
 105 °C and 1.71 V) the worst error was 2.35 mV and 0.004 mV.
 
+The DAC of five base units and the narrowed cascodes were measured by the
+model bench's own pump and detector decks in the runs of ``make params`` on
+commit cb93f08 (signoff sim, schematic). Kpd is the charge slope per
+reference cycle near the lock point over the mean current at code 8, with
+vctrl free on the filter and the varactor's load. The code 15 row comes from
+the same pump deck with code 15 over vctrl, run alone on the corner headers
+(schematic). The following table gives the figures beside Kpd of the nine-unit
+pump (CI run of commit f2cb258).
+
+================================  ===========  ===========  ===========
+Figure                            tt           ss           ff
+================================  ===========  ===========  ===========
+I0 (µA)                           147.0        119.0        182.8
+Iu (µA)                           29.17        23.67        36.07
+Mismatch, code 8, 0.85 V          −1.0 %       −0.1 %       −2.6 %
+Mismatch, code 15, 0.4 to 1.3 V   +0.7/−2.3 %  +2.9/−2.8 %  −0.6/−3.6 %
+Kpd, vctrl free                   0.954        0.928        0.969
+Kpd, nine-unit pump               0.918        0.868        0.951
+================================  ===========  ===========  ===========
+
+At code 15 and 1.3 V the up current is 1.1 % (tt) to 2.5 % (ss) below its
+value at 0.85 V, and the down current at 0.4 V is 1.2 % (ff) to 2.9 % (ss)
+below.
+
 1.5 Known issues and history
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 cp_switching was run only at tt, and cp_currents, cp_codes and cp_precharge
-were not rerun with the present drivers and buffer. The whole transistor loop
+were not rerun with the present drivers and buffer. The DC and switching
+tables and the buffer figures above belong to the nine-unit pump with an
+18.3 µA unit, and none of them was rerun with the five-unit DAC. The whole transistor loop
 with this pump is run in CI, and its results are not in this note. No
 mismatch run has been made.
 

@@ -252,6 +252,30 @@ step gain over the curve's, least to most    0.864 to 0.978   0.833 to 1.039   0
 relock (us)                                  0.720            0.896            0.856
 ===========================================  ===============  ===============  ===============
 
+The DAC of five base units with a 29.2 µA unit and the pump's narrowed
+cascodes (Charge pump, loop filter and bias, section 1) raise Kpd and bring
+it closer to one value at every corner. With TRIM_P = 660000 and
+TRIM_BASE = 5, the runs of ``make params-tt``, ``params-ss`` and
+``params-ff`` on commit cb93f08 (model bench, one corner at a time,
+schematic) gave the figures in the following table. The least bandwidth at
+ss still misses 4 MHz, at code 6 at +0.4 band, where the step gain is 0.83
+of the curve's. Over every code, band point and trim outcome the driven DAC
+codes run from 1 to 12, and the unrounded codes of the ideal counts (1.23 at
+ff to 11.15 at ss) leave 23 % of current below and 24 % above them (computed
+by ``model/trim.py`` and ``model/fit.py`` on each run's measurements.json,
+outside the bench).
+
+===========================================  ===============  ===============  ===============
+figure                                       tt               ss               ff
+===========================================  ===============  ===============  ===============
+least bandwidth (MHz), code and point        4.199, 1, +0.4   3.594, 6, +0.4   4.221, 2, 0
+greatest bandwidth (MHz), code and point     5.518, 9, 0      5.555, 15, 0     5.592, 11, +0.4
+greatest peaking (dB), code and point        1.087, 9, −0.4   1.491, 6, −0.4   1.205, 14, −0.4
+Kpd, vctrl free                              0.954            0.928            0.969
+relock (us)                                  0.720            0.896            0.840
+logic failures                               0                0                0
+===========================================  ===============  ===============  ===============
+
 After the fit the bench runs the corner-dependent cases of the logic bench
 (``+case=corner``: the reference sweep, chained changes, a reference change,
 the drift case and every divider start phase) in Verilator around the model on its own ``params.txt``, and
@@ -303,9 +327,9 @@ gain count                    the two levels are 0.33 of vdd apart (0.60 V at tt
 rounding                      ±2.5 % (code 15) to ±10 % (code 0) of the DAC step
 Kvco over ±0.4 band           kvco_spread_pct, 3.4, 8.7 and 9.8 % at tt, ss and ff,
                               because the C-V curve bends opposite ways at ss and ff
-Kpd                           1.006 to 1.052 across the corners
-DAC range                     the trim asks for 1.3 (ff) to 11.4 (ss) of 0 to 15,
-                              over 20 % of current inside both ends
+Kpd                           0.928 to 0.969 across the corners
+DAC range                     the trim asks for 1.23 (ff) to 11.15 (ss) of 0 to 15,
+                              23 % and 24 % of current inside the ends
 C2                            the varactor adds 1.05 pF at vctrl 0.5 V at ss (C2 2.5 pF,
                               6 % of C1), which sets the 1.43 dB peak of code 13 at −0.4
 ============================  ===========================================================
