@@ -965,9 +965,14 @@ that design. The IP keeps the oscillator of commit 8bbf661.
    (schematic) gave Kpd 0.954, 0.928 and 0.969 and bandwidths of 4.199 to
    5.518, 3.594 to 5.555 and 4.221 to 5.592 MHz, peaking up to 1.491 dB
    and no logic failure. The ss minimum misses 4 MHz at code 6, +0.4 band,
-   where the step gain is 0.83 of the curve's. The loop bench at ff on the
-   same tree (signoff sim, schematic) gave loop_bw_mhz 4.944 against the
-   model's 5.637, bw_agreement_pct 14.0 (13.1 before), loop gain 0.879 of
-   the plant's figures. The higher Kpd of the detector decks did not reach
-   the transistor loop at ff, so the missing 12 % lies outside the charge
-   that those decks measure, and it was not found.
+   where the step gain is 0.83 of the curve's.
+5. **Not mended.** The loop bench on the same tree (signoff sim, schematic)
+   gave the transistor loop 4.219, 4.678 and 4.944 MHz at tt, ss and ff
+   against the model's 4.723, 4.810 and 5.637 MHz, so bw_agreement_pct is
+   12.0, 2.8 and 14.0 (8.9, 1.8 and 13.1 before) and the loop gain 0.886,
+   0.969 and 0.879 of the plant's figures. The transistor loop stayed where
+   it was while the model rose with Kpd, so the higher charge of the
+   detector decks did not reach the loop at tt and ff, and the missing 12 %
+   lies outside what those decks measure. It was not found. The step deck
+   of each loop run gives 103 to 109 MHz/V from 0.5 to 60 ns after the
+   step at tt and ff, so a fast loss of tuning gain does not explain it.
