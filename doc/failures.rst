@@ -975,4 +975,5 @@ that design. The IP keeps the oscillator of commit 8bbf661.
    detector decks did not reach the loop at tt and ff, and the missing 12 %
    lies outside what those decks measure. It was not found. The step deck
    of each loop run gives 103 to 109 MHz/V from 0.5 to 60 ns after the
-   step at tt and ff, so a fast loss of tuning gain does not explain it.
+   step at tt and ff (read from its waveforms outside the bench), so a fast
+   loss of tuning gain does not explain it.
