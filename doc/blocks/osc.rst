@@ -59,8 +59,9 @@ coupling capacitors into the taps. The former 18 uA ladder with 0.2 pF a
 tap took more than 100 ns to recover, so the gates were still moving
 while the loop settled, and the loop saw about 0.88 of the gain that the
 model's step decks measured at tt and ff. With the stiffer ladder the
-transistor loop's bandwidth agrees with the model's within a few percent
-at every corner (loop bench, LOOPFIG). The ladder stays on in
+transistor loop's bandwidth agrees with the model's within 0.5, 2.3 and
+6.9 % at tt, ss and ff (loop bench, signoff sim outside CI on commit
+5168e8e, schematic; 8.9, 1.8 and 13.1 % before). The ladder stays on in
 power-down.
 
 The cell contains 66 transistors: 18 in the core and 48 in the bank.
