@@ -495,11 +495,14 @@ given in the following table.
        osc_start_margin_slow_crossing and osc_start_margin_fast_crossing of
        benches/osc_start.py judge the start margin at every code. On the
        present oscillator they miss at ss and at the slow crossing and stand
-       in signoff/pending (start margin 2.27, 1.52 and 3.22 at tt, ss and ff, 0.53 at
-       the slow crossing and 3.37 at the fast crossing, CI run of commit
-       f2cb258, schematic). The tail from vdd over a res_high_po
+       in signoff/pending (start margin 2.35, 1.52 and 3.34 at tt, ss and ff,
+       0.53 at the slow crossing and 3.49 at the fast crossing, CI run of
+       commit 1da5837, schematic). The tail from vdd over a res_high_po
        resistor was built, met every start margin, and was withdrawn for the
-       loop's figures (R7-3). The vco bench's rows range_low, range_high,
+       loop's figures (R7-3). A 35:1 tail met ss (2.07) but not the slow
+       crossing (0.76), where the pair carries at most about 1.1 mA with its
+       tail nearly shorted, and moved the drift and gain spread at ss, so it
+       was not kept (swathclock design failures, section 31). The vco bench's rows range_low, range_high,
        band_overlap and law_prediction judge the oscillator at tt, ss and
        ff.
    * - R5-5
@@ -517,11 +520,13 @@ given in the following table.
      - Partly. The row osc_device_voltage of benches/osc_stress.py judges
        every vco and bank transistor at ff, -20 C, 1.89 V, codes 0, 8 and 16
        and vctrl 0.4 and 1.3 V, from power-down through start-up and
-       settled. On the present oscillator it gives 2.586 V (CI run of commit c6d9661, schematic). In the CI run of
-       commit f2cb258 it did not finish inside its 20 minutes on the loaded
-       machine, and its limit was raised to 45 minutes and stands in
-       signoff/pending. The plate bias of the withdrawn oscillator (R7-3)
-       brought it to 2.19 V.
+       settled. On the present oscillator it gives 2.420 V at an off bank
+       switch and 2.195 V at the first varactor segment (CI run of commit
+       1da5837, schematic) and stands in signoff/pending. Off plates at
+       0.6 vdd with a pull-down on every inner plate brought every bank
+       transistor within 1.919 V, but moved the loop at ss to a lock point
+       where it missed its lock row, so they were not kept (swathclock
+       design failures, section 32).
    * - R5-6
      - serious
      - CI took 5866 s of its 7200 s limit on commit 1d7ff73, with the bank's
@@ -608,13 +613,14 @@ given in the following table.
        the transistor loop's own bandwidth from its trajectory, by a fit with
        known-answer tests, beside the model's at the same code and pump, as a
        project row of 4 to 6 MHz at each corner.
-     - Partly. The loop bench's rows loop_bandwidth_low,
-       loop_bandwidth_high and bandwidth_agreement at tt, ss and ff, with
-       the fit's unit tests
-       (tests/test_stepfit.py), and model_agreement (4.25, 4.73 and 4.92 MHz against the model's 4.62, 4.82 and
-       5.57 MHz at tt, ss and ff, model_error_pct 9.0, 9.4 and 13.2 %, CI
-       run of commit f2cb258, schematic. The agreement at ff (13.1 %) stands
-       in signoff/pending).
+     - The loop bench's rows loop_bandwidth_low, loop_bandwidth_high and
+       bandwidth_agreement at tt, ss and ff, with the fit's unit tests
+       (tests/test_stepfit.py), and model_agreement: 4.79, 4.77 and
+       5.25 MHz against the model's 4.81, 4.66 and 5.61 MHz at tt, ss and
+       ff (0.5, 2.3 and 6.9 %), model_error_pct 6.8, 10.2 and 10.4 % (CI
+       run of commit 1da5837, schematic). The last part of the gain came
+       from the varactor ladder, now stiff enough that its taps hold after a
+       step.
 
 The same review estimated the noise by hand from the circuits. The jitter at
 ss is about 0.42 ps, dominated by the noise of the bias cell and the tail
@@ -668,9 +674,11 @@ given in the following table.
        loop_bandwidth_high and bandwidth_agreement judge the transistor
        loop at tt, ss and ff, the model now carries the pump's loss with a
        moving vctrl and the oscillator's step gain, and TRIM_P was
-       re-centred at tt (model bench 4.36 to 5.65, 3.49 to 5.41 and 4.54 to 5.72 MHz,
-       transistor loop 4.25, 4.73 and 4.92 MHz at tt, ss and ff, CI run of
-       commit f2cb258, schematic). The logic bench's trim case checks the
+       re-centred at tt (model bench 4.30 to 5.54, 3.47 to 5.36 and 4.57 to
+       5.99 MHz, transistor loop 4.79, 4.77 and 5.25 MHz at tt, ss and ff,
+       CI run of commit 1da5837, schematic). A pump with a five-unit base
+       and a 29.2 uA unit gave the trim 23 % of headroom at both ends but
+       was not kept (swathclock design failures, section 33). The logic bench's trim case checks the
        code at every bank code. Not covered: ss, where no single constant
        holds (bandwidth_low in signoff/pending), the trim that counts pump
        pulses with the loop open, and the pump's headroom at ss code 16.
@@ -780,14 +788,16 @@ following table with their cover.
        moving vctrl, and the oscillator's gain is taken from a 20 mV step
        (swathclock design failures, section 29). The model measures both
        (step_gain, the detector and pump decks with vctrl free) and TRIM_P
-       was re-centred. The results are those of the CI run in the README:
-       loop_bw_mhz 4.25, 4.73 and 4.92 MHz at tt, ss and ff (loop
-       gain 0.913, 0.980 and 0.887 of the plant's figures) against the
-       model's 4.62, 4.82 and 5.57 MHz, an agreement of 8.9, 1.8 and 13.1 %
-       (ff in signoff/pending), and model_error_pct 9.0, 9.4 and 13.2 %
-       (CI run of commit f2cb258, schematic). Not covered: the pump's circuit mend (less capacitance on the
-       switch nodes), the tuning path's mend (withdrawn with the oscillator
-       of R7-3), and the agreement at ff.
+       was re-centred. The tuning path is mended: the varactor ladder draws
+       100 uA with 1 pF on every tap, so the gates hold their bias after a
+       step. The results are those of the CI run in the README:
+       loop_bw_mhz 4.79, 4.77 and 5.25 MHz at tt, ss and ff (loop gain
+       0.994, 1.026 and 0.937 of the plant's figures) against the model's
+       4.81, 4.66 and 5.61 MHz, an agreement of 0.5, 2.3 and 6.9 %, and
+       model_error_pct 6.8, 10.2 and 10.4 % (CI run of commit 1da5837,
+       schematic). Not covered: the pump's circuit mend (less capacitance on
+       the switch nodes), tried and not kept (swathclock design failures,
+       section 33).
    * - R7-2
      - serious
      - After a 200 ps step at tt and 246.1 MHz the error is still -26 ps at
@@ -799,9 +809,9 @@ following table with their cover.
        the corrected model.
      - Partly. The model bench prints settle_100ps_ns, settle_200ps_ns and
        settle_300ps_ns at every corner from the plant at its lock point, and
-       the README gives them from the CI run (78, 178 and 64 ns after a 100 ps step, 170, 279 and 244 ns
-       after 200 ps and 218, 459 and 359 ns after 300 ps at tt, ss and ff,
-       CI run of commit f2cb258, model view). Not covered: the
+       the README gives them from the CI run (78, 174 and 64 ns after a 100 ps
+       step, 166, 283 and 240 ns after 200 ps and 210, 471 and 355 ns after
+       300 ps at tt, ss and ff, CI run of commit 1da5837, model view). Not covered: the
        held-out loop runs at other references and steps, which were not run
        again.
    * - R7-3
@@ -825,7 +835,12 @@ following table with their cover.
        (benches/osc_start.py) and osc_device_voltage at ff
        (benches/osc_stress.py, which judges a varactor gate over an
        inverted channel gate to channel). Both stand in signoff/pending
-       (start margin 1.52 at ss and 0.53 at the slow crossing, 2.586 V).
+       (start margin 1.52 at ss and 0.53 at the slow crossing, 2.420 V, CI
+       run of commit 1da5837, schematic). The tail's gate is now filtered so
+       that it does not follow the bias cell's start-up overshoot, and the
+       varactor ladder is stiffer. A third attempt (a 35:1 tail, off plates
+       at 0.6 vdd, an all-LVT varactor on lower taps) is recorded in
+       swathclock design failures, sections 31 and 32.
    * - R7-4
      - serious
      - On that oscillator's parameter sets the logic bench found 30 failed
