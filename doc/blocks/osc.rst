@@ -230,19 +230,19 @@ vctrl and time after release.
 
 The figures of the oscillator follow, from signoff sim on the schematic.
 The tt and ff columns are from the circuit before the tail gate filter
-described below, and the last column from the present circuit. Only ff is
-a row, and ss was not run.
+and the stiffer ladder, and the last column from the present circuit in the
+CI run of commit 1da5837. Only ff is a row, and ss was not run.
 
 =========================  ========  ========  ==============
-figure                     tt        ff        ff, filtered
+figure                     tt        ff        ff, present
 =========================  ========  ========  ==============
-device_voltage_v           2.3704    2.5864    2.4203
-oxide_voltage_v            2.3687    2.5864    2.4166
+device_voltage_v           2.3704    2.5864    2.4198
+oxide_voltage_v            2.3687    2.5864    2.4163
 drain_source_voltage_v     1.8529    1.9393    1.9256
-junction_voltage_v         2.3704    2.5834    2.4203
-mim_voltage_v              1.8732    1.9605    1.9541
-largest, kicked copies     2.2500    2.3938    2.4053
-bench_cpu_s                191.17    219.39    193.35
+junction_voltage_v         2.3704    2.5834    2.4198
+mim_voltage_v              1.8732    1.9605    1.9456
+largest, kicked copies     2.2500    2.3938    2.4059
+bench_cpu_s                191.17    219.39    297.41
 =========================  ========  ========  ==============
 
 The devices over the rating at ff before the filter are listed in the
