@@ -1086,7 +1086,7 @@ the ladder of note 7 with the bank of commit fee0928 (note 8).
 8. **Bank bias withdrawn for the loop at ss.** On the merged circuits
    (the bank of notes 1 and 2, the ladder of note 7 and the filtered tail
    gate of section 31) the loop bench at ss (signoff sim, schematic,
-   commit ec397e0) preset code 1 at vctrl 0.67 V instead of code 2 at
+   commit c2407cd) preset code 1 at vctrl 0.67 V instead of code 2 at
    1.03 V, because the bands moved up with the off junctions' lower
    reverse bias. The transistor loop settled to a static phase error of
    about 9 ps there (1.9 ps before at 1.03 V) and its worst error over the
