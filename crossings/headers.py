@@ -72,3 +72,15 @@ def passives(text):
     if set(found) != {"res", "cap"}:
         raise HeaderError(f"header names {sorted(found)} parameter files, expected res and cap")
     return found["res"], found["cap"]
+
+
+def temperature(text):
+    """Temperature of a header's one .temp line, in degrees C."""
+    found = re.findall(r"^\.temp\s+(\S+)\s*$", text, re.MULTILINE | re.IGNORECASE)
+    if len(found) != 1:
+        raise HeaderError(f"header has {len(found)} .temp lines, expected one")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise HeaderError(f".temp {found[0]!r} is not a number") from None
+    return value

@@ -238,7 +238,8 @@ def run_vco(crossing, folder, header_of, cells_of):
                 raise RunFailed(f"vco bench: no schematic {path}")
             handle.write(read(path).rstrip("\n") + "\n")
     env = dict(os.environ, SIGNOFF_HEADER=header, SIGNOFF_NETLIST=netlist,
-               SIGNOFF_DIR=folder, SIGNOFF_CORNER=crossing.name)
+               SIGNOFF_DIR=folder, SIGNOFF_CORNER=crossing.corner,
+               SIGNOFF_TEMP=str(headers.temperature(header_of[crossing.name])))
     code, cpu, _ = execute([sys.executable, os.path.join(ROOT, "benches", "vco.py")], folder,
                            "command.log", env=env)
     log = os.path.join(folder, "command.log")

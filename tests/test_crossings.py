@@ -88,6 +88,14 @@ def test_header_taken_from_a_run_deck(tmp_path):
         run.deck_header(str(deck))
 
 
+def test_temperature_of_a_header():
+    assert headers.temperature(".lib x tt\n.temp -20\n.param vdd=1.71\n") == -20
+    assert headers.temperature(".TEMP 105\n") == 105
+    for text in (".param vdd=1.71\n", ".temp 27\n.temp 105\n", ".temp hot\n"):
+        with pytest.raises(headers.HeaderError):
+            headers.temperature(text)
+
+
 # ----------------------------------------------------------------------------
 # Deck output
 # ----------------------------------------------------------------------------
