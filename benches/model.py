@@ -19,7 +19,7 @@ sys.path.insert(0, ROOT)
 
 from model import banklaw, fit, params  # noqa: E402
 from model.constants import lock_reference  # noqa: E402
-from sim import blocks, hdl, loopdeck, looprun, spice  # noqa: E402
+from sim import blocks, hdl, loopdeck, looprun, noisedecks, spice  # noqa: E402
 
 GENERATOR = "benches/model.py (bench model)"
 LOGIC_CASES = ("sweep", "chain", "refchange", "drift", "phases")
@@ -95,6 +95,13 @@ def model_figures(header, netlist, folder, corner, temp):
         "kvco_spread_code": spread_code,
         "kvco_spread_band": spread_side,
     }
+
+    # The jitter is an estimate from simulated sensitivities and device
+    # noise, since ngspice has no periodic noise analysis.
+    noise_figures, frequencies, spectra = noisedecks.run_budget(
+        header, netlist, folder, values, data, lock_reference(corner))
+    noisedecks.write_csv(os.path.join(folder, "noise_budget.csv"), frequencies, spectra)
+    figures.update(noise_figures)
     return figures
 
 
