@@ -78,8 +78,11 @@ def _noise(name, output, source, sweep):
 
 
 def _noise_tail(analyses):
-    # KLU breaks .noise, so these decks keep the default solver.
-    lines = [".control", "set num_threads=1"]
+    # KLU breaks .noise, so these decks keep the default solver. The shunt
+    # conductance lets the dc points converge with the dynamic nodes of the
+    # TSPC stages floating, which otherwise took gmin stepping at every
+    # sweep point without end on the sign-off netlist.
+    lines = [".option rshunt=1e12", ".control", "set num_threads=1"]
     lines += analyses + [".endc", ".end", ""]
     return "\n".join(lines)
 
