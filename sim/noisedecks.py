@@ -274,13 +274,43 @@ def baseband_deck(header, netlist, code, vctrl, pump, weights):
 
 
 EDGE_STAGES = ("refbuf", "cml", "tspc", "up", "dn")
+EDGE_PORTS = {                  # forced source, output, sign of the output's slope
+    "refbuf": ("vrin", "eref", 1),
+    "cml": ("vcz", "ecout", -1),
+    "tspc": ("vst", "etout", -1),
+    "up": ("vtu", "eup", -1),
+    "dn": ("vtd", "edn", -1),
+}
+TRIP_STEPS = 14
+TRIP_TOLERANCE = 0.02           # V of the output from mid-supply
+
+
+def _trip_search(name, source, output, sign, vdd):
+    """Control lines that bisect the forced source until the output sits at
+    mid-supply.
+
+    A dc sweep is not used because under the sign-off tool's ngspice settings
+    every sweep point of this deck fell into gmin stepping and the sweep never
+    ended; a single op from the last solution converges."""
+    half = 0.5 * vdd
+    return ["set lo = 0", f"set hi = {vdd:.4f}",
+            f"repeat {TRIP_STEPS}",
+            "let middle = ($lo + $hi) / 2",
+            'set value = "$&middle"',
+            f"alter {source} dc = $value",
+            "op",
+            f"let side = (v({output}) - {half:.4f}) * {sign}",
+            "if side > 0", 'set hi = "$value"', "else", 'set lo = "$value"', "end",
+            "end",
+            f"let settled = v({output})",
+            f'echo "trip_{name} = $value"',
+            f'echo "trip_out_{name} = $&settled"']
 
 
 def edge_deck(header, netlist, vdd):
     """The last stage of each edge on the reference and feedback paths held
     at its trip point: the reference buffer from its input, the divider
     outputs and the detector outputs from their internal driving node."""
-    half = 0.5 * vdd
     lines = blocks._head("edge stages at their trip points", header, netlist)
     lines += ["vpd pd 0 0", "vhalf vh 0 {0.5 * vdd}", "",
               "* reference buffer into the detector and logic divider",
@@ -297,16 +327,13 @@ def edge_deck(header, netlist, vdd):
               "xpd 0 0 eup eupb edn ednb eld 0 pd vdd 0 pfd",
               "vra xpd.ra 0 dc 0", "vtu xpd.tu2 0 dc 0 ac 1", "vtd xpd.td2 0 dc 0 ac 1",
               "cup eup 0 20f", "cupb eupb 0 20f", "cdn edn 0 20f", "cdnb ednb 0 20f", ""]
-    sources = {"refbuf": ("vrin", "eref"), "tspc": ("vst", "etout"), "cml": ("vcz", "ecout"),
-               "up": ("vtu", "eup"), "dn": ("vtd", "edn")}
     analyses = []
     for name in EDGE_STAGES:
-        source, output = sources[name]
-        analyses += [f"dc {source} 0 {vdd:.4f} 0.002",
-                     f"meas dc trip_{name} when v({output})={half:.4f}",
-                     f"alter {source} dc = $&trip_{name}"]
+        source, output, sign = EDGE_PORTS[name]
+        analyses += _trip_search(name, source, output, sign, vdd)
     for name in EDGE_STAGES:
-        analyses += _noise(name, f"v({sources[name][1]})", sources[name][0], EDGE_SWEEP)
+        source, output, _ = EDGE_PORTS[name]
+        analyses += _noise(name, f"v({output})", source, EDGE_SWEEP)
     return "\n".join(lines) + "\n" + _noise_tail(analyses)
 
 
@@ -398,8 +425,12 @@ def run_budget(header, netlist, folder, values, data, f_ref):
         cpu += used
         base, _, used = base_job.result()
         cpu += used
-    edges, _, used = _run_noise(edge_deck(header, netlist, vdd), folder, "edges", EDGE_STAGES)
+    edges, trips, used = _run_noise(edge_deck(header, netlist, vdd), folder, "edges", EDGE_STAGES)
     cpu += used
+    for name in EDGE_STAGES:
+        settled = trips.get(f"trip_out_{name}")
+        if settled is None or abs(settled - 0.5 * vdd) > TRIP_TOLERANCE:
+            raise NoiseRunFailed(f"edge stage {name}: output {settled} V at its trip search's end")
 
     f = noise.grid()
     carrier = N_DIVIDE * f_ref
