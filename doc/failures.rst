@@ -1139,3 +1139,30 @@ that agreement is met today. The IP keeps the pump of commit fee0928.
    of each loop run gives 103 to 109 MHz/V from 0.5 to 60 ns after the
    step at tt and ff (read from its waveforms outside the bench), so a fast
    loss of tuning gain does not explain it.
+
+34 Noise budget decks
+=====================
+
+1. **Seen.** The model bench at ss stopped for more than six minutes in the
+   deck that holds each edge stage at its trip point, with gmin stepping at
+   every point of the first dc sweep and no sweep point finished. The same
+   deck run from a shell finished in about 20 s with the same trip points.
+2. **Cause.** The sign-off tool's own ngspice start-up file sets
+   ngbehavior=hsa. Under it every dc sweep point of this deck starts again
+   by gmin stepping, and with the TSPC stages' dynamic nodes floating the
+   stepping did not converge. A shunt conductance on every node
+   (rshunt = 1e12 Ohm) was not enough. Single operating points converged.
+3. **Fix.** The trip points are found by 14 bisection steps of single
+   operating points in the deck's control block, and the bench fails when
+   an output ends more than 20 mV from mid-supply. Each .noise deck keeps
+   the shunt.
+4. **Run.** The noise decks alone under the tool's settings on the ss
+   measurements of the model bench (schematic) took 68 s of CPU for the
+   tank, baseband and edge decks, and gave the same trip points within
+   1 mV as the sweep from the shell.
+
+A second fault was found in the first reading of the .noise results. The
+tables were read from the printed log, where the kit's model warnings on
+stderr broke a row in two, and the second half read as a new row. The
+reader caught it as a falling frequency. Every analysis now writes its own
+file with wrdata and the log is no longer read.

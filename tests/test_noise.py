@@ -246,3 +246,51 @@ def test_missing_or_garbled_noise_result_fails(tmp_path):
     (tmp_path / "pump.txt").write_text(" 1e3 nan 1e3 1e-12\n 1e4 1e-9 1e4 1e-12\n")
     with pytest.raises(noisedecks.NoiseRunFailed):
         noisedecks.read_tables(tmp_path, ["pump"])
+
+
+# ----------------------------------------------------------------------------
+# Sensitivities and edges
+# ----------------------------------------------------------------------------
+
+def sine(time, frequency):
+    return 0.8 * np.sin(2 * math.pi * frequency * time)
+
+
+def test_pushing_gives_each_sensitivity_with_its_sign():
+    time = np.arange(0, 24e-9, 1e-12)
+    base = 4.0e9
+    moves = [-1.5e6, 0.4e6, 0.6e6, 0.8e6, 1.0e6, -1.8e6]   # tail, four segments, supply
+    columns = [sine(time, base)] + [sine(time, base + move) for move in moves]
+    for segment in range(4):
+        columns += [np.full_like(time, 0.52 + 0.01 * (segment + 1)), np.full_like(time, 0.52)]
+    push = noisedecks.pushing(time, columns)
+    assert push["tail"] == pytest.approx(-1.5e6 / noisedecks.PUSH_TAIL, rel=1e-3)
+    assert push["supply"] == pytest.approx(-1.8e6 / noisedecks.PUSH_SUPPLY, rel=1e-3)
+    assert push["segments"][0] == pytest.approx(0.4e6 / 0.01, rel=1e-3)
+    assert push["segments"][3] == pytest.approx(1.0e6 / 0.04, rel=1e-3)
+
+
+def test_pushing_with_gates_that_did_not_move_fails():
+    time = np.arange(0, 24e-9, 1e-12)
+    columns = [sine(time, 4e9)] * 7 + [np.full_like(time, 0.5)] * 8
+    with pytest.raises(noisedecks.NoiseRunFailed):
+        noisedecks.pushing(time, columns)
+
+
+def test_edge_noise_of_a_single_pole_node_is_current_over_the_transition():
+    current, capacitance, vdd = 1e-23, 10e-15, 1.8
+    slew = vdd / 20e-12
+    f = np.logspace(3, 14, 221)
+    pole = 1e6
+    psd = current / (2 * math.pi * pole * capacitance) ** 2 / (1 + (f / pole) ** 2)
+    expected = math.sqrt(current * 20e-12 / (2 * capacitance ** 2))
+    assert noisedecks.edge_rms(f, psd, slew, vdd) == pytest.approx(expected, rel=0.01)
+    assert noise.edge_sigma(expected, slew) == pytest.approx(expected * 20e-12 / vdd)
+
+
+def test_edge_slew_of_a_ramp():
+    time = np.linspace(0, 1e-9, 1001)
+    ramp = np.clip((time - 0.4e-9) / 50e-12, 0, 1) * 1.8
+    assert noisedecks.edge_slew(time, ramp, 1.8) == pytest.approx(1.8 / 50e-12, rel=1e-6)
+    with pytest.raises(noisedecks.NoiseRunFailed):
+        noisedecks.edge_slew(time, ramp, 1.8, edge="fall")
