@@ -1158,8 +1158,8 @@ that agreement is met today. The IP keeps the pump of commit fee0928.
    the shunt.
 4. **Run.** The noise decks alone under the tool's settings on the ss
    measurements of the model bench (schematic) took 68 s of CPU for the
-   tank, baseband and edge decks, and gave the same trip points within
-   1 mV as the sweep from the shell.
+   tank, baseband and edge decks, and gave trip points within 2 mV of the
+   sweep from the shell.
 
 A second fault was found in the first reading of the .noise results. The
 tables were read from the printed log, where the kit's model warnings on

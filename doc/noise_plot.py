@@ -51,7 +51,7 @@ def plot(table, label, out):
     axes.set_xlabel("offset frequency (Hz)")
     axes.set_ylabel("L(f) at the output (dBc/Hz)")
     axes.set_ylim(-190, -90)
-    axes.set_title(f"Phase noise by source, estimate, {label}", fontsize=9)
+    axes.set_title(f"Phase noise by source (estimate), {label}", fontsize=8)
     axes.legend(fontsize=6.5, loc="lower left", ncol=2)
     axes.grid(alpha=0.3, which="both")
     figure.tight_layout()

@@ -452,7 +452,8 @@ def run_budget(header, netlist, folder, values, data, f_ref):
 
     # frequency-modulating sources
     tf, _, tail_current = base["tail"]
-    free["tail"] = noise.from_frequency(f, push["tail"] ** 2 * noise.interpolate(tf, tail_current, f))
+    tail_frequency = push["tail"] ** 2 * noise.interpolate(tf, tail_current, f)
+    free["tail"] = noise.from_frequency(f, tail_frequency)
     gf, gate_psd, _ = base["gates"]
     free["gates"] = noise.from_frequency(f, 1e12 * noise.interpolate(gf, gate_psd, f))
 
@@ -462,8 +463,8 @@ def run_budget(header, netlist, folder, values, data, f_ref):
     # currents into vctrl
     duty = values["pfd_reset_s"] * f_ref
     pf, pump_psd, _ = base["pump"]
-    spectra["pump"] = noise.shaped(loop, f, noise.interpolate(pf, noise.switched(pf, pump_psd, duty), f),
-                                   "current")
+    pump_current = noise.interpolate(pf, noise.switched(pf, pump_psd, duty), f)
+    spectra["pump"] = noise.shaped(loop, f, pump_current, "current")
     lf, filter_psd, _ = base["filter"]
     spectra["filter"] = noise.shaped(loop, f, noise.interpolate(lf, filter_psd, f), "current")
 

@@ -190,7 +190,8 @@ def test_tank_conversion_matches_hajimiri_and_lee():
     gamma_rms, q_max, current = 0.5, 1e-12, 1e-22
     h_rms = gamma_rms / q_max
     psd = noise.tank_phase(np.array([1e6]), h_rms ** 2 * current)
-    expected = 10 * math.log10(gamma_rms ** 2 * current / (2 * q_max ** 2 * (2 * math.pi * 1e6) ** 2))
+    offset = 2 * math.pi * 1e6
+    expected = 10 * math.log10(gamma_rms ** 2 * current / (2 * q_max ** 2 * offset ** 2))
     assert noise.ssb_dbc(psd)[0] == pytest.approx(expected, abs=1e-9)
     assert expected == pytest.approx(-125.0, abs=0.05)
 

@@ -86,35 +86,41 @@ for the length of the transition.
 4 Figures
 ---------
 
-The figures at ss (105 °C, 1.71 V, reference 256 MHz) from the model bench
-are given in the following table (signoff sim, schematic bank).
+The figures from the model bench at each corner are given in the following
+table. Each column is one run of signoff sim with the schematic bank: tt
+(27 °C, 1.8 V, reference 250 MHz) and ff (-20 °C, 1.89 V, 244 MHz) on
+commit TTFFCOMMIT, ss (105 °C, 1.71 V, 256 MHz) on commit c790878. The
+budget's own code is the same on both commits.
 
-==========================  ==========  =====================================
-figure                      ss          note
-==========================  ==========  =====================================
-jitter_ps                   SSJIT       total
-jitter_tail_ps              SSTAIL      bias cell and tail mirror
-jitter_pump_ps              SSPUMP      pump
-jitter_osc_ps               SSOSC       tank
-jitter_filter_ps            SSFILT      filter resistor
-jitter_gates_ps             SSGATE      varactor ladder and gate resistors
-jitter_div_ps               SSDIV       div2_cml and three div2_tspc
-jitter_refbuf_ps            SSREF       reference buffer
-jitter_pfd_ps               SSPFD       detector
-supply_pushing_mhz_per_v    SSSUP       beside the budget
-tail_pushing_mhz_per_ma     SSTP
-isf_rms_per_pc              SSISF       h_rms in rad/pC
-noise_bank_code             SSCODE      operating point
-noise_pump_code             SSPC
-noise_vctrl_v               SSVC
-noise_loop_bw_mhz           SSBW
-noise_cpu_s                 SSCPU       ngspice CPU of the budget's decks
-==========================  ==========  =====================================
+==========================  ========  ========  ========  =================================
+figure                      tt        ss        ff        note
+==========================  ========  ========  ========  =================================
+jitter_ps                   TTJIT     0.454     FFJIT     total
+jitter_tail_ps              TTTAIL    0.385     FFTAIL    bias cell and tail mirror
+jitter_pump_ps              TTPUMP    0.221     FFPUMP    pump
+jitter_osc_ps               TTOSC     0.065     FFOSC     tank
+jitter_filter_ps            TTFILT    0.051     FFFILT    filter resistor
+jitter_gates_ps             TTGATE    0.034     FFGATE    varactor ladder and gates
+jitter_div_ps               TTDIV     0.028     FFDIV     div2_cml and three div2_tspc
+jitter_refbuf_ps            TTREF     0.022     FFREF     reference buffer
+jitter_pfd_ps               TTPFD     0.006     FFPFD     detector
+supply_pushing_mhz_per_v    TTSUP     -93.7     FFSUP     beside the budget
+tail_pushing_mhz_per_ma     TTTP      -15.5     FFTP
+isf_rms_per_pc              TTISF     0.585     FFISF     h_rms in rad/pC
+noise_bank_code             TTCODE    2         FFCODE    operating point
+noise_pump_code             TTPC      7         FFPC
+noise_vctrl_v               TTVC      1.074     FFVC
+noise_loop_bw_mhz           TTBW      4.30      FFBW      loop at the operating point
+noise_cpu_s                 TTCPU     207       FFCPU     CPU of the budget's ngspice runs
+==========================  ========  ========  ========  =================================
 
-SSRUN
+The budget's decks add TTCPU, 207 and FFCPU CPU-s to the model bench at tt,
+ss and ff, at most two ngspice processes at a time. The whole model bench
+took 869 CPU-s and 421 s of wall time at ss on a shared machine. The loop
+bench does not run the budget. No run with the bank extracted exists yet.
 
 The phase noise by source at ss is shown in noise_ss.png, written by
-doc/noise_plot.py from the bench's noise_budget.csv of the same run.
+doc/noise_plot.py from the noise_budget.csv of the ss run above.
 
 .. image:: ../noise_ss.png
 
