@@ -77,6 +77,7 @@ RUNS ?= build/signoff/swathclock/spec
 
 plots:
 	$(PYTHON) doc/plots.py $(RUNS)/vco/tt/vco_table.csv $(RUNS)/loop/tt/lock_trajectory.csv
+	$(PYTHON) doc/noise_plot.py $(RUNS)/model/ss/noise_budget.csv "ss, schematic"
 
 clean:
 	rm -rf build

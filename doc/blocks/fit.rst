@@ -286,6 +286,10 @@ code 0 above centre at ss), so the ss and ff figures exceed that, and
 signoff/pending lists them (computed by the same function on that run's
 measurements.json outside the bench, schematic).
 
+After the fit the bench builds the noise budget at the plant's own lock
+point and prints ``jitter_ps`` with each source's share and the supply's
+pushing. The note "Noise budget" describes it and gives its figures.
+
 6 Trim budget
 -------------
 

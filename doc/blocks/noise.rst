@@ -27,29 +27,30 @@ part of it.
 The sources, how each is measured and how each reaches the output are
 listed in the following table.
 
-=========================  ================================================  ==================
-source                     measurement                                       shaping
-=========================  ================================================  ==================
-oscillator tank            impulse sensitivity from 24 kicks of 5 fC from    1 − H
-(core, bank, coil)         tn to tp in one transient, and .noise of the
-                           differential short-circuit current at eight
-                           bias points of one cycle, the coil alone
-bias cell and tail         frequency change for 100 µA drawn from the tail   1 − H
-                           node, times the equivalent noise current at that
-                           node from .noise
-varactor ladder and        frequency change for each segment's gates raised  1 − H
-gate resistors             by 0.5 µA into each gate, and .noise of the gate
-                           voltages summed with those weights
-pump                       .noise of the output current with up and down     current into vctrl
-                           on, white part times the duty cycle, flicker
-                           part times its square
-filter resistor            .noise of the filter's short-circuit current      current into vctrl
-                           into vctrl
-reference buffer           .noise at the trip point of each edge's last      reference phase
-detector (up and dn)       stage, divided by the slew of that edge in the
-dividers (div2_cml and     bench's own detector and oscillator runs
-three div2_tspc)
-=========================  ================================================  ==================
+================  ======================================================  ==================
+source            measurement                                             shaping
+================  ======================================================  ==================
+oscillator tank   impulse sensitivity from 24 kicks of 5 fC from tn to    1 − H
+                  tp in one transient, and .noise of the differential
+                  short-circuit current of core and bank at eight bias
+                  points of one cycle and of the coil alone
+bias and tail     frequency change for 100 µA drawn from the tail node,   1 − H
+                  times the equivalent noise current at that node from
+                  .noise (bias cell, tail mirror and its filter)
+varactor ladder   frequency change for each segment's gates raised by     1 − H
+                  0.5 µA into each gate, and .noise of the gate voltages
+                  summed with those weights (ladder and gate resistors)
+pump              .noise of the output current with up and down on,       current into vctrl
+                  white part times the duty cycle, flicker part times
+                  its square
+filter resistor   .noise of the filter's short-circuit current into       current into vctrl
+                  vctrl
+edge stages       .noise at the trip point of the last stage of the       reference phase
+                  reference buffer, the detector's up and dn, div2_cml
+                  and each of three div2_tspc, divided by the slew of
+                  that edge in the bench's own detector and oscillator
+                  runs
+================  ======================================================  ==================
 
 The oscillator's sensitivities come from seven copies of the oscillator in
 one transient (as it is, with extra tail current, with each segment's gates
@@ -73,8 +74,8 @@ with the mean of h²·Si taken over the cycle, Si interpolated between the
 bias points. The low-frequency excess of Si over its value at the carrier is
 carried up by the function's dc term alone. A frequency-modulating source
 of spectrum Sf (Hz²/Hz) gives a phase spectrum Sf/f². A current into vctrl
-reaches the output phase through (2π·N/(Kpd·Icp))²·|H|², with H normalised
-to N at low frequency. White edge jitter σ sampled once a reference period
+reaches the output phase through (2π·N/(Kpd·Icp))² times the squared
+magnitude of H, with H normalised to N at low frequency. White edge jitter σ sampled once a reference period
 is a reference phase spectrum of 8π²·fref·σ².
 
 An edge stage held at its trip point has a large static gain that it never
@@ -87,54 +88,56 @@ for the length of the transition.
 ---------
 
 The figures from the model bench at each corner are given in the following
-table. Each column is one run of signoff sim with the schematic bank: tt
-(27 °C, 1.8 V, reference 250 MHz) and ff (-20 °C, 1.89 V, 244 MHz) on
-commit TTFFCOMMIT, ss (105 °C, 1.71 V, 256 MHz) on commit c790878. The
-budget's own code is the same on both commits.
+table. Each column is one run of signoff sim with the schematic bank, tt
+(27 °C, 1.8 V, reference 250 MHz) on commit 5db3e76, ss (105 °C, 1.71 V,
+256 MHz) on commit c790878 and ff (-20 °C, 1.89 V, 244 MHz) on commit
+17bcb09. The budget's code differs between them only in line wrapping.
 
 ==========================  ========  ========  ========  =================================
 figure                      tt        ss        ff        note
 ==========================  ========  ========  ========  =================================
-jitter_ps                   TTJIT     0.454     FFJIT     total
-jitter_tail_ps              TTTAIL    0.385     FFTAIL    bias cell and tail mirror
-jitter_pump_ps              TTPUMP    0.221     FFPUMP    pump
-jitter_osc_ps               TTOSC     0.065     FFOSC     tank
-jitter_filter_ps            TTFILT    0.051     FFFILT    filter resistor
-jitter_gates_ps             TTGATE    0.034     FFGATE    varactor ladder and gates
-jitter_div_ps               TTDIV     0.028     FFDIV     div2_cml and three div2_tspc
-jitter_refbuf_ps            TTREF     0.022     FFREF     reference buffer
-jitter_pfd_ps               TTPFD     0.006     FFPFD     detector
-supply_pushing_mhz_per_v    TTSUP     -93.7     FFSUP     beside the budget
-tail_pushing_mhz_per_ma     TTTP      -15.5     FFTP
-isf_rms_per_pc              TTISF     0.585     FFISF     h_rms in rad/pC
-noise_bank_code             TTCODE    2         FFCODE    operating point
-noise_pump_code             TTPC      7         FFPC
-noise_vctrl_v               TTVC      1.074     FFVC
-noise_loop_bw_mhz           TTBW      4.30      FFBW      loop at the operating point
-noise_cpu_s                 TTCPU     207       FFCPU     CPU of the budget's ngspice runs
+jitter_ps                   0.249     0.454     0.253     total
+jitter_tail_ps              0.165     0.385     0.212     bias cell and tail mirror
+jitter_pump_ps              0.165     0.221     0.119     pump
+jitter_osc_ps               0.056     0.065     0.050     tank
+jitter_filter_ps            0.041     0.051     0.029     filter resistor
+jitter_gates_ps             0.044     0.034     0.024     varactor ladder and gates
+jitter_div_ps               0.025     0.028     0.024     div2_cml and three div2_tspc
+jitter_refbuf_ps            0.018     0.022     0.015     reference buffer
+jitter_pfd_ps               0.005     0.006     0.004     detector
+supply_pushing_mhz_per_v    -67.7     -93.7     -81.6     beside the budget
+tail_pushing_mhz_per_ma     -5.85     -15.5     -6.50
+isf_rms_per_pc              0.567     0.585     0.516     h_rms in rad/pC
+noise_bank_code             6         2         13        operating point
+noise_pump_code             8         7         10
+noise_vctrl_v               0.629     1.074     0.971
+noise_loop_bw_mhz           5.47      4.30      5.65      loop at the operating point
+noise_cpu_s                 177       207       223       CPU of the budget's ngspice runs
 ==========================  ========  ========  ========  =================================
 
-The budget's decks add TTCPU, 207 and FFCPU CPU-s to the model bench at tt,
-ss and ff, at most two ngspice processes at a time. The whole model bench
-took 869 CPU-s and 421 s of wall time at ss on a shared machine. The loop
-bench does not run the budget. No run with the bank extracted exists yet.
+The budget's decks add 177, 207 and 223 CPU-s to the model bench at tt,
+ss and ff, with at most two ngspice processes at a time. The whole model
+bench took 745, 869 and 844 CPU-s and 369, 421 and 418 s of wall time at
+tt, ss and ff on a shared machine. The loop bench does not run the budget.
+No run with the bank extracted exists yet.
 
 The phase noise by source at ss is shown in noise_ss.png, written by
 doc/noise_plot.py from the noise_budget.csv of the ss run above.
 
 .. image:: ../noise_ss.png
 
-The tail's pushing dominates, as the hand estimate of the design review
-expected. The bias cell's and tail mirror's flicker noise moves the tail
-current, and the 11 ns filter on the tail gate does not reach down to the
-loop's bandwidth. The pump's flicker noise, counted with the square of its
-duty cycle, is the largest source below about 100 kHz.
+At ss the tail's pushing dominates, as the hand estimate of the design
+review expected (0.38 of 0.42 ps). The tail's equivalent noise current is
+flicker up to about 10 MHz, and the tail gate's 11 ns filter removes nothing
+below the loop's bandwidth. The pushing is 2.4 to 2.6 times weaker at tt and
+ff, and there the tail and the pump give 0.12 to 0.21 ps each. The pump's
+flicker noise, counted with the square of its duty cycle, is the largest
+source below about 100 kHz at every corner.
 
 5 Limits of the estimate
 ------------------------
 
-The following are not modelled, and each is expected to be small against
-the tail's share.
+The estimate rests on the following approximations and omissions.
 
 - The tank's noise is taken at quasi-static bias points, the tank held by
   sources, and only its differential part is counted.
@@ -143,5 +146,7 @@ the tail's share.
 - Each edge counts only its cell's last stage. The CML latches, the TSPC
   internal stages and the detector's flip-flops are not counted.
 - The bank's plate resistors and the supply are not in the budget.
-- The bank is the schematic. The specification's row is judged at ss after
-  the bank is extracted.
+- Each kick lasts 6 ps, about 9 degrees of the cycle, so the measured
+  function is the true one smoothed over that width.
+- The bank is the schematic, where the specification's row is judged with
+  the bank extracted.

@@ -172,7 +172,7 @@ The time of each bench at each corner in that run is given in the following tabl
 | `make -j3 params` | the model bench at tt, ss and ff side by side, writing the parameter sets `model/params/CORNER.txt` of the logic bench |
 | `make rtl-constants` | `rtl/swathclock_pkg.sv` from `model/constants.py` and the law's constants |
 | `make crossings` | every block's shortest bench at the crossings of the supply and temperature ranges, recorded in `doc/crossings.rst` |
-| `make plots` | the tuning-curve and lock plots from a run's tables |
+| `make plots` | the tuning-curve, lock and phase-noise plots from a run's tables |
 
 The project needs `signoff`, the project's sign-off tool, installed on the machine with ngspice, Icarus Verilog, Verilator, Yosys and the SKY130 kit under `PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on items listed in `signoff/pending`, which holds every unmet row and every part of the specification that is not built yet.
 
