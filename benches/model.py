@@ -101,6 +101,8 @@ def model_figures(header, netlist, folder, corner, temp):
     noise_figures, frequencies, spectra = noisedecks.run_budget(
         header, netlist, folder, values, data, lock_reference(corner))
     noisedecks.write_csv(os.path.join(folder, "noise_budget.csv"), frequencies, spectra)
+    print("noise: jitter_ps is an estimate from simulated sensitivities and device noise, "
+          "not a simulation of noise in time")
     figures.update(noise_figures)
     return figures
 

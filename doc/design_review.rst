@@ -297,9 +297,11 @@ checked against an independent calculation of the plan's case (5.108 MHz and
        ladder and gate resistors are counted in the noise budget, and the
        frequency pushing is given in the datasheet.
      - The model bench measures the start-up transient at every corner and
-       the plant carries it into every relock case (row relock). The noise
-       budget and the pushing figure are not built yet (jitter row and
-       datasheet in signoff/pending).
+       the plant carries it into every relock case (row relock). Its noise
+       budget counts the ladder and gate resistors (jitter_gates_ps 0.044,
+       0.034 and 0.024 ps at tt, ss and ff) and prints the supply pushing
+       (-67.7, -93.7 and -81.6 MHz/V), model bench, schematic. The
+       datasheet is not written yet (signoff/pending).
    * - R3-8
      - minor
      - With the driver powered down and the bias on, the power-down switch
@@ -629,6 +631,11 @@ filter (pole near 100 MHz) does not remove. The supply pushing is about
 -120 MHz/V, so 1 mV of supply ripple at the 62.5 MHz logic clock gives a
 -60 dBc sideband. The reference spur from the pump's figures is about
 -64 dBc or better.
+
+The model bench's noise budget, an estimate from simulated sensitivities and
+device noise, gives 0.454 ps at ss on the schematic bank, 0.385 ps of it
+from the tail's pushing (-15.5 MHz/mA), and a supply pushing of
+-93.7 MHz/V (signoff sim of commit c790878, schematic).
 
 6 Review of the fixes for R5
 ============================
