@@ -91,7 +91,8 @@ The figures from the model bench at each corner are given in the following
 table. Each column is one run of signoff sim with the schematic bank, tt
 (27 °C, 1.8 V, reference 250 MHz) on commit 5db3e76, ss (105 °C, 1.71 V,
 256 MHz) on commit c790878 and ff (-20 °C, 1.89 V, 244 MHz) on commit
-17bcb09. The budget's code differs between them only in line wrapping.
+17bcb09. The budget's code differs between them only in line wrapping. The
+ss run was repeated on commit 9aa5deb with the same figures and 202 CPU-s.
 
 ==========================  ========  ========  ========  =================================
 figure                      tt        ss        ff        note
