@@ -50,3 +50,15 @@ TRIM_BASE = 9               # I0/Iu
 # at tt near 4.9 MHz, the centre of the bandwidth rows, and tests/test_trim.py
 # derives it again from the typical corner's measurements.
 TRIM_P = 1110000
+
+# ----------------------------------------------------------------------------
+# Anchor renewal
+# ----------------------------------------------------------------------------
+
+# A renewal folds in any drift that a lock can hold, so its check refuses only
+# a count further from the anchor than this, plus two LSB of the count.  A
+# unit step is 0.48 of a band at its smallest (ff, 1.89 V), which turns the
+# drift into the most codes.
+LOCK_DRIFT_BAND = 0.85
+UNIT_STEP_BAND_MIN = 0.48
+RENEW_SLACK_LSB = 2

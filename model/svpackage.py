@@ -35,7 +35,20 @@ def _values():
 
     # gain plausibility, half and twice what TRIM_P takes for the nominal pump
     nominal = constants.TRIM_P * constants.PUMP_UNIT / constants.PUMP_NOMINAL
+    reference_low = round(constants.REFERENCE_RANGE[0] / constants.REFERENCE_STEP)
     reference_top = round(constants.REFERENCE_RANGE[1] / constants.REFERENCE_STEP)
+    if not 0 < reference_low < reference_top:
+        raise ValueError(f"reference range {constants.REFERENCE_RANGE} is empty")
+    if not 0 < constants.UNIT_STEP_BAND_MIN <= 1:
+        raise ValueError(f"unit step {constants.UNIT_STEP_BAND_MIN} band is not in (0, 1]")
+
+    # the slack of a fine count is (u0 + k)*2*slack/(COUNT_FRACTION*FINE_WINDOW)
+    # codes, a shift when that fraction is a power of two
+    slack = 2 * constants.RENEW_SLACK_LSB
+    fine_target = banklaw.COUNT_FRACTION * banklaw.FINE_WINDOW
+    if fine_target % slack or (fine_target // slack) & (fine_target // slack - 1):
+        raise ValueError(f"renewal slack {constants.RENEW_SLACK_LSB} LSB is not a shift "
+                         f"of the fine target {fine_target}")
     return dict(
         COARSE_WINDOW=banklaw.COARSE_WINDOW,
         FINE_WINDOW=banklaw.FINE_WINDOW,
@@ -57,6 +70,11 @@ def _values():
         ICP_MAX=constants.PUMP_CODES - 1,
         REF_BITS=reference_top.bit_length(),
         REF_RESET=round(sum(constants.REFERENCE_RANGE) / 2.0 / constants.REFERENCE_STEP),
+        REF_MIN=reference_low,
+        REF_MAX=reference_top,
+        RENEW_DRIFT_Q16=round(constants.LOCK_DRIFT_BAND / constants.UNIT_STEP_BAND_MIN * Q16),
+        RENEW_SLACK_SHIFT=(fine_target // slack).bit_length() - 1,
+        RENEW_HALF_SLACK=2 * constants.RENEW_SLACK_LSB,
     )
 
 
@@ -144,6 +162,23 @@ package swathclock_pkg;
 
   localparam int REF_BITS         = {REF_BITS};
   localparam int REF_RESET        = {REF_RESET};
+  localparam int REF_MIN          = {REF_MIN};{pad_REF_MIN}// lowest write taken
+  localparam int REF_MAX          = {REF_MAX};{pad_REF_MAX}// highest write taken
+  localparam int RESTARTS_MAX     = 3;       // search restarts by writes before FAIL
+
+  // ----------------------------------------------------------------------------
+  // Renewal check, C0/Cu against the anchor
+  // ----------------------------------------------------------------------------
+
+  // The drift a lock can hold, in codes (Q16), plus (u0 + k) >> SHIFT for
+  // the count's own slack.
+  localparam int RENEW_DRIFT_Q16   = {RENEW_DRIFT_Q16};
+  localparam int RENEW_SLACK_SHIFT = {RENEW_SLACK_SHIFT};
+
+  // the halves of a renewal count, in LSB of the whole count, and the counts
+  // taken before a moving source leaves the anchor as it was
+  localparam int RENEW_HALF_SLACK  = {RENEW_HALF_SLACK};
+  localparam int RENEW_TRIES       = 3;
 
   // ----------------------------------------------------------------------------
   // Derived
@@ -193,7 +228,8 @@ package swathclock_pkg;
     FAIL_NO_BRACKET  = 4'd7,
     FAIL_REFIT       = 4'd8,
     FAIL_GAIN        = 4'd9,
-    FAIL_TIMEOUT     = 4'd10
+    FAIL_TIMEOUT     = 4'd10,
+    FAIL_RESTARTS    = 4'd11
   }} fail_t;
 
   // ----------------------------------------------------------------------------

@@ -345,6 +345,17 @@ module swathclock_calc
   logic [24:0] unit_minus_code;
   assign unit_minus_code = {1'b0, alu_quotient[23:0]} - (25'(held_code) << 16);
 
+  // renewal against the anchor, in codes
+  logic [24:0] renew_shift;
+  logic [24:0] renew_limit;
+  logic        renew_gross;
+
+  assign renew_shift = unit_minus_code[23:0] >= u0 ? 25'(unit_minus_code[23:0] - u0)
+                                                   : 25'(u0 - unit_minus_code[23:0]);
+  assign renew_limit = 25'(RENEW_DRIFT_Q16)
+                     + ((25'(u0) + (25'(held_code) << 16)) >> RENEW_SLACK_SHIFT);
+  assign renew_gross = renew_shift > renew_limit;
+
   // ----------------------------------------------------------------------------
   // Programs
   // ----------------------------------------------------------------------------
@@ -647,7 +658,7 @@ module swathclock_calc
           N_U0: if (result) begin
             if (alu_overflow || unit_minus_code[24]
                 || unit_minus_code[23:0] < (24'(U0_MIN) << 16)
-                || unit_minus_code[23:0] > (24'(U0_MAX) << 16)) begin
+                || unit_minus_code[23:0] > (24'(U0_MAX) << 16) || renew_gross) begin
               finish(1'b1, FAIL_REFIT);
             end else begin
               u0_new <= unit_minus_code[23:0];

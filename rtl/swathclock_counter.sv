@@ -11,7 +11,8 @@ module swathclock_counter
   input  logic                  start,
   input  logic [1:0]            window,
   output logic                  done,
-  output logic [COUNT_BITS-1:0] count
+  output logic [COUNT_BITS-1:0] count,
+  output logic [COUNT_BITS-1:0] half
 );
 
   // ----------------------------------------------------------------------------
@@ -74,26 +75,39 @@ module swathclock_counter
 
   logic [COUNT_BITS-1:0] mark;
   logic [10:0]           left;
+  logic [10:0]           middle;
   logic                  active;
 
   always_ff @(posedge clk_logic or negedge rst_n) begin
     if (!rst_n) begin
       mark   <= '0;
       left   <= '0;
+      middle <= '0;
       active <= 1'b0;
       done   <= 1'b0;
       count  <= '0;
+      half   <= '0;
     end else begin
       done <= 1'b0;
       if (start) begin
         mark   <= reading;
         active <= 1'b1;
         case (window)
-          2'd0:    left <= 11'(COARSE_WINDOW - 1);
-          2'd1:    left <= 11'(FINE_WINDOW - 1);
-          default: left <= 11'(GAIN_WINDOW - 1);
+          2'd0: begin
+            left   <= 11'(COARSE_WINDOW - 1);
+            middle <= 11'(COARSE_WINDOW / 2);
+          end
+          2'd1: begin
+            left   <= 11'(FINE_WINDOW - 1);
+            middle <= 11'(FINE_WINDOW / 2);
+          end
+          default: begin
+            left   <= 11'(GAIN_WINDOW - 1);
+            middle <= 11'(GAIN_WINDOW / 2);
+          end
         endcase
       end else if (active) begin
+        if (left == middle) half <= reading - mark;
         if (left == '0) begin
           count  <= reading - mark;
           done   <= 1'b1;

@@ -83,6 +83,7 @@ module swathclock_logic
   logic [1:0]            count_window;
   logic                  count_done;
   logic [COUNT_BITS-1:0] count;
+  logic [COUNT_BITS-1:0] count_half;
 
   swathclock_counter counter (
     .clk_logic (clk_logic),
@@ -91,7 +92,8 @@ module swathclock_logic
     .start     (count_start),
     .window    (count_window),
     .done      (count_done),
-    .count     (count)
+    .count     (count),
+    .half      (count_half)
   );
 
   logic                  calc_start;
@@ -117,7 +119,7 @@ module swathclock_logic
   logic [1:0]            predicted_presel;
 
   logic [REF_BITS-1:0]   ref_now;
-  logic                  ref_written;
+  logic                  ref_request;
 
   swathclock_calc calc (
     .clk_logic        (clk_logic),
@@ -129,7 +131,7 @@ module swathclock_logic
     .count_b          (calc_b),
     .code             (calc_code),
     .ref_now          (ref_now),
-    .ref_changed      (ref_written),
+    .ref_changed      (ref_request),
     .busy             (calc_busy),
     .done             (calc_done),
     .failed           (calc_failed),
@@ -160,12 +162,12 @@ module swathclock_logic
     if (!reset_n) begin
       auto_recal     <= 1'b0;
       ref_now        <= REF_BITS'(REF_RESET);
-      ref_written    <= 1'b0;
+      ref_request    <= 1'b0;
       recal_request  <= 1'b0;
       stable_request <= 1'b0;
       loss_clear     <= 1'b0;
     end else begin
-      ref_written    <= 1'b0;
+      ref_request    <= 1'b0;
       recal_request  <= 1'b0;
       stable_request <= 1'b0;
       loss_clear     <= 1'b0;
@@ -176,9 +178,12 @@ module swathclock_logic
             recal_request  <= reg_wdata[0];
             stable_request <= reg_wdata[1];
           end
-          REG_REFERENCE: if (reg_wdata[REF_BITS-1:0] != '0) begin
+          // A reference outside the range or equal to the one in use is
+          // refused, so it never opens the loop.
+          REG_REFERENCE: if (reg_wdata >= 16'(REF_MIN) && reg_wdata <= 16'(REF_MAX)
+                             && reg_wdata[REF_BITS-1:0] != ref_now) begin
             ref_now     <= reg_wdata[REF_BITS-1:0];
-            ref_written <= 1'b1;
+            ref_request <= 1'b1;
           end
           REG_STATUS: loss_clear <= reg_wdata[3];
           default: ;
@@ -196,7 +201,7 @@ module swathclock_logic
     PH_LOW, PH_HIGH, PH_COARSE, PH_PAIR_UPPER, PH_PAIR_LOWER, PH_MOVE_DOWN, PH_BRACKET,
     PH_FIT_UPPER, PH_FIT_LOWER, PH_REFIT, PH_GAIN_LOW, PH_GAIN_HIGH, PH_GAIN,
     PH_PREP,
-    PH_RENEW, PH_DOWN
+    PH_RENEW, PH_FOLD, PH_DOWN
   } phase_t;
 
   state_t state;
@@ -227,6 +232,12 @@ module swathclock_logic
   logic                  dirty_last;
   logic                  calc_mine;
   logic                  renewing;
+  logic                  renew_due;
+  logic                  ref_pending;
+  logic                  renew_unsteady;
+  logic [1:0]            renew_tries;
+  logic                  resume_search;
+  logic [1:0]            search_restarts;
 
   // settle, then one window of the counter
   logic                  measuring;
@@ -242,11 +253,16 @@ module swathclock_logic
   logic foreground_done;
   assign foreground_done = calc_done && calc_mine;
 
+  logic [COUNT_BITS:0] half_twice;
+  assign half_twice     = {count_half, 1'b0};
+  assign renew_unsteady = half_twice > {1'b0, count} + (COUNT_BITS + 1)'(RENEW_HALF_SLACK)
+                       || {1'b0, count} > half_twice + (COUNT_BITS + 1)'(RENEW_HALF_SLACK);
+
   logic background_predict;
   assign background_predict = calibrated && !predicted && !calc_busy && !calc_start && !calc_mine
                            && (state == ST_CLOSE || state == ST_LOCKED || state == ST_REFCHANGE
-                               || state == ST_WAKE || (state == ST_SEARCH && phase == PH_PREP)
-                               || (state == ST_STANDBY && phase == PH_DOWN && !renewing));
+                               || ((state == ST_WAKE || state == ST_SEARCH) && phase == PH_PREP)
+                               || (state == ST_STANDBY && phase == PH_DOWN));
 
   logic dirty;
   assign dirty = ld;
@@ -271,12 +287,13 @@ module swathclock_logic
   endtask
 
   task automatic fail(input fail_t cause);
-    state      <= ST_FAIL;
-    phase      <= PH_NONE;
-    cal_failed <= 1'b1;
-    fail_cause <= cause;
-    measuring  <= 1'b0;
-    calibrated <= 1'b0;
+    state       <= ST_FAIL;
+    phase       <= PH_NONE;
+    cal_failed  <= 1'b1;
+    fail_cause  <= cause;
+    measuring   <= 1'b0;
+    calibrated  <= 1'b0;
+    ref_pending <= 1'b0;
   endtask
 
   task automatic restart();
@@ -292,6 +309,8 @@ module swathclock_logic
     calc_abort <= 1'b1;
     calc_mine  <= 1'b0;
     renewing   <= 1'b0;
+    renew_due  <= 1'b0;
+    search_restarts <= '0;
   endtask
 
   task automatic search();
@@ -324,17 +343,49 @@ module swathclock_logic
     lock_ok    <= 1'b0;
   endtask
 
-  task automatic sleep(input logic renew);
-    state     <= ST_STANDBY;
-    lock_ok   <= 1'b0;
-    measuring <= 1'b0;
-    if (renew) begin
-      phase        <= PH_RENEW;
-      count_presel <= 2'(PRESEL_MID);
-      measure(WINDOW_FINE);
-    end else begin
-      phase <= PH_DOWN;
+  // loop open and precharged, counter held, until the stable write
+  task automatic park(input logic resume);
+    state         <= ST_REFCHANGE;
+    phase         <= PH_NONE;
+    lock_ok       <= 1'b0;
+    measuring     <= 1'b0;
+    resume_search <= resume;
+    renewing      <= 1'b0;
+    if (calc_mine) begin
+      calc_abort <= 1'b1;
+      calc_mine  <= 1'b0;
     end
+  endtask
+
+  // one count of the applied code at the counted level, folded into u0
+  task automatic renew(input state_t where);
+    state        <= where;
+    phase        <= PH_RENEW;
+    renew_tries  <= '0;
+    lock_ok      <= 1'b0;
+    count_presel <= 2'(PRESEL_MID);
+    calc_abort   <= 1'b1;
+    calc_mine    <= 1'b0;
+    renewing     <= 1'b0;
+    measure(WINDOW_FINE);
+  endtask
+
+  task automatic sleep(input logic renew_anchor);
+    if (renew_anchor) begin
+      renew(ST_STANDBY);
+    end else begin
+      state     <= ST_STANDBY;
+      phase     <= PH_DOWN;
+      lock_ok   <= 1'b0;
+      measuring <= 1'b0;
+    end
+  endtask
+
+  task automatic wake();
+    if (!calibrated)      restart();
+    else if (ref_pending) park(1'b0);
+    else if (renew_due)   renew(ST_WAKE);
+    else                  prepare(ST_WAKE);
   endtask
 
   always_ff @(posedge clk_logic or negedge reset_n) begin
@@ -370,6 +421,11 @@ module swathclock_logic
       calc_code       <= '0;
       calc_mine       <= 1'b0;
       renewing        <= 1'b0;
+      renew_due       <= 1'b0;
+      ref_pending     <= 1'b0;
+      renew_tries     <= '0;
+      resume_search   <= 1'b0;
+      search_restarts <= '0;
       measuring       <= 1'b0;
       settle          <= '0;
       counting        <= 1'b0;
@@ -380,6 +436,15 @@ module swathclock_logic
 
       if (foreground_done) calc_mine <= 1'b0;
       if (loss_clear)      loss      <= 1'b0;
+
+      if (renewing && foreground_done) begin
+        renewing  <= 1'b0;
+        renew_due <= 1'b0;
+      end
+
+      // a request waits for its stable write in every state but RESET and FAIL
+      if (ref_request && state != ST_RESET && state != ST_FAIL) ref_pending <= 1'b1;
+      if (stable_request)                                        ref_pending <= 1'b0;
 
       // measurement in progress
       if (measuring) begin
@@ -404,9 +469,46 @@ module swathclock_logic
           calc_mine  <= 1'b0;
           renewing   <= 1'b0;
         end
+        ref_pending     <= 1'b0;
+        renew_due       <= 1'b0;
+        search_restarts <= '0;
 
       end else if (recal_request && state != ST_RESET) begin
         restart();
+
+      // Every request parks the loop. An interrupted search starts again
+      // after the stable write, and a LOCKED loop renews its anchor there.
+      end else if (ref_request && state != ST_RESET && state != ST_FAIL) begin
+        case (state)
+          ST_SEARCH: begin
+            if (search_restarts == 2'(RESTARTS_MAX)) begin
+              calc_abort <= 1'b1;
+              calc_mine  <= 1'b0;
+              fail(FAIL_RESTARTS);
+            end else begin
+              search_restarts <= search_restarts + 1'b1;
+              calibrated      <= 1'b0;
+              park(1'b1);
+            end
+          end
+
+          ST_POWER:  park(1'b1);
+
+          ST_LOCKED: begin
+            renew_due <= 1'b1;
+            park(1'b0);
+          end
+
+          // the count is discarded and taken again after the stable write
+          ST_STANDBY: if (phase == PH_RENEW) begin
+            renew_due <= 1'b1;
+            park(1'b0);
+          end
+
+          ST_REFCHANGE: ;
+
+          default: park(1'b0);
+        endcase
 
       end else begin
         case (state)
@@ -414,9 +516,10 @@ module swathclock_logic
           ST_RESET: if (!sleeping) restart();
 
           ST_POWER: begin
-            if (sleeping)           sleep(1'b0);
-            else if (timer == '0)   search();
-            else                    timer <= timer - 1'b1;
+            if (sleeping)                        sleep(1'b0);
+            else if (timer == '0 && ref_pending) park(1'b1);
+            else if (timer == '0)                search();
+            else                                 timer <= timer - 1'b1;
           end
 
           // ----------------------------------------------------------------------------
@@ -551,7 +654,9 @@ module swathclock_logic
                   if (calc_failed) begin
                     fail(calc_cause);
                   end else begin
-                    calibrated <= 1'b1;
+                    calibrated      <= 1'b1;
+                    renew_due       <= 1'b0;
+                    search_restarts <= '0;
                     prepare(ST_SEARCH);
                   end
                 end
@@ -582,8 +687,6 @@ module swathclock_logic
 
             if (sleeping) begin
               sleep(1'b0);
-            end else if (ref_written) begin
-              state <= ST_REFCHANGE;
             end else if (timer == 8'(CLOSE_TIMEOUT - 1)) begin
               if (close_from_wake) search();
               else                 fail(FAIL_TIMEOUT);
@@ -605,9 +708,6 @@ module swathclock_logic
 
             if (sleeping) begin
               sleep(calibrated);
-            end else if (ref_written) begin
-              state   <= ST_REFCHANGE;
-              lock_ok <= 1'b0;
             end else if (dirty && dirty_last && lock_ok && auto_recal) begin
               search();
             end
@@ -617,43 +717,50 @@ module swathclock_logic
           // Reference change, standby and wake
           // ----------------------------------------------------------------------------
 
+          // A due renewal waits for the stable write before the blocks are
+          // powered down, so that it counts on a settled reference.
           ST_REFCHANGE: begin
-            if (sleeping)            sleep(1'b0);
-            else if (stable_request) prepare(ST_WAKE);
+            if (ref_pending) begin
+              if (sleeping && (resume_search || !calibrated || !renew_due)) sleep(1'b0);
+            end else if (resume_search || !calibrated) begin
+              if (sleeping) sleep(1'b0);
+              else          search();
+            end else if (sleeping) begin
+              sleep(renew_due);
+            end else begin
+              wake();
+            end
           end
 
-          ST_STANDBY: begin
-            case (phase)
-              PH_RENEW: begin
-                if (!sleeping) begin
-                  measuring <= 1'b0;
-                  prepare(ST_WAKE);
-                end else if (measured) begin
-                  phase <= PH_DOWN;
-                  if (count != '0) begin
-                    issue(CMD_RENEW, count, '0, applied_code);
-                    renewing <= 1'b1;
-                  end
+          // The renewal runs on when the pin moves, in STANDBY or in WAKE,
+          // so that a short standby still wakes on a renewed anchor.
+          ST_STANDBY, ST_WAKE: begin
+            if (phase == PH_RENEW || phase == PH_FOLD) begin
+              if (sleeping) state <= ST_STANDBY;
+              else          state <= ST_WAKE;
+              // A count whose halves disagree was taken on a moving source
+              // and is taken again, so that it never reaches the anchor.
+              if (phase == PH_RENEW && measured && renew_unsteady
+                  && renew_tries != 2'(RENEW_TRIES - 1)) begin
+                renew_tries <= renew_tries + 1'b1;
+                measure(WINDOW_FINE);
+              end else if (phase == PH_RENEW && measured) begin
+                phase <= PH_FOLD;
+                if (count != '0 && !renew_unsteady) begin
+                  issue(CMD_RENEW, count, '0, applied_code);
+                  renewing <= 1'b1;
+                end else begin
+                  renew_due <= 1'b0;
                 end
+              end else if (phase == PH_FOLD && !renewing) begin
+                if (sleeping) phase <= PH_DOWN;
+                else          wake();
               end
-
-              default: begin
-                if (renewing && foreground_done) renewing <= 1'b0;
-                if (!sleeping) begin
-                  if (renewing) begin
-                    calc_abort <= 1'b1;
-                    calc_mine  <= 1'b0;
-                    renewing   <= 1'b0;
-                  end
-                  if (calibrated) prepare(ST_WAKE);
-                  else            restart();
-                end
-              end
-            endcase
-          end
-
-          ST_WAKE: begin
-            if (sleeping) sleep(1'b0);
+            end else if (state == ST_STANDBY) begin
+              if (!sleeping) wake();
+            end else if (sleeping) begin
+              sleep(calibrated && renew_due);
+            end
           end
 
           ST_FAIL: ;
@@ -671,6 +778,8 @@ module swathclock_logic
               applied        <= 1'b1;
               timer          <= 8'(WAKE_CYCLES - 1);
             end
+          end else if (!predicted) begin
+            applied <= 1'b0;
           end else if (timer == '0) begin
             close_from_wake <= state == ST_WAKE;
             close();
@@ -689,9 +798,11 @@ module swathclock_logic
   logic powered;
   logic pump_on;
   logic preparing;
+  logic renewal_count;
 
   assign preparing = phase == PH_PREP && (state == ST_WAKE || state == ST_SEARCH);
   assign pump_on   = state == ST_CLOSE || state == ST_LOCKED;
+  assign renewal_count = phase == PH_RENEW && (state == ST_STANDBY || state == ST_WAKE);
   assign powered   = state == ST_POWER || state == ST_SEARCH || state == ST_CLOSE
                   || state == ST_LOCKED || state == ST_REFCHANGE || state == ST_WAKE
                   || (state == ST_STANDBY && phase == PH_RENEW);
@@ -728,7 +839,7 @@ module swathclock_logic
                : preparing && applied             ? applied_presel
                :                                    2'(PRESEL_MID);
       hold    <= !(state == ST_POWER || state == ST_SEARCH && !preparing || pump_on
-                   || state == ST_STANDBY && phase == PH_RENEW);
+                   || renewal_count);
       ldclr   <= pump_on ? !ldclr : ldclr;
       pd_bias <= !powered;
       pd_vco  <= !powered;
@@ -751,7 +862,8 @@ module swathclock_logic
       case (reg_addr)
         REG_CONTROL:   reg_rdata <= {15'd0, auto_recal};
         REG_REFERENCE: reg_rdata <= 16'(ref_now);
-        REG_STATUS:    reg_rdata <= {4'd0, fail_cause, state, loss, cal_failed, calibrated, lock};
+        REG_STATUS:    reg_rdata <= {3'd0, ref_pending, fail_cause, state, loss, cal_failed,
+                                     calibrated, lock};
         REG_REF_CAL:   reg_rdata <= 16'(ref_cal);
         REG_U0_LOW:    reg_rdata <= u0[15:0];
         REG_U0_HIGH:   reg_rdata <= 16'(u0[23:16]);

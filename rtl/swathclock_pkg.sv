@@ -81,6 +81,23 @@ package swathclock_pkg;
 
   localparam int REF_BITS         = 11;
   localparam int REF_RESET        = 1000;
+  localparam int REF_MIN          = 976;     // lowest write taken
+  localparam int REF_MAX          = 1024;    // highest write taken
+  localparam int RESTARTS_MAX     = 3;       // search restarts by writes before FAIL
+
+  // ----------------------------------------------------------------------------
+  // Renewal check, C0/Cu against the anchor
+  // ----------------------------------------------------------------------------
+
+  // The drift a lock can hold, in codes (Q16), plus (u0 + k) >> SHIFT for
+  // the count's own slack.
+  localparam int RENEW_DRIFT_Q16   = 116053;
+  localparam int RENEW_SLACK_SHIFT = 8;
+
+  // the halves of a renewal count, in LSB of the whole count, and the counts
+  // taken before a moving source leaves the anchor as it was
+  localparam int RENEW_HALF_SLACK  = 4;
+  localparam int RENEW_TRIES       = 3;
 
   // ----------------------------------------------------------------------------
   // Derived
@@ -130,7 +147,8 @@ package swathclock_pkg;
     FAIL_NO_BRACKET  = 4'd7,
     FAIL_REFIT       = 4'd8,
     FAIL_GAIN        = 4'd9,
-    FAIL_TIMEOUT     = 4'd10
+    FAIL_TIMEOUT     = 4'd10,
+    FAIL_RESTARTS    = 4'd11
   } fail_t;
 
   // ----------------------------------------------------------------------------
