@@ -19,12 +19,14 @@ from model import params as paramfile  # noqa: E402
 from sim import hdl  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff")
-CASES = ("sweep", "trim", "phases", "drift", "refchange", "chain", "timeout", "clock",
-         "stuck", "outside", "dead")
+CASES = ("searchcold", "searchloss", "renewal", "protocol", "sweep", "trim", "phases", "drift",
+         "refchange", "chain", "timeout", "wakewrite", "moved", "shortstandby", "restarts",
+         "register", "halfcode", "clock", "stuck", "outside", "dead")
 # run only when named, because it stands as a listed miss
 EXTRA_CASES = ("trimrange",)
 SEED = 1
 JOBS = 3
+STRIDE = 8
 RUN_TIMEOUT = 2400
 
 # Committed sets with the oscillator's gain or centre moved, for the cases
@@ -127,11 +129,12 @@ def set_label(path):
     return os.path.join(os.path.basename(os.path.dirname(path)), os.path.basename(path))
 
 
-def case_run(program, params, case, slots):
+def case_run(program, params, case, slots, stride=STRIDE):
     """Failed checks of one case; a run that cannot finish counts as one."""
     slots.take(1)
     try:
-        result = hdl.run(program, [f"params={params}", f"case={case}", f"seed={SEED}"],
+        result = hdl.run(program, [f"params={params}", f"case={case}", f"seed={SEED}",
+                                   f"stride={stride}"],
                          cases=[case], timeout=RUN_TIMEOUT)
         summary = result.cases[case]
         for failure in result.failures:
@@ -177,10 +180,14 @@ def main():
                         help="simulator processes at once (default LOGIC_JOBS, else 3)")
     parser.add_argument("--strict", action="store_true",
                         help="exit with an error when any check failed")
+    parser.add_argument("--stride", type=int, default=STRIDE,
+                        help="per-cycle sweeps take every STRIDE-th cycle (default 8, 1 for all)")
     parser.add_argument("--vary", action="store_true",
                         help="run on the sets with the oscillator's gain and centre moved")
     args = parser.parse_args()
 
+    if args.stride < 1:
+        sys.exit(f"logic: --stride must be at least 1, not {args.stride}")
     wall_start = time.time()
     os.makedirs(args.out, exist_ok=True)
     cases = [case for case in args.cases.split(",") if case]
@@ -235,7 +242,8 @@ def main():
             for case in cases:
                 for corner, path in params.items():
                     pending.append((simulator, corner, case,
-                                    pool.submit(case_run, program, path, case, slots)))
+                                    pool.submit(case_run, program, path, case, slots,
+                                                args.stride)))
         for simulator, corner, case, future in pending:
             count, summary = future.result()
             failures += count
@@ -250,10 +258,11 @@ def main():
     # table of cases
     for simulator, corner, case, summary in outcomes:
         figures = " ".join(f"{key}={value:g}" for key, value in summary.items())
-        print(f"{simulator:9s} {corner:3s} {case:10s} {figures if summary else 'did not finish'}")
+        print(f"{simulator:9s} {corner:3s} {case:12s} {figures if summary else 'did not finish'}")
 
     relock = [s["relock_us"] for _, _, _, s in outcomes if "relock_us" in s]
     coldstart = [s["coldstart_us"] for _, _, _, s in outcomes if "coldstart_us" in s]
+    change = [s["change_us"] for _, _, _, s in outcomes if "change_us" in s]
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"failures = {failures}")
     if unknown is not None:
@@ -262,6 +271,8 @@ def main():
         print(f"relock_worst_us = {max(relock):.4f}")
     if coldstart:
         print(f"coldstart_worst_us = {max(coldstart):.4f}")
+    if change:
+        print(f"change_worst_us = {max(change):.4f}")
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     print(f"wall_s = {time.time() - wall_start:.1f}")
     if unknown is None or (args.strict and failures):

@@ -22,7 +22,7 @@ from model.constants import lock_reference  # noqa: E402
 from sim import blocks, hdl, loopdeck, looprun, spice  # noqa: E402
 
 GENERATOR = "benches/model.py (bench model)"
-LOGIC_CASES = ("sweep", "chain", "refchange", "drift", "phases")
+LOGIC_CASES = ("sweep", "chain", "refchange", "drift", "phases", "shortstandby", "halfcode")
 LOGIC_SEED = 1
 LOGIC_TIMEOUT = 4800
 

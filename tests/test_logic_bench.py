@@ -171,3 +171,53 @@ def test_variation_of_garbled_set_fails(tmp_path):
         (folder / (corner + ".txt")).write_text(text.replace("osc_k1_hz_per_v", "osc_k1 x", 1))
     with pytest.raises(params.ParamsError):
         logic_bench.write_variations(str(folder), str(tmp_path / "out"))
+
+
+# ----------------------------------------------------------------------------
+# Case list
+# ----------------------------------------------------------------------------
+
+def dispatched_cases():
+    """Cases that tb_logic.sv runs by name, with whether +case=corner runs them."""
+    import re
+    with open(os.path.join(ROOT, "benches", "logic", "tb_logic.sv")) as handle:
+        text = handle.read()
+    cases = {name: flag == "1" for name, flag in
+             re.findall(r'selected\(wanted, "(\w+)", 1\'b([01])\)', text)}
+    cases.update({name: False for name in re.findall(r'wanted == "(\w+)"\)', text)})
+    return cases
+
+
+def test_every_case_is_dispatched_once():
+    cases = dispatched_cases()
+    named = logic_bench.CASES + logic_bench.EXTRA_CASES
+    assert len(set(named)) == len(named)
+    assert set(cases) == set(named)
+
+
+def test_reference_write_cases_are_registered():
+    for name in ("protocol", "restarts", "renewal", "searchcold", "searchloss", "wakewrite",
+                 "moved", "shortstandby", "register", "halfcode"):
+        assert name in logic_bench.CASES
+
+
+def test_model_bench_runs_corner_cases_only():
+    spec = importlib.util.spec_from_file_location("model_bench",
+                                                  os.path.join(ROOT, "benches", "model.py"))
+    model_bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(model_bench)
+    cases = dispatched_cases()
+    assert {"shortstandby", "halfcode", "drift"} <= set(model_bench.LOGIC_CASES)
+    for name in model_bench.LOGIC_CASES:
+        assert cases[name], name
+
+
+def test_stride_reaches_the_testbench(tmp_path):
+    seen = tmp_path / "args"
+    script = tmp_path / "sim.sh"
+    script.write_text(f"#!/bin/sh\necho \"$@\" > {seen}\necho 'CASE name=renewal failures=0'\n")
+    script.chmod(script.stat().st_mode | stat.S_IEXEC)
+    program = hdl.Build("icarus", "tb_logic", [str(script)], str(tmp_path))
+    count, _ = logic_bench.case_run(program, "p.txt", "renewal", logic_bench.Slots(1), stride=1)
+    assert count == 0
+    assert "+stride=1" in seen.read_text().split()

@@ -48,6 +48,35 @@ def test_limits_follow_the_ranges():
     assert (constant(text, "U0_MIN"), constant(text, "U0_MAX")) == (14, 60)
 
 
+def test_reference_bounds_follow_the_range():
+    text = svpackage.package_text()
+    low, high = constants.REFERENCE_RANGE
+    assert constant(text, "REF_MIN") == round(low / constants.REFERENCE_STEP) == 976
+    assert constant(text, "REF_MAX") == round(high / constants.REFERENCE_STEP) == 1024
+    assert constant(text, "REF_MIN") < constant(text, "REF_RESET") < constant(text, "REF_MAX")
+
+
+def test_renewal_check_is_the_holdable_drift_plus_two_lsb():
+    text = svpackage.package_text()
+    drift = constants.LOCK_DRIFT_BAND / constants.UNIT_STEP_BAND_MIN
+    assert constant(text, "RENEW_DRIFT_Q16") / 65536 == pytest.approx(drift, abs=1e-4)
+    assert 1.7 < drift < 1.8
+    # two LSB of a count of 4*256 move (u0 + k) by 2*2/1024 of itself
+    assert 2 ** -constant(text, "RENEW_SLACK_SHIFT") == pytest.approx(2 * 2 / 1024)
+    assert constant(text, "RENEW_HALF_SLACK") == 2 * constants.RENEW_SLACK_LSB
+
+
+@pytest.mark.parametrize("name, value", [
+    ("RENEW_SLACK_LSB", 3),
+    ("UNIT_STEP_BAND_MIN", 0.0),
+    ("REFERENCE_RANGE", (256e6, 244e6)),
+])
+def test_bad_renewal_and_range_constants_are_refused(monkeypatch, name, value):
+    monkeypatch.setattr(constants, name, value)
+    with pytest.raises(ValueError):
+        svpackage.package_text()
+
+
 def test_old_trim_constant_gives_the_old_gain_limits(monkeypatch):
     monkeypatch.setattr(constants, "TRIM_P", 704636)
     text = svpackage.package_text()

@@ -102,6 +102,7 @@ module tb_logic;
   int    failures;
   real   relock_worst;
   real   coldstart_worst;
+  real   change_worst;
   int    seed = 1;
   int    total_failures = 0;
   int    cases_run = 0;
@@ -141,6 +142,7 @@ module tb_logic;
     failures = 0;
     relock_worst = -1.0;
     coldstart_worst = -1.0;
+    change_worst = -1.0;
   endtask
 
   task automatic end_case();
@@ -148,6 +150,7 @@ module tb_logic;
     line = $sformatf("CASE name=%s failures=%0d", case_name, failures);
     if (relock_worst >= 0.0) line = {line, $sformatf(" relock_us=%.4f", relock_worst)};
     if (coldstart_worst >= 0.0) line = {line, $sformatf(" coldstart_us=%.4f", coldstart_worst)};
+    if (change_worst >= 0.0) line = {line, $sformatf(" change_us=%.4f", change_worst)};
     $display("%s", line);
     $fflush();
     total_failures += failures;
@@ -320,6 +323,15 @@ module tb_logic;
     write_register(REG_CONTROL, 16'd0);
   endtask
 
+  // The trim case moves the oscillator's centre so that every code is reached
+  // from a reference inside the range. The plant keeps its law until told.
+  real centre_hz = 0.0;
+
+  task automatic set_centre(input real scale);
+    osc_f0_hz = centre_hz * scale;
+    plant.osc.law_known = 1'b0;
+  endtask
+
   task automatic clear_faults();
     plant.osc.dead          = 1'b0;
     plant.osc.stuck_line    = -1;
@@ -328,6 +340,7 @@ module tb_logic;
     plant.cp.stuck_off      = 1'b0;
     plant.cp.level_offset_v = 0.0;
     plant.lpf.standby_set   = 1'b0;
+    set_centre(1.0);
   endtask
 
   // ----------------------------------------------------------------------------
@@ -424,6 +437,8 @@ module tb_logic;
     if (reference_in_standby > 0) begin
       write_register(REG_REFERENCE, 16'(reference_in_standby));
       set_reference(reference_in_standby);
+      #(1000.0);
+      write_register(REG_COMMAND, 16'h0002);
     end
     #(asleep_us * 1.0e3);
     if (asleep_us > 8.0)
@@ -441,6 +456,17 @@ module tb_logic;
     check(!searched, {what, "_no_search"});
     if (relock_us >= 0.0) begin
       if (relock_us > relock_worst) relock_worst = relock_us;
+      check_lock(what, reference);
+    end
+  endtask
+
+  // lock after a stable write, which may renew the anchor first
+  task automatic note_change(input string what, input real relock_us, input bit searched,
+                             input int reference);
+    check(relock_us >= 0.0, {what, "_locked"}, $sformatf("state=%0d", logic_top.state));
+    check(!searched, {what, "_no_search"});
+    if (relock_us >= 0.0) begin
+      if (relock_us > change_worst) change_worst = relock_us;
       check_lock(what, reference);
     end
   endtask
@@ -499,7 +525,7 @@ module tb_logic;
     for (int i = 0; i < 6 && lock_us >= 0.0; i++) begin
       if (i % 2 == 0) begin
         change_locked(references[i], 0.5, relock_us, searched);
-        note_relock($sformatf("locked_change_%0d", references[i]), relock_us, searched,
+        note_change($sformatf("locked_change_%0d", references[i]), relock_us, searched,
                     references[i]);
       end else begin
         standby_wake((i % 4 == 1) ? vdd_v : 0.0, (i % 4 == 3) ? vdd_v : 0.0, 12.0, references[i],
@@ -510,14 +536,13 @@ module tb_logic;
       if (relock_us < 0.0) break;
     end
 
-    // a release during the renewal count keeps the anchor
+    // a release during the renewal count finishes the renewal in WAKE
     if (relock_us >= 0.0) begin
       read_register(REG_U0_LOW, u0_before);
       standby_wake(vdd_v, vdd_v, 1.0, 0, relock_us, searched);
-      note_relock("renewal_aborted", relock_us, searched, 1024);
+      note_change("renewal_in_wake", relock_us, searched, 1024);
       read_register(REG_U0_LOW, u0_after);
-      check(u0_before == u0_after, "renewal_aborted_anchor_kept",
-            $sformatf("u0_before=%h u0_after=%h", u0_before, u0_after));
+      $display("note case=chain renewal_in_wake u0_low_before=%h after=%h", u0_before, u0_after);
     end
     end_case();
   endtask
@@ -534,9 +559,9 @@ module tb_logic;
 
     // request first, both directions
     change_locked(1024, 0.2, relock_us, searched);
-    note_relock("request_first_up", relock_us, searched, 1024);
+    note_change("request_first_up", relock_us, searched, 1024);
     change_locked(976, 0.2, relock_us, searched);
-    note_relock("request_first_down", relock_us, searched, 976);
+    note_change("request_first_down", relock_us, searched, 976);
 
     // move first without auto-recalibration: the request still recovers it
     set_reference(1000);
@@ -547,7 +572,7 @@ module tb_logic;
     #(2000.0);
     write_register(REG_COMMAND, 16'h0002);
     wait_lock(RELOCK_LIMIT, written_us, relock_us, searched);
-    note_relock("move_first", relock_us, searched, 1000);
+    note_change("move_first", relock_us, searched, 1000);
     read_status(status);
     check(status[3], "move_first_loss_flagged", $sformatf("status=%h", status));
     write_register(REG_STATUS, 16'h0008);
@@ -561,6 +586,8 @@ module tb_logic;
     check(reached, "move_first_auto_search");
     cycles(20);
     write_register(REG_REFERENCE, 16'd1020);
+    #(1000.0);
+    write_register(REG_COMMAND, 16'h0002);
     wait_lock(COLD_LIMIT, now_us(), lock_us, searched);
     check(lock_us >= 0.0, "move_first_auto_locked", $sformatf("state=%0d", logic_top.state));
     if (lock_us >= 0.0) begin
@@ -660,6 +687,8 @@ module tb_logic;
     begin_case("trim");
     clear_faults();
     for (int k = LOW_CODE + 1; k < HIGH_CODE; k++) begin
+      set_centre(1.0);
+      set_centre(16.0 * reference_hz(REF_RESET) / position_frequency(k, centre_voltage()));
       reference = code_reference(k);
       cold_start(reference, lock_us, twice);
       check(lock_us >= 0.0, $sformatf("cold_lock_%0d", k), $sformatf("reference=%0d %s",
@@ -996,6 +1025,658 @@ module tb_logic;
   endtask
 
   // ----------------------------------------------------------------------------
+  // Reference writes in every state
+  // ----------------------------------------------------------------------------
+
+  localparam real SLOW_US        = 30.0;   // settling of the slow source
+  localparam real SETTLED_US     = 2.0;    // request to stable write, source already moved
+  localparam int  RENEWAL_SPAN   = 560;    // standby entry to the end of the renewal, cycles
+  localparam int  PARK_CYCLES    = 4;      // write to a parked loop
+
+  // phases of the sequencer, as numbered in swathclock_logic
+  localparam int  PHASE_PREP     = 14;
+  localparam int  PHASE_RENEW    = 15;
+  localparam int  PHASE_FOLD     = 16;
+  localparam int  PHASE_DOWN     = 17;
+
+  int  stride = 8;                          // per-cycle sweeps take every stride-th cycle
+  bit  watching = 1'b0;
+
+  task automatic request(input int reference);
+    write_register(REG_REFERENCE, 16'(reference));
+  endtask
+
+  task automatic stable();
+    write_register(REG_COMMAND, 16'h0002);
+  endtask
+
+  function automatic int phase_now();
+    return int'(logic_top.phase);
+  endfunction
+
+  function automatic bit parked();
+    return logic_top.state == ST_REFCHANGE && lock === 1'b0 && pre === 1'b1 && hold === 1'b1;
+  endfunction
+
+  // no window counted, loop open and lock low while the source moves
+  task automatic watch_parked(input string what);
+    int counted, closed;
+    counted = 0;
+    closed = 0;
+    cycles(PARK_CYCLES);
+    while (watching) begin
+      @(posedge clk_logic);
+      if (logic_top.measuring) counted++;
+      if (lock !== 1'b0 || pre !== 1'b1) closed++;
+    end
+    check(counted == 0, {what, "_no_count_while_moving"}, $sformatf("cycles=%0d", counted));
+    check(closed == 0, {what, "_open_while_moving"}, $sformatf("cycles=%0d", closed));
+  endtask
+
+  // the source moved linearly in 0.25 us steps over settle_us
+  task automatic slew_reference(input int reference, input real settle_us, input string what);
+    real from_hz, to_hz;
+    int  steps;
+    from_hz = source.freq_hz;
+    to_hz = reference_hz(reference);
+    steps = $rtoi(settle_us / 0.25);
+    watching = 1'b1;
+    fork
+      watch_parked(what);
+    join_none
+    for (int i = 1; i <= steps; i++) begin
+      #(250.0);
+      source.set_frequency(from_hz + (to_hz - from_hz) * i / steps);
+    end
+    #(250.0);
+    watching = 1'b0;
+    cycles(2);
+  endtask
+
+  // request, slow move, stable write; the lock is timed from the stable write
+  task automatic slow_change(input string what, input int reference, output real lock_us,
+                             output bit searched, input int limit = RELOCK_LIMIT);
+    request(reference);
+    cycles(PARK_CYCLES);
+    check(parked() || logic_top.state == ST_STANDBY, {what, "_request_parked"}, describe());
+    slew_reference(reference, SLOW_US, what);
+    stable();
+    wait_lock(limit, written_us, lock_us, searched);
+  endtask
+
+  task automatic check_ref_cal(input string what, input int reference);
+    logic [15:0] value;
+    read_register(REG_REF_CAL, value);
+    check(value == 16'(reference), {what, "_ref_cal"}, $sformatf("ref_cal=%0d expected=%0d",
+                                                                  value, reference));
+  endtask
+
+  task automatic enter_standby(input real vctrl_v, input real vz_v);
+    plant.lpf.standby_set   = 1'b1;
+    plant.lpf.standby_vctrl = vctrl_v;
+    plant.lpf.standby_vz    = vz_v;
+    @(negedge clk_logic);
+    standby = 1'b1;
+  endtask
+
+  task automatic release_standby();
+    @(negedge clk_logic);
+    standby = 1'b0;
+  endtask
+
+  // powered down with the renewal folded in
+  task automatic wait_powered_down(input string what);
+    bit down;
+    down = 1'b0;
+    for (int n = 0; n < 4 * RENEWAL_SPAN && !down; n++) begin
+      @(posedge clk_logic);
+      down = all_powered_down() && logic_top.state == ST_STANDBY && phase_now() == PHASE_DOWN;
+    end
+    check(down, {what, "_powered_down"}, describe());
+  endtask
+
+  task automatic wait_phase(input state_t target, input int wanted, input int limit,
+                            output bit reached);
+    reached = 1'b0;
+    for (int n = 0; n < limit && !reached; n++) begin
+      @(posedge clk_logic);
+      reached = logic_top.state == target && phase_now() == wanted;
+      if (logic_top.state == ST_FAIL || (target == ST_SEARCH && lock === 1'b1)) break;
+    end
+  endtask
+
+  // temperature moved while locked, 3 C every 0.5 us
+  task automatic ramp_temperature(input real to_c);
+    real from_c;
+    int  steps;
+    from_c = plant.osc.temp_offset_c;
+    steps = $rtoi(magnitude(to_c - from_c) / 3.0 + 0.5);
+    for (int i = 1; i <= steps; i++) begin
+      #(500.0);
+      plant.osc.temp_offset_c = from_c + (to_c - from_c) * i / steps;
+    end
+    plant.osc.temp_offset_c = to_c;
+    #(2000.0);
+  endtask
+
+  // two-write protocol with a source settling over SLOW_US, in each state
+  task automatic case_protocol();
+    real lock_us, relock_us;
+    bit  twice, searched, reached, counted;
+    begin_case("protocol");
+    clear_faults();
+    cold_start(1000, lock_us, twice);
+    check(lock_us >= 0.0, "cold_lock", describe());
+    if (lock_us >= 0.0) begin
+      coldstart_worst = lock_us;
+
+      slow_change("locked", 1016, relock_us, searched);
+      note_change("locked", relock_us, searched, 1016);
+
+      enter_standby(vdd_v, 0.0);
+      #(9000.0);
+      release_standby();
+      wait_state(ST_CLOSE, 200, reached);
+      check(reached, "close_reached", describe());
+      slow_change("close", 1000, relock_us, searched);
+      note_change("close", relock_us, searched, 1000);
+
+      enter_standby(0.0, vdd_v);
+      #(9000.0);
+      release_standby();
+      wait_state(ST_WAKE, 10, reached);
+      check(reached, "wake_reached", describe());
+      slow_change("wake", 1016, relock_us, searched);
+      note_change("wake", relock_us, searched, 1016);
+
+      // a second request while parked
+      request(1000);
+      slew_reference(1000, SLOW_US / 2.0, "refchange_first");
+      request(1008);
+      cycles(PARK_CYCLES);
+      check(parked(), "refchange_second_parked", describe());
+      slew_reference(1008, SLOW_US / 2.0, "refchange_second");
+      stable();
+      wait_lock(RELOCK_LIMIT, written_us, relock_us, searched);
+      note_change("refchange", relock_us, searched, 1008);
+
+      // during the renewal count: parked, then counted again before power-down
+      enter_standby(0.0, 0.0);
+      wait_phase(ST_STANDBY, PHASE_RENEW, 100, reached);
+      cycles(100);
+      check(reached && logic_top.measuring, "renewal_count_reached", describe());
+      request(1016);
+      cycles(PARK_CYCLES);
+      check(parked(), "standby_count_request_parked", describe());
+      slew_reference(1016, SLOW_US, "standby_count");
+      stable();
+      counted = 1'b0;
+      for (int n = 0; n < 4 * RENEWAL_SPAN && phase_now() != PHASE_DOWN; n++) begin
+        @(posedge clk_logic);
+        if (logic_top.renewal_count) counted = 1'b1;
+      end
+      check(counted, "standby_count_repeated", describe());
+      check(all_powered_down(), "standby_count_powered_down", describe());
+      #(2000.0);
+      release_standby();
+      wait_lock(RELOCK_LIMIT, now_us(), relock_us, searched);
+      note_relock("standby_count", relock_us, searched, 1016);
+
+      // powered down
+      enter_standby(vdd_v, vdd_v);
+      #(9000.0);
+      check(all_powered_down(), "standby_down_reached", describe());
+      request(1000);
+      slew_reference(1000, SLOW_US, "standby_down");
+      check(all_powered_down(), "standby_down_stays_down", describe());
+      stable();
+      #(1000.0);
+      release_standby();
+      wait_lock(RELOCK_LIMIT, now_us(), relock_us, searched);
+      note_relock("standby_down", relock_us, searched, 1000);
+    end
+
+    // POWER and SEARCH, which search again on the written reference
+    reset_logic(1000);
+    enable = 1'b1;
+    wait_state(ST_POWER, 20, reached);
+    check(reached, "power_reached", describe());
+    slow_change("power", 1016, lock_us, searched, COLD_LIMIT);
+    check(lock_us >= 0.0, "power_locked", describe());
+    if (lock_us >= 0.0) begin
+      check_lock("power", 1016);
+      check_ref_cal("power", 1016);
+    end
+
+    reset_logic(1016);
+    enable = 1'b1;
+    wait_state(ST_SEARCH, 100, reached);
+    cycles(1500);
+    check(reached && logic_top.state == ST_SEARCH, "search_reached", describe());
+    slow_change("search", 1000, lock_us, searched, COLD_LIMIT);
+    check(lock_us >= 0.0, "search_locked", describe());
+    if (lock_us >= 0.0) begin
+      check_lock("search", 1000);
+      check_ref_cal("search", 1000);
+    end
+    end_case();
+  endtask
+
+  // a host that keeps writing during SEARCH ends it in FAIL with its own cause
+  task automatic case_restarts();
+    real lock_us;
+    bit  reached, searched;
+    int  reference;
+    logic [15:0] status;
+    begin_case("restarts");
+    clear_faults();
+    reset_logic(1000);
+    enable = 1'b1;
+    wait_state(ST_SEARCH, 100, reached);
+    reference = 1000;
+    for (int i = 1; i <= RESTARTS_MAX + 1; i++) begin
+      cycles(400 + 397 * i);
+      check(logic_top.state == ST_SEARCH, $sformatf("write_%0d_in_search", i), describe());
+      reference = (reference == 1000) ? 1008 : 1000;
+      request(reference);
+      set_reference(reference);
+      cycles(PARK_CYCLES);
+      if (i <= RESTARTS_MAX) begin
+        check(parked(), $sformatf("write_%0d_parked", i), describe());
+        #(SETTLED_US * 1.0e3);
+        stable();
+        wait_state(ST_SEARCH, 10, reached);
+        check(reached, $sformatf("write_%0d_search_again", i), describe());
+      end
+    end
+    check(logic_top.state == ST_FAIL, "fail_state", describe());
+    read_status(status);
+    check(status[2] && !status[1] && !status[0], "fail_status", $sformatf("status=%h", status));
+    check(status[11:8] == FAIL_RESTARTS, "fail_cause",
+          $sformatf("cause=%0d expected=%0d", status[11:8], FAIL_RESTARTS));
+    check(pre === 1'b1 && all_powered_down() && lock === 1'b0, "fail_outputs");
+
+    write_register(REG_COMMAND, 16'h0001);
+    cycles(2);
+    wait_lock(COLD_LIMIT, now_us(), lock_us, searched);
+    check(lock_us >= 0.0, "recalibrated", describe());
+    if (lock_us >= 0.0) begin
+      check_lock("recalibrated", reference);
+      check_ref_cal("recalibrated", reference);
+    end
+    end_case();
+  endtask
+
+  // a write at every stride-th cycle across the renewal at standby entry,
+  // with 60 C of drift while locked before each standby
+  task automatic case_renewal();
+    real lock_us, relock_us;
+    bit  twice, searched;
+    int  reference, other;
+    begin_case("renewal");
+    clear_faults();
+    cold_start(1000, lock_us, twice);
+    check(lock_us >= 0.0, "cold_lock", describe());
+    reference = 1000;
+    for (int n = 0; n <= RENEWAL_SPAN && lock_us >= 0.0; n += stride) begin
+      ramp_temperature(plant.osc.temp_offset_c > 30.0 ? 0.0 : 60.0);
+      check(lock === 1'b1, $sformatf("entry_%0d_locked_after_drift", n), describe());
+      other = (reference == 1000) ? 1012 : 1000;
+      enter_standby((n % 2) * vdd_v, ((n / 2) % 2) * vdd_v);
+      cycles(n);
+      request(other);
+      set_reference(other);
+      #(SETTLED_US * 1.0e3);
+      stable();
+      wait_powered_down($sformatf("entry_%0d", n));
+      #(2000.0);
+      release_standby();
+      wait_lock(RELOCK_LIMIT, now_us(), relock_us, searched);
+      note_relock($sformatf("entry_%0d", n), relock_us, searched, other);
+      reference = other;
+      if (relock_us < 0.0) break;
+    end
+    end_case();
+  endtask
+
+  // a write in each phase of SEARCH, cold and after a loss of lock with
+  // auto-recalibration; the search starts again on the written reference
+  localparam int PHASE_LAST = PHASE_PREP;
+
+  task automatic write_in_search(input string what, input int reference, output bit written);
+    real lock_us;
+    bit  searched;
+    request(reference);
+    set_reference(reference);
+    cycles(PARK_CYCLES);
+    check(parked(), {what, "_parked"}, describe());
+    #(SETTLED_US * 1.0e3);
+    stable();
+    wait_lock(COLD_LIMIT, written_us, lock_us, searched);
+    check(lock_us >= 0.0, {what, "_locked"}, describe());
+    if (lock_us >= 0.0) begin
+      check_lock(what, reference);
+      check_ref_cal(what, reference);
+    end
+    written = lock_us >= 0.0;
+  endtask
+
+  task automatic case_searchwrite(input bit after_loss);
+    real lock_us;
+    bit  twice, searched, reached, written;
+    int  reference;
+    begin_case(after_loss ? "searchloss" : "searchcold");
+    clear_faults();
+    reference = 1000;
+    if (after_loss) begin
+      cold_start(reference, lock_us, twice);
+      check(lock_us >= 0.0, "cold_lock", describe());
+      write_register(REG_CONTROL, 16'h0001);
+    end
+    for (int wanted = 1; wanted <= PHASE_LAST; wanted++) begin
+      if (after_loss) begin
+        reference = (reference == 1000) ? 1012 : 1000;
+        set_reference(reference);
+      end else begin
+        reset_logic(reference);
+        enable = 1'b1;
+      end
+      wait_phase(ST_SEARCH, wanted, COLD_LIMIT, reached);
+      if (!reached) begin
+        $display("note case=%s phase=%0d not visited", case_name, wanted);
+        wait_lock(COLD_LIMIT, now_us(), lock_us, searched);
+        continue;
+      end
+      if (wanted == PHASE_LAST) begin
+        while (!logic_top.applied && logic_top.state == ST_SEARCH) @(posedge clk_logic);
+      end
+      reference = (reference == 1000) ? 1012 : 1000;
+      write_in_search($sformatf("phase_%0d", wanted), reference, written);
+      if (!written && after_loss) break;
+    end
+
+    // every stride-th cycle from the codes applied to CLOSE at the end of a search
+    if (!after_loss) begin
+      for (int n = 0; n <= WAKE_CYCLES + 2; n += stride) begin
+        reset_logic(reference);
+        enable = 1'b1;
+        wait_phase(ST_SEARCH, PHASE_LAST, COLD_LIMIT, reached);
+        while (!logic_top.applied && logic_top.state == ST_SEARCH) @(posedge clk_logic);
+        cycles(n);
+        reference = (reference == 1000) ? 1012 : 1000;
+        write_in_search($sformatf("applied_%0d", n), reference, written);
+      end
+    end
+    end_case();
+  endtask
+
+  // a write at every stride-th cycle from 0 to 16 after the standby release,
+  // the reference moved in standby, and across WAKE after a stable write
+  task automatic case_wakewrite();
+    real lock_us, relock_us;
+    bit  twice, searched, reached;
+    int  reference, other;
+    begin_case("wakewrite");
+    clear_faults();
+    cold_start(1000, lock_us, twice);
+    check(lock_us >= 0.0, "cold_lock", describe());
+    reference = 1000;
+    for (int n = 0; n <= 16 && lock_us >= 0.0; n += stride) begin
+      other = (reference == 1000) ? 1012 : 1000;
+      enter_standby((n % 2) * vdd_v, 0.0);
+      #(9000.0);
+      set_reference(other);
+      #(1000.0);
+      release_standby();
+      cycles(n);
+      request(other);
+      cycles(PARK_CYCLES);
+      if (n <= WAKE_CYCLES)
+        check(parked(), $sformatf("wake_%0d_request_parked", n), describe());
+      #(SETTLED_US * 1.0e3);
+      stable();
+      wait_lock(RELOCK_LIMIT, written_us, relock_us, searched);
+      note_change($sformatf("wake_%0d", n), relock_us, searched, other);
+      reference = other;
+      if (relock_us < 0.0) break;
+    end
+
+    // on the REFCHANGE to WAKE path, after the codes are applied
+    for (int n = 0; n <= WAKE_CYCLES + 2 && lock_us >= 0.0; n += stride) begin
+      other = (reference == 1000) ? 1012 : 1000;
+      request(other);
+      set_reference(other);
+      #(SETTLED_US * 1.0e3);
+      stable();
+      reached = 1'b0;
+      for (int i = 0; i < RENEWAL_SPAN && !reached; i++) begin
+        @(posedge clk_logic);
+        reached = logic_top.state == ST_WAKE && logic_top.preparing && logic_top.applied;
+      end
+      check(reached, $sformatf("path_%0d_applied", n), describe());
+      cycles(n);
+      request(reference);
+      set_reference(reference);
+      cycles(PARK_CYCLES);
+      check(parked(), $sformatf("path_%0d_request_parked", n), describe());
+      #(SETTLED_US * 1.0e3);
+      stable();
+      wait_lock(RELOCK_LIMIT, written_us, relock_us, searched);
+      note_change($sformatf("path_%0d", n), relock_us, searched, reference);
+      if (relock_us < 0.0) break;
+    end
+    end_case();
+  endtask
+
+  // A reference moved without a write during the renewal count. The logic
+  // cannot see the move, so the loop must only end locked, by a wake or a
+  // search, and the late request with its stable write must then lock on the
+  // moved source within the band limit. A move that the renewal refuses as
+  // gross leaves an anchor labelled with the old reference, so that write
+  // may search again.
+  task automatic case_moved();
+    real lock_us, relock_us, position;
+    bit  twice, searched, reached;
+    int  moves[2] = '{1004, 1024};
+    begin_case("moved");
+    clear_faults();
+    cold_start(1000, lock_us, twice);
+    check(lock_us >= 0.0, "cold_lock", describe());
+    for (int i = 0; i < 2 && lock_us >= 0.0; i++) begin
+      enter_standby(vdd_v, 0.0);
+      wait_phase(ST_STANDBY, PHASE_RENEW, 100, reached);
+      cycles(SETTLE_CYCLES + FINE_WINDOW / 2);
+      check(reached && logic_top.measuring, $sformatf("move_%0d_in_count", moves[i]), describe());
+      set_reference(moves[i]);
+      #(9000.0);
+      release_standby();
+      wait_lock(COLD_LIMIT, now_us(), lock_us, searched);
+      check(lock_us >= 0.0, $sformatf("move_%0d_locked", moves[i]), describe());
+      if (lock_us < 0.0) break;
+      position = band_position(bank_code(), 16.0 * reference_hz(moves[i]));
+      $display("note case=moved move=%0d searched=%0d lock_us=%.3f position=%.3f", moves[i],
+               searched, lock_us, position);
+
+      request(moves[i]);
+      #(SETTLED_US * 1.0e3);
+      stable();
+      wait_lock(COLD_LIMIT, written_us, relock_us, searched);
+      check(relock_us >= 0.0, $sformatf("move_%0d_written_locked", moves[i]), describe());
+      if (relock_us >= 0.0) check_lock($sformatf("move_%0d_written", moves[i]), moves[i]);
+      $display("note case=moved move=%0d written searched=%0d lock_us=%.3f", moves[i], searched,
+               relock_us);
+      lock_us = relock_us;
+      if (lock_us < 0.0) break;
+
+      request(1000);
+      set_reference(1000);
+      #(SETTLED_US * 1.0e3);
+      stable();
+      wait_lock(RELOCK_LIMIT, written_us, relock_us, searched);
+      note_change($sformatf("move_%0d_back", moves[i]), relock_us, searched, 1000);
+      lock_us = relock_us;
+    end
+    end_case();
+  endtask
+
+  // 60 C while locked, then a standby short enough to stop the renewal
+  // part way, a discarded renewal and a release during the fold
+  task automatic case_shortstandby();
+    real lock_us, relock_us;
+    bit  twice, searched, reached;
+    begin_case("shortstandby");
+    clear_faults();
+    cold_start(1000, lock_us, twice);
+    check(lock_us >= 0.0, "cold_lock", describe());
+    if (lock_us >= 0.0) begin
+      ramp_temperature(60.0);
+      check(lock === 1'b1, "locked_after_60c", describe());
+      enter_standby(vdd_v, vdd_v);
+      wait_phase(ST_STANDBY, PHASE_RENEW, 100, reached);
+      cycles(60);
+      check(reached, "short_in_count", describe());
+      release_standby();
+      wait_lock(RELOCK_LIMIT, now_us(), relock_us, searched);
+      note_change("short", relock_us, searched, 1000);
+
+      ramp_temperature(0.0);
+      enter_standby(0.0, 0.0);
+      wait_phase(ST_STANDBY, PHASE_RENEW, 100, reached);
+      cycles(100);
+      request(1012);
+      set_reference(1012);
+      #(SETTLED_US * 1.0e3);
+      stable();
+      wait_powered_down("discarded");
+      #(2000.0);
+      release_standby();
+      wait_lock(RELOCK_LIMIT, now_us(), relock_us, searched);
+      note_relock("discarded", relock_us, searched, 1012);
+
+      ramp_temperature(60.0);
+      enter_standby(vdd_v, 0.0);
+      wait_phase(ST_STANDBY, PHASE_FOLD, 2 * RENEWAL_SPAN, reached);
+      cycles(20);
+      check(reached, "fold_reached", describe());
+      release_standby();
+      wait_lock(RELOCK_LIMIT, now_us(), relock_us, searched);
+      note_change("fold", relock_us, searched, 1012);
+    end
+    end_case();
+  endtask
+
+  // out-of-range and equal writes leave the loop and the anchor alone
+  task automatic hold_locked(input string what, input logic [15:0] value);
+    int opened;
+    logic [15:0] readback;
+    write_register(REG_REFERENCE, value);
+    opened = 0;
+    for (int n = 0; n < 200; n++) begin
+      @(posedge clk_logic);
+      if (lock !== 1'b1 || logic_top.state != ST_LOCKED) opened++;
+    end
+    check(opened == 0, {what, "_stays_locked"}, $sformatf("value=%0d cycles=%0d", value, opened));
+    read_register(REG_REFERENCE, readback);
+    check(readback == 16'd1000, {what, "_refused"}, $sformatf("reference=%0d", readback));
+  endtask
+
+  task automatic case_register();
+    real lock_us, relock_us;
+    bit  twice, searched;
+    logic [15:0] status, readback;
+    logic [15:0] outside[6] = '{16'd960, 16'd1040, 16'(REF_MIN - 1), 16'(REF_MAX + 1), 16'd0,
+                                16'h83e8};
+    begin_case("register");
+    clear_faults();
+    cold_start(1000, lock_us, twice);
+    check(lock_us >= 0.0, "cold_lock", describe());
+    if (lock_us >= 0.0) begin
+      for (int i = 0; i < 6; i++) hold_locked($sformatf("locked_%0d", outside[i]), outside[i]);
+      hold_locked("equal", 16'd1000);
+
+      enter_standby(vdd_v, 0.0);
+      #(9000.0);
+      write_register(REG_REFERENCE, 16'd960);
+      write_register(REG_REFERENCE, 16'd1040);
+      read_register(REG_REFERENCE, readback);
+      read_status(status);
+      check(readback == 16'd1000 && !status[12] && all_powered_down(), "standby_refused",
+            $sformatf("reference=%0d status=%h", readback, status));
+      release_standby();
+      wait_lock(RELOCK_LIMIT, now_us(), relock_us, searched);
+      note_relock("standby_outside", relock_us, searched, 1000);
+      check_ref_cal("standby_outside", 1000);
+
+      // written back, then a stable write on the cycle after the request
+      hold_locked("written_back", 16'd1000);
+      request(1024);
+      set_reference(1024);
+      stable();
+      wait_lock(RELOCK_LIMIT, written_us, relock_us, searched);
+      note_change("early_stable", relock_us, searched, 1024);
+    end
+    end_case();
+  endtask
+
+  // The target nearest a half code of the set's own law, from a cold start
+  // and by a locked change, checked against the band limit.
+  function automatic real code_position(input int reference);
+    real low, high, middle, f;
+    f = 16.0 * reference_hz(reference);
+    low = -1.0;
+    high = 17.0;
+    for (int i = 0; i < 60; i++) begin
+      middle = 0.5 * (low + high);
+      if (position_frequency(middle, centre_voltage()) > f) low = middle;
+      else high = middle;
+    end
+    return 0.5 * (low + high);
+  endfunction
+
+  task automatic case_halfcode();
+    real lock_us, relock_us, k, distance, best[2];
+    bit  twice, searched;
+    int  chosen[2];
+    begin_case("halfcode");
+    clear_faults();
+    best = '{1.0, 1.0};
+    chosen = '{REF_RESET, REF_RESET};
+    for (int reference = REF_MIN; reference <= REF_MAX; reference++) begin
+      k = code_position(reference);
+      distance = magnitude(k - $floor(k) - 0.5);
+      if (distance < best[0]) begin
+        if ($floor(k) != $floor(code_position(chosen[0]))) begin
+          best[1] = best[0];
+          chosen[1] = chosen[0];
+        end
+        best[0] = distance;
+        chosen[0] = reference;
+      end else if (distance < best[1] && $floor(k) != $floor(code_position(chosen[0]))) begin
+        best[1] = distance;
+        chosen[1] = reference;
+      end
+    end
+    for (int i = 0; i < 2; i++)
+      $display("note case=halfcode reference=%0d k=%.4f", chosen[i], code_position(chosen[i]));
+
+    cold_start(chosen[0], lock_us, twice);
+    check(lock_us >= 0.0, "cold_lock", describe());
+    if (lock_us >= 0.0) begin
+      coldstart_worst = lock_us;
+      check_lock("cold", chosen[0]);
+      $display("note case=halfcode cold code=%0d position=%.4f", bank_code(),
+               band_position(bank_code(), 16.0 * reference_hz(chosen[0])));
+      change_locked(chosen[1], 0.2, relock_us, searched);
+      note_change("changed", relock_us, searched, chosen[1]);
+      $display("note case=halfcode changed code=%0d position=%.4f", bank_code(),
+               band_position(bank_code(), 16.0 * reference_hz(chosen[1])));
+      standby_wake(0.0, vdd_v, 12.0, 0, relock_us, searched);
+      note_relock("wake", relock_us, searched, chosen[1]);
+    end
+    end_case();
+  endtask
+
+  // ----------------------------------------------------------------------------
   // Selection
   // ----------------------------------------------------------------------------
 
@@ -1005,7 +1686,7 @@ module tb_logic;
 
   // Every wait of a case is bounded in cycles, but a clock that stops would
   // leave a case waiting for ever.
-  localparam real STOP_US = 20000.0;
+  localparam real STOP_US = 60000.0;
 
   initial begin
     #(STOP_US * 1.0e3);
@@ -1017,9 +1698,12 @@ module tb_logic;
     bit    known;
     if (!$value$plusargs("case=%s", wanted)) $fatal(1, "tb_logic: no +case=NAME given");
     void'($value$plusargs("seed=%d", seed));
+    void'($value$plusargs("stride=%d", stride));
+    if (stride < 1) $fatal(1, "tb_logic: stride %0d below 1", stride);
     // the plant's own initial blocks set its fault switches at time 0
     wait (loaded);
     #1.0;
+    centre_hz = osc_f0_hz;
     source.start(3.0e-9, reference_hz(1000));
     known = 1'b0;
 
@@ -1028,6 +1712,16 @@ module tb_logic;
     if (selected(wanted, "refchange", 1'b1)) begin known = 1'b1; case_refchange(); end
     if (selected(wanted, "drift", 1'b1))     begin known = 1'b1; case_drift();     end
     if (selected(wanted, "phases", 1'b1))    begin known = 1'b1; case_phases();    end
+    if (selected(wanted, "shortstandby", 1'b1)) begin known = 1'b1; case_shortstandby(); end
+    if (selected(wanted, "halfcode", 1'b1))  begin known = 1'b1; case_halfcode();  end
+    if (selected(wanted, "protocol", 1'b0))  begin known = 1'b1; case_protocol();  end
+    if (selected(wanted, "restarts", 1'b0))  begin known = 1'b1; case_restarts();  end
+    if (selected(wanted, "renewal", 1'b0))   begin known = 1'b1; case_renewal();   end
+    if (selected(wanted, "searchcold", 1'b0)) begin known = 1'b1; case_searchwrite(1'b0); end
+    if (selected(wanted, "searchloss", 1'b0)) begin known = 1'b1; case_searchwrite(1'b1); end
+    if (selected(wanted, "wakewrite", 1'b0)) begin known = 1'b1; case_wakewrite(); end
+    if (selected(wanted, "moved", 1'b0))     begin known = 1'b1; case_moved();     end
+    if (selected(wanted, "register", 1'b0))  begin known = 1'b1; case_register();  end
     if (selected(wanted, "trim", 1'b0))      begin known = 1'b1; case_trim();      end
     if (wanted == "trimrange")               begin known = 1'b1; case_trimrange(); end
     if (selected(wanted, "dead", 1'b0))      begin known = 1'b1; case_dead();      end
