@@ -8,7 +8,8 @@ CONFIG  := signoff/swathclock.toml
 BANK_CONFIG := signoff/bank.toml
 JOBS    ?= 16
 
-.PHONY: all loop vco drv logic-outside logic-variation logic-trimrange trim-tt unit signoff test plots clean
+.PHONY: all loop vco drv logic-outside logic-wake logic-variation logic-trimrange logic-sweeps \
+        trim-tt unit signoff test plots clean
 
 # ----------------------------------------------------------------------------
 # Design runs, one bench at the typical corner
@@ -30,6 +31,11 @@ logic-outside:
 	SIGNOFF_NETLIST=circuits/refclk.sp $(PYTHON) benches/logic.py --cases outside \
 	  --simulators icarus --strict --out build/logic-outside
 
+# the logic bench's writes in WAKE on every committed set, failing on any check
+logic-wake:
+	SIGNOFF_NETLIST=circuits/refclk.sp $(PYTHON) benches/logic.py --cases wakewrite \
+	  --simulators icarus --jobs 2 --strict --out build/logic-wake
+
 # the cases built from a set's own figures, on the committed sets with the
 # oscillator's gain and centre moved by 10 %, failing on any check
 logic-variation:
@@ -41,6 +47,12 @@ logic-variation:
 logic-trimrange:
 	SIGNOFF_NETLIST=circuits/refclk.sp $(PYTHON) benches/logic.py --cases trimrange \
 	  --simulators icarus --jobs 2 --out build/logic-trimrange
+
+# the per-cycle sweeps of the reference-write cases at every cycle, which CI
+# runs at every eighth, recorded in the logic's notes
+logic-sweeps:
+	SIGNOFF_NETLIST=circuits/refclk.sp $(PYTHON) benches/logic.py \
+	  --cases renewal,wakewrite,searchcold --stride 1 --jobs 2 --strict --out build/logic-sweeps
 
 # the model bench's pump deck and trim at tt, around the committed tt set,
 # failing when the bandwidth leaves its window

@@ -1034,6 +1034,7 @@ module tb_logic;
   localparam int  PARK_CYCLES    = 4;      // write to a parked loop
 
   // phases of the sequencer, as numbered in swathclock_logic
+  localparam int  PHASE_MOVE_DOWN = 6;
   localparam int  PHASE_PREP     = 14;
   localparam int  PHASE_RENEW    = 15;
   localparam int  PHASE_FOLD     = 16;
@@ -1124,13 +1125,15 @@ module tb_logic;
     standby = 1'b0;
   endtask
 
-  // powered down with the renewal folded in
+  // Powered down with the renewal folded in and the prediction for the
+  // present reference made. A release before that waits for the prediction.
   task automatic wait_powered_down(input string what);
     bit down;
     down = 1'b0;
     for (int n = 0; n < 4 * RENEWAL_SPAN && !down; n++) begin
       @(posedge clk_logic);
-      down = all_powered_down() && logic_top.state == ST_STANDBY && phase_now() == PHASE_DOWN;
+      down = all_powered_down() && logic_top.state == ST_STANDBY && phase_now() == PHASE_DOWN
+          && logic_top.predicted && !logic_top.calc_busy;
     end
     check(down, {what, "_powered_down"}, describe());
   endtask
@@ -1333,6 +1336,7 @@ module tb_logic;
       release_standby();
       wait_lock(RELOCK_LIMIT, now_us(), relock_us, searched);
       note_relock($sformatf("entry_%0d", n), relock_us, searched, other);
+      $display("note case=renewal entry=%0d relock_us=%.4f code=%0d", n, relock_us, bank_code());
       reference = other;
       if (relock_us < 0.0) break;
     end
@@ -1343,20 +1347,25 @@ module tb_logic;
   // auto-recalibration; the search starts again on the written reference
   localparam int PHASE_LAST = PHASE_PREP;
 
+  // A write that lands once SEARCH has handed over to CLOSE parks as a wake
+  // on the finished anchor, so only a parked search must store the written
+  // reference.
   task automatic write_in_search(input string what, input int reference, output bit written);
     real lock_us;
-    bit  searched;
+    bit  searched, from_search;
     request(reference);
     set_reference(reference);
     cycles(PARK_CYCLES);
     check(parked(), {what, "_parked"}, describe());
+    from_search = logic_top.resume_search;
     #(SETTLED_US * 1.0e3);
     stable();
     wait_lock(COLD_LIMIT, written_us, lock_us, searched);
     check(lock_us >= 0.0, {what, "_locked"}, describe());
     if (lock_us >= 0.0) begin
       check_lock(what, reference);
-      check_ref_cal(what, reference);
+      if (from_search) check_ref_cal(what, reference);
+      else             check(!searched, {what, "_no_search"}, describe());
     end
     written = lock_us >= 0.0;
   endtask
@@ -1373,15 +1382,22 @@ module tb_logic;
       check(lock_us >= 0.0, "cold_lock", describe());
       write_register(REG_CONTROL, 16'h0001);
     end
+    // The move that loses lock is larger than the loop can follow. A
+    // downward move of the pair is made by the first pair only when the
+    // coarse fit lands high, so that phase may not be visited.
     for (int wanted = 1; wanted <= PHASE_LAST; wanted++) begin
       if (after_loss) begin
-        reference = (reference == 1000) ? 1012 : 1000;
+        reference = (reference == 1000) ? 1020 : 1000;
         set_reference(reference);
       end else begin
+        reference = (reference == 1000) ? 1012 : 1000;
         reset_logic(reference);
         enable = 1'b1;
+        reference = (reference == 1000) ? 1012 : 1000;
       end
       wait_phase(ST_SEARCH, wanted, COLD_LIMIT, reached);
+      check(reached || wanted == PHASE_MOVE_DOWN, $sformatf("phase_%0d_visited", wanted),
+            describe());
       if (!reached) begin
         $display("note case=%s phase=%0d not visited", case_name, wanted);
         wait_lock(COLD_LIMIT, now_us(), lock_us, searched);
@@ -1390,7 +1406,6 @@ module tb_logic;
       if (wanted == PHASE_LAST) begin
         while (!logic_top.applied && logic_top.state == ST_SEARCH) @(posedge clk_logic);
       end
-      reference = (reference == 1000) ? 1012 : 1000;
       write_in_search($sformatf("phase_%0d", wanted), reference, written);
       if (!written && after_loss) break;
     end

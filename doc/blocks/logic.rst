@@ -72,7 +72,8 @@ lock              output     lock status
 
 The sequencer states, their outputs and their exits are given below. A low
 enable returns every state to RESET, and a recalibration command sends every
-state but RESET to POWER.
+state but RESET to POWER. A reference request (section 7) sends every state
+but RESET, FAIL and a powered-down STANDBY to REFCHANGE.
 
 ==========  ===============================================  ============================================
 State       Action                                           Exit
@@ -80,27 +81,27 @@ State       Action                                           Exit
 RESET       every block powered down, safe codes             enable set, standby low
 POWER       blocks on, precharge to level 2, code 0          16 cycles, to SEARCH
 SEARCH      loop open, counts, fits, gain, anchor (4)        codes applied, 10 cycles, to CLOSE;
-                                                             FAIL on a failed check
+                                                             FAIL on a failed check or on the fourth
+                                                             request in one search
 CLOSE       hold and pre released, trimmed pump, ldclr       8 clean reads to LOCKED; 128 cycles to
             toggling                                         SEARCH after a wake, to FAIL after a search
 LOCKED      lock asserted, ld read every cycle               two dirty reads: loss of lock, SEARCH if
-                                                             auto-recalibration is set; request to
-                                                             REFCHANGE; standby pin to STANDBY
-REFCHANGE   lock low, loop open, precharge to level 2,       stable write to WAKE
-            hold, prediction for the new reference
-STANDBY     renewal count at level 2, then every block       standby pin released, to WAKE (or POWER if
-            powered down, renewal arithmetic                 there is no anchor)
-WAKE        blocks on, predicted codes and level, hold       10 cycles after the codes are applied,
-                                                             to CLOSE
+                                                             auto-recalibration is set; standby pin to
+                                                             STANDBY
+REFCHANGE   lock low, loop open, precharge to level 2,       stable write: SEARCH if a search or POWER
+            hold, counter stopped, prediction for the new    was interrupted, else WAKE; standby pin:
+            reference                                        STANDBY once no renewal waits on the write
+STANDBY     renewal count at level 2, then every block       standby pin released: WAKE, REFCHANGE while
+            powered down, renewal arithmetic                 a request waits, POWER without an anchor
+WAKE        blocks on, a renewal if one is due, predicted    10 cycles after the codes are applied,
+            codes and level, hold                            to CLOSE
 FAIL        every block powered down, safe codes             reset or recalibration
 ==========  ===============================================  ============================================
 
 The safe codes are bank code 8, pump code 6 and level 2. A standby pin
-raised in POWER, SEARCH, CLOSE, REFCHANGE or WAKE powers down at once with no
-renewal. Only LOCKED enters STANDBY through the renewal count, because only
-there is the reference known to be steady. A reference-change request is
-taken from CLOSE or LOCKED. In any other state the write only records the new
-frequency.
+raised in POWER, SEARCH, CLOSE or WAKE powers down at once with no renewal
+unless one is due. LOCKED enters STANDBY through the renewal count, because
+there the reference is known to be steady.
 
 hold falls and pre falls on the same clk_logic edge, which is a rising
 reference edge. Because the outputs are registered, the first ld read that
@@ -130,10 +131,12 @@ Cause  Name              Condition
 5      Cu/C0             ((c0/c16)² − 1)/16 outside 0.0168 to 0.0675
 6      no step           a counted pair steps by less than 4 LSB
 7      no bracket        no bracket in three pairs, or the pair leaves the bank
-8      refit             C0/Cu of the refit or of a renewal outside 14 to 60
+8      refit             C0/Cu of the refit outside 14 to 60
 9      gain              dc ≤ 0, dc > 255, or dc·ref_cal outside GAIN_MIN to
                          GAIN_MAX (section 9)
 10     time-out          CLOSE after a search saw no lock in 128 cycles
+11     restarts          a fourth reference request in SEARCH after three
+                         restarts without a finished search
 =====  ================  =====================================================
 
 The first pair is k = ⌊((c0/t)² − 1)/r⌋ and k + 1, with r the coarse Cu/C0.
@@ -225,15 +228,61 @@ count is folded into the anchor as
     s = (c_s/t)·(ref/ref_cal),   u0 := A2/s² − k_s,
 
 and a prediction for the present reference is made with the new u0. Both are
-stored together only when both are done, so a standby release at any point
-of the renewal keeps the old anchor and its prediction. ref_cal, A2 and dc
-are never renewed. After the count every power-down is asserted. refclk has
-no power-down, so clk_logic keeps running.
+stored together when both are done. ref_cal, A2 and dc are never renewed.
+After the count every power-down is asserted. refclk has no power-down, so
+clk_logic keeps running.
 
-A reference change takes two writes. The write of the new frequency to
-REFERENCE, from CLOSE or LOCKED, opens the loop, deasserts lock and
-precharges (REFCHANGE), and starts a prediction for the new reference. The
-stable write (COMMAND bit 1) then proceeds as a wake without power-up. A
+The renewal is refused, and the anchor kept, when the new u0 lies further
+from the old one than the drift a lock can hold plus the slack of the count:
+
+    |Δu0| > 0.85/0.48 + (u0 + k_s)/256   codes,
+
+where 0.85 band is the whole drift that a lock holds, 0.48 band the smallest
+unit step (ff, 1.89 V) and the second term two LSB of the count. The check
+catches gross errors only. A 60 °C drift at ff moves u0 by about half a code.
+The count is also read at its middle. When twice the first half differs from
+the whole by more than 4 LSB the source or the tank moved during the count,
+which is taken again, up to three times, before the anchor is left as it was.
+
+A release of the standby pin during the renewal does not stop it. The count
+and the arithmetic go on in WAKE, and the codes are applied from the renewed
+anchor, so a short standby after a drift while locked still wakes on the
+right code. Such a wake takes the rest of the renewal, up to about 8 µs.
+
+A reference change takes two writes. The request writes the new frequency to
+REFERENCE. It is taken only from 976 to 1024 (REF_MIN to REF_MAX, the
+specification's range) and only when it differs from the reference in use.
+Any other write is ignored and the register keeps its value. A request
+parks the loop in every state but RESET and FAIL: lock falls, the loop
+opens, vctrl and vz are precharged, the counter stops and loss of lock is
+not read (REFCHANGE), while a prediction for the new reference is made. A
+powered-down STANDBY stays powered down and only records the request. The
+host then retunes its source and writes the stable command (COMMAND bit 1)
+once the source has settled. What follows depends on the state that was
+interrupted, as listed below.
+
+==========================  ==================================================
+Interrupted                 After the stable write
+==========================  ==================================================
+POWER, SEARCH               a new search on the written reference
+LOCKED                      a renewal count at the new reference, then WAKE
+CLOSE, WAKE, REFCHANGE      WAKE on the new prediction, with a renewal first
+                            if one was due
+STANDBY, renewal count      the renewal counted again, then power-down
+STANDBY, powered down       nothing until the release, then WAKE
+==========================  ==================================================
+
+A request during a search discards its counts, so the counts and ref_cal
+always belong to one reference. The fourth request that interrupts a search
+after three restarts ends it in FAIL with cause 11, so a host that keeps
+writing cannot hold the loop in SEARCH. A write that lands once the codes
+are applied parks the loop like any other, and the codes are applied again
+from the new prediction at the stable write. The stable write may follow
+the request on the next cycle. WAKE then waits for the prediction, about 140
+cycles (2.3 µs), and after a request from LOCKED the renewal count adds
+about 420 cycles. A locked change therefore locks about 8 µs after its stable
+write (change_us, section 10), against about 0.6 µs for a wake from standby,
+because the die may have drifted since the anchor was last renewed. A
 CLOSE entered from WAKE or REFCHANGE that times out starts one SEARCH.
 
 8 Registers
@@ -249,11 +298,13 @@ Address  Name       Access  Fields
 0x1      COMMAND    W       [0] recalibrate, [1] reference stable (one-cycle
                             strobes, read as 0)
 0x2      REFERENCE  R/W     [10:0] reference in 0.25 MHz steps (1000 after
-                            reset), a write is the reference-change request,
-                            a write of 0 is ignored
+                            reset); a write from 976 to 1024 that differs
+                            from the reference in use is a request, any
+                            other write is ignored
 0x3      STATUS     R/W1C   [0] lock, [1] calibration done, [2] calibration
                             failed, [3] loss of lock (write 1 clears),
-                            [7:4] state, [11:8] failure cause
+                            [7:4] state, [11:8] failure cause, [12] request
+                            waiting for its stable write
 0x4      REF_CAL    R       [10:0] reference at calibration
 0x5      U0_LOW     R       u0[15:0], Q16
 0x6      U0_HIGH    R       [7:0] u0[23:16]
@@ -299,7 +350,18 @@ TRIM_P                1110000   pump trim constant
 TRIM_BASE             9         I0/Iu
 GAIN_MIN              36933     least dc·ref_cal
 GAIN_MAX              147731    greatest dc·ref_cal
+REF_MIN               976       lowest reference request taken
+REF_MAX               1024      highest reference request taken
+RESTARTS_MAX          3         search restarts by requests before FAIL
+RENEW_DRIFT_Q16       116053    drift a lock holds, 0.85/0.48 codes, Q16
+RENEW_SLACK_SHIFT     8         two LSB of a renewal count, (u0 + k) >> 8
+RENEW_HALF_SLACK      4         halves of a renewal count, LSB
+RENEW_TRIES           3         renewal counts before the anchor is kept
 ====================  ========  ==============================================
+
+REF_MIN and REF_MAX come from the reference range and step in
+``model/constants.py``, and the renewal limits from LOCK_DRIFT_BAND,
+UNIT_STEP_BAND_MIN and RENEW_SLACK_LSB there.
 
 TRIM_P is derived in the notes on the model fit (Model fit and loop figures,
 section 4). GAIN_MIN and GAIN_MAX are half and twice the dc·ref_cal for
