@@ -24,6 +24,10 @@ CASES = ("searchcold", "searchloss", "renewal", "protocol", "sweep", "trim", "ph
          "register", "halfcode", "clock", "stuck", "outside", "dead")
 # run only when named, because it stands as a listed miss
 EXTRA_CASES = ("trimrange",)
+# The per-cycle sweeps run under Verilator alone, which gives the other cases
+# the same figures as Icarus in about a quarter of the CPU time.
+SWEEP_CASES = ("renewal", "searchcold", "searchloss")
+SWEEP_SIMULATOR = "verilator"
 SEED = 1
 JOBS = 3
 STRIDE = 8
@@ -124,6 +128,16 @@ class Slots:
             self.lock.notify_all()
 
 
+def planned_runs(cases, simulators):
+    """(simulator, case) pairs to run; a case that no named simulator runs raises."""
+    runs = [(simulator, case) for simulator in simulators for case in cases
+            if case not in SWEEP_CASES or simulator == SWEEP_SIMULATOR]
+    for case in cases:
+        if not any(name == case for _, name in runs):
+            raise ValueError(f"case {case} runs only under {SWEEP_SIMULATOR}")
+    return runs
+
+
 def set_label(path):
     """Folder and name of a parameter set, which tell a variation from the committed set."""
     return os.path.join(os.path.basename(os.path.dirname(path)), os.path.basename(path))
@@ -195,6 +209,10 @@ def main():
     for name in cases:
         if name not in CASES + EXTRA_CASES:
             sys.exit(f"logic: unknown case {name}")
+    try:
+        runs = planned_runs(cases, simulators)
+    except ValueError as error:
+        sys.exit(f"logic: {error}")
     failures = 0
 
     # refclk of the transistor netlist
@@ -239,7 +257,7 @@ def main():
                       f"reason={str(error).splitlines()[0]!r}")
                 failures += len(cases) * len(params)
                 continue
-            for case in cases:
+            for case in [name for runner, name in runs if runner == simulator]:
                 for corner, path in params.items():
                     pending.append((simulator, corner, case,
                                     pool.submit(case_run, program, path, case, slots,

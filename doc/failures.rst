@@ -1139,3 +1139,53 @@ that agreement is met today. The IP keeps the pump of commit fee0928.
    of each loop run gives 103 to 109 MHz/V from 0.5 to 60 ns after the
    step at tt and ff (read from its waveforms outside the bench), so a fast
    loss of tuning gain does not explain it.
+
+34 Reference writes in every state
+==================================
+
+These runs use the logic bench around the real-number plant (model view)
+under Icarus on the committed tt, ss and ff sets, on the logic that parks
+the loop on every reference request (Logic, section 7).
+
+1. **Locked change eight times slower.** With the renewal at the stable
+   write, a locked change locked 8.06 to 8.57 us after its stable write in
+   the chain and refchange cases, against 0.74 us before. The count of the
+   applied code (16 + 256 cycles) and the renewal arithmetic with its
+   prediction (about 240 cycles) come before WAKE. The renewal is kept,
+   because the die may have drifted since the anchor was last renewed, and
+   the time is reported as change_us, apart from the wake's relock_us.
+2. **Source moved during the renewal count without a write.** With the
+   source moved from 1000 to 1024 half way through the count, the mixed
+   count was folded into the anchor and the wake locked 0.734 band from the
+   centre of code 6 at tt and 0.761 band from code 10 at ff, with vctrl
+   above 1.3 V. The count is now also read at its middle, and a count
+   whose halves differ by more than 4 LSB is taken again, up to three
+   times. The retaken count at 1024 is then refused as gross, the wake
+   times out and searches, and the search stores 1000 against a 1024
+   source, so the late request and stable write search once more. A move
+   to 1004 stays inside the halves' slack, and the wake locked 0.403 band
+   off at ff until the host wrote the moved reference. Not mended, because
+   the logic cannot see a move that is not written. The moved case checks
+   that the loop ends locked and that the late writes lock within the band
+   limit.
+3. **Wake waiting for the prediction.** In the renewal case at ss, a write
+   during the renewal arithmetic, released 2 us after the arithmetic ended,
+   relocked in 1.016 us against 0.69 us for the same write 8 cycles
+   earlier. The prediction for the new reference starts only when the
+   renewal's own prediction, made for the old reference, ends, and the wake
+   waited for it. The case now releases once the prediction is made, and a
+   release sooner than about 2.3 us after the arithmetic is noted as
+   waiting for it.
+4. **Trim targets outside the range.** With writes outside 976 to 1024
+   refused, the trim case could no longer name its targets at the centres
+   of codes 1 to 15 (222 to 276 MHz). The plant's oscillator centre is now
+   moved for each code, so that the code's centre lies at 1000, and codes 0
+   and 16 are still reached by a locked change from codes 1 and 15.
+5. **Search phases skipped without a check.** The first searchloss run
+   moved the source by 1.2 % without a write, which the locked loop
+   followed, so most phases of SEARCH were never reached and the case went
+   on without a check. Where a search did run (phase 9 at ss and ff) the
+   request carried the reference already in the register, was refused as
+   equal, and the search ended in FAIL with cause 8. The move is now 2 %,
+   the request carries the moved reference, and every phase but the
+   downward move of the pair must be visited.

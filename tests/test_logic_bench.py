@@ -221,3 +221,13 @@ def test_stride_reaches_the_testbench(tmp_path):
     count, _ = logic_bench.case_run(program, "p.txt", "renewal", logic_bench.Slots(1), stride=1)
     assert count == 0
     assert "+stride=1" in seen.read_text().split()
+
+
+def test_sweeps_run_under_one_simulator():
+    runs = logic_bench.planned_runs(["renewal", "wakewrite"], ["icarus", "verilator"])
+    assert runs == [("icarus", "wakewrite"), ("verilator", "renewal"), ("verilator", "wakewrite")]
+
+
+def test_sweep_without_its_simulator_is_refused():
+    with pytest.raises(ValueError):
+        logic_bench.planned_runs(["searchcold"], ["icarus"])

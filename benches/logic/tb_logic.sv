@@ -1138,13 +1138,17 @@ module tb_logic;
     check(down, {what, "_powered_down"}, describe());
   endtask
 
+  // gives up at FAIL, or at a lock once the state has been seen
   task automatic wait_phase(input state_t target, input int wanted, input int limit,
                             output bit reached);
+    bit seen;
     reached = 1'b0;
+    seen = 1'b0;
     for (int n = 0; n < limit && !reached; n++) begin
       @(posedge clk_logic);
       reached = logic_top.state == target && phase_now() == wanted;
-      if (logic_top.state == ST_FAIL || (target == ST_SEARCH && lock === 1'b1)) break;
+      seen |= logic_top.state == target;
+      if (logic_top.state == ST_FAIL || (seen && lock === 1'b1)) break;
     end
   endtask
 

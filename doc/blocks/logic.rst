@@ -235,7 +235,7 @@ clk_logic keeps running.
 The renewal is refused, and the anchor kept, when the new u0 lies further
 from the old one than the drift a lock can hold plus the slack of the count:
 
-    |Δu0| > 0.85/0.48 + (u0 + k_s)/256   codes,
+    abs(Δu0) > 0.85/0.48 + (u0 + k_s)/256 codes,
 
 where 0.85 band is the whole drift that a lock holds, 0.48 band the smallest
 unit step (ff, 1.89 V) and the second term two LSB of the count. The check
@@ -391,39 +391,76 @@ transistor netlist only to check that refclk has no port besides refin, ref,
 vdd and vss. Simulator runs are granted their process slots in the order they
 were submitted, longest cases first.
 
-==========  ==================================================================
-Case        What it checks
-==========  ==================================================================
-sweep       cold start at every reference from 244 to 256 MHz in 0.25 MHz
-            steps, at a random count phase and divider state: lock, target
-            within ±0.35 band of the code's centre, codes equal to the
-            anchor's, coldstart_us
-chain       changes across standby and while locked, chained from one
-            calibration, each wake from a worst filter voltage (0 or vdd on
-            vctrl and vz), and a release during the renewal count that must
-            keep the anchor, relock_us
-refchange   request then move (both directions), move then request without
-            and with auto-recalibration
-drift       60 °C while locked, then standby, then 20 °C steps in standby,
-            relock_us
-phases      wake at each of the 64 start states of the divider chain
-trim        every code 0 to 16 chosen, and its pump code against the ideal
-            trim from the plant's secant gain (tolerance below)
-dead        oscillator that never starts, FAIL with cause 1
-stuck       bank line stuck low with the target half a code above the flat
-            pair on the coarse fit, FAIL with cause 6
-outside     target above and below the bank, FAIL with causes 3 and 4
-timeout     pump stuck off on a preset 0.25 band off the lock point, CLOSE
-            time-out to FAIL after a search and to SEARCH after a wake, and a
-            lock asserted with the pump held off lost within t_loss
-clock       clk_logic running in reset, in RESET and in STANDBY, and the
-            refclk model never powered down
-==========  ==================================================================
+============  ==================================================================
+Case          What it checks
+============  ==================================================================
+sweep         cold start at every reference from 244 to 256 MHz in 0.25 MHz
+              steps, at a random count phase and divider state: lock, target
+              within ±0.35 band of the code's centre, codes equal to the
+              anchor's, coldstart_us
+chain         changes across standby and while locked, chained from one
+              calibration, each wake from a worst filter voltage (0 or vdd on
+              vctrl and vz), and a release during the renewal count, which
+              finishes the renewal in WAKE; relock_us for the wakes from
+              standby, change_us for the locks after a stable write
+refchange     request then move (both directions), move then request without
+              and with auto-recalibration
+drift         60 °C while locked, then standby, then 20 °C steps in standby,
+              relock_us
+phases        wake at each of the 64 start states of the divider chain
+trim          every code 0 to 16 chosen, and its pump code against the ideal
+              trim from the plant's secant gain (tolerance below)
+dead          oscillator that never starts, FAIL with cause 1
+stuck         bank line stuck low with the target half a code above the flat
+              pair on the coarse fit, FAIL with cause 6
+outside       target above and below the bank, FAIL with causes 3 and 4
+timeout       pump stuck off on a preset 0.25 band off the lock point, CLOSE
+              time-out to FAIL after a search and to SEARCH after a wake, and a
+              lock asserted with the pump held off lost within t_loss
+clock         clk_logic running in reset, in RESET and in STANDBY, and the
+              refclk model never powered down
+protocol      request, a source that settles over 30 µs, stable write, in
+              LOCKED, CLOSE, WAKE, REFCHANGE (a second request), STANDBY during
+              the renewal count and powered down, POWER and SEARCH: no count
+              and an open loop while the source moves, the renewal counted
+              again before power-down, a search after POWER and SEARCH with
+              ref_cal equal to the written reference
+restarts      four requests during one search, FAIL with cause 11, then a
+              recalibration that locks
+renewal       60 °C of drift while locked, then a request at every stride-th
+              cycle across the 560 cycles of the renewal at standby entry, the
+              stable write 2 µs later, and a wake without a search
+searchcold    from a cold start, a request in each phase of SEARCH and at every
+              stride-th cycle from the codes applied to CLOSE: lock within the
+              band limit, ref_cal equal to the written reference when the
+              search was interrupted, a wake without a search when CLOSE was
+searchloss    as searchcold, in the search started by a loss of lock with
+              auto-recalibration after a 2 % move of the source
+wakewrite     the source moved in standby, a request at every stride-th cycle
+              from 0 to 16 after the release, and a request at every stride-th
+              cycle from the codes applied to CLOSE on the REFCHANGE to WAKE
+              path: parked, then locked without a search
+moved         the source moved by 0.4 % and 2.4 % half way through the renewal
+              count without a write: the loop ends locked, and the late
+              request and stable write lock within the band limit
+shortstandby  60 °C while locked, then a release during the renewal count
+              and during its arithmetic, and a request that discards the count:
+              every wake within the band limit without a search
+register      references outside 976 to 1024 (960, 1040, 975, 1025, 0 and 1000
+              with bit 15 set) and the reference in use, written while locked
+              and in standby: lock held, register and anchor kept; a stable
+              write on the cycle after its request
+halfcode      the in-range target nearest a half code of the set's own law, by
+              a cold start, and the nearest on another code by a locked change,
+              both within the band limit, then a wake
+============  ==================================================================
 
 The trim, stuck, timeout and outside cases are built from the figures of the
 set they run on, so that they test what they name on any plausible set. The
 trim case calibrates codes 1 to 15 with the target at the code's centre at
-the logic's band centre (level 1.668), and reaches codes 0 and 16 by a locked
+the logic's band centre (level 1.668). The logic refuses a reference outside
+976 to 1024, so the plant's oscillator centre (osc_f0_hz) is moved for each
+code until that centre lies at 1000. Codes 0 and 16 are reached by a locked
 change from codes 1 and 15, because the coarse checks count the end codes at
 level 2 and refuse a target at their centres. The chosen code must equal the
 code aimed at, and the pump code must lie within
@@ -434,8 +471,6 @@ of icp_ideal = TRIM_P·10⁶/(GAIN_WINDOW·ΔV·K) − I0/Iu, where K is the pla
 secant gain between levels 0 and 3, ΔV their spacing and dc the gain count
 the plant gives, with icp_ideal clamped to 0 to 15. The second term is the
 error of a gain count of ±2 LSB.
-Most of these references lie outside the specification's range of 976 to
-1024, because the bank spans about 222 to 276 MHz.
 
 The timeout case holds the pump off in three ways. After a search and after
 a wake, the precharge of the applied code and level is moved, once the codes

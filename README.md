@@ -168,6 +168,8 @@ The time of each bench at each corner in that run is given in the following tabl
 | `make loop`, `make vco`, `make drv` | one sign-off bench at the typical corner (`signoff sim`) |
 | `make logic-variation` | the logic bench's timeout, trim, dead, stuck and outside cases on the committed sets with the oscillator's gain or centre moved by ±10 % |
 | `make logic-trimrange` | the trimrange case (trim at every reference after one calibration), a listed miss |
+| `make logic-wake` | the logic bench's wakewrite case on the committed sets under Icarus, failing on any check (the check that the logic_wake_write fault is planted against) |
+| `make logic-sweeps` | the reference-write sweeps (renewal, wakewrite, searchcold) at every logic cycle, which CI runs at every eighth, recorded in `doc/blocks/logic.rst` |
 | `make trim-tt` | the model bench's pump deck at tt on transistors, with the trim and loop equations around the committed tt set, failing when the bandwidth leaves 4 to 6 MHz (the check that every sign-off run plants the pump fault against) |
 | `make -j3 params` | the model bench at tt, ss and ff side by side, writing the parameter sets `model/params/CORNER.txt` of the logic bench |
 | `make rtl-constants` | `rtl/swathclock_pkg.sv` from `model/constants.py` and the law's constants |
@@ -206,4 +208,5 @@ The open items are listed in `signoff/pending`, with their figures. The main one
 - A cold start takes 86 to 99 µs in the model and the logic bench, against 10 µs for the stretch row, since the refit counts its pair again at W = 1024.
 - The logic bench's trimrange case (calibration at 1000, trim checked at every reference by locked changes) misses by up to 0.85 of a DAC code, because the prediction scales the counted gain with the cube of the reference ratio while the plant's gain follows the chosen code's centre. It runs only with `make logic-trimrange` and stays a listed miss.
 - CI's CPU time in the run of section 2 was 11084 s, under the 12,000 s aimed at, after the start-margin bench's search was shortened (about 300 CPU-s at each of its five points against about 380 before, with the same worst currents).
-- The reference writes of the review of the oscillator and CI work (R7-5 to R7-7) and of the logic, model and corners (R5-1 to R5-3) are not handled yet, and the noise budget, the pump bench, the drawn bank and the flow are still to come.
+- A reference request now parks the loop in every state but RESET and FAIL, and a locked change renews the anchor at its stable write, so it locks about 8 µs after that write instead of about 0.7 µs (change_us of the logic bench, kept apart from the wake's relock_us). A standby short enough to stop the renewal finishes it in WAKE and wakes in up to about 8 µs. A source moved during the renewal count without a write can leave the wake off the band limit until the host writes the moved reference ("swathclock design failures", section 34).
+- The noise budget, the pump bench, the drawn bank and the flow are still to come.
