@@ -1138,7 +1138,7 @@ module tb_logic;
     check(down, {what, "_powered_down"}, describe());
   endtask
 
-  // gives up at FAIL, or at a lock once the state has been seen
+  // gives up at FAIL, or at a lock after the state has been left
   task automatic wait_phase(input state_t target, input int wanted, input int limit,
                             output bit reached);
     bit seen;
@@ -1148,7 +1148,8 @@ module tb_logic;
       @(posedge clk_logic);
       reached = logic_top.state == target && phase_now() == wanted;
       seen |= logic_top.state == target;
-      if (logic_top.state == ST_FAIL || (seen && lock === 1'b1)) break;
+      if (logic_top.state == ST_FAIL || (seen && logic_top.state != target && lock === 1'b1))
+        break;
     end
   endtask
 
