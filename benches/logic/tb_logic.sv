@@ -1403,9 +1403,17 @@ module tb_logic;
       wait_phase(ST_SEARCH, wanted, COLD_LIMIT, reached);
       check(reached || wanted == PHASE_MOVE_DOWN, $sformatf("phase_%0d_visited", wanted),
             describe());
+      // The register follows the source even where the phase is skipped, so
+      // that the next request differs from it.
       if (!reached) begin
         $display("note case=%s phase=%0d not visited", case_name, wanted);
         wait_lock(COLD_LIMIT, now_us(), lock_us, searched);
+        if (after_loss) begin
+          request(reference);
+          #(SETTLED_US * 1.0e3);
+          stable();
+          wait_lock(COLD_LIMIT, written_us, lock_us, searched);
+        end
         continue;
       end
       if (wanted == PHASE_LAST) begin

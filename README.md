@@ -169,7 +169,7 @@ The time of each bench at each corner in that run is given in the following tabl
 | `make logic-variation` | the logic bench's timeout, trim, dead, stuck and outside cases on the committed sets with the oscillator's gain or centre moved by ±10 % |
 | `make logic-trimrange` | the trimrange case (trim at every reference after one calibration), a listed miss |
 | `make logic-wake` | the logic bench's wakewrite case on the committed sets under Icarus, failing on any check (the check that the logic_wake_write fault is planted against) |
-| `make logic-sweeps` | the reference-write sweeps (renewal, wakewrite, searchcold) at every logic cycle, which CI runs at every eighth, recorded in `doc/blocks/logic.rst` |
+| `make logic-sweeps` | the reference-write sweeps (renewal, wakewrite, searchcold) at every logic cycle, which CI runs at every eighth, recorded in "Logic", section 10 |
 | `make trim-tt` | the model bench's pump deck at tt on transistors, with the trim and loop equations around the committed tt set, failing when the bandwidth leaves 4 to 6 MHz (the check that every sign-off run plants the pump fault against) |
 | `make -j3 params` | the model bench at tt, ss and ff side by side, writing the parameter sets `model/params/CORNER.txt` of the logic bench |
 | `make rtl-constants` | `rtl/swathclock_pkg.sv` from `model/constants.py` and the law's constants |
