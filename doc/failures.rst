@@ -1189,3 +1189,13 @@ the loop on every reference request (Logic, section 7).
    equal, and the search ended in FAIL with cause 8. The move is now 2 %,
    the request carries the moved reference, and every phase but the
    downward move of the pair must be visited.
+6. **Renewal worked out at the wrong reference.** make logic-sweeps
+   (every cycle, Verilator) found the wake after a request written 276
+   cycles after the standby pin locked 0.412, 0.501 and 0.597 band off
+   centre at tt, ss and ff, and relocks of 1.146 and 1.336 us at tt and
+   ss. The request reached the register on the cycle on which the renewal
+   arithmetic latched its reference, so a count taken at 1000 was worked
+   out at 1012, and its prediction was marked fresh. The renewal now uses
+   the reference latched when its count started, and a request on the
+   starting cycle marks the prediction stale. The same sweep then failed no
+   check, with the worst relock at 0.824 us (ss).

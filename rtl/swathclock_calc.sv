@@ -19,6 +19,7 @@ module swathclock_calc
   input  logic [COUNT_BITS-1:0] count_b,
   input  logic [4:0]            code,
   input  logic [REF_BITS-1:0]   ref_now,
+  input  logic [REF_BITS-1:0]   ref_count,
   input  logic                  ref_changed,
 
   output logic                  busy,
@@ -431,9 +432,9 @@ module swathclock_calc
         held_a    <= count_a;
         held_b    <= count_b;
         held_code <= code;
-        held_ref  <= ref_now;
+        held_ref  <= command == CMD_RENEW ? ref_count : ref_now;
         renewal   <= command == CMD_RENEW;
-        stale     <= 1'b0;
+        stale     <= ref_changed;
         busy      <= 1'b1;
         failed    <= 1'b0;
         cause     <= FAIL_NONE;

@@ -119,6 +119,7 @@ module swathclock_logic
   logic [1:0]            predicted_presel;
 
   logic [REF_BITS-1:0]   ref_now;
+  logic [REF_BITS-1:0]   ref_counted;
   logic                  ref_request;
 
   swathclock_calc calc (
@@ -131,6 +132,7 @@ module swathclock_logic
     .count_b          (calc_b),
     .code             (calc_code),
     .ref_now          (ref_now),
+    .ref_count        (ref_counted),
     .ref_changed      (ref_request),
     .busy             (calc_busy),
     .done             (calc_done),
@@ -427,6 +429,7 @@ module swathclock_logic
       resume_search   <= 1'b0;
       search_restarts <= '0;
       measuring       <= 1'b0;
+      ref_counted     <= REF_BITS'(REF_RESET);
       settle          <= '0;
       counting        <= 1'b0;
       measure_window  <= WINDOW_COARSE;
@@ -452,6 +455,10 @@ module swathclock_logic
         else if (!counting)  counting <= 1'b1;
         else if (count_done) measuring <= 1'b0;
       end
+
+      // A renewal is worked out at the reference of its own count, because
+      // a request may reach the register as the arithmetic starts.
+      if (count_start) ref_counted <= ref_now;
 
       // prediction whenever the anchor or the reference has moved
       if (background_predict) begin

@@ -31,8 +31,8 @@ swathclock_pkg            every tunable constant, the state and cause codes
 rst_n asserts asynchronously and is released through two flops. enable and
 standby pass two-flop synchronisers. The counter's fb domain leaves reset on
 two fb edges of its own. Generic synthesis in Yosys
-(``read_slang rtl/*.sv; synth -top swathclock_logic``) gives 7894 internal
-cells, of which 1223 are flops.
+(``read_slang rtl/*.sv; synth -top swathclock_logic``) gives 9175 internal
+cells, of which 1262 are flops.
 
 2 Ports
 -------
@@ -505,39 +505,66 @@ with (ref_cal/ref)³, while the plant's gain follows the centre of the chosen
 code, and the gain can be counted on the code next to the one chosen. The
 miss stands until the trim uses the chosen code's own gain.
 
-The cases sweep, chain, refchange, drift and phases are the corner group
-(+case=corner), which the model bench reruns on its own fit at each corner,
-so its relock figure covers every divider start phase.
+The cases sweep, chain, refchange, drift, phases, shortstandby and halfcode
+are the corner group (+case=corner), which the model bench reruns on its own
+fit at each corner, so its relock figure covers every divider start phase.
+The per-cycle sweeps of the renewal, searchcold and wakewrite cases take
+every eighth cycle (``--stride 8``) in CI and every cycle in
+``make logic-sweeps``. The renewal, searchcold and searchloss cases run under
+Verilator alone, which keeps the bench's CPU time near its former figure.
+relock_us is the time from a standby release to lock, and change_us the time
+from a stable write to lock, or from a release when the wake finishes a
+renewal.
 The reset test (benches/logic/tb_reset.sv) holds enable low and counts the
 output bits of swathclock_logic that are x or z during reset, after its
 release and through a read of every register.
 
-The whole bench ran through signoff (``signoff sim signoff/swathclock.toml
-logic --corner tt``, model view of the plant around the committed parameter
-sets, refclk ports from the schematic) with two simulator processes at once.
-Icarus 13 and Verilator 5.046 printed the same figures for every case, no
-check failed, and the reset test found no unknown output. The figures are
-given below.
+The whole bench ran on commit 4dc4495 (benches/logic.py with two simulator
+processes, the cases and stride of CI, model view of the plant around the
+committed parameter sets, refclk ports from the schematic). The searchloss
+case failed one check at each corner there, a fault of the case, and ran
+again on commit a0b08f7 under Verilator. Icarus and Verilator printed the
+same figures for every case that both ran, and the reset test found no
+unknown output. The failed checks and figures are given below.
 
-==========  ======  ======  ======  ==========================================
-Case        tt      ss      ff      Figure (tt, ss, ff)
-==========  ======  ======  ======  ==========================================
-sweep       0       0       0       coldstart_us 86.33, 86.19, 89.01
-trim        0       0       0       coldstart_us 93.79, 99.13, 88.33
-phases      0       0       0       relock_us 0.520, 0.696, 0.504
-drift       0       0       0       relock_us 0.616, 0.584, 0.904
-refchange   0       0       0       relock_us 0.736, 0.928, 0.720
-chain       0       0       0       relock_us 0.822, 0.632, 0.508
-timeout     0       0       0
-clock       0       0       0
-stuck       0       0       0
-outside     0       0       0
-dead        0       0       0
-==========  ======  ======  ======  ==========================================
+============  ====  ====  ====  ==================================================
+Case          tt    ss    ff    Figures (tt, ss, ff)
+============  ====  ====  ====  ==================================================
+sweep         0     0     0     coldstart_us 87.64, 89.52, 86.15
+trim          0     0     0     coldstart_us 84.37, 84.31, 88.76
+phases        0     0     0     relock_us 0.600, 0.792, 0.488
+drift         0     0     0     relock_us 0.600, 0.648, 0.856
+refchange     0     0     0     change_us 8.574, 8.475, 8.443
+chain         0     0     0     relock_us 0.631, 0.586, 0.492;
+                                change_us 8.583, 8.373, 8.356
+timeout       0     0     0
+protocol      0     0     0     relock_us 0.622, 0.792, 0.591;
+                                change_us 8.286, 8.206, 8.268
+restarts      0     0     0
+renewal       0     0     0     relock_us 0.640, 0.808, 0.719 (Verilator)
+searchcold    0     0     0     (Verilator)
+searchloss    0     0     0     (Verilator, commit a0b08f7)
+wakewrite     0     0     0     change_us 0.933, 0.896, 0.672
+moved         0     0     0     change_us 8.272, 8.480, 8.256
+shortstandby  0     0     0     relock_us 0.640, 0.609, 0.498;
+                                change_us 7.240, 7.384, 7.464
+register      0     0     0     relock_us 0.600, 0.776, 0.488;
+                                change_us 8.063, 8.219, 8.078
+halfcode      0     0     0     relock_us 0.584, 0.531, 0.638;
+                                change_us 8.256, 8.214, 8.557
+clock         0     0     0
+stuck         0     0     0
+outside       0     0     0
+dead          0     0     0
+============  ====  ====  ====  ==================================================
 
-The worst relock is 0.928 us (ss, refchange), 7 % under the limit, and the
-worst cold start 99.1 us (ss, trim). The bench took 970 s of CPU and 487 s
-of wall time on a machine shared with other runs.
+The worst wake is 0.856 us (ff, drift), 14 % under the limit, and the worst
+cold start 89.5 us (ss, sweep). A locked change locks at worst 8.583 us after
+its stable write (tt, chain), because the anchor is renewed first, and a wake
+that finishes a renewal after a short standby 7.464 us after the release
+(ff, shortstandby). The bench took 1148 s of CPU and 578 s of wall time
+(against 970 s and 487 s before the reference-write cases), and the
+searchloss rerun 95 s of CPU.
 
 The timeout case, run alone under Icarus on the same sets, gave the figures
 below for the lock asserted again with the pump held off.
