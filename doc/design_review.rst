@@ -446,10 +446,19 @@ given in the following table.
        during the renewal discards its count, and a renewal count is folded
        into C0 only if it lies within the drift budget of the anchor's own
        prediction at that code.
-     - Not covered yet: the reference-write cases of the logic bench, with
-       the write at every logic cycle across the renewal window and a
-       reference moved without a write during it. The chain case writes the
-       new reference only at standby entry.
+     - Covered by the renewal case (Verilator, tt, ss and ff): 60 C of drift
+       while locked, then a request at every eighth cycle across the 560
+       cycles of the renewal at standby entry and its stable write 2 us later.
+       Every wake locked without a search within the band limit, worst relock
+       0.640, 0.808 and 0.719 us (logic bench on commit 2b95f0a, two simulator
+       processes, the cases and stride of CI, model view around the committed
+       parameter sets, no failed check). make logic-sweeps ran every cycle: no
+       failed check, worst relock 0.824 us at ss (Verilator, commit 2b95f0a).
+       The moved case moves the source by 0.4 and 2.4 % half way through the
+       count without a write. The loop ends locked, and the late request and
+       stable write lock within the band limit. A move inside the slack of the
+       count's halves is still folded in, and the wake then lands off the
+       limit until the host writes (swathclock design failures, section 34).
    * - R5-2
      - serious
      - A reference write during SEARCH after the refit, while the gain is
@@ -461,11 +470,17 @@ given in the following table.
      - A write in SEARCH, in any phase including the final precharge,
        restarts the search, so the counts and the stored reference always
        belong together.
-     - Not covered yet: logic bench cases with the write in each phase of
-       SEARCH, from a cold start and after a loss of lock with
-       auto-recalibration. The refchange case's only write in SEARCH comes
-       early in the search, on a reference that has already moved
-       (move_first_auto).
+     - Covered by the searchcold and searchloss cases (Verilator, tt, ss and
+       ff): a request in each phase of SEARCH, from a cold start and in the
+       search started by a loss of lock with auto-recalibration, and at every
+       eighth cycle from the codes applied to CLOSE. Every interrupted search
+       ended locked within the band limit with ref_cal equal to the written
+       reference, and a write that landed in CLOSE woke on the finished anchor
+       without a search (logic bench on commit 2b95f0a, two simulator
+       processes, the cases and stride of CI, model view around the committed
+       parameter sets, no failed check). The downward move of the pair is not
+       visited on the committed sets. make logic-sweeps ran every cycle from
+       the codes applied: no failed check (Verilator, commit 2b95f0a).
    * - R5-3
      - serious
      - A reference write 4 to 8 logic cycles after standby is released, with
@@ -474,9 +489,14 @@ given in the following table.
        can act on it, so CLOSE times out and the wake searches (84 to 88 us).
      - A write in WAKE prepares again with the new prediction, or is held as
        a pending request until CLOSE or LOCKED takes it.
-     - Not covered yet: a logic bench case with the write at every cycle
-       from 0 to 16 after the release. The bench's cases that change the
-       reference across standby write it before the release.
+     - Covered by the wakewrite case (Icarus and Verilator): the source moved
+       in standby and the request 0, 8 and 16 cycles after the release, each
+       parked and then locked without a search within the band limit (logic
+       bench on commit 2b95f0a, two simulator processes, the cases and stride
+       of CI, model view around the committed parameter sets, no failed
+       check). make logic-sweeps ran every cycle from 0 to 16: no failed
+       check, worst lock 0.992 us after the stable write at ss (Icarus and
+       Verilator, commit 2b95f0a).
    * - R5-4
      - serious
      - At ss, -20 C, 1.71 V the oscillator's tail has 0.056 V across it
@@ -569,8 +589,15 @@ given in the following table.
        locked) is left until the specification is built.
      - Partly. The model bench prints drift_span_c at every corner, with the
        code, side and direction of its worst case (tests/test_fit.py, the
-       drift_span tests). The datasheet's line is not written yet, and the
-       tail bias of R5-4 is not yet in the IP.
+       drift_span tests). The shortstandby case, which the model bench also
+       runs on its own fit (not run here), warms the oscillator 60 C while
+       locked and releases standby during the renewal count. The renewal goes
+       on in WAKE, and the wake locked within the band limit without a search
+       at tt, ss and ff, in 7.240, 7.384 and 7.464 us (logic bench on commit
+       2b95f0a, two simulator processes, the cases and stride of CI, model
+       view around the committed parameter sets, no failed check). The
+       datasheet's line is not written yet, and the tail bias of R5-4 is not
+       yet in the IP.
    * - R5-8
      - minor
      - In the first 100 ns of the phase step the plant recovers about 1.4
@@ -696,10 +723,16 @@ given in the following table.
        restarts, or the wake goes on, only at the stable write. A write equal
        to the reference in use is ignored. After three restarts without a
        finished search, SEARCH ends in FAIL with a cause of its own.
-     - Not covered yet: the reference-write cases of the logic bench, with
-       the two-write protocol and a slow source in each state, and repeated
-       writes during SEARCH that end in FAIL with that cause. The refchange
-       and chain cases hold the protocol from LOCKED only.
+     - Covered by the protocol case (Icarus and Verilator, tt, ss and ff): a
+       request, a source that settles over 30 us and the stable write, in
+       LOCKED, CLOSE, WAKE, REFCHANGE (a second request), STANDBY during the
+       renewal count and powered down, POWER and SEARCH. No window was counted
+       and the loop stayed open while the source moved, and the searches after
+       POWER and SEARCH stored the written reference. The restarts case ends a
+       search in FAIL with cause 11 at the fourth request and recalibrates
+       (logic bench on commit 2b95f0a, two simulator processes, the cases and
+       stride of CI, model view around the committed parameter sets, no failed
+       check).
    * - R6-3
      - serious
      - A renewal check sized on the relock row's 20 C rejects the drift that
@@ -713,13 +746,18 @@ given in the following table.
        can hold (about 0.85 band) plus two LSB. A discarded or aborted
        renewal is repeated after the stable write and before the blocks
        power down, and REFCHANGE renews at its stable write.
-     - Partly. The logic bench's drift case at tt, ss and ff, also run in
-       the model bench on its own fit (row model_logic_cases), warms the
-       oscillator 60 C while locked and checks that the wake after standby
-       locks without a search. The chain case aborts a renewal by an early
-       release, without drift, and checks that the anchor is kept. Not
-       covered yet: a discarded or aborted renewal followed by a wake after
-       drift, and the renewal at REFCHANGE's stable write.
+     - Covered by the drift and shortstandby cases, which the model bench also
+       runs on its own fit (not run here), the renewal case, and the protocol
+       case's request during the renewal count, which checks that the count is
+       taken again after the stable write and before power-down. Every wake
+       after 60 C of drift, after a discarded count and after a release during
+       the count or its arithmetic locked within the band limit without a
+       search. The renewal check is 0.85/0.48 codes plus (u0 + k)/256,
+       generated from the model's constants. A locked change renews at its
+       stable write and locks 8.583 us after it at worst, reported as
+       change_us apart from the wake's relock_us (logic bench on commit
+       2b95f0a, two simulator processes, the cases and stride of CI, model
+       view around the committed parameter sets, no failed check).
    * - R6-4
      - serious
      - A 60-minute CI does not hold as planned. The transistor loop run takes
@@ -867,18 +905,31 @@ following table with their cover.
        to 86 us, stays in LOCKED with lock low, or ends in FAIL.
      - Honour the write in every state and re-apply the codes when the
        prediction is cleared after they were applied.
-     - Not covered yet: the write-at-every-cycle cases across WAKE and the
-       end of SEARCH, with the reference-write logic of the architecture's
-       section 5.
+     - Covered by the wakewrite case (WAKE after a release with the source
+       moved in standby, and the REFCHANGE to WAKE path at every eighth cycle
+       from the codes applied to CLOSE) and the searchcold case (the same
+       cycles at the end of a search). Every write parked the loop, and the
+       codes were applied again from the new prediction at the stable write
+       (logic bench on commit 2b95f0a, two simulator processes, the cases and
+       stride of CI, model view around the committed parameter sets, no failed
+       check).
    * - R7-6
      - serious
      - A reference outside 976 to 1024 is accepted, and the search stores it
        as the anchor's reference against the real one.
      - Refuse a reference outside the specification's range as 0 is, with
        bounds generated from the constants, and keep the anchor.
-     - Not covered yet: an out-of-range write case, with the same logic
-       work. Note that the trim, timeout and stuck cases of the logic bench
-       use references outside that range and must change with it.
+     - Covered by the register case (Icarus and Verilator, tt, ss and ff):
+       960, 1040, 975, 1025, 0 and 1000 with bit 15 set, written while locked
+       and in standby, leave lock, the register and ref_cal as they were, and
+       the wake after them locks without a search (logic bench on commit
+       2b95f0a, two simulator processes, the cases and stride of CI, model
+       view around the committed parameter sets, no failed check). REF_MIN and
+       REF_MAX are generated from the reference range. The trim case now moves
+       the plant's oscillator centre instead of writing references outside the
+       range. The timeout, stuck and outside cases still aim at targets
+       outside the range, and their writes are refused. Their checks rest on
+       the counts and pass.
    * - R7-7
      - minor
      - A write of the reference in use while locked opens the loop for up
@@ -886,4 +937,15 @@ following table with their cover.
        band from centre against 0.35.
      - Ignore an equal write, state the least time from request to stable
        write, and check the rounding margin at band halves.
-     - Not covered yet: the equal-write case of the logic bench.
+     - Covered by the register case, where a write of the reference in use
+       holds lock for 200 cycles and a stable write on the cycle after its
+       request locks once the prediction is made (logic bench on commit
+       2b95f0a, two simulator processes, the cases and stride of CI, model
+       view around the committed parameter sets, no failed check), and by the
+       halfcode case, which takes the in-range target nearest a half code of
+       each set's own law by a cold start and by a locked change. Its targets
+       lay at codes 5.507 and 6.508 at tt, 3.503 and 2.508 at ss and 10.475
+       and 11.529 at ff, and the worst lock was 0.329 band from centre, at ff
+       after the locked change to 991 (the case run alone under Icarus on the
+       same commit). Logic, section 7, states that no least time is needed
+       from request to stable write.

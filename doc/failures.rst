@@ -1145,7 +1145,8 @@ that agreement is met today. The IP keeps the pump of commit fee0928.
 
 These runs use the logic bench around the real-number plant (model view)
 under Icarus on the committed tt, ss and ff sets, on the logic that parks
-the loop on every reference request (Logic, section 7).
+the loop on every reference request (Logic, section 7), in working trees
+between commits a6964e6 and 2b95f0a, unless a run is named.
 
 1. **Locked change eight times slower.** With the renewal at the stable
    write, a locked change locked 8.06 to 8.57 us after its stable write in
@@ -1189,8 +1190,8 @@ the loop on every reference request (Logic, section 7).
    equal, and the search ended in FAIL with cause 8. The move is now 2 %,
    the request carries the moved reference, and every phase but the
    downward move of the pair must be visited.
-6. **Renewal worked out at the wrong reference.** make logic-sweeps
-   (every cycle, Verilator) found the wake after a request written 276
+6. **Renewal worked out at the wrong reference.** make logic-sweeps on
+   commit a0b08f7 (every cycle, Verilator) found the wake after a request written 276
    cycles after the standby pin locked 0.412, 0.501 and 0.597 band off
    centre at tt, ss and ff, and relocks of 1.146 and 1.336 us at tt and
    ss. The request reached the register on the cycle on which the renewal
@@ -1198,4 +1199,4 @@ the loop on every reference request (Logic, section 7).
    out at 1012, and its prediction was marked fresh. The renewal now uses
    the reference latched when its count started, and a request on the
    starting cycle marks the prediction stale. The same sweep then failed no
-   check, with the worst relock at 0.824 us (ss).
+   check on commit 2b95f0a, with the worst relock at 0.824 us (ss).

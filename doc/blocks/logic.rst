@@ -227,7 +227,8 @@ count is folded into the anchor as
 
     s = (c_s/t)·(ref/ref_cal),   u0 := A2/s² − k_s,
 
-and a prediction for the present reference is made with the new u0. Both are
+where ref is the reference latched when the count started, and a
+prediction for the present reference is made with the new u0. Both are
 stored together when both are done. ref_cal, A2 and dc are never renewed.
 After the count every power-down is asserted. refclk has no power-down, so
 clk_logic keeps running.
@@ -519,13 +520,12 @@ The reset test (benches/logic/tb_reset.sv) holds enable low and counts the
 output bits of swathclock_logic that are x or z during reset, after its
 release and through a read of every register.
 
-The whole bench ran on commit 4dc4495 (benches/logic.py with two simulator
+The whole bench ran on commit 2b95f0a (benches/logic.py with two simulator
 processes, the cases and stride of CI, model view of the plant around the
-committed parameter sets, refclk ports from the schematic). The searchloss
-case failed one check at each corner there, a fault of the case, and ran
-again on commit a0b08f7 under Verilator. Icarus and Verilator printed the
-same figures for every case that both ran, and the reset test found no
-unknown output. The failed checks and figures are given below.
+committed parameter sets, refclk ports from the schematic). Icarus and
+Verilator printed the same figures for every case that both ran, no check
+failed, and the reset test found no unknown output. The failed checks and
+figures are given below.
 
 ============  ====  ====  ====  ==================================================
 Case          tt    ss    ff    Figures (tt, ss, ff)
@@ -543,7 +543,7 @@ protocol      0     0     0     relock_us 0.622, 0.792, 0.591;
 restarts      0     0     0
 renewal       0     0     0     relock_us 0.640, 0.808, 0.719 (Verilator)
 searchcold    0     0     0     (Verilator)
-searchloss    0     0     0     (Verilator, commit a0b08f7)
+searchloss    0     0     0     (Verilator)
 wakewrite     0     0     0     change_us 0.933, 0.896, 0.672
 moved         0     0     0     change_us 8.272, 8.480, 8.256
 shortstandby  0     0     0     relock_us 0.640, 0.609, 0.498;
@@ -562,9 +562,31 @@ The worst wake is 0.856 us (ff, drift), 14 % under the limit, and the worst
 cold start 89.5 us (ss, sweep). A locked change locks at worst 8.583 us after
 its stable write (tt, chain), because the anchor is renewed first, and a wake
 that finishes a renewal after a short standby 7.464 us after the release
-(ff, shortstandby). The bench took 1148 s of CPU and 578 s of wall time
-(against 970 s and 487 s before the reference-write cases), and the
-searchloss rerun 95 s of CPU.
+(ff, shortstandby). The bench took 1172 s of CPU and 589 s of wall time,
+against 970 s and 487 s before the reference-write cases.
+
+``make logic-sweeps`` ran on the same commit with two simulator processes.
+It covers the renewal case at each of its 561 entry cycles and the searchcold
+case at each of the 13 cycles from the codes applied to CLOSE, under
+Verilator. It also covers the wakewrite case at each of the cycles 0 to 16
+and 13 cycles on the REFCHANGE to WAKE path, under Icarus and Verilator. No
+check failed. The worst wake was 0.824 us (ss, renewal) and the worst lock
+after a stable write 0.992 us (ss, wakewrite). The run took 401 s of CPU and
+217 s of wall time.
+
+The halfcode case, run alone under Icarus on the same commit, chose the
+targets listed below. The worst lock lies 0.021 band inside the limit.
+
+=======  =========  ======  ====  ==============  ========
+Set      Path       Ref     Code  Target, codes   Position
+=======  =========  ======  ====  ==============  ========
+tt       cold       1014    6     5.507           0.324
+tt       change     1000    7     6.508           0.323
+ss       cold       993     4     3.503           0.313
+ss       change     1009    3     2.508           0.310
+ff       cold       1003    10    10.475          −0.159
+ff       change     991     12    11.529          0.329
+=======  =========  ======  ====  ==============  ========
 
 The timeout case, run alone under Icarus on the same sets, gave the figures
 below for the lock asserted again with the pump held off.
