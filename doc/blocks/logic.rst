@@ -280,11 +280,12 @@ writing cannot hold the loop in SEARCH. A write that lands once the codes
 are applied parks the loop like any other, and the codes are applied again
 from the new prediction at the stable write. The stable write may follow
 the request on the next cycle. WAKE then waits for the prediction, about 140
-cycles (2.3 µs), and after a request from LOCKED the renewal count adds
-about 420 cycles. A locked change therefore locks about 8 µs after its stable
-write (change_us, section 10), against about 0.6 µs for a wake from standby,
-because the die may have drifted since the anchor was last renewed. A
-CLOSE entered from WAKE or REFCHANGE that times out starts one SEARCH.
+cycles (2.3 µs). After a request from LOCKED the anchor is renewed first,
+because the die may have drifted since its last renewal. The count, the
+arithmetic and the prediction take about 470 cycles, so a locked change
+locks about 8 µs after its stable write (change_us, section 10), against
+about 0.6 µs for a wake from standby. A CLOSE entered from WAKE or REFCHANGE
+that times out starts one SEARCH.
 
 8 Registers
 -----------
