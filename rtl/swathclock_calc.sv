@@ -19,6 +19,7 @@ module swathclock_calc
   input  logic [COUNT_BITS-1:0] count_b,
   input  logic [4:0]            code,
   input  logic [REF_BITS-1:0]   ref_now,
+  input  logic [REF_BITS-1:0]   ref_count,
   input  logic                  ref_changed,
 
   output logic                  busy,
@@ -345,6 +346,17 @@ module swathclock_calc
   logic [24:0] unit_minus_code;
   assign unit_minus_code = {1'b0, alu_quotient[23:0]} - (25'(held_code) << 16);
 
+  // renewal against the anchor, in codes
+  logic [24:0] renew_shift;
+  logic [24:0] renew_limit;
+  logic        renew_gross;
+
+  assign renew_shift = unit_minus_code[23:0] >= u0 ? 25'(unit_minus_code[23:0] - u0)
+                                                   : 25'(u0 - unit_minus_code[23:0]);
+  assign renew_limit = 25'(RENEW_DRIFT_Q16)
+                     + ((25'(u0) + (25'(held_code) << 16)) >> RENEW_SLACK_SHIFT);
+  assign renew_gross = renew_shift > renew_limit;
+
   // ----------------------------------------------------------------------------
   // Programs
   // ----------------------------------------------------------------------------
@@ -420,9 +432,9 @@ module swathclock_calc
         held_a    <= count_a;
         held_b    <= count_b;
         held_code <= code;
-        held_ref  <= ref_now;
+        held_ref  <= command == CMD_RENEW ? ref_count : ref_now;
         renewal   <= command == CMD_RENEW;
-        stale     <= 1'b0;
+        stale     <= ref_changed;
         busy      <= 1'b1;
         failed    <= 1'b0;
         cause     <= FAIL_NONE;
@@ -647,7 +659,7 @@ module swathclock_calc
           N_U0: if (result) begin
             if (alu_overflow || unit_minus_code[24]
                 || unit_minus_code[23:0] < (24'(U0_MIN) << 16)
-                || unit_minus_code[23:0] > (24'(U0_MAX) << 16)) begin
+                || unit_minus_code[23:0] > (24'(U0_MAX) << 16) || renew_gross) begin
               finish(1'b1, FAIL_REFIT);
             end else begin
               u0_new <= unit_minus_code[23:0];

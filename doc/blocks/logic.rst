@@ -31,8 +31,8 @@ swathclock_pkg            every tunable constant, the state and cause codes
 rst_n asserts asynchronously and is released through two flops. enable and
 standby pass two-flop synchronisers. The counter's fb domain leaves reset on
 two fb edges of its own. Generic synthesis in Yosys
-(``read_slang rtl/*.sv; synth -top swathclock_logic``) gives 7894 internal
-cells, of which 1223 are flops.
+(``read_slang rtl/*.sv; synth -top swathclock_logic``) gives 9175 internal
+cells, of which 1262 are flops.
 
 2 Ports
 -------
@@ -72,7 +72,8 @@ lock              output     lock status
 
 The sequencer states, their outputs and their exits are given below. A low
 enable returns every state to RESET, and a recalibration command sends every
-state but RESET to POWER.
+state but RESET to POWER. A reference request (section 7) sends every state
+but RESET, FAIL and a powered-down STANDBY to REFCHANGE.
 
 ==========  ===============================================  ============================================
 State       Action                                           Exit
@@ -80,27 +81,27 @@ State       Action                                           Exit
 RESET       every block powered down, safe codes             enable set, standby low
 POWER       blocks on, precharge to level 2, code 0          16 cycles, to SEARCH
 SEARCH      loop open, counts, fits, gain, anchor (4)        codes applied, 10 cycles, to CLOSE;
-                                                             FAIL on a failed check
+                                                             FAIL on a failed check or on the fourth
+                                                             request in one search
 CLOSE       hold and pre released, trimmed pump, ldclr       8 clean reads to LOCKED; 128 cycles to
             toggling                                         SEARCH after a wake, to FAIL after a search
 LOCKED      lock asserted, ld read every cycle               two dirty reads: loss of lock, SEARCH if
-                                                             auto-recalibration is set; request to
-                                                             REFCHANGE; standby pin to STANDBY
-REFCHANGE   lock low, loop open, precharge to level 2,       stable write to WAKE
-            hold, prediction for the new reference
-STANDBY     renewal count at level 2, then every block       standby pin released, to WAKE (or POWER if
-            powered down, renewal arithmetic                 there is no anchor)
-WAKE        blocks on, predicted codes and level, hold       10 cycles after the codes are applied,
-                                                             to CLOSE
+                                                             auto-recalibration is set; standby pin to
+                                                             STANDBY
+REFCHANGE   lock low, loop open, precharge to level 2,       stable write: SEARCH if a search or POWER
+            hold, counter stopped, prediction for the new    was interrupted, else WAKE; standby pin:
+            reference                                        STANDBY once no renewal waits on the write
+STANDBY     renewal count at level 2, then every block       standby pin released: WAKE, REFCHANGE while
+            powered down, renewal arithmetic                 a request waits, POWER without an anchor
+WAKE        blocks on, a renewal if one is due, predicted    10 cycles after the codes are applied,
+            codes and level, hold                            to CLOSE
 FAIL        every block powered down, safe codes             reset or recalibration
 ==========  ===============================================  ============================================
 
 The safe codes are bank code 8, pump code 6 and level 2. A standby pin
-raised in POWER, SEARCH, CLOSE, REFCHANGE or WAKE powers down at once with no
-renewal. Only LOCKED enters STANDBY through the renewal count, because only
-there is the reference known to be steady. A reference-change request is
-taken from CLOSE or LOCKED. In any other state the write only records the new
-frequency.
+raised in POWER, SEARCH, CLOSE or WAKE powers down at once with no renewal
+unless one is due. LOCKED enters STANDBY through the renewal count, because
+there the reference is known to be steady.
 
 hold falls and pre falls on the same clk_logic edge, which is a rising
 reference edge. Because the outputs are registered, the first ld read that
@@ -130,10 +131,12 @@ Cause  Name              Condition
 5      Cu/C0             ((c0/c16)² − 1)/16 outside 0.0168 to 0.0675
 6      no step           a counted pair steps by less than 4 LSB
 7      no bracket        no bracket in three pairs, or the pair leaves the bank
-8      refit             C0/Cu of the refit or of a renewal outside 14 to 60
+8      refit             C0/Cu of the refit outside 14 to 60
 9      gain              dc ≤ 0, dc > 255, or dc·ref_cal outside GAIN_MIN to
                          GAIN_MAX (section 9)
 10     time-out          CLOSE after a search saw no lock in 128 cycles
+11     restarts          a fourth reference request in SEARCH after three
+                         restarts without a finished search
 =====  ================  =====================================================
 
 The first pair is k = ⌊((c0/t)² − 1)/r⌋ and k + 1, with r the coarse Cu/C0.
@@ -224,17 +227,65 @@ count is folded into the anchor as
 
     s = (c_s/t)·(ref/ref_cal),   u0 := A2/s² − k_s,
 
-and a prediction for the present reference is made with the new u0. Both are
-stored together only when both are done, so a standby release at any point
-of the renewal keeps the old anchor and its prediction. ref_cal, A2 and dc
-are never renewed. After the count every power-down is asserted. refclk has
-no power-down, so clk_logic keeps running.
+where ref is the reference latched when the count started, and a
+prediction for the present reference is made with the new u0. Both are
+stored together when both are done. ref_cal, A2 and dc are never renewed.
+After the count every power-down is asserted. refclk has no power-down, so
+clk_logic keeps running.
 
-A reference change takes two writes. The write of the new frequency to
-REFERENCE, from CLOSE or LOCKED, opens the loop, deasserts lock and
-precharges (REFCHANGE), and starts a prediction for the new reference. The
-stable write (COMMAND bit 1) then proceeds as a wake without power-up. A
-CLOSE entered from WAKE or REFCHANGE that times out starts one SEARCH.
+The renewal is refused, and the anchor kept, when the new u0 lies further
+from the old one than the drift a lock can hold plus the slack of the count:
+
+    abs(Δu0) > 0.85/0.48 + (u0 + k_s)/256 codes,
+
+where 0.85 band is the whole drift that a lock holds, 0.48 band the smallest
+unit step (ff, 1.89 V) and the second term two LSB of the count. The check
+catches gross errors only. A 60 °C drift at ff moves u0 by about half a code.
+The count is also read at its middle. When twice the first half differs from
+the whole by more than 4 LSB the source or the tank moved during the count,
+which is taken again, up to three times, before the anchor is left as it was.
+
+A release of the standby pin during the renewal does not stop it. The count
+and the arithmetic go on in WAKE, and the codes are applied from the renewed
+anchor, so a short standby after a drift while locked still wakes on the
+right code. Such a wake takes the rest of the renewal, up to about 8 µs.
+
+A reference change takes two writes. The request writes the new frequency to
+REFERENCE. It is taken only from 976 to 1024 (REF_MIN to REF_MAX, the
+specification's range) and only when it differs from the reference in use.
+Any other write is ignored and the register keeps its value. A request
+parks the loop in every state but RESET and FAIL: lock falls, the loop
+opens, vctrl and vz are precharged, the counter stops and loss of lock is
+not read (REFCHANGE), while a prediction for the new reference is made. A
+powered-down STANDBY stays powered down and only records the request. The
+host then retunes its source and writes the stable command (COMMAND bit 1)
+once the source has settled. What follows depends on the state that was
+interrupted, as listed below.
+
+==========================  ==================================================
+Interrupted                 After the stable write
+==========================  ==================================================
+POWER, SEARCH               a new search on the written reference
+LOCKED                      a renewal count at the new reference, then WAKE
+CLOSE, WAKE, REFCHANGE      WAKE on the new prediction, with a renewal first
+                            if one was due
+STANDBY, renewal count      the renewal counted again, then power-down
+STANDBY, powered down       nothing until the release, then WAKE
+==========================  ==================================================
+
+A request during a search discards its counts, so the counts and ref_cal
+always belong to one reference. The fourth request that interrupts a search
+after three restarts ends it in FAIL with cause 11, so a host that keeps
+writing cannot hold the loop in SEARCH. A write that lands once the codes
+are applied parks the loop like any other, and the codes are applied again
+from the new prediction at the stable write. The stable write may follow
+the request on the next cycle. WAKE then waits for the prediction, about 140
+cycles (2.3 µs). After a request from LOCKED the anchor is renewed first,
+because the die may have drifted since its last renewal. The count, the
+arithmetic and the prediction take about 470 cycles, so a locked change
+locks about 8 µs after its stable write (change_us, section 10), against
+about 0.6 µs for a wake from standby. A CLOSE entered from WAKE or REFCHANGE
+that times out starts one SEARCH.
 
 8 Registers
 -----------
@@ -249,11 +300,13 @@ Address  Name       Access  Fields
 0x1      COMMAND    W       [0] recalibrate, [1] reference stable (one-cycle
                             strobes, read as 0)
 0x2      REFERENCE  R/W     [10:0] reference in 0.25 MHz steps (1000 after
-                            reset), a write is the reference-change request,
-                            a write of 0 is ignored
+                            reset); a write from 976 to 1024 that differs
+                            from the reference in use is a request, any
+                            other write is ignored
 0x3      STATUS     R/W1C   [0] lock, [1] calibration done, [2] calibration
                             failed, [3] loss of lock (write 1 clears),
-                            [7:4] state, [11:8] failure cause
+                            [7:4] state, [11:8] failure cause, [12] request
+                            waiting for its stable write
 0x4      REF_CAL    R       [10:0] reference at calibration
 0x5      U0_LOW     R       u0[15:0], Q16
 0x6      U0_HIGH    R       [7:0] u0[23:16]
@@ -299,7 +352,18 @@ TRIM_P                1110000   pump trim constant
 TRIM_BASE             9         I0/Iu
 GAIN_MIN              36933     least dc·ref_cal
 GAIN_MAX              147731    greatest dc·ref_cal
+REF_MIN               976       lowest reference request taken
+REF_MAX               1024      highest reference request taken
+RESTARTS_MAX          3         search restarts by requests before FAIL
+RENEW_DRIFT_Q16       116053    drift a lock holds, 0.85/0.48 codes, Q16
+RENEW_SLACK_SHIFT     8         two LSB of a renewal count, (u0 + k) >> 8
+RENEW_HALF_SLACK      4         halves of a renewal count, LSB
+RENEW_TRIES           3         renewal counts before the anchor is kept
 ====================  ========  ==============================================
+
+REF_MIN and REF_MAX come from the reference range and step in
+``model/constants.py``, and the renewal limits from LOCK_DRIFT_BAND,
+UNIT_STEP_BAND_MIN and RENEW_SLACK_LSB there.
 
 TRIM_P is derived in the notes on the model fit (Model fit and loop figures,
 section 4). GAIN_MIN and GAIN_MAX are half and twice the dc·ref_cal for
@@ -329,39 +393,76 @@ transistor netlist only to check that refclk has no port besides refin, ref,
 vdd and vss. Simulator runs are granted their process slots in the order they
 were submitted, longest cases first.
 
-==========  ==================================================================
-Case        What it checks
-==========  ==================================================================
-sweep       cold start at every reference from 244 to 256 MHz in 0.25 MHz
-            steps, at a random count phase and divider state: lock, target
-            within ±0.35 band of the code's centre, codes equal to the
-            anchor's, coldstart_us
-chain       changes across standby and while locked, chained from one
-            calibration, each wake from a worst filter voltage (0 or vdd on
-            vctrl and vz), and a release during the renewal count that must
-            keep the anchor, relock_us
-refchange   request then move (both directions), move then request without
-            and with auto-recalibration
-drift       60 °C while locked, then standby, then 20 °C steps in standby,
-            relock_us
-phases      wake at each of the 64 start states of the divider chain
-trim        every code 0 to 16 chosen, and its pump code against the ideal
-            trim from the plant's secant gain (tolerance below)
-dead        oscillator that never starts, FAIL with cause 1
-stuck       bank line stuck low with the target half a code above the flat
-            pair on the coarse fit, FAIL with cause 6
-outside     target above and below the bank, FAIL with causes 3 and 4
-timeout     pump stuck off on a preset 0.25 band off the lock point, CLOSE
-            time-out to FAIL after a search and to SEARCH after a wake, and a
-            lock asserted with the pump held off lost within t_loss
-clock       clk_logic running in reset, in RESET and in STANDBY, and the
-            refclk model never powered down
-==========  ==================================================================
+============  ==================================================================
+Case          What it checks
+============  ==================================================================
+sweep         cold start at every reference from 244 to 256 MHz in 0.25 MHz
+              steps, at a random count phase and divider state: lock, target
+              within ±0.35 band of the code's centre, codes equal to the
+              anchor's, coldstart_us
+chain         changes across standby and while locked, chained from one
+              calibration, each wake from a worst filter voltage (0 or vdd on
+              vctrl and vz), and a release during the renewal count, which
+              finishes the renewal in WAKE; relock_us for the wakes from
+              standby, change_us for the locks after a stable write
+refchange     request then move (both directions), move then request without
+              and with auto-recalibration
+drift         60 °C while locked, then standby, then 20 °C steps in standby,
+              relock_us
+phases        wake at each of the 64 start states of the divider chain
+trim          every code 0 to 16 chosen, and its pump code against the ideal
+              trim from the plant's secant gain (tolerance below)
+dead          oscillator that never starts, FAIL with cause 1
+stuck         bank line stuck low with the target half a code above the flat
+              pair on the coarse fit, FAIL with cause 6
+outside       target above and below the bank, FAIL with causes 3 and 4
+timeout       pump stuck off on a preset 0.25 band off the lock point, CLOSE
+              time-out to FAIL after a search and to SEARCH after a wake, and a
+              lock asserted with the pump held off lost within t_loss
+clock         clk_logic running in reset, in RESET and in STANDBY, and the
+              refclk model never powered down
+protocol      request, a source that settles over 30 µs, stable write, in
+              LOCKED, CLOSE, WAKE, REFCHANGE (a second request), STANDBY during
+              the renewal count and powered down, POWER and SEARCH: no count
+              and an open loop while the source moves, the renewal counted
+              again before power-down, a search after POWER and SEARCH with
+              ref_cal equal to the written reference
+restarts      four requests during one search, FAIL with cause 11, then a
+              recalibration that locks
+renewal       60 °C of drift while locked, then a request at every stride-th
+              cycle across the 560 cycles of the renewal at standby entry, the
+              stable write 2 µs later, and a wake without a search
+searchcold    from a cold start, a request in each phase of SEARCH and at every
+              stride-th cycle from the codes applied to CLOSE: lock within the
+              band limit, ref_cal equal to the written reference when the
+              search was interrupted, a wake without a search when CLOSE was
+searchloss    as searchcold, in the search started by a loss of lock with
+              auto-recalibration after a 2 % move of the source
+wakewrite     the source moved in standby, a request at every stride-th cycle
+              from 0 to 16 after the release, and a request at every stride-th
+              cycle from the codes applied to CLOSE on the REFCHANGE to WAKE
+              path: parked, then locked without a search
+moved         the source moved by 0.4 % and 2.4 % half way through the renewal
+              count without a write: the loop ends locked, and the late
+              request and stable write lock within the band limit
+shortstandby  60 °C while locked, then a release during the renewal count
+              and during its arithmetic, and a request that discards the count:
+              every wake within the band limit without a search
+register      references outside 976 to 1024 (960, 1040, 975, 1025, 0 and 1000
+              with bit 15 set) and the reference in use, written while locked
+              and in standby: lock held, register and anchor kept; a stable
+              write on the cycle after its request
+halfcode      the in-range target nearest a half code of the set's own law, by
+              a cold start, and the nearest on another code by a locked change,
+              both within the band limit, then a wake
+============  ==================================================================
 
 The trim, stuck, timeout and outside cases are built from the figures of the
 set they run on, so that they test what they name on any plausible set. The
 trim case calibrates codes 1 to 15 with the target at the code's centre at
-the logic's band centre (level 1.668), and reaches codes 0 and 16 by a locked
+the logic's band centre (level 1.668). The logic refuses a reference outside
+976 to 1024, so the plant's oscillator centre (osc_f0_hz) is moved for each
+code until that centre lies at 1000. Codes 0 and 16 are reached by a locked
 change from codes 1 and 15, because the coarse checks count the end codes at
 level 2 and refuse a target at their centres. The chosen code must equal the
 code aimed at, and the pump code must lie within
@@ -372,8 +473,6 @@ of icp_ideal = TRIM_P·10⁶/(GAIN_WINDOW·ΔV·K) − I0/Iu, where K is the pla
 secant gain between levels 0 and 3, ΔV their spacing and dc the gain count
 the plant gives, with icp_ideal clamped to 0 to 15. The second term is the
 error of a gain count of ±2 LSB.
-Most of these references lie outside the specification's range of 976 to
-1024, because the bank spans about 222 to 276 MHz.
 
 The timeout case holds the pump off in three ways. After a search and after
 a wake, the precharge of the applied code and level is moved, once the codes
@@ -408,39 +507,87 @@ with (ref_cal/ref)³, while the plant's gain follows the centre of the chosen
 code, and the gain can be counted on the code next to the one chosen. The
 miss stands until the trim uses the chosen code's own gain.
 
-The cases sweep, chain, refchange, drift and phases are the corner group
-(+case=corner), which the model bench reruns on its own fit at each corner,
-so its relock figure covers every divider start phase.
+The cases sweep, chain, refchange, drift, phases, shortstandby and halfcode
+are the corner group (+case=corner), which the model bench reruns on its own
+fit at each corner, so its relock figure covers every divider start phase.
+The per-cycle sweeps of the renewal, searchcold and wakewrite cases take
+every eighth cycle (``--stride 8``) in CI and every cycle in
+``make logic-sweeps``. The renewal, searchcold and searchloss cases run under
+Verilator alone, which keeps the bench's CPU time near its former figure.
+relock_us is the time from a standby release to lock, and change_us the time
+from a stable write to lock, or from a release when the wake finishes a
+renewal.
 The reset test (benches/logic/tb_reset.sv) holds enable low and counts the
 output bits of swathclock_logic that are x or z during reset, after its
 release and through a read of every register.
 
-The whole bench ran through signoff (``signoff sim signoff/swathclock.toml
-logic --corner tt``, model view of the plant around the committed parameter
-sets, refclk ports from the schematic) with two simulator processes at once.
-Icarus 13 and Verilator 5.046 printed the same figures for every case, no
-check failed, and the reset test found no unknown output. The figures are
-given below.
+The whole bench ran on commit 2b95f0a (benches/logic.py with two simulator
+processes, the cases and stride of CI, model view of the plant around the
+committed parameter sets, refclk ports from the schematic). Icarus and
+Verilator printed the same figures for every case that both ran, no check
+failed, and the reset test found no unknown output. The failed checks and
+figures are given below.
 
-==========  ======  ======  ======  ==========================================
-Case        tt      ss      ff      Figure (tt, ss, ff)
-==========  ======  ======  ======  ==========================================
-sweep       0       0       0       coldstart_us 86.33, 86.19, 89.01
-trim        0       0       0       coldstart_us 93.79, 99.13, 88.33
-phases      0       0       0       relock_us 0.520, 0.696, 0.504
-drift       0       0       0       relock_us 0.616, 0.584, 0.904
-refchange   0       0       0       relock_us 0.736, 0.928, 0.720
-chain       0       0       0       relock_us 0.822, 0.632, 0.508
-timeout     0       0       0
-clock       0       0       0
-stuck       0       0       0
-outside     0       0       0
-dead        0       0       0
-==========  ======  ======  ======  ==========================================
+============  ====  ====  ====  ==================================================
+Case          tt    ss    ff    Figures (tt, ss, ff)
+============  ====  ====  ====  ==================================================
+sweep         0     0     0     coldstart_us 87.64, 89.52, 86.15
+trim          0     0     0     coldstart_us 84.37, 84.31, 88.76
+phases        0     0     0     relock_us 0.600, 0.792, 0.488
+drift         0     0     0     relock_us 0.600, 0.648, 0.856
+refchange     0     0     0     change_us 8.574, 8.475, 8.443
+chain         0     0     0     relock_us 0.631, 0.586, 0.492;
+                                change_us 8.583, 8.373, 8.356
+timeout       0     0     0
+protocol      0     0     0     relock_us 0.622, 0.792, 0.591;
+                                change_us 8.286, 8.206, 8.268
+restarts      0     0     0
+renewal       0     0     0     relock_us 0.640, 0.808, 0.719 (Verilator)
+searchcold    0     0     0     (Verilator)
+searchloss    0     0     0     (Verilator)
+wakewrite     0     0     0     change_us 0.933, 0.896, 0.672
+moved         0     0     0     change_us 8.272, 8.480, 8.256
+shortstandby  0     0     0     relock_us 0.640, 0.609, 0.498;
+                                change_us 7.240, 7.384, 7.464
+register      0     0     0     relock_us 0.600, 0.776, 0.488;
+                                change_us 8.063, 8.219, 8.078
+halfcode      0     0     0     relock_us 0.584, 0.531, 0.638;
+                                change_us 8.256, 8.214, 8.557
+clock         0     0     0
+stuck         0     0     0
+outside       0     0     0
+dead          0     0     0
+============  ====  ====  ====  ==================================================
 
-The worst relock is 0.928 us (ss, refchange), 7 % under the limit, and the
-worst cold start 99.1 us (ss, trim). The bench took 970 s of CPU and 487 s
-of wall time on a machine shared with other runs.
+The worst wake is 0.856 us (ff, drift), 14 % under the limit, and the worst
+cold start 89.5 us (ss, sweep). A locked change locks at worst 8.583 us after
+its stable write (tt, chain), because the anchor is renewed first, and a wake
+that finishes a renewal after a short standby 7.464 us after the release
+(ff, shortstandby). The bench took 1172 s of CPU and 589 s of wall time,
+against 970 s and 487 s before the reference-write cases.
+
+``make logic-sweeps`` ran on the same commit with two simulator processes.
+It covers the renewal case at each of its 561 entry cycles and the searchcold
+case at each of the 13 cycles from the codes applied to CLOSE, under
+Verilator. It also covers the wakewrite case at each of the cycles 0 to 16
+and 13 cycles on the REFCHANGE to WAKE path, under Icarus and Verilator. No
+check failed. The worst wake was 0.824 us (ss, renewal) and the worst lock
+after a stable write 0.992 us (ss, wakewrite). The run took 401 s of CPU and
+217 s of wall time.
+
+The halfcode case, run alone under Icarus on the same commit, chose the
+targets listed below. The worst lock lies 0.021 band inside the limit.
+
+=======  =========  ======  ====  ==============  ========
+Set      Path       Ref     Code  Target, codes   Position
+=======  =========  ======  ====  ==============  ========
+tt       cold       1014    6     5.507           0.324
+tt       change     1000    7     6.508           0.323
+ss       cold       993     4     3.503           0.313
+ss       change     1009    3     2.508           0.310
+ff       cold       1003    10    10.475          −0.159
+ff       change     991     12    11.529          0.329
+=======  =========  ======  ====  ==============  ========
 
 The timeout case, run alone under Icarus on the same sets, gave the figures
 below for the lock asserted again with the pump held off.
