@@ -21,8 +21,10 @@ LOCK_REFERENCE = {
 # Pump DAC, I = I0 + code*Iu
 # ----------------------------------------------------------------------------
 
-PUMP_BASE = 165e-6
-PUMP_UNIT = 18.3e-6
+# Five base units and a unit 1.6 times the first design's leave the trim
+# over 20 % of current at both ends of the DAC at tt, ss and ff.
+PUMP_BASE = 146.7e-6
+PUMP_UNIT = 29.2e-6
 PUMP_CODES = 16
 
 # Trim from frequency alone, as the first transistor loop used it
@@ -44,9 +46,9 @@ def lock_reference(corner):
 
 GAIN_WINDOW = 1024          # logic cycles of each gain count
 GAIN_LEVELS = (0, 3)        # precharge levels counted for the gain
-TRIM_BASE = 9               # I0/Iu
+TRIM_BASE = 5               # I0/Iu
 
 # TRIM_P sets Icp*Kvco.  On the measured figures it puts code 8 at its centre
 # at tt near 4.9 MHz, the centre of the bandwidth rows, and tests/test_trim.py
 # derives it again from the typical corner's measurements.
-TRIM_P = 1110000
+TRIM_P = 660000

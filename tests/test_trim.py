@@ -111,11 +111,13 @@ def test_trim_constant_inverts_the_formula():
 # Typed from the model bench at tt (signoff sim, commit 5c74305, schematic)
 # and from the same step measurements run alone at ss and ff (sim/blocks.py
 # measure_step decks on the corner headers, outside the bench, schematic),
-# with the detector and pump at code 8 and vctrl free on the filter from
-# 0.85 V, and the step gains of code 8 at 0.5, 0.85 and 1.2 V. Tuning in MHz
-# at vctrl 0.4, 0.625, 0.85, 1.075 and 1.3 V; pump currents in uA, the mean
-# of up and down at every DAC code at 0.85 V, then at code 8 over the same
-# vctrl points; step gains in MHz/V.
+# with the step gains of code 8 at 0.5, 0.85 and 1.2 V. The pump currents
+# and pfd_gain are those of the five-unit base and 29.2 uA unit, from the
+# bench's pump and detector decks alone (detector and pump at code 8, vctrl
+# free on the filter from 0.85 V, schematic). Tuning in MHz at vctrl 0.4,
+# 0.625, 0.85, 1.075 and 1.3 V; pump currents in uA, the mean of up and down
+# at every DAC code at 0.85 V, then at code 8 over the same vctrl points;
+# step gains in MHz/V.
 TUNING_POINTS = (0.4, 0.625, 0.85, 1.075, 1.3)
 CORNERS = {
     "tt": {
@@ -128,14 +130,14 @@ CORNERS = {
         "lpf_c2_f": 1.31335e-12,
         "pre_frac0": 0.30556,
         "pre_frac3": 0.63953,
-        "pfd_gain": 0.91752,
+        "pfd_gain": 0.95600,
         "tuning": {
             0: (4341.09, 4373.84, 4406.75, 4442.89, 4473.56),
             8: (3875.85, 3900.26, 3923.52, 3950.59, 3973.93),
             16: (3523.00, 3541.20, 3558.36, 3578.74, 3596.66),
         },
-        "pump_ua": (165.42, 183.78, 202.14, 220.50, 238.85, 257.20, 275.54, 293.88, 312.22, 330.56, 348.89, 367.22, 385.55, 403.87, 422.19, 440.51),
-        "pump_vctrl_ua": (311.13, 311.89, 312.22, 312.22, 312.00),
+        "pump_ua": (146.73, 176.02, 205.28, 234.53, 263.77, 292.99, 322.19, 351.38, 380.55, 409.71, 438.85, 467.98, 497.09, 526.19, 555.26, 584.33),
+        "pump_vctrl_ua": (378.93, 380.27, 380.55, 380.18, 378.92),
         "step_mhz_per_v": {0.5: 107.25, 0.85: 107.19, 1.2: 94.73},
     },
     "ss": {
@@ -148,14 +150,14 @@ CORNERS = {
         "lpf_c2_f": 1.4743e-12,
         "pre_frac0": 0.308674,
         "pre_frac3": 0.63832,
-        "pfd_gain": 0.867214,
+        "pfd_gain": 0.92900,
         "tuning": {
             0: (4134.77, 4164.58, 4195.43, 4225.51, 4248.74),
             8: (3682.95, 3705.41, 3727.45, 3750.43, 3768.10),
             16: (3336.31, 3353.29, 3369.48, 3387.13, 3400.63),
         },
-        "pump_ua": (133.85, 148.71, 163.56, 178.42, 193.27, 208.12, 222.96, 237.81, 252.65, 267.49, 282.33, 297.16, 312.00, 326.83, 341.65, 356.48),
-        "pump_vctrl_ua": (251.82, 252.45, 252.65, 252.60, 251.93),
+        "pump_ua": (118.79, 142.52, 166.23, 189.94, 213.64, 237.33, 261.01, 284.68, 308.34, 331.99, 355.63, 379.26, 402.88, 426.49, 450.09, 473.68),
+        "pump_vctrl_ua": (306.16, 308.03, 308.34, 308.16, 306.47),
         "step_mhz_per_v": {0.5: 98.19, 0.85: 100.52, 1.2: 74.60},
     },
     "ff": {
@@ -168,14 +170,14 @@ CORNERS = {
         "lpf_c2_f": 1.16113e-12,
         "pre_frac0": 0.301693,
         "pre_frac3": 0.639778,
-        "pfd_gain": 0.953862,
+        "pfd_gain": 0.97290,
         "tuning": {
             0: (4510.85, 4543.90, 4579.38, 4617.95, 4653.16),
             8: (4068.74, 4094.73, 4120.68, 4150.04, 4178.02),
             16: (3727.29, 3748.29, 3767.91, 3790.77, 3813.73),
         },
-        "pump_ua": (205.55, 228.36, 251.17, 273.97, 296.77, 319.57, 342.36, 365.14, 387.92, 410.70, 433.47, 456.24, 479.00, 501.76, 524.52, 547.27),
-        "pump_vctrl_ua": (386.31, 387.35, 387.92, 388.05, 387.78),
+        "pump_ua": (182.30, 218.65, 254.97, 291.27, 327.54, 363.78, 400.00, 436.19, 472.35, 508.50, 544.61, 580.70, 616.77, 652.81, 688.83, 724.81),
+        "pump_vctrl_ua": (470.98, 472.16, 472.35, 471.76, 469.79),
         "step_mhz_per_v": {0.5: 114.81, 0.85: 111.45, 1.2: 113.07},
     },
 }
@@ -207,8 +209,8 @@ def outside(records):
 
 
 # Listed miss: at ss the step gain over the curve's falls from 1.05 at 0.85 V
-# to 0.86 at 1.2 V and the pump's gain is 0.87, so the least bandwidth is
-# 3.6 MHz while code 9 peaks at 1.43 dB. No constant holds ss.
+# to 0.86 at 1.2 V, so the least bandwidth is 3.5 MHz while the greatest is
+# 5.58 MHz and code 1 peaks at 1.52 dB. No constant holds ss.
 @pytest.mark.parametrize("corner", [
     "ff", pytest.param("ss", marks=pytest.mark.xfail(strict=True, reason="listed miss")), "tt"])
 def test_gain_count_trim_holds_the_rows(corner):

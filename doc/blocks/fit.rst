@@ -124,27 +124,28 @@ the difference of the two counts and the reference in 0.25 MHz units,
 rounded half up and clamped to 0 to 15 only at the output. Each count is
 floor(W·f/(4·f_ref) + phase) plus a slip of −1, 0 or +1 LSB, so it can take
 four values, and the bench evaluates every driven code that the sixteen
-combinations give. TRIM_BASE is 9, the measured I0/Iu (9.02 at tt).
+combinations give. TRIM_BASE is 5, the measured I0/Iu (5.04 at tt).
 
 TRIM_P fixes Icp·Kvco. With Iu/vdd the unit current over the supply and
 Δ the difference of the two levels as a fraction of vdd,
 
    TRIM_P = (Icp·Kvco) · W · Δ / (4 · 0.25 MHz · Iu/vdd),
 
-where Kvco is the secant gain that the two counts see. TRIM_P is 1110000,
-the least value that puts the geometric mean of the least and greatest
-bandwidth at tt on 4.9 MHz, over every code, band point and trim outcome,
-with the step gain and the detector and pump measured on a moving vctrl
-(model bench at tt, commit 5c74305, with the step gains of code 8 at 0.5 and
-1.2 V from the same decks run alone, schematic). Because the DAC moves the
-centre in steps, values from 1108500 to 1125000 give the same tt figures,
-4.29 to 5.65 MHz and 1.13 dB. On the same measurements run alone at ff it
-gives about 4.6 to 5.5 MHz. At ss the step gain falls from 1.05 of the
-curve's at 0.85 V to 0.86 at 1.2 V and the detector and pump give 0.87, so
-the least bandwidth stays near 3.6 MHz while code 9 peaks at 1.43 dB, and
-no constant holds ss. ``tests/test_trim.py`` derives the constant again from
-the typed figures and lists ss as a miss. The earlier constant, 891000,
-was derived with a held vctrl and the static curve's gain.
+where Kvco is the secant gain that the two counts see. TRIM_P is 660000.
+``tests/test_trim.py`` derives 656100 as the least value that puts the
+geometric mean of the least and greatest bandwidth at tt within 3 % of
+4.9 MHz, over every code, band point and trim outcome, with the step gain
+and the detector and pump measured on a moving vctrl. Its oscillator and
+filter figures are those of the model bench at tt (commit 5c74305, with the
+step gains of code 8 at 0.5 and 1.2 V from the same decks run alone), and
+its pump currents and Kpd those of the present pump (the model bench's pump
+and detector decks on the corner headers, schematic). The rounder 660000
+sits 0.6 % above it and gives 4.15 to 5.53 MHz at tt on those figures. At ss
+the step gain falls from 1.04 of the curve's at 0.85 V to 0.83 at 1.2 V,
+which spreads the bandwidth over a ratio of 1.55 against the rows' 1.5, so
+no constant holds ss and the test lists ss as a miss. The earlier
+constants, 891000 and 1110000, belong to the first DAC (I0 = 9·Iu,
+Iu = 18.3 µA), the first with a held vctrl and the static curve's gain.
 
 5 Loop figures
 --------------
@@ -299,12 +300,12 @@ gain count                    the two levels are 0.33 of vdd apart (0.60 V at tt
                               is only 49 to 92 LSB at W = 1024. Each count takes four
                               values (window phase and slip), so dc moves by ±3 LSB,
                               ±3 % to ±6 %, and each point sees two or three DAC codes.
-rounding                      ±2 % (code 15) to ±5.5 % (code 0) of the DAC step
+rounding                      ±2.5 % (code 15) to ±10 % (code 0) of the DAC step
 Kvco over ±0.4 band           kvco_spread_pct, 3.4, 8.7 and 9.8 % at tt, ss and ff,
                               because the C-V curve bends opposite ways at ss and ff
 Kpd                           1.006 to 1.052 across the corners
-clamp at DAC code 0           at ff bank codes 0 to 1 ask for codes below 0
-                              (down to −0.55), so they run hot
+DAC range                     the trim asks for 1.3 (ff) to 11.4 (ss) of 0 to 15,
+                              over 20 % of current inside both ends
 C2                            the varactor adds 1.05 pF at vctrl 0.5 V at ss (C2 2.5 pF,
                               6 % of C1), which sets the 1.43 dB peak of code 13 at −0.4
 ============================  ===========================================================
@@ -319,8 +320,7 @@ revision of any block, will break a row. The largest term that a circuit
 change can remove is the gain count, by levels further apart (the
 precharge ladder in cp could span about 0.2 to 0.75 of vdd) or by counting
 over W = 2048, either of which halves its share. The ss peaking at low vctrl
-needs a smaller varactor capacitance on vctrl or a larger C1. The clamp at
-ff needs a smaller base current (I0 of about 7·Iu).
+needs a smaller varactor capacitance on vctrl or a larger C1.
 
 7 Tests
 -------
