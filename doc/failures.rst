@@ -1102,7 +1102,8 @@ the ladder of note 7 with the bank of commit fee0928 (note 8).
 These notes record a resize of the pump's DAC and cascodes (commits cb93f08
 to a9d123e), which was not kept: on it the transistor loop and the model
 agreed less well at tt than on the present pump (note 5), and the row of
-that agreement is met today. The IP keeps the pump of commit fee0928.
+that agreement was met then. The IP kept the pump of commit fee0928 until the
+resize was taken back on the stiff varactor ladder (section 34).
 
 1. **Seen.** With I0 = 9·Iu and Iu = 18.3 µA the trim asked for DAC codes
    up to 18.2 at ss (code 16, +0.4 band) and down to 1.5 at ff, so ss was
@@ -1139,3 +1140,51 @@ that agreement is met today. The IP keeps the pump of commit fee0928.
    of each loop run gives 103 to 109 MHz/V from 0.5 to 60 ns after the
    step at tt and ff (read from its waveforms outside the bench), so a fast
    loss of tuning gain does not explain it.
+
+34 Pump trim on the stiff ladder
+================================
+
+These notes record the third attempt at the least bandwidth at ss: the
+five-unit pump of section 33 taken back on the stiff varactor ladder of
+section 32, with the trim derived again. The runs are make params (model
+bench) and signoff sim of the loop bench, schematic, outside CI. Trim
+figures that name no run were evaluated with the model's loop equations on
+the measurements of those make params runs.
+
+1. **Seen.** On commit dddf5a8 (the pump of cb93f08, TRIM_BASE 5, TRIM_P
+   660000) make params gave 4.141 to 5.586, 3.495 to 5.472 and 4.282 to
+   5.802 MHz at tt, ss and ff, and 1.576 dB of peaking at ss (code 16,
+   -0.4 band, pump code 13) against 1.5 dB. On the stiff ladder the loop
+   bench at tt gave the transistor loop 4.936 MHz against the model's
+   5.095 MHz (bw_agreement_pct 3.23, against 12.0 on the former ladder).
+2. **Cause.** The five-unit base leaves the trim only 7 units on the
+   high-gain codes at tt (pump code 2), where one step is 14 %. TRIM_P
+   650000 left 3.999 MHz at tt (code 1, +0.4 band), and every value above
+   656000 took the peaking at ss over 1.5 dB, so no TRIM_P held both.
+3. **Fix.** TRIM_BASE is 4, one unit below the DAC's base, so the trim
+   drives one unit more than Icp·Kvco asks for. The unit counts most where
+   few units are driven (tt and ff, high-gain codes) and least at the
+   peaking point at ss. Every row at tt and ff and the peaking at ss then
+   hold from TRIM_P 572500 to 590000, and the trim test's rule derives
+   578160. TRIM_P is 580000. The logic bench's trim case now aims at
+   TRIM_BASE instead of the measured I0/Iu.
+4. **Run.** make params on commit bea0970 gave 4.141 to 5.586, 3.445 to
+   5.293 and 4.254 to 5.809 MHz, peaking of 1.137, 1.433 and 1.190 dB,
+   relock of 0.704, 0.776 and 0.856 us and no failed logic case at tt, ss
+   and ff.
+5. **Not mended at ss.** With the trim exact (no DAC step, no count spread)
+   ss spans 3.85 to 5.13 MHz, a ratio of 1.33 across each band, from the
+   step gain's fall to 0.84 of the curve's at 1.2 V and the curve's own
+   bend. The DAC's steps and the counts' spread of ±3 LSB raise it to 1.57.
+   With the peaking held at 1.5 dB, no TRIM_P and no unit from 0.49 to 1.0
+   of the present (base 5 to 10) gave more than 3.62 MHz at ss, nor did a
+   gain window of 4096 cycles give more than 3.75 MHz.
+6. **Trim at the lock point.** Scaling the counted gain by 1 + s·(p - 0.5),
+   with p the target's place between the two counted levels (known to the
+   logic from its counts), holds ss alone at s = -0.2 (4.06 to 5.73 MHz,
+   1.40 dB, TRIM_BASE 5, TRIM_P 680000) but gives 6.05 MHz at tt and
+   6.60 MHz at ff, because the step gain at ff stays within 0.91 to 1.02
+   of the curve's over vctrl. No s from -0.05 to -0.3 with TRIM_BASE 4 or 5
+   and TRIM_P from 560000 to 760000 held all three corners, so the logic
+   was not changed. The fall of the step gain at ss must be mended in the
+   oscillator before a trim can hold the row.

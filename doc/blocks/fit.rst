@@ -124,28 +124,36 @@ the difference of the two counts and the reference in 0.25 MHz units,
 rounded half up and clamped to 0 to 15 only at the output. Each count is
 floor(W·f/(4·f_ref) + phase) plus a slip of −1, 0 or +1 LSB, so it can take
 four values, and the bench evaluates every driven code that the sixteen
-combinations give. TRIM_BASE is 5, the measured I0/Iu (5.04 at tt).
+combinations give. TRIM_BASE is 4, one unit below the measured I0/Iu (5.03
+at tt and ss), so the trim drives one unit more than Icp·Kvco alone asks
+for. That unit matters most where the trim drives few units, on the
+high-gain codes at tt and ff, and least on the low-gain codes at ss, where
+the peaking sits. With TRIM_BASE equal to I0/Iu no TRIM_P met both the
+least bandwidth at tt and the peaking at ss (swathclock design failures,
+section 34).
 
 TRIM_P fixes Icp·Kvco. With Iu/vdd the unit current over the supply and
 Δ the difference of the two levels as a fraction of vdd,
 
    TRIM_P = (Icp·Kvco) · W · Δ / (4 · 0.25 MHz · Iu/vdd),
 
-where Kvco is the secant gain that the two counts see. TRIM_P is 660000.
-``tests/test_trim.py`` derives 656100 as the least value that puts the
+where Kvco is the secant gain that the two counts see. TRIM_P is 580000.
+``tests/test_trim.py`` derives 578160 as the least value that puts the
 geometric mean of the least and greatest bandwidth at tt within 3 % of
 4.9 MHz, over every code, band point and trim outcome, with the step gain
-and the detector and pump measured on a moving vctrl. Its oscillator and
-filter figures are those of the model bench at tt (commit 5c74305, with the
-step gains of code 8 at 0.5 and 1.2 V from the same decks run alone), and
-its pump currents and Kpd those of the present pump (the model bench's pump
-and detector decks on the corner headers, schematic). The rounder 660000
-sits 0.6 % above it and gives 4.15 to 5.53 MHz at tt on those figures. At ss
-the step gain falls from 1.04 of the curve's at 0.85 V to 0.83 at 1.2 V,
-which spreads the bandwidth over a ratio of 1.55 against the rows' 1.5, so
-no constant holds ss and the test lists ss as a miss. The earlier
+and the detector and pump measured on a moving vctrl. Its figures are those
+of the model bench at tt, ss and ff on the five-unit pump and the stiff
+varactor ladder (make params, commit dddf5a8, schematic). Values from 572500
+to 590000 hold every bandwidth and peaking row at tt and ff and the peaking
+at ss on those figures.
+
+At ss the step gain falls from 1.035 of the curve's at 0.85 V to 0.84 at
+1.2 V, so the loop's gain changes by a ratio of 1.33 across a band before
+the DAC's steps and the counts' spread are added, against the ratio of 1.5
+that the bandwidth rows allow.
+No constant holds ss, and the test lists ss as a miss. The earlier
 constants, 891000 and 1110000, belong to the first DAC (I0 = 9·Iu,
-Iu = 18.3 µA), the first with a held vctrl and the static curve's gain.
+Iu = 18.3 µA), and 660000 to the five-unit DAC with TRIM_BASE 5.
 
 5 Loop figures
 --------------
@@ -235,11 +243,11 @@ and ff, 6 % at the high end at ff and 0.07 dB on the peaking at ss.
 
 Those figures take the detector and pump on a held vctrl and the static
 curve's gain. With both measured as the loop sees them (section 2) and
-TRIM_P = 1110000, the runs of ``make params`` behind the present
-``model/params/*.txt`` (model bench, schematic, commit ad66126) gave the
-figures in the following table. The least bandwidth at ss misses the
-specification's 4 MHz, at code 16 at +0.4 band, where the step gain is 0.83
-of the curve's and the trim has reached DAC code 15.
+TRIM_P = 1110000, the runs of ``make params`` on commit ad66126 (model
+bench, schematic) gave the figures in the following table. The least
+bandwidth at ss misses the specification's 4 MHz, at code 16 at +0.4 band,
+where the step gain is 0.83 of the curve's and the trim has reached DAC
+code 15.
 
 ===========================================  ===============  ===============  ===============
 figure                                       tt               ss               ff
@@ -251,6 +259,23 @@ Kpd, vctrl free                              0.918            0.868            0
 step gain over the curve's, least to most    0.864 to 0.978   0.833 to 1.039   0.893 to 1.021
 relock (us)                                  0.720            0.896            0.856
 ===========================================  ===============  ===============  ===============
+
+With the five-unit pump on the stiff varactor ladder, TRIM_BASE 4 and
+TRIM_P = 580000, the runs of ``make params`` behind the present
+``model/params/*.txt`` (model bench, schematic, commit bea0970) gave the
+figures in the following table. The least bandwidth at ss still misses
+4 MHz. Pump is the DAC code of the point.
+
+===========================================  ===================  ===================  ===================
+figure                                       tt                   ss                   ff
+===========================================  ===================  ===================  ===================
+least bandwidth (MHz), code, point, pump     4.141, 0, +0.4, 2    3.445, 16, +0.4, 9   4.254, 16, 0, 5
+greatest bandwidth (MHz), code, point, pump  5.586, 2, −0.4, 4    5.293, 2, 0, 5       5.809, 2, −0.4, 3
+greatest peaking (dB), code and point        1.137, 2, −0.4       1.433, 2, −0.4       1.190, 16, −0.4
+Kpd, vctrl free                              0.954                0.927                0.969
+step gain over the curve's, least to most    0.890 to 0.983       0.842 to 1.035       0.909 to 1.021
+relock (us)                                  0.704                0.776                0.856
+===========================================  ===================  ===================  ===================
 
 After the fit the bench runs the corner-dependent cases of the logic bench
 (``+case=corner``: the reference sweep, chained changes, a reference change,
