@@ -108,8 +108,8 @@ def test_trim_constant_inverts_the_formula():
 # Trim through the loop equations on measured corner figures
 # ----------------------------------------------------------------------------
 
-# Typed from the model bench at tt, ss and ff (make params-tt, params-ss and
-# params-ff on the five-unit pump and the stiff varactor ladder, schematic):
+# Typed from the model bench at tt, ss and ff (make params on commit dddf5a8,
+# the five-unit pump on the stiff varactor ladder, schematic):
 # detector and pump at code 8 with vctrl free on the filter from 0.85 V, and
 # the step gains of code 8 at 0.5, 0.85 and 1.2 V. Tuning in MHz at vctrl
 # 0.4, 0.625, 0.85, 1.075 and 1.3 V; pump currents in uA, the mean of up and
