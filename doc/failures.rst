@@ -1188,3 +1188,14 @@ the measurements of those make params runs.
    and TRIM_P from 560000 to 760000 held all three corners, so the logic
    was not changed. The fall of the step gain at ss must be mended in the
    oscillator before a trim can hold the row.
+7. **Transistor loop.** The loop bench gave the transistor loop 4.467,
+   4.715 and 4.964 MHz against the model's 4.640, 4.653 and 5.356 MHz
+   (bw_agreement_pct 3.88, 1.33 and 7.90), with lock 5.47, 10.94 and
+   12.72 ps and model_error_pct 6.73, 9.44 and 13.41 at tt, ss and ff
+   (signoff sim, schematic, commit ed56fe3 at ss and ff and 7187166 at
+   tt). The lock figure at ff was 6.6 ps on the former pump. There the
+   loop settles 10.1 ps off at pump code 5, and the pump decks of the
+   make params run at ff give up 2.6 % below down at code 8, 0.85 V, and
+   4.5 % below at 1.3 V, which a reset pulse of about 260 ps turns into a
+   static offset of that order. The narrower cascodes are the likely
+   cause, and no other cascode width was run on the stiff ladder.
