@@ -1196,6 +1196,8 @@ the measurements of those make params runs.
    tt). The lock figure at ff was 6.6 ps on the former pump. There the
    loop settles 10.1 ps off at pump code 5, and the pump decks of the
    make params run at ff give up 2.6 % below down at code 8, 0.85 V, and
-   4.5 % below at 1.3 V, which a reset pulse of about 260 ps turns into a
-   static offset of that order. The narrower cascodes are the likely
-   cause, and no other cascode width was run on the stiff ladder.
+   4.5 % below at 1.3 V. With the 146 ps reset pulse at ff that is a
+   static offset of about 4 to 7 ps, and the detector's own offset there
+   is 4.4 ps (pfd_offset_ps of the same run). The former pump's figures
+   at ff were not measured on the stiff ladder, so the share of the
+   narrower cascodes is not known.
