@@ -717,7 +717,7 @@ given in the following table.
        ff (make params, commit bea0970, schematic). The loop equations on
        the measurements of the same runs drive DAC codes 2 to 9, 3 to 11
        and 2 to 7, so ss keeps four codes of headroom (swathclock design
-       failures, sections 33 and 34). The logic bench's trim case checks
+       failures, sections 33 and 36). The logic bench's trim case checks
        the code at every bank code. Not covered: ss, where no single
        constant holds (bandwidth_low in signoff/pending), and the trim that
        counts pump pulses with the loop open.
