@@ -63,12 +63,15 @@ xrd2   vref   vdiv   vss         sky130_fd_pr__res_high_po w=0.69 l=38.67
 xmdiv  vdiv    pdb     vss    vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58
 xcref  vref   vss                sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* rref, five 3 kohm segments
+* rref, eight 3 kohm segments
 xrr1   xref   xr1    vss         sky130_fd_pr__res_high_po w=1.41 l=11.8
 xrr2   xr1    xr2    vss         sky130_fd_pr__res_high_po w=1.41 l=11.8
 xrr3   xr2    xr3    vss         sky130_fd_pr__res_high_po w=1.41 l=11.8
 xrr4   xr3    xr4    vss         sky130_fd_pr__res_high_po w=1.41 l=11.8
-xrr5   xr4    vss    vss         sky130_fd_pr__res_high_po w=1.41 l=11.8
+xrr5   xr4    xr5    vss         sky130_fd_pr__res_high_po w=1.41 l=11.8
+xrr6   xr5    xr6    vss         sky130_fd_pr__res_high_po w=1.41 l=11.8
+xrr7   xr6    xr7    vss         sky130_fd_pr__res_high_po w=1.41 l=11.8
+xrr8   xr7    vss    vss         sky130_fd_pr__res_high_po w=1.41 l=11.8
 
 * regulation amplifier, output vbp
 xmat   atail   ibias   vss    vss  sky130_fd_pr__nfet_01v8     w=4     l=1     nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58
@@ -80,7 +83,7 @@ xcvbp  vbp    vdd                sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2   $ do
 
 * reference branch, two units
 xmrs   rs      vbp     vdd    vdd  sky130_fd_pr__pfet_01v8     w=16    l=0.5   nf=1 ad=4.64   as=4.64   pd=32.58  ps=32.58  m=2
-xmrc   xref    vbpc    rs     vdd  sky130_fd_pr__pfet_01v8     w=11    l=0.25  nf=1 ad=3.19   as=3.19   pd=22.58  ps=22.58  m=2
+xmrc   xref    vbpc    rs     vdd  sky130_fd_pr__pfet_01v8     w=16    l=0.25  nf=1 ad=4.64   as=4.64   pd=32.58  ps=32.58  m=2
 
 * ----------------------------------------------------------------------------
 * Cascode and sink bias
@@ -96,8 +99,8 @@ xmgd2  vbnc    vbnc    vss    vss  sky130_fd_pr__nfet_01v8     w=0.6   l=0.25  n
 
 * copy of the reference into the sink mirror
 xmds   ds      vbp     vdd    vdd  sky130_fd_pr__pfet_01v8     w=16    l=0.5   nf=1 ad=4.64   as=4.64   pd=32.58  ps=32.58  m=2
-xmdc   vbn     vbpc    ds     vdd  sky130_fd_pr__pfet_01v8     w=11    l=0.25  nf=1 ad=3.19   as=3.19   pd=22.58  ps=22.58  m=2
-xmnc   vbn     vbnc    ns     vss  sky130_fd_pr__nfet_01v8     w=4     l=0.25  nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   m=2
+xmdc   vbn     vbpc    ds     vdd  sky130_fd_pr__pfet_01v8     w=16    l=0.25  nf=1 ad=4.64   as=4.64   pd=32.58  ps=32.58  m=2
+xmnc   vbn     vbnc    ns     vss  sky130_fd_pr__nfet_01v8     w=6     l=0.25  nf=1 ad=1.74   as=1.74   pd=12.58  ps=12.58  m=2
 xmns   ns      vbn     vss    vss  sky130_fd_pr__nfet_01v8     w=6     l=0.5   nf=1 ad=1.74   as=1.74   pd=12.58  ps=12.58  m=2
 
 * pre and pd rail the cascode lines of the output branches but leave the
@@ -136,34 +139,34 @@ xmg3e  gn3     icpb3   vbnce  vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15  n
 xmg3f  gn3     icpb3   vss    vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 * ----------------------------------------------------------------------------
-* Source branches, base of five units and binary bits
+* Source branches, base of nine units and binary bits
 * ----------------------------------------------------------------------------
 
-xmus   usb     vbp     vdd    vdd  sky130_fd_pr__pfet_01v8     w=16    l=0.5   nf=1 ad=4.64   as=4.64   pd=32.58  ps=32.58  m=5
-xmuc   nup     vbpce   usb    vdd  sky130_fd_pr__pfet_01v8     w=11    l=0.25  nf=1 ad=3.19   as=3.19   pd=22.58  ps=22.58  m=5
+xmus   usb     vbp     vdd    vdd  sky130_fd_pr__pfet_01v8     w=16    l=0.5   nf=1 ad=4.64   as=4.64   pd=32.58  ps=32.58  m=9
+xmuc   nup     vbpce   usb    vdd  sky130_fd_pr__pfet_01v8     w=16    l=0.25  nf=1 ad=4.64   as=4.64   pd=32.58  ps=32.58  m=9
 xmus0  us0     vbp     vdd    vdd  sky130_fd_pr__pfet_01v8     w=16    l=0.5   nf=1 ad=4.64   as=4.64   pd=32.58  ps=32.58
-xmuc0  nup     gp0     us0    vdd  sky130_fd_pr__pfet_01v8     w=11    l=0.25  nf=1 ad=3.19   as=3.19   pd=22.58  ps=22.58
+xmuc0  nup     gp0     us0    vdd  sky130_fd_pr__pfet_01v8     w=16    l=0.25  nf=1 ad=4.64   as=4.64   pd=32.58  ps=32.58
 xmus1  us1     vbp     vdd    vdd  sky130_fd_pr__pfet_01v8     w=16    l=0.5   nf=1 ad=4.64   as=4.64   pd=32.58  ps=32.58  m=2
-xmuc1  nup     gp1     us1    vdd  sky130_fd_pr__pfet_01v8     w=11    l=0.25  nf=1 ad=3.19   as=3.19   pd=22.58  ps=22.58  m=2
+xmuc1  nup     gp1     us1    vdd  sky130_fd_pr__pfet_01v8     w=16    l=0.25  nf=1 ad=4.64   as=4.64   pd=32.58  ps=32.58  m=2
 xmus2  us2     vbp     vdd    vdd  sky130_fd_pr__pfet_01v8     w=16    l=0.5   nf=1 ad=4.64   as=4.64   pd=32.58  ps=32.58  m=4
-xmuc2  nup     gp2     us2    vdd  sky130_fd_pr__pfet_01v8     w=11    l=0.25  nf=1 ad=3.19   as=3.19   pd=22.58  ps=22.58  m=4
+xmuc2  nup     gp2     us2    vdd  sky130_fd_pr__pfet_01v8     w=16    l=0.25  nf=1 ad=4.64   as=4.64   pd=32.58  ps=32.58  m=4
 xmus3  us3     vbp     vdd    vdd  sky130_fd_pr__pfet_01v8     w=16    l=0.5   nf=1 ad=4.64   as=4.64   pd=32.58  ps=32.58  m=8
-xmuc3  nup     gp3     us3    vdd  sky130_fd_pr__pfet_01v8     w=11    l=0.25  nf=1 ad=3.19   as=3.19   pd=22.58  ps=22.58  m=8
+xmuc3  nup     gp3     us3    vdd  sky130_fd_pr__pfet_01v8     w=16    l=0.25  nf=1 ad=4.64   as=4.64   pd=32.58  ps=32.58  m=8
 
 * ----------------------------------------------------------------------------
 * Sink branches
 * ----------------------------------------------------------------------------
 
-xmds0  dsb     vbn     vss    vss  sky130_fd_pr__nfet_01v8     w=6     l=0.5   nf=1 ad=1.74   as=1.74   pd=12.58  ps=12.58  m=5
-xmdc0  ndn     vbnce   dsb    vss  sky130_fd_pr__nfet_01v8     w=4     l=0.25  nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   m=5
+xmds0  dsb     vbn     vss    vss  sky130_fd_pr__nfet_01v8     w=6     l=0.5   nf=1 ad=1.74   as=1.74   pd=12.58  ps=12.58  m=9
+xmdc0  ndn     vbnce   dsb    vss  sky130_fd_pr__nfet_01v8     w=6     l=0.25  nf=1 ad=1.74   as=1.74   pd=12.58  ps=12.58  m=9
 xmds0x ds0     vbn     vss    vss  sky130_fd_pr__nfet_01v8     w=6     l=0.5   nf=1 ad=1.74   as=1.74   pd=12.58  ps=12.58
-xmdc0x ndn     gn0     ds0    vss  sky130_fd_pr__nfet_01v8     w=4     l=0.25  nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58
+xmdc0x ndn     gn0     ds0    vss  sky130_fd_pr__nfet_01v8     w=6     l=0.25  nf=1 ad=1.74   as=1.74   pd=12.58  ps=12.58
 xmds1x ds1     vbn     vss    vss  sky130_fd_pr__nfet_01v8     w=6     l=0.5   nf=1 ad=1.74   as=1.74   pd=12.58  ps=12.58  m=2
-xmdc1x ndn     gn1     ds1    vss  sky130_fd_pr__nfet_01v8     w=4     l=0.25  nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   m=2
+xmdc1x ndn     gn1     ds1    vss  sky130_fd_pr__nfet_01v8     w=6     l=0.25  nf=1 ad=1.74   as=1.74   pd=12.58  ps=12.58  m=2
 xmds2x ds2     vbn     vss    vss  sky130_fd_pr__nfet_01v8     w=6     l=0.5   nf=1 ad=1.74   as=1.74   pd=12.58  ps=12.58  m=4
-xmdc2x ndn     gn2     ds2    vss  sky130_fd_pr__nfet_01v8     w=4     l=0.25  nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   m=4
+xmdc2x ndn     gn2     ds2    vss  sky130_fd_pr__nfet_01v8     w=6     l=0.25  nf=1 ad=1.74   as=1.74   pd=12.58  ps=12.58  m=4
 xmds3x ds3     vbn     vss    vss  sky130_fd_pr__nfet_01v8     w=6     l=0.5   nf=1 ad=1.74   as=1.74   pd=12.58  ps=12.58  m=8
-xmdc3x ndn     gn3     ds3    vss  sky130_fd_pr__nfet_01v8     w=4     l=0.25  nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   m=8
+xmdc3x ndn     gn3     ds3    vss  sky130_fd_pr__nfet_01v8     w=6     l=0.25  nf=1 ad=1.74   as=1.74   pd=12.58  ps=12.58  m=8
 
 * ----------------------------------------------------------------------------
 * Steering switches

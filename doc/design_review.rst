@@ -710,17 +710,12 @@ given in the following table.
        moving vctrl and the oscillator's step gain, and TRIM_P was
        re-centred at tt (model bench 4.30 to 5.54, 3.47 to 5.36 and 4.57 to
        5.99 MHz, transistor loop 4.79, 4.77 and 5.25 MHz at tt, ss and ff,
-       CI run of commit 1da5837, schematic). The pump now has a five-unit
-       base and a 29.2 uA unit, and the trim drives one unit more than its
-       count asks for (TRIM_BASE 4, TRIM_P 580000). The model bench gives
-       4.141 to 5.586, 3.445 to 5.293 and 4.254 to 5.809 MHz at tt, ss and
-       ff (make params, commit bea0970, schematic). The loop equations on
-       the measurements of the same runs drive DAC codes 2 to 9, 3 to 11
-       and 2 to 7, so ss keeps four codes of headroom (swathclock design
-       failures, sections 33 and 36). The logic bench's trim case checks
-       the code at every bank code. Not covered: ss, where no single
-       constant holds (bandwidth_low in signoff/pending), and the trim that
-       counts pump pulses with the loop open.
+       CI run of commit 1da5837, schematic). A pump with a five-unit base
+       and a 29.2 uA unit gave the trim 23 % of headroom at both ends but
+       was not kept (swathclock design failures, section 33). The logic bench's trim case checks the
+       code at every bank code. Not covered: ss, where no single constant
+       holds (bandwidth_low in signoff/pending), the trim that counts pump
+       pulses with the loop open, and the pump's headroom at ss code 16.
    * - R6-2
      - serious
      - Restarting SEARCH on every reference write breaks the two-write

@@ -1102,8 +1102,8 @@ the ladder of note 7 with the bank of commit fee0928 (note 8).
 These notes record a resize of the pump's DAC and cascodes (commits cb93f08
 to a9d123e), which was not kept: on it the transistor loop and the model
 agreed less well at tt than on the present pump (note 5), and the row of
-that agreement was met then. The IP kept the pump of commit fee0928 until the
-resize was taken back on the stiff varactor ladder (section 36).
+that agreement is met today. The IP keeps the pump of commit fee0928, and a
+second trial on the stiff ladder is recorded in section 36.
 
 1. **Seen.** With I0 = 9·Iu and Iu = 18.3 µA the trim asked for DAC codes
    up to 18.2 at ss (code 16, +0.4 band) and down to 1.5 at ff, so ss was
@@ -1234,7 +1234,7 @@ between commits a6964e6 and 2b95f0a, unless a run is named.
 
 These notes record the third attempt at the least bandwidth at ss: the
 five-unit pump of section 33 taken back on the stiff varactor ladder of
-section 32, with the trim derived again. The runs are make params (model
+section 32, with the trim derived again. It was not kept (note 8). The runs are make params (model
 bench) and signoff sim of the loop bench, schematic, outside CI. Trim
 figures that name no run were evaluated with the model's loop equations on
 the measurements of those make params runs.
@@ -1289,3 +1289,15 @@ the measurements of those make params runs.
    is 4.4 ps (pfd_offset_ps of the same run). The former pump's figures
    at ff were not measured on the stiff ladder, so the share of the
    narrower cascodes is not known.
+8. **Not kept.** The whole CI run of commit 80dee49 carried this pump and
+   met every row met before, but the model bench's settling to 20 ps grew
+   from 64, 240 and 355 ns to 236, 424 and 543 ns at ff and from 174, 283
+   and 471 ns to 221, 362 and 604 ns at ss after steps of 100, 200 and
+   300 ps. The plant's pump mismatch at ff went from -0.6 to -2.6 % and its
+   detector offset from 1.1 to 4.4 ps, so the step ends about 10 ps off and
+   the last part of the slow tail of the filter's zero lies above 20 ps for
+   hundreds of ns. A 200 ps step then no longer settles inside the loop
+   bench's 340 ns at ss and ff, and the row it was meant to mend is still
+   missed, so the IP keeps the pump of commit fee0928 with TRIM_P 1110000
+   and TRIM_BASE 9. The pump's headroom at ss code 16 and its mismatch
+   with narrower cascodes stay open.

@@ -21,10 +21,8 @@ LOCK_REFERENCE = {
 # Pump DAC, I = I0 + code*Iu
 # ----------------------------------------------------------------------------
 
-# Five base units and a unit 1.6 times the first design's leave the trim
-# over 20 % of current at both ends of the DAC at tt, ss and ff.
-PUMP_BASE = 146.7e-6
-PUMP_UNIT = 29.2e-6
+PUMP_BASE = 165e-6
+PUMP_UNIT = 18.3e-6
 PUMP_CODES = 16
 
 # Trim from frequency alone, as the first transistor loop used it
@@ -46,19 +44,12 @@ def lock_reference(corner):
 
 GAIN_WINDOW = 1024          # logic cycles of each gain count
 GAIN_LEVELS = (0, 3)        # precharge levels counted for the gain
-TRIM_BASE = 4
+TRIM_BASE = 9               # I0/Iu
 
-# TRIM_BASE is one unit below the DAC's five-unit base, so the trim drives one
-# unit more than Icp*Kvco alone asks for.  That unit is worth most on the
-# high-gain points at tt and ff, where the trim drives only 7 to 9 units and a
-# step is coarse, and least on the slow corner's low-gain points, where the
-# peaking sits.  With TRIM_BASE 5 no TRIM_P held both the least bandwidth at
-# tt and the peaking at ss.
-#
-# TRIM_P sets Icp*Kvco.  On the measured figures it centres the bandwidths at
-# tt near 4.9 MHz, the middle of the bandwidth rows, and tests/test_trim.py
+# TRIM_P sets Icp*Kvco.  On the measured figures it puts code 8 at its centre
+# at tt near 4.9 MHz, the centre of the bandwidth rows, and tests/test_trim.py
 # derives it again from the typical corner's measurements.
-TRIM_P = 580000
+TRIM_P = 1110000
 
 # ----------------------------------------------------------------------------
 # Anchor renewal

@@ -64,15 +64,15 @@ package swathclock_pkg;
 
   // gain count difference times the calibration reference (register units)
   localparam int GAIN_DC_MAX      = 255;
-  localparam int GAIN_MIN         = 30793;   // half the nominal gain
-  localparam int GAIN_MAX         = 123171;  // twice the nominal gain
+  localparam int GAIN_MIN         = 36933;   // half the nominal gain
+  localparam int GAIN_MAX         = 147731;  // twice the nominal gain
 
   // ----------------------------------------------------------------------------
   // Pump trim, code = TRIM_P*ref_cal^2/(dc*ref^3) - TRIM_BASE
   // ----------------------------------------------------------------------------
 
-  localparam int TRIM_P           = 580000;
-  localparam int TRIM_BASE        = 4;
+  localparam int TRIM_P           = 1110000;
+  localparam int TRIM_BASE        = 9;
   localparam int ICP_MAX          = 15;
 
   // ----------------------------------------------------------------------------

@@ -5,7 +5,6 @@
 import numpy as np
 import pytest
 
-from model.constants import TRIM_BASE
 from sim import loopdeck, looprun
 
 
@@ -70,16 +69,16 @@ def test_trimmed_pump_known_answer():
     high = 4.0e9 + 120e6 * (1.26 - 0.85)
     dc = np.floor(1024 * high / 1e9) - np.floor(1024 * low / 1e9)
     assert dc == 89
-    assert real == pytest.approx(looprun.trim.TRIM_P * 1000 ** 2 / (dc * 1000 ** 3) - TRIM_BASE)
+    assert real == pytest.approx(looprun.trim.TRIM_P * 1000 ** 2 / (dc * 1000 ** 3) - 9)
     assert code == int(np.floor(real + 0.5))
 
 
 def test_trimmed_pump_follows_the_gain_and_the_supply():
     _, real = looprun.trimmed_pump(linear_curve(120e6), 250e6, LEVELS, 1.8)
     _, doubled = looprun.trimmed_pump(linear_curve(240e6), 250e6, LEVELS, 1.8)
-    assert doubled + TRIM_BASE == pytest.approx((real + TRIM_BASE) / 2, rel=0.03)
+    assert doubled + 9 == pytest.approx((real + 9) / 2, rel=0.03)
     _, low_supply = looprun.trimmed_pump(linear_curve(120e6), 250e6, LEVELS, 0.9)
-    assert low_supply + TRIM_BASE == pytest.approx(2 * (real + TRIM_BASE), rel=0.03)
+    assert low_supply + 9 == pytest.approx(2 * (real + 9), rel=0.03)
 
 
 def test_trimmed_pump_refuses_a_flat_curve():

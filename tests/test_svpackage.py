@@ -79,7 +79,6 @@ def test_bad_renewal_and_range_constants_are_refused(monkeypatch, name, value):
 
 def test_old_trim_constant_gives_the_old_gain_limits(monkeypatch):
     monkeypatch.setattr(constants, "TRIM_P", 704636)
-    monkeypatch.setattr(constants, "PUMP_UNIT", 18.3e-6)
     text = svpackage.package_text()
     assert abs(constant(text, "GAIN_MIN") - 23450) <= 10
     assert abs(constant(text, "GAIN_MAX") - 93800) <= 30

@@ -667,9 +667,9 @@ module tb_logic;
     secant = (code_frequency(bank_code(), pre_frac3 * vdd_v)
             - code_frequency(bank_code(), pre_frac0 * vdd_v)) / dv;
     dc_expected = GAIN_WINDOW * secant * dv / (4.0 * reference_hz(reference));
-    // code the trim aims at on the plant's secant gain, with its level step
-    code_ideal = TRIM_P * 1.0e6 / (GAIN_WINDOW * dv * secant) - TRIM_BASE;
-    tolerance = 0.5 + (code_ideal + TRIM_BASE) * 2.0 / dc_expected;
+    // Icp*K that TRIM_P stands for, with the pump unit and level step of this corner
+    code_ideal = TRIM_P * 1.0e6 / (GAIN_WINDOW * dv * secant) - cp_i0_a / cp_iu_a;
+    tolerance = 0.5 + (code_ideal + cp_i0_a / cp_iu_a) * 2.0 / dc_expected;
     if (code_ideal > 15.0) code_ideal = 15.0;
     if (code_ideal < 0.0) code_ideal = 0.0;
     check(magnitude(icp - code_ideal) <= tolerance, {what, "_icp"},

@@ -15,18 +15,9 @@ The pump steers a cascoded PMOS source and a cascoded NMOS sink between
 vctrl and a dump node. A two-stage amplifier in unity gain holds the dump
 node at vctrl, so the common nodes of the steering pairs do not move when a
 pair changes over and charge sharing is small. The current is
-I = I0 + code·Iu with I0 = 5·Iu and code = icp[3:0], built from 20 identical
-units per side (a base branch of five units and binary branches of 1, 2, 4
-and 8). A disabled branch has its cascode gate railed. The range of 5 to 20
-units leaves the trim more than 20 % of current at both ends of the DAC at
-tt, ss and ff, which covers the oscillator's gain moving by about 10 %.
-
-While a pulse is on, the pump moves vctrl, and the drains on nup and ndn
-follow it. The charge they take is returned to the dump node, not to vctrl,
-so it is lost from the pulse. The cascodes of the output branches are
-therefore narrower than their sources (11 µm a PMOS unit, 4 µm an NMOS
-unit), and the mirror references carry cascodes of the same width so that
-the mirrors stay matched.
+I = I0 + code·Iu with I0 = 9·Iu and code = icp[3:0], built from 24 identical
+units per side (a base branch of nine units and binary branches of 1, 2, 4
+and 8). A disabled branch has its cascode gate railed.
 
 Each switch gate has its own two-stage driver. The small first stages are
 ratioed so that each pair makes before it breaks, which keeps the source and
@@ -50,10 +41,9 @@ and its cascodes take vbpc and vbnc, so it has no bias of its own and is off
 in power-down with the rest of the pump.
 
 The unit current is a reference voltage over a resistor. An amplifier forces
-vref = 0.484·vdd across rref, five 3 kΩ res_high_po segments of the same
+vref = 0.484·vdd across rref, eight 3 kΩ res_high_po segments of the same
 geometry as the filter resistor, and the reference branch (two units) sets
-vbp. The unit is 29.2 µA at tt, and the dump buffer, whose currents are
-multiples of it, runs 1.6 times faster than with the first 18.3 µA unit. Icp·R is then independent of the resistor corner and proportional to
+vbp. Icp·R is then independent of the resistor corner and proportional to
 vdd. Every mirror is cascoded in the wide-swing style, with the cascode
 gates taken from narrow diodes (vbpc from the ibias input, vbnc from one
 pump unit). The 100 µA ibias from the bias block feeds only the amplifier
@@ -78,7 +68,7 @@ Port               Direction  Description
 =================  =========  =================================================
 up, upb            input      source current into vctrl while up is high
 dn, dnb            input      sink current from vctrl while dn is high
-icp0 to icp3       input      pump code, I = (5 + code)·Iu
+icp0 to icp3       input      pump code, I = (9 + code)·Iu
 pre                input      precharge vz and vctrl, pump outputs disabled
 presel0, presel1   input      precharge level, 0 to 3
 ibias              input      100 µA from the bias block
@@ -97,10 +87,10 @@ The key sizes are listed below.
 =====================  ==============================  =========================
 Device                 Size (µm)                        Reason
 =====================  ==============================  =========================
-PMOS source unit       16/0.5, 20 units per side       0.22 V across it at tt
-PMOS cascode unit      11/0.25                          less charge on nup
+PMOS source unit       16/0.5, 24 units per side       0.22 V across it at tt
+PMOS cascode unit      16/0.25                          saturation at vctrl 1.3 V
 NMOS source unit       6/0.5                            0.2 V across it at tt
-NMOS cascode unit      4/0.25                           less charge on ndn
+NMOS cascode unit      6/0.25
 Steering pair, up      PMOS 20/0.15                    feedthrough against drop
 Steering pair, dn      NMOS 5/0.15
 Switch drivers, up     first stage 2.0/0.5 (P/N),      make before break, gain
@@ -116,12 +106,12 @@ Buffer output stage    PMOS 24/0.25, NMOS sink of      drives the dump plates
 Buffer compensation    MIM 31.6 × 31.6 (2 pF),         phase margin at tt
                        res_high_po 1.41/4 (1 kΩ)
 Dump capacitor         4 × MIM 22.2 × 22.2 (4 pF)      one-sided pulses
-rref                   5 × res_high_po 1.41/11.8       15 kΩ, same segment as R
+rref                   8 × res_high_po 1.41/11.8       24 kΩ, same segment as R
 Level switches, vz     LVT NMOS 40/0.15 (120 on the    5 mV in 150 ns at every
                        top level), PMOS 80/0.15        corner run
 =====================  ==============================  =========================
 
-The pump contains 186 MOS instances (262 counting multipliers), 13
+The pump contains 186 MOS instances (278 counting multipliers), 16
 res_high_po and 4 cap_mim_m3_1 instances. Each input of the pump is the gate
 of one first-stage driver, 2.5 µm of gate on up and upb and 1.8 µm on dn and
 dnb. The buffer adds about 92 µm² of gate and 1000 µm² of MIM capacitor,

@@ -124,36 +124,27 @@ the difference of the two counts and the reference in 0.25 MHz units,
 rounded half up and clamped to 0 to 15 only at the output. Each count is
 floor(W·f/(4·f_ref) + phase) plus a slip of −1, 0 or +1 LSB, so it can take
 four values, and the bench evaluates every driven code that the sixteen
-combinations give. TRIM_BASE is 4, one unit below the measured I0/Iu (5.03
-at tt and ss), so the trim drives one unit more than Icp·Kvco alone asks
-for. That unit matters most where the trim drives few units, on the
-high-gain codes at tt and ff, and least on the low-gain codes at ss, where
-the peaking sits. With TRIM_BASE equal to I0/Iu no TRIM_P met both the
-least bandwidth at tt and the peaking at ss (swathclock design failures,
-section 36).
+combinations give. TRIM_BASE is 9, the measured I0/Iu (9.02 at tt).
 
 TRIM_P fixes Icp·Kvco. With Iu/vdd the unit current over the supply and
 Δ the difference of the two levels as a fraction of vdd,
 
    TRIM_P = (Icp·Kvco) · W · Δ / (4 · 0.25 MHz · Iu/vdd),
 
-where Kvco is the secant gain that the two counts see. TRIM_P is 580000.
-``tests/test_trim.py`` derives 578160 as the least value that puts the
-geometric mean of the least and greatest bandwidth at tt within 3 % of
-4.9 MHz, over every code, band point and trim outcome, with the step gain
-and the detector and pump measured on a moving vctrl. Its figures are those
-of the model bench at tt, ss and ff on the five-unit pump and the stiff
-varactor ladder (make params, commit dddf5a8, schematic). Values from 572500
-to 590000 hold every bandwidth and peaking row at tt and ff and the peaking
-at ss on those figures.
-
-At ss the step gain falls from 1.035 of the curve's at 0.85 V to 0.84 at
-1.2 V, so the loop's gain changes by a ratio of 1.33 across a band before
-the DAC's steps and the counts' spread are added, against the ratio of 1.5
-that the bandwidth rows allow.
-No constant holds ss, and the test lists ss as a miss. The earlier
-constants, 891000 and 1110000, belong to the first DAC (I0 = 9·Iu,
-Iu = 18.3 µA), and 660000 to the five-unit DAC with TRIM_BASE 5.
+where Kvco is the secant gain that the two counts see. TRIM_P is 1110000,
+the least value that puts the geometric mean of the least and greatest
+bandwidth at tt on 4.9 MHz, over every code, band point and trim outcome,
+with the step gain and the detector and pump measured on a moving vctrl
+(model bench at tt, commit 5c74305, with the step gains of code 8 at 0.5 and
+1.2 V from the same decks run alone, schematic). Because the DAC moves the
+centre in steps, values from 1108500 to 1125000 give the same tt figures,
+4.29 to 5.65 MHz and 1.13 dB. On the same measurements run alone at ff it
+gives about 4.6 to 5.5 MHz. At ss the step gain falls from 1.05 of the
+curve's at 0.85 V to 0.86 at 1.2 V and the detector and pump give 0.87, so
+the least bandwidth stays near 3.6 MHz while code 9 peaks at 1.43 dB, and
+no constant holds ss. ``tests/test_trim.py`` derives the constant again from
+the typed figures and lists ss as a miss. The earlier constant, 891000,
+was derived with a held vctrl and the static curve's gain.
 
 5 Loop figures
 --------------
@@ -243,11 +234,11 @@ and ff, 6 % at the high end at ff and 0.07 dB on the peaking at ss.
 
 Those figures take the detector and pump on a held vctrl and the static
 curve's gain. With both measured as the loop sees them (section 2) and
-TRIM_P = 1110000, the runs of ``make params`` on commit ad66126 (model
-bench, schematic) gave the figures in the following table. The least
-bandwidth at ss misses the specification's 4 MHz, at code 16 at +0.4 band,
-where the step gain is 0.83 of the curve's and the trim has reached DAC
-code 15.
+TRIM_P = 1110000, the runs of ``make params`` behind the present
+``model/params/*.txt`` (model bench, schematic, commit ad66126) gave the
+figures in the following table. The least bandwidth at ss misses the
+specification's 4 MHz, at code 16 at +0.4 band, where the step gain is 0.83
+of the curve's and the trim has reached DAC code 15.
 
 ===========================================  ===============  ===============  ===============
 figure                                       tt               ss               ff
@@ -259,23 +250,6 @@ Kpd, vctrl free                              0.918            0.868            0
 step gain over the curve's, least to most    0.864 to 0.978   0.833 to 1.039   0.893 to 1.021
 relock (us)                                  0.720            0.896            0.856
 ===========================================  ===============  ===============  ===============
-
-With the five-unit pump on the stiff varactor ladder, TRIM_BASE 4 and
-TRIM_P = 580000, the runs of ``make params`` behind the present
-``model/params/*.txt`` (model bench, schematic, commit bea0970) gave the
-figures in the following table. The least bandwidth at ss still misses
-4 MHz. Pump is the DAC code of the point.
-
-===========================================  ===================  ===================  ===================
-figure                                       tt                   ss                   ff
-===========================================  ===================  ===================  ===================
-least bandwidth (MHz), code, point, pump     4.141, 0, +0.4, 2    3.445, 16, +0.4, 9   4.254, 16, 0, 5
-greatest bandwidth (MHz), code, point, pump  5.586, 2, −0.4, 4    5.293, 2, 0, 5       5.809, 2, −0.4, 3
-greatest peaking (dB), code and point        1.137, 2, −0.4       1.433, 2, −0.4       1.190, 16, −0.4
-Kpd, vctrl free                              0.954                0.927                0.969
-step gain over the curve's, least to most    0.890 to 0.983       0.842 to 1.035       0.909 to 1.021
-relock (us)                                  0.704                0.776                0.856
-===========================================  ===================  ===================  ===================
 
 After the fit the bench runs the corner-dependent cases of the logic bench
 (``+case=corner``: the reference sweep, chained changes, a reference change,
@@ -329,12 +303,12 @@ gain count                    the two levels are 0.33 of vdd apart (0.60 V at tt
                               is only 49 to 92 LSB at W = 1024. Each count takes four
                               values (window phase and slip), so dc moves by ±3 LSB,
                               ±3 % to ±6 %, and each point sees two or three DAC codes.
-rounding                      ±2.5 % (code 15) to ±10 % (code 0) of the DAC step
+rounding                      ±2 % (code 15) to ±5.5 % (code 0) of the DAC step
 Kvco over ±0.4 band           kvco_spread_pct, 3.4, 8.7 and 9.8 % at tt, ss and ff,
                               because the C-V curve bends opposite ways at ss and ff
 Kpd                           1.006 to 1.052 across the corners
-DAC range                     the trim asks for 1.3 (ff) to 11.4 (ss) of 0 to 15,
-                              over 20 % of current inside both ends
+clamp at DAC code 0           at ff bank codes 0 to 1 ask for codes below 0
+                              (down to −0.55), so they run hot
 C2                            the varactor adds 1.05 pF at vctrl 0.5 V at ss (C2 2.5 pF,
                               6 % of C1), which sets the 1.43 dB peak of code 13 at −0.4
 ============================  ===========================================================
@@ -349,7 +323,8 @@ revision of any block, will break a row. The largest term that a circuit
 change can remove is the gain count, by levels further apart (the
 precharge ladder in cp could span about 0.2 to 0.75 of vdd) or by counting
 over W = 2048, either of which halves its share. The ss peaking at low vctrl
-needs a smaller varactor capacitance on vctrl or a larger C1.
+needs a smaller varactor capacitance on vctrl or a larger C1. The clamp at
+ff needs a smaller base current (I0 of about 7·Iu).
 
 7 Tests
 -------

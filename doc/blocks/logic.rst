@@ -181,7 +181,7 @@ centre:
 
 clamped to 0 to 16. The pump code is
 
-    icp = round(TRIM_P·ref_cal²/(dc·ref³) − TRIM_BASE),
+    icp = round(TRIM_P·ref_cal²/(dc·ref³) − 9),
 
 clamped to 0 to 15, and is exact, because the quotient 2·TRIM_P·ref_cal²
 over dc·ref³ is an integer division. The precharge level is the one nearest
@@ -348,10 +348,10 @@ LOCK_CYCLES           8         clean reads for lock
 CLOSE_TIMEOUT         128       cycles of CLOSE without lock
 PRESEL_MID            2         level of every search and renewal count
 PRESEL_CENTRE_Q8      427       band centre in levels, times 256
-TRIM_P                580000    pump trim constant
-TRIM_BASE             4         one unit below I0/Iu
-GAIN_MIN              30793     least dc·ref_cal
-GAIN_MAX              123171    greatest dc·ref_cal
+TRIM_P                1110000   pump trim constant
+TRIM_BASE             9         I0/Iu
+GAIN_MIN              36933     least dc·ref_cal
+GAIN_MAX              147731    greatest dc·ref_cal
 REF_MIN               976       lowest reference request taken
 REF_MAX               1024      highest reference request taken
 RESTARTS_MAX          3         search restarts by requests before FAIL
@@ -467,9 +467,9 @@ change from codes 1 and 15, because the coarse checks count the end codes at
 level 2 and refuse a target at their centres. The chosen code must equal the
 code aimed at, and the pump code must lie within
 
-    0.5 + 2·(icp_ideal + TRIM_BASE)/dc
+    0.5 + 2·(icp_ideal + I0/Iu)/dc
 
-of icp_ideal = TRIM_P·10⁶/(GAIN_WINDOW·ΔV·K) − TRIM_BASE, where K is the plant's
+of icp_ideal = TRIM_P·10⁶/(GAIN_WINDOW·ΔV·K) − I0/Iu, where K is the plant's
 secant gain between levels 0 and 3, ΔV their spacing and dc the gain count
 the plant gives, with icp_ideal clamped to 0 to 15. The second term is the
 error of a gain count of ±2 LSB.

@@ -200,7 +200,7 @@ The block decks in `benches/blocks/` are plain ngspice decks that include `hdr.s
 
 The open items are listed in `signoff/pending`, with their figures. The main ones are given below. Figures marked as from the CI run come from the run named in section 2.
 
-- The loop's gain. The model takes the oscillator's gain from a 20 mV vctrl step and the detector and pump from runs into the real filter with vctrl free to move, because the pump loses charge when vctrl moves (charge sharing at the switch nodes and the dump buffer's lag, "swathclock design failures", section 29). The varactor ladder now draws 100 µA with 1 pF on every tap, so its taps and gates no longer drift back for 100 ns after a step, and in the CI run of section 2 the transistor loop's bandwidth (4.79, 4.77 and 5.25 MHz at tt, ss and ff) is within 0.5, 2.3 and 6.9 % of the model's at the same codes and vctrl. A pump with a five-unit base, a 29.2 µA unit and narrower cascodes raised the detector decks' gain but not the transistor loop's on the former ladder. On the stiff ladder it is kept, with the trim driving one unit more than its count asks for (TRIM_BASE 4, TRIM_P 580000), and the loop bench puts the transistor loop within 3.9, 1.3 and 7.9 % of the model at tt, ss and ff ("swathclock design failures", sections 33 and 36).
+- The loop's gain. The model takes the oscillator's gain from a 20 mV vctrl step and the detector and pump from runs into the real filter with vctrl free to move, because the pump loses charge when vctrl moves (charge sharing at the switch nodes and the dump buffer's lag, "swathclock design failures", section 29). The varactor ladder now draws 100 µA with 1 pF on every tap, so its taps and gates no longer drift back for 100 ns after a step, and in the CI run of section 2 the transistor loop's bandwidth (4.79, 4.77 and 5.25 MHz at tt, ss and ff) is within 0.5, 2.3 and 6.9 % of the model's at the same codes and vctrl. The pump circuit itself is not mended. A pump with a five-unit base, a 29.2 µA unit and narrower cascodes raised the detector decks' gain but not the transistor loop's on the former ladder and was not kept ("swathclock design failures", section 33).
 - The parameter file's tuning law now carries the oscillator's step gain, so the plant's own gain counts (the logic bench's trim cases and the model bench's settling runs) see the step gain where the chip's counts see the static curve. The settling runs took pump codes 8, 7 and 10 at tt, ss and ff where the loop bench's trim gave 7, 7 and 8 (CI run of section 2), so their times are those of a slightly faster loop than the chip's. The plant needs the static curve for its counts beside the step gain for its loop.
 - No single trim constant holds ss: the least bandwidth at ss is 3.47 MHz at code 16, +0.4 band, where the step gain falls to 0.84 of the curve's and the pump already runs at DAC code 15 (model bench, CI run of section 2). A trim that measures what it holds (the frequency moved by a known number of pump pulses with the loop open) and more pump headroom are not built.
 - The oscillator still takes its tail current from the constant-gm cell through a 26:1 mirror, now with an 18 kΩ filter on the tail's gate so that it no longer follows the bias cell's start-up overshoot. It starts with a margin of 1.52 at ss and 0.53 at ss, −20 °C, 1.71 V against 2 (osc_start, CI run of section 2). At the slow crossing the 60/160 µm pair carries at most about 1.1 mA with its tail nearly shorted, against about 0.92 mA that code 16 needs, and a 35:1 tail met ss but moved the drift and the gain spread at ss, so it was not kept ("swathclock design failures", section 31). The off bank switches reach 2.420 V and the first varactor segment 2.195 V against the 1.95 V rating (osc_stress at ff, CI run of section 2). Off plates biased at 0.6 vdd brought every bank transistor within 1.919 V, but moved the bands so that the loop at ss locked at vctrl 0.67 V and ended 20.2 ps off against the lock row's 20 ps, and an all-LVT varactor on lower taps met the rating but spread the gain to 26 % at ss, so neither was kept ("swathclock design failures", section 32). An earlier redesign is recorded in section 30 of the same document.
