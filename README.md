@@ -37,7 +37,7 @@ The blocks and their files are listed in the following table.
 | swathclock_logic | rtl/ | sequencer, counter, search, predictor, trim, lock detection, registers |
 | swathclock_model | model/sv/ | real-number model of every analog block, read from a parameter file |
 
-The logic's ports, states, arithmetic and registers are described in `doc/blocks/logic.rst`, and the real-number models in `doc/blocks/model.rst`. The measurements and the fit behind the model's parameters are in `doc/blocks/fit.rst`.
+The logic's ports, states, arithmetic and registers are described in `doc/blocks/logic.rst`, and the real-number models in `doc/blocks/model.rst`. The measurements and the fit behind the model's parameters are in `doc/blocks/fit.rst`, and the noise budget behind the jitter figure, an estimate from simulated sensitivities and device noise, in `doc/blocks/noise.rst`.
 
 ## 2 Results
 
@@ -200,13 +200,14 @@ The block decks in `benches/blocks/` are plain ngspice decks that include `hdr.s
 
 The open items are listed in `signoff/pending`, with their figures. The main ones are given below. Figures marked as from the CI run come from the run named in section 2.
 
-- The loop's gain. The model takes the oscillator's gain from a 20 mV vctrl step and the detector and pump from runs into the real filter with vctrl free to move, because the pump loses charge when vctrl moves (charge sharing at the switch nodes and the dump buffer's lag, "swathclock design failures", section 29). The varactor ladder now draws 100 µA with 1 pF on every tap, so its taps and gates no longer drift back for 100 ns after a step, and in the CI run of section 2 the transistor loop's bandwidth (4.79, 4.77 and 5.25 MHz at tt, ss and ff) is within 0.5, 2.3 and 6.9 % of the model's at the same codes and vctrl. The pump circuit itself is not mended. A pump with a five-unit base, a 29.2 µA unit and narrower cascodes raised the detector decks' gain but not the transistor loop's on the former ladder and was not kept ("swathclock design failures", section 33).
+- The loop's gain. The model takes the oscillator's gain from a 20 mV vctrl step and the detector and pump from runs into the real filter with vctrl free to move, because the pump loses charge when vctrl moves (charge sharing at the switch nodes and the dump buffer's lag, "swathclock design failures", section 29). The varactor ladder now draws 100 µA with 1 pF on every tap, so its taps and gates no longer drift back for 100 ns after a step, and in the CI run of section 2 the transistor loop's bandwidth (4.79, 4.77 and 5.25 MHz at tt, ss and ff) is within 0.5, 2.3 and 6.9 % of the model's at the same codes and vctrl. The pump circuit itself is not mended. A pump with a five-unit base, a 29.2 µA unit and narrower cascodes raised the detector decks' gain but not the transistor loop's on the former ladder ("swathclock design failures", section 33). On the stiff ladder, with the trim driving one unit more than its count (TRIM_BASE 4, TRIM_P 580000), it held every row met before in the CI run of commit 80dee49, but its up and down currents differ by 2.6 to 4.5 % at ff, so the loop ended 12.7 ps off at ff against 6.6 and the model's 200 ps step no longer settled to 20 ps inside 340 ns at ss and ff (362 and 424 ns). It was not kept (section 36).
 - The parameter file's tuning law now carries the oscillator's step gain, so the plant's own gain counts (the logic bench's trim cases and the model bench's settling runs) see the step gain where the chip's counts see the static curve. The settling runs took pump codes 8, 7 and 10 at tt, ss and ff where the loop bench's trim gave 7, 7 and 8 (CI run of section 2), so their times are those of a slightly faster loop than the chip's. The plant needs the static curve for its counts beside the step gain for its loop.
-- No single trim constant holds ss: the least bandwidth at ss is 3.47 MHz at code 16, +0.4 band, where the step gain falls to 0.84 of the curve's and the pump already runs at DAC code 15 (model bench, CI run of section 2). A trim that measures what it holds (the frequency moved by a known number of pump pulses with the loop open) and more pump headroom are not built.
+- No single trim constant holds ss: the least bandwidth at ss is 3.47 MHz at code 16, +0.4 band, where the step gain falls to 0.84 of the curve's and the pump already runs at DAC code 15 (model bench, CI run of section 2). The gain changes by about 1.33 across a band at ss from this alone, where the rows allow 1.5 with the DAC's steps and the counts' spread, so no trim constant, DAC unit or gain window tried reached 4 MHz with the peaking held, and a trim corrected for the lock point's place in the band held ss but broke 6 MHz at tt and ff ("swathclock design failures", section 36). This was the third attempt on the row, and the oscillator's gain at ss is what must change. A trim that counts pump pulses with the loop open and more pump headroom are not built.
 - The oscillator still takes its tail current from the constant-gm cell through a 26:1 mirror, now with an 18 kΩ filter on the tail's gate so that it no longer follows the bias cell's start-up overshoot. It starts with a margin of 1.52 at ss and 0.53 at ss, −20 °C, 1.71 V against 2 (osc_start, CI run of section 2). At the slow crossing the 60/160 µm pair carries at most about 1.1 mA with its tail nearly shorted, against about 0.92 mA that code 16 needs, and a 35:1 tail met ss but moved the drift and the gain spread at ss, so it was not kept ("swathclock design failures", section 31). The off bank switches reach 2.420 V and the first varactor segment 2.195 V against the 1.95 V rating (osc_stress at ff, CI run of section 2). Off plates biased at 0.6 vdd brought every bank transistor within 1.919 V, but moved the bands so that the loop at ss locked at vctrl 0.67 V and ended 20.2 ps off against the lock row's 20 ps, and an all-LVT varactor on lower taps met the rating but spread the gain to 26 % at ss, so neither was kept ("swathclock design failures", section 32). An earlier redesign is recorded in section 30 of the same document.
 - The gain spread over ±0.4 band of a code (kvco_spread_pct) is 10.4 % at ss against the plan's ±8 % (CI run of section 2).
 - A cold start takes 86 to 99 µs in the model and the logic bench, against 10 µs for the stretch row, since the refit counts its pair again at W = 1024.
 - The logic bench's trimrange case (calibration at 1000, trim checked at every reference by locked changes) misses by up to 0.85 of a DAC code, because the prediction scales the counted gain with the cube of the reference ratio while the plant's gain follows the chosen code's centre. It runs only with `make logic-trimrange` and stays a listed miss.
 - CI's CPU time in the run of section 2 was 11084 s, under the 12,000 s aimed at, after the start-margin bench's search was shortened (about 300 CPU-s at each of its five points against about 380 before, with the same worst currents).
 - A reference request now parks the loop in every state but RESET and FAIL, and a locked change renews the anchor at its stable write, so it locks about 8 µs after that write instead of about 0.7 µs (change_us of the logic bench, kept apart from the wake's relock_us). A standby short enough to stop the renewal finishes it in WAKE and wakes in up to about 8 µs. A source moved during the renewal count without a write can leave the wake off the band limit until the host writes the moved reference ("swathclock design failures", section 35).
-- The noise budget, the pump bench, the drawn bank and the flow are still to come.
+- The jitter row is judged at ss with the bank extracted. Until the bank is drawn it is judged on the schematic bank, where the model bench's noise budget gives 0.25 to 0.46 ps, an estimate from simulated sensitivities and device noise, not a simulation of noise in time ("Noise budget", section 4).
+- The pump bench, the drawn bank and the flow are still to come.
