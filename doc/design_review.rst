@@ -712,10 +712,17 @@ given in the following table.
        5.99 MHz, transistor loop 4.79, 4.77 and 5.25 MHz at tt, ss and ff,
        CI run of commit 1da5837, schematic). A pump with a five-unit base
        and a 29.2 uA unit gave the trim 23 % of headroom at both ends but
-       was not kept (swathclock design failures, section 33). The logic bench's trim case checks the
-       code at every bank code. Not covered: ss, where no single constant
-       holds (bandwidth_low in signoff/pending), the trim that counts pump
-       pulses with the loop open, and the pump's headroom at ss code 16.
+       was not kept (swathclock design failures, section 33). Tried again
+       on the stiff ladder with TRIM_BASE 4 and TRIM_P 580000, it held
+       every row met before (CI run of commit 80dee49, schematic) but left
+       the loop 12.7 ps off at ff against 6.6 ps and a 200 ps step of the
+       model unsettled to 20 ps after 340 ns at ss and ff, and it was again
+       not kept (section 36). The logic bench's trim case checks the code
+       at every bank code. Not covered: ss, where no single constant holds
+       and a trim corrected for the lock point's place in the band breaks
+       tt and ff (bandwidth_low in signoff/pending after a third attempt),
+       the trim that counts pump pulses with the loop open, and the pump's
+       headroom at ss code 16.
    * - R6-2
      - serious
      - Restarting SEARCH on every reference write breaks the two-write
