@@ -526,7 +526,12 @@ given in the following table.
        tail nearly shorted, and moved the drift and gain spread at ss, so it
        was not kept (swathclock design failures, section 31). The vco bench's rows range_low, range_high,
        band_overlap and law_prediction judge the oscillator at tt, ss and
-       ff.
+       ff. The crossings record of the present oscillator and bias (make
+       crossings, run 3 of crossings/results.rst, tree 4f067da, schematic)
+       shows the start deck's margin at 0.69 at ss, -20 C, 1.71 V and 1.72
+       at ff, -20 C, 1.89 V with res and cap high, and the law margin at
+       9.54 % at the slow crossing, so the oscillator does not yet start at
+       every code at every crossing.
    * - R5-5
      - serious
      - Every off bank switch has 2.21 to 2.46 V between gate and drain
