@@ -618,7 +618,7 @@ given in the following table.
        taken from the measured curve at the operating code.
      - Partly. The loop bench's row model_agreement (model_error_pct, at
        most 20 % of the step) compares the plant with the transistors on the
-       same phase step at tt, ss and ff (8.99, 9.37 and 13.21 % in the CI run of commit f2cb258), and the model's
+       same phase step at tt, ss and ff (6.78, 10.18 and 10.41 % in the CI run of commit 6a771ac, schematic), and the model's
        oscillator gain comes from a 20 mV step at the lock point. Not
        covered yet: the transistor wake with the
        logic acting (standby_relock in signoff/pending) and its comparison in
