@@ -156,11 +156,15 @@ def _oscillator(tag, vctrl, code, pd="pd", chain=False):
               f"rterm{tag} op{tag} on{tag} 100",
               f"cop{tag} op{tag} 0 300f",
               f"con{tag} on{tag} 0 300f"]
-    for unit in range(16):
-        level = "vdd" if unit < code else "0"
-        lines.append(f"rb{tag}_{unit} b{tag}_{unit} {level} {CODE_SOURCE}")
+    lines += code_lines(tag, code)
     lines += [f".ic v({tp})=0.95 v({tn})=0.85", ""]
     return lines
+
+
+def code_lines(tag, code):
+    """Thermometer code of the bank, each line through a buffer's resistance."""
+    return [f"rb{tag}_{unit} b{tag}_{unit} {'vdd' if unit < code else '0'} {CODE_SOURCE}"
+            for unit in range(16)]
 
 
 # ----------------------------------------------------------------------------

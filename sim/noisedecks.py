@@ -213,11 +213,6 @@ def bias_points(time, tp, tn, diff, period, count=BIAS_POINTS):
 # .noise decks
 # ----------------------------------------------------------------------------
 
-def _code_lines(tag, code):
-    return [f"rb{tag}_{unit} b{tag}_{unit} {'vdd' if unit < code else '0'} {blocks.CODE_SOURCE}"
-            for unit in range(16)]
-
-
 def tank_deck(header, netlist, code, vctrl, points):
     """Core and bank with the tank held at each bias point of the cycle,
     and the coil alone, each giving the differential short-circuit current."""
@@ -227,7 +222,7 @@ def tank_deck(header, netlist, code, vctrl, points):
     lines += blocks._bias("biasn", "pd", {"vco": "ibvn"})
     lines += [f"xcore tp tn vctrl ibvn pd vdd 0 vco",
               f"xbank tp tn {bits} vdd 0 bank"]
-    lines += _code_lines("n", code)
+    lines += blocks.code_lines("n", code)
     phases, tps, tns = points
     lines += [f"vtp tp 0 dc {tps[0]:.5f} ac 1", f"vtn tn 0 dc {tns[0]:.5f}",
               "htp sp 0 vtp 0.5", "htn sn 0 vtn 0.5",
