@@ -87,16 +87,51 @@ def law_margin(table, references=REFERENCES, phases=PHASES, slips=SLIPS):
     return worst, worst_ref
 
 
+def band_figures(table):
+    """Cover and least overlap of the bands of a table {vctrl: [GHz per code]}."""
+    edges = bands(table)
+    return {
+        "cover_low_ghz": float(np.min(edges[:, 0])),
+        "cover_high_ghz": float(np.max(edges[:, 1])),
+        "overlap_min_pct": measure.band_overlap(edges),
+    }
+
+
+def print_figures(figures, program):
+    """Print every figure as `name = number`, or nothing and return 1 if one is not finite."""
+    for key, value in figures.items():
+        if not math.isfinite(value):
+            print(f"{program}: {key} is not finite", file=sys.stderr)
+            return 1
+    for key, value in figures.items():
+        print(f"{key} = {value:.4f}")
+    return 0
+
+
 # ----------------------------------------------------------------------------
 # Run
 # ----------------------------------------------------------------------------
 
+def tuning_table(header, netlist, folder, points=VCTRL):
+    """{vctrl: [GHz per code]} from a deck per code group and vctrl point."""
+    table = {v: [math.nan] * len(CODES) for v in points}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        jobs = [pool.submit(oscdeck.simulate, header, netlist, folder, v, codes)
+                for v in points for codes in GROUPS]
+        for job in jobs:
+            vctrl, codes, freqs = job.result()
+            for code, freq in zip(codes, freqs):
+                table[vctrl][code] = freq
+    return table
+
+
 def write_table(path, table):
+    points = sorted(table)
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["code"] + [f"f_ghz_vctrl_{v:.2f}" for v in VCTRL])
+        writer.writerow(["code"] + [f"f_ghz_vctrl_{v:.2f}" for v in points])
         for code in CODES:
-            writer.writerow([code] + [f"{table[v][code]:.6f}" for v in VCTRL])
+            writer.writerow([code] + [f"{table[v][code]:.6f}" for v in points])
 
 
 def main():
@@ -106,36 +141,19 @@ def main():
         print(f"vco.py: {error}", file=sys.stderr)
         return 2
 
-    table = {v: [math.nan] * len(CODES) for v in VCTRL}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        jobs = [pool.submit(oscdeck.simulate, header, netlist, folder, v, codes)
-                for v in VCTRL for codes in GROUPS]
-        for job in jobs:
-            vctrl, codes, freqs = job.result()
-            for code, freq in zip(codes, freqs):
-                table[vctrl][code] = freq
+    table = tuning_table(header, netlist, folder)
     write_table(os.path.join(folder, "vco_table.csv"), table)
 
     edges = bands(table)
     margin, margin_ref = law_margin(table)
-    figures = {
-        "cover_low_ghz": float(np.min(edges[:, 0])),
-        "cover_high_ghz": float(np.max(edges[:, 1])),
-        "overlap_min_pct": measure.band_overlap(edges),
-        "law_margin_pct": margin,
-        "law_margin_ref_mhz": margin_ref * 1e3,
-    }
+    figures = band_figures(table)
+    figures["law_margin_pct"] = margin
+    figures["law_margin_ref_mhz"] = margin_ref * 1e3
     for code in (0, 8, 16):
         low, high = edges[code]
         figures[f"kvco_code{code}_mhz_per_v"] = (high - low) * 1e3 / (VCTRL[-1] - VCTRL[0])
     figures["bench_cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    for key, value in figures.items():
-        if not math.isfinite(value):
-            print(f"vco.py: {key} is not finite", file=sys.stderr)
-            return 1
-    for key, value in figures.items():
-        print(f"{key} = {value:.4f}")
-    return 0
+    return print_figures(figures, "vco.py")
 
 
 if __name__ == "__main__":
