@@ -114,7 +114,9 @@ def build(simulator, sources, top, folder, defines=(), timeout=BUILD_TIMEOUT):
     command = ([_tool("verilator"), "--binary", "--timing", "-j", str(VERILATOR_JOBS),
                 "--top-module", top, "-Mdir", objects] + list(VERILATOR_WARNINGS)
                + [f"-D{name}" for name in defines] + list(sources))
-    result = _call(command, folder, timeout, "verilator")
+    # A build holds about 1.3 GB, so it takes run slots as a large deck does.
+    with spice.slot(spice.BACKGROUND, "verilator " + top, weight=spice.HEAVY):
+        result = _call(command, folder, timeout, "verilator")
     binary = os.path.join(objects, "V" + top)
     if result.returncode != 0 or not os.path.isfile(binary):
         raise HdlError(f"verilator failed:\n{result.stdout}{result.stderr}")

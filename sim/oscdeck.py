@@ -91,6 +91,7 @@ def simulate(header, netlist, folder, vctrl, codes):
     """(vctrl, codes, [GHz per code]) from one deck run in its own folder."""
     name = f"vco_{int(round(vctrl * 100)):03d}_{codes[0]:02d}"
     work = os.path.join(folder, name)
-    spice.run(deck(header, netlist, vctrl, codes), work, name, expect=("tank_written",))
+    spice.run(deck(header, netlist, vctrl, codes), work, name, expect=("tank_written",),
+              weight=spice.HEAVY)
     time, diffs = spice.read_wrdata(os.path.join(work, "tank.txt"), len(codes))
     return vctrl, codes, [tank_frequency(time, diff) / 1e9 for diff in diffs]

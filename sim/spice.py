@@ -2,13 +2,18 @@
 # spice.py    ngspice batch runs and their figures
 # ----------------------------------------------------------------------------
 
+import contextlib
+import fcntl
 import math
 import os
 import re
 import subprocess
+import sys
+import time
 
 import numpy as np
 
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 FATAL = re.compile(r"(^|\s)(error|fatal|aborted|timestep too small|singular matrix)",
                    re.IGNORECASE)
@@ -24,9 +29,29 @@ FOREGROUND = 0
 # .noise, so it is set in transient decks only.
 TRANSIENT_SOLVER = "option klu"
 
+# Every ngspice run takes slots, lock files shared by every bench of every
+# configuration, so that sign-off runs side by side stay within the machine's
+# memory. A background slot stands for about 0.8 GB: a block deck takes one,
+# and a deck of seven to nine oscillators (up to 1.6 GB) or a Verilator build
+# (1.3 GB) takes two, so eight slots hold about 6.4 GB at worst. The
+# whole-loop runs, up to 2.2 GB each, have slots of their own, one a corner,
+# and never queue behind block decks.
+SLOT_FOLDER = os.path.join(ROOT, "build", "spice-slots")
+SLOT_COUNTS = {"background": 8, "foreground": 3}
+SLOT_VARIABLES = {"folder":     "SPICE_SLOT_FOLDER",
+                  "background": "SPICE_BACKGROUND_SLOTS",
+                  "foreground": "SPICE_FOREGROUND_SLOTS"}
+SLOT_MOST = 64
+SLOT_POLL = 0.5                 # s between tries while a pool is full
+HEAVY = 2                       # slots of a deck of many oscillators
+
 
 class SimulationFailed(Exception):
     """ngspice stopped, complained or left a figure out."""
+
+
+class SlotError(SimulationFailed):
+    """The run slots can't be read from the environment, made or locked."""
 
 
 class BenchEnvironmentError(ValueError):
@@ -55,12 +80,134 @@ def bench_environment(environ=None):
     return header, netlist, folder, corner, temp
 
 
-def run(deck, folder, name, expect=(), nice=BACKGROUND):
+# ----------------------------------------------------------------------------
+# Run slots
+# ----------------------------------------------------------------------------
+
+def slot_settings(environ=None):
+    """(folder, {pool: count}) of the run slots, from the environment or the defaults."""
+    environ = os.environ if environ is None else environ
+    folder = environ.get(SLOT_VARIABLES["folder"], SLOT_FOLDER)
+    if not folder.strip():
+        raise SlotError(f"{SLOT_VARIABLES['folder']} is empty")
+    counts = {}
+    for pool, default in SLOT_COUNTS.items():
+        name = SLOT_VARIABLES[pool]
+        text = environ.get(name)
+        if text is None:
+            counts[pool] = default
+            continue
+        try:
+            counts[pool] = int(text.strip())
+        except ValueError:
+            raise SlotError(f"{name} {text!r} is not a whole number") from None
+        if not 1 <= counts[pool] <= SLOT_MOST:
+            raise SlotError(f"{name} {text!r} is not between 1 and {SLOT_MOST}")
+    return os.path.abspath(folder), counts
+
+
+def slot_pool(nice):
+    return "foreground" if nice == FOREGROUND else "background"
+
+
+def _pause(seconds):
+    time.sleep(seconds)
+
+
+def _open(path):
+    try:
+        return os.open(path, os.O_RDWR | os.O_CREAT | os.O_CLOEXEC, 0o666)
+    except OSError as error:
+        raise SlotError(f"slot {path}: {error.strerror}") from None
+
+
+def _try_lock(path):
+    """Descriptor of the locked slot file, or None while another run holds it."""
+    descriptor = _open(path)
+    # flock and not lockf, because a POSIX record lock belongs to the whole
+    # process and would let the threads of one bench share a slot.
+    try:
+        fcntl.flock(descriptor, fcntl.LOCK_EX | fcntl.LOCK_NB)
+    except BlockingIOError:
+        os.close(descriptor)
+        return None
+    except OSError as error:
+        os.close(descriptor)
+        raise SlotError(f"slot {path}: {error.strerror}") from None
+    return descriptor
+
+
+def _take(paths, weight, mutex):
+    """Descriptors of `weight` locked slot files, or None while too few are free.
+
+    The slots are taken all at once under the pool's mutex, so two runs that
+    each need two slots never hold one apiece and wait for each other.
+    """
+    guard = _open(mutex)
+    try:
+        fcntl.flock(guard, fcntl.LOCK_EX)
+        held = []
+        for path in paths:
+            descriptor = _try_lock(path)
+            if descriptor is not None:
+                held.append(descriptor)
+                if len(held) == weight:
+                    return held
+        for descriptor in held:
+            os.close(descriptor)
+        return None
+    finally:
+        os.close(guard)
+
+
+@contextlib.contextmanager
+def slot(nice=BACKGROUND, name="run", environ=None, weight=1):
+    """Hold `weight` slots of the pool that `nice` runs in; gives their descriptors.
+
+    A run that finds its pool full waits for as long as it takes, and says
+    how long on stderr; the bench's own time limit bounds the wait.
+    """
+    folder, counts = slot_settings(environ)
+    pool = slot_pool(nice)
+    if isinstance(weight, bool) or not isinstance(weight, int) or weight < 1:
+        raise SlotError(f"{name}: slot weight {weight!r} is not a whole number of at least 1")
+    if weight > counts[pool]:
+        raise SlotError(f"{name} needs {weight} {pool} slots, the pool has {counts[pool]}")
+    try:
+        os.makedirs(folder, exist_ok=True)
+    except OSError as error:
+        raise SlotError(f"slot folder {folder}: {error.strerror}") from None
+    paths = [os.path.join(folder, f"{pool}-{index}.lock") for index in range(counts[pool])]
+    mutex = os.path.join(folder, f"{pool}.mutex")
+
+    start = time.monotonic()
+    tries = 0
+    held = _take(paths, weight, mutex)
+    while held is None:
+        tries += 1
+        _pause(SLOT_POLL)
+        held = _take(paths, weight, mutex)
+    if tries:
+        print(f"spice: {name} waited {time.monotonic() - start:.0f} s for {weight} of "
+              f"{counts[pool]} {pool} slots", file=sys.stderr)
+    try:
+        yield tuple(held)
+    finally:
+        for descriptor in held:
+            os.close(descriptor)
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def run(deck, folder, name, expect=(), nice=BACKGROUND, weight=1):
     """Write `deck` to folder/name.sp, run ngspice in batch and return its figures.
 
-    Every name in `expect` must be printed once as `name = number` and be finite.
+    Every name in `expect` must be printed once as `name = number` and be
+    finite. The run holds `weight` slots of its pool while ngspice runs.
     """
-    return run_timed(deck, folder, name, expect, nice)[0]
+    return run_timed(deck, folder, name, expect, nice, weight)[0]
 
 
 def command(deck_path, nice=BACKGROUND):
@@ -70,7 +217,7 @@ def command(deck_path, nice=BACKGROUND):
     return (["nice", "-n", str(nice)] if nice else []) + ["ngspice", "-b", deck_path]
 
 
-def run_timed(deck, folder, name, expect=(), nice=BACKGROUND):
+def run_timed(deck, folder, name, expect=(), nice=BACKGROUND, weight=1):
     """As run, with the user CPU seconds of this ngspice process alone."""
     os.makedirs(folder, exist_ok=True)
     deck_path = os.path.join(folder, name + ".sp")
@@ -78,9 +225,11 @@ def run_timed(deck, folder, name, expect=(), nice=BACKGROUND):
     with open(deck_path, "w") as handle:
         handle.write(deck)
     # wait4 gives this child's own usage, where RUSAGE_CHILDREN would add
-    # every other run that ended meanwhile
-    with open(log_path, "w") as log:
-        process = subprocess.Popen(command(deck_path, nice), cwd=folder,
+    # every other run that ended meanwhile. ngspice is handed the slot's
+    # descriptor, so that the slot stays taken for as long as it runs, even
+    # when this process is killed first.
+    with open(log_path, "w") as log, slot(nice, name, weight=weight) as held:
+        process = subprocess.Popen(command(deck_path, nice), cwd=folder, pass_fds=held,
                                    stdout=log, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)

@@ -2,6 +2,11 @@
 # test_spice.py    ngspice batch runs
 # ----------------------------------------------------------------------------
 
+import contextlib
+import os
+import sys
+import threading
+
 import pytest
 
 from sim import spice
@@ -19,6 +24,11 @@ meas tran vend find v(out) at={stop}
 .endc
 .end
 """
+
+
+@pytest.fixture(autouse=True)
+def own_slots(tmp_path, monkeypatch):
+    monkeypatch.setenv("SPICE_SLOT_FOLDER", str(tmp_path / "own-slots"))
 
 
 def test_run_timed_gives_figures_and_the_run_s_own_cpu(tmp_path):
@@ -78,3 +88,190 @@ def test_bench_environment_fails_on_a_missing_variable(tmp_path, name):
 def test_bench_environment_fails_on_a_garbled_temperature(tmp_path, text):
     with pytest.raises(spice.BenchEnvironmentError):
         spice.bench_environment(bench_variables(tmp_path, SIGNOFF_TEMP=text))
+
+
+# ----------------------------------------------------------------------------
+# Run slots
+# ----------------------------------------------------------------------------
+
+# Stands in for ngspice: notes its start, waits up to a second for a second
+# run to start beside it, notes its end and exits with the given code.
+FAKE_RUN = """import sys, time
+journal, code = sys.argv[1], int(sys.argv[2])
+with open(journal, "a") as handle:
+    handle.write("start\\n")
+for _ in range(100):
+    with open(journal) as handle:
+        if handle.read().count("start") >= 2:
+            break
+    time.sleep(0.01)
+with open(journal, "a") as handle:
+    handle.write("end\\n")
+print("done = 1")
+sys.exit(code)
+"""
+
+
+@pytest.fixture
+def fake(tmp_path, monkeypatch):
+    """Slots of their own, one a pool, and a fake ngspice writing to a journal."""
+    script = tmp_path / "fake_run.py"
+    script.write_text(FAKE_RUN)
+    journal = tmp_path / "journal.txt"
+    journal.write_text("")
+    monkeypatch.setenv("SPICE_SLOT_FOLDER", str(tmp_path / "slots"))
+    monkeypatch.setenv("SPICE_BACKGROUND_SLOTS", "1")
+    monkeypatch.setenv("SPICE_FOREGROUND_SLOTS", "1")
+    state = {"code": 0}
+    monkeypatch.setattr(spice, "command", lambda deck_path, nice=spice.BACKGROUND:
+                        [sys.executable, str(script), str(journal), str(state["code"])])
+    state["journal"] = journal
+    state["folder"] = tmp_path
+    return state
+
+
+def entries(journal):
+    return journal.read_text().split()
+
+
+def no_wait(seconds):
+    raise AssertionError("the run waited for a slot")
+
+
+def run_side_by_side(fake, count):
+    errors = []
+
+    def one(index):
+        try:
+            spice.run(RC_DECK, str(fake["folder"] / f"run{index}"), "fake", ("done",))
+        except Exception as error:  # noqa: BLE001
+            errors.append(error)
+
+    threads = [threading.Thread(target=one, args=(index,)) for index in range(count)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    assert not errors
+
+
+def test_one_slot_keeps_two_runs_apart(fake):
+    run_side_by_side(fake, 2)
+    assert entries(fake["journal"]) == ["start", "end", "start", "end"]
+
+
+def test_two_slots_let_two_runs_overlap(fake, monkeypatch):
+    monkeypatch.setenv("SPICE_BACKGROUND_SLOTS", "2")
+    run_side_by_side(fake, 2)
+    assert entries(fake["journal"]) == ["start", "start", "end", "end"]
+
+
+def test_a_failing_run_frees_its_slot(fake, monkeypatch):
+    fake["code"] = 1
+    with pytest.raises(spice.SimulationFailed, match="exit 1"):
+        spice.run(RC_DECK, str(fake["folder"] / "bad"), "fake")
+    fake["code"] = 0
+    monkeypatch.setattr(spice, "_pause", no_wait)
+    assert spice.run(RC_DECK, str(fake["folder"] / "good"), "fake", ("done",)) == {"done": 1.0}
+
+
+def test_a_foreground_run_does_not_wait_for_background_slots(fake, monkeypatch):
+    with spice.slot(spice.BACKGROUND):
+        monkeypatch.setattr(spice, "_pause", no_wait)
+        spice.run(RC_DECK, str(fake["folder"] / "loop"), "fake", ("done",), nice=spice.FOREGROUND)
+    assert entries(fake["journal"]) == ["start", "end"]
+
+
+def test_a_background_run_waits_for_a_held_slot(fake, monkeypatch):
+    pauses = []
+    with contextlib.ExitStack() as held:
+        held.enter_context(spice.slot(spice.FOREGROUND))
+        held.enter_context(spice.slot(spice.BACKGROUND))
+
+        def release(seconds):
+            pauses.append(seconds)
+            held.close()
+
+        monkeypatch.setattr(spice, "_pause", release)
+        spice.run(RC_DECK, str(fake["folder"] / "block"), "fake", ("done",))
+    assert len(pauses) == 1
+    assert entries(fake["journal"]) == ["start", "end"]
+
+
+def test_a_heavy_run_holds_two_slots(fake, monkeypatch):
+    monkeypatch.setenv("SPICE_BACKGROUND_SLOTS", "2")
+    pauses = []
+    with contextlib.ExitStack() as held:
+        held.enter_context(spice.slot(spice.BACKGROUND, weight=2))
+
+        def release(seconds):
+            pauses.append(seconds)
+            held.close()
+
+        monkeypatch.setattr(spice, "_pause", release)
+        spice.run(RC_DECK, str(fake["folder"] / "block"), "fake", ("done",))
+    assert len(pauses) == 1
+    assert entries(fake["journal"]) == ["start", "end"]
+
+
+def test_a_heavy_run_waits_for_a_second_free_slot(fake, monkeypatch):
+    monkeypatch.setenv("SPICE_BACKGROUND_SLOTS", "2")
+    pauses = []
+    with contextlib.ExitStack() as held:
+        held.enter_context(spice.slot(spice.BACKGROUND, weight=1))
+
+        def release(seconds):
+            pauses.append(seconds)
+            held.close()
+
+        monkeypatch.setattr(spice, "_pause", release)
+        spice.run(RC_DECK, str(fake["folder"] / "heavy"), "fake", ("done",), weight=2)
+    assert len(pauses) == 1
+    assert entries(fake["journal"]) == ["start", "end"]
+
+
+def test_a_heavy_run_leaves_no_slot_taken_while_it_waits(fake, monkeypatch):
+    monkeypatch.setenv("SPICE_BACKGROUND_SLOTS", "2")
+    with spice.slot(spice.BACKGROUND, weight=1):
+        folder, _ = spice.slot_settings()
+        paths = [os.path.join(folder, f"background-{index}.lock") for index in range(2)]
+        assert spice._take(paths, 2, os.path.join(folder, "background.mutex")) is None
+        with spice.slot(spice.BACKGROUND, weight=1):
+            pass
+
+
+@pytest.mark.parametrize("weight", [0, -1, 1.5, True, "2", 3])
+def test_a_bad_slot_weight_fails_before_a_run(fake, monkeypatch, weight):
+    monkeypatch.setenv("SPICE_BACKGROUND_SLOTS", "2")
+    with pytest.raises(spice.SlotError, match="slot"):
+        spice.run(RC_DECK, str(fake["folder"] / "run"), "fake", weight=weight)
+    assert entries(fake["journal"]) == []
+
+
+@pytest.mark.parametrize("name", ["SPICE_BACKGROUND_SLOTS", "SPICE_FOREGROUND_SLOTS"])
+@pytest.mark.parametrize("text", ["two", "", "0", "-1", "1.5", "65"])
+def test_a_garbled_slot_count_fails_before_a_run(fake, monkeypatch, name, text):
+    monkeypatch.setenv(name, text)
+    with pytest.raises(spice.SlotError, match=name):
+        spice.run(RC_DECK, str(fake["folder"] / "run"), "fake")
+    assert entries(fake["journal"]) == []
+
+
+@pytest.mark.parametrize("where", ["file", "empty"])
+def test_a_slot_folder_that_cannot_be_made_fails(fake, monkeypatch, where):
+    blocker = fake["folder"] / "plain"
+    blocker.write_text("")
+    monkeypatch.setenv("SPICE_SLOT_FOLDER", str(blocker / "slots") if where == "file" else " ")
+    with pytest.raises(spice.SlotError):
+        spice.run(RC_DECK, str(fake["folder"] / "run"), "fake")
+    assert entries(fake["journal"]) == []
+
+
+def test_slot_settings_default_to_the_project_folder():
+    folder, counts = spice.slot_settings({})
+    assert folder == os.path.join(spice.ROOT, "build", "spice-slots")
+    assert counts == spice.SLOT_COUNTS
+    folder, counts = spice.slot_settings({"SPICE_SLOT_FOLDER": "/tmp/s",
+                                          "SPICE_BACKGROUND_SLOTS": " 5 ",
+                                          "SPICE_FOREGROUND_SLOTS": "2"})
+    assert (folder, counts) == ("/tmp/s", {"background": 5, "foreground": 2})
