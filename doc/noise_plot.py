@@ -4,7 +4,7 @@
 # ----------------------------------------------------------------------------
 """Generator of doc/noise_ss.png from the noise_budget.csv that the model
 bench leaves in its run folder.
-Usage: python3 doc/noise_plot.py NOISE_BUDGET_CSV RUN_LABEL
+Usage: python3 doc/noise_plot.py NOISE_BUDGET_CSV RUN_LABEL [PNG]
 """
 
 import csv
@@ -59,10 +59,11 @@ def plot(table, label, out):
 
 
 def main(argv):
-    if len(argv) != 3:
+    if len(argv) not in (3, 4):
         print(__doc__, file=sys.stderr)
         return 2
-    plot(argv[1], argv[2], os.path.join(HERE, "noise_ss.png"))
+    out = argv[3] if len(argv) == 4 else os.path.join(HERE, "noise_ss.png")
+    plot(argv[1], argv[2], out)
     return 0
 
 

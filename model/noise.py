@@ -275,6 +275,53 @@ def cycle_slow(h, phases, slow_psd, points=720):
 
 
 # ----------------------------------------------------------------------------
+# Tank quality
+# ----------------------------------------------------------------------------
+
+def admittance_at(f, admittance, at):
+    """Complex admittance of an .ac sweep at `at`, linear between points."""
+    f = np.asarray(f, dtype=float)
+    admittance = np.asarray(admittance, dtype=complex)
+    if f.ndim != 1 or f.shape != admittance.shape or f.size < 2:
+        raise NoiseError("admittance_at: frequencies and admittance must be matching 1-d arrays")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(admittance))):
+        raise NoiseError("admittance_at: non-finite values")
+    if np.any(np.diff(f) <= 0) or f[0] <= 0:
+        raise NoiseError("admittance_at: frequencies must be positive and rising")
+    if not f[0] <= at <= f[-1]:
+        raise NoiseError(f"admittance_at: {at:g} Hz lies outside {f[0]:g} to {f[-1]:g} Hz")
+    return complex(np.interp(at, f, admittance.real), np.interp(at, f, admittance.imag))
+
+
+def tank_quality(f0, coil, bank):
+    """Q of the coil, of the bank and of the two as one tank at f0, from
+    their differential admittances there.
+
+    At resonance the capacitance across the coil cancels its susceptance,
+    so the tank's C is -B_coil/w0 whatever else the core adds, and
+    Q_tank = w0*C_tank/(G_coil + G_bank), that is
+    1/Q_tank = 1/Q_coil + (C_bank/C_tank)/Q_bank."""
+    if not (math.isfinite(f0) and f0 > 0):
+        raise NoiseError(f"tank_quality: f0 {f0}")
+    omega = 2 * math.pi * f0
+    if not (coil.real > 0 and coil.imag < 0):
+        raise NoiseError(f"tank_quality: coil admittance {coil:.4g} S is not a lossy inductor")
+    if not (bank.real > 0 and bank.imag > 0):
+        raise NoiseError(f"tank_quality: bank admittance {bank:.4g} S is not a lossy capacitor")
+    tank_c = -coil.imag / omega
+    bank_c = bank.imag / omega
+    if not bank_c < tank_c:
+        raise NoiseError(f"tank_quality: bank {bank_c:.4g} F above the tank's {tank_c:.4g} F")
+    return {
+        "coil_q": -coil.imag / coil.real,
+        "bank_q": bank.imag / bank.real,
+        "tank_q": -coil.imag / (coil.real + bank.real),
+        "bank_c": bank_c,
+        "tank_c": tank_c,
+    }
+
+
+# ----------------------------------------------------------------------------
 # The loop's shaping
 # ----------------------------------------------------------------------------
 

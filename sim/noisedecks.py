@@ -37,6 +37,13 @@ KICK_FLAT = 4e-12
 KICK_STEP = 2e-12
 BIAS_POINTS = 8
 
+# tank figures
+SWING_CYCLES = 4
+SWING_MIN = 0.1                 # V, below this the oscillator is taken as dead
+AC_SPAN = 0.01                  # of f0 either side
+AC_POINTS = 3
+AC_DRIVE = 0.5                  # V a side, so 1 V differential
+
 # .noise sweeps
 BASEBAND = (1e3, 1e9, 10)       # start, stop, points a decade
 TANK_SWEEP = (1e3, 1e10, 5)
@@ -209,6 +216,88 @@ def bias_points(time, tp, tn, diff, period, count=BIAS_POINTS):
     return phases, np.interp(moments, time, tp), np.interp(moments, time, tn)
 
 
+def settled_cycles(time, diff, before, cycles=SWING_CYCLES):
+    """(differential peak amplitude, frequency) of the last `cycles` whole
+    cycles that end before `before`, the amplitude being half of each
+    cycle's peak-to-peak."""
+    time = np.asarray(time, dtype=float)
+    diff = np.asarray(diff, dtype=float)
+    try:
+        edges = measure.crossings(time, diff, 0.0, "rise")
+    except ValueError as error:
+        raise NoiseRunFailed(f"settled_cycles: {error}") from None
+    edges = edges[edges < before]
+    if edges.size < cycles + 1:
+        raise NoiseRunFailed(f"settled_cycles: {max(edges.size - 1, 0)} whole cycles before "
+                             f"{before:g} s, {cycles} needed")
+    edges = edges[-(cycles + 1):]
+    amplitudes = []
+    for start, stop in zip(edges[:-1], edges[1:]):
+        inside = (time >= start) & (time <= stop)
+        amplitudes.append(0.5 * (np.max(diff[inside]) - np.min(diff[inside])))
+    swing = float(np.mean(amplitudes))
+    if not swing >= SWING_MIN:
+        raise NoiseRunFailed(f"settled_cycles: swing {swing:.3g} V, oscillator dead")
+    return swing, cycles / (edges[-1] - edges[0])
+
+
+# ----------------------------------------------------------------------------
+# Bank and coil admittance
+# ----------------------------------------------------------------------------
+
+AC_SOURCES = ("vqp", "vqn", "vlp", "vln")
+
+
+def passive_deck(header, netlist, code, common, f0):
+    """The bank at its code and the coil, each alone and driven
+    differentially about f0."""
+    bits = " ".join(f"bq_{unit}" for unit in range(16))
+    lines = blocks._head(f"bank and coil admittance at code {code}", header, netlist)
+    lines += ["", "* bank, outer plates at the tank's common mode",
+              f"xbank qp qn {bits} vdd 0 bank"]
+    lines += blocks.code_lines("q", code)
+    lines += [f"vqp qp 0 dc {common:.5f} ac {AC_DRIVE:g}",
+              f"vqn qn 0 dc {common:.5f} ac {AC_DRIVE:g} 180",
+              "", "* coil",
+              "xcoil lp ln lc coil",
+              f"vlp lp 0 dc 0 ac {AC_DRIVE:g}",
+              f"vln ln 0 dc 0 ac {AC_DRIVE:g} 180", ""]
+    vectors = []
+    analyses = [f"ac lin {AC_POINTS} {(1 - AC_SPAN) * f0:.6e} {(1 + AC_SPAN) * f0:.6e}"]
+    for source in AC_SOURCES:
+        analyses += [f"let {source}_re = real(i({source}))",
+                     f"let {source}_im = imag(i({source}))"]
+        vectors += [f"{source}_re", f"{source}_im"]
+    analyses += [f"wrdata passive.txt {' '.join(vectors)}", 'echo "written = 1"']
+    lines += [".control", "set num_threads=1"] + analyses + [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_admittances(path):
+    """(frequencies, bank admittance, coil admittance) of passive_deck, in S."""
+    try:
+        f, columns = spice.read_wrdata(path, 2 * len(AC_SOURCES))
+    except spice.SimulationFailed as error:
+        raise NoiseRunFailed(f"no .ac result: {error}") from None
+    currents = [columns[2 * index] + 1j * columns[2 * index + 1]
+                for index in range(len(AC_SOURCES))]
+
+    # A source's current is counted into its positive node, so the part
+    # draws the negative of it. Each side is driven by half the
+    # differential voltage, so Y = (I_p - I_n) / (2 * V_diff).
+    volts = 2 * AC_DRIVE
+    bank = -(currents[0] - currents[1]) / (2 * volts)
+    coil = -(currents[2] - currents[3]) / (2 * volts)
+    return f, bank, coil
+
+
+def _passive(header, netlist, code, common, f0, folder):
+    work = os.path.join(folder, "passive")
+    _, cpu = spice.run_timed(passive_deck(header, netlist, code, common, f0), work, "passive",
+                             ("written",))
+    return read_admittances(os.path.join(work, "passive.txt")), cpu
+
+
 # ----------------------------------------------------------------------------
 # .noise decks
 # ----------------------------------------------------------------------------
@@ -374,10 +463,10 @@ def operating_point(values, data, f_ref):
             "bandwidth": record["bandwidth"]}
 
 
-def _transient(function, args, folder, name, filename, columns):
+def _transient(function, args, folder, name, filename, columns, weight=1):
     deck = function(*args)
     work = os.path.join(folder, name)
-    _, cpu = spice.run_timed(deck, work, name, ("written",))
+    _, cpu = spice.run_timed(deck, work, name, ("written",), weight=weight)
     time, values = spice.read_wrdata(os.path.join(work, filename), columns)
     return time, values, cpu
 
@@ -395,7 +484,7 @@ def run_budget(header, netlist, folder, values, data, f_ref):
     # sensitivities and kicks, side by side
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         push_job = pool.submit(_transient, push_deck, (header, netlist, code, vctrl), folder,
-                               "push", "push.txt", 7 + 2 * SEGMENTS)
+                               "push", "push.txt", 7 + 2 * SEGMENTS, spice.HEAVY)
         kick_job = pool.submit(_transient, isf_deck, (header, netlist, code, vctrl, period),
                                folder, "kick", "kick.txt", 4)
         time, columns, used = push_job.result()
@@ -406,6 +495,13 @@ def run_budget(header, netlist, folder, values, data, f_ref):
     phases, shifts = isf_from_run(kick_time, reference, kicked, period)
     h, h_rms, h_dc = noise.isf(phases, shifts, kick_charge())
     points = bias_points(kick_time, tp, tn, reference, period)
+
+    # The unkicked twin's amplitude still falls by a few per cent between
+    # the first kick and the end of the run, so the swing and f0 are read
+    # from its last cycles and the change since the bias points is printed.
+    early_swing, _ = settled_cycles(kick_time, reference, kick_times(period)[0] - period)
+    swing, tank_f0 = settled_cycles(kick_time, reference, kick_time[-1])
+    common = float(np.mean(0.5 * (points[1] + points[2])))
 
     # device noise
     weights = [gain / 1e6 for gain in push["segments"]]
@@ -420,8 +516,17 @@ def run_budget(header, netlist, folder, values, data, f_ref):
         cpu += used
         base, _, used = base_job.result()
         cpu += used
-    edges, trips, used = _run_noise(edge_deck(header, netlist, vdd), folder, "edges", EDGE_STAGES)
-    cpu += used
+    # edge stages and the tank's passive parts
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        edge_job = pool.submit(_run_noise, edge_deck(header, netlist, vdd), folder, "edges",
+                               EDGE_STAGES)
+        passive_job = pool.submit(_passive, header, netlist, code, common, tank_f0, folder)
+        edges, trips, used = edge_job.result()
+        cpu += used
+        (ac_f, bank_y, coil_y), used = passive_job.result()
+        cpu += used
+    quality = noise.tank_quality(tank_f0, noise.admittance_at(ac_f, coil_y, tank_f0),
+                                 noise.admittance_at(ac_f, bank_y, tank_f0))
     for name in EDGE_STAGES:
         settled = trips.get(f"trip_out_{name}")
         if settled is None or abs(settled - 0.5 * vdd) > TRIP_TOLERANCE:
@@ -487,6 +592,14 @@ def run_budget(header, netlist, folder, values, data, f_ref):
         "tail_pushing_mhz_per_ma": push["tail"] / 1e9,
         "isf_rms_per_pc": h_rms * 1e-12,
         "isf_dc_per_pc": h_dc * 1e-12,
+        "tank_swing_v": swing,
+        "tank_swing_drift_pct": 100 * (swing / early_swing - 1),
+        "tank_f0_ghz": tank_f0 / 1e9,
+        "coil_q": quality["coil_q"],
+        "bank_q": quality["bank_q"],
+        "tank_q": quality["tank_q"],
+        "bank_c_ff": quality["bank_c"] * 1e15,
+        "tank_c_ff": quality["tank_c"] * 1e15,
         "noise_bank_code": code,
         "noise_pump_code": point["pump"],
         "noise_vctrl_v": vctrl,

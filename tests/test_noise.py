@@ -295,3 +295,114 @@ def test_edge_slew_of_a_ramp():
     assert noisedecks.edge_slew(time, ramp, 1.8) == pytest.approx(1.8 / 50e-12, rel=1e-6)
     with pytest.raises(noisedecks.NoiseRunFailed):
         noisedecks.edge_slew(time, ramp, 1.8, edge="fall")
+
+
+# ----------------------------------------------------------------------------
+# Tank swing and quality
+# ----------------------------------------------------------------------------
+
+TANK_F0 = 4.1e9
+
+
+def test_swing_is_the_differential_peak_of_a_sine():
+    time = np.arange(0, 10e-9, 2e-12)
+    wave = 0.6 * np.sin(2 * math.pi * TANK_F0 * time) + 0.05
+    swing, frequency = noisedecks.settled_cycles(time, wave, 8e-9)
+    assert swing == pytest.approx(0.6, rel=1e-3)
+    assert frequency == pytest.approx(TANK_F0, rel=1e-4)
+    flipped, _ = noisedecks.settled_cycles(time, -wave + 0.1, 8e-9)
+    assert flipped == pytest.approx(0.6, rel=1e-3)
+
+
+def test_swing_is_read_from_the_cycles_before_the_bound():
+    time = np.arange(0, 10e-9, 2e-12)
+    amplitude = np.where(time < 5e-9, 0.4, 0.8)
+    wave = amplitude * np.sin(2 * math.pi * TANK_F0 * time)
+    assert noisedecks.settled_cycles(time, wave, 4.9e-9)[0] == pytest.approx(0.4, rel=1e-3)
+    assert noisedecks.settled_cycles(time, wave, 10e-9)[0] == pytest.approx(0.8, rel=1e-3)
+
+
+def test_dead_short_or_garbled_oscillation_fails():
+    time = np.arange(0, 10e-9, 2e-12)
+    wave = np.sin(2 * math.pi * TANK_F0 * time)
+    with pytest.raises(noisedecks.NoiseRunFailed):
+        noisedecks.settled_cycles(time, 0.01 * wave, 8e-9)
+    with pytest.raises(noisedecks.NoiseRunFailed):
+        noisedecks.settled_cycles(time, wave, 0.8e-9)
+    wave[100] = np.nan
+    with pytest.raises(noisedecks.NoiseRunFailed):
+        noisedecks.settled_cycles(time, wave, 8e-9)
+
+
+def parallel_rc(f, resistance, capacitance):
+    return 1 / resistance + 2j * math.pi * f * capacitance
+
+
+def series_rl(f, resistance, inductance):
+    return 1 / (resistance + 2j * math.pi * f * inductance)
+
+
+def write_source_currents(path, f, bank, coil):
+    """Source currents as passive_deck writes them: each part driven 1 V
+    differentially, a source's current counted into its positive node."""
+    currents = [-bank, bank, -coil, coil]
+    with open(path, "w") as handle:
+        for index, frequency in enumerate(f):
+            words = []
+            for current in currents:
+                words += [f"{frequency:.8e}", f"{current[index].real:.8e}",
+                          f"{frequency:.8e}", f"{current[index].imag:.8e}"]
+            handle.write(" " + "  ".join(words) + "\n")
+
+
+def test_parallel_rc_and_series_rl_give_their_own_q():
+    f = np.array([0.99, 1.0, 1.01]) * TANK_F0
+    omega = 2 * math.pi * TANK_F0
+    bank = noise.admittance_at(f, parallel_rc(f, 2e3, 0.2e-12), TANK_F0)
+    coil = noise.admittance_at(f, series_rl(f, 2.5, 1e-9), TANK_F0)
+    quality = noise.tank_quality(TANK_F0, coil, bank)
+    assert quality["bank_q"] == pytest.approx(omega * 2e3 * 0.2e-12, rel=1e-9)
+    assert quality["bank_c"] == pytest.approx(0.2e-12, rel=1e-9)
+    assert quality["coil_q"] == pytest.approx(omega * 1e-9 / 2.5, rel=1e-9)
+    share = quality["bank_c"] / quality["tank_c"]
+    expected = 1 / (1 / quality["coil_q"] + share / quality["bank_q"])
+    assert quality["tank_q"] == pytest.approx(expected, rel=1e-9)
+    assert quality["tank_q"] < quality["coil_q"]
+
+
+def test_admittance_is_read_with_its_differential_scale_and_sign(tmp_path):
+    f = np.array([0.99, 1.0, 1.01]) * TANK_F0
+    path = tmp_path / "passive.txt"
+    write_source_currents(path, f, parallel_rc(f, 2e3, 0.2e-12), series_rl(f, 2.5, 1e-9))
+    read_f, bank, coil = noisedecks.read_admittances(path)
+    quality = noise.tank_quality(TANK_F0, noise.admittance_at(read_f, coil, TANK_F0),
+                                 noise.admittance_at(read_f, bank, TANK_F0))
+    assert quality["bank_c"] == pytest.approx(0.2e-12, rel=1e-6)
+    assert quality["bank_q"] == pytest.approx(2 * math.pi * TANK_F0 * 2e3 * 0.2e-12, rel=1e-6)
+    assert quality["coil_q"] == pytest.approx(2 * math.pi * TANK_F0 * 1e-9 / 2.5, rel=1e-6)
+
+    # currents of the opposite sign are a capacitor of negative loss
+    write_source_currents(path, f, -parallel_rc(f, 2e3, 0.2e-12), series_rl(f, 2.5, 1e-9))
+    read_f, bank, coil = noisedecks.read_admittances(path)
+    with pytest.raises(noise.NoiseError):
+        noise.tank_quality(TANK_F0, noise.admittance_at(read_f, coil, TANK_F0),
+                           noise.admittance_at(read_f, bank, TANK_F0))
+
+
+def test_missing_or_garbled_admittance_fails(tmp_path):
+    with pytest.raises(noisedecks.NoiseRunFailed):
+        noisedecks.read_admittances(tmp_path / "passive.txt")
+    (tmp_path / "short.txt").write_text(" 4.1e9 1e-3 4.1e9 1e-2\n 4.2e9 1e-3 4.2e9 1e-2\n")
+    with pytest.raises(noisedecks.NoiseRunFailed):
+        noisedecks.read_admittances(tmp_path / "short.txt")
+    f = np.array([0.99, 1.0, 1.01]) * TANK_F0
+    bank = parallel_rc(f, 2e3, 0.2e-12)
+    coil = series_rl(f, 2.5, 1e-9)
+    with pytest.raises(noise.NoiseError):
+        noise.admittance_at(f, bank, 1.1 * TANK_F0)
+    bank[1] = complex(np.nan, 0)
+    with pytest.raises(noise.NoiseError):
+        noise.admittance_at(f, bank, TANK_F0)
+    with pytest.raises(noise.NoiseError):
+        noise.tank_quality(TANK_F0, noise.admittance_at(f, coil, TANK_F0),
+                           noise.admittance_at(f, parallel_rc(f, 2e3, 2e-12), TANK_F0))

@@ -59,6 +59,37 @@ bench, at the operating code and vctrl. Each frequency is read from 8 to
 24 ns and compared with the unmoved copy, so the slow settling after start
 is common to both and cancels.
 
+The tank's swing and Q are printed with the budget, at its code, vctrl and
+corner. The swing (tank_swing_v) is half the peak-to-peak of v(tp) − v(tn),
+averaged over the last four whole cycles of the unkicked oscillator of the
+kick run, and tank_f0_ghz is the frequency of those cycles. The amplitude
+is still falling slowly when the kicks begin, so tank_swing_drift_pct gives
+the change to the last four cycles from the four that end one period before
+the first kick, where the bias points are taken.
+
+The Q is measured by one .ac deck at the same corner, with the bank alone at
+the operating code and the coil alone, each driven differentially by 0.5 V
+on each side in antiphase over f0 ± 1 %. The bank's code lines are driven
+through 500 Ω as in the other decks, vpb is on vdd and the outer plates are
+held at the mean common mode of the bias points. Each part gives a
+differential admittance Y = G + jB. At resonance the capacitance across the
+coil cancels the coil's susceptance, whatever part of it the core adds, so
+the figures are
+
+    C_tank = −B_coil/ω0
+    Q_coil = −B_coil/G_coil
+    Q_bank = B_bank/G_bank = ω0·C_bank/G_bank
+    Q_tank = ω0·C_tank/(G_coil + G_bank)
+
+and 1/Q_tank = 1/Q_coil + (C_bank/C_tank)/Q_bank. Q_coil is ωL/R of the
+coil's series branch, lowered slightly by its substrate shunts. The bank's
+loss counts in proportion to its share of the tank's capacitance.
+
+Q_tank counts the coil and the bank alone. It leaves out the pair's own
+conductance, the varactor with its gate resistors and ladder, the fixed MIM
+and the inputs of the divider and driver, because the core cell holds them
+with the pair and they can't be driven apart from it.
+
 3 Conversion
 ------------
 
@@ -122,6 +153,24 @@ bench took 745, 869 and 844 CPU-s and 369, 421 and 418 s of wall time at
 tt, ss and ff on a shared machine. The loop bench does not run the budget.
 No run with the bank extracted exists yet.
 
+The tank figures at ss are given in the following table, from one run of
+signoff sim with the schematic bank and its wire estimates and vpb on vdd.
+Its jitter figures and operating point equal those of the ss column above,
+and the .ac deck adds under 1 CPU-s to the budget.
+
+==========================  ========  =================================
+figure                      ss        note
+==========================  ========  =================================
+tank_swing_v                0.806     differential peak, last cycles
+tank_swing_drift_pct        -3.55     from the bias points' cycles
+tank_f0_ghz                 4.112
+coil_q                      10.15
+bank_q                      16.98     bank alone at code 2
+tank_q                      9.35      coil and bank
+bank_c_ff                   210.6
+tank_c_ff                   1477      across the coil at f0
+==========================  ========  =================================
+
 The phase noise by source at ss is shown in noise_ss.png, written by
 doc/noise_plot.py from the noise_budget.csv of the ss run above.
 
@@ -151,3 +200,5 @@ The estimate rests on the following approximations and omissions.
   function is the true one smoothed over that width.
 - The bank is the schematic, where the specification's row is judged with
   the bank extracted.
+- The extracted bank carries capacitance only, so its wiring adds
+  capacitance to the bank but no loss to bank_q.
