@@ -69,17 +69,36 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # The bank's configuration runs beside the PLL's, its output held until the
-# PLL's run ends; either failing fails the target. JOBS is above the core
-# count so that the loop, model and vco runs of every corner start at once:
-# with 8 slots the loop at ff waited 25 minutes for a vco run to end.
-signoff:
+# PLL's run ends; either failing fails the target. Every ngspice run of both,
+# and every Verilator build, takes run slots in build/spice-slots: eight for
+# block decks (a deck of many oscillators or a build takes two) and three
+# for the whole-loop runs, one a corner, which holds them to about 13 GB at
+# worst. JOBS stays above the core count, because the slots bound ngspice and
+# a command bench held back by a job would only join the slot queue later.
+signoff: layout
 	mkdir -p build
+	export SPICE_SLOT_FOLDER=$(CURDIR)/build/spice-slots SPICE_BACKGROUND_SLOTS=8 \
+	       SPICE_FOREGROUND_SLOTS=3; \
 	$(SIGNOFF) run $(BANK_CONFIG) -j $(JOBS) > build/signoff-bank.log 2>&1 & bank=$$!; \
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS); pll=$$?; \
 	wait $$bank; bank=$$?; \
 	cat build/signoff-bank.log; \
 	echo "---- signoff/pending ----"; cat signoff/pending; \
 	[ $$pll -eq 0 ] && [ $$bank -eq 0 ]
+
+# ----------------------------------------------------------------------------
+# Drawn bank
+# ----------------------------------------------------------------------------
+
+.PHONY: layout layout-png
+
+layout: build/layout/bank.gds
+
+build/layout/bank.gds: layout/bank.py circuits/bank.sp
+	$(PYTHON) layout/bank.py --netlist circuits/bank.sp --out $@
+
+layout-png: build/layout/bank.gds
+	$(PYTHON) layout/bank_png.py build/layout/bank.gds doc/bank_layout.png
 
 # ----------------------------------------------------------------------------
 # Longer runs, recorded in doc/

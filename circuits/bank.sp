@@ -24,8 +24,6 @@ xr0a   a0    bb0   vss   sky130_fd_pr__res_high_po w=0.35 l=40
 xr0b   c0    bb0   vss   sky130_fd_pr__res_high_po w=0.35 l=40
 xn0    bb0   b0    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xp0    bb0   b0    vpb   vpb  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-cwa0   a0    vss   1f    $ wire estimate
-cwc0   c0    vss   1f    $ wire estimate
 
 * unit 1
 xc1a   tp    a1    sky130_fd_pr__cap_mim_m3_1 w=6.85 l=6.85 m=1
@@ -35,8 +33,6 @@ xr1a   a1    bb1   vss   sky130_fd_pr__res_high_po w=0.35 l=40
 xr1b   c1    bb1   vss   sky130_fd_pr__res_high_po w=0.35 l=40
 xn1    bb1   b1    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xp1    bb1   b1    vpb   vpb  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-cwa1   a1    vss   1f    $ wire estimate
-cwc1   c1    vss   1f    $ wire estimate
 
 * unit 2
 xc2a   tp    a2    sky130_fd_pr__cap_mim_m3_1 w=6.85 l=6.85 m=1
@@ -46,8 +42,6 @@ xr2a   a2    bb2   vss   sky130_fd_pr__res_high_po w=0.35 l=40
 xr2b   c2    bb2   vss   sky130_fd_pr__res_high_po w=0.35 l=40
 xn2    bb2   b2    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xp2    bb2   b2    vpb   vpb  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-cwa2   a2    vss   1f    $ wire estimate
-cwc2   c2    vss   1f    $ wire estimate
 
 * unit 3
 xc3a   tp    a3    sky130_fd_pr__cap_mim_m3_1 w=6.85 l=6.85 m=1
@@ -57,8 +51,6 @@ xr3a   a3    bb3   vss   sky130_fd_pr__res_high_po w=0.35 l=40
 xr3b   c3    bb3   vss   sky130_fd_pr__res_high_po w=0.35 l=40
 xn3    bb3   b3    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xp3    bb3   b3    vpb   vpb  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-cwa3   a3    vss   1f    $ wire estimate
-cwc3   c3    vss   1f    $ wire estimate
 
 * unit 4
 xc4a   tp    a4    sky130_fd_pr__cap_mim_m3_1 w=6.85 l=6.85 m=1
@@ -68,8 +60,6 @@ xr4a   a4    bb4   vss   sky130_fd_pr__res_high_po w=0.35 l=40
 xr4b   c4    bb4   vss   sky130_fd_pr__res_high_po w=0.35 l=40
 xn4    bb4   b4    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xp4    bb4   b4    vpb   vpb  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-cwa4   a4    vss   1f    $ wire estimate
-cwc4   c4    vss   1f    $ wire estimate
 
 * unit 5
 xc5a   tp    a5    sky130_fd_pr__cap_mim_m3_1 w=6.85 l=6.85 m=1
@@ -79,8 +69,6 @@ xr5a   a5    bb5   vss   sky130_fd_pr__res_high_po w=0.35 l=40
 xr5b   c5    bb5   vss   sky130_fd_pr__res_high_po w=0.35 l=40
 xn5    bb5   b5    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xp5    bb5   b5    vpb   vpb  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-cwa5   a5    vss   1f    $ wire estimate
-cwc5   c5    vss   1f    $ wire estimate
 
 * unit 6
 xc6a   tp    a6    sky130_fd_pr__cap_mim_m3_1 w=6.85 l=6.85 m=1
@@ -90,8 +78,6 @@ xr6a   a6    bb6   vss   sky130_fd_pr__res_high_po w=0.35 l=40
 xr6b   c6    bb6   vss   sky130_fd_pr__res_high_po w=0.35 l=40
 xn6    bb6   b6    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xp6    bb6   b6    vpb   vpb  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-cwa6   a6    vss   1f    $ wire estimate
-cwc6   c6    vss   1f    $ wire estimate
 
 * unit 7
 xc7a   tp    a7    sky130_fd_pr__cap_mim_m3_1 w=6.85 l=6.85 m=1
@@ -101,8 +87,6 @@ xr7a   a7    bb7   vss   sky130_fd_pr__res_high_po w=0.35 l=40
 xr7b   c7    bb7   vss   sky130_fd_pr__res_high_po w=0.35 l=40
 xn7    bb7   b7    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xp7    bb7   b7    vpb   vpb  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-cwa7   a7    vss   1f    $ wire estimate
-cwc7   c7    vss   1f    $ wire estimate
 
 * unit 8
 xc8a   tp    a8    sky130_fd_pr__cap_mim_m3_1 w=6.85 l=6.85 m=1
@@ -112,8 +96,6 @@ xr8a   a8    bb8   vss   sky130_fd_pr__res_high_po w=0.35 l=40
 xr8b   c8    bb8   vss   sky130_fd_pr__res_high_po w=0.35 l=40
 xn8    bb8   b8    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xp8    bb8   b8    vpb   vpb  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-cwa8   a8    vss   1f    $ wire estimate
-cwc8   c8    vss   1f    $ wire estimate
 
 * unit 9
 xc9a   tp    a9    sky130_fd_pr__cap_mim_m3_1 w=6.85 l=6.85 m=1
@@ -123,8 +105,6 @@ xr9a   a9    bb9   vss   sky130_fd_pr__res_high_po w=0.35 l=40
 xr9b   c9    bb9   vss   sky130_fd_pr__res_high_po w=0.35 l=40
 xn9    bb9   b9    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xp9    bb9   b9    vpb   vpb  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-cwa9   a9    vss   1f    $ wire estimate
-cwc9   c9    vss   1f    $ wire estimate
 
 * unit 10
 xc10a  tp    a10   sky130_fd_pr__cap_mim_m3_1 w=6.85 l=6.85 m=1
@@ -134,8 +114,6 @@ xr10a  a10   bb10  vss   sky130_fd_pr__res_high_po w=0.35 l=40
 xr10b  c10   bb10  vss   sky130_fd_pr__res_high_po w=0.35 l=40
 xn10   bb10  b10   vss   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xp10   bb10  b10   vpb   vpb  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-cwa10  a10   vss   1f    $ wire estimate
-cwc10  c10   vss   1f    $ wire estimate
 
 * unit 11
 xc11a  tp    a11   sky130_fd_pr__cap_mim_m3_1 w=6.85 l=6.85 m=1
@@ -145,8 +123,6 @@ xr11a  a11   bb11  vss   sky130_fd_pr__res_high_po w=0.35 l=40
 xr11b  c11   bb11  vss   sky130_fd_pr__res_high_po w=0.35 l=40
 xn11   bb11  b11   vss   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xp11   bb11  b11   vpb   vpb  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-cwa11  a11   vss   1f    $ wire estimate
-cwc11  c11   vss   1f    $ wire estimate
 
 * unit 12
 xc12a  tp    a12   sky130_fd_pr__cap_mim_m3_1 w=6.85 l=6.85 m=1
@@ -156,8 +132,6 @@ xr12a  a12   bb12  vss   sky130_fd_pr__res_high_po w=0.35 l=40
 xr12b  c12   bb12  vss   sky130_fd_pr__res_high_po w=0.35 l=40
 xn12   bb12  b12   vss   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xp12   bb12  b12   vpb   vpb  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-cwa12  a12   vss   1f    $ wire estimate
-cwc12  c12   vss   1f    $ wire estimate
 
 * unit 13
 xc13a  tp    a13   sky130_fd_pr__cap_mim_m3_1 w=6.85 l=6.85 m=1
@@ -167,8 +141,6 @@ xr13a  a13   bb13  vss   sky130_fd_pr__res_high_po w=0.35 l=40
 xr13b  c13   bb13  vss   sky130_fd_pr__res_high_po w=0.35 l=40
 xn13   bb13  b13   vss   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xp13   bb13  b13   vpb   vpb  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-cwa13  a13   vss   1f    $ wire estimate
-cwc13  c13   vss   1f    $ wire estimate
 
 * unit 14
 xc14a  tp    a14   sky130_fd_pr__cap_mim_m3_1 w=6.85 l=6.85 m=1
@@ -178,8 +150,6 @@ xr14a  a14   bb14  vss   sky130_fd_pr__res_high_po w=0.35 l=40
 xr14b  c14   bb14  vss   sky130_fd_pr__res_high_po w=0.35 l=40
 xn14   bb14  b14   vss   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xp14   bb14  b14   vpb   vpb  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-cwa14  a14   vss   1f    $ wire estimate
-cwc14  c14   vss   1f    $ wire estimate
 
 * unit 15
 xc15a  tp    a15   sky130_fd_pr__cap_mim_m3_1 w=6.85 l=6.85 m=1
@@ -189,13 +159,5 @@ xr15a  a15   bb15  vss   sky130_fd_pr__res_high_po w=0.35 l=40
 xr15b  c15   bb15  vss   sky130_fd_pr__res_high_po w=0.35 l=40
 xn15   bb15  b15   vss   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xp15   bb15  b15   vpb   vpb  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-cwa15  a15   vss   1f    $ wire estimate
-cwc15  c15   vss   1f    $ wire estimate
-
-* ----------------------------------------------------------------------------
-* bus
-* ----------------------------------------------------------------------------
-cwtp   tp    vss   10f   $ wire estimate
-cwtn   tn    vss   10f   $ wire estimate
 
 .ends bank
