@@ -2,12 +2,15 @@
 # ----------------------------------------------------------------------------
 # results.py    README results tables from a sign-off run
 # ----------------------------------------------------------------------------
-"""Usage: results.py RUN_FOLDER CI_LOG [--readme README.md] [--unfinished COMMIT]
+"""Usage: results.py RUN_FOLDER CI_LOG --bank BANK_FOLDER [--readme README.md]
+       results.py RUN_FOLDER CI_LOG --unfinished COMMIT
 
 RUN_FOLDER is the folder that `signoff run signoff/swathclock.toml` wrote
-(build/signoff/swathclock), and CI_LOG the printed output of the whole CI
-run, whose closing lines carry the commit, the verdict and the wall time.
-The tables replace everything between the two marker lines of the README.
+(build/signoff/swathclock), BANK_FOLDER the one of signoff/bank.toml
+(build/signoff/bank), and CI_LOG the printed output of the whole CI run,
+whose closing lines carry the commit, the verdicts, the wall and CPU time
+and the peak memory. The tables replace everything between the two marker
+lines of the README.
 
 With --unfinished, the run is still going: the figures come from the logs of
 the bench runs that have finished, no row is given a status, and the text
@@ -47,6 +50,12 @@ SETTLE_FIGURES = (
     ("settle_200ps_ns", "200 ps step (ns)", "{:.0f}"),
     ("settle_300ps_ns", "300 ps step (ns)", "{:.0f}"),
 )
+DRAWN_CHECKS = (
+    ("drc", ()),
+    ("lvs", ("bank.area_um2",)),
+    ("pex", ("bank.wiring_fF",)),
+)
+TIMED_CHECKS = ("drc", "lvs", "pex", "faults")
 
 
 # ----------------------------------------------------------------------------
@@ -81,25 +90,85 @@ def read_rows(config):
     return rows
 
 
-def read_status(report):
-    """{row: (status, pending reason)} from the spec check of report.json."""
-    with open(report) as handle:
-        data = json.load(handle)
-    items = data["checks"]["spec"]["items"]
-    return {item["name"]: (item["status"], item.get("pending")) for item in items}
+def read_report(path, checks=("spec",)):
+    """report.json of a run, with its name, verdict and the named checks."""
+    with open(path) as handle:
+        try:
+            data = json.load(handle)
+        except json.JSONDecodeError as error:
+            raise ValueError(f"{path}: not JSON ({error})") from None
+    if not isinstance(data, dict) or not isinstance(data.get("checks"), dict):
+        raise ValueError(f"{path}: no checks")
+    if not isinstance(data.get("name"), str) or not isinstance(data.get("verdict"), str):
+        raise ValueError(f"{path}: no name or verdict")
+    for name in checks:
+        if name in data.get("not_run", []):
+            raise ValueError(f"{path}: check {name} was not run")
+        check = data["checks"].get(name)
+        if (not isinstance(check, dict) or not isinstance(check.get("status"), str)
+                or not isinstance(check.get("items"), list)):
+            raise ValueError(f"{path}: no check {name} with a status and items")
+        for item in check["items"]:
+            if not isinstance(item, dict) or not {"name", "status"} <= item.keys():
+                raise ValueError(f"{path}: an item of check {name} has no name or status")
+    return data
+
+
+def spec_status(report):
+    """{row: (status, pending reason)} from the spec check of a read report."""
+    return {item["name"]: (item["status"], item.get("pending"))
+            for item in report["checks"]["spec"]["items"]}
+
+
+def read_status(path):
+    return spec_status(read_report(path))
 
 
 def read_log(path):
-    """Commit, verdict line and wall time that the CI log closes with."""
+    """Commit, verdict lines, wall and CPU time and peak memory that the CI log closes with."""
     with open(path) as handle:
         text = handle.read()
     verdicts = re.findall(r"^SIGNOFF (?:PASS|OPEN|FAIL|PARTIAL|ERROR)\b.*$", text, re.MULTILINE)
     commit = re.search(r"^ci commit: ([0-9a-f]{7,40})$", text, re.MULTILINE)
     wall = re.search(r"^ci wall time: (\d+) s$", text, re.MULTILINE)
     cpu = re.search(r"^ci cpu time: (\d+) s$", text, re.MULTILINE)
-    if not verdicts or not commit or not wall or not cpu:
-        raise ValueError(f"{path}: no verdict, commit, wall time or CPU time line")
-    return commit.group(1)[:7], verdicts, int(wall.group(1)), int(cpu.group(1))
+    memory = re.search(r"^ci peak memory: (\d+\.\d) GB \(sampled every (\d+) s\)$",
+                       text, re.MULTILINE)
+    if not verdicts or not commit or not wall or not cpu or not memory:
+        raise ValueError(f"{path}: no verdict, commit, wall time, CPU time or peak memory line")
+    return (commit.group(1)[:7], verdicts, int(wall.group(1)), int(cpu.group(1)),
+            (memory.group(1), int(memory.group(2))))
+
+
+def check_verdicts(verdicts, reports):
+    """Every verdict line is one run folder's own, exactly one a folder."""
+    parsed = [re.match(r"^SIGNOFF (\w+) ([\w.+-]+)", line).groups() for line in verdicts]
+    names = [report["name"] for report in reports]
+    for line, (_, name) in zip(verdicts, parsed):
+        if name not in names:
+            raise ValueError(f"verdict line of no given run folder: {line}")
+    for report in reports:
+        found = [verdict for verdict, name in parsed if name == report["name"]]
+        if len(found) != 1:
+            raise ValueError(f"{len(found)} verdict lines of {report['name']} in the CI log")
+        if found[0] != report["verdict"]:
+            raise ValueError(f"{report['name']}: the CI log gives {found[0]}, "
+                             f"its report.json {report['verdict']}")
+
+
+def drawn_cells(config):
+    """Cells that a configuration and its includes give a layout."""
+    with open(config, "rb") as handle:
+        data = tomllib.load(handle)
+    names = []
+    for include in ([data["include"]] if isinstance(data.get("include"), str)
+                    else data.get("include", [])):
+        names += drawn_cells(os.path.join(ROOT, include))
+    library = data.get("library") or {}
+    if library.get("layout"):
+        names += library.get("cells", [])
+    names += [cell["name"] for cell in data.get("cell", []) if cell.get("layout")]
+    return list(dict.fromkeys(names))
 
 
 def bench_figures(run, bench, folder):
@@ -191,32 +260,104 @@ def cell(entries):
     return f"{numbers[0]:.4g} to {numbers[-1]:.4g}"
 
 
-def rows_table(rows, values, status):
+def state_text(state, pending):
+    if state == "pass":
+        return "met"
+    if pending and state != "no verdict yet":
+        return "pending"
+    return state
+
+
+def by_corner(found):
+    return {corner: [entry for where, entry in found.items() if where.split()[0] == corner]
+            for corner in CORNERS}
+
+
+def bench_cells(config):
+    """{bench: [cells]} of a configuration and its includes."""
+    with open(config, "rb") as handle:
+        data = tomllib.load(handle)
+    cells = {}
+    for include in ([data["include"]] if isinstance(data.get("include"), str)
+                    else data.get("include", [])):
+        cells.update(bench_cells(os.path.join(ROOT, include)))
+    for bench in data.get("bench", []):
+        held = bench.get("cell", [])
+        cells[bench["name"]] = [held] if isinstance(held, str) else list(held)
+    return cells
+
+
+def row_view(views, held):
+    """The view as the sign-off tool printed it, naming the drawn cells that
+    the row's bench simulates from their extraction."""
+    text = ", ".join(views)
+    if held and views:
+        text += f" ({' and '.join(held)} extracted)"
+    return text
+
+
+def rows_table(rows, values, status, extracted=None):
+    """extracted maps a bench to the drawn cells it holds."""
+    extracted = extracted or {}
     lines = ["| row | figure | limit | tt | ss | ff | view | status |",
              "|---|---|---|---|---|---|---|---|"]
     for name, spec in rows:
         found = values.get(name, {})
-        by_corner = {corner: [entry for where, entry in found.items()
-                              if where.split()[0] == corner]
-                     for corner in CORNERS}
+        corners = by_corner(found)
         views = sorted({netlist for _, netlist in found.values()})
-        state, pending = status.get(name, ("not run", None))
-        if state == "no verdict yet":
-            text = state
-        elif state == "pass":
-            text = "met"
-        elif pending:
-            text = "pending"
-        else:
-            text = state
+        held = extracted.get(spec["figure"].split(".")[0], [])
+        text = state_text(*status.get(name, ("not run", None)))
         if spec.get("stretch"):
             text += " (stretch)"
         if spec.get("at") or spec.get("corners"):
             where = ", ".join(f"{key} {value}" for key, value in (spec.get("at") or {}).items())
             text += f" ({where})" if where else ""
         lines.append(f"| {name} | {spec['figure']} | {limit_text(spec)} | "
-                     + " | ".join(cell(by_corner[c]) for c in CORNERS)
-                     + f" | {', '.join(views)} | {text} |")
+                     + " | ".join(cell(corners[c]) for c in CORNERS)
+                     + f" | {row_view(views, held)} | {text} |")
+    return lines
+
+
+def bank_table(bank, config, report):
+    """The drawn bank's rows a corner a line, then its layout checks and faults."""
+    values = read_values(os.path.join(bank, "spec", "values.csv"))
+    status = spec_status(report)
+    lines = ["| item | corner | figure | limit | value or result | view | status |",
+             "|---|---|---|---|---|---|---|"]
+
+    # rows
+    for name, spec in read_rows(config):
+        found = values.get(name, {})
+        text = state_text(*status.get(name, ("not run", None)))
+        for corner, entries in by_corner(found).items():
+            views = ", ".join(sorted({netlist for _, netlist in entries}))
+            lines.append(f"| {name} | {corner} | {spec['figure']} | {limit_text(spec)} "
+                         f"| {cell(entries)} | {views} | {text} |")
+
+    # layout checks
+    for name, figures in DRAWN_CHECKS:
+        check = report["checks"][name]
+        shown = check.get("figures") or {}
+        if not figures:
+            lines.append(f"| {name} |  |  |  |  | layout | {check['status']} |")
+        for figure in figures:
+            entry = shown.get(figure)
+            if isinstance(entry, dict) and isinstance(entry.get("value"), (int, float)):
+                value = f"{entry['value']:.4g}"
+            elif check["status"] == "pass":
+                raise ValueError(f"{bank}: check {name} passed without figure {figure}")
+            else:
+                value = ""
+            lines.append(f"| {name} |  | {figure} |  | {value} | layout | {check['status']} |")
+
+    # planted faults
+    faults = report["checks"]["faults"]
+    if not faults["items"]:
+        lines.append(f"| faults |  |  |  |  |  | {faults['status']} |")
+    for item in faults["items"]:
+        result = re.match(r"[^:;]*", item.get("text", "")).group(0).strip()
+        state = item["status"] + (" (pending)" if item.get("pending") else "")
+        lines.append(f"| fault {item['name']} |  |  |  | {result} |  | {state} |")
     return lines
 
 
@@ -271,14 +412,34 @@ def bench_times(run):
     return times
 
 
-def times_table(run):
+def check_times(report):
+    """{check: seconds} of the timed checks, as the sign-off tool counted them."""
+    times = {}
+    for name in TIMED_CHECKS:
+        seconds = report["checks"][name].get("seconds")
+        if not isinstance(seconds, (int, float)):
+            raise ValueError(f"check {name} has no time")
+        times[name] = seconds
+    return times
+
+
+def times_table(run, bank=None, report=None):
     lines = ["| bench | corner | runs | longest run, wall (s) | all runs, wall (s) "
              "| all runs, CPU (s) |",
              "|---|---|---|---|---|---|"]
-    for (bench, corner), (count, longest, total, cpu) in bench_times(run).items():
+    times = bench_times(run)
+    if bank:
+        for key, entry in bench_times(bank).items():
+            if key in times:
+                raise ValueError(f"bench {key[0]} at {key[1]} is in both run folders")
+            times[key] = entry
+    for (bench, corner), (count, longest, total, cpu) in times.items():
         cpu_text = f"{cpu:.0f}" if cpu is not None else "not printed"
         lines.append(f"| {bench} | {corner} | {count} | {longest:.0f} | {total:.0f} "
                      f"| {cpu_text} |")
+    if report:
+        for name, seconds in check_times(report).items():
+            lines.append(f"| {name} | none | 1 | {seconds:.0f} | {seconds:.0f} | not printed |")
     return lines
 
 
@@ -288,6 +449,14 @@ TIMES_TEXT = ("The time of each bench at each corner in that run is given in the
               "is one ngspice process a run and prints no CPU time, so its CPU is at most "
               "its wall time. The logic bench runs once, in the sign-off tool's tt folder, "
               "and closes its loops around the models of all three corners.")
+
+BANK_TIMES_TEXT = ("The drawn bank's configuration ran beside the PLL's on the same cores. "
+                   "Its bench bank follows the PLL's benches, and its checks close the table "
+                   "with the time that the sign-off tool reports for each whole check.")
+
+BANK_TEXT = ("The drawn bank is signed off in a configuration of its own. Its row at each "
+             "corner, its layout checks with their figures and its planted faults are given "
+             "in the following table, each with the status of that run's report.")
 
 
 SETTLE_TEXT = ("The time from a reference phase step until the phase error stays within "
@@ -317,28 +486,54 @@ def unfinished_section(run, config, commit, source=None):
     return "\n".join(lines)
 
 
-def section(run, log, config):
-    commit, verdicts, wall, cpu = read_log(log)
+def views_text(config):
+    """What the view column means where a configuration draws some cells."""
+    drawn = drawn_cells(config)
+    if not drawn:
+        return ""
+    names = " and ".join(drawn)
+    many = len(drawn) > 1
+    return (" A view of schematic means that at least one cell of the row's bench is "
+            f"simulated from its schematic. The {'cells ' if many else ''}{names} "
+            f"{'are' if many else 'is'} simulated from {'their' if many else 'its'} "
+            f"extracted layout in every bench that holds {'them' if many else 'it'}, "
+            "as the view column says.")
+
+
+def section(run, log, config, bank, bank_config):
+    commit, verdicts, wall, cpu, (memory, interval) = read_log(log)
+    report = read_report(os.path.join(run, "report.json"))
+    bank_report = read_report(os.path.join(bank, "report.json"),
+                              ("spec", *TIMED_CHECKS))
+    check_verdicts(verdicts, (report, bank_report))
     values = read_values(os.path.join(run, "spec", "values.csv"))
-    status = read_status(os.path.join(run, "report.json"))
+    status = spec_status(report)
     rows = read_rows(config)
     lines = [BEGIN, "",
              f"The figures below come from the CI run of commit {commit} "
              f"(`bash .ci/run`, {wall} s of wall time and {cpu} s of CPU time on 8 "
-             "cores, the CPU time of every process the script waited for). "
+             "cores, the CPU time of every process the script waited for, and a peak of "
+             f"{memory} GB of the machine's memory in use, sampled every {interval} s). "
              "Each names its bench and view as the sign-off tool printed them. "
-             "Its verdict lines were printed as follows.", "", "```"]
+             "Its verdict lines, one for each configuration, were printed as follows.",
+             "", "```"]
     lines += verdicts
     lines += ["```", "", "The rows of the specification and the project's own rows are given "
-              "in the following table, with the worst value at each corner.", ""]
-    lines += rows_table(rows, values, status)
+              "in the following table, with the worst value at each corner."
+              + views_text(config), ""]
+    drawn = drawn_cells(config)
+    extracted = {bench: [cell for cell in cells if cell in drawn]
+                 for bench, cells in bench_cells(config).items()}
+    lines += rows_table(rows, values, status, extracted)
+    lines += ["", BANK_TEXT, ""]
+    lines += bank_table(bank, bank_config, bank_report)
     lines += ["", "The transistor loop bench at each corner is summarised in the "
               "following table.", ""]
     lines += corner_table(run, "loop", "loop bench", LOOP_FIGURES)
     lines += ["", SETTLE_TEXT, ""]
     lines += corner_table(run, "model", "settling to 20 ps", SETTLE_FIGURES)
-    lines += ["", TIMES_TEXT, ""]
-    lines += times_table(run)
+    lines += ["", TIMES_TEXT + " " + BANK_TIMES_TEXT, ""]
+    lines += times_table(run, bank, bank_report)
     lines += ["", END]
     return "\n".join(lines)
 
@@ -358,14 +553,18 @@ def main():
     parser.add_argument("log")
     parser.add_argument("--readme", default=os.path.join(ROOT, "README.md"))
     parser.add_argument("--config", default=os.path.join(ROOT, "signoff", "swathclock.toml"))
+    parser.add_argument("--bank", help="run folder of the drawn bank's configuration")
+    parser.add_argument("--bank-config", default=os.path.join(ROOT, "signoff", "bank.toml"))
     parser.add_argument("--unfinished", metavar="COMMIT",
                         help="the run has not finished; take the finished bench runs' logs")
     parser.add_argument("--source", help="with --unfinished: which runs the logs come from")
     args = parser.parse_args()
     if args.unfinished:
         text = unfinished_section(args.run, args.config, args.unfinished, args.source)
+    elif not args.bank:
+        parser.error("a finished run needs --bank, the drawn bank's run folder")
     else:
-        text = section(args.run, args.log, args.config)
+        text = section(args.run, args.log, args.config, args.bank, args.bank_config)
     body = replace(args.readme, text)
     with open(args.readme, "w") as handle:
         handle.write(body)

@@ -5,6 +5,8 @@
 import importlib.util
 import json
 import os
+import subprocess
+import sys
 
 import pytest
 
@@ -14,7 +16,61 @@ results = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(results)
 
 LOG = ("SIGNOFF OPEN swathclock (not signed off): 9 passed\n"
-       "ci commit: 0123456789abcdef\nci wall time: 1834 s\nci cpu time: 9876 s\n")
+       "SIGNOFF OPEN bank (not signed off): 5 passed; open: spec\n"
+       "ci commit: 0123456789abcdef\nci wall time: 1834 s\nci cpu time: 9876 s\n"
+       "ci peak memory: 9.8 GB (sampled every 5 s)\n")
+
+# report.json of the drawn bank, in the form of a sign-off run
+BANK_REPORT = {
+    "version": "1.6c", "name": "bank", "top": None, "verdict": "OPEN", "release": False,
+    "not_run": [],
+    "figures": {"bank.area_um2": 9456.798, "bank.wiring_fF": 534.73845},
+    "checks": {
+        "drc": {"status": "pass", "seconds": 4.6, "figures": {},
+                "items": [{"name": "bank", "status": "pass", "text": "no violation"}]},
+        "lvs": {"status": "pass", "seconds": 1.5,
+                "figures": {"bank.area_um2": {"value": 9456.798, "recorded": True,
+                                              "scale": None}},
+                "items": [{"name": "bank", "status": "pass",
+                           "text": "112 devices and 20 ports match"}]},
+        "pex": {"status": "pass", "seconds": 1.4,
+                "figures": {"bank.wiring_fF": {"value": 534.73845, "recorded": False,
+                                               "scale": None}},
+                "items": [{"name": "bank", "status": "pass",
+                           "text": "534.7 fF and 0 resistors of wiring"}]},
+        "spec": {"status": "open", "seconds": 1210.0, "figures": {},
+                 "items": [{"name": "band_overlap_drawn", "status": "fail",
+                            "text": "27.5 % (at least 30) at ss",
+                            "pending": "the overlap at ss is short"},
+                           {"name": "corners", "status": "pass", "text": "tt, ss, ff"}]},
+        "faults": {"status": "pass", "seconds": 40.2, "figures": {},
+                   "items": [{"name": "bank_gate_open", "status": "pass",
+                              "text": "caught by lvs:bank: 69 nets in the layout, "
+                                      "68 in the schematic"}]},
+        "lef": {"status": "n/a", "seconds": 0.0, "figures": {}, "items": []},
+    },
+}
+
+
+def write_bank(folder):
+    """A drawn bank's run folder: three corners of bench bank and its report."""
+    spec = folder / "spec"
+    spec.mkdir(parents=True)
+    (spec / "values.csv").write_text(
+        "row,where,value,unit,netlist\n"
+        "band_overlap_drawn,tt,45.2048,%,layout\n"
+        "band_overlap_drawn,ss,27.5061,%,layout\n"
+        "band_overlap_drawn,ff,51.2817,%,layout\n")
+    for corner, start, stop, cpu in (("tt", 100.0, 400.0, 299.9),
+                                     ("ss", 100.0, 420.0, 310.2),
+                                     ("ff", 100.0, 390.0, 290.4)):
+        (spec / "bank" / corner).mkdir(parents=True)
+        log = spec / "bank" / corner / "command.log"
+        log.with_name("command.log.cmd").write_text("bench\n")
+        log.write_text(f"overlap_min_pct = 1\nbench_cpu_s = {cpu}\n")
+        os.utime(log.with_name("command.log.cmd"), (start, start))
+        os.utime(log, (stop, stop))
+    (folder / "report.json").write_text(json.dumps(BANK_REPORT))
 
 
 @pytest.fixture
@@ -31,7 +87,7 @@ def run(tmp_path):
                                                   "bench_cpu_s = 2100\n")
     os.utime(spec / "loop" / "ss" / "run.log.cmd", (1000.0, 1000.0))
     os.utime(spec / "loop" / "ss" / "run.log", (3500.0, 3500.0))
-    report = {"checks": {"spec": {"items": [
+    report = {"name": "swathclock", "verdict": "OPEN", "checks": {"spec": {"status": "open", "items": [
         {"name": "power", "status": "pass"},
         {"name": "lock", "status": "pass"},
         {"name": "duty_cycle", "status": "pass"},
@@ -42,17 +98,26 @@ def run(tmp_path):
         '[[spec]]\nname = "power"\nfigure = "loop.power_mw"\nmax = 50\nunit = "mW"\n'
         '[[spec]]\nname = "lock"\nfigure = "loop.phase_error_ps"\nmax = 20\nunit = "ps"\n'
         '[[spec]]\nname = "duty_cycle"\nfigure = "drv.duty_pct"\nmin = 47\nmax = 53\n'
-        '[[spec]]\nname = "relock"\nfigure = "model.relock_us"\nmax = 1.0\nunit = "us"\n')
+        '[[spec]]\nname = "relock"\nfigure = "model.relock_us"\nmax = 1.0\nunit = "us"\n'
+        '[[cell]]\nname = "bank"\nlayout = "build/layout/bank.gds"\n')
     log = tmp_path / "ci.log"
     log.write_text(LOG)
-    return str(tmp_path / "run"), str(log), str(config)
+    write_bank(tmp_path / "bank")
+    bank_config = tmp_path / "bank.toml"
+    bank_config.write_text('[[spec]]\nname = "band_overlap_drawn"\n'
+                           'figure = "bank.overlap_min_pct"\nmin = 30\nunit = "%"\n')
+    return (str(tmp_path / "run"), str(log), str(config), str(tmp_path / "bank"),
+            str(bank_config))
 
 
 def test_rows_and_corners(run):
     text = results.section(*run)
     assert "commit 0123456" in text and "1834 s of wall time" in text
     assert "9876 s of CPU time" in text
-    assert "SIGNOFF OPEN swathclock (not signed off): 9 passed" in text
+    assert "a peak of 9.8 GB of the machine's memory in use, sampled every 5 s" in text
+    assert "SIGNOFF OPEN swathclock (not signed off): 9 passed\n" in text
+    assert "SIGNOFF OPEN bank (not signed off): 5 passed; open: spec\n" in text
+    assert "The bank is simulated from its extracted layout in every bench" in text
     assert "| lock | loop.phase_error_ps | at most 20 ps | 6.4 | 9.7 | 10.2 | schematic | met |" in text
     assert "| duty_cycle | drv.duty_pct | 47 to 53 | 49.4 to 50.4 |  |  | schematic | met |" in text
     assert "| relock | model.relock_us | at most 1.0 us |  |  |  |  | pending |" in text
@@ -67,18 +132,18 @@ def test_corners_are_not_swapped(run):
 
 
 def test_log_without_verdict_fails(run, tmp_path):
-    folder, _, config = run
+    folder, _, config, bank, bank_config = run
     bad = tmp_path / "bad.log"
     bad.write_text("ci commit: 0123456\n")
     with pytest.raises(ValueError):
-        results.section(folder, str(bad), config)
+        results.section(folder, str(bad), config, bank, bank_config)
 
 
 def test_missing_values_fail(run):
-    folder, log, config = run
+    folder, log, config, bank, bank_config = run
     os.remove(os.path.join(folder, "spec", "values.csv"))
     with pytest.raises(OSError):
-        results.section(folder, log, config)
+        results.section(folder, log, config, bank, bank_config)
 
 
 def test_readme_without_markers_fails(tmp_path):
@@ -184,3 +249,175 @@ def test_settling_table_from_the_model_bench(run, tmp_path):
     text = results.section(*run)
     assert "| 200 ps step (ns) | 190 |  | 300 |" in text
     assert "| 300 ps step (ns) | 250 |  | 420 |" in text
+
+
+# ----------------------------------------------------------------------------
+# Drawn bank and peak memory
+# ----------------------------------------------------------------------------
+
+def bank_lines(run):
+    text = results.section(*run)
+    return [line for line in text.splitlines()
+            if line.startswith(("| band_overlap_drawn |", "| drc |", "| lvs |", "| pex |",
+                                "| fault "))]
+
+
+def test_bank_table_known_answers(run):
+    lines = bank_lines(run)
+    assert lines[:7] == [
+        "| band_overlap_drawn | tt | bank.overlap_min_pct | at least 30 % | 45.2 | layout | pending |",
+        "| band_overlap_drawn | ss | bank.overlap_min_pct | at least 30 % | 27.51 | layout | pending |",
+        "| band_overlap_drawn | ff | bank.overlap_min_pct | at least 30 % | 51.28 | layout | pending |",
+        "| drc |  |  |  |  | layout | pass |",
+        "| lvs |  | bank.area_um2 |  | 9457 | layout | pass |",
+        "| pex |  | bank.wiring_fF |  | 534.7 | layout | pass |",
+        "| fault bank_gate_open |  |  |  | caught by lvs |  | pass |"]
+
+
+def test_bank_row_met_and_check_failed(run):
+    folder = run[3]
+    report = json.loads(json.dumps(BANK_REPORT))
+    report["checks"]["spec"]["items"][0] = {"name": "band_overlap_drawn", "status": "pass"}
+    report["checks"]["lvs"] = {"status": "fail", "seconds": 1.2, "figures": {},
+                               "items": [{"name": "bank", "status": "fail", "text": "no match"}]}
+    report["verdict"] = "FAIL"
+    with open(os.path.join(folder, "report.json"), "w") as handle:
+        json.dump(report, handle)
+    with open(run[1], "w") as handle:
+        handle.write(LOG.replace("SIGNOFF OPEN bank", "SIGNOFF FAIL bank"))
+    lines = bank_lines(run)
+    assert lines[0].endswith("| 45.2 | layout | met |")
+    assert "| lvs |  | bank.area_um2 |  |  | layout | fail |" in lines
+
+
+def test_missing_bank_folder_fails(run):
+    folder, log, config, bank, bank_config = run
+    os.rename(os.path.join(bank, "report.json"), os.path.join(bank, "moved.json"))
+    with pytest.raises(OSError):
+        results.section(folder, log, config, bank, bank_config)
+    with pytest.raises(OSError):
+        results.section(folder, log, config, bank + "_none", bank_config)
+
+
+def garble(report, how):
+    if how == "no lvs":
+        del report["checks"]["lvs"]
+    elif how == "no wiring":
+        report["checks"]["pex"]["figures"] = {}
+    elif how == "faults not run":
+        report["not_run"] = ["faults"]
+    elif how == "item without status":
+        del report["checks"]["drc"]["items"][0]["status"]
+    elif how == "no time":
+        del report["checks"]["pex"]["seconds"]
+    elif how == "no name":
+        del report["name"]
+    return report
+
+
+@pytest.mark.parametrize("how, message", [
+    ("not JSON", "not JSON"), ("no lvs", "no check lvs"), ("no wiring", "without figure"),
+    ("faults not run", "faults was not run"), ("item without status", "no name or status"),
+    ("no time", "pex has no time"), ("no name", "no name or verdict")])
+def test_garbled_bank_report_fails(run, how, message):
+    folder, log, config, bank, bank_config = run
+    report = garble(json.loads(json.dumps(BANK_REPORT)), how)
+    with open(os.path.join(bank, "report.json"), "w") as handle:
+        handle.write('{"checks": {"drc": ' if how == "not JSON" else json.dumps(report))
+    with pytest.raises(ValueError, match=message):
+        results.section(folder, log, config, bank, bank_config)
+
+
+@pytest.mark.parametrize("line", ["", "ci peak memory: the sampler stopped early\n",
+                                  "ci peak memory until the failure: 9.8 GB (sampled every 5 s)\n",
+                                  "ci peak memory: GB (sampled every 5 s)\n"])
+def test_log_without_memory_fails(tmp_path, line):
+    log = tmp_path / "ci.log"
+    log.write_text(LOG.replace("ci peak memory: 9.8 GB (sampled every 5 s)\n", line))
+    with pytest.raises(ValueError, match="peak memory"):
+        results.read_log(str(log))
+
+
+def test_memory_as_printed(tmp_path):
+    log = tmp_path / "ci.log"
+    log.write_text(LOG.replace("9.8 GB", "12.0 GB"))
+    assert results.read_log(str(log))[4] == ("12.0", 5)
+
+
+@pytest.mark.parametrize("change, message", [
+    (("SIGNOFF OPEN bank (not signed off): 5 passed; open: spec\n", ""), "0 verdict lines of bank"),
+    (("SIGNOFF OPEN bank", "SIGNOFF PASS bank"), "gives PASS, its report.json OPEN"),
+    (("SIGNOFF OPEN swathclock", "SIGNOFF OPEN other"), "no given run folder"),
+    (("ci commit", "SIGNOFF OPEN bank (not signed off): 4 passed\nci commit"),
+     "2 verdict lines of bank")])
+def test_verdicts_that_are_not_the_folders_fail(run, change, message):
+    folder, log, config, bank, bank_config = run
+    with open(log, "w") as handle:
+        handle.write(LOG.replace(*change))
+    with pytest.raises(ValueError, match=message):
+        results.section(folder, log, config, bank, bank_config)
+
+
+def test_verdict_without_parenthesis(run):
+    folder, log, config, bank, bank_config = run
+    report = json.loads(json.dumps(BANK_REPORT))
+    report["verdict"] = "PASS"
+    with open(os.path.join(bank, "report.json"), "w") as handle:
+        json.dump(report, handle)
+    with open(log, "w") as handle:
+        handle.write(LOG.replace("SIGNOFF OPEN bank (not signed off): 5 passed; open: spec",
+                                 "SIGNOFF PASS bank: 6 passed"))
+    assert "\nSIGNOFF PASS bank: 6 passed\n" in results.section(*run)
+
+
+def test_times_with_the_bank(run):
+    folder, _, _, bank, _ = run
+    report = results.read_report(os.path.join(bank, "report.json"), results.TIMED_CHECKS)
+    lines = results.times_table(folder, bank, report)
+    assert lines[2:] == ["| loop | ss | 1 | 2500 | 2500 | 2100 |",
+                         "| bank | tt | 1 | 300 | 300 | 300 |",
+                         "| bank | ss | 1 | 320 | 320 | 310 |",
+                         "| bank | ff | 1 | 290 | 290 | 290 |",
+                         "| drc | none | 1 | 5 | 5 | not printed |",
+                         "| lvs | none | 1 | 2 | 2 | not printed |",
+                         "| pex | none | 1 | 1 | 1 | not printed |",
+                         "| faults | none | 1 | 40 | 40 | not printed |"]
+
+
+def test_bench_in_both_folders_fails(run):
+    folder, _, _, bank, _ = run
+    os.rename(os.path.join(bank, "spec", "bank"), os.path.join(bank, "spec", "loop"))
+    with pytest.raises(ValueError, match="in both run folders"):
+        results.times_table(folder, bank)
+
+
+def test_command_line_writes_the_section(run, tmp_path):
+    folder, log, config, bank, bank_config = run
+    readme = tmp_path / "README.md"
+    readme.write_text(f"# head\n{results.BEGIN}\nold\n{results.END}\ntail\n")
+    script = os.path.join(ROOT, "doc", "results.py")
+    common = [sys.executable, script, folder, log, "--readme", str(readme), "--config", config,
+              "--bank-config", bank_config]
+    assert subprocess.run(common, capture_output=True).returncode != 0
+    assert "old" in readme.read_text()
+    done = subprocess.run(common + ["--bank", bank], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    body = readme.read_text()
+    assert body.startswith("# head\n") and body.endswith("tail\n") and "\nold\n" not in body
+    assert "| pex |  | bank.wiring_fF |  | 534.7 | layout | pass |" in body
+
+
+def test_a_row_whose_bench_holds_a_drawn_cell_names_its_extraction():
+    assert results.row_view(["schematic"], ["bank"]) == "schematic (bank extracted)"
+    assert results.row_view(["schematic"], []) == "schematic"
+    assert results.row_view([], ["bank"]) == ""
+
+
+def test_the_benches_that_hold_the_drawn_bank():
+    config = os.path.join(results.ROOT, "signoff", "swathclock.toml")
+    cells = results.bench_cells(config)
+    drawn = results.drawn_cells(config)
+    assert "bank" in drawn
+    holding = sorted(bench for bench, held in cells.items() if "bank" in held)
+    assert holding == ["loop", "model", "osc_start", "osc_stress", "vco"]
+    assert "bank" not in cells["drv"] and "bank" not in cells["logic"]
