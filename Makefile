@@ -17,13 +17,15 @@ JOBS    ?= 16
 
 all: loop
 
-loop:
+# The bank is simulated from its extraction, so every sign-off run needs
+# its layout.
+loop: layout
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
 
-vco:
+vco: layout
 	$(SIGNOFF) sim $(CONFIG) vco --corner tt
 
-drv:
+drv: layout
 	$(SIGNOFF) sim $(CONFIG) drv --corner tt
 
 # the logic bench's outside case on every committed set, failing on any check
@@ -56,7 +58,7 @@ logic-sweeps:
 
 # the model bench's pump deck and trim at tt, around the committed tt set,
 # failing when the bandwidth leaves its window
-trim-tt:
+trim-tt: layout
 	$(PYTHON) benches/trim_check.py --corner tt --out build/trim-tt
 
 # ----------------------------------------------------------------------------
@@ -108,7 +110,7 @@ RUNS ?= build/signoff/swathclock/spec
 
 plots:
 	$(PYTHON) doc/plots.py $(RUNS)/vco/tt/vco_table.csv $(RUNS)/loop/tt/lock_trajectory.csv
-	$(PYTHON) doc/noise_plot.py $(RUNS)/model/ss/noise_budget.csv "ss, schematic"
+	$(PYTHON) doc/noise_plot.py $(RUNS)/model/ss/noise_budget.csv "ss, extracted bank"
 
 clean:
 	rm -rf build
@@ -122,7 +124,7 @@ clean:
 # BLOCKS="oscillator bias" runs those blocks alone and keeps the others' record.
 BLOCKS ?=
 
-crossings:
+crossings: layout
 	$(PYTHON) crossings/run.py --out build/crossings --record crossings/results.rst \
 	  $(if $(BLOCKS),--only $(BLOCKS))
 
@@ -137,7 +139,7 @@ PARAM_CORNERS := tt ss ff
 params: $(PARAM_CORNERS:%=params-%)
 
 # each corner's model bench in its own make job (make -j3 params runs them side by side)
-params-%:
+params-%: layout
 	mkdir -p model/params
 	rm -rf build/params/$*
 	-$(SIGNOFF) sim $(CONFIG) model --corner $* --out build/params/$*

@@ -1301,3 +1301,19 @@ the measurements of those make params runs.
    missed, so the IP keeps the pump of commit fee0928 with TRIM_P 1110000
    and TRIM_BASE 9. The pump's headroom at ss code 16 and its mismatch
    with narrower cascodes stay open.
+
+37 Drawn bank
+=============
+
+These notes record the drawing of the bank by layout/bank.py, checked by
+signoff run signoff/bank.toml --only drc,lvs,pex outside CI.
+
+1. **Driver contacts too close.** The first drawing failed the kit's
+   KLayout deck on ct.2 (16 markers) and Magic's full rules on mcon.2 (32
+   markers), all at y = 58.6 um, the drains of the 16 code inverters'
+   pfets. The mcons there had been placed on the licons' 0.34 um pitch,
+   which leaves 0.17 um between them against the 0.19 um that mcon needs.
+   The mcons now have a pitch of their own of 0.36 um. With that, the run
+   gives no violation in either deck, an LVS match of 112 devices and 20
+   ports, and 534.7 fF of wiring (layout of commit d693091, on the bank of
+   circuits/bank.sp with its wire estimates removed).

@@ -12,7 +12,10 @@ the bank and a four-segment MOS varactor on vctrl. Raising vctrl raises the
 frequency, and switching a bank unit in lowers it.
 
 The coil's centre tap is left open in osc. The complementary pair sets the
-tank common mode, so no current flows through the tap.
+tank common mode, so no current flows through the tap. The bank's port vpb,
+the high level of its units' inverted code and so of its off plates, is
+fed from vdd in osc. The bank is the drawn block, and its layout is
+described in "Bank layout".
 
 The ports of the cells are listed in the following table.
 
@@ -21,7 +24,7 @@ cell       ports                                                       notes
 =========  ==========================================================  ================================
 coil       tp tn ct                                                    substrate returned to ground
 vco        tp tn vctrl ibias pd vdd vss                                pd high turns the tail off
-bank       tp tn b0 ... b15 vdd vss                                    b_i high puts a unit in
+bank       tp tn b0 ... b15 vpb vss                                    b_i high puts a unit in
 osc        tp tn vctrl b0 ... b15 ibias pd vdd vss                     vco, bank and coil
 =========  ==========================================================  ================================
 
@@ -43,7 +46,7 @@ coupling capacitors    MIM 14 x 14 um, one per gate             gate bias restor
 bank unit              2 x MIM 6.85 x 6.85 um, LVT 22/0.15 um   step 0.51 of a band at tt
 varactor ladder        res_high_po 1.41 um wide, 100 uA         taps recover in a few ns after a step
 ladder decoupling      MIM 22 x 22 um on every tap              holds the taps at the start-up
-bank bias resistors    res_high_po 0.35 x 40 um                 off switch reverse biased by the supply
+bank bias resistors    res_high_po 0.35 x 40 um                 off switch reverse biased by vpb
 =====================  =======================================  ==============================================
 
 The varactor is split in four segments, each AC coupled to the tank and

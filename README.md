@@ -161,11 +161,20 @@ The time of each bench at each corner in that run is given in the following tabl
 
 ## 3 Commands
 
-`make test` runs what CI runs: the unit tests of the model, the measurements and the generators, then `signoff run` on the two configurations in `signoff/` side by side (the PLL in `swathclock.toml` and the bank in `bank.toml`, whose output follows the PLL's), and prints `signoff/pending`. `.ci/run` prints its wall time and the CPU time of every process it waited for. The design runs and the longer runs outside CI are given in the following table.
+On a fresh machine with the tools named at the end of this section, the first command below installs what the project imports and runs its tests and sign-off as CI does, and the second runs its main job, the whole transistor loop at the typical corner.
+
+```
+bash .ci/run
+make loop
+```
+
+`make test` runs what CI runs after its installs: the unit tests of the model, the measurements, the layout script and the generators, then `signoff run` on the two configurations in `signoff/` side by side (the PLL in `swathclock.toml` and the drawn bank in `bank.toml`, whose output follows the PLL's), and prints `signoff/pending`. Both need the bank's layout, which `make layout` draws into `build/layout/bank.gds` first. `.ci/run` prints its wall time, the CPU time of every process it waited for, and the peak of the machine's used memory, sampled every 5 s. The design runs and the longer runs outside CI are given in the following table.
 
 | target | what it runs |
 |---|---|
 | `make loop`, `make vco`, `make drv` | one sign-off bench at the typical corner (`signoff sim`) |
+| `make layout` | the bank's layout, `build/layout/bank.gds`, drawn by `layout/bank.py` from the sizes in `circuits/bank.sp` |
+| `make layout-png` | `doc/bank_layout.png` from that layout |
 | `make logic-variation` | the logic bench's timeout, trim, dead, stuck and outside cases on the committed sets with the oscillator's gain or centre moved by ±10 % |
 | `make logic-trimrange` | the trimrange case (trim at every reference after one calibration), a listed miss |
 | `make logic-wake` | the logic bench's wakewrite case on the committed sets under Icarus, failing on any check (the check that the logic_wake_write fault is planted against) |
@@ -174,9 +183,9 @@ The time of each bench at each corner in that run is given in the following tabl
 | `make -j3 params` | the model bench at tt, ss and ff side by side, writing the parameter sets `model/params/CORNER.txt` of the logic bench |
 | `make rtl-constants` | `rtl/swathclock_pkg.sv` from `model/constants.py` and the law's constants |
 | `make crossings` | every block's shortest bench at the crossings of the supply and temperature ranges, recorded in `doc/crossings.rst` |
-| `make plots` | the tuning-curve, lock and phase-noise plots from a run's tables |
+| `make plots` | the tuning-curve, lock and phase-noise plots from a run's tables (matplotlib) |
 
-The project needs `signoff`, the project's sign-off tool, installed on the machine with ngspice, Icarus Verilog, Verilator, Yosys and the SKY130 kit under `PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on items listed in `signoff/pending`, which holds every unmet row and every part of the specification that is not built yet.
+The project needs `signoff`, the project's sign-off tool, installed on the machine with ngspice, Icarus Verilog, Verilator, Yosys, Magic, Netgen, KLayout and the SKY130 kit under `PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on items listed in `signoff/pending`, which holds every unmet row and every part of the specification that is not built yet.
 
 ## 4 Layout of the project
 
