@@ -30,7 +30,7 @@ xm10  pdb    pd     vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  nf=1   
 * ----------------------------------------------------------------------------
 * fixed tank capacitance
 * ----------------------------------------------------------------------------
-xc2   tp     tn     sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5 m=1
+xc2   tp     tn     sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95 m=1   $ 50 fF less at ss for the drawn bank's wiring
 
 * ----------------------------------------------------------------------------
 * varactor

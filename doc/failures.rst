@@ -1317,3 +1317,22 @@ signoff run signoff/bank.toml --only drc,lvs,pex outside CI.
    gives no violation in either deck, an LVS match of 112 devices and 20
    ports, and 534.7 fF of wiring (layout of commit d693091, on the bank of
    circuits/bank.sp with its wire estimates removed).
+2. **Bands lowered and the greatest bandwidth at ff lost.** With the
+   extracted bank in the oscillator and the fixed capacitor unchanged
+   (20.5 x 20.5 um), the vco bench at ss moved every band down by 0.85 %
+   (code 16) to 1.88 % (code 0), so range_high at ss fell from 4.267 to
+   4.187 GHz, while the law margin rose from 13.36 to 15.90 % and the
+   overlap from 37.96 to 39.27 % (signoff sim, commit d693091, against the
+   schematic bank with its wire estimates). make params on the same tree
+   gave bw_max_mhz 6.002 at ff (code 14, +0.4 band, pump code 11) against
+   6 MHz, where the schematic had given 5.994.
+3. **Cause and fix.** The extraction adds about 45 fF across the tank at
+   code 0 and 38 fF at code 16 against the estimates (a 4 GHz .ac of the
+   bank alone at tt), mostly the tank buses and each unit's coupling
+   between its inner plates, so every band moves down by nearly a fixed
+   capacitance. The fixed MIM was made 19.95 x 19.95 um, about 45 fF less
+   at tt and 50 fF less at ss. The bands then lie within -0.70 to +0.29 %
+   of the schematic's at every corner, range_high at ss is 4.260 GHz, and
+   make params gives bw_max_mhz 5.567, 5.369 and 5.874 MHz at tt, ss and
+   ff, and the loop bench at ss locks to 11.18 ps (signoff sim with the
+   extracted bank, on the tree that made the fixed capacitor smaller).

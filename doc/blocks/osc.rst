@@ -40,7 +40,7 @@ NMOS pair              nfet_01v8_lvt 60/0.15 um, 30 fingers     LVT leaves the t
 PMOS pair              pfet_01v8 160/0.15 um, 80 fingers        common mode near mid-supply at 3 mA
 tail, diode            nfet_01v8 104/0.25 and 4/0.25 um         26:1 mirror, short L for headroom
 tail gate filter       res_high_po 0.35 x 17 um                 about 11 ns with xc1, no overshoot at start
-fixed capacitor        MIM 20.5 x 20.5 um, tp to tn             brings the centre of the bank to 3.93 GHz
+fixed capacitor        MIM 19.95 x 19.95 um, tp to tn           brings the centre of the bank to 3.93 GHz
 varactor segments      nfet_01v8 40, 18, 18, 40 um, L 0.5 um    gates biased at 1.8, 1.45, 1.1 and 0.75 V
 coupling capacitors    MIM 14 x 14 um, one per gate             gate bias restored through about 10 kOhm
 bank unit              2 x MIM 6.85 x 6.85 um, LVT 22/0.15 um   step 0.51 of a band at tt
