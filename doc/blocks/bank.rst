@@ -84,7 +84,40 @@ capm screens it. The extraction therefore overstates an on unit's
 capacitance by about 4.5 % of its 99 fF MIM, so the extracted range lies
 slightly below the drawn bank's.
 
-3 Planted fault
+3 Effect on the oscillator
+--------------------------
+
+The port vpb, which took the off plates' level out of the cell, changed no
+figure: the loop bench at tt gave the same lock (4.518 ps), power
+(24.83 mW), model agreement (6.78 %) and bandwidth (4.787 MHz) as the CI
+run of commit 6a771ac (signoff sim, schematic, commit f42cdde).
+
+With the extracted bank and the former fixed capacitor (20.5 x 20.5 um),
+every band at ss moved down, by 1.84 % at code 0 (77 MHz), 1.28 % at code 8
+and 0.87 % at code 16 at vctrl 0.85 V, so range_high at ss fell from 4.267
+to 4.187 GHz. The law margin rose from 13.36 to 15.90 % and the least
+overlap from 37.96 to 39.27 % (vco bench at ss, signoff sim on commit
+d693091, against the schematic bank with its wire estimates on commit
+f42cdde). The extraction adds nearly a fixed capacitance across the tank, so
+the fixed MIM of the core was made 19.95 x 19.95 um (about 50 fF less at
+ss). The moves of each band and the law margin against the schematic bank
+with its wire estimates are then given in the following table (vco bench,
+signoff sim on commit e0b580f).
+
+======  ===============  ===============  ===============  ================
+corner  code 0           code 8           code 16          law margin
+======  ===============  ===============  ===============  ================
+tt      -0.40 % (-18)    -0.05 % (-2)     +0.18 % (+6)     16.14 to 17.09 %
+ss      -0.15 % (-6)     +0.12 % (+4)     +0.29 % (+10)    13.36 to 14.72 %
+ff      -0.68 % (-31)    -0.24 % (-10)    +0.06 % (+2)     16.41 to 19.28 %
+======  ===============  ===============  ===============  ================
+
+Each band entry is the move of the code's frequency at vctrl 0.85 V, in
+MHz in parentheses; over every code and vctrl point the moves lie within
+-0.70 and +0.29 %. range_high at ss is 4.260 GHz against 4.267 GHz on the
+schematic, and the least overlap is 46.6, 39.3 and 53.0 % at tt, ss and ff.
+
+4 Planted fault
 ---------------
 
 tests/faults/bank_gate_open.patch leaves out the met1 stub from b9 to the

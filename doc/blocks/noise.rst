@@ -154,7 +154,8 @@ tt, ss and ff on a shared machine. The loop bench does not run the budget.
 No run with the bank extracted exists yet.
 
 The tank figures at ss are given in the following table, from one run of
-signoff sim with the schematic bank and its wire estimates and vpb on vdd.
+signoff sim with the schematic bank and its wire estimates and vpb on vdd
+(commit 0838bb1 with the bank's vpb port and the tank figures' code).
 Its jitter figures and operating point equal those of the ss column above,
 and the .ac deck adds under 1 CPU-s to the budget.
 

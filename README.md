@@ -26,7 +26,7 @@ The blocks and their files are listed in the following table.
 | cp | circuits/cp.sp | cascoded pump, I = I0 + code·Iu, precharge of vctrl and vz |
 | lpf | circuits/lpf.sp | R 12 kΩ, C1 40 pF, C2 1.3 pF (1.9 pF with the varactor) |
 | vco | circuits/vco.sp | complementary pair, tail, four-segment MOS varactor |
-| bank | circuits/bank.sp | 16 unary MIM pairs with LVT switches |
+| bank | circuits/bank.sp | 16 unary MIM pairs with LVT switches, drawn by layout/bank.py |
 | coil | circuits/coil.sp | pi model, 1 nH, Q = 10 at 4 GHz |
 | div2_cml | circuits/div2_cml.sp | CML divide-by-2 with CMOS output |
 | div2_tspc | circuits/div2_tspc.sp | TSPC divide-by-2 with hold, used seven times |
@@ -37,7 +37,7 @@ The blocks and their files are listed in the following table.
 | swathclock_logic | rtl/ | sequencer, counter, search, predictor, trim, lock detection, registers |
 | swathclock_model | model/sv/ | real-number model of every analog block, read from a parameter file |
 
-The logic's ports, states, arithmetic and registers are described in `doc/blocks/logic.rst`, and the real-number models in `doc/blocks/model.rst`. The measurements and the fit behind the model's parameters are in `doc/blocks/fit.rst`, and the noise budget behind the jitter figure, an estimate from simulated sensitivities and device noise, in `doc/blocks/noise.rst`.
+The logic's ports, states, arithmetic and registers are described in `doc/blocks/logic.rst`, and the real-number models in `doc/blocks/model.rst`. The drawn bank, its checks and its extraction are described in `doc/blocks/bank.rst`. The measurements and the fit behind the model's parameters are in `doc/blocks/fit.rst`, and the noise budget behind the jitter figure, an estimate from simulated sensitivities and device noise, in `doc/blocks/noise.rst`.
 
 ## 2 Results
 
@@ -198,6 +198,7 @@ The folders of the project are listed in the following table.
 | circuits/ | the analog blocks, one subcircuit a file |
 | rtl/ | the logic |
 | benches/ | sign-off benches (vco.py, model.py for the model and loop benches, drv.sp, div.sp, pfd.sp, logic.py), block decks (blocks/) and the logic testbench (logic/) |
+| layout/ | the bank's layout script and the generator of its picture |
 | model/ | the bank law, the loop equations, the trim, the fit, the constants, the real-number models (sv/), their parameter sets (params/) and the behavioural SPICE views (behav/) |
 | sim/ | deck writing, ngspice and HDL runs, reading and measuring |
 | crossings/ | the crossings run |
@@ -220,5 +221,6 @@ The open items are listed in `signoff/pending`, with their figures. The main one
 - The logic bench's trimrange case (calibration at 1000, trim checked at every reference by locked changes) misses by up to 0.85 of a DAC code, because the prediction scales the counted gain with the cube of the reference ratio while the plant's gain follows the chosen code's centre. It runs only with `make logic-trimrange` and stays a listed miss.
 - CI's CPU time in the run of section 2 was 11640 s, under the 12,000 s aimed at. The model bench took 1013 to 1072 CPU-s a corner against 797 to 864 in the CI run of commit 1da5837, about 200 of them for the noise budget's decks, and the logic bench 1155 against 943 CPU-s with the reference-write cases.
 - A reference request now parks the loop in every state but RESET and FAIL, and a locked change renews the anchor at its stable write, so it locks about 8 µs after that write instead of about 0.7 µs (change_us of the logic bench, kept apart from the wake's relock_us). A standby short enough to stop the renewal finishes it in WAKE and wakes in up to about 8 µs. A source moved during the renewal count without a write can leave the wake off the band limit until the host writes the moved reference ("swathclock design failures", section 35).
-- The jitter row is judged at ss with the bank extracted. Until the bank is drawn it is judged on the schematic bank, where the model bench's noise budget gives 0.25 to 0.46 ps, an estimate from simulated sensitivities and device noise, not a simulation of noise in time ("Noise budget", section 4).
-- The pump bench, the drawn bank and the flow are still to come.
+- The jitter row is judged at ss on the extracted bank, where the noise budget is an estimate from simulated sensitivities and device noise, not a simulation of noise in time ("Noise budget", section 4). Against the schematic bank with its wire estimates and the former fixed capacitor, the extraction with the smaller fixed capacitor left the tank's swing at 0.806 V, moved its Q from 9.350 to 9.357 and the bank's own Q at code 2 from 16.98 to 21.38 (262.9 against 210.6 fF, with the same loss), and the oscillator's share of the jitter from 0.0647 to 0.0651 ps. The whole estimate went from 0.454 to 0.465 ps, because the noise budget's operating point moved from vctrl 1.074 to 1.103 V and its loop bandwidth from 4.30 to 4.19 MHz (model bench at ss, signoff sim on commits 0838bb1 with the vpb port and e0b580f, make params).
+- The bank is drawn and extracted (capacitance only). The extraction adds about 45 fF across the tank at code 0 and 38 fF at code 16 against the former wire estimates, so the fixed MIM of the core was made about 50 fF smaller and the bands lie within -0.70 to +0.29 % of the schematic's ("Bank layout", section 3). Magic counts the met4 to met3 overlap through each MIM's capm, about 4.5 fF a MIM that capm screens, so the extracted bank's on units read about 4.5 % more capacitance than drawn and the extracted range is slightly low.
+- The pump bench and the flow are still to come.
