@@ -182,52 +182,36 @@ def test_a_foreground_run_does_not_wait_for_background_slots(fake, monkeypatch):
     assert entries(fake["journal"]) == ["start", "end"]
 
 
-def test_a_background_run_waits_for_a_held_slot(fake, monkeypatch):
+def run_once_released(fake, monkeypatch, holds, weight=1):
+    """Run while `holds` [(nice, weight)] are taken; they are freed at the
+    first pause, so the run must pause exactly once and then start."""
     pauses = []
     with contextlib.ExitStack() as held:
-        held.enter_context(spice.slot(spice.FOREGROUND))
-        held.enter_context(spice.slot(spice.BACKGROUND))
+        for nice, taken in holds:
+            held.enter_context(spice.slot(nice, weight=taken))
 
         def release(seconds):
             pauses.append(seconds)
             held.close()
 
         monkeypatch.setattr(spice, "_pause", release)
-        spice.run(RC_DECK, str(fake["folder"] / "block"), "fake", ("done",))
+        spice.run(RC_DECK, str(fake["folder"] / "block"), "fake", ("done",), weight=weight)
     assert len(pauses) == 1
     assert entries(fake["journal"]) == ["start", "end"]
+
+
+def test_a_background_run_waits_for_a_held_slot(fake, monkeypatch):
+    run_once_released(fake, monkeypatch, [(spice.FOREGROUND, 1), (spice.BACKGROUND, 1)])
 
 
 def test_a_heavy_run_holds_two_slots(fake, monkeypatch):
     monkeypatch.setenv("SPICE_BACKGROUND_SLOTS", "2")
-    pauses = []
-    with contextlib.ExitStack() as held:
-        held.enter_context(spice.slot(spice.BACKGROUND, weight=2))
-
-        def release(seconds):
-            pauses.append(seconds)
-            held.close()
-
-        monkeypatch.setattr(spice, "_pause", release)
-        spice.run(RC_DECK, str(fake["folder"] / "block"), "fake", ("done",))
-    assert len(pauses) == 1
-    assert entries(fake["journal"]) == ["start", "end"]
+    run_once_released(fake, monkeypatch, [(spice.BACKGROUND, 2)])
 
 
 def test_a_heavy_run_waits_for_a_second_free_slot(fake, monkeypatch):
     monkeypatch.setenv("SPICE_BACKGROUND_SLOTS", "2")
-    pauses = []
-    with contextlib.ExitStack() as held:
-        held.enter_context(spice.slot(spice.BACKGROUND, weight=1))
-
-        def release(seconds):
-            pauses.append(seconds)
-            held.close()
-
-        monkeypatch.setattr(spice, "_pause", release)
-        spice.run(RC_DECK, str(fake["folder"] / "heavy"), "fake", ("done",), weight=2)
-    assert len(pauses) == 1
-    assert entries(fake["journal"]) == ["start", "end"]
+    run_once_released(fake, monkeypatch, [(spice.BACKGROUND, 1)], weight=2)
 
 
 def test_a_heavy_run_leaves_no_slot_taken_while_it_waits(fake, monkeypatch):
