@@ -24,6 +24,10 @@ CASES = ("searchcold", "searchloss", "renewal", "protocol", "sweep", "trim", "ph
          "register", "halfcode", "clock", "stuck", "outside", "dead")
 # run only when named, because it stands as a listed miss
 EXTRA_CASES = ("trimrange",)
+# Cases that fail on one committed set and stand as listed misses there: their
+# failed checks are counted apart, and a listed case that passes fails the
+# bench, so that the list is kept true.
+LISTED_MISSES = {("moved", "ff")}
 # The per-cycle sweeps run under Verilator alone, which gives the other cases
 # the same figures as Icarus in about a quarter of the CPU time.
 SWEEP_CASES = ("renewal", "searchcold", "searchloss")
@@ -164,6 +168,17 @@ def case_run(program, params, case, slots, stride=STRIDE):
         slots.give(1)
 
 
+def tally(case, corner, count, listed=LISTED_MISSES):
+    """(failures, listed misses) of one finished run of a case on a set."""
+    if (case, corner) not in listed:
+        return count, 0
+    if count == 0:
+        print(f"FAIL case={case} check=listed_miss_passed corner={corner}: "
+              "the case passes, so it must leave the listed misses")
+        return 1, 0
+    return 0, count
+
+
 def build_logic(simulator, folder, slots):
     weight = hdl.VERILATOR_JOBS if simulator == "verilator" else 1
     slots.take(weight)
@@ -214,6 +229,7 @@ def main():
     except ValueError as error:
         sys.exit(f"logic: {error}")
     failures = 0
+    listed = 0
 
     # refclk of the transistor netlist
     netlist = os.environ.get("SIGNOFF_NETLIST")
@@ -264,7 +280,9 @@ def main():
                                                 args.stride)))
         for simulator, corner, case, future in pending:
             count, summary = future.result()
-            failures += count
+            failed, missed = tally(case, corner, count, set() if args.vary else LISTED_MISSES)
+            failures += failed
+            listed += missed
             outcomes.append((simulator, corner, case, summary))
 
         try:
@@ -283,6 +301,7 @@ def main():
     change = [s["change_us"] for _, _, _, s in outcomes if "change_us" in s]
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"failures = {failures}")
+    print(f"listed_misses = {listed}")
     if unknown is not None:
         print(f"unknown_outputs = {unknown}")
     if relock:

@@ -75,6 +75,26 @@ def test_counted_failures(tmp_path):
     assert summary["failures"] == 2
 
 
+def test_a_listed_miss_is_counted_apart(capsys):
+    listed = {("moved", "ff")}
+    assert logic_bench.tally("moved", "ff", 2, listed) == (0, 2)
+    assert logic_bench.tally("moved", "tt", 2, listed) == (2, 0)
+    assert logic_bench.tally("dead", "ff", 1, listed) == (1, 0)
+    assert capsys.readouterr().out == ""
+
+
+def test_a_listed_miss_that_passes_fails_the_bench(capsys):
+    assert logic_bench.tally("moved", "ff", 0, {("moved", "ff")}) == (1, 0)
+    assert "listed_miss_passed" in capsys.readouterr().out
+    assert logic_bench.tally("moved", "ff", 0, set()) == (0, 0)
+
+
+def test_listed_misses_name_known_cases_and_corners():
+    for case, corner in logic_bench.LISTED_MISSES:
+        assert case in logic_bench.CASES
+        assert corner in logic_bench.CORNERS
+
+
 def test_clean_case_with_figures(tmp_path):
     program = fake_program(tmp_path, "CASE name=chain failures=0 relock_us=0.7500 coldstart_us=51.2\n")
     count, summary = logic_bench.case_run(program, "p.txt", "chain", logic_bench.Slots(1))

@@ -507,6 +507,19 @@ with (ref_cal/ref)³, while the plant's gain follows the centre of the chosen
 code, and the gain can be counted on the code next to the one chosen. The
 miss stands until the trim uses the chosen code's own gain.
 
+The moved case on the ff set is a listed miss. The bench counts its failed
+checks apart from the others (listed_misses), and fails if the case passes
+there, so that the list is kept true. On the sets that make params wrote on
+the extracted bank, a reference moved from 1000 to 1024 during the renewal
+count without a write wakes into a search, which locks on the moved source
+but keeps the anchor labelled 1000. The later request and stable write of
+1024 then predict a further move of 2.4 % without a search, and the loop
+locks at code 7, 0.662 band from the centre, against 0.35 (Icarus and
+Verilator, benches/logic.py --cases moved, commit e0b580f). On the former
+sets of the schematic bank the write searched again and the case passed.
+The logic cannot see an unwritten move, and the miss stands until the
+lock's place is measured after the write.
+
 The cases sweep, chain, refchange, drift, phases, shortstandby and halfcode
 are the corner group (+case=corner), which the model bench reruns on its own
 fit at each corner, so its relock figure covers every divider start phase.

@@ -221,6 +221,7 @@ The open items are listed in `signoff/pending`, with their figures. The main one
 - The logic bench's trimrange case (calibration at 1000, trim checked at every reference by locked changes) misses by up to 0.85 of a DAC code, because the prediction scales the counted gain with the cube of the reference ratio while the plant's gain follows the chosen code's centre. It runs only with `make logic-trimrange` and stays a listed miss.
 - CI's CPU time in the run of section 2 was 11640 s, under the 12,000 s aimed at. The model bench took 1013 to 1072 CPU-s a corner against 797 to 864 in the CI run of commit 1da5837, about 200 of them for the noise budget's decks, and the logic bench 1155 against 943 CPU-s with the reference-write cases.
 - A reference request now parks the loop in every state but RESET and FAIL, and a locked change renews the anchor at its stable write, so it locks about 8 µs after that write instead of about 0.7 µs (change_us of the logic bench, kept apart from the wake's relock_us). A standby short enough to stop the renewal finishes it in WAKE and wakes in up to about 8 µs. A source moved during the renewal count without a write can leave the wake off the band limit until the host writes the moved reference ("swathclock design failures", section 35).
+- The logic bench's moved case fails on the ff set that make params wrote on the extracted bank, and stands there as a listed miss (counted as listed_misses, apart from the bench's failures). A reference moved from 1000 to 1024 during the renewal count without a write wakes into a search that keeps the anchor labelled 1000, so the later write of 1024 predicts a further 2.4 % without a search and the loop locks 0.662 band from the centre against 0.35 ("Logic", section 10). It passed on the former sets of the schematic bank.
 - The jitter row is judged at ss on the extracted bank, where the noise budget is an estimate from simulated sensitivities and device noise, not a simulation of noise in time ("Noise budget", section 4). Against the schematic bank with its wire estimates and the former fixed capacitor, the extraction with the smaller fixed capacitor left the tank's swing at 0.806 V, moved its Q from 9.350 to 9.357 and the bank's own Q at code 2 from 16.98 to 21.38 (262.9 against 210.6 fF, with the same loss), and the oscillator's share of the jitter from 0.0647 to 0.0651 ps. The whole estimate went from 0.454 to 0.465 ps, because the noise budget's operating point moved from vctrl 1.074 to 1.103 V and its loop bandwidth from 4.30 to 4.19 MHz (model bench at ss, signoff sim on commits 0838bb1 with the vpb port and e0b580f, make params).
 - The bank is drawn and extracted (capacitance only). The extraction adds about 45 fF across the tank at code 0 and 38 fF at code 16 against the former wire estimates, so the fixed MIM of the core was made about 50 fF smaller and the bands lie within -0.70 to +0.29 % of the schematic's ("Bank layout", section 3). Magic counts the met4 to met3 overlap through each MIM's capm, about 4.5 fF a MIM that capm screens, so the extracted bank's on units read about 4.5 % more capacitance than drawn and the extracted range is slightly low.
 - The pump bench and the flow are still to come.
