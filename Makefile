@@ -109,7 +109,8 @@ layout-png: build/layout/bank.gds
 RUNS ?= build/signoff/swathclock/spec
 
 plots:
-	$(PYTHON) doc/plots.py $(RUNS)/vco/tt/vco_table.csv $(RUNS)/loop/tt/lock_trajectory.csv
+	$(PYTHON) doc/plots.py $(RUNS)/vco/tt/vco_table.csv $(RUNS)/loop/tt/lock_trajectory.csv \
+	  "tt, extracted bank"
 	$(PYTHON) doc/noise_plot.py $(RUNS)/model/ss/noise_budget.csv "ss, extracted bank"
 
 clean:

@@ -6,7 +6,7 @@
 
 It reads the tables that the vco and loop benches leave in their run
 folders (vco_table.csv and lock_trajectory.csv) and writes small PNG files.
-Usage: python3 doc/plots.py VCO_TABLE LOCK_TRAJECTORY
+Usage: python3 doc/plots.py VCO_TABLE LOCK_TRAJECTORY RUN_LABEL
 """
 
 import csv
@@ -29,7 +29,7 @@ def read(path):
     return rows
 
 
-def tuning(table, out):
+def tuning(table, out, label):
     rows = read(table)
     columns = [key for key in rows[0] if key.startswith("f_ghz_vctrl_")]
     vctrl = [float(key.rsplit("_", 1)[1]) for key in columns]
@@ -39,14 +39,14 @@ def tuning(table, out):
     axes.axhspan(3.904, 4.096, color="tab:orange", alpha=0.2, label="3.904 to 4.096 GHz")
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title("Oscillator, codes 0 to 16, tt, schematic", fontsize=9)
+    axes.set_title(f"Oscillator, codes 0 to 16, {label}", fontsize=9)
     axes.legend(fontsize=7, loc="upper left")
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(out)
 
 
-def lock(trajectory, out):
+def lock(trajectory, out, label):
     rows = read(trajectory)
     time = [float(row["t_ns"]) for row in rows]
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4.2), dpi=100, sharex=True)
@@ -59,17 +59,17 @@ def lock(trajectory, out):
     bottom.set_ylabel("vctrl (V)")
     bottom.set_xlabel("time (ns)")
     bottom.grid(alpha=0.3)
-    top.set_title("Transistor loop, 100 ps reference step, tt, schematic", fontsize=9)
+    top.set_title(f"Transistor loop, 100 ps reference step, {label}", fontsize=9)
     figure.tight_layout()
     figure.savefig(out)
 
 
 def main(argv):
-    if len(argv) != 3:
+    if len(argv) != 4:
         print(__doc__, file=sys.stderr)
         return 2
-    tuning(argv[1], os.path.join(HERE, "tuning_tt.png"))
-    lock(argv[2], os.path.join(HERE, "lock_tt.png"))
+    tuning(argv[1], os.path.join(HERE, "tuning_tt.png"), argv[3])
+    lock(argv[2], os.path.join(HERE, "lock_tt.png"), argv[3])
     return 0
 
 

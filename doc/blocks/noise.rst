@@ -172,8 +172,46 @@ bank_c_ff                   210.6
 tank_c_ff                   1477      across the coil at f0
 ==========================  ========  =================================
 
-The phase noise by source at ss is shown in noise_ss.png, written by
-doc/noise_plot.py from the noise_budget.csv of the ss run above.
+With the bank drawn, every corner's budget runs on its capacitance-only
+extraction, and the jitter row is judged there. The figures of the CI run of
+commit 5c9b382 (model bench, extracted bank, with the fixed MIM made about
+50 fF smaller to hold the bands where the schematic put them) are given in
+the following table.
+
+==========================  ========  ========  ========
+figure                      tt        ss        ff
+==========================  ========  ========  ========
+jitter_ps                   0.239     0.465     0.242
+jitter_tail_ps              0.150     0.399     0.198
+jitter_pump_ps              0.165     0.219     0.120
+jitter_osc_ps               0.056     0.065     0.052
+jitter_filter_ps            0.041     0.050     0.030
+jitter_gates_ps             0.041     0.033     0.024
+noise_bank_code             6         2         13
+noise_vctrl_v               0.674     1.103     0.989
+noise_loop_bw_mhz           5.45      4.19      5.38
+tank_swing_v                0.768     0.806     0.800
+tank_f0_ghz                 4.015     4.112     3.913
+coil_q                      9.92      10.15     9.67
+bank_q                      25.1      21.4      35.8
+tank_q                      8.98      9.36      8.78
+bank_c_ff                   408.5     262.9     614.1
+tank_c_ff                   1548      1476      1630
+==========================  ========  ========  ========
+
+At ss, against the schematic bank with its wire estimates above, the
+extraction left the swing at 0.806 V and the tank's Q at 9.35 to 9.36. The
+bank's own Q rose from 16.98 to 21.38, because its capacitance grew from
+210.6 to 262.9 fF with the same loss, and the oscillator's share of the
+jitter moved from 0.0647 to 0.0651 ps. The whole estimate rose from 0.454 to
+0.465 ps, mostly in the tail's share (0.385 to 0.399 ps), while the
+budget's operating point moved from vctrl 1.074 to 1.103 V and its loop
+bandwidth from 4.30 to 4.19 MHz, which passes more of the oscillator's
+own noise.
+
+The phase noise by source at ss on the extracted bank is shown in
+noise_ss.png, written by doc/noise_plot.py from the noise_budget.csv of the
+model bench at ss in that CI run.
 
 .. image:: ../noise_ss.png
 
