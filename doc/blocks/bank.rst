@@ -59,7 +59,10 @@ The wire-load estimates of the schematic (1 fF on each inner node and
 10 fF on each tank node) are gone from circuits/bank.sp. The extraction's
 own figures are given in the following table (signoff run
 signoff/bank.toml --only drc,lvs,pex and signoff extract, outside CI, on
-the layout of commit d693091).
+the layout of commit d693091). The CI run of commit 5c9b382 gave the same
+area and wiring capacitance, passed drc, lvs and pex, met
+band_overlap_drawn at 46.62, 39.28 and 52.95 % at tt, ss and ff, and
+caught the planted fault by lvs.
 
 ====================================  =====================
 figure                                value
