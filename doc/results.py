@@ -78,16 +78,21 @@ def read_values(path):
     return values
 
 
-def read_rows(config):
-    """[(name, spec)] of every [[spec]] row in a configuration and its includes."""
-    rows = []
+def read_configs(config):
+    """The tables of a configuration's included files, in order, then its own."""
     with open(config, "rb") as handle:
         data = tomllib.load(handle)
+    tables = []
     for include in ([data["include"]] if isinstance(data.get("include"), str)
                     else data.get("include", [])):
-        rows += read_rows(os.path.join(ROOT, include))
-    rows += [(spec["name"], spec) for spec in data.get("spec", [])]
-    return rows
+        tables += read_configs(os.path.join(ROOT, include))
+    return tables + [data]
+
+
+def read_rows(config):
+    """[(name, spec)] of every [[spec]] row in a configuration and its includes."""
+    return [(spec["name"], spec) for data in read_configs(config)
+            for spec in data.get("spec", [])]
 
 
 def read_report(path, checks=("spec",)):
@@ -119,9 +124,6 @@ def spec_status(report):
     return {item["name"]: (item["status"], item.get("pending"))
             for item in report["checks"]["spec"]["items"]}
 
-
-def read_status(path):
-    return spec_status(read_report(path))
 
 
 def read_log(path):
@@ -158,16 +160,12 @@ def check_verdicts(verdicts, reports):
 
 def drawn_cells(config):
     """Cells that a configuration and its includes give a layout."""
-    with open(config, "rb") as handle:
-        data = tomllib.load(handle)
     names = []
-    for include in ([data["include"]] if isinstance(data.get("include"), str)
-                    else data.get("include", [])):
-        names += drawn_cells(os.path.join(ROOT, include))
-    library = data.get("library") or {}
-    if library.get("layout"):
-        names += library.get("cells", [])
-    names += [cell["name"] for cell in data.get("cell", []) if cell.get("layout")]
+    for data in read_configs(config):
+        library = data.get("library") or {}
+        if library.get("layout"):
+            names += library.get("cells", [])
+        names += [cell["name"] for cell in data.get("cell", []) if cell.get("layout")]
     return list(dict.fromkeys(names))
 
 
@@ -275,15 +273,11 @@ def by_corner(found):
 
 def bench_cells(config):
     """{bench: [cells]} of a configuration and its includes."""
-    with open(config, "rb") as handle:
-        data = tomllib.load(handle)
     cells = {}
-    for include in ([data["include"]] if isinstance(data.get("include"), str)
-                    else data.get("include", [])):
-        cells.update(bench_cells(os.path.join(ROOT, include)))
-    for bench in data.get("bench", []):
-        held = bench.get("cell", [])
-        cells[bench["name"]] = [held] if isinstance(held, str) else list(held)
+    for data in read_configs(config):
+        for bench in data.get("bench", []):
+            held = bench.get("cell", [])
+            cells[bench["name"]] = [held] if isinstance(held, str) else list(held)
     return cells
 
 
