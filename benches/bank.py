@@ -75,12 +75,8 @@ def cell_netlist(bank_netlist, folder):
     includes = [circuit_path(cell) for cell in BEFORE_BANK]
     includes.append(os.path.abspath(bank_netlist))
     includes += [circuit_path(cell) for cell in AFTER_BANK]
-    path = os.path.join(folder, "oscillator_cells.spice")
-    with open(path, "w") as handle:
-        handle.write("* cells below osc, the bank from the sign-off netlist\n")
-        for include in includes:
-            handle.write(f".include {include}\n")
-    return path
+    return spice.include_netlist(os.path.join(folder, "oscillator_cells.spice"),
+                                 "cells below osc, the bank from the sign-off netlist", includes)
 
 
 # ----------------------------------------------------------------------------

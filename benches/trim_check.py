@@ -79,12 +79,8 @@ def corner_header(corner, folder):
 
 
 def cells_netlist(folder):
-    netlist = os.path.join(folder, "cells.spice")
-    with open(netlist, "w") as handle:
-        handle.write("* cells of the pump deck\n")
-        for cell in CELLS:
-            handle.write(f".include {os.path.join(ROOT, 'circuits', cell + '.sp')}\n")
-    return netlist
+    return spice.include_netlist(os.path.join(folder, "cells.spice"), "cells of the pump deck",
+                                 [os.path.join(ROOT, "circuits", cell + ".sp") for cell in CELLS])
 
 
 def judge(values, pump, limits):

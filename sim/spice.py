@@ -210,6 +210,15 @@ def run(deck, folder, name, expect=(), nice=BACKGROUND, weight=1):
     return run_timed(deck, folder, name, expect, nice, weight)[0]
 
 
+def include_netlist(path, title, files):
+    """Write a netlist at path that includes each file in turn; gives path."""
+    with open(path, "w") as handle:
+        handle.write(f"* {title}\n")
+        for name in files:
+            handle.write(f".include {name}\n")
+    return path
+
+
 def command(deck_path, nice=BACKGROUND):
     """ngspice batch command line, under `nice` when it is above zero."""
     if nice < 0:

@@ -259,3 +259,10 @@ def test_slot_settings_default_to_the_project_folder():
                                           "SPICE_BACKGROUND_SLOTS": " 5 ",
                                           "SPICE_FOREGROUND_SLOTS": "2"})
     assert (folder, counts) == ("/tmp/s", {"background": 5, "foreground": 2})
+
+
+def test_include_netlist_lists_each_file_in_order(tmp_path):
+    path = spice.include_netlist(str(tmp_path / "cells.spice"), "cells", ["/a/vco.sp", "/b/bank.spice"])
+    assert path == str(tmp_path / "cells.spice")
+    assert (tmp_path / "cells.spice").read_text() == \
+        "* cells\n.include /a/vco.sp\n.include /b/bank.spice\n"
