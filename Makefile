@@ -72,15 +72,14 @@ unit:
 
 # The bank's configuration runs beside the PLL's, its output held until the
 # PLL's run ends; either failing fails the target. Every ngspice run of both,
-# and every Verilator build, takes run slots in build/spice-slots: eight for
-# block decks (a deck of many oscillators or a build takes two) and three
-# for the whole-loop runs, one a corner, which holds them to about 13 GB at
-# worst. JOBS stays above the core count, because the slots bound ngspice and
-# a command bench held back by a job would only join the slot queue later.
+# and every Verilator build, takes run slots in build/spice-slots (counts in
+# sim/spice.py), named by its full path so that the fault runs in the sign-off
+# tool's copies share them; they hold ngspice to about 13 GB at worst. JOBS
+# stays above the core count, because the slots bound ngspice and a command
+# bench held back by a job would only join the slot queue later.
 signoff: layout
 	mkdir -p build
-	export SPICE_SLOT_FOLDER=$(CURDIR)/build/spice-slots SPICE_BACKGROUND_SLOTS=8 \
-	       SPICE_FOREGROUND_SLOTS=3; \
+	export SPICE_SLOT_FOLDER=$(CURDIR)/build/spice-slots; \
 	$(SIGNOFF) run $(BANK_CONFIG) -j $(JOBS) > build/signoff-bank.log 2>&1 & bank=$$!; \
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS); pll=$$?; \
 	wait $$bank; bank=$$?; \
