@@ -18,7 +18,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from model import banklaw, fit, params  # noqa: E402
-from model.constants import lock_reference  # noqa: E402
+from model.constants import REFERENCE_RANGE, REFERENCE_STEP, lock_reference  # noqa: E402
 from sim import blocks, hdl, loopdeck, looprun, noisedecks, spice  # noqa: E402
 
 GENERATOR = "benches/model.py (bench model)"
@@ -150,17 +150,60 @@ def save(path, data, values):
         json.dump({"measurements": plain(data), "params": values}, handle, indent=1)
 
 
-def main():
+def reference(text):
+    """Reference in Hz from MHz, within the specification's range and on the
+    register's step."""
+    try:
+        value = float(text) * 1e6
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"reference {text!r} is not a number of MHz") from None
+    low, high = REFERENCE_RANGE
+    if not low <= value <= high:
+        raise argparse.ArgumentTypeError(f"reference {text} MHz is outside {low / 1e6:g} to "
+                                         f"{high / 1e6:g} MHz")
+    steps = value / REFERENCE_STEP
+    if abs(steps - round(steps)) > 1e-6:
+        raise argparse.ArgumentTypeError(f"reference {text} MHz is not a whole number of "
+                                         f"{REFERENCE_STEP / 1e6:g} MHz register steps")
+    return round(steps) * REFERENCE_STEP
+
+
+def bank_code(text):
+    """Bank code 0 to 16."""
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"bank code {text!r} is not a whole number") from None
+    if not 0 <= value <= 16:
+        raise argparse.ArgumentTypeError(f"bank code {value} is outside 0 to 16")
+    return value
+
+
+def arguments(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--loop", action="store_true",
                         help="go on to the whole transistor loop and the model on the same step")
-    args = parser.parse_args()
+    parser.add_argument("--reference", type=reference, metavar="MHZ",
+                        help="reference of the loop run (default: the corner's lock reference)")
+    parser.add_argument("--code", type=bank_code, metavar="CODE",
+                        help="bank code of the loop run (default: the law's nearest code)")
+    args = parser.parse_args(argv)
+    for name in ("reference", "code"):
+        if getattr(args, name) is not None and not args.loop:
+            parser.error(f"--{name} sets the loop run's {name} and needs --loop")
+    return args
+
+
+def main(argv=None):
+    args = arguments(argv)
     header, netlist, folder, corner, temp = spice.bench_environment()
 
     figures = {}
     if args.loop:
-        figures.update(looprun.run(header, netlist, folder, lock_reference(corner), temp,
-                                   f"{GENERATOR} at corner {corner}, loop option"))
+        f_ref = args.reference if args.reference is not None else lock_reference(corner)
+        figures.update(looprun.run(header, netlist, folder, f_ref, temp,
+                                   f"{GENERATOR} at corner {corner}, loop option, "
+                                   f"reference {f_ref / 1e6:g} MHz", code=args.code))
     else:
         wall_start = time.time()
         figures.update(model_figures(header, netlist, folder, corner, temp))

@@ -43,6 +43,13 @@ LOOP_FIGURES = (
     ("bw_agreement_pct", "difference of the two bandwidths (%)", "{:.1f}"),
     ("loop_cpu_s", "CPU time of the transistor run (s)", "{:.0f}"),
 )
+# The loop bench at each corner, then the same loop at 250 MHz at ff
+LOOP_COLUMNS = (
+    ("tt", "loop", "tt"),
+    ("ss", "loop", "ss"),
+    ("ff", "loop", "ff"),
+    ("ff, 250 MHz (loop_mid)", "loop_mid", "ff"),
+)
 SETTLE_FIGURES = (
     ("settle_bank_code", "bank code", "{:.0f}"),
     ("settle_pump_code", "pump code", "{:.0f}"),
@@ -355,19 +362,26 @@ def bank_table(bank, config, report):
     return lines
 
 
-def corner_table(run, bench, title, figures):
-    """One column a corner of the figures that `bench` printed there."""
-    columns = {}
-    for corner in CORNERS:
+def column_table(run, title, columns, figures):
+    """One column for each (heading, bench, run folder) of the figures that
+    the bench printed there. A run that is missing leaves its column empty."""
+    found = []
+    for _, bench, folder in columns:
         try:
-            columns[corner] = bench_figures(run, bench, corner)
+            found.append(bench_figures(run, bench, folder))
         except OSError:
-            columns[corner] = {}
-    lines = [f"| {title} | tt | ss | ff |", "|---|---|---|---|"]
+            found.append({})
+    lines = [f"| {title} | " + " | ".join(heading for heading, _, _ in columns) + " |",
+             "|---" * (len(columns) + 1) + "|"]
     for key, label, form in figures:
-        texts = [form.format(columns[c][key]) if key in columns[c] else "" for c in CORNERS]
+        texts = [form.format(printed[key]) if key in printed else "" for printed in found]
         lines.append(f"| {label} | " + " | ".join(texts) + " |")
     return lines
+
+
+def corner_table(run, bench, title, figures):
+    """One column a corner of the figures that `bench` printed there."""
+    return column_table(run, title, [(corner, bench, corner) for corner in CORNERS], figures)
 
 
 def bench_times(run):
@@ -442,7 +456,8 @@ TIMES_TEXT = ("The time of each bench at each corner in that run is given in the
               "shared the 8 cores, so a wall time includes waiting for a core. A deck bench "
               "is one ngspice process a run and prints no CPU time, so its CPU is at most "
               "its wall time. The logic bench runs once, in the sign-off tool's tt folder, "
-              "and closes its loops around the models of all three corners.")
+              "and closes its loops around the models of all three corners. The loop_mid "
+              "bench runs at ff alone.")
 
 BANK_TIMES_TEXT = ("The drawn bank's configuration ran beside the PLL's on the same cores. "
                    "Its bench bank follows the PLL's benches, and its checks close the table "
@@ -451,6 +466,10 @@ BANK_TIMES_TEXT = ("The drawn bank's configuration ran beside the PLL's on the s
 BANK_TEXT = ("The drawn bank is signed off in a configuration of its own. Its row at each "
              "corner, its layout checks with their figures and its planted faults are given "
              "in the following table, each with the status of that run's report.")
+
+
+LOOP_TEXT = ("The transistor loop bench at each corner, and the same loop at a 250 MHz "
+             "reference at ff (bench loop_mid), are summarised in the following table.")
 
 
 SETTLE_TEXT = ("The time from a reference phase step until the phase error stays within "
@@ -473,9 +492,8 @@ def unfinished_section(run, config, commit, source=None):
              "value at each corner, on the schematic view. An empty cell is a run that had "
              "not finished or a figure that is not built yet.", ""]
     lines += rows_table(rows, values, status)
-    lines += ["", "The transistor loop bench at each corner is summarised in the "
-              "following table.", ""]
-    lines += corner_table(run, "loop", "loop bench", LOOP_FIGURES)
+    lines += ["", LOOP_TEXT, ""]
+    lines += column_table(run, "loop bench", LOOP_COLUMNS, LOOP_FIGURES)
     lines += ["", END]
     return "\n".join(lines)
 
@@ -521,9 +539,8 @@ def section(run, log, config, bank, bank_config):
     lines += rows_table(rows, values, status, extracted)
     lines += ["", BANK_TEXT, ""]
     lines += bank_table(bank, bank_config, bank_report)
-    lines += ["", "The transistor loop bench at each corner is summarised in the "
-              "following table.", ""]
-    lines += corner_table(run, "loop", "loop bench", LOOP_FIGURES)
+    lines += ["", LOOP_TEXT, ""]
+    lines += column_table(run, "loop bench", LOOP_COLUMNS, LOOP_FIGURES)
     lines += ["", SETTLE_TEXT, ""]
     lines += corner_table(run, "model", "settling to 20 ps", SETTLE_FIGURES)
     lines += ["", TIMES_TEXT + " " + BANK_TIMES_TEXT, ""]

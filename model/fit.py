@@ -1,16 +1,19 @@
 # ----------------------------------------------------------------------------
 # fit.py    model parameters and loop figures from block measurements
 # ----------------------------------------------------------------------------
-"""The oscillator follows the exact bank law at its centre vctrl, and its
-tuning curve is the quadratic of code 0 scaled to each code by the cube of
-frequency:
+"""The oscillator follows the exact bank law at its centre vctrl, and the
+parameter file's tuning curve is the quadratic of code 0 scaled to each code
+by the cube of frequency:
 
     f(k, v) = fc(k) + (k1*x + k2*x^2) * (fc(k)/f0)^3,   x = v - vmid
     fc(k)   = f0 / sqrt(1 + k*ratio)
 
-The loop figures are taken at every bank code at band centre and 0.4 band
-either side, with the pump code that the trim gives from the two gain counts
-under every window phase and slip.
+The loop figures use the measured curves instead (MeasuredCurve), a cubic
+spline through each measured code's points, because the staggered varactor
+segments leave a ripple in the gain that a parabola over the whole range
+smooths away.  They are taken at every bank code from 0.4 band below its
+centre to 0.4 band above in steps of 0.05 band, with the pump code that the
+trim gives from the two gain counts under every window phase and slip.
 """
 
 import math
@@ -24,7 +27,7 @@ VMID = 0.85
 VCTRL_RANGE = (0.4, 1.3)
 DRIFT_OFFSET = 0.35             # bands from centre, the worst lock the band search leaves
 BANK_CODES = range(17)
-BAND_OFFSETS = (-0.4, 0.0, 0.4)
+BAND_OFFSETS = tuple(round(0.05 * step, 2) for step in range(-8, 9))
 
 
 class FitFailed(ValueError):
@@ -129,12 +132,57 @@ class LawCurve:
         return self.frequency(code, VMID)
 
 
-class MeasuredCurve:
-    """Quadratic tuning curve of each measured code, carried to other codes by the law.
+class Spline:
+    """Not-a-knot cubic spline through {x: y}, with its first derivative.
 
-    The centre's departure from the law and the gain and curvature over the
-    cube-law scale are each interpolated across code through the measured
-    codes, so the curve is exact at every measured point's parabola.
+    Beyond the end points each end's cubic is carried on.
+    """
+
+    def __init__(self, points):
+        x = np.array(sorted(points), dtype=float)
+        y = np.array([points[key] for key in sorted(points)], dtype=float)
+        if x.size < 4 or not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+            raise FitFailed(f"Spline: need four finite points, got {points}")
+        h = np.diff(x)
+        if np.any(h <= 0):
+            raise FitFailed(f"Spline: repeated abscissa in {sorted(points)}")
+
+        # second-order coefficients c from the continuity of the slope, and
+        # not-a-knot at both ends (one cubic over the first and last two spans)
+        size = x.size
+        matrix = np.zeros((size, size))
+        rhs = np.zeros(size)
+        for i in range(1, size - 1):
+            matrix[i, i - 1:i + 2] = (h[i - 1], 2 * (h[i - 1] + h[i]), h[i])
+            rhs[i] = 3 * ((y[i + 1] - y[i]) / h[i] - (y[i] - y[i - 1]) / h[i - 1])
+        matrix[0, :3] = (h[1], -(h[0] + h[1]), h[0])
+        matrix[-1, -3:] = (h[-1], -(h[-2] + h[-1]), h[-2])
+        c = np.linalg.solve(matrix, rhs)
+        self.x, self.y, self.c = x, y, c
+        self.b = (y[1:] - y[:-1]) / h - h * (2 * c[:-1] + c[1:]) / 3
+        self.d = (c[1:] - c[:-1]) / (3 * h)
+
+    def _span(self, value):
+        index = int(np.clip(np.searchsorted(self.x, value) - 1, 0, self.x.size - 2))
+        return index, value - self.x[index]
+
+    def __call__(self, value):
+        i, t = self._span(value)
+        return float(self.y[i] + t * (self.b[i] + t * (self.c[i] + t * self.d[i])))
+
+    def slope(self, value):
+        i, t = self._span(value)
+        return float(self.b[i] + t * (2 * self.c[i] + 3 * t * self.d[i]))
+
+
+class MeasuredCurve:
+    """Spline of each measured code's tuning points, carried to other codes by the law.
+
+    The centre's departure from the law, and the curve about its centre over
+    the cube-law scale, are each interpolated across code through the
+    measured codes (a polynomial of one degree less than their number), so
+    the curve passes through every measured point and its gain is the local
+    slope of the measured curves.
     """
 
     def __init__(self, tuning, params):
@@ -142,36 +190,101 @@ class MeasuredCurve:
         curves = {}
         for (code, vctrl), freq in tuning.items():
             curves.setdefault(code, {})[vctrl] = freq
-        codes = sorted(curves)
-        if len(codes) < 2:
+        self.codes = sorted(curves)
+        if len(self.codes) < 2:
             raise FitFailed("MeasuredCurve: need at least two codes")
-        rows = []
-        for code in codes:
-            value, slope, curvature = quadratic(curves[code])
-            law = centre(params, code)
-            scale = (law / params["osc_f0_hz"]) ** 3
-            rows.append((value / law, slope / scale, curvature / scale))
-        rows = np.array(rows)
-        degree = len(codes) - 1
-        self.terms = [np.polyfit(codes, rows[:, column], degree) for column in range(3)]
+        self.splines, self.middles, self.scales, ratios = [], [], [], []
+        for code in self.codes:
+            spline = Spline(curves[code])
+            law, scale = self._law(code)
+            self.splines.append(spline)
+            self.middles.append(spline(VMID))
+            self.scales.append(scale)
+            ratios.append(spline(VMID) / law)
+        self.ratio = np.polyfit(self.codes, ratios, len(self.codes) - 1)
 
-    def _parts(self, code):
+    def _law(self, code):
         law = centre(self.params, code)
-        scale = (law / self.params["osc_f0_hz"]) ** 3
-        ratio, slope, curvature = (float(np.polyval(term, code)) for term in self.terms)
-        return law * ratio, slope * scale, curvature * scale
+        return law, (law / self.params["osc_f0_hz"]) ** 3
+
+    def _weights(self, code):
+        """Lagrange weights of the measured codes at `code`."""
+        weights = []
+        for own in self.codes:
+            weight = 1.0
+            for other in self.codes:
+                if other != own:
+                    weight *= (code - other) / (own - other)
+            weights.append(weight)
+        return weights
 
     def frequency(self, code, vctrl):
-        middle, slope, curvature = self._parts(code)
-        x = vctrl - VMID
-        return middle + slope * x + curvature * x * x
+        law, scale = self._law(code)
+        shape = sum(weight * (spline(vctrl) - middle) / own
+                    for weight, spline, middle, own in zip(self._weights(code), self.splines,
+                                                           self.middles, self.scales))
+        return law * float(np.polyval(self.ratio, code)) + scale * shape
 
     def gain(self, code, vctrl):
-        _, slope, curvature = self._parts(code)
-        return slope + 2 * curvature * (vctrl - VMID)
+        _, scale = self._law(code)
+        return scale * sum(weight * spline.slope(vctrl) / own
+                           for weight, spline, own in zip(self._weights(code), self.splines,
+                                                          self.scales))
 
     def centre(self, code):
         return self.frequency(code, VMID)
+
+
+class StepCurve:
+    """A measured curve with its gain scaled by the step gain's ratio, from
+    VMID outwards: the gain that the loop sees and the settled frequencies
+    that the trim's counts see.
+
+    The tuning decks read the tank before its tail and bias have settled, so
+    their slope runs a few percent above the settled one, and the step decks
+    measure the settled gain.  Frequencies are tabulated on a 2.5 mV grid
+    over VCTRL_RANGE for each code and interpolated with the gain as slope.
+    """
+
+    GRID = np.linspace(VCTRL_RANGE[0], VCTRL_RANGE[1], 361)
+
+    def __init__(self, curve, ratio):
+        self.curve, self.ratio = curve, ratio
+        self.tables = {}
+
+    def gain(self, code, vctrl):
+        factor = self.ratio(vctrl)
+        if not factor > 0:
+            raise FitFailed(f"StepCurve: gain ratio {factor} at {vctrl:.3f} V")
+        return self.curve.gain(code, vctrl) * factor
+
+    def _table(self, code):
+        if code not in self.tables:
+            grid = self.GRID
+            gains = np.array([self.gain(code, vctrl) for vctrl in grid])
+            steps = np.diff(grid)
+            middles = np.array([self.gain(code, vctrl) for vctrl in grid[:-1] + steps / 2])
+            rises = steps * (gains[:-1] + 4 * middles + gains[1:]) / 6
+            freqs = np.concatenate([[0.0], np.cumsum(rises)])
+            freqs += self.curve.centre(code) - np.interp(VMID, grid, freqs)
+            self.tables[code] = (freqs, gains)
+        return self.tables[code]
+
+    def frequency(self, code, vctrl):
+        freqs, gains = self._table(code)
+        grid = self.GRID
+        if vctrl <= grid[0]:
+            return float(freqs[0] + gains[0] * (vctrl - grid[0]))
+        if vctrl >= grid[-1]:
+            return float(freqs[-1] + gains[-1] * (vctrl - grid[-1]))
+        i = min(int(np.searchsorted(grid, vctrl)) - 1, grid.size - 2)
+        h = grid[i + 1] - grid[i]
+        t = (vctrl - grid[i]) / h
+        return float((2 * t ** 3 - 3 * t ** 2 + 1) * freqs[i] + (t ** 3 - 2 * t ** 2 + t) * h * gains[i]
+                     + (-2 * t ** 3 + 3 * t ** 2) * freqs[i + 1] + (t ** 3 - t ** 2) * h * gains[i + 1])
+
+    def centre(self, code):
+        return self.curve.centre(code)
 
 
 def drift_span(params, curve, codes, offset=DRIFT_OFFSET):
@@ -411,14 +524,16 @@ def loop_points(params, means, vctrl_factor, trim_p=TRIM_P, delay=True, curve=No
 
     means: measured mean pump current of each DAC code at the centre vctrl;
     vctrl_factor(v): the pump current at v relative to the centre; curve:
-    the oscillator's tuning curves (the parameter file's by default), which
-    the trim's counts see; gain_ratio(v): the loop's gain over the curve's
-    (step_ratio), a number or a function of vctrl; pump_codes(code, f_low,
+    the oscillator's tuning curves (the parameter file's by default);
+    gain_ratio(v): the loop's gain over the curve's (step_ratio), a number
+    or a function of vctrl.  The trim's counts and the band points are taken
+    on the curve with its gain so scaled (StepCurve).  pump_codes(code, f_low,
     f_high, f_ref): the driven DAC codes, by default every outcome of the
     gain-count trim.
     """
     ratio = gain_ratio if callable(gain_ratio) else (lambda vctrl: gain_ratio)
     curve = curve or LawCurve(params)
+    settled = StepCurve(curve, ratio)
     if pump_codes is None:
         def pump_codes(code, f_low, f_high, f_ref):
             return trim.code_spread(f_low, f_high, f_ref, trim_p)
@@ -426,10 +541,10 @@ def loop_points(params, means, vctrl_factor, trim_p=TRIM_P, delay=True, curve=No
     levels = (params["pre_frac0"] * vdd, params["pre_frac3"] * vdd)
     records = []
     for code in BANK_CODES:
-        f_low = curve.frequency(code, levels[0])
-        f_high = curve.frequency(code, levels[1])
+        f_low = settled.frequency(code, levels[0])
+        f_high = settled.frequency(code, levels[1])
         for offset in BAND_OFFSETS:
-            vctrl, f_lock = lock_point(params, code, offset, curve)
+            vctrl, f_lock = lock_point(params, code, offset, settled)
             f_ref = f_lock / N_DIVIDE
             for pump in pump_codes(code, f_low, f_high, f_ref):
                 record = point_figures(params, means, vctrl_factor, curve, ratio, code, vctrl,

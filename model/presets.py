@@ -16,13 +16,17 @@ UPPER = 1.05
 VCTRL_RANGE = (0.4, 1.3)
 
 
-def presets(points, f_target):
+def presets(points, f_target, code=None):
     """Bank code, vctrl and pump code from f at codes 0 and 16, vctrl CENTRE and UPPER.
 
-    points: {(code, vctrl): f in Hz}.
+    points: {(code, vctrl): f in Hz}; code: the bank code to take instead of
+    the law's nearest one.
     """
     law = banklaw.fit(0, points[0, CENTRE], 16, points[16, CENTRE])
-    code = int(min(max(round(law.code_for(f_target)), 0), 16))
+    if code is None:
+        code = int(min(max(round(law.code_for(f_target)), 0), 16))
+    elif code not in range(17):
+        raise ValueError(f"bank code {code!r} outside 0 to 16")
     f_code = law.freq(code)
 
     # gain at the chosen code, scaled from both ends by the cube law

@@ -20,7 +20,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 WORKERS = 3
 
 TUNING_CODES = (0, 8, 16)
-TUNING_POINTS = (0.4, 0.625, 0.85, 1.075, 1.3)
+TUNING_POINTS = (0.4, 0.5, 0.6, 0.7, 0.8, 0.85, 0.9, 1.0, 1.1, 1.2, 1.3)
 VARACTOR_POINTS = (0.4, 0.85, 1.3)
 VARACTOR_CODE = 8
 VMID = 0.85

@@ -7,12 +7,12 @@ points predicts the bank code of the target.  The chosen code is measured
 across its band, as the logic's final counts measure it, vctrl is preset
 where that tuning curve meets the target, and a 240 ns run of the code gives
 the settled varactor ladder and tank common mode and moves vctrl onto the
-settled frequency.  The pump code is the logic's trim from the same curve
-and the measured precharge levels.  The whole IP then runs from those
-presets, with the tank's kick set about the settled common mode so that the
-oscillator is within about 1 MHz of its settled frequency from the first
-nanoseconds, its feedback chain released on a reference edge and a 100 ps
-reference step.
+settled frequency.  The pump code is the logic's trim, counted on the chosen
+code settled at the two gain levels' precharge voltages.  The whole IP
+then runs from those presets, with the tank's kick set about the settled
+common mode so that the oscillator is within about 1 MHz of its settled
+frequency from the first nanoseconds, its feedback chain released on a
+reference edge and a 100 ps reference step.
 
 While the transistor loop runs, the blocks are measured for the plant, with
 the detector and pump at the loop's own pump code and preset vctrl, and the
@@ -108,10 +108,10 @@ def step_timing(ref_start_ns, f_ref):
 # Presets and runs
 # ----------------------------------------------------------------------------
 
-def oscillator_presets(header, netlist, netlists, folder, f_target):
+def oscillator_presets(header, netlist, netlists, folder, f_target, code=None):
     """Bank code, pump code, vctrl and the settled ladder for the target."""
     points = measure_oscillator(header, netlist, folder)
-    preset = presets.presets(points, f_target)
+    preset = presets.presets(points, f_target, code)
     preset["points"] = points
 
     # the chosen code across its band
@@ -164,15 +164,39 @@ def transistor_step(header, netlists, folder, f_ref, preset, vdd):
     return figures, (edges, errors, step_ns * 1e-9), ref_start_ns
 
 
-def trimmed_pump(curve, f_ref, fractions, vdd):
-    """(driven code, unrounded code) of the pump trim from the chosen code's
-    tuning curve, counted at the two gain levels as the logic counts them;
-    fractions are the precharge levels over vdd."""
-    volts = np.array(sorted(curve))
-    coefficients = np.polyfit(volts, [curve[v] for v in volts], min(2, volts.size - 1))
-    low, high = (float(np.polyval(coefficients, fractions[level] * vdd))
-                 for level in GAIN_LEVELS)
-    counts = [trim.count(f, f_ref) for f in (low, high)]
+def level_frequencies(header, netlists, folder, code, fractions, vdd):
+    """{level: (vctrl, Hz)} of the chosen code settled at the precharge voltage
+    of each gain level; fractions are the precharge levels over vdd.
+
+    The logic counts a level for 16 us after precharge, so each level is a
+    settle_deck run, read over its last 30 ns.  A 13 ns oscillator deck reads
+    the tank before its tail has settled, some MHz apart at each level.
+    """
+    if len(fractions) <= max(GAIN_LEVELS):
+        raise ValueError(f"level_frequencies: {len(fractions)} precharge levels, "
+                         f"need level {max(GAIN_LEVELS)}")
+    volts = {level: fractions[level] * vdd for level in GAIN_LEVELS}
+    for level, vctrl in volts.items():
+        if not 0 < vctrl < vdd:
+            raise ValueError(f"level_frequencies: level {level} at {vctrl!r} V, "
+                             f"outside 0 to {vdd} V")
+
+    def settled(level):
+        work = os.path.join(folder, f"gain_level{level}")
+        spice.run(loopdeck.settle_deck(header, netlists, code, volts[level]), work, "settle")
+        return loopdeck.settled_levels(os.path.join(work, "settle.data"))[0]
+
+    # one run a level, side by side
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(GAIN_LEVELS)) as pool:
+        jobs = {level: pool.submit(settled, level) for level in GAIN_LEVELS}
+        return {level: (volts[level], job.result()) for level, job in jobs.items()}
+
+
+def trimmed_pump(f_low, f_high, f_ref):
+    """(driven code, unrounded code) of the logic's trim from the chosen code's
+    frequencies at the low and high gain levels, each counted over one window
+    with zero phase and no slip."""
+    counts = [trim.count(f, f_ref) for f in (f_low, f_high)]
     real = trim.code_real(counts[1] - counts[0], trim.reference_register(f_ref))
     return trim.code_out(real), real
 
@@ -353,9 +377,10 @@ def fit_plant(header, netlist, folder, temp, vdd, f_ref, preset, precharge, gene
     return path, data
 
 
-def run(header, netlist, folder, f_ref, temp, generator):
+def run(header, netlist, folder, f_ref, temp, generator, code=None):
     """Figures of the transistor loop at one corner, reference f_ref, and its
-    agreement with the plant fitted in the same run."""
+    agreement with the plant fitted in the same run; code, when given, is the
+    bank code instead of the law's nearest."""
     vdd = loopdeck.header_vdd(header)
     netlists = [netlist, os.path.join(ROOT, "circuits", "osc.sp"),
                 os.path.join(ROOT, "circuits", "swathclock.sp")]
@@ -365,9 +390,14 @@ def run(header, netlist, folder, f_ref, temp, generator):
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
         levels = pool.submit(blocks.measure_precharge, header, netlist, folder)
-        preset = oscillator_presets(header, netlist, netlists, folder, f_target)
+        preset = oscillator_presets(header, netlist, netlists, folder, f_target, code)
         precharge = levels.result()
-    preset["pump"], pump_real = trimmed_pump(preset["curve"], f_ref, precharge["fractions"], vdd)
+
+    # pump trim from the gain levels
+    low, high = GAIN_LEVELS
+    gain = level_frequencies(header, netlists, folder, preset["code"], precharge["fractions"],
+                             vdd)
+    preset["pump"], pump_real = trimmed_pump(gain[low][1], gain[high][1], f_ref)
 
     # The plant's measurements run beside the transistor loop.  A fit that
     # fails leaves model_error_pct out, which fails its own row, and keeps the
@@ -420,6 +450,10 @@ def run(header, netlist, folder, f_ref, temp, generator):
         "kvco_end_ratio": preset["kvco_spread"],
         "f_code0_ghz": points[0, presets.CENTRE] / 1e9,
         "f_code16_ghz": points[16, presets.CENTRE] / 1e9,
+        f"level{low}_vctrl_v": gain[low][0],
+        f"level{high}_vctrl_v": gain[high][0],
+        f"f_level{low}_mhz": gain[low][1] / 1e6,
+        f"f_level{high}_mhz": gain[high][1] / 1e6,
         "bench_cpu_s": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start,
         "bench_wall_s": time.time() - wall_start,
     })

@@ -33,11 +33,12 @@ TRANSIENT_SOLVER = "option klu"
 # configuration, so that sign-off runs side by side stay within the machine's
 # memory. A background slot stands for about 0.8 GB: a block deck takes one,
 # and a deck of seven to nine oscillators (up to 1.6 GB) or a Verilator build
-# (1.3 GB) takes two, so eight slots hold about 6.4 GB at worst. The
-# whole-loop runs, up to 2.2 GB each, have slots of their own, one a corner,
-# and never queue behind block decks.
+# (1.3 GB) takes two, so eight slots hold about 6.4 GB at worst. The four
+# whole-loop runs of a sign-off run (loop at tt, ss and ff, loop_mid at ff),
+# up to 2.2 GB each, have a slot each of their own and never queue behind
+# block decks or each other.
 SLOT_FOLDER = os.path.join(ROOT, "build", "spice-slots")
-SLOT_COUNTS = {"background": 8, "foreground": 3}
+SLOT_COUNTS = {"background": 8, "foreground": 4}
 SLOT_VARIABLES = {"folder":     "SPICE_SLOT_FOLDER",
                   "background": "SPICE_BACKGROUND_SLOTS",
                   "foreground": "SPICE_FOREGROUND_SLOTS"}

@@ -84,6 +84,79 @@ def test_gain_follows_the_cube_of_frequency():
     assert ratio == pytest.approx((1 + 16 * RATIO) ** -1.5, rel=1e-9)
 
 
+def test_spline_reproduces_a_cubic_and_its_slope():
+    def cubic(v):
+        return 3.9e9 + 90e6 * v - 40e6 * v * v + 25e6 * v ** 3
+
+    points = {v: cubic(v) for v in (1.3, 0.4, 0.5, 0.85, 0.6, 1.0)}
+    spline = fit.Spline(points)
+    for v in (0.4, 0.45, 0.73, 0.85, 1.12, 1.3):
+        assert spline(v) == pytest.approx(cubic(v), rel=1e-12)
+        slope = 90e6 - 80e6 * v + 75e6 * v * v
+        assert spline.slope(v) == pytest.approx(slope, rel=1e-9)
+
+
+def test_spline_refuses_too_few_repeated_or_garbled_points():
+    for points in ({0.4: 1.0, 0.85: 2.0, 1.3: 3.0},
+                   {0.4: 1.0, 0.6: 2.0, 0.85: float("nan"), 1.3: 3.0},
+                   {0.4: 1.0, 0.6: 2.0, float("inf"): 2.5, 1.3: 3.0}):
+        with pytest.raises(fit.FitFailed):
+            fit.Spline(points)
+
+
+RIPPLE = 0.06                   # of the law's gain, period 0.36 V as the varactor's segments
+RIPPLE_POINTS = (0.4, 0.5, 0.6, 0.7, 0.8, 0.85, 0.9, 1.0, 1.1, 1.2, 1.3)
+
+
+def rippled(code, vctrl):
+    centre = F0 / math.sqrt(1 + code * RATIO)
+    x = vctrl - 0.85
+    wave = RIPPLE * K1 * 0.36 / (2 * math.pi) * math.sin(2 * math.pi * x / 0.36)
+    return centre + (K1 * x + wave) * (centre / F0) ** 3
+
+
+def rippled_gain(code, vctrl):
+    centre = F0 / math.sqrt(1 + code * RATIO)
+    x = vctrl - 0.85
+    return K1 * (1 + RIPPLE * math.cos(2 * math.pi * x / 0.36)) * (centre / F0) ** 3
+
+
+def test_measured_curve_follows_the_local_slope_at_other_codes():
+    # The gain swings 6 % either side of the mean every 0.36 V; a parabola
+    # over 0.4 to 1.3 V sees almost none of it, the spline all of it.
+    tuning = {(code, v): rippled(code, v) for code in (0, 8, 16) for v in RIPPLE_POINTS}
+    values = fit.oscillator(tuning)
+    curve = fit.MeasuredCurve(tuning, values)
+    for code in (3, 11, 16):
+        for v in (0.85, 1.03, 1.21):
+            assert curve.gain(code, v) == pytest.approx(rippled_gain(code, v), rel=0.01)
+            assert curve.frequency(code, v) == pytest.approx(rippled(code, v), abs=40e3)
+    assert curve.gain(11, 0.85) / curve.gain(11, 1.03) == pytest.approx(1.06 / 0.94, rel=0.01)
+    assert curve.centre(11) == pytest.approx(rippled(11, 0.85), abs=20e3)
+
+
+def test_measured_curve_carries_the_centres_in_either_code_order():
+    tuning = {(code, v): rippled(code, v) * (1 + 0.002 * code / 16)
+              for code in (16, 0, 8) for v in RIPPLE_POINTS}
+    values = fit.oscillator(tuning)
+    forward = fit.MeasuredCurve(tuning, values)
+    backward = fit.MeasuredCurve(dict(reversed(list(tuning.items()))), values)
+    for code in (0, 5, 8, 16):
+        tolerance = 1e-9 if code in (0, 8, 16) else 1e-4
+        assert forward.centre(code) == pytest.approx(rippled(code, 0.85) * (1 + 0.002 * code / 16),
+                                                     rel=tolerance)
+        assert backward.centre(code) == pytest.approx(forward.centre(code), rel=1e-12)
+        assert backward.gain(code, 1.1) == pytest.approx(forward.gain(code, 1.1), rel=1e-12)
+    with pytest.raises(fit.FitFailed):
+        fit.MeasuredCurve({key: value for key, value in tuning.items() if key[0] == 8}, values)
+
+
+def test_band_points_run_across_the_band_in_twentieths():
+    assert fit.BAND_OFFSETS[0] == -0.4 and fit.BAND_OFFSETS[-1] == 0.4
+    assert 0.0 in fit.BAND_OFFSETS and len(fit.BAND_OFFSETS) == 17
+    assert all(b - a == pytest.approx(0.05) for a, b in zip(fit.BAND_OFFSETS, fit.BAND_OFFSETS[1:]))
+
+
 def test_lock_point_offsets():
     values = fit.oscillator(tuning())
     vctrl, target = fit.lock_point(values, 8, 0.0)
@@ -200,7 +273,7 @@ def test_loop_points_cover_every_code_and_point():
     means = 0.5 * (np.asarray(measurements()["pump"]["up"]) + np.asarray(measurements()["pump"]["dn"]))
     records = fit.loop_points(values, means, lambda v: 1.0)
     assert {(r["code"], r["offset"]) for r in records} == {
-        (code, offset) for code in range(17) for offset in (-0.4, 0.0, 0.4)}
+        (code, offset) for code in range(17) for offset in fit.BAND_OFFSETS}
     low, high, peak = fit.worst(records)
     assert low["bandwidth"] <= high["bandwidth"]
     assert all(0 <= r["pump"] <= 15 for r in records)
@@ -409,19 +482,43 @@ def test_step_ratio_known_answer_between_points_and_failures():
         fit.parameters(data, 1.8, 27.0, 250e6, POINTS, 8, (0.4, 0.85, 1.3))
 
 
-def test_gain_ratio_lowers_every_bandwidth():
+def test_step_ratio_scales_the_loop_gain_and_the_trim_counts_together():
+    # A uniform 0.8 lowers the gain the loop sees and the count difference
+    # that the trim sees alike, so the trim drives about 1/0.8 of the current
+    # and the bandwidth stays near where it was wherever the DAC has room.
     values = fitted()
     means = 165e-6 + 18.3e-6 * np.arange(16)
     flat = fit.vctrl_factor(POINTS, [1.0] * 5, [1.0] * 5)
+    curve = fit.LawCurve(values)
     full = fit.loop_points(values, means, flat)
     low = fit.loop_points(values, means, flat, gain_ratio=0.8)
-    sloped = fit.loop_points(values, means, flat, gain_ratio=lambda v: 0.6 + 0.2 * v)
-    assert len(full) == len(low) == len(sloped)
-    for a, b, c in zip(full, low, sloped):
-        assert b["pump"] == a["pump"] == c["pump"]
-        assert b["kvco"] == pytest.approx(0.8 * a["kvco"], rel=1e-9)
-        assert c["kvco"] == pytest.approx((0.6 + 0.2 * a["vctrl"]) * a["kvco"], rel=1e-9)
-        assert b["bandwidth"] < a["bandwidth"]
+    assert len(full) > 0 and len(low) > 0
+    for record in low:
+        assert record["kvco"] == pytest.approx(0.8 * curve.gain(record["code"], record["vctrl"]),
+                                               rel=1e-9)
+    def code0_current(records):
+        currents = [r["icp"] for r in records if r["code"] == 0]
+        return sum(currents) / len(currents)
+    assert 1.15 < code0_current(low) / code0_current(full) < 1.35
+    # the greatest bandwidth, where the DAC is not at its top
+    assert 0.9 < fit.worst(low)[1]["bandwidth"] / fit.worst(full)[1]["bandwidth"] < 1.1
     for bad in (0.0, lambda v: -1.0):
         with pytest.raises(fit.FitFailed):
             fit.loop_points(values, means, flat, gain_ratio=bad)
+
+
+def test_step_curve_integrates_the_scaled_gain_from_the_centre():
+    values = fitted()
+    curve = fit.LawCurve(values)
+    settled = fit.StepCurve(curve, lambda v: 0.6 + 0.4 * v)
+    for code in (0, 9, 16):
+        assert settled.frequency(code, 0.85) == pytest.approx(curve.centre(code), rel=1e-12)
+        for v in (0.4, 0.62, 1.07, 1.3):
+            grid = np.linspace(0.85, v, 2001)
+            gains = np.array([curve.gain(code, x) * (0.6 + 0.4 * x) for x in grid])
+            expected = curve.centre(code) + float(np.sum((gains[1:] + gains[:-1]) / 2 * np.diff(grid)))
+            assert settled.frequency(code, v) == pytest.approx(expected, abs=2e3)
+            assert settled.gain(code, v) == pytest.approx(curve.gain(code, v) * (0.6 + 0.4 * v),
+                                                          rel=1e-12)
+    with pytest.raises(fit.FitFailed):
+        fit.StepCurve(curve, lambda v: 0.0).frequency(3, 1.0)

@@ -2,9 +2,13 @@
 # test_looprun.py    timing and presets of the transistor loop run
 # ----------------------------------------------------------------------------
 
+import math
+import os
+
 import numpy as np
 import pytest
 
+from model.constants import TRIM_BASE, TRIM_P
 from sim import loopdeck, looprun
 
 
@@ -52,38 +56,93 @@ def test_curve_slope_refuses_a_falling_curve():
 
 
 # ----------------------------------------------------------------------------
-# Pump trim from the tuning curve
+# Pump trim from the gain levels
 # ----------------------------------------------------------------------------
 
 LEVELS = (0.3, 0.4, 0.5, 0.7)      # precharge levels over vdd
 
 
-def linear_curve(gain, f_mid=4.0e9):
-    return {v: f_mid + gain * (v - 0.85) for v in looprun.TUNING_POINTS}
-
-
 def test_trimmed_pump_known_answer():
-    curve = linear_curve(120e6)
-    code, real = looprun.trimmed_pump(curve, 250e6, LEVELS, 1.8)
-    low = 4.0e9 + 120e6 * (0.54 - 0.85)
-    high = 4.0e9 + 120e6 * (1.26 - 0.85)
-    dc = np.floor(1024 * high / 1e9) - np.floor(1024 * low / 1e9)
-    assert dc == 89
-    assert real == pytest.approx(looprun.trim.TRIM_P * 1000 ** 2 / (dc * 1000 ** 3) - 9)
-    assert code == int(np.floor(real + 0.5))
+    # code 11 at ff, 250 MHz: counts floor(1024 f / 1 GHz) of 4048 and 4113
+    code, real = looprun.trimmed_pump(3.9536e9, 4.0170e9, 250e6)
+    assert real == pytest.approx(TRIM_P / (65 * 1000) - TRIM_BASE)
+    assert code == math.floor(real + 0.5)
 
 
-def test_trimmed_pump_follows_the_gain_and_the_supply():
-    _, real = looprun.trimmed_pump(linear_curve(120e6), 250e6, LEVELS, 1.8)
-    _, doubled = looprun.trimmed_pump(linear_curve(240e6), 250e6, LEVELS, 1.8)
-    assert doubled + 9 == pytest.approx((real + 9) / 2, rel=0.03)
-    _, low_supply = looprun.trimmed_pump(linear_curve(120e6), 250e6, LEVELS, 0.9)
-    assert low_supply + 9 == pytest.approx(2 * (real + 9), rel=0.03)
+def test_trimmed_pump_follows_the_gain_and_the_reference():
+    _, real = looprun.trimmed_pump(3.9536e9, 4.0170e9, 250e6)
+    _, doubled = looprun.trimmed_pump(3.9536e9 - 31.7e6, 4.0170e9 + 31.7e6, 250e6)
+    assert doubled + TRIM_BASE == pytest.approx((real + TRIM_BASE) / 2, rel=0.02)
+    # At 244 MHz (register 976) the same frequencies count 4148 and 4214.
+    # The count and the register scale together, so the code barely moves.
+    _, slow = looprun.trimmed_pump(3.9536e9, 4.0170e9, 244e6)
+    assert slow == pytest.approx(TRIM_P / (66 * 976) - TRIM_BASE)
+    assert slow + TRIM_BASE == pytest.approx(real + TRIM_BASE, rel=0.02)
 
 
-def test_trimmed_pump_refuses_a_flat_curve():
+def test_trimmed_pump_refuses_swapped_or_equal_levels():
     with pytest.raises(ValueError):
-        looprun.trimmed_pump(linear_curve(0.0), 250e6, LEVELS, 1.8)
+        looprun.trimmed_pump(4.0170e9, 3.9536e9, 250e6)
+    with pytest.raises(ValueError):
+        looprun.trimmed_pump(4.0e9, 4.0e9, 250e6)
+
+
+def fake_oscillator(monkeypatch, gain=100e6):
+    """Settling runs on a straight tuning curve; records every run as
+    (folder, vctrl, code)."""
+    calls, decks = [], {}
+
+    def settle_deck(header, netlists, code, vctrl):
+        return (code, vctrl)
+
+    def run(deck, folder, name, expect=(), nice=None, weight=1):
+        decks[os.path.join(folder, "settle.data")] = deck
+        calls.append((folder, deck[1], (deck[0],)))
+
+    def settled_levels(path):
+        code, vctrl = decks[path]
+        return 3.9e9 + gain * vctrl, 0.0, {}, 0.9
+
+    monkeypatch.setattr(looprun.loopdeck, "settle_deck", settle_deck)
+    monkeypatch.setattr(looprun.spice, "run", run)
+    monkeypatch.setattr(looprun.loopdeck, "settled_levels", settled_levels)
+    return calls
+
+
+def test_level_frequencies_simulate_the_code_at_each_level(monkeypatch, tmp_path):
+    calls = fake_oscillator(monkeypatch)
+    found = looprun.level_frequencies("h", ["n"], str(tmp_path), 11, LEVELS, 1.89)
+    assert sorted(found) == [0, 3]
+    assert found[0] == pytest.approx((0.3 * 1.89, 3.9e9 + 100e6 * 0.3 * 1.89))
+    assert found[3] == pytest.approx((0.7 * 1.89, 3.9e9 + 100e6 * 0.7 * 1.89))
+    assert sorted(vctrl for _, vctrl, _ in calls) == pytest.approx([0.567, 1.323])
+    assert {codes for _, _, codes in calls} == {(11,)}
+    assert len({folder for folder, _, _ in calls}) == 2
+
+
+def test_level_frequencies_and_trim_known_answer(monkeypatch, tmp_path):
+    fake_oscillator(monkeypatch, gain=100e6)
+    found = looprun.level_frequencies("h", ["n"], str(tmp_path), 11, LEVELS, 1.89)
+    code, real = looprun.trimmed_pump(found[0][1], found[3][1], 250e6)
+    # 3.9567 and 4.0323 GHz count 4051 and 4129
+    assert real == pytest.approx(TRIM_P / (78 * 1000) - TRIM_BASE)
+    assert code == math.floor(real + 0.5)
+
+
+def test_level_frequencies_with_levels_falling_fail_in_the_trim(monkeypatch, tmp_path):
+    fake_oscillator(monkeypatch)
+    found = looprun.level_frequencies("h", ["n"], str(tmp_path), 11, LEVELS[::-1], 1.89)
+    with pytest.raises(ValueError):
+        looprun.trimmed_pump(found[0][1], found[3][1], 250e6)
+
+
+@pytest.mark.parametrize("fractions", [(0.3, 0.4, 0.5), (0.3, 0.4, 0.5, float("nan")),
+                                       (0.0, 0.4, 0.5, 0.7), (0.3, 0.4, 0.5, 1.2)])
+def test_level_frequencies_refuse_missing_or_garbled_levels(monkeypatch, tmp_path, fractions):
+    calls = fake_oscillator(monkeypatch)
+    with pytest.raises(ValueError):
+        looprun.level_frequencies("h", ["n"], str(tmp_path), 11, fractions, 1.89)
+    assert calls == []
 
 
 # ----------------------------------------------------------------------------

@@ -39,6 +39,23 @@ def test_vctrl_moves_with_the_sign_of_the_offset():
     assert below["vctrl"] == pytest.approx(presets.CENTRE - 10e6 / gain, abs=0.01)
 
 
+def test_a_given_code_replaces_the_nearest_and_moves_vctrl():
+    # Halfway between the centres of codes 8 and 9, code 8 runs fast and
+    # needs vctrl 0.25 V below the centre, code 9 the same above it.
+    steep = points(dcdv=0.1e-12)
+    target = 0.5 * (tank(8, presets.CENTRE, dcdv=0.1e-12) + tank(9, presets.CENTRE, dcdv=0.1e-12))
+    fast = presets.presets(steep, target, code=8)
+    slow = presets.presets(steep, target, code=9)
+    assert (fast["code"], slow["code"]) == (8, 9)
+    assert fast["vctrl"] == pytest.approx(presets.CENTRE - 0.25, abs=0.01)
+    assert slow["vctrl"] == pytest.approx(presets.CENTRE + 0.25, abs=0.01)
+    assert presets.presets(points(), tank(8, presets.CENTRE), code=8) == presets.presets(
+        points(), tank(8, presets.CENTRE))
+    for code in (-1, 17, 8.5, "8"):
+        with pytest.raises(ValueError):
+            presets.presets(points(), target, code=code)
+
+
 def test_pump_code_follows_the_cube_law():
     low = presets.presets(points(), tank(14, presets.CENTRE))
     high = presets.presets(points(), tank(2, presets.CENTRE))

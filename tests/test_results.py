@@ -121,7 +121,8 @@ def test_rows_and_corners(run):
     assert "| lock | loop.phase_error_ps | at most 20 ps | 6.4 | 9.7 | 10.2 | schematic | met |" in text
     assert "| duty_cycle | drv.duty_pct | 47 to 53 | 49.4 to 50.4 |  |  | schematic | met |" in text
     assert "| relock | model.relock_us | at most 1.0 us |  |  |  |  | pending |" in text
-    assert "| bank code predicted by the law |  | 3 |  |" in text
+    assert "| loop bench | tt | ss | ff | ff, 250 MHz (loop_mid) |" in text
+    assert "| bank code predicted by the law |  | 3 |  |  |" in text
 
 
 def test_corners_are_not_swapped(run):
@@ -419,5 +420,67 @@ def test_the_benches_that_hold_the_drawn_bank():
     drawn = results.drawn_cells(config)
     assert "bank" in drawn
     holding = sorted(bench for bench, held in cells.items() if "bank" in held)
-    assert holding == ["loop", "model", "osc_start", "osc_stress", "vco"]
+    assert holding == ["loop", "loop_mid", "model", "osc_start", "osc_stress", "vco"]
     assert "bank" not in cells["drv"] and "bank" not in cells["logic"]
+
+
+# ----------------------------------------------------------------------------
+# Loop at 250 MHz (bench loop_mid)
+# ----------------------------------------------------------------------------
+
+def write_loop(run, bench, corner, text, start=1000.0, stop=2000.0):
+    folder = os.path.join(run, "spec", bench, corner)
+    os.makedirs(folder)
+    with open(os.path.join(folder, "command.log.cmd"), "w") as handle:
+        handle.write("bench\n")
+    with open(os.path.join(folder, "command.log"), "w") as handle:
+        handle.write(text)
+    os.utime(os.path.join(folder, "command.log.cmd"), (start, start))
+    os.utime(os.path.join(folder, "command.log"), (stop, stop))
+
+
+def loop_row(text, label):
+    line = next(line for line in text.splitlines() if line.startswith(f"| {label} |"))
+    return [part.strip() for part in line.split("|")[2:-1]]
+
+
+def test_loop_mid_column_beside_the_loop_at_ff(run):
+    folder = run[0]
+    write_loop(folder, "loop", "ff", "reference_mhz = 244\npreset_code = 13\n"
+                                     "loop_bw_mhz = 5.43\nbench_cpu_s = 1016\n")
+    write_loop(folder, "loop_mid", "ff", "reference_mhz = 250\npreset_code = 11\n"
+                                         "loop_bw_mhz = 6.36\nbench_cpu_s = 1000\n",
+               stop=3000.0)
+    text = results.section(*run)
+    assert results.LOOP_TEXT in text
+    assert loop_row(text, "loop bench") == ["tt", "ss", "ff", "ff, 250 MHz (loop_mid)"]
+    assert loop_row(text, "reference (MHz)") == ["", "", "244", "250"]
+    assert loop_row(text, "bank code predicted by the law") == ["", "3", "13", "11"]
+    assert loop_row(text, "transistor loop bandwidth, fitted on its step (MHz)") == \
+        ["", "", "5.43", "6.36"]
+
+
+def test_loop_mid_missing_leaves_its_column_empty(run):
+    folder = run[0]
+    write_loop(folder, "loop", "ff", "preset_code = 13\n")
+    text = results.section(*run)
+    assert loop_row(text, "loop bench")[-1] == "ff, 250 MHz (loop_mid)"
+    assert loop_row(text, "bank code predicted by the law") == ["", "3", "13", ""]
+
+
+def test_loop_mid_at_another_corner_is_not_its_column(run):
+    write_loop(run[0], "loop_mid", "tt", "preset_code = 6\n")
+    text = results.section(*run)
+    assert loop_row(text, "bank code predicted by the law") == ["", "3", "", ""]
+
+
+def test_loop_mid_in_the_times_and_the_unfinished_tables(run):
+    folder, _, config, _, _ = run
+    write_loop(folder, "loop_mid", "ff", "preset_code = 11\nbench_cpu_s = 1000\n",
+               stop=2800.0)
+    lines = results.times_table(folder)
+    assert lines[2:] == ["| loop | ss | 1 | 2500 | 2500 | 2100 |",
+                         "| loop_mid | ff | 1 | 1800 | 1800 | 1000 |"]
+    assert "loop_mid bench runs at ff alone" in results.section(*run)
+    text = results.unfinished_section(folder, config, "0123456")
+    assert loop_row(text, "bank code predicted by the law") == ["", "3", "", "11"]

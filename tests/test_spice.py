@@ -6,6 +6,7 @@ import contextlib
 import os
 import sys
 import threading
+import tomllib
 
 import pytest
 
@@ -259,6 +260,41 @@ def test_slot_settings_default_to_the_project_folder():
                                           "SPICE_BACKGROUND_SLOTS": " 5 ",
                                           "SPICE_FOREGROUND_SLOTS": "2"})
     assert (folder, counts) == ("/tmp/s", {"background": 5, "foreground": 2})
+
+
+def test_four_whole_loop_runs_hold_slots_together_and_a_fifth_waits(tmp_path):
+    environ = {"SPICE_SLOT_FOLDER": str(tmp_path / "slots")}
+    assert spice.SLOT_COUNTS["foreground"] == 4
+    with contextlib.ExitStack() as held:
+        for index in range(4):
+            held.enter_context(spice.slot(spice.FOREGROUND, f"loop{index}", environ))
+        folder, counts = spice.slot_settings(environ)
+        paths = [os.path.join(folder, f"foreground-{index}.lock")
+                 for index in range(counts["foreground"])]
+        assert spice._take(paths, 1, os.path.join(folder, "foreground.mutex")) is None
+
+
+def loop_runs(config_path):
+    """(bench, corner) of every whole-loop run that a configuration's rows ask for."""
+    with open(config_path, "rb") as handle:
+        config = tomllib.load(handle)
+    with open(os.path.join(spice.ROOT, config["include"]), "rb") as handle:
+        limits = tomllib.load(handle)
+    corners = [corner["name"] for corner in limits["corner"]]
+    loops = {bench["name"] for bench in config["bench"] + limits.get("bench", [])
+             if "--loop" in bench.get("command", "").split()}
+    runs = set()
+    for row in config["spec"] + limits["spec"]:
+        bench = row["figure"].split(".")[0]
+        if bench in loops:
+            runs |= {(bench, corner) for corner in row.get("corners", corners)}
+    return runs
+
+
+def test_every_whole_loop_run_of_a_sign_off_run_has_a_foreground_slot():
+    runs = loop_runs(os.path.join(spice.ROOT, "signoff", "swathclock.toml"))
+    assert runs == {("loop", "tt"), ("loop", "ss"), ("loop", "ff"), ("loop_mid", "ff")}
+    assert spice.SLOT_COUNTS["foreground"] == len(runs)
 
 
 def test_include_netlist_lists_each_file_in_order(tmp_path):

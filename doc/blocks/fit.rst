@@ -31,8 +31,8 @@ The decks of one corner are listed in the following table.
 ==================  ======================================================  =================================
 deck                circuit and stimulus                                     result
 ==================  ======================================================  =================================
-tune_*              codes 0, 8 and 16 at vctrl 0.4, 0.625, 0.85, 1.075 and   frequency from 7 to 12 ns
-                    1.3 V, started from a kick on the tank
+tune_*              codes 0, 8 and 16 at eleven vctrl points, 0.4 to 1.3 V   frequency from 7 to 12 ns
+                    0.1 V apart with 0.85 V added, from a kick on the tank
 tune_0850           as above, code 8 with the whole feedback chain           CML and TSPC delays to fb
 varactor_*          two code-8 oscillators, one held at vctrl, one ramped     charge of the ramp over 50 mV,
                     50 mV across it from 10 to 12 ns                          averaged over 2 ns at each end
@@ -90,7 +90,7 @@ file. The rules that are not a plain copy are given in the following table.
 =====================  =========================================================
 parameter              rule
 =====================  =========================================================
-osc_f0_hz, k1, k2      least-squares parabola of code 0 over its five points, with
+osc_f0_hz, k1, k2      least-squares parabola of code 0 over its eleven points, with
                        k1 and k2 then refitted by least squares to the step
                        gains (scaled by their ratio where only one was measured)
 osc_ratio              ((fc(0)/fc(16))^2 - 1)/16 from the two parabolas' centres
@@ -106,10 +106,15 @@ pre_tau_s              the slowest level's time to 63 % of its final value
 =====================  =========================================================
 
 The parameter file's tuning curve is code 0's parabola scaled to other codes
-by the cube of the law's frequency. The loop figures use a closer curve,
-built from the parabolas of all three measured codes, whose centre offset
-from the law, gain and curvature over the cube-law scale are interpolated
-across code. The difference between the two is printed as
+by the cube of the law's frequency. The loop figures use the measured curves
+instead: a not-a-knot cubic spline through each measured code's eleven
+points, whose centre offset from the law and whose shape about the centre
+over the cube-law scale are interpolated across code. The spline follows
+the ripple that the four staggered varactor segments leave in the gain,
+which a parabola over 0.4 to 1.3 V smooths away. Through eleven points the
+spline's slope agrees within 0.8 % with that of settled 80 ns runs taken
+0.05 V apart. The difference
+between the parameter file's curve and the measured one is printed as
 ``tuning_fit_error_mhz`` and ``kvco_law_error_code16_pct``.
 
 4 Pump trim
@@ -149,8 +154,10 @@ was derived with a held vctrl and the static curve's gain.
 5 Loop figures
 --------------
 
-Each bank code is evaluated at its centre (0.85 V) and 0.4 band either side
-of it, the band being the code's span over vctrl 0.4 to 1.3 V. At each point
+Each bank code is evaluated from 0.4 band below its centre (0.85 V) to 0.4
+band above it in steps of 0.05 band, the band being the code's span over
+vctrl 0.4 to 1.3 V, so that every lock point the band search can leave is
+covered and no peak of the gain between points is missed. At each point
 the bench takes Kvco from the curve of section 3 times the ratio of the step
 gain to that curve's gain, C2 as the filter's C2 plus the varactor's
 capacitance at that vctrl (a parabola through the three measured points), Icp
@@ -159,8 +166,14 @@ change with vctrl, Kpd, and the pump's sampling delay exp(−sT/2) at the
 reference of that point. The ratio is interpolated in vctrl between the step
 points and held beyond them, and the bench prints its least and greatest
 value (``kvco_step_ratio_min``, ``kvco_step_ratio_max``) and the least step
-gain (``kvco_step_mhz_per_v``). The trim's counts see the curve itself, as
-the logic's counts see the static oscillator. ``model/loopdyn.py`` gives the
+gain (``kvco_step_mhz_per_v``). The tuning decks read the tank 7 to 12 ns
+after its kick, before the tail's filtered gate and the bias have settled,
+and their slope runs about 4 % above the settled one at every code (a
+tuning deck run to 80 ns at ff, vctrl 0.6, 1.1 and 1.2 V). The step decks
+measure the settled gain, so the trim's counts and the band points are
+taken on the curve whose gain is the measured curve's times the step ratio,
+integrated from the centre (StepCurve), as the logic counts the settled
+oscillator 16 us after each precharge. ``model/loopdyn.py`` gives the
 closed-loop −3 dB bandwidth and the peaking of the third-order loop.
 
 The fitted parameters of each corner are given in the following table. Each

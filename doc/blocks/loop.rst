@@ -76,7 +76,14 @@ function            returns
 
 The loop bench (``benches/model.py --loop``, sign-off bench ``loop``)
 runs at the reference of each corner's lock rows, 250 MHz at tt, 256 MHz
-at ss and 244 MHz at ff, the hardest end of the range for each. It runs
+at ss and 244 MHz at ff, the hardest end of the range for each. The bench
+``loop_mid`` runs the same script with ``--reference 250 --code 11`` at ff
+alone. At the middle of the range the logic's band search, which counts at
+precharge level 2 (about 1.0 V at ff), takes code 11 and the loop locks it
+near vctrl 1.07 V, on the steepest part of the varactor's gain, where the
+law's nearest code at 0.85 V would be code 10. ``--reference`` takes MHz and
+refuses a value outside 244 to 256 MHz or off the register's 0.25 MHz step,
+and ``--code`` takes the bank code in place of the law's nearest one. The script runs
 sim/looprun.py, which sets the presets, starts the transistor loop and,
 while that runs, measures the blocks for its plant at the loop's own
 operating point and fits the plant's parameters from them. Every step is a
@@ -91,8 +98,8 @@ step run                                         result
 2    the chosen code at vctrl 0.4, 0.85, 1.3 V   tuning curve, vctrl where it meets 16 f_ref
 3    settle_deck at that vctrl                   ladder and gate presets, vctrl moved by the
                                                  curve's local gain onto the settled frequency
-4    pump trim                                   code from the tuning curve counted at the two
-                                                 gain levels (below)
+4    the chosen code at the precharge voltages   the two level frequencies, pump code from
+     of gain levels 0 and 3                      their counts (below)
 5    probe_deck and align()                      reference start and hold release
 6    loop_deck                                   phase_error_ps, power_mw, the trajectory
 6a   beside step 6, the model bench's block      the plant's parameter file
@@ -118,10 +125,8 @@ schematic). That run took 1929 s of CPU beside two other benches, where the
 CI run's loop bench at tt took 4653 s on a fully loaded machine, so the two
 figures show the direction of the saving rather than its size. The
 oscillator is fitted from
-five vctrl points, as in the model bench, so that the plant's oscillator is
-the model bench's. Three points were tried first (loop bench at tt and ff,
-schematic, outside CI) and put the plant 8.3 and 2.4 MHz below the target
-at the preset, against 7.9 and 1.6 MHz from five points. The decks run in
+the model bench's eleven vctrl points, so that the plant's oscillator and
+the model's bandwidth at the loop's point are the model bench's. The decks run in
 up to three ngspice processes beside the transistor run, so the
 bench's wall time is that of steps 1 to 6 and 7, and the loop bench no
 longer repeats the model bench's whole measurement before its transistor
@@ -157,12 +162,16 @@ it ran 4.0002 to 4.0010 GHz from the first 2 ns and held 4.0004 GHz from
 simulation, ngbehavior=hsa among them. Without them the same deck settles
 at another amplitude, 0.95 V against 0.76 V, and 2.4 MHz lower.)
 
-The pump code is the trim that the logic computes. The chosen code's tuning
-curve (a parabola through its three points) gives the frequency at the two
-gain levels, the fractions 0 and 3 of vdd from the precharge deck. Each is
+The pump code is the trim that the logic computes. The chosen code is run
+in two more settle decks with vctrl at precharge levels 0 and 3, the
+measured fractions of vdd from the precharge deck, and read over their last
+30 ns, as the logic counts the settled oscillator 16 us after each
+precharge. The 13 ns oscillator decks read the tank before its tail has
+settled and can move the count difference by several LSB. Each frequency is
 counted over 1024 logic cycles with zero window phase and no slip, and the
 count difference gives the code through model/trim.py. The bench prints the
-unrounded code as pump_code_real.
+two voltages and frequencies (level0_vctrl_v, level3_vctrl_v, f_level0_mhz,
+f_level3_mhz) and the unrounded code as pump_code_real.
 
 4. Alignment
 ------------
