@@ -65,7 +65,16 @@ trim-tt: layout
 # What CI runs
 # ----------------------------------------------------------------------------
 
-test: unit signoff
+# The unit tests run beside the sign-off run, their output held until it ends,
+# since they keep one core busy for some minutes that the sign-off run would
+# otherwise wait; either failing fails the target.
+test: layout
+	mkdir -p build
+	$(PYTHON) -m pytest -q tests > build/unit.log 2>&1 & unit=$$!; \
+	$(MAKE) --no-print-directory signoff; signoff=$$?; \
+	wait $$unit; unit=$$?; \
+	echo "---- unit tests ----"; cat build/unit.log; \
+	[ $$unit -eq 0 ] && [ $$signoff -eq 0 ]
 
 unit:
 	$(PYTHON) -m pytest -q tests

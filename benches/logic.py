@@ -26,8 +26,8 @@ CASES = ("searchcold", "searchloss", "renewal", "protocol", "sweep", "trim", "ph
 EXTRA_CASES = ("trimrange",)
 # Cases that fail on one committed set and stand as listed misses there: their
 # failed checks are counted apart, and a listed case that passes fails the
-# bench, so that the list is kept true.
-LISTED_MISSES = {("moved", "ff")}
+# bench, so that the list is kept true. None fails on the present sets.
+LISTED_MISSES = set()
 # The per-cycle sweeps run under Verilator alone, which gives the other cases
 # the same figures as Icarus in about a quarter of the CPU time.
 SWEEP_CASES = ("renewal", "searchcold", "searchloss")
@@ -35,7 +35,8 @@ SWEEP_SIMULATOR = "verilator"
 SEED = 1
 JOBS = 3
 STRIDE = 8
-RUN_TIMEOUT = 2400
+# a guard against a hung run, under the bench's own minutes
+RUN_TIMEOUT = 5400
 
 # Committed sets with the oscillator's gain or centre moved, for the cases
 # that are built from a set's own figures

@@ -811,7 +811,7 @@ given in the following table.
 The oscillator designed for R5-4 and R5-5, the loop's gain and the CI budget
 were reviewed by fitting the loop bench's trajectories, by independent block
 runs at the loop's operating point and by reading the logic bench's cases on
-the oscillator's parameter sets. The seven faults found are given in the
+the oscillator's parameter sets. The eight faults found are given in the
 following table with their cover.
 
 .. list-table::
@@ -968,3 +968,9 @@ following table with their cover.
        after the locked change to 991 (the case run alone under Icarus on the
        same commit). Logic, section 7, states that no least time is needed
        from request to stable write.
+   * - R7-8
+     - minor
+     - At ff, 250 MHz, code 11 the transistor loop reads 6.08 MHz, because
+       the varactor's ripple lifts the local gain above the counted secant.
+     - Flatter varactor, 2048-cycle gain counts, model on splines.
+     - Rows loop_mid_bandwidth_high and bandwidth_high.

@@ -1336,3 +1336,48 @@ signoff run signoff/bank.toml --only drc,lvs,pex outside CI.
    make params gives bw_max_mhz 5.567, 5.369 and 5.874 MHz at tt, ss and
    ff, and the loop bench at ss locks to 11.18 ps (signoff sim with the
    extracted bank, on the tree that made the fixed capacitor smaller).
+
+38 Loop gain on the varactor's steep part
+=========================================
+
+1. **Seen.** At ff, 250 MHz, the band search takes code 11, and the
+   transistor loop there (bench loop_mid, pump code 8 from the settled
+   counts at levels 0 and 3, 3952.88 and 4016.08 MHz) locked at vctrl
+   1.065 V with a fitted bandwidth of 6.084 MHz against 6 MHz (signoff sim,
+   schematic with the bank extracted, commit 2854f9f). The model bench had
+   given 5.874 MHz as its greatest at ff.
+2. **Cause.** The four varactor segments, biased 0.35 V apart, left a
+   ripple in the local gain, 12 to 15 % above the secant between levels 0
+   and 3 that the trim counts near vctrl 1.05 V. The model's parabola over
+   five tuning points smoothed it away, and its 12 ns tuning decks read the
+   tank before the tail settled, with a slope about 4 % above the settled
+   one. 13 ns level decks read level 3 3.5 MHz high and gave pump code 7,
+   with which the same loop read 5.729 MHz and hid the fault.
+3. **Model mended first.** Splines through eleven tuning points, the band
+   points every 0.05 band and the counts on the settled curve (commit
+   2854f9f) gave bw_max_mhz 6.406 at tt and 6.961 at ff, and 6.353 MHz at
+   the loop_mid point.
+4. **First attempt, varactor alone.** Taps at 0.8, 0.62 and 0.4 vdd, an LVT
+   top segment on vdd and widths 52, 32, 24 and 30 um, each with its
+   coupling MIM and gate resistor scaled, chosen on settled tuning runs of
+   candidate varactors at every corner and two swings (ngspice runs outside
+   the benches, not kept). With W = 1024 and TRIM_P 1110000
+   the model bench gave 4.411 to 6.254 MHz at tt, 4.204 to 5.385 MHz and
+   1.568 dB at ss, and 4.473 to 6.515 MHz at ff (signoff sim, tt, ss and
+   ff). The best constant on those measurements, 1020000, left 3.957 MHz
+   at ss while ff reached 5.992 MHz: a count's ±3 LSB, at about 44 to 97
+   LSB of dc, left no room for both ends.
+5. **Second attempt, kept.** The gain counts take TRIM_WINDOW = 2048
+   cycles (the pair of the refit keeps 1024) and TRIM_P is 2060000. make
+   params gave 4.247 to 5.618 MHz and 1.119 dB at tt, 4.050 to 4.968 MHz
+   and 1.389 dB at ss, 4.218 to 5.910 MHz and 1.267 dB at ff, so
+   bandwidth_low at ss is met (it read 3.503 MHz). The cold start takes
+   about 33 us longer.
+6. **Run.** loop_mid on the kept circuit locks code 11 at vctrl 1.093 V
+   with pump code 7 (6.61 from settled counts of 3947.60 and 4012.03 MHz)
+   and a fitted bandwidth of 5.151 MHz, the model 5.273 MHz there (signoff
+   sim, ff, schematic with the bank extracted).
+7. **Also met on the way.** The new tank's frequency at tt settles from
+   above after release, and the start-up fit took the largest offset of
+   either sign; it now takes it on the side the second half settles from.
+   The logic bench's moved case at ff passes on the new sets.

@@ -42,14 +42,19 @@ def lock_reference(corner):
 # Pump trim from the gain counts
 # ----------------------------------------------------------------------------
 
-GAIN_WINDOW = 1024          # logic cycles of each gain count
+GAIN_WINDOW = 1024          # logic cycles of each long count of the bracketing pair
 GAIN_LEVELS = (0, 3)        # precharge levels counted for the gain
+
+# The two gain counts run twice the long window, because one LSB in the
+# count difference is 1.5 % of the gain at the fast corner's codes, which
+# take the fewest DAC units.
+TRIM_WINDOW = 2048          # logic cycles of each of the two gain counts
 TRIM_BASE = 9               # I0/Iu
 
 # TRIM_P sets Icp*Kvco.  On the measured figures it puts code 8 at its centre
 # at tt near 4.9 MHz, the centre of the bandwidth rows, and tests/test_trim.py
 # derives it again from the typical corner's measurements.
-TRIM_P = 1110000
+TRIM_P = 2060000
 
 # ----------------------------------------------------------------------------
 # Anchor renewal

@@ -30,6 +30,12 @@ def _values():
     low, high = constants.GAIN_LEVELS
     if not 0 <= low < high <= 3:
         raise ValueError(f"gain levels {constants.GAIN_LEVELS} are not two of presel 0 to 3")
+    # the counter's window is 11 bits, and a count at 4.8 GHz on the lowest
+    # reference must fit the 14-bit Gray counter
+    for name in ("GAIN_WINDOW", "TRIM_WINDOW"):
+        window = getattr(constants, name)
+        if not 0 < window <= 2048 or 4.8e9 * window / (4 * constants.REFERENCE_RANGE[0]) >= 1 << 14:
+            raise ValueError(f"{name} {window} does not fit the counter")
     if constants.TRIM_P <= 0 or constants.TRIM_P >= 1 << 24:
         raise ValueError(f"TRIM_P {constants.TRIM_P} outside the logic's 24 bits")
 
@@ -53,6 +59,7 @@ def _values():
         COARSE_WINDOW=banklaw.COARSE_WINDOW,
         FINE_WINDOW=banklaw.FINE_WINDOW,
         GAIN_WINDOW=constants.GAIN_WINDOW,
+        TRIM_WINDOW=constants.TRIM_WINDOW,
         COUNT_FRACTION=banklaw.COUNT_FRACTION,
         LOW_CODE=banklaw.LOW_CODE,
         HIGH_CODE=banklaw.HIGH_CODE,
@@ -93,7 +100,8 @@ package swathclock_pkg;
 
   localparam int COARSE_WINDOW    = {COARSE_WINDOW};{pad_COARSE_WINDOW}// logic cycles, codes 0 and 16
   localparam int FINE_WINDOW      = {FINE_WINDOW};{pad_FINE_WINDOW}// search and renewal
-  localparam int GAIN_WINDOW      = {GAIN_WINDOW};{pad_GAIN_WINDOW}// two precharge levels
+  localparam int GAIN_WINDOW      = {GAIN_WINDOW};{pad_GAIN_WINDOW}// bracketing pair of the refit
+  localparam int TRIM_WINDOW      = {TRIM_WINDOW};{pad_TRIM_WINDOW}// two precharge levels
   localparam int COUNT_FRACTION   = {COUNT_FRACTION};{pad_COUNT_FRACTION}// LSB a tap period, from fb
   localparam int COUNT_BITS       = 14;      // Gray counter on fb
   localparam int LOW_CODE         = {LOW_CODE};
@@ -188,7 +196,7 @@ package swathclock_pkg;
   localparam int LOG2_FINE_TARGET   = $clog2(COUNT_FRACTION * FINE_WINDOW);
 
   // precharge levels moved per unit of code error, times (u0 + k)*dc
-  localparam int PRESEL_SCALE     = (PRESEL_GAIN_HIGH - PRESEL_GAIN_LOW) * 2 * GAIN_WINDOW;
+  localparam int PRESEL_SCALE     = (PRESEL_GAIN_HIGH - PRESEL_GAIN_LOW) * 2 * TRIM_WINDOW;
 
   // code shift from the counted level to the band centre, per unit of
   // (u0 + k)*dc, Q24

@@ -2,7 +2,7 @@
 # trim.py    pump trim from the gain counts, as the logic computes it
 # ----------------------------------------------------------------------------
 """The chosen bank code is counted at precharge levels 0 and 3 over
-GAIN_WINDOW logic cycles.  A count is c = floor(W*f/(4*f_ref) + phase) + slip
+TRIM_WINDOW logic cycles.  A count is c = floor(W*f/(4*f_ref) + phase) + slip
 LSB, with the window's phase in [0, 1) and a synchroniser slip of -1, 0 or +1.
 With dc the difference of the two counts and the reference in register units
 (0.25 MHz steps),
@@ -17,7 +17,7 @@ code is rounded half up and clamped only at the output.
 import itertools
 import math
 
-from model.constants import (GAIN_WINDOW, PUMP_CODES, REFERENCE_STEP, TRIM_BASE, TRIM_P)
+from model.constants import (PUMP_CODES, REFERENCE_STEP, TRIM_BASE, TRIM_P, TRIM_WINDOW)
 
 LOGIC_DIVIDE = 4
 SLIPS = (-1, 0, 1)
@@ -31,7 +31,7 @@ def reference_register(f_ref):
     return int(round(f_ref / REFERENCE_STEP))
 
 
-def count(f_vco, f_ref, phase=0.0, slip=0, window=GAIN_WINDOW):
+def count(f_vco, f_ref, phase=0.0, slip=0, window=TRIM_WINDOW):
     """Count of one window in LSB."""
     if (not math.isfinite(f_vco) or f_vco < 0 or not f_ref > 0 or window <= 0
             or not 0.0 <= phase < 1.0 or slip not in SLIPS):
@@ -74,7 +74,7 @@ def code_spread(f_low, f_high, f_ref, trim_p=TRIM_P):
     ref = reference_register(f_ref)
     options = []
     for f in (f_low, f_high):
-        exact = GAIN_WINDOW * f / (LOGIC_DIVIDE * f_ref)
+        exact = TRIM_WINDOW * f / (LOGIC_DIVIDE * f_ref)
         base = math.floor(exact)
         options.append({max(base + step, 0) for step in (-1, 0, 1, 2)})
     codes = set()
@@ -91,4 +91,4 @@ def trim_constant(icp_kvco, iu_per_volt, level_span):
     """
     if not (icp_kvco > 0 and iu_per_volt > 0 and level_span > 0):
         raise ValueError("trim_constant: inputs must be positive")
-    return icp_kvco * GAIN_WINDOW * level_span / (LOGIC_DIVIDE * REFERENCE_STEP * iu_per_volt)
+    return icp_kvco * TRIM_WINDOW * level_span / (LOGIC_DIVIDE * REFERENCE_STEP * iu_per_volt)

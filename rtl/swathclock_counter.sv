@@ -101,9 +101,13 @@ module swathclock_counter
             left   <= 11'(FINE_WINDOW - 1);
             middle <= 11'(FINE_WINDOW / 2);
           end
-          default: begin
+          2'd2: begin
             left   <= 11'(GAIN_WINDOW - 1);
             middle <= 11'(GAIN_WINDOW / 2);
+          end
+          default: begin
+            left   <= 11'(TRIM_WINDOW - 1);
+            middle <= 11'(TRIM_WINDOW / 2);
           end
         endcase
       end else if (active) begin

@@ -37,6 +37,7 @@ module swathclock_logic
   localparam logic [1:0] WINDOW_COARSE = 2'd0;
   localparam logic [1:0] WINDOW_FINE   = 2'd1;
   localparam logic [1:0] WINDOW_GAIN   = 2'd2;
+  localparam logic [1:0] WINDOW_TRIM   = 2'd3;
 
   localparam logic [2:0] CMD_COARSE  = 3'd0;
   localparam logic [2:0] CMD_REFIT   = 3'd1;
@@ -641,7 +642,7 @@ module swathclock_logic
                     search_code  <= target_code;
                     count_presel <= 2'(PRESEL_GAIN_LOW);
                     phase        <= PH_GAIN_LOW;
-                    measure(WINDOW_GAIN);
+                    measure(WINDOW_TRIM);
                   end
                 end
 
@@ -649,7 +650,7 @@ module swathclock_logic
                   count_low    <= count;
                   count_presel <= 2'(PRESEL_GAIN_HIGH);
                   phase        <= PH_GAIN_HIGH;
-                  measure(WINDOW_GAIN);
+                  measure(WINDOW_TRIM);
                 end
 
                 PH_GAIN_HIGH: if (measured) begin

@@ -12,7 +12,8 @@ package swathclock_pkg;
 
   localparam int COARSE_WINDOW    = 64;      // logic cycles, codes 0 and 16
   localparam int FINE_WINDOW      = 256;     // search and renewal
-  localparam int GAIN_WINDOW      = 1024;    // two precharge levels
+  localparam int GAIN_WINDOW      = 1024;    // bracketing pair of the refit
+  localparam int TRIM_WINDOW      = 2048;    // two precharge levels
   localparam int COUNT_FRACTION   = 4;       // LSB a tap period, from fb
   localparam int COUNT_BITS       = 14;      // Gray counter on fb
   localparam int LOW_CODE         = 0;
@@ -64,14 +65,14 @@ package swathclock_pkg;
 
   // gain count difference times the calibration reference (register units)
   localparam int GAIN_DC_MAX      = 255;
-  localparam int GAIN_MIN         = 36933;   // half the nominal gain
-  localparam int GAIN_MAX         = 147731;  // twice the nominal gain
+  localparam int GAIN_MIN         = 68542;   // half the nominal gain
+  localparam int GAIN_MAX         = 274167;  // twice the nominal gain
 
   // ----------------------------------------------------------------------------
   // Pump trim, code = TRIM_P*ref_cal^2/(dc*ref^3) - TRIM_BASE
   // ----------------------------------------------------------------------------
 
-  localparam int TRIM_P           = 1110000;
+  localparam int TRIM_P           = 2060000;
   localparam int TRIM_BASE        = 9;
   localparam int ICP_MAX          = 15;
 
@@ -107,7 +108,7 @@ package swathclock_pkg;
   localparam int LOG2_FINE_TARGET   = $clog2(COUNT_FRACTION * FINE_WINDOW);
 
   // precharge levels moved per unit of code error, times (u0 + k)*dc
-  localparam int PRESEL_SCALE     = (PRESEL_GAIN_HIGH - PRESEL_GAIN_LOW) * 2 * GAIN_WINDOW;
+  localparam int PRESEL_SCALE     = (PRESEL_GAIN_HIGH - PRESEL_GAIN_LOW) * 2 * TRIM_WINDOW;
 
   // code shift from the counted level to the band centre, per unit of
   // (u0 + k)*dc, Q24

@@ -499,6 +499,24 @@ def exponential_fit(time, value, taus=None):
     return float(final), float(offset), float(tau)
 
 
+def decay_start(freqs, tail=5):
+    """Index of the window from which a start-up frequency decays to its end.
+
+    The frequency first moves with the swing's growth, which can leave an
+    early window further from the settled value, and on the other side,
+    than the decay itself.  The decay is therefore taken from the largest
+    offset that has the sign of the second half's mean offset.
+    """
+    freqs = np.asarray(freqs, dtype=float)
+    if freqs.size < 2 * tail or not np.all(np.isfinite(freqs)):
+        raise MeasurementFailed(f"decay_start: need {2 * tail} finite windows, got {freqs.size}")
+    offsets = freqs - np.median(freqs[-tail:])
+    sign = np.sign(np.mean(offsets[freqs.size // 2:]))
+    if sign == 0:
+        raise MeasurementFailed("decay_start: the frequency does not decay to its end")
+    return int(np.argmax(np.where(np.sign(offsets) == sign, np.abs(offsets), -1.0)))
+
+
 def windowed_frequency(time, diff, start, window):
     """(window centres, frequencies) of a tank over consecutive windows from start."""
     edges = measure.crossings(time, diff, 0.0, "rise")
@@ -637,9 +655,9 @@ def filter_values(frequencies, admittances, iterations=50):
 # Runs
 # ----------------------------------------------------------------------------
 
-def _run(deck, folder, name, expect=()):
+def _run(deck, folder, name, expect=(), nice=spice.BACKGROUND):
     work = os.path.join(folder, name)
-    figures = spice.run(deck, work, name, expect=expect)
+    figures = spice.run(deck, work, name, expect=expect, nice=nice)
     return work, figures
 
 
@@ -705,10 +723,7 @@ def _startup(header, netlist, folder):
     begin = STARTUP_RELEASE + swing_delay(time, diff, STARTUP_RELEASE)
     centres, freqs = windowed_frequency(time, diff, begin, STARTUP_WINDOW)
 
-    # The frequency first moves with the swing's growth, so the decay is
-    # fitted from its largest offset on, and the delay runs to that point.
-    settled = np.median(freqs[-5:])
-    extreme = int(np.argmax(np.abs(freqs - settled)))
+    extreme = decay_start(freqs)
     final, offset, tau = exponential_fit(centres[extreme:] - centres[extreme], freqs[extreme:])
     return {"start_hz": offset, "start_tau": tau, "start_final": final,
             "start_delay": centres[extreme] - STARTUP_RELEASE}
@@ -759,8 +774,8 @@ def _pfd_window(header, netlist, folder, phase, vdd):
             "dirty": bool(np.interp(read, time, ld) > 0.5 * vdd)}
 
 
-def _precharge(header, netlist, folder):
-    work, _ = _run(precharge_deck(header, netlist), folder, "precharge", ("written",))
+def _precharge(header, netlist, folder, nice=spice.BACKGROUND):
+    work, _ = _run(precharge_deck(header, netlist), folder, "precharge", ("written",), nice)
     time, columns = _read(work, "precharge.txt", 2 * LEVELS + 1)
     vdd = columns[-1]
     fractions, taus = [], []
@@ -842,9 +857,10 @@ def measure_pump(header, netlist, folder):
     return _pump(header, netlist, folder)
 
 
-def measure_precharge(header, netlist, folder):
-    """The precharge levels alone, which the pump trim needs first."""
-    return _precharge(header, netlist, folder)
+def measure_precharge(header, netlist, folder, nice=spice.BACKGROUND):
+    """The precharge levels alone, which the pump trim needs first; nice
+    chooses the slot pool (spice.FOREGROUND ahead of a whole-loop run)."""
+    return _precharge(header, netlist, folder, nice)
 
 
 def measure_all(header, netlist, folder, temp, vdd, detector=(PUMP_CODE, VMID),

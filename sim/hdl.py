@@ -27,8 +27,10 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SIMULATORS = ("icarus", "verilator")
 PLANT_FILES = ("swathclock_params.sv", "trajectory.sv", "bias.sv", "refclk.sv", "pfd.sv",
                "cp.sv", "lpf.sv", "osc.sv", "div.sv", "swathclock_model.sv")
-BUILD_TIMEOUT = 900
-RUN_TIMEOUT = 1800
+# Guards against a hung build or run, set for a loaded machine about three
+# times slower than the one where a Verilator build took 150 s.
+BUILD_TIMEOUT = 2700
+RUN_TIMEOUT = 3600
 VERILATOR_JOBS = 2
 
 # Computed delays are the point of these models, and a bench may tie a pin

@@ -56,7 +56,8 @@ def measure_oscillator(header, netlist, folder):
     """{(code, vctrl): Hz} at codes 0 and 16 and the two preset vctrl points."""
     points = {}
     for vctrl in (presets.CENTRE, presets.UPPER):
-        _, codes, freqs = oscdeck.simulate(header, netlist, folder, vctrl, (0, 16))
+        _, codes, freqs = oscdeck.simulate(header, netlist, folder, vctrl, (0, 16),
+                                           nice=spice.FOREGROUND)
         for code, freq in zip(codes, freqs):
             points[code, vctrl] = freq * 1e9
     return points
@@ -117,7 +118,8 @@ def oscillator_presets(header, netlist, netlists, folder, f_target, code=None):
     # the chosen code across its band
     curve = {}
     for vctrl in TUNING_POINTS:
-        _, _, freqs = oscdeck.simulate(header, netlist, folder, vctrl, (preset["code"],))
+        _, _, freqs = oscdeck.simulate(header, netlist, folder, vctrl, (preset["code"],),
+                                       nice=spice.FOREGROUND)
         curve[vctrl] = freqs[0] * 1e9
     preset["curve"] = curve
     preset["vctrl_law"] = preset["vctrl"]
@@ -183,7 +185,8 @@ def level_frequencies(header, netlists, folder, code, fractions, vdd):
 
     def settled(level):
         work = os.path.join(folder, f"gain_level{level}")
-        spice.run(loopdeck.settle_deck(header, netlists, code, volts[level]), work, "settle")
+        spice.run(loopdeck.settle_deck(header, netlists, code, volts[level]), work, "settle",
+                  nice=spice.FOREGROUND)
         return loopdeck.settled_levels(os.path.join(work, "settle.data"))[0]
 
     # one run a level, side by side
@@ -389,7 +392,8 @@ def run(header, netlist, folder, f_ref, temp, generator, code=None):
     wall_start = time.time()
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
-        levels = pool.submit(blocks.measure_precharge, header, netlist, folder)
+        levels = pool.submit(blocks.measure_precharge, header, netlist, folder,
+                             spice.FOREGROUND)
         preset = oscillator_presets(header, netlist, netlists, folder, f_target, code)
         precharge = levels.result()
 

@@ -87,11 +87,16 @@ def tank_frequency(time, diff, settle=SETTLE, min_swing=MIN_SWING):
     return measure.frequency(time[late], diff[late], 0.0, "rise")
 
 
-def simulate(header, netlist, folder, vctrl, codes):
-    """(vctrl, codes, [GHz per code]) from one deck run in its own folder."""
+def simulate(header, netlist, folder, vctrl, codes, nice=spice.BACKGROUND):
+    """(vctrl, codes, [GHz per code]) from one deck run in its own folder.
+
+    A background run takes the slots of a deck of many oscillators; a
+    foreground run takes one foreground slot, sized for a whole-loop run.
+    """
     name = f"vco_{int(round(vctrl * 100)):03d}_{codes[0]:02d}"
     work = os.path.join(folder, name)
+    weight = 1 if nice == spice.FOREGROUND else spice.HEAVY
     spice.run(deck(header, netlist, vctrl, codes), work, name, expect=("tank_written",),
-              weight=spice.HEAVY)
+              nice=nice, weight=weight)
     time, diffs = spice.read_wrdata(os.path.join(work, "tank.txt"), len(codes))
     return vctrl, codes, [tank_frequency(time, diff) / 1e9 for diff in diffs]

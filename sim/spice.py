@@ -36,7 +36,11 @@ TRANSIENT_SOLVER = "option klu"
 # (1.3 GB) takes two, so eight slots hold about 6.4 GB at worst. The four
 # whole-loop runs of a sign-off run (loop at tt, ss and ff, loop_mid at ff),
 # up to 2.2 GB each, have a slot each of their own and never queue behind
-# block decks or each other.
+# block decks or each other. The short decks that a loop bench runs one after
+# another before its whole-loop run (presets, precharge, settling and gain
+# levels) take foreground slots too, one slot a deck, so that the longest
+# single process of the run starts early instead of after every block deck
+# queued before them.
 SLOT_FOLDER = os.path.join(ROOT, "build", "spice-slots")
 SLOT_COUNTS = {"background": 8, "foreground": 4}
 SLOT_VARIABLES = {"folder":     "SPICE_SLOT_FOLDER",

@@ -165,6 +165,22 @@ def test_exponential_fit_recovers_both_signs():
         assert tau == pytest.approx(35e-9, rel=0.02)
 
 
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_decay_start_skips_the_growth_window_of_the_other_side(sign):
+    # a growth window at -0.4 MHz, then a decay from +0.3 MHz (and mirrored)
+    decay = 0.3e6 * np.exp(-np.arange(30) / 6.0)
+    freqs = 4.0e9 + sign * np.concatenate([[-0.4e6], decay])
+    assert blocks.decay_start(freqs) == 1
+    late = 4.0e9 + sign * np.concatenate([[0.1e6, 0.2e6], decay * 2])
+    assert blocks.decay_start(late) == 2
+
+
+def test_decay_start_refuses_short_flat_or_garbled_records():
+    for freqs in (np.full(6, 4e9), np.full(20, 4e9), np.array([4e9] * 19 + [float("nan")])):
+        with pytest.raises(blocks.MeasurementFailed):
+            blocks.decay_start(freqs)
+
+
 def test_exponential_fit_needs_samples():
     with pytest.raises(blocks.MeasurementFailed):
         blocks.exponential_fit(np.array([0.0, 1.0]), np.array([1.0, 2.0]))

@@ -63,9 +63,9 @@ LEVELS = (0.3, 0.4, 0.5, 0.7)      # precharge levels over vdd
 
 
 def test_trimmed_pump_known_answer():
-    # code 11 at ff, 250 MHz: counts floor(1024 f / 1 GHz) of 4048 and 4113
+    # code 11 at ff, 250 MHz: counts floor(2048 f / 1 GHz) of 8096 and 8226
     code, real = looprun.trimmed_pump(3.9536e9, 4.0170e9, 250e6)
-    assert real == pytest.approx(TRIM_P / (65 * 1000) - TRIM_BASE)
+    assert real == pytest.approx(TRIM_P / (130 * 1000) - TRIM_BASE)
     assert code == math.floor(real + 0.5)
 
 
@@ -73,10 +73,10 @@ def test_trimmed_pump_follows_the_gain_and_the_reference():
     _, real = looprun.trimmed_pump(3.9536e9, 4.0170e9, 250e6)
     _, doubled = looprun.trimmed_pump(3.9536e9 - 31.7e6, 4.0170e9 + 31.7e6, 250e6)
     assert doubled + TRIM_BASE == pytest.approx((real + TRIM_BASE) / 2, rel=0.02)
-    # At 244 MHz (register 976) the same frequencies count 4148 and 4214.
+    # At 244 MHz (register 976) the same frequencies count 8296 and 8429.
     # The count and the register scale together, so the code barely moves.
     _, slow = looprun.trimmed_pump(3.9536e9, 4.0170e9, 244e6)
-    assert slow == pytest.approx(TRIM_P / (66 * 976) - TRIM_BASE)
+    assert slow == pytest.approx(TRIM_P / (133 * 976) - TRIM_BASE)
     assert slow + TRIM_BASE == pytest.approx(real + TRIM_BASE, rel=0.02)
 
 
@@ -87,10 +87,14 @@ def test_trimmed_pump_refuses_swapped_or_equal_levels():
         looprun.trimmed_pump(4.0e9, 4.0e9, 250e6)
 
 
+class Calls(list):
+    """Runs as (folder, vctrl, codes), with the (nice, weight) of each in pools."""
+
+
 def fake_oscillator(monkeypatch, gain=100e6):
     """Settling runs on a straight tuning curve; records every run as
     (folder, vctrl, code)."""
-    calls, decks = [], {}
+    calls, decks, pools = Calls(), {}, []
 
     def settle_deck(header, netlists, code, vctrl):
         return (code, vctrl)
@@ -98,6 +102,7 @@ def fake_oscillator(monkeypatch, gain=100e6):
     def run(deck, folder, name, expect=(), nice=None, weight=1):
         decks[os.path.join(folder, "settle.data")] = deck
         calls.append((folder, deck[1], (deck[0],)))
+        pools.append((nice, weight))
 
     def settled_levels(path):
         code, vctrl = decks[path]
@@ -106,6 +111,7 @@ def fake_oscillator(monkeypatch, gain=100e6):
     monkeypatch.setattr(looprun.loopdeck, "settle_deck", settle_deck)
     monkeypatch.setattr(looprun.spice, "run", run)
     monkeypatch.setattr(looprun.loopdeck, "settled_levels", settled_levels)
+    calls.pools = pools
     return calls
 
 
@@ -118,14 +124,16 @@ def test_level_frequencies_simulate_the_code_at_each_level(monkeypatch, tmp_path
     assert sorted(vctrl for _, vctrl, _ in calls) == pytest.approx([0.567, 1.323])
     assert {codes for _, _, codes in calls} == {(11,)}
     assert len({folder for folder, _, _ in calls}) == 2
+    # ahead of the whole-loop run, in its own pool, one slot a deck
+    assert calls.pools == [(looprun.spice.FOREGROUND, 1)] * 2
 
 
 def test_level_frequencies_and_trim_known_answer(monkeypatch, tmp_path):
     fake_oscillator(monkeypatch, gain=100e6)
     found = looprun.level_frequencies("h", ["n"], str(tmp_path), 11, LEVELS, 1.89)
     code, real = looprun.trimmed_pump(found[0][1], found[3][1], 250e6)
-    # 3.9567 and 4.0323 GHz count 4051 and 4129
-    assert real == pytest.approx(TRIM_P / (78 * 1000) - TRIM_BASE)
+    # 3.9567 and 4.0323 GHz count 8103 and 8258
+    assert real == pytest.approx(TRIM_P / (155 * 1000) - TRIM_BASE)
     assert code == math.floor(real + 0.5)
 
 
@@ -255,3 +263,22 @@ def test_settled_error_takes_the_window_before_the_count():
         looprun.settled_error((times, errors, step_time), 200)
     with pytest.raises(ValueError):
         looprun.settled_error((times, errors, step_time), 20)
+
+
+def test_preset_decks_run_in_the_foreground_pool(monkeypatch, tmp_path):
+    runs = []
+
+    def run(deck, folder, name, expect=(), nice=None, weight=1):
+        runs.append((name, nice, weight))
+
+    monkeypatch.setattr(looprun.oscdeck.spice, "run", run)
+    monkeypatch.setattr(looprun.oscdeck.spice, "read_wrdata",
+                        lambda path, count: (np.zeros(2), [np.zeros(2)] * count))
+    monkeypatch.setattr(looprun.oscdeck, "tank_frequency", lambda time, diff: 4.0e9)
+    points = looprun.measure_oscillator("h", "n", str(tmp_path))
+    assert sorted(points) == sorted((code, vctrl) for code in (0, 16)
+                                    for vctrl in (looprun.presets.CENTRE, looprun.presets.UPPER))
+    assert [(nice, weight) for _, nice, weight in runs] == [(looprun.spice.FOREGROUND, 1)] * 2
+    # a block bench's deck of many oscillators stays in the background, two slots
+    looprun.oscdeck.simulate("h", "n", str(tmp_path), 0.85, tuple(range(9)))
+    assert runs[-1][1:] == (looprun.spice.BACKGROUND, looprun.spice.HEAVY)

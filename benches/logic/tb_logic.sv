@@ -666,9 +666,9 @@ module tb_logic;
     check_lock(what, reference);
     secant = (code_frequency(bank_code(), pre_frac3 * vdd_v)
             - code_frequency(bank_code(), pre_frac0 * vdd_v)) / dv;
-    dc_expected = GAIN_WINDOW * secant * dv / (4.0 * reference_hz(reference));
+    dc_expected = TRIM_WINDOW * secant * dv / (4.0 * reference_hz(reference));
     // Icp*K that TRIM_P stands for, with the pump unit and level step of this corner
-    code_ideal = TRIM_P * 1.0e6 / (GAIN_WINDOW * dv * secant) - cp_i0_a / cp_iu_a;
+    code_ideal = TRIM_P * 1.0e6 / (TRIM_WINDOW * dv * secant) - cp_i0_a / cp_iu_a;
     tolerance = 0.5 + (code_ideal + cp_i0_a / cp_iu_a) * 2.0 / dc_expected;
     if (code_ideal > 15.0) code_ideal = 15.0;
     if (code_ideal < 0.0) code_ideal = 0.0;

@@ -96,7 +96,8 @@ osc_f0_hz, k1, k2      least-squares parabola of code 0 over its eleven points, 
 osc_ratio              ((fc(0)/fc(16))^2 - 1)/16 from the two parabolas' centres
 osc_tc_ppm_per_c       shift of code 8 over the temperature step, signed
 osc_start_*            exponential fitted to the frequency in 5 ns windows from
-                       its largest offset on, and the delay from power-down to it
+                       its largest offset on the side it settles from (the
+                       second half's), and the delay from power-down to it
 cp_i0_a, cp_iu_a       straight line through the mean of up and dn at all codes
 cp_mismatch            (up - dn)/mean at code 8 and 0.85 V, slope over vctrl
 pfd_gain               charge slope near zero charge over the code-8 current
@@ -121,7 +122,7 @@ between the parameter file's curve and the measured one is printed as
 -----------
 
 ``model/trim.py`` computes the pump code as the logic does. The chosen code
-is counted at precharge levels 0 and 3 over 1024 logic cycles, and with dc
+is counted at precharge levels 0 and 3 over TRIM_WINDOW = 2048 logic cycles, and with dc
 the difference of the two counts and the reference in 0.25 MHz units,
 
    code = TRIM_P · ref_cal² / (dc · ref_new³) − TRIM_BASE,
@@ -136,20 +137,15 @@ TRIM_P fixes Icp·Kvco. With Iu/vdd the unit current over the supply and
 
    TRIM_P = (Icp·Kvco) · W · Δ / (4 · 0.25 MHz · Iu/vdd),
 
-where Kvco is the secant gain that the two counts see. TRIM_P is 1110000,
-the least value that puts the geometric mean of the least and greatest
-bandwidth at tt on 4.9 MHz, over every code, band point and trim outcome,
-with the step gain and the detector and pump measured on a moving vctrl
-(model bench at tt, commit 5c74305, with the step gains of code 8 at 0.5 and
-1.2 V from the same decks run alone, schematic). Because the DAC moves the
-centre in steps, values from 1108500 to 1125000 give the same tt figures,
-4.29 to 5.65 MHz and 1.13 dB. On the same measurements run alone at ff it
-gives about 4.6 to 5.5 MHz. At ss the step gain falls from 1.05 of the
-curve's at 0.85 V to 0.86 at 1.2 V and the detector and pump give 0.87, so
-the least bandwidth stays near 3.6 MHz while code 9 peaks at 1.43 dB, and
-no constant holds ss. ``tests/test_trim.py`` derives the constant again from
-the typed figures and lists ss as a miss. The earlier constant, 891000,
-was derived with a held vctrl and the static curve's gain.
+where Kvco is the secant gain that the two counts see, and W is
+TRIM_WINDOW. TRIM_P is 2060000, the value on a grid of 20000 that leaves
+the most room to the bandwidth and peaking rows over every code, band point
+and trim outcome at tt, ss and ff together: the least of bw_min/4 MHz,
+6 MHz/bw_max and 1.5 dB/peaking, which is 1.013 there, set by the least
+bandwidth at ss (the measured figures of the runs of ``make params`` behind
+``model/params/*.txt``, typed into ``tests/test_trim.py``, which derives
+the constant again). The counts are taken on the settled curve, whose gain
+is the step gain (section 2).
 
 5 Loop figures
 --------------
@@ -246,22 +242,24 @@ under 1.5 dB at all three corners, with 1 % to spare at the low end at ss
 and ff, 6 % at the high end at ff and 0.07 dB on the peaking at ss.
 
 Those figures take the detector and pump on a held vctrl and the static
-curve's gain. With both measured as the loop sees them (section 2) and
-TRIM_P = 1110000, the runs of ``make params`` behind the present
-``model/params/*.txt`` (model bench, schematic, commit ad66126) gave the
-figures in the following table. The least bandwidth at ss misses the
-specification's 4 MHz, at code 16 at +0.4 band, where the step gain is 0.83
-of the curve's and the trim has reached DAC code 15.
+curve's gain. With both measured as the loop sees them (section 2), the
+measured curves as splines, the varactor of the oscillator's notes,
+section 3, TRIM_WINDOW = 2048 and TRIM_P = 2060000, the runs of ``make
+params`` behind the present ``model/params/*.txt`` (model bench, signoff
+sim, schematic with the bank extracted) gave the figures in the following
+table. Every code and point stays inside 4 to 6 MHz and under 1.5 dB at
+all three corners, with 1.3 % to spare at the low end at ss and 1.5 % at
+the high end at ff.
 
 ===========================================  ===============  ===============  ===============
 figure                                       tt               ss               ff
 ===========================================  ===============  ===============  ===============
-least bandwidth (MHz), code and point        4.356, 1, +0.4   3.493, 16, +0.4  4.544, 6, 0
-greatest bandwidth (MHz), code and point     5.648, 16, 0     5.409, 2, 0      5.718, 14, +0.4
-greatest peaking (dB), code and point        1.104, 15, −0.4  1.441, 6, −0.4   1.160, 16, −0.4
-Kpd, vctrl free                              0.918            0.868            0.951
-step gain over the curve's, least to most    0.864 to 0.978   0.833 to 1.039   0.893 to 1.021
-relock (us)                                  0.720            0.896            0.856
+least bandwidth (MHz), code and point        4.247, 0, −0.4   4.050, 7, −0.4   4.218, 0, −0.4
+greatest bandwidth (MHz), code and point     5.618, 16, +0.4  4.968, 14, −0.1  5.910, 4, +0.4
+greatest peaking (dB), code and point        1.119, 14, −0.15 1.389, 15, −0.2  1.267, 0, −0.4
+Kpd, vctrl free                              0.923            0.875            0.956
+step gain over the curve's, least to most    0.980 to 1.001   0.986 to 0.994   0.965 to 0.997
+relock (us)                                  0.771            0.680            0.792
 ===========================================  ===============  ===============  ===============
 
 After the fit the bench runs the corner-dependent cases of the logic bench
@@ -275,7 +273,10 @@ wall time. Verilator was chosen because it printed the same figures as
 Icarus for all five cases at tt in 138 CPU-s against 488, build included
 (both simulators on one development parameter set at tt, outside CI, with
 other runs loading the machine). In the runs of the table every case locked and no check failed at
-any corner, and the cold start took 86.3, 86.2 and 89.0 us at tt, ss and ff.
+any corner, and the cold start took 119.8, 120.0 and 121.4 us at tt, ss and
+ff. With gain counts of 1024 cycles the same circuits took 86.3 us at tt
+(model bench, signoff sim, schematic with the bank extracted), so the
+longer counts add about 33 us.
 
 The bench also prints ``drift_span_c``, the least temperature change that a
 lock 0.35 band from a code's centre survives before the loop needs vctrl
@@ -289,15 +290,16 @@ code 16, 0.35 band below centre on cooling at tt and ff and above centre on
 heating at ss (model bench, schematic), from drifts of −66.5, −33.6 and
 −129.8 ppm/°C.
 
-``kvco_spread_pct`` is the largest change of the measured gain at 0.4 band
-either side of a code's centre against the gain at that centre, over every
-code, with its code and side (``kvco_spread_code``, ``kvco_spread_band``).
-The varactor is meant to hold it within 8 %, the Kvco term of the trim
-budget below. On the measurements of the CI run of commit ea2a14c it is
-3.4, 8.7 and 9.8 % at tt, ss and ff (code 16 below centre at tt and ff,
-code 0 above centre at ss), so the ss and ff figures exceed that, and
-signoff/pending lists them (computed by the same function on that run's
-measurements.json outside the bench, schematic).
+``kvco_spread_pct`` is the largest change of the measured gain at any band
+point within 0.4 band of a code's centre against the gain at that centre,
+over every code, with its code and point (``kvco_spread_code``,
+``kvco_spread_band``). The varactor is meant to hold it within 8 %, the Kvco
+term of the trim budget below. In the runs of ``make params`` behind the
+present sets it is 12.60, 8.97 and 16.15 % at tt, ss and ff (code 16 at
+−0.4 band at tt and ff, code 0 at −0.4 band at ss; model bench, signoff sim,
+schematic with the bank extracted), so every corner exceeds that, and
+signoff/pending lists it. The trim holds the rows over that spread because
+the gain counts see the same curve.
 
 After the fit the bench builds the noise budget at the plant's own lock
 point and prints ``jitter_ps`` with each source's share and the supply's
@@ -313,31 +315,26 @@ listed below with their size on these runs.
 term                          size on the measured figures
 ============================  ===========================================================
 gain count                    the two levels are 0.33 of vdd apart (0.60 V at tt), so dc
-                              is only 49 to 92 LSB at W = 1024. Each count takes four
-                              values (window phase and slip), so dc moves by ±3 LSB,
-                              ±3 % to ±6 %, and each point sees two or three DAC codes.
-rounding                      ±2 % (code 15) to ±5.5 % (code 0) of the DAC step
-Kvco over ±0.4 band           kvco_spread_pct, 3.4, 8.7 and 9.8 % at tt, ss and ff,
-                              because the C-V curve bends opposite ways at ss and ff
-Kpd                           1.006 to 1.052 across the corners
-clamp at DAC code 0           at ff bank codes 0 to 1 ask for codes below 0
-                              (down to −0.55), so they run hot
-C2                            the varactor adds 1.05 pF at vctrl 0.5 V at ss (C2 2.5 pF,
-                              6 % of C1), which sets the 1.43 dB peak of code 13 at −0.4
+                              is 88 to 194 LSB at W = 2048 and 250 MHz over every code
+                              and corner. Each count takes four values (window phase
+                              and slip), so dc moves by ±3 LSB, ±1.5 % to ±3.4 %
+rounding                      ±2 % (DAC code 14.4, ss code 16) to ±4.7 % (DAC code
+                              1.6, ff code 0) of the loop gain
+Kvco over ±0.4 band           kvco_spread_pct, 12.60, 8.97 and 16.15 % at tt, ss and ff
+Kpd                           0.875 to 0.956 across the corners, vctrl free
+clamp                         none: at 250 MHz the trim asks for DAC codes 1.6 (ff,
+                              code 0) to 14.4 (ss, code 16)
+C2                            the varactor adds 1.24 pF at vctrl 0.4 V and 0.53 pF at
+                              1.3 V to the filter's 1.16 to 1.47 pF
 ============================  ===========================================================
 
-The rows leave almost no room for TRIM_P. On the sets of the withdrawn
-detector (Kpd 1.03 to 1.10), below 891000 the least bandwidth
-at ss drops to 4.0005 MHz, on the row's edge (code 1 at +0.4 band gets DAC
-code 2), from 892000 the greatest at ff reaches 6.004 MHz (code 15 at
-+0.4 band gets DAC code 6), and ss peaking reaches 1.5 dB near 900000. A
-shift of the loop gain of 1 % to 3 % in either direction, from the next
-revision of any block, will break a row. The largest term that a circuit
-change can remove is the gain count, by levels further apart (the
-precharge ladder in cp could span about 0.2 to 0.75 of vdd) or by counting
-over W = 2048, either of which halves its share. The ss peaking at low vctrl
-needs a smaller varactor capacitance on vctrl or a larger C1. The clamp at
-ff needs a smaller base current (I0 of about 7·Iu).
+The rows leave little room for TRIM_P: 1.3 % at the low end at ss, where
+2040000 gives 3.981 MHz, and 1.5 % at the high end at ff, where 2080000
+gives 5.992 MHz (the typed figures of ``tests/test_trim.py``). The gain
+count's share was halved by counting over W = 2048 (it was ±3 % to ±6 % at
+W = 1024). A shift of the loop gain of a few per cent from the next
+revision of any block will break a row, and the largest term left is the
+varactor's spread, which the counts follow only as a secant.
 
 7 Tests
 -------

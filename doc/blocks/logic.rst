@@ -115,8 +115,11 @@ The counter is a 14-bit Gray counter clocked by fb. A window of W logic
 cycles takes the difference of two reads, each through two flops, so a count
 is c = W·f/(4·f_ref) LSB and a code on target counts t = 4W. A read may land
 one LSB either side of the edge it was meant for. The windows are W = 64 at
-codes 0 and 16, W = 256 for the search and the renewal, and W = 1024 for the
-refit and the gain. Every count waits 16 cycles after a change of code or level.
+codes 0 and 16, W = 256 for the search and the renewal, W = 1024 for the
+refit and W = 2048 for the gain. The gain counts take the longest window
+because at the fast corner's high-gain codes the trim drives the fewest DAC
+units, where one LSB of dc at W = 1024 moves the pump current by 1.5 %. Every
+count waits 16 cycles after a change of code or level.
 
 The checks of the two coarse counts come first, in the order below, and each
 ends the search in FAIL with its cause in the status register.
@@ -160,7 +163,7 @@ with C0/Cu 5.8 % high). At W = 1024 the same slips move it by about 3 %.
   f(k')/f_t = √(A2/(u0 + k')),
 - kt = A2 − u0, the fractional code of the target.
 
-The chosen code is then counted at levels 0 and 3 with W = 1024, and dc is
+The chosen code is then counted at levels 0 and 3 with W = 2048, and dc is
 the count at level 3 less the count at level 0. u0, A2 and kt are Q16 (16
 fractional bits) and every quotient keeps at least 16 fractional bits, so the
 codes and the level are rounded once, where they are made.
@@ -339,7 +342,8 @@ Constant              Value     Meaning
 ====================  ========  ==============================================
 COARSE_WINDOW         64        cycles at codes 0 and 16
 FINE_WINDOW           256       cycles of a search or renewal count
-GAIN_WINDOW           1024      cycles of a gain count
+GAIN_WINDOW           1024      cycles of a count of the bracketing pair
+TRIM_WINDOW           2048      cycles of each gain count at levels 0 and 3
 COUNT_FRACTION        4         LSB of a count per tap period
 SETTLE_CYCLES         16        code or level change to window start
 POWER_CYCLES          16        POWER to SEARCH
@@ -348,10 +352,10 @@ LOCK_CYCLES           8         clean reads for lock
 CLOSE_TIMEOUT         128       cycles of CLOSE without lock
 PRESEL_MID            2         level of every search and renewal count
 PRESEL_CENTRE_Q8      427       band centre in levels, times 256
-TRIM_P                1110000   pump trim constant
+TRIM_P                2060000   pump trim constant
 TRIM_BASE             9         I0/Iu
-GAIN_MIN              36933     least dc·ref_cal
-GAIN_MAX              147731    greatest dc·ref_cal
+GAIN_MIN              68542     least dc·ref_cal
+GAIN_MAX              274167    greatest dc·ref_cal
 REF_MIN               976       lowest reference request taken
 REF_MAX               1024      highest reference request taken
 RESTARTS_MAX          3         search restarts by requests before FAIL
@@ -469,7 +473,7 @@ code aimed at, and the pump code must lie within
 
     0.5 + 2·(icp_ideal + I0/Iu)/dc
 
-of icp_ideal = TRIM_P·10⁶/(GAIN_WINDOW·ΔV·K) − I0/Iu, where K is the plant's
+of icp_ideal = TRIM_P·10⁶/(TRIM_WINDOW·ΔV·K) − I0/Iu, where K is the plant's
 secant gain between levels 0 and 3, ΔV their spacing and dc the gain count
 the plant gives, with icp_ideal clamped to 0 to 15. The second term is the
 error of a gain count of ±2 LSB.
@@ -507,18 +511,12 @@ with (ref_cal/ref)³, while the plant's gain follows the centre of the chosen
 code, and the gain can be counted on the code next to the one chosen. The
 miss stands until the trim uses the chosen code's own gain.
 
-The moved case on the ff set is a listed miss. The bench counts its failed
-checks apart from the others (listed_misses), and fails if the case passes
-there, so that the list is kept true. On the sets that make params wrote on
-the extracted bank, a reference moved from 1000 to 1024 during the renewal
-count without a write wakes into a search, which locks on the moved source
-but keeps the anchor labelled 1000. The later request and stable write of
-1024 then predict a further move of 2.4 % without a search, and the loop
-locks at code 7, 0.662 band from the centre, against 0.35 (Icarus and
-Verilator, benches/logic.py --cases moved, commit e0b580f). On the former
-sets of the schematic bank the write searched again and the case passed.
-The logic cannot see an unwritten move, and the miss stands until the
-lock's place is measured after the write.
+The moved case moves the source from 1000 to 1024 during the renewal count
+without a write, then requests and writes 1024. On the committed sets it
+ends locked within the band limit at tt, ss and ff (Icarus, benches/logic.py
+--cases moved). The logic cannot see an unwritten move, so a wake after such
+a move can lock off the band's centre until the host writes the moved
+reference, and the case checks that the late writes lock within the limit.
 
 The cases sweep, chain, refchange, drift, phases, shortstandby and halfcode
 are the corner group (+case=corner), which the model bench reruns on its own

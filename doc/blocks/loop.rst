@@ -80,8 +80,10 @@ at ss and 244 MHz at ff, the hardest end of the range for each. The bench
 ``loop_mid`` runs the same script with ``--reference 250 --code 11`` at ff
 alone. At the middle of the range the logic's band search, which counts at
 precharge level 2 (about 1.0 V at ff), takes code 11 and the loop locks it
-near vctrl 1.07 V, on the steepest part of the varactor's gain, where the
-law's nearest code at 0.85 V would be code 10. ``--reference`` takes MHz and
+near vctrl 1.09 V, where the former varactor's local gain ran 15 % above the
+trim's counted secant, and where the law's nearest code at 0.85 V would be
+code 10 (the exact law through codes 0 and 16 of the loop_mid run puts 4 GHz
+at code 10.39 at 0.85 V and 10.73 at level 2, 0.996 V). ``--reference`` takes MHz and
 refuses a value outside 244 to 256 MHz or off the register's 0.25 MHz step,
 and ``--code`` takes the bank code in place of the law's nearest one. The script runs
 sim/looprun.py, which sets the presets, starts the transistor loop and,

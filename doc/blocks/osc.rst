@@ -40,9 +40,9 @@ NMOS pair              nfet_01v8_lvt 60/0.15 um, 30 fingers     LVT leaves the t
 PMOS pair              pfet_01v8 160/0.15 um, 80 fingers        common mode near mid-supply at 3 mA
 tail, diode            nfet_01v8 104/0.25 and 4/0.25 um         26:1 mirror, short L for headroom
 tail gate filter       res_high_po 0.35 x 17 um                 about 11 ns with xc1, no overshoot at start
-fixed capacitor        MIM 19.95 x 19.95 um, tp to tn           brings the centre of the bank to 3.93 GHz
-varactor segments      nfet_01v8 40, 18, 18, 40 um, L 0.5 um    gates biased at 1.8, 1.45, 1.1 and 0.75 V
-coupling capacitors    MIM 14 x 14 um, one per gate             gate bias restored through about 10 kOhm
+fixed capacitor        MIM 19.63 x 19.63 um, tp to tn           brings the centre of the bank to 3.93 GHz
+varactor segments      LVT 52 um, nfet_01v8 32, 24, 30 um       gates at vdd and 0.8, 0.62 and 0.4 vdd, L 0.5 um
+coupling capacitors    MIM 15.96 to 10.84 um, one per gate      area and gate resistor scaled with the segment
 bank unit              2 x MIM 6.85 x 6.85 um, LVT 22/0.15 um   step 0.51 of a band at tt
 varactor ladder        res_high_po 1.41 um wide, 100 uA         taps recover in a few ns after a step
 ladder decoupling      MIM 22 x 22 um on every tap              holds the taps at the start-up
@@ -50,11 +50,18 @@ bank bias resistors    res_high_po 0.35 x 40 um                 off switch rever
 =====================  =======================================  ==============================================
 
 The varactor is split in four segments, each AC coupled to the tank and
-biased 0.35 V apart from a res_high_po ladder, with the sources and drains
-on vctrl. A single bias point gives a C-V step a few hundred millivolts wide,
-so the sum of four staggered steps is needed to tune near linearly over
-vctrl 0.4 to 1.3 V. The outer segments are wider than the inner ones to
-hold the gain up at both ends of the range.
+biased from a res_high_po ladder, with the sources and drains on vctrl. A
+single bias point gives a C-V step about 0.5 V wide, so staggered steps are
+needed to tune over vctrl 0.4 to 1.3 V, and the sum of the steps leaves a
+ripple in the gain. The loop follows the local gain while the pump trim
+counts the secant between precharge levels 0 and 3, so the ripple moves the
+loop's bandwidth across every band. The taps and widths were chosen to hold
+the local gain over that secant within about ±7 % from 0.45 to 1.22 V at
+every corner and swing, with the cube of the frequency counted. The top
+segment is LVT, so that its step lies high enough to hold the gain up to
+1.2 V at ss, where the supply is lowest and the gate bias follows it. Each
+coupling MIM and gate resistor is scaled with its segment, so every gate
+takes the same share of the swing and has the same 4 ns bias time constant.
 
 The varactor ladder draws 100 uA (0.18 mW) and carries 1 pF on each tap,
 because the tank's common-mode step at start-up couples through the

@@ -204,7 +204,7 @@ make loop
 | `make crossings` | every block's shortest bench at the crossings of the supply and temperature ranges, recorded in `doc/crossings.rst` |
 | `make plots` | the tuning-curve, lock and phase-noise plots from a run's tables (matplotlib) |
 
-Every ngspice run of a sign-off run, and every Verilator build, takes run slots that both configurations share (`build/spice-slots`, set by `make signoff`), so that CI stays within the machine's memory. Eight background slots serve the block decks, where a deck of seven to nine oscillators (up to 1.6 GB) or a Verilator build (1.3 GB) takes two, and four slots of their own serve the four whole-loop transistor runs of a sign-off run (up to 2.2 GB each), the loop bench at tt, ss and ff and the loop_mid bench at ff, so that no loop waits behind a block deck or another loop. The ngspice processes then hold at most about 15 GB. The sign-off tool's own deck benches (drv, div, pfd, under 0.4 GB each) and the layout checks take no slot. These sizes are the peak resident memory of single runs at tt, measured outside CI. CI's peak memory is given with its times in section 2.
+Every ngspice run of a sign-off run, and every Verilator build, takes run slots that both configurations share (`build/spice-slots`, set by `make signoff`), so that CI stays within the machine's memory. Eight background slots serve the block decks, where a deck of seven to nine oscillators (up to 1.6 GB) or a Verilator build (1.3 GB) takes two, and four slots of their own serve the four whole-loop transistor runs of a sign-off run (up to 2.2 GB each), the loop bench at tt, ss and ff and the loop_mid bench at ff, so that no loop waits behind a block deck or another loop. The short decks that a loop bench runs one after another before its whole-loop run (presets, precharge, settling and the two gain levels) take those slots too, one a deck, so that the whole-loop runs start early. The ngspice processes then hold at most about 15 GB. The sign-off tool's own deck benches (drv, div, pfd, under 0.4 GB each) and the layout checks take no slot. These sizes are the peak resident memory of single runs at tt, measured outside CI. CI's peak memory is given with its times in section 2.
 
 The project needs `signoff`, the project's sign-off tool, installed on the machine with ngspice, Icarus Verilog, Verilator, Yosys, Magic, Netgen, KLayout and the SKY130 kit under `PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on items listed in `signoff/pending`, which holds every unmet row and every part of the specification that is not built yet.
 
@@ -233,14 +233,13 @@ The open items are listed in `signoff/pending`, with their figures. The main one
 
 - The loop's gain. The model takes the oscillator's gain from a 20 mV vctrl step and the detector and pump from runs into the real filter with vctrl free to move, because the pump loses charge when vctrl moves (charge sharing at the switch nodes and the dump buffer's lag, "swathclock design failures", section 29). The varactor ladder now draws 100 µA with 1 pF on every tap, so its taps and gates no longer drift back for 100 ns after a step, and in the CI run of section 2 the transistor loop's bandwidth (4.79, 4.64 and 5.43 MHz at tt, ss and ff) is within 0.1, 3.1 and 6.1 % of the model's at the same codes and vctrl. The pump circuit itself is not mended. A pump with a five-unit base, a 29.2 µA unit and narrower cascodes raised the detector decks' gain but not the transistor loop's on the former ladder ("swathclock design failures", section 33). On the stiff ladder, with the trim driving one unit more than its count (TRIM_BASE 4, TRIM_P 580000), it held every row met before in the CI run of commit 80dee49, but its up and down currents differ by 2.6 to 4.5 % at ff, so the loop ended 12.7 ps off at ff against 6.6 and the model's 200 ps step no longer settled to 20 ps inside 340 ns at ss and ff (362 and 424 ns). It was not kept (section 36).
 - The parameter file's tuning law now carries the oscillator's step gain, so the plant's own gain counts (the logic bench's trim cases and the model bench's settling runs) see the step gain where the chip's counts see the static curve. The settling runs took pump codes 8, 7 and 9 at tt, ss and ff where the loop bench's trim gave 7, 7 and 8 (CI run of section 2), so their times are those of a slightly faster loop than the chip's. The plant needs the static curve for its counts beside the step gain for its loop.
-- No single trim constant holds ss: the least bandwidth at ss is 3.50 MHz at code 16, +0.4 band, where the step gain falls to 0.84 of the curve's and the pump already runs at DAC code 15 (model bench, CI run of section 2). The gain changes by about 1.33 across a band at ss from this alone, where the rows allow 1.5 with the DAC's steps and the counts' spread, so no trim constant, DAC unit or gain window tried reached 4 MHz with the peaking held, and a trim corrected for the lock point's place in the band held ss but broke 6 MHz at tt and ff ("swathclock design failures", section 36). This was the third attempt on the row, and the oscillator's gain at ss is what must change. A trim that counts pump pulses with the loop open and more pump headroom are not built.
+- The bandwidth rows hold with little room: the least bandwidth at ss is 4.05 MHz (code 7, −0.4 band) and the greatest at ff 5.91 MHz (code 4, +0.4 band) in the model (runs of `make params` behind the committed sets, model bench, signoff sim, schematic with the bank extracted), because the varactor's four segments leave a ripple in the local gain that the trim's counts follow only as the secant between levels 0 and 3. The varactor's taps and widths hold that ripple within about ±7 %, and the gain counts take 2048 cycles so that their spread is halved ("swathclock design failures", section 38). A shift of the loop gain of a few per cent from the next revision of any block will break a row.
 - The oscillator still takes its tail current from the constant-gm cell through a 26:1 mirror, now with an 18 kΩ filter on the tail's gate so that it no longer follows the bias cell's start-up overshoot. It starts with a margin of 1.52 at ss and 0.51 at ss, −20 °C, 1.71 V against 2 (osc_start, CI run of section 2). At the slow crossing the 60/160 µm pair carries at most about 1.1 mA with its tail nearly shorted, against about 0.92 mA that code 16 needs, and a 35:1 tail met ss but moved the drift and the gain spread at ss, so it was not kept ("swathclock design failures", section 31). The off bank switches reach 2.388 V and the first varactor segment 2.195 V against the 1.95 V rating (osc_stress at ff, CI run of section 2), because the off plates sit at vpb, which osc still feeds from vdd. Off plates biased at 0.6 vdd brought every bank transistor within 1.919 V, but moved the bands so that the loop at ss locked at vctrl 0.67 V and ended 20.2 ps off against the lock row's 20 ps, and an all-LVT varactor on lower taps met the rating but spread the gain to 26 % at ss, so neither was kept ("swathclock design failures", section 32). An earlier redesign is recorded in section 30 of the same document.
-- The gain spread over ±0.4 band of a code (kvco_spread_pct) is 10.5 % at ss against the plan's ±8 % (CI run of section 2).
-- A cold start takes 86 to 99 µs in the model and the logic bench, against 10 µs for the stretch row, since the refit counts its pair again at W = 1024.
-- The logic bench's trimrange case (calibration at 1000, trim checked at every reference by locked changes) misses by up to 0.85 of a DAC code, because the prediction scales the counted gain with the cube of the reference ratio while the plant's gain follows the chosen code's centre. It runs only with `make logic-trimrange` and stays a listed miss.
+- The gain spread within ±0.4 band of a code (kvco_spread_pct) is 12.60, 8.97 and 16.15 % at tt, ss and ff against the plan's ±8 %, on the measured curves as splines (runs of `make params`, model bench, schematic with the bank extracted).
+- A cold start takes about 120 µs in the model (119.8, 120.0 and 121.4 µs at tt, ss and ff in the runs of `make params`), against 10 µs for the stretch row, since the refit counts its pair again at W = 1024 and each gain count takes 2048 cycles.
+- The logic bench's trimrange case (calibration at 1000, trim checked at every reference by locked changes) misses by up to 1.04 of a DAC code at tt (4 checks), because the prediction scales the counted gain with the cube of the reference ratio while the plant's gain follows the chosen code's centre. It runs only with `make logic-trimrange` and stays a listed miss.
 - CI's CPU time in the run of section 2 was 13215 s against 11640 s in the CI run of commit 6a771ac, over the 12,000 s aimed at, and its wall time 2164 s against 1642 s. The drawn bank's configuration added its bank bench (about 430 CPU-s a corner) and its layout checks (under 20 s), and the run slots that held the peak memory to 8.6 GB (up to 21.5 GB, sampled every 20 s, in the whole CI run of commit 0838bb1 without them) leave cores idle while the heavy oscillator decks wait, so the loop at ss, whose block decks queued longest, ended last (2012 s). The model bench took 996 to 1039 CPU-s a corner, about 250 of them for the noise budget's decks, and the logic bench 1139 CPU-s.
 - A reference request now parks the loop in every state but RESET and FAIL, and a locked change renews the anchor at its stable write, so it locks about 8 µs after that write instead of about 0.7 µs (change_us of the logic bench, kept apart from the wake's relock_us). A standby short enough to stop the renewal finishes it in WAKE and wakes in up to about 8 µs. A source moved during the renewal count without a write can leave the wake off the band limit until the host writes the moved reference ("swathclock design failures", section 35).
-- The logic bench's moved case fails on the ff set that make params wrote on the extracted bank, and stands there as a listed miss (counted as listed_misses, apart from the bench's failures). A reference moved from 1000 to 1024 during the renewal count without a write wakes into a search that keeps the anchor labelled 1000, so the later write of 1024 predicts a further 2.4 % without a search and the loop locks 0.662 band from the centre against 0.35 ("Logic", section 10). It passed on the former sets of the schematic bank.
 - The jitter row is judged at ss on the extracted bank, where the noise budget is an estimate from simulated sensitivities and device noise, not a simulation of noise in time ("Noise budget", section 4). Against the schematic bank with its wire estimates and the former fixed capacitor, the extraction with the smaller fixed capacitor left the tank's swing at 0.806 V, moved its Q from 9.350 to 9.357 and the bank's own Q at code 2 from 16.98 to 21.38 (262.9 against 210.6 fF, with the same loss), and the oscillator's share of the jitter from 0.0647 to 0.0651 ps. The whole estimate went from 0.454 to 0.465 ps, mostly in the tail's share, while the noise budget's operating point moved from vctrl 1.074 to 1.103 V and its loop bandwidth from 4.30 to 4.19 MHz (model bench at ss, signoff sim on commit 0838bb1 with the vpb port, and the CI run of section 2).
 - The bank is drawn and extracted (capacitance only). The extraction adds about 45 fF across the tank at code 0 and 38 fF at code 16 against the former wire estimates, so the fixed MIM of the core was made about 50 fF smaller and the bands lie within -0.70 to +0.29 % of the schematic's ("Bank layout", section 3). Magic counts the met4 to met3 overlap through each MIM's capm, about 4.5 fF a MIM that capm screens, so the extracted bank's on units read about 4.5 % more capacitance than drawn and the extracted range is slightly low.
 - The pump bench and the flow are still to come.
