@@ -85,10 +85,15 @@ unit:
 # sim/spice.py), named by its full path so that the fault runs in the sign-off
 # tool's copies share them; they hold ngspice to about 15 GB at worst. JOBS
 # stays above the core count, because the slots bound ngspice and a command
-# bench held back by a job would only join the slot queue later.
+# bench held back by a job would only join the slot queue later. A deck that
+# another bench of the same run has run already on the same header and cells
+# is taken from the run cache in build/spice-cache (sim/spice.py), emptied
+# here first.
 signoff: layout
 	mkdir -p build
+	rm -rf build/spice-cache
 	export SPICE_SLOT_FOLDER=$(CURDIR)/build/spice-slots; \
+	export SPICE_CACHE_FOLDER=$(CURDIR)/build/spice-cache; \
 	$(SIGNOFF) run $(BANK_CONFIG) -j $(JOBS) > build/signoff-bank.log 2>&1 & bank=$$!; \
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS); pll=$$?; \
 	wait $$bank; bank=$$?; \

@@ -4,11 +4,14 @@
 
 import contextlib
 import fcntl
+import hashlib
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
+import threading
 import time
 
 import numpy as np
@@ -40,7 +43,10 @@ TRANSIENT_SOLVER = "option klu"
 # another before its whole-loop run (presets, precharge, settling and gain
 # levels) take foreground slots too, one slot a deck, so that the longest
 # single process of the run starts early instead of after every block deck
-# queued before them.
+# queued before them. A run that must wait takes a ticket, and the slots
+# go to the waiters in the order of their tickets, except where enough are
+# free for every earlier waiter as well, so that a deck of many oscillators,
+# which needs two, is not passed over by the stream of decks that need one.
 SLOT_FOLDER = os.path.join(ROOT, "build", "spice-slots")
 SLOT_COUNTS = {"background": 8, "foreground": 4}
 SLOT_VARIABLES = {"folder":     "SPICE_SLOT_FOLDER",
@@ -142,23 +148,54 @@ def _try_lock(path):
     return descriptor
 
 
-def _take(paths, weight, mutex):
+def _waiting(queue, ticket):
+    """Slots wanted by the live waiters queued before `ticket` (every live
+    waiter when ticket is None). A ticket whose waiter has died is removed."""
+    try:
+        names = sorted(os.listdir(queue))
+    except FileNotFoundError:
+        return 0
+    wanted = 0
+    for name in names:
+        if ticket is not None and name >= ticket:
+            break
+        path = os.path.join(queue, name)
+        descriptor = _try_lock(path)
+        if descriptor is not None:            # nobody holds it: a dead waiter's
+            with contextlib.suppress(OSError):
+                os.unlink(path)
+            os.close(descriptor)
+            continue
+        try:
+            wanted += int(name.rsplit("-", 1)[1])
+        except (IndexError, ValueError):
+            raise SlotError(f"slot queue {queue}: garbled ticket {name}") from None
+    return wanted
+
+
+def _take(paths, weight, mutex, queue=None, ticket=None):
     """Descriptors of `weight` locked slot files, or None while too few are free.
 
     The slots are taken all at once under the pool's mutex, so two runs that
-    each need two slots never hold one apiece and wait for each other.
+    each need two slots never hold one apiece and wait for each other. A run
+    takes them only if the slots left free still cover every run queued
+    before it, so a deck that needs two slots is not passed over for ever by
+    runs that need one.
     """
     guard = _open(mutex)
     try:
         fcntl.flock(guard, fcntl.LOCK_EX)
-        held = []
+        free = []
         for path in paths:
             descriptor = _try_lock(path)
             if descriptor is not None:
-                held.append(descriptor)
-                if len(held) == weight:
-                    return held
-        for descriptor in held:
+                free.append(descriptor)
+        ahead = _waiting(queue, ticket) if queue is not None else 0
+        if len(free) - ahead >= weight:
+            for descriptor in free[weight:]:
+                os.close(descriptor)
+            return free[:weight]
+        for descriptor in free:
             os.close(descriptor)
         return None
     finally:
@@ -184,14 +221,26 @@ def slot(nice=BACKGROUND, name="run", environ=None, weight=1):
         raise SlotError(f"slot folder {folder}: {error.strerror}") from None
     paths = [os.path.join(folder, f"{pool}-{index}.lock") for index in range(counts[pool])]
     mutex = os.path.join(folder, f"{pool}.mutex")
+    queue = os.path.join(folder, f"{pool}.queue")
 
     start = time.monotonic()
     tries = 0
-    held = _take(paths, weight, mutex)
-    while held is None:
-        tries += 1
-        _pause(SLOT_POLL)
-        held = _take(paths, weight, mutex)
+    held = _take(paths, weight, mutex, queue)
+    if held is None:
+        # a ticket, locked while this run waits, orders it among the waiters
+        os.makedirs(queue, exist_ok=True)
+        ticket = f"{time.time_ns():020d}-{os.getpid()}-{threading.get_ident()}-{weight}"
+        mark = _try_lock(os.path.join(queue, ticket))
+        try:
+            while held is None:
+                tries += 1
+                _pause(SLOT_POLL)
+                held = _take(paths, weight, mutex, queue, ticket)
+        finally:
+            with contextlib.suppress(OSError):
+                os.unlink(os.path.join(queue, ticket))
+            if mark is not None:
+                os.close(mark)
     if tries:
         print(f"spice: {name} waited {time.monotonic() - start:.0f} s for {weight} of "
               f"{counts[pool]} {pool} slots", file=sys.stderr)
@@ -232,25 +281,23 @@ def command(deck_path, nice=BACKGROUND):
 
 
 def run_timed(deck, folder, name, expect=(), nice=BACKGROUND, weight=1):
-    """As run, with the user CPU seconds of this ngspice process alone."""
+    """As run, with the user CPU seconds of this ngspice process alone (0
+    when the run's results were taken from the run cache)."""
     os.makedirs(folder, exist_ok=True)
     deck_path = os.path.join(folder, name + ".sp")
     log_path = os.path.join(folder, name + ".log")
     with open(deck_path, "w") as handle:
         handle.write(deck)
-    # wait4 gives this child's own usage, where RUSAGE_CHILDREN would add
-    # every other run that ended meanwhile. ngspice is handed the slot's
-    # descriptor, so that the slot stays taken for as long as it runs, even
-    # when this process is killed first.
-    with open(log_path, "w") as log, slot(nice, name, weight=weight) as held:
-        process = subprocess.Popen(command(deck_path, nice), cwd=folder, pass_fds=held,
-                                   stdout=log, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
+    cache = cache_folder()
+    with slot(nice, name, weight=weight) as held:
+        if cache is None:
+            returncode, cpu = _ngspice(deck_path, log_path, folder, nice, held)
+        else:
+            returncode, cpu = _cached(cache, deck, deck_path, log_path, folder, name, nice, held)
     with open(log_path) as handle:
         text = handle.read()
-    if process.returncode != 0:
-        raise SimulationFailed(f"{deck_path}: ngspice exit {process.returncode}, see {log_path}")
+    if returncode != 0:
+        raise SimulationFailed(f"{deck_path}: ngspice exit {returncode}, see {log_path}")
     bad = [line for line in text.splitlines() if FATAL.search(line) and "warning" not in line.lower()]
     if bad:
         raise SimulationFailed(f"{deck_path}: {bad[0].strip()} (see {log_path})")
@@ -258,7 +305,118 @@ def run_timed(deck, folder, name, expect=(), nice=BACKGROUND, weight=1):
     for key in expect:
         if key not in figures:
             raise SimulationFailed(f"{deck_path}: no figure {key} (see {log_path})")
-    return figures, usage.ru_utime
+    return figures, cpu
+
+
+def _ngspice(deck_path, log_path, folder, nice, held):
+    """(exit code, user CPU s) of ngspice on deck_path, its output in log_path.
+
+    wait4 gives this child's own usage, where RUSAGE_CHILDREN would add every
+    other run that ended meanwhile. ngspice is handed the slot's descriptor,
+    so that the slot stays taken for as long as it runs, even when this
+    process is killed first.
+    """
+    with open(log_path, "w") as log:
+        process = subprocess.Popen(command(deck_path, nice), cwd=folder, pass_fds=held,
+                                   stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    return os.waitstatus_to_exitcode(status), usage.ru_utime
+
+
+# ----------------------------------------------------------------------------
+# Run cache
+# ----------------------------------------------------------------------------
+
+# Within one sign-off run the model bench and the loop benches of a corner
+# run some of the same decks (tuning, varactor, pump, filter, precharge), on
+# the same header and cells. With SPICE_CACHE_FOLDER set, a run whose deck,
+# with every project file it includes written out in place of its include
+# line, matches one already run takes that run's files instead of running
+# again. make signoff empties the folder first, so that nothing outlives the
+# run that made it. The key keeps the deck's name and leaves out comment
+# lines, which name the bench; the kit's model files are taken as they stand.
+CACHE_VARIABLE = "SPICE_CACHE_FOLDER"
+CACHE_DONE = "done"
+INCLUDE = re.compile(r"^\s*\.inc(lude)?\s+(\S+)\s*$", re.IGNORECASE)
+
+
+def cache_folder(environ=None):
+    """The run cache's folder from the environment, or None when it is off."""
+    environ = os.environ if environ is None else environ
+    folder = environ.get(CACHE_VARIABLE)
+    if folder is None:
+        return None
+    if not folder.strip():
+        raise SimulationFailed(f"{CACHE_VARIABLE} is empty")
+    return folder
+
+
+def deck_key(deck, name, root=ROOT):
+    """SHA-256 of a deck's name and text, each include of a project file
+    under root replaced by that file's own text (recursively), comment and
+    blank lines left out."""
+    digest = hashlib.sha256()
+    digest.update(f"name {name}\n".encode())
+
+    def add(text, seen):
+        for line in text.splitlines():
+            stripped = line.strip()
+            if not stripped or stripped.startswith("*"):
+                continue
+            match = INCLUDE.match(line)
+            if match:
+                path = os.path.realpath(match.group(2).strip("'\""))
+                if path.startswith(os.path.realpath(root) + os.sep):
+                    if path in seen:
+                        raise SimulationFailed(f"{name}: {path} includes itself")
+                    try:
+                        with open(path) as handle:
+                            included = handle.read()
+                    except OSError as error:
+                        raise SimulationFailed(f"{name}: include {path}: {error.strerror}") \
+                            from None
+                    digest.update(f"begin {os.path.basename(path)}\n".encode())
+                    add(included, seen | {path})
+                    digest.update(b"end\n")
+                    continue
+            digest.update(stripped.encode() + b"\n")
+
+    add(deck, frozenset())
+    return digest.hexdigest()
+
+
+def _cached(cache, deck, deck_path, log_path, folder, name, nice, held):
+    """(exit code, user CPU s) of the deck, from the run cache when a run of
+    the same key finished there, else run and stored. A run of the same key
+    that another bench holds is waited for; a failed run is not stored."""
+    key = deck_key(deck, name)
+    entry = os.path.join(cache, key)
+    try:
+        os.makedirs(cache, exist_ok=True)
+    except OSError as error:
+        raise SimulationFailed(f"run cache {cache}: {error.strerror}") from None
+    guard = _open(entry + ".lock")
+    try:
+        fcntl.flock(guard, fcntl.LOCK_EX)
+        if os.path.isfile(os.path.join(entry, CACHE_DONE)):
+            for item in sorted(os.listdir(entry)):
+                if item != CACHE_DONE:
+                    shutil.copyfile(os.path.join(entry, item), os.path.join(folder, item))
+            print(f"spice: {name} taken from the run cache", file=sys.stderr)
+            return 0, 0.0
+        returncode, cpu = _ngspice(deck_path, log_path, folder, nice, held)
+        if returncode == 0:
+            shutil.rmtree(entry, ignore_errors=True)
+            os.makedirs(entry)
+            for item in sorted(os.listdir(folder)):
+                source = os.path.join(folder, item)
+                if item != os.path.basename(deck_path) and os.path.isfile(source):
+                    shutil.copyfile(source, os.path.join(entry, item))
+            with open(os.path.join(entry, CACHE_DONE), "w") as handle:
+                handle.write(f"{cpu}\n")
+        return returncode, cpu
+    finally:
+        os.close(guard)
 
 
 def parse_figures(text):

@@ -30,6 +30,7 @@ meas tran vend find v(out) at={stop}
 @pytest.fixture(autouse=True)
 def own_slots(tmp_path, monkeypatch):
     monkeypatch.setenv("SPICE_SLOT_FOLDER", str(tmp_path / "own-slots"))
+    monkeypatch.delenv(spice.CACHE_VARIABLE, raising=False)
 
 
 def test_run_timed_gives_figures_and_the_run_s_own_cpu(tmp_path):
@@ -51,6 +52,101 @@ def test_run_timed_fails_on_a_broken_deck(tmp_path):
     with pytest.raises(spice.SimulationFailed):
         spice.run_timed("broken\nx1 a 0 nosuch\n.control\nset num_threads=1\ntran 1p 1n\n"
                         ".endc\n.end\n", str(tmp_path), "broken")
+
+
+# ----------------------------------------------------------------------------
+# Run cache
+# ----------------------------------------------------------------------------
+
+def include_deck(path, comment="* bench a"):
+    return f"{comment}\n.include {path}\n" + RC_DECK.format(stop="20n")
+
+
+def test_deck_key_reads_project_includes_and_skips_comments(tmp_path):
+    root = tmp_path / "root"
+    (root / "x").mkdir(parents=True)
+    (root / "y").mkdir()
+    for folder in ("x", "y"):
+        (root / folder / "cells.spice").write_text(f"* the cells of bench {folder}\nr9 a 0 1k\n")
+    key_x = spice.deck_key(include_deck(root / "x" / "cells.spice"), "rc", str(root))
+    key_y = spice.deck_key(include_deck(root / "y" / "cells.spice", "* bench b"), "rc", str(root))
+    assert key_x == key_y
+    assert key_x != spice.deck_key(include_deck(root / "x" / "cells.spice"), "rc2", str(root))
+    (root / "y" / "cells.spice").write_text("r9 a 0 2k\n")
+    assert key_x != spice.deck_key(include_deck(root / "y" / "cells.spice"), "rc", str(root))
+    # a file outside the project is taken by its path, as the kit's models are
+    outside = tmp_path / "kit.spice"
+    outside.write_text("r8 b 0 1k\n")
+    first = spice.deck_key(include_deck(outside), "rc", str(root))
+    outside.write_text("r8 b 0 3k\n")
+    assert spice.deck_key(include_deck(outside), "rc", str(root)) == first
+
+
+def test_deck_key_fails_on_a_missing_include(tmp_path):
+    with pytest.raises(spice.SimulationFailed):
+        spice.deck_key(include_deck(tmp_path / "none.spice"), "rc", str(tmp_path))
+
+
+def test_a_repeated_deck_is_taken_from_the_cache(tmp_path, monkeypatch):
+    monkeypatch.setenv(spice.CACHE_VARIABLE, str(tmp_path / "cache"))
+    runs = []
+    ngspice = spice._ngspice
+
+    def counted(*args):
+        runs.append(args[0])
+        return ngspice(*args)
+
+    monkeypatch.setattr(spice, "_ngspice", counted)
+    first, first_cpu = spice.run_timed(RC_DECK.format(stop="20n"), str(tmp_path / "a"), "rc",
+                                       ("vend",))
+    again, again_cpu = spice.run_timed(RC_DECK.format(stop="20n"), str(tmp_path / "b"), "rc",
+                                       ("vend",))
+    assert again == first and again_cpu == 0.0 < first_cpu
+    assert len(runs) == 1
+    assert sorted(os.listdir(tmp_path / "b")) == sorted(os.listdir(tmp_path / "a"))
+    # another stop is another deck, and runs
+    longer, _ = spice.run_timed(RC_DECK.format(stop="40n"), str(tmp_path / "c"), "rc", ("vend",))
+    assert len(runs) == 2 and longer["vend"] == pytest.approx(1.0, abs=1e-3)
+
+
+def test_two_benches_at_once_run_a_deck_once(tmp_path, monkeypatch):
+    monkeypatch.setenv(spice.CACHE_VARIABLE, str(tmp_path / "cache"))
+    monkeypatch.setenv("SPICE_BACKGROUND_SLOTS", "2")
+    runs = []
+    ngspice = spice._ngspice
+
+    def counted(*args):
+        runs.append(args[0])
+        return ngspice(*args)
+
+    monkeypatch.setattr(spice, "_ngspice", counted)
+    found = {}
+
+    def bench(folder):
+        found[folder] = spice.run_timed(RC_DECK.format(stop="200n"), str(tmp_path / folder),
+                                        "rc", ("vend",))[0]
+
+    threads = [threading.Thread(target=bench, args=(folder,)) for folder in ("a", "b")]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    assert len(runs) == 1 and found["a"] == found["b"]
+
+
+def test_a_failed_run_is_not_cached(tmp_path, monkeypatch):
+    monkeypatch.setenv(spice.CACHE_VARIABLE, str(tmp_path / "cache"))
+    broken = "broken\nx1 a 0 nosuch\n.control\nset num_threads=1\ntran 1p 1n\n.endc\n.end\n"
+    for folder in ("a", "b"):
+        with pytest.raises(spice.SimulationFailed):
+            spice.run_timed(broken, str(tmp_path / folder), "broken")
+    assert [item for item in os.listdir(tmp_path / "cache") if not item.endswith(".lock")] == []
+
+
+def test_an_empty_cache_variable_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv(spice.CACHE_VARIABLE, " ")
+    with pytest.raises(spice.SimulationFailed):
+        spice.run_timed(RC_DECK.format(stop="20n"), str(tmp_path / "a"), "rc", ("vend",))
 
 
 def test_block_decks_run_below_the_loop_run():
@@ -302,3 +398,58 @@ def test_include_netlist_lists_each_file_in_order(tmp_path):
     assert path == str(tmp_path / "cells.spice")
     assert (tmp_path / "cells.spice").read_text() == \
         "* cells\n.include /a/vco.sp\n.include /b/bank.spice\n"
+
+
+def test_a_queued_heavy_run_is_not_passed_over(tmp_path, monkeypatch):
+    monkeypatch.setenv("SPICE_SLOT_FOLDER", str(tmp_path / "fair"))
+    monkeypatch.setenv("SPICE_BACKGROUND_SLOTS", "2")
+    monkeypatch.setattr(spice, "SLOT_POLL", 0.01)
+    folder = tmp_path / "fair"
+    paths = [str(folder / f"background-{index}.lock") for index in range(2)]
+    mutex, queue = str(folder / "background.mutex"), str(folder / "background.queue")
+    order = []
+    with contextlib.ExitStack() as first:
+        first.enter_context(spice.slot(spice.BACKGROUND, "one"))
+
+        def heavy():
+            with spice.slot(spice.BACKGROUND, "heavy", weight=2):
+                order.append("heavy")
+
+        thread = threading.Thread(target=heavy)
+        thread.start()
+        for _ in range(500):
+            if os.path.isdir(queue) and os.listdir(queue):
+                break
+            threading.Event().wait(0.01)
+        assert len(os.listdir(queue)) == 1
+        # one slot is free, but the queued run needs both: a newcomer waits
+        assert spice._take(paths, 1, mutex, queue) is None
+        # without the queue it would have taken the free slot
+        taken = spice._take(paths, 1, mutex)
+        assert taken is not None and len(taken) == 1
+        for descriptor in taken:
+            os.close(descriptor)
+    thread.join(timeout=10)
+    assert order == ["heavy"]
+    assert os.listdir(queue) == []
+
+
+def test_a_dead_waiter_s_ticket_is_dropped(tmp_path):
+    queue = tmp_path / "background.queue"
+    queue.mkdir()
+    (queue / "00000000000000000001-1-1-2").write_text("")
+    assert spice._waiting(str(queue), None) == 0
+    assert os.listdir(queue) == []
+
+
+def test_a_garbled_ticket_fails(tmp_path):
+    queue = tmp_path / "background.queue"
+    queue.mkdir()
+    path = queue / "garbled"
+    path.write_text("")
+    descriptor = spice._try_lock(str(path))
+    try:
+        with pytest.raises(spice.SlotError):
+            spice._waiting(str(queue), None)
+    finally:
+        os.close(descriptor)
