@@ -55,6 +55,17 @@ def test_loop_runs_at_the_corner_s_lock_reference_by_default(monkeypatch, corner
     assert loop_main(monkeypatch, corner, ["--loop"])["f_ref"] == hertz
 
 
+def refused(argv, word):
+    """The script run with argv outside a sign-off run fails, names word on
+    stderr and prints no figure."""
+    done = subprocess.run([sys.executable, SCRIPT] + argv, capture_output=True, text=True,
+                          cwd=ROOT, env={key: value for key, value in os.environ.items()
+                                         if not key.startswith("SIGNOFF_")})
+    assert done.returncode != 0
+    assert word in done.stderr
+    assert done.stdout == ""
+
+
 @pytest.mark.parametrize("argv", [
     ["--loop", "--reference", "fast"], ["--loop", "--reference", ""],
     ["--loop", "--reference", "nan"], ["--loop", "--reference", "inf"],
@@ -63,12 +74,7 @@ def test_loop_runs_at_the_corner_s_lock_reference_by_default(monkeypatch, corner
     ["--loop", "--reference", "250.1"], ["--loop", "--reference"],
     ["--reference", "250"]])
 def test_a_garbled_or_outside_reference_fails(argv):
-    done = subprocess.run([sys.executable, SCRIPT] + argv, capture_output=True, text=True,
-                          cwd=ROOT, env={key: value for key, value in os.environ.items()
-                                         if not key.startswith("SIGNOFF_")})
-    assert done.returncode != 0
-    assert "reference" in done.stderr
-    assert done.stdout == ""
+    refused(argv, "reference")
 
 
 def test_loop_runs_on_the_given_bank_code(monkeypatch):
@@ -81,9 +87,4 @@ def test_loop_runs_on_the_given_bank_code(monkeypatch):
     ["--loop", "--code", "17"], ["--loop", "--code", "-1"], ["--loop", "--code", "11.5"],
     ["--loop", "--code", "eleven"], ["--loop", "--code"], ["--code", "11"]])
 def test_a_garbled_or_outside_bank_code_fails(argv):
-    done = subprocess.run([sys.executable, SCRIPT] + argv, capture_output=True, text=True,
-                          cwd=ROOT, env={key: value for key, value in os.environ.items()
-                                         if not key.startswith("SIGNOFF_")})
-    assert done.returncode != 0
-    assert "code" in done.stderr
-    assert done.stdout == ""
+    refused(argv, "code")

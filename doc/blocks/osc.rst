@@ -114,21 +114,26 @@ steps, four count phases and five patterns of synchroniser read slips.
 The bench took 4.0 to 4.5 minutes a corner with two ngspice runs at once
 in the oscillator's own design runs.
 
-The gain at band centre and its spread over +-0.4 band, from
-benches/blocks/osc_kvco.sp at tt (eleven vctrl points, 0.09 V apart), are
-given in the following table.
+The gain at band centre (0.85 V) and its spread within ±0.4 band, from
+the measured tuning curves of the model bench (eleven vctrl points, codes 0,
+8 and 16, as splines, in the runs of ``make params`` behind the committed
+parameter sets; signoff sim, schematic with the bank extracted), are given
+in the following table.
 
-======  ===================  ======================
-code    gain at centre       spread over +-0.4 band
-======  ===================  ======================
-0       155.4 MHz/V          -13.2 % to +1.5 %
-8       113.0 MHz/V          -6.6 % to +8.0 %
-16      85.1 MHz/V           -7.8 % to +12.2 %
-======  ===================  ======================
+======  ====================================  ====================================  ====================================
+code    tt                                    ss                                    ff
+======  ====================================  ====================================  ====================================
+0       145.9 MHz/V, −9.4 % to +7.2 %         143.0 MHz/V, −9.0 % to +0.6 %         144.3 MHz/V, −9.5 % to +15.3 %
+8       110.2 MHz/V, −10.6 % to +5.5 %        104.8 MHz/V, −8.6 % to +1.9 %         113.6 MHz/V, −12.0 % to +11.4 %
+16      85.6 MHz/V, −12.6 % to +6.2 %         78.4 MHz/V, −8.7 % to +3.0 %          92.5 MHz/V, −16.1 % to +5.6 %
+======  ====================================  ====================================  ====================================
 
-The gain is within +-8 % at code 8 only. At code 0 the large tank swing
-spreads every segment's step and the gain falls at the upper end, and at
-code 16 the small swing leaves a ripple between segments.
+At no code and corner does the gain stay within ±8 % of its centre value
+over the whole ±0.4 band. The spread is the ripple of the four segments'
+steps, which the taps and widths hold within about ±7 % of the secant
+between precharge levels 0 and 3, the gain that the pump trim counts, from
+0.45 to 1.22 V (settled tuning runs of the varactor's design, outside the
+benches).
 
 The supply current from benches/blocks/osc_tune.sp is 3.09 mA at tt
 (code 8, vctrl 0.85 V), 3.30 mA at ss and 2.97 mA at ff. The tank swing at
@@ -140,19 +145,22 @@ at code 16, the lowest tank resistance, with a 20 mV kick. The tank holds
 At 40 uA it still swings 0.12 V after 20 ns but is slowly falling, so
 the start-up margin in tail current is about 1.7 to 2.5.
 
-The capacitance seen on vctrl, from benches/blocks/osc_vctrl_cap.sp at tt
-(code 8), is 1.02, 0.70 and 0.35 pF at vctrl 0.4, 0.85 and 1.3 V at the
-idle operating point (small signal at 1 MHz), and 0.50 pF while oscillating
-(charge drawn by a 100 mV ramp from 0.8 V, less that of a run without the
-ramp). It belongs in the filter's C2.
+The capacitance seen on vctrl while the tank oscillates at code 8, from
+the model bench's varactor decks (charge drawn by a ramp across each point,
+less that of a held copy), is 1.245, 0.865 and 0.525 pF at vctrl 0.4, 0.85
+and 1.3 V at tt, 1.270, 0.865 and 0.530 pF at ss and 1.234, 0.876 and 0.534
+pF at ff (runs of ``make params``, signoff sim, schematic with the bank
+extracted). It belongs in the filter's C2, and the model adds it there.
+benches/blocks/osc_vctrl_cap.sp gives the idle capacitance besides; its
+figures for the present varactor were not run.
 
 4 Open points
 -------------
 
-The gain spread exceeds +-8 % at codes 0 and 16. The capacitance on vctrl
-depends on vctrl and on whether the tank oscillates (0.35 to 1.02 pF idle,
-0.50 pF oscillating at 0.85 V), so the filter's C2 should be checked against
-both.
+The gain spread within ±0.4 band exceeds ±8 % at every corner
+(kvco_spread_pct 12.60, 8.97 and 16.15 % at tt, ss and ff). The capacitance on vctrl
+depends on vctrl and on whether the tank oscillates, so the filter's C2
+should be checked against both.
 
 The band search once found no bracket in three steps when read slips of
 alternating sign met a code centre within a count of the target (246 MHz at
