@@ -83,7 +83,7 @@ unit:
 # PLL's run ends; either failing fails the target. Every ngspice run of both,
 # and every Verilator build, takes run slots in build/spice-slots (counts in
 # sim/spice.py), named by its full path so that the fault runs in the sign-off
-# tool's copies share them; they hold ngspice to about 15 GB at worst. JOBS
+# tool's copies share them; they hold ngspice to about 18 GB at worst. JOBS
 # stays above the core count, because the slots bound ngspice and a command
 # bench held back by a job would only join the slot queue later. A deck that
 # another bench of the same run has run already on the same header and cells

@@ -36,19 +36,22 @@ TRANSIENT_SOLVER = "option klu"
 # configuration, so that sign-off runs side by side stay within the machine's
 # memory. A background slot stands for about 0.8 GB: a block deck takes one,
 # and a deck of seven to nine oscillators (up to 1.6 GB) or a Verilator build
-# (1.3 GB) takes two, so eight slots hold about 6.4 GB at worst. The four
+# (1.3 GB) takes two, so twelve slots hold about 9.6 GB at worst, and at
+# least six runs have a core while decks of two slots are running. The four
 # whole-loop runs of a sign-off run (loop at tt, ss and ff, loop_mid at ff),
 # up to 2.2 GB each, have a slot each of their own and never queue behind
 # block decks or each other. The short decks that a loop bench runs one after
 # another before its whole-loop run (presets, precharge, settling and gain
 # levels) take foreground slots too, one slot a deck, so that the longest
 # single process of the run starts early instead of after every block deck
-# queued before them. A run that must wait takes a ticket, and the slots
-# go to the waiters in the order of their tickets, except where enough are
-# free for every earlier waiter as well, so that a deck of many oscillators,
-# which needs two, is not passed over by the stream of decks that need one.
+# queued before them. A run that must wait takes a ticket, and no run takes
+# a slot that an earlier waiter for two slots still needs, so that a deck of
+# many oscillators is not passed over by the stream of decks that need one;
+# runs for one slot take the free ones in no set order, so that a bench
+# whose decks run one after another (the start-margin search) is not put
+# behind every deck queued before it.
 SLOT_FOLDER = os.path.join(ROOT, "build", "spice-slots")
-SLOT_COUNTS = {"background": 8, "foreground": 4}
+SLOT_COUNTS = {"background": 12, "foreground": 4}
 SLOT_VARIABLES = {"folder":     "SPICE_SLOT_FOLDER",
                   "background": "SPICE_BACKGROUND_SLOTS",
                   "foreground": "SPICE_FOREGROUND_SLOTS"}
@@ -149,8 +152,12 @@ def _try_lock(path):
 
 
 def _waiting(queue, ticket):
-    """Slots wanted by the live waiters queued before `ticket` (every live
-    waiter when ticket is None). A ticket whose waiter has died is removed."""
+    """Slots wanted by the live waiters for more than one slot queued before
+    `ticket` (every such waiter when ticket is None). Waiters for one slot
+    are not counted, so that they take slots in no set order among
+    themselves and a bench whose decks run one after another is not put
+    behind every deck queued before it. A ticket whose waiter has died is
+    removed."""
     try:
         names = sorted(os.listdir(queue))
     except FileNotFoundError:
@@ -167,9 +174,11 @@ def _waiting(queue, ticket):
             os.close(descriptor)
             continue
         try:
-            wanted += int(name.rsplit("-", 1)[1])
+            weight = int(name.rsplit("-", 1)[1])
         except (IndexError, ValueError):
             raise SlotError(f"slot queue {queue}: garbled ticket {name}") from None
+        if weight > 1:
+            wanted += weight
     return wanted
 
 
@@ -178,9 +187,9 @@ def _take(paths, weight, mutex, queue=None, ticket=None):
 
     The slots are taken all at once under the pool's mutex, so two runs that
     each need two slots never hold one apiece and wait for each other. A run
-    takes them only if the slots left free still cover every run queued
-    before it, so a deck that needs two slots is not passed over for ever by
-    runs that need one.
+    takes them only if the slots left free still cover every run for more
+    than one slot queued before it, so a deck that needs two slots is not
+    passed over for ever by runs that need one.
     """
     guard = _open(mutex)
     try:

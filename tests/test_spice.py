@@ -453,3 +453,21 @@ def test_a_garbled_ticket_fails(tmp_path):
             spice._waiting(str(queue), None)
     finally:
         os.close(descriptor)
+
+
+def test_waiters_for_one_slot_do_not_hold_back_a_newcomer(tmp_path):
+    queue = tmp_path / "background.queue"
+    queue.mkdir()
+    held = [spice._try_lock(str(queue / f"0000000000000000000{index}-1-{index}-1"))
+            for index in range(3)]
+    try:
+        assert spice._waiting(str(queue), None) == 0
+        heavy = spice._try_lock(str(queue / "00000000000000000005-1-9-2"))
+        try:
+            assert spice._waiting(str(queue), None) == 2
+            assert spice._waiting(str(queue), "00000000000000000004-1-8-1") == 0
+        finally:
+            os.close(heavy)
+    finally:
+        for descriptor in held:
+            os.close(descriptor)

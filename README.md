@@ -204,7 +204,7 @@ make loop
 | `make crossings` | every block's shortest bench at the crossings of the supply and temperature ranges, recorded in `doc/crossings.rst` |
 | `make plots` | the tuning-curve, lock and phase-noise plots from a run's tables (matplotlib) |
 
-Every ngspice run of a sign-off run, and every Verilator build, takes run slots that both configurations share (`build/spice-slots`, set by `make signoff`), so that CI stays within the machine's memory. Eight background slots serve the block decks, where a deck of seven to nine oscillators (up to 1.6 GB) or a Verilator build (1.3 GB) takes two, and four slots of their own serve the four whole-loop transistor runs of a sign-off run (up to 2.2 GB each), the loop bench at tt, ss and ff and the loop_mid bench at ff, so that no loop waits behind a block deck or another loop. The short decks that a loop bench runs one after another before its whole-loop run (presets, precharge, settling and the two gain levels) take those slots too, one a deck, so that the whole-loop runs start early. A run that must wait for its pool is served in its turn, unless enough slots are free for every run queued before it as well, so that a deck that needs two slots is not passed over by decks that need one. Within one sign-off run, a deck that another bench has run already on the same header and cells (the model bench and the loop benches of a corner share their tuning, varactor, pump, filter and precharge decks) is taken from the run cache, `build/spice-cache`, which `make signoff` empties first. The ngspice processes then hold at most about 15 GB. The sign-off tool's own deck benches (drv, div, pfd, under 0.4 GB each) and the layout checks take no slot. These sizes are the peak resident memory of single runs at tt, measured outside CI. CI's peak memory is given with its times in section 2.
+Every ngspice run of a sign-off run, and every Verilator build, takes run slots that both configurations share (`build/spice-slots`, set by `make signoff`), so that CI stays within the machine's memory. Twelve background slots serve the block decks, where a deck of seven to nine oscillators (up to 1.6 GB) or a Verilator build (1.3 GB) takes two, and four slots of their own serve the four whole-loop transistor runs of a sign-off run (up to 2.2 GB each), the loop bench at tt, ss and ff and the loop_mid bench at ff, so that no loop waits behind a block deck or another loop. The short decks that a loop bench runs one after another before its whole-loop run (presets, precharge, settling and the two gain levels) take those slots too, one a deck, so that the whole-loop runs start early. No run takes a slot that an earlier waiter for two slots still needs, so that a deck that needs two is not passed over by decks that need one, while runs for one slot take the free ones in no set order, so that the start-margin search, whose decks run one after another, is not put behind every deck queued before it. Within one sign-off run, a deck that another bench has run already on the same header and cells (the model bench and the loop benches of a corner share their tuning, varactor, pump, filter and precharge decks) is taken from the run cache, `build/spice-cache`, which `make signoff` empties first. The ngspice processes then hold at most about 18 GB. The sign-off tool's own deck benches (drv, div, pfd, under 0.4 GB each) and the layout checks take no slot. These sizes are the peak resident memory of single runs at tt, measured outside CI. CI's peak memory is given with its times in section 2.
 
 The project needs `signoff`, the project's sign-off tool, installed on the machine with ngspice, Icarus Verilog, Verilator, Yosys, Magic, Netgen, KLayout and the SKY130 kit under `PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on items listed in `signoff/pending`, which holds every unmet row and every part of the specification that is not built yet.
 
@@ -231,8 +231,8 @@ The block decks in `benches/blocks/` are plain ngspice decks that include `hdr.s
 
 The open items are listed in `signoff/pending`, with their figures. The main ones are given below. Figures marked as from the CI run come from the run named in section 2.
 
-- The loop's gain. The model takes the oscillator's gain from a 20 mV vctrl step and the detector and pump from runs into the real filter with vctrl free to move, because the pump loses charge when vctrl moves (charge sharing at the switch nodes and the dump buffer's lag, "swathclock design failures", section 29). The varactor ladder now draws 100 µA with 1 pF on every tap, so its taps and gates no longer drift back for 100 ns after a step, and in the CI run of section 2 the transistor loop's bandwidth (4.79, 4.64 and 5.43 MHz at tt, ss and ff) is within 0.1, 3.1 and 6.1 % of the model's at the same codes and vctrl. The pump circuit itself is not mended. A pump with a five-unit base, a 29.2 µA unit and narrower cascodes raised the detector decks' gain but not the transistor loop's on the former ladder ("swathclock design failures", section 33). On the stiff ladder, with the trim driving one unit more than its count (TRIM_BASE 4, TRIM_P 580000), it held every row met before in the CI run of commit 80dee49, but its up and down currents differ by 2.6 to 4.5 % at ff, so the loop ended 12.7 ps off at ff against 6.6 and the model's 200 ps step no longer settled to 20 ps inside 340 ns at ss and ff (362 and 424 ns). It was not kept (section 36).
-- The parameter file's tuning law now carries the oscillator's step gain, so the plant's own gain counts (the logic bench's trim cases and the model bench's settling runs) see the step gain where the chip's counts see the static curve. The settling runs took pump codes 8, 7 and 9 at tt, ss and ff where the loop bench's trim gave 7, 7 and 8 (CI run of section 2), so their times are those of a slightly faster loop than the chip's. The plant needs the static curve for its counts beside the step gain for its loop.
+- The loop's gain. The model takes the oscillator's gain from a 20 mV vctrl step and the detector and pump from runs into the real filter with vctrl free to move, because the pump loses charge when vctrl moves (charge sharing at the switch nodes and the dump buffer's lag, "swathclock design failures", section 29). The varactor ladder now draws 100 µA with 1 pF on every tap, so its taps and gates no longer drift back for 100 ns after a step, and in the CI run of section 2 the transistor loop's bandwidth (4.52, 4.39 and 4.97 MHz at tt, ss and ff, and 5.15 MHz at ff, 250 MHz, code 11) is within 4.5, 0.4, 0.3 and 2.4 % of the model's at the same codes and vctrl. The pump circuit itself is not mended. A pump with a five-unit base, a 29.2 µA unit and narrower cascodes raised the detector decks' gain but not the transistor loop's on the former ladder ("swathclock design failures", section 33). On the stiff ladder, with the trim driving one unit more than its count (TRIM_BASE 4, TRIM_P 580000), it held every row met before in the CI run of commit 80dee49, but its up and down currents differ by 2.6 to 4.5 % at ff, so the loop ended 12.7 ps off at ff against 6.6 and the model's 200 ps step no longer settled to 20 ps inside 340 ns at ss and ff (362 and 424 ns). It was not kept (section 36).
+- The parameter file's tuning law now carries the oscillator's step gain, so the plant's own gain counts (the logic bench's trim cases and the model bench's settling runs) see the step gain where the chip's counts see the static curve. The settling runs took pump codes 5, 5 and 7 at tt, ss and ff where the loop bench's trim gave 5, 5 and 8 on the same bank codes (CI run of section 2), so at ff their times are those of a slightly slower loop than the chip's. The plant needs the static curve for its counts beside the step gain for its loop.
 - The bandwidth rows hold with little room: the least bandwidth at ss is 4.05 MHz (code 7, −0.4 band) and the greatest at ff 5.91 MHz (code 4, +0.4 band) in the model (runs of `make params` behind the committed sets, model bench, signoff sim, schematic with the bank extracted), because the varactor's four segments leave a ripple in the local gain that the trim's counts follow only as the secant between levels 0 and 3. The varactor's taps and widths hold that ripple within about ±7 %, and the gain counts take 2048 cycles so that their spread is halved ("swathclock design failures", section 38). A shift of the loop gain of a few per cent from the next revision of any block will break a row.
 - The oscillator still takes its tail current from the constant-gm cell through a 26:1 mirror, now with an 18 kΩ filter on the tail's gate so that it no longer follows the bias cell's start-up overshoot. It starts with a margin of 1.52 at ss and 0.51 at ss, −20 °C, 1.71 V against 2 (osc_start, CI run of section 2). At the slow crossing the 60/160 µm pair carries at most about 1.1 mA with its tail nearly shorted, against about 0.92 mA that code 16 needs, and a 35:1 tail met ss but moved the drift and the gain spread at ss, so it was not kept ("swathclock design failures", section 31). The off bank switches reach 2.388 V and the first varactor segment 2.195 V against the 1.95 V rating (osc_stress at ff, CI run of section 2), because the off plates sit at vpb, which osc still feeds from vdd. Off plates biased at 0.6 vdd brought every bank transistor within 1.919 V, but moved the bands so that the loop at ss locked at vctrl 0.67 V and ended 20.2 ps off against the lock row's 20 ps, and an all-LVT varactor on lower taps met the rating but spread the gain to 26 % at ss, so neither was kept ("swathclock design failures", section 32). An earlier redesign is recorded in section 30 of the same document.
 - The gain spread within ±0.4 band of a code (kvco_spread_pct) is 12.60, 8.97 and 16.15 % at tt, ss and ff against the plan's ±8 %, on the measured curves as splines (runs of `make params`, model bench, schematic with the bank extracted).
