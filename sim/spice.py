@@ -45,7 +45,7 @@ TRANSIENT_SOLVER = "option klu"
 # levels) take foreground slots too, one slot a deck, so that the longest
 # single process of the run starts early instead of after every block deck
 # queued before them. A run that must wait takes a ticket, and no run takes
-# a slot that an earlier waiter for two slots still needs, so that a deck of
+# a slot that the oldest earlier waiter for two slots still needs, so that a deck of
 # many oscillators is not passed over by the stream of decks that need one;
 # runs for one slot take the free ones in no set order, so that a bench
 # whose decks run one after another (the start-margin search) is not put
@@ -152,20 +152,25 @@ def _try_lock(path):
 
 
 def _waiting(queue, ticket):
-    """Slots wanted by the live waiters for more than one slot queued before
-    `ticket` (every such waiter when ticket is None). Waiters for one slot
-    are not counted, so that they take slots in no set order among
-    themselves and a bench whose decks run one after another is not put
-    behind every deck queued before it. A ticket whose waiter has died is
-    removed."""
+    """Slots held back for the oldest live waiter for more than one slot
+    queued before `ticket` (before every waiter when ticket is None), or 0.
+    Waiters for one slot hold none back, so that they take slots in no set
+    order among themselves and a bench whose decks run one after another is
+    not put behind every deck queued before it. A ticket whose waiter has
+    died is removed."""
     try:
         names = sorted(os.listdir(queue))
     except FileNotFoundError:
         return 0
-    wanted = 0
     for name in names:
         if ticket is not None and name >= ticket:
             break
+        try:
+            weight = int(name.rsplit("-", 1)[1])
+        except (IndexError, ValueError):
+            raise SlotError(f"slot queue {queue}: garbled ticket {name}") from None
+        if weight < 2:
+            continue
         path = os.path.join(queue, name)
         descriptor = _try_lock(path)
         if descriptor is not None:            # nobody holds it: a dead waiter's
@@ -173,13 +178,8 @@ def _waiting(queue, ticket):
                 os.unlink(path)
             os.close(descriptor)
             continue
-        try:
-            weight = int(name.rsplit("-", 1)[1])
-        except (IndexError, ValueError):
-            raise SlotError(f"slot queue {queue}: garbled ticket {name}") from None
-        if weight > 1:
-            wanted += weight
-    return wanted
+        return weight
+    return 0
 
 
 def _take(paths, weight, mutex, queue=None, ticket=None):
@@ -187,9 +187,9 @@ def _take(paths, weight, mutex, queue=None, ticket=None):
 
     The slots are taken all at once under the pool's mutex, so two runs that
     each need two slots never hold one apiece and wait for each other. A run
-    takes them only if the slots left free still cover every run for more
-    than one slot queued before it, so a deck that needs two slots is not
-    passed over for ever by runs that need one.
+    takes them only if the slots left free still cover the oldest run for
+    more than one slot queued before it, so a deck that needs two slots is
+    not passed over for ever by runs that need one.
     """
     guard = _open(mutex)
     try:

@@ -442,6 +442,20 @@ def test_a_dead_waiter_s_ticket_is_dropped(tmp_path):
     assert os.listdir(queue) == []
 
 
+def test_only_the_oldest_waiter_for_two_slots_holds_slots_back(tmp_path):
+    queue = tmp_path / "background.queue"
+    queue.mkdir()
+    held = [spice._try_lock(str(queue / name)) for name in
+            ("00000000000000000001-1-1-2", "00000000000000000002-1-2-2")]
+    try:
+        assert spice._waiting(str(queue), None) == 2
+        assert spice._waiting(str(queue), "00000000000000000002-1-2-2") == 2
+        assert spice._waiting(str(queue), "00000000000000000001-1-1-2") == 0
+    finally:
+        for descriptor in held:
+            os.close(descriptor)
+
+
 def test_a_garbled_ticket_fails(tmp_path):
     queue = tmp_path / "background.queue"
     queue.mkdir()

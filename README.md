@@ -204,7 +204,7 @@ make loop
 | `make crossings` | every block's shortest bench at the crossings of the supply and temperature ranges, recorded in `doc/crossings.rst` |
 | `make plots` | the tuning-curve, lock and phase-noise plots from a run's tables (matplotlib) |
 
-Every ngspice run of a sign-off run, and every Verilator build, takes run slots that both configurations share (`build/spice-slots`, set by `make signoff`), so that CI stays within the machine's memory. Twelve background slots serve the block decks, where a deck of seven to nine oscillators (up to 1.6 GB) or a Verilator build (1.3 GB) takes two, and four slots of their own serve the four whole-loop transistor runs of a sign-off run (up to 2.2 GB each), the loop bench at tt, ss and ff and the loop_mid bench at ff, so that no loop waits behind a block deck or another loop. The short decks that a loop bench runs one after another before its whole-loop run (presets, precharge, settling and the two gain levels) take those slots too, one a deck, so that the whole-loop runs start early. No run takes a slot that an earlier waiter for two slots still needs, so that a deck that needs two is not passed over by decks that need one, while runs for one slot take the free ones in no set order, so that the start-margin search, whose decks run one after another, is not put behind every deck queued before it. Within one sign-off run, a deck that another bench has run already on the same header and cells (the model bench and the loop benches of a corner share their tuning, varactor, pump, filter and precharge decks) is taken from the run cache, `build/spice-cache`, which `make signoff` empties first. The ngspice processes then hold at most about 18 GB. The sign-off tool's own deck benches (drv, div, pfd, under 0.4 GB each) and the layout checks take no slot. These sizes are the peak resident memory of single runs at tt, measured outside CI. CI's peak memory is given with its times in section 2.
+Every ngspice run of a sign-off run, and every Verilator build, takes run slots that both configurations share (`build/spice-slots`, set by `make signoff`), so that CI stays within the machine's memory. Twelve background slots serve the block decks, where a deck of seven to nine oscillators (up to 1.6 GB) or a Verilator build (1.3 GB) takes two, and four slots of their own serve the four whole-loop transistor runs of a sign-off run (up to 2.2 GB each), the loop bench at tt, ss and ff and the loop_mid bench at ff, so that no loop waits behind a block deck or another loop. The short decks that a loop bench runs one after another before its whole-loop run (presets, precharge, settling and the two gain levels) take those slots too, one a deck, so that the whole-loop runs start early. No run takes a slot that the oldest earlier waiter for two slots still needs, so that a deck that needs two is not passed over by decks that need one, while runs for one slot take the free ones in no set order, so that the start-margin search, whose decks run one after another, is not put behind every deck queued before it. Within one sign-off run, a deck that another bench has run already on the same header and cells (the model bench and the loop benches of a corner share their tuning, varactor, pump, filter and precharge decks) is taken from the run cache, `build/spice-cache`, which `make signoff` empties first. The ngspice processes then hold at most about 18 GB. The sign-off tool's own deck benches (drv, div, pfd, under 0.4 GB each) and the layout checks take no slot. These sizes are the peak resident memory of single runs at tt, measured outside CI. CI's peak memory is given with its times in section 2.
 
 The project needs `signoff`, the project's sign-off tool, installed on the machine with ngspice, Icarus Verilog, Verilator, Yosys, Magic, Netgen, KLayout and the SKY130 kit under `PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on items listed in `signoff/pending`, which holds every unmet row and every part of the specification that is not built yet.
 
