@@ -49,7 +49,8 @@ TRANSIENT_SOLVER = "option klu"
 # many oscillators is not passed over by the stream of decks that need one;
 # runs for one slot take the free ones in no set order, so that a bench
 # whose decks run one after another (the start-margin search) is not put
-# behind every deck queued before it.
+# behind every deck queued before it. Runs of two slots hold at most half
+# the pool at once, so that the runs of one slot keep the other half.
 SLOT_FOLDER = os.path.join(ROOT, "build", "spice-slots")
 SLOT_COUNTS = {"background": 12, "foreground": 4}
 SLOT_VARIABLES = {"folder":     "SPICE_SLOT_FOLDER",
@@ -234,29 +235,46 @@ def slot(nice=BACKGROUND, name="run", environ=None, weight=1):
 
     start = time.monotonic()
     tries = 0
-    held = _take(paths, weight, mutex, queue)
-    if held is None:
-        # a ticket, locked while this run waits, orders it among the waiters
-        os.makedirs(queue, exist_ok=True)
-        ticket = f"{time.time_ns():020d}-{os.getpid()}-{threading.get_ident()}-{weight}"
-        mark = _try_lock(os.path.join(queue, ticket))
-        try:
-            while held is None:
-                tries += 1
-                _pause(SLOT_POLL)
-                held = _take(paths, weight, mutex, queue, ticket)
-        finally:
-            with contextlib.suppress(OSError):
-                os.unlink(os.path.join(queue, ticket))
-            if mark is not None:
-                os.close(mark)
+    # A run of more than one slot first takes one of the pool's passes, a
+    # quarter as many as its slots, so that such runs hold at most half the
+    # pool and the runs of one slot keep the other half.
+    wide = []
+    if weight > 1:
+        passes = [os.path.join(folder, f"{pool}-wide-{index}.lock")
+                  for index in range(max(1, counts[pool] // 4))]
+        wide = _take(passes, 1, mutex + "-wide")
+        while wide is None:
+            tries += 1
+            _pause(SLOT_POLL)
+            wide = _take(passes, 1, mutex + "-wide")
+    try:
+        held = _take(paths, weight, mutex, queue)
+        if held is None:
+            # a ticket, locked while this run waits, orders it among the waiters
+            os.makedirs(queue, exist_ok=True)
+            ticket = f"{time.time_ns():020d}-{os.getpid()}-{threading.get_ident()}-{weight}"
+            mark = _try_lock(os.path.join(queue, ticket))
+            try:
+                while held is None:
+                    tries += 1
+                    _pause(SLOT_POLL)
+                    held = _take(paths, weight, mutex, queue, ticket)
+            finally:
+                with contextlib.suppress(OSError):
+                    os.unlink(os.path.join(queue, ticket))
+                if mark is not None:
+                    os.close(mark)
+    except BaseException:
+        for descriptor in wide:
+            os.close(descriptor)
+        raise
     if tries:
         print(f"spice: {name} waited {time.monotonic() - start:.0f} s for {weight} of "
               f"{counts[pool]} {pool} slots", file=sys.stderr)
     try:
         yield tuple(held)
     finally:
-        for descriptor in held:
+        for descriptor in list(held) + list(wide):
             os.close(descriptor)
 
 

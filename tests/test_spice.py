@@ -101,7 +101,8 @@ def test_a_repeated_deck_is_taken_from_the_cache(tmp_path, monkeypatch):
                                        ("vend",))
     again, again_cpu = spice.run_timed(RC_DECK.format(stop="20n"), str(tmp_path / "b"), "rc",
                                        ("vend",))
-    assert again == first and again_cpu == 0.0 < first_cpu
+    # a taken run spent no CPU; the first one's may round to 0 as well
+    assert again == first and again_cpu == 0.0 <= first_cpu
     assert len(runs) == 1
     assert sorted(os.listdir(tmp_path / "b")) == sorted(os.listdir(tmp_path / "a"))
     # another stop is another deck, and runs
@@ -485,3 +486,25 @@ def test_waiters_for_one_slot_do_not_hold_back_a_newcomer(tmp_path):
     finally:
         for descriptor in held:
             os.close(descriptor)
+
+
+def test_runs_of_two_slots_hold_at_most_half_the_pool(tmp_path, monkeypatch):
+    monkeypatch.setenv("SPICE_SLOT_FOLDER", str(tmp_path / "half"))
+    monkeypatch.setenv("SPICE_BACKGROUND_SLOTS", "8")
+    waits = []
+
+    def pause(seconds):
+        waits.append(seconds)
+        raise TimeoutError
+
+    with contextlib.ExitStack() as held:
+        for _ in range(2):
+            held.enter_context(spice.slot(spice.BACKGROUND, weight=2))
+        monkeypatch.setattr(spice, "_pause", pause)
+        # four slots are free, but a third run of two must wait for a pass
+        with pytest.raises(TimeoutError):
+            held.enter_context(spice.slot(spice.BACKGROUND, weight=2))
+        # while runs of one slot take the free ones
+        for _ in range(4):
+            held.enter_context(spice.slot(spice.BACKGROUND))
+    assert len(waits) == 1
