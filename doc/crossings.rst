@@ -108,17 +108,19 @@ files each run used are listed by their SHA-1 under each block.
 4.1 Oscillator at ss, -20 C, 1.71 V
 -----------------------------------
 
-The oscillator does not keep oscillating at the high bank codes. In the vco
-bench (ss_cold, schematic, fed by its own bias cell) the tank amplitude from
-about code 8 up is still falling at the end of the 13 ns run, by 3 to 5 % a
-nanosecond at codes 12 to 16 (code 16 at vctrl 0.4 V: 0.140 V at 7 to 8 ns,
-0.103 V at 12 to 13 ns), so those codes have not settled and the frequencies
-that the bench reads there belong to a dying tank. On those readings the
-overlap is 30.6 % and the law margin 9.60 % against 10 %. An earlier run of
-the same bench, with the divider and driver loads of the tree before their
-latest edits, had codes 15 and 16 under 0.1 V by 13 ns and stopped there. In
-crossings/osc_start_margin.sp the tank at code 16 starts only from 100 uA of ideal bias,
-while the bias cell gives 69.1 uA there, a start margin of 0.69 against 2.
+The oscillator does not keep oscillating at the high bank codes, and at
+code 16 it does not start at all. In the vco bench (ss_cold, schematic, fed
+by its own bias cell) the tank amplitude from about code 8 up is still
+falling at the end of the 13 ns run, so the frequencies that the bench
+reads there belong to a dying tank, and its cover, overlap and law margin
+at this crossing in the table of section 3 count those codes as
+oscillating; they are not figures of the oscillator. In
+crossings/osc_start_margin.sp the tank at code 16 starts only from 100 uA
+of ideal bias, while the bias cell gives 69.1 uA there, a start margin of
+0.69 against 2, so a kick of the tank at code 16 dies out. The band
+search's coarse count at code 16, which follows the count at code 0, then
+reads no oscillation, the search ends in FAIL, and the PLL does not
+calibrate or lock at this crossing.
 
 The cause is the tail's headroom. An operating point of the oscillator at
 code 16 and vctrl 0.4 V (crossings/osc_headroom.sp, schematic, on the ss and

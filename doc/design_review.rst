@@ -811,7 +811,7 @@ given in the following table.
 The oscillator designed for R5-4 and R5-5, the loop's gain and the CI budget
 were reviewed by fitting the loop bench's trajectories, by independent block
 runs at the loop's operating point and by reading the logic bench's cases on
-the oscillator's parameter sets. The eight faults found are given in the
+the oscillator's parameter sets. The nine faults found are given in the
 following table with their cover.
 
 .. list-table::
@@ -974,3 +974,10 @@ following table with their cover.
        the varactor's ripple lifts the local gain above the counted secant.
      - Flatter varactor, 2048-cycle gain counts, model on splines.
      - Rows loop_mid_bandwidth_high and bandwidth_high.
+   * - R7-9
+     - minor
+     - At ss, −20 °C, 1.71 V code 16 does not start (margin 0.51), so the
+       search fails and the PLL never locks; documents quoted a dying
+       tank's cover.
+     - State it; withdraw those figures.
+     - README known issues; signoff/pending.

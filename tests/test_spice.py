@@ -87,8 +87,8 @@ def test_deck_key_fails_on_a_missing_include(tmp_path):
         spice.deck_key(include_deck(tmp_path / "none.spice"), "rc", str(tmp_path))
 
 
-def test_a_repeated_deck_is_taken_from_the_cache(tmp_path, monkeypatch):
-    monkeypatch.setenv(spice.CACHE_VARIABLE, str(tmp_path / "cache"))
+def count_runs(monkeypatch):
+    """A list that gets the deck path of every ngspice run started from now."""
     runs = []
     ngspice = spice._ngspice
 
@@ -97,6 +97,12 @@ def test_a_repeated_deck_is_taken_from_the_cache(tmp_path, monkeypatch):
         return ngspice(*args)
 
     monkeypatch.setattr(spice, "_ngspice", counted)
+    return runs
+
+
+def test_a_repeated_deck_is_taken_from_the_cache(tmp_path, monkeypatch):
+    monkeypatch.setenv(spice.CACHE_VARIABLE, str(tmp_path / "cache"))
+    runs = count_runs(monkeypatch)
     first, first_cpu = spice.run_timed(RC_DECK.format(stop="20n"), str(tmp_path / "a"), "rc",
                                        ("vend",))
     again, again_cpu = spice.run_timed(RC_DECK.format(stop="20n"), str(tmp_path / "b"), "rc",
@@ -113,14 +119,7 @@ def test_a_repeated_deck_is_taken_from_the_cache(tmp_path, monkeypatch):
 def test_two_benches_at_once_run_a_deck_once(tmp_path, monkeypatch):
     monkeypatch.setenv(spice.CACHE_VARIABLE, str(tmp_path / "cache"))
     monkeypatch.setenv("SPICE_BACKGROUND_SLOTS", "2")
-    runs = []
-    ngspice = spice._ngspice
-
-    def counted(*args):
-        runs.append(args[0])
-        return ngspice(*args)
-
-    monkeypatch.setattr(spice, "_ngspice", counted)
+    runs = count_runs(monkeypatch)
     found = {}
 
     def bench(folder):

@@ -84,30 +84,33 @@ benches/vco.py, which loads the tank with div2_cml and drv (100 Ohm and
 300 fF per side). The block benches in benches/blocks/ load each side with
 20 fF as an estimate of the same cells.
 
-The tuning table at tt from benches/vco.py in the CI sign-off run follows.
+The tuning table at ss from benches/vco.py follows, from the vco bench of
+the unfinished CI run of commit 9bd0d64 (schematic with the bank extracted;
+a signoff sim run at ss on the same circuits gave the same figures). The vco
+bench at tt and ff had not finished on the present varactor when this was
+written.
 
 ======  ==============  ===============  ==============
 code    vctrl 0.4 V     vctrl 0.85 V     vctrl 1.3 V
 ======  ==============  ===============  ==============
-0       4.3438 GHz      4.4097 GHz       4.4766 GHz
-8       3.8778 GHz      3.9256 GHz       3.9761 GHz
-16      3.5244 GHz      3.5598 GHz       3.5981 GHz
+0       4.1480 GHz      4.2093 GHz       4.2711 GHz
+8       3.6863 GHz      3.7318 GHz       3.7771 GHz
+16      3.3409 GHz      3.3751 GHz       3.4086 GHz
 ======  ==============  ===============  ==============
 
-The bench figures per corner follow, from the vco bench of the CI sign-off
-run (signoff run, schematic).
+The bench figures at ss from the same run follow.
 
-==============================  ========  ========  ========
-figure (benches/vco.py)         tt        ss        ff
-==============================  ========  ========  ========
-cover_low_ghz                   3.5243    3.3311    3.7294
-cover_high_ghz                  4.4766    4.2698    4.6871
-overlap_min_pct                 46.91     38.91     54.37
-law_margin_pct                  16.57     15.18     16.17
-band / 0.9 V at code 0, MHz/V   147.5     130.9     163.9
-band / 0.9 V at code 8, MHz/V   109.2     94.9      124.1
-band / 0.9 V at code 16, MHz/V  82.0      69.9      96.3
-==============================  ========  ========  ========
+==============================  ========
+figure (benches/vco.py)         ss
+==============================  ========
+cover_low_ghz                   3.3409
+cover_high_ghz                  4.2711
+overlap_min_pct                 43.90
+law_margin_pct                  16.65
+band / 0.9 V at code 0, MHz/V   136.8
+band / 0.9 V at code 8, MHz/V   100.9
+band / 0.9 V at code 16, MHz/V  75.3
+==============================  ========
 
 law_margin_pct covers every reference from 244 to 256 MHz in 0.25 MHz
 steps, four count phases and five patterns of synchroniser read slips.
