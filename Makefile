@@ -67,10 +67,13 @@ trim-tt: layout
 
 # The unit tests run beside the sign-off run, their output held until it ends,
 # since they keep one core busy for some minutes that the sign-off run would
-# otherwise wait; either failing fails the target.
+# otherwise wait; either failing fails the target. Their few real ngspice and
+# Verilator runs take slots of their own, so that they do not queue behind
+# the sign-off run's decks.
 test: layout
 	mkdir -p build
-	$(PYTHON) -m pytest -q tests > build/unit.log 2>&1 & unit=$$!; \
+	SPICE_SLOT_FOLDER=$(CURDIR)/build/unit-slots \
+	  $(PYTHON) -m pytest -q tests > build/unit.log 2>&1 & unit=$$!; \
 	$(MAKE) --no-print-directory signoff; signoff=$$?; \
 	wait $$unit; unit=$$?; \
 	echo "---- unit tests ----"; cat build/unit.log; \
